@@ -1,0 +1,43 @@
+#!/usr/bin/env bash
+# make test: the project's own checks, then sign-off. Each own check that fails, and a sign-off
+# verdict of FAIL or ERROR, fails the run; a check that cannot run counts as failed.
+# Only SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is listed in signoff/pending,
+# which is printed at the end.
+set -u
+cd "$(dirname "$0")/.."
+PYTHON=${PYTHON:-python3}
+passed=0
+failed=0
+failures=()
+
+step() {  # step NAME COMMAND...
+  local name=$1; shift
+  echo "==== $name: $*"
+  if "$@"; then
+    passed=$((passed + 1)); echo "==== $name: passed"
+  else
+    failed=$((failed + 1)); failures+=("$name"); echo "==== $name: FAILED"
+  fi
+}
+
+step channel make --no-print-directory channel
+step unit "$PYTHON" -m pytest -q tests
+step stimulus bash -c "$PYTHON benches/lane_stim.py build/lane_stim.check && \
+  diff -q build/lane_stim.check benches/lane_stim.inc"
+
+echo "==== signoff: signoff run signoff/gigdq.toml"
+signoff run signoff/gigdq.toml 2>&1 | tee build/signoff.out
+verdict=$(tail -n 1 build/signoff.out)
+case "$verdict" in
+  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) passed=$((passed + 1)) ;;
+  *) failed=$((failed + 1)); failures+=("signoff") ;;
+esac
+
+echo
+echo "==== signoff/pending: what is not met or not built yet (each row still runs where it can)"
+cat signoff/pending
+echo
+echo "==== sign-off verdict: $verdict (only SIGNOFF PASS is signed off)"
+[ ${#failures[@]} -gt 0 ] && echo "failed: ${failures[*]}"
+echo "gigdq: $passed passed, $failed failed"
+[ "$failed" -eq 0 ]

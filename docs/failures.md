@@ -1,0 +1,103 @@
+# Design failures
+
+One note a failure met while building Gigdq: what failed, its cause, its fix. Newest at the end
+of each block's section.
+
+## Channel (channel/)
+- **Too slow.** The first ladder (15 ps sections, loss branches in every section, 3972 elements)
+  took 120 s for a 100 ns transient. Cause: ngspice's cost grows with the equation count, and the
+  loss branches were most of it. Fix: one loss group every 4 sections (1848 elements).
+- **Skin fit weighted wrongly.** Weighting the skin-loss fit by the whole series impedance left R
+  about 12 % off at 3 GHz and S21 0.6 to 0.7 dB off. Cause: the external inductance dominated the
+  weight. Fix: weight against Rdc plus skin only (imaginary part at 0.1).
+- **Fixed corner frequencies.** Evenly spaced R-L and R-C corners left S21 0.57 dB off at
+  0.5 GHz. Fix: optimised corner positions, 5 skin and 3 dielectric branches, fitted over
+  10 MHz to 6 GHz and 100 MHz to 10 GHz.
+- **Sections too long.** 25 ps sections cost 0.31 dB at 3 GHz, 18 to 20 ps sections missed the
+  2 % pulse check. Fix: sections of at most 13 ps.
+- **Reference pulse wrapped.** A 20.48 ns FFT window let the reference pulse's tail wrap round
+  ahead of the pulse (0.19 % of peak). Fix: a 40.96 ns window.
+- **scikit-rf call.** scikit-rf 2.3 has no top-level `rf.cascade`. Fix: `rf.network.cascade`.
+
+## SST driver (sst_slice, sst_drv)
+- **A weight-24 driver read 517 ohm instead of 40 ohm.** Cause: ngspice does not multiply a
+  subcircuit by the `m` of its X line; it puts that value in place of the `m` of every kit device
+  inside (the kit's devices are subcircuits themselves), and it also spoils the inner `m` of
+  other instances of the same cell. Fix: every device inside sst_slice keeps m=1; a multiple is
+  written as w = k x unit with ng = k, and parallel resistors as separate instances. 24 units
+  then read 40.1 ohm (benches/ffe.sp at tt).
+- **Control-language loops.** Vectors made with `let` vanish at the next `op` (each analysis
+  makes a new plot), and `floor()` does not exist there. Fix: loop state in `set` variables,
+  code bits worked out with `if`.
+- **rppd body on a floating net.** The resistor's body was left on `sub!` inside the subcircuit.
+  Fix: body = vss.
+- **Main and post paths skewed by 81 ps.** The first slice took din through one more inversion
+  than pin (x = sel ? NOT pin : din) and drove all finger gates from the slow mux node; din to
+  pad took 215 ps at tt, pin 134 ps. Cause: the parity of the two paths differed. Fix: the post
+  data arrive already inverted (mux4 serialises NOT p_k), so the slice selects x = sel ? pin :
+  din through two identical transmission gates straight into the finger gating; skew 0.26 ps at
+  tt, 0.60 at ss_hot (benches/drv_tran.sp).
+- **Tri-state mux plus buffer was slow.** din to pad took 258 ps at tt. Cause: a stacked
+  tri-state stage, a buffer and the gating, with a fanout-of-4 of about 65 ps in this kit. Fix:
+  the transmission-gate select straight into the gating (164 ps at tt; still over the 100 ps
+  aimed at, see signoff/pending).
+- **Transmission-gate paths skewed by 27 ps.** One path's gates were driven from an ideal sel,
+  the other's from a minimum inverter that the data swing pushed through the gate overlap. Fix:
+  sel buffered twice with equal inverters and decoupling on both phases.
+- **Pad rise held back.** The pull-down switch turned off about 60 ps after the pull-up turned
+  on (a 0.5 um NOR2 device driving a 6.3 um gate), so the two fought. Fix: size each turn-off
+  device against its switch, within the input-load budget.
+- **Loads on din and pin depended on the FFE code.** With bare transmission gates din saw about
+  390 fF and pin about 190 fF at ffe 7, so the two predrivers would skew. Fix: a dummy gate and a
+  MOS capacitor on the unselected input, so both see the same load at every code.
+
+## Clocking and the 8:4 stage (clkdiv, ser8to4, phase_dly, clkbuf)
+- **XSPICE defaults of 1 ns.** adc_bridge and d_dff default their own rise and fall delays to
+  1 ns even when the gates' delays are set. Fix: every bridge and flop gets its delays in ps.
+- **Control-language comparisons.** `let y = a > b` is an output redirect and `eq` is an
+  operator, so the first bench counted 0 errors whatever happened. Fix: `gt`/`lt`, and no vector
+  named like an operator.
+- **Floating resistor body.** An rhigh body left on `sub!` is a floating net inside a
+  subcircuit (singular matrix). Fix: body = vss.
+- **Bench too long.** A 1 ps maximum step over 64 ns ran past 15 minutes. Fix: one code a 2 ns
+  period and `.tran 5p` (ngspice caps its internal step at the print step).
+- **Hold failure in the bench.** Data changed 300 ps after c0, before the transistor ld (about
+  200 ps after c0) had captured. Fix: data move 600 ps after c0 in the block bench; the lane
+  moves them 2 ns before the capturing ld rise.
+- **rhigh reads about 2.75 kohm at 0.5 x 0.75 um, not 2 kohm** (head resistance), and the MIM
+  delay unit was 2.6 times the hand estimate. Fix: sizes taken from the run.
+- **Parallel signoff runs collide.** Two `signoff sim` runs of one bench at different corners:
+  the second fails ("another run is using ...") and a new corner's run empties the others'
+  folders. Fix: one after another, or `--out`.
+- **phase_dly range against step.** With a 4-bit code a step of <= 12 ps at ss_hot caps the
+  range at 180 ps there, and the delay per code was 1.7 times larger at ss_hot than at ff_cold
+  (11.0 against 6.4 ps), so ff_cold reached 84 ps. Its base delay (275 ps at tt) also exceeded
+  the strobe path it is set against. Fix: a 5-bit code dly[4:0] (architecture port changed,
+  README says why) and a small base delay.
+
+## DRAM-side receiver (odt60, dqs_rx, sa_slicer)
+- **Floating substrate net.** No operating point ("singular matrix at xodt.sub!"): the rppd
+  body `sub!` is a separate unconnected net inside each subcircuit. Fix: body on a real net
+  (vddq in odt60, vss elsewhere).
+- **An 82 ns bench ran past 15 minutes.** `.tran 0.5p 82n` caps ngspice's step at 0.5 ps. Fix:
+  rx.sp runs 4 ns (about 28 s); the aperture sweep has its own short bench.
+- **Delay measurement paired the wrong edges.** At ss_hot the first bench read a negative delay
+  and a 107 % duty error: a fixed `td=2n` window caught the previous edge once the delay passed
+  225 ps. Fix: each output edge is measured after its own pad crossing.
+- **First offset run read -20 mV.** q could start high after the operating point. Fix: read the
+  first rise after 1.2 ns.
+- **Resistor-loaded first stage into PMOS-gated converters.** oa never went below 0.66 V: an NMOS
+  pair's low output cannot go below about Vref - Vt, and the kit's PMOS is weak. Fix: PMOS-diode
+  loads feeding current mirrors.
+- **Cross-coupled pairs on the middle nodes and the outputs** held the old state and added about
+  240 ps. Fix: one inverter an output, only the outputs cross-coupled.
+- **NAND SR latch loading the StrongARM directly.** Its load depended on the held state, so the
+  slicer decided wrongly at -20 mV. Fix: the latch-gated NMOS at the bottom of each stack.
+- **Generator name clash.** Two devices named MBD stopped ngspice ("device already exists").
+  Fix: distinct names.
+- **dqs_rx and slicer still slow** (open, signoff/pending): dqs_rx 182 ps at tt and 231 ps at
+  ss_hot against 120 ps; slicer 205 / 296 ps for 20 mV against 150 ps at ss_hot.
+
+## Lane bench
+- **A lane run grew to 1.2 GB and slowed to a crawl.** ngspice kept every node of two 1848-element
+  channels at every time point. Fix: `.save` only the waveforms the post-processing reads.
