@@ -1,9 +1,9 @@
 * dqs_mux (behavioural view): DQS 1010 serialiser, the mux4 stack with fixed data 1,0,1,0.
 * Same ports as cells/dqs_mux.sch.
-*   s'_k = s_k delayed by td0 (mux4's phase delay at code 0)
+*   s'_k = s_k delayed by td0 (mux4's phase delay at code 0; 247 ps c-to-out at tt, second pass)
 *   dqs_ser = W_0 OR W_2 = (s'_0 AND NOT s'_1) OR (s'_2 AND NOT s'_3);  en = 0 holds it low.
 .subckt dqs_mux s0 s1 s2 s3 en dqs_ser vdd vss
-.param td0=380p
+.param td0=223p
 x0 s0 n0 vss vss vss vss vss vss en vdd vss dqs_mux_tphase td0={td0} tstep=0.775p
 x1 s1 n1 vss vss vss vss vss vss en vdd vss dqs_mux_tphase td0={td0} tstep=0.775p
 x2 s2 n2 vss vss vss vss vss vss en vdd vss dqs_mux_tphase td0={td0} tstep=0.775p

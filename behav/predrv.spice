@@ -1,12 +1,13 @@
 * predrv (behavioural view): non-inverting predriver with rise/fall skew (DCD) trim.
 * Same ports as cells/predrv.sch.
 *   rise delay = td0 + (code - 8) * tdcd/2,  fall delay = td0 - (code - 8) * tdcd/2
-*   (code = dcd3..dcd0; code 8 = no skew; rise - fall = (code - 8) * tdcd, about 1 ps a step)
+*   (code = dcd3..dcd0; code 8 = no skew; rise - fall = (code - 8) * tdcd, 1.5 ps a step at tt)
 *   en = 0 holds dout low.
 * Output: an ideal level behind rout, so the edge follows the load: with 600 fF of slice
-* inputs and 100 fF of wire, tau = 35 ps, 20-80 % = 49 ps (transistor view at tt: 58 ps rise, 70 ps fall; delay 230 ps).
+* inputs and 100 fF of wire, tau = 27 ps, 20-80 % = 37 ps (transistor view at tt, benches/predrv.sp:
+* 38 ps rise, 36 ps fall, delay 200 ps, DCD span 22.4 ps over codes 0..15).
 .subckt predrv din dcd3 dcd2 dcd1 dcd0 en dout vdd vss
-.param td0=205p tdcd=1.5p rout=50
+.param td0=181p tdcd=1.5p rout=38
 * rise and fall ramps, 1 V/ns from each input edge, held near 0.6 V (smooth clamp) so the
 * operating point is defined
 bup vss rup i = (v(din,vss) > 0.5*v(vdd,vss)) ? 1m*0.5*(1-tanh((v(rup,vss)-0.6)/0.01)) : -v(rup,vss)
@@ -23,4 +24,6 @@ bthf thf vss v = 1e9*({td0} - (v(code,vss)-8)*{tdcd}/2)
 bo no vss v = v(vdd,vss) * (v(en,vss) > 0.5*v(vdd,vss)) * ((v(din,vss) > 0.5*v(vdd,vss))
 +  ? 0.5*(1+tanh((v(rup,vss)-v(thr,vss))/0.5m)) : 0.5*(1-tanh((v(rdn,vss)-v(thf,vss))/0.5m)))
 ro no dout {rout}
+* din load of the transistor view (benches/predrv.sp, predrv_cin_ff at tt)
+cin din vss 13.5f
 .ends predrv

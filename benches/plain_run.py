@@ -70,10 +70,11 @@ def main():
             f".lib {NG}/models/cornerCAP.lib {c['cap']}",
             f".temp {c['temp']}",
             f".param vdd={c['vdd']}", f".param vddq={c['vdd']}"]
-    head += [f".param {p}" for p in a.param]
     head += [f".include {p}" for p in cells]
     with open(os.path.join(run, "run.sp"), "w") as f:
-        f.write("\n".join(head) + "\n" + body)
+        # deck parameters given here go last, so they override the deck's own defaults
+        tail = "".join(f".param {p}\n" for p in a.param)
+        f.write("\n".join(head) + "\n" + body.replace("\n.end\n", "\n" + tail + ".end\n"))
     env = dict(os.environ, SIGNOFF_DIR=run, SIGNOFF_CORNER=a.corner,
                SIGNOFF_VDD=str(c["vdd"]), SIGNOFF_TEMP=str(c["temp"]))
     with open(os.path.join(run, "run.log"), "w") as log:

@@ -2,13 +2,17 @@
 * din is a mux4-like edge (40 ps 0-100 %); dcd code stepped 0..15. Delays are din 50 % to
 * dout 50 %; skew = rise delay - fall delay. Prints predrv_delay_ps (mean of rise and fall at
 * code 8), predrv_edge_ps (worse 20-80 % edge at code 8), predrv_skew8_ps, dcd_span_ps
-* (skew at code 15 - skew at code 0), dcd_step_max_ps and dcd_step_min_ps (per code).
-* Limits (architecture, predrv row): edge <= 60 ps at ss_hot, span +-8 ps, about 1 ps a step.
+* (skew at code 15 - skew at code 0), dcd_step_max_ps and dcd_step_min_ps (per code),
+* predrv_cin_ff (charge into din over its rising edge / vdd) and, with en = 0 and din toggling,
+* predrv_off_mv (highest dout).
+* Limits (architecture, predrv row): edge <= 60 ps at ss_hot, span +-8 ps, about 1 ps a step;
+* din <= 15 fF; en = 0 holds dout low.
 .param code=8
 vdd vdd 0 {vdd}
 vss vss 0 0
 vin din 0 pulse(0 {vdd} 100p 40p 40p 460p 1n)
-ven en 0 {vdd}
+.param enable=1
+ven en 0 {vdd*enable}
 vd3 dcd3 0 {vdd*floor(code/8)}
 vd2 dcd2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vd1 dcd1 0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -78,5 +82,15 @@ echo "predrv_fall_delay_ps = $&df"
 echo "predrv_edge_ps = $&edge"
 echo "predrv_rise_edge_ps = $&er"
 echo "predrv_fall_edge_ps = $&ef"
+meas tran qin integ i(vin) from=90p to=250p
+let cin = -qin/vsup8*1e15
+echo "predrv_cin_ff = $&cin"
+* en = 0: dout held low while din toggles
+alterparam enable = 0
+reset
+run
+meas tran voff max v(dout) from=50p to=1.2n
+let off = voff*1e3
+echo "predrv_off_mv = $&off"
 .endc
 .end

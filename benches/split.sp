@@ -1,7 +1,8 @@
 * split: matched true/complement split of the mux4 phases (F5) and out/outp lock (F6).
 * All trims at code 0. For each phase k, the crossing of ct_k (true) against cb_k (complement)
-* at both edges in the second period; tc_skew_ps is the worst |t(ct) - t(cb)|. Main and post
-* data are equal (1,1,0,1 for bits 0..3), so out and outp should cross together:
+* at both edges in the second period; tc_skew_ps is the worst |t(ct) - t(cb)|. mux4 serialises
+* the inverted post bits (outp = OR(NOT p_k AND W_k)): with p = NOT q (q = 1,1,0,1 for bits 0..3)
+* out and outp carry the same bits and should cross together:
 * post_skew_ps is the worst |t(outp) - t(out)| over the two edges of the second period;
 * mux_delay_ps is c3 (50 %) to out rising (50 %) with trim code 0, mux_fall_delay_ps c2 to out
 * falling, mux_dcd_ps their difference (the predriver's DCD trim spans only +-8 ps).
@@ -14,8 +15,8 @@ vc2 c2 0 pulse(0 {vdd} 1000p 30p 30p 970p 2n)
 vc3 c3 0 pulse(0 {vdd} 1500p 30p 30p 970p 2n)
 ven en 0 {vdd}
 vhi hi 0 {vdd}
-* q3 q2 q1 q0 = p3 p2 p1 p0 = 1 0 1 1: out rises in W_3, falls at the start of W_2
-xdut hi vss hi hi  hi vss hi hi  c0 c1 c2 c3
+* q3 q2 q1 q0 = 1 0 1 1, p3 p2 p1 p0 = 0 1 0 0: out and outp rise in W_3, fall at the start of W_2
+xdut hi vss hi hi  vss hi vss vss  c0 c1 c2 c3
 + vss vss vss vss vss vss  vss vss vss vss vss vss
 + vss vss vss vss vss vss  vss vss vss vss vss vss  en out outp vdd vss mux4
 cl1 out 0 15f
