@@ -9,7 +9,7 @@ Gigdq lane: PRBS7 at 2.0 Gb/s from the 8:4 stage through the channel into the sl
 *   ffe: the FFE code that opens the tt eye most (README, FFE sweep)
 *   dly: launch delay code (reset value, centres the sampling point at tt)
 *   dcd: predriver DCD trim at mid-scale; QEC trims at 0
-.param zq_pu=16 zq_pd=16 ffe=0 dly=0 dcd=8
+.param zq_pu=16 zq_pd=16 ffe=4 dly=18 dcd=8
 .func bit(n,k) {floor(n/pow(2,k)) - 2*floor(n/pow(2,k+1))}
 
 .include $ROOT/spice/sst_drv.spice
@@ -105,7 +105,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata lane.dat v(dq_rx) v(dqs_rx) v(qr) v(qf) v(dqs_t) v(dqs_c) v(ld) v(dq_tx) v(dqs_tx) v(vref)
-meas tran vsupply avg v(vdd_tx)
 echo "lane_sim_done = 1"
 .endc
 .end

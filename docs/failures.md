@@ -51,6 +51,51 @@ of each block's section.
   390 fF and pin about 190 fF at ffe 7, so the two predrivers would skew. Fix: a dummy gate and a
   MOS capacitor on the unselected input, so both see the same load at every code.
 
+## Quarter-rate mux and predriver (mux4, dqs_mux, trimph, predrv)
+- **Split latched.** Cross-coupled aligners on the split's middle nodes acted as a latch: 30 ps a
+  stage and 8 to 27 ps of skew. Fix: only weak aligners on the outputs.
+- **Split skew depended on the data.** The phase device's load in the window stack changed with
+  the data bit (about 4 ps). Fix, first pass: data at the top of the stack.
+- **Trim range against step.** With an NMOS gate capacitor the delay a code varied about 2.2
+  times between ss_hot and ff_cold, too much for both limits. Fix: a PMOS gate capacitor to vdd,
+  which gives less capacitance at ss (ratio about 1.9).
+- **DCD trim steps of 10 to 20 ps.** The legs were too strong; long-L legs put 110 fF on the
+  trimmed node. Fix, first pass: a minimum device on the node and the long switch at the rail.
+- **Trim bench too slow and growing.** A 3.2 ns run a code took 20 s and its memory grew. Fix: the
+  first edge only (1.15 ns a code).
+- **Control-language traps.** `if k = 8` inside a loop never took effect; `let mono = smin > 0`
+  printed smin. Fix: the benches restructured (`eq`, `gt` written out; vectors echoed before a
+  later run replaces the plot).
+- **Behavioural views with no operating point.** Floating ramp nodes. Fix: a smooth clamp and a
+  1 Gohm leak.
+- **mux4 out fell 65 to 90 ps later than it rose.** The fall came from a window closing, through
+  the NAND3's 1 um pull-up and a four-high NAND4 stack, and the path had about 9 stages (408 ps
+  at tt). Fix: tri-state windows driving out directly, so both edges are window openings driven
+  by the matched ct/cb pair, and three stages taken out of the trimmed buffer: 247 ps at tt, rise
+  and fall within 2.1 ps (12.5 and 16.4 ps at ss_hot and ff_cold, still open).
+- **A tri-state version with an output inverter still took 379 ps.** A slow node ahead of the
+  output inverter. Fix: out driven directly, data inverted at the static inputs.
+- **Split skew swung from -14 to +24 ps** as the pass gate of the ct path went from 1.0/2.0 to
+  0.6/1.2 um. Fix: 1.1/2.2 um, centred at tt.
+- **True/complement skew 7 to 9 ps whatever the drivers** (open, signoff/pending). Cause: the phase
+  device nearest out has its drain on out, so its gate load depends on out's level and on the
+  Miller charge when out switches. Stronger aligners (4x) and output stages (2.7x) only reached
+  7 ps. A stack with the opening phase device at the rail and the data device at out gives
+  data-independent loads (2.2 to 3.1 ps in a scratch run) but costs 45 ps of delay and upsets
+  the rise/fall balance; not adopted yet.
+- **predrv slow, slow edges, 10.5 ps skew at the mid DCD code.** Stage ratios far from fan-out 3,
+  a 3:1 P/N output, a weak NAND pull-up and trim legs on a signal node. Fix: four stages at
+  fan-out 3 to a 64/128 um output, the DCD trim in stage 2's rail paths (static gates, no signal
+  load), the din pair's N:P set for zero skew at code 8: 200 ps and 38 ps edges at tt, skew
+  0.37 ps at code 8.
+- **DCD span fell from 23 to 17 ps with the finger count of one device.** The base pull-up as one
+  28.8 um finger and as four behave differently. Fix: retuned with the four-finger device; a
+  layout sensitivity to keep.
+- **Uneven DCD steps (1.1 to 2.1 ps).** The rail-path trim goes as 1/G and the two sides were
+  unbalanced. Fix: base devices of about 20 switch units on both sides, so the curvatures cancel.
+- **Trim range 31.8 ps at ff_cold after the driver change.** The capacitor unit had been sized at
+  ss_hot only. Fix: 0.70 um units (39.6 ps at ff_cold, 1.17 ps step at ss_hot).
+
 ## Clocking and the 8:4 stage (clkdiv, ser8to4, phase_dly, clkbuf)
 - **XSPICE defaults of 1 ns.** adc_bridge and d_dff default their own rise and fall delays to
   1 ns even when the gates' delays are set. Fix: every bridge and flop gets its delays in ps.
