@@ -119,6 +119,19 @@ of each block's section.
   (11.0 against 6.4 ps), so ff_cold reached 84 ps. Its base delay (275 ps at tt) also exceeded
   the strobe path it is set against. Fix: a 5-bit code dly[4:0] (architecture port changed,
   README says why) and a small base delay.
+- **phase_dly's code-0 delay was 200 to 233 ps at tt** with an input driver and three output
+  inverters around the RC. Cause: a fan-out-of-4 of about 40 ps and a restore stage slowed by a
+  slow RC input. Fix: the resistor driven from the phase net itself, two gate stages after the
+  RC node (104 ps at tt).
+- **Rise-delay steps 35 % below fall-delay steps.** 0.3 um unit switches made switch resistance
+  times unit capacitance about 60 ps, and the NMOS conducts differently with the bottom plate
+  above or below vss. Fix: 0.6 um of switch a unit capacitor.
+- **Duty about 1.5 % off at ss_hot** with P/N 2 restore and output stages. Fix: P/N 2.6.
+- **ff_cold range against ss_hot step pulled the unit size both ways** (178 ps range at 3.0 um,
+  12.2 ps step at 3.1 um). Fix: 3.05 um units (183 ps, 11.75 ps).
+- **clkdiv's c0-to-ld was 286 ps at ss_hot.** Two clock inverters, a pass gate and a driver in
+  the path. Fix: flop A's slave gate and master take c0 itself, a wider master NAND, slave gate
+  and ld driver (139 ps at ss_hot).
 
 ## DRAM-side receiver (odt60, dqs_rx, sa_slicer)
 - **Floating substrate net.** No operating point ("singular matrix at xodt.sub!"): the rppd
@@ -146,3 +159,10 @@ of each block's section.
 ## Lane bench
 - **A lane run grew to 1.2 GB and slowed to a crawl.** ngspice kept every node of two 1848-element
   channels at every time point. Fix: `.save` only the waveforms the post-processing reads.
+- **A lane meas failed under `.save`.** The deck measured v(vdd_tx), which `.save` no longer
+  kept, and signoff voids a run on any ngspice error. Fix: the measure removed (found by a
+  shortened signoff run of the lane before CI).
+- **The first transistor lane was error-prone (41 errors at tt).** The first mux4's 65 ps
+  rise/fall difference widened DQS to 590 ps high at the pad and put the falling-strobe slicer
+  228 ps off centre. Fix: the tri-state mux windows (DCD 2 ps at tt), then the launch code set
+  from the measured offsets; the lane is error-free at every corner (CI run).
