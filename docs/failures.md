@@ -166,3 +166,7 @@ of each block's section.
   rise/fall difference widened DQS to 590 ps high at the pad and put the falling-strobe slicer
   228 ps off centre. Fix: the tri-state mux windows (DCD 2 ps at tt), then the launch code set
   from the measured offsets; the lane is error-free at every corner (CI run).
+- **Scratch ngspice runs could not find the kit's models** (unknown psp103 model type, no
+  res_rppd). Cause: the kit's transistors and rppd are OSDI models that signoff loads through
+  its own start-up file. Fix: benches/plain_run.py writes a `.spiceinit` with the kit's `osdi`
+  lines into each plain run folder.
