@@ -13,7 +13,7 @@ Runs plain `ngspice -b` (no kit models) in build/channel/ and checks:
                       |difference| over every 5 ps sample after alignment, % of peak: <= 2 %
 With --speed it also times a 100 ns transient of chan3 alone (2 ps max step, one thread) and
 prints tran_100ns_s (information, not a pass/fail row: seconds depend on the machine).
-Writes docs/plots/channel_loss.png. Exit status 1 on any miss.
+Writes doc/plots/channel_loss.png. Exit status 1 on any miss.
 """
 import os
 import subprocess

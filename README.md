@@ -84,13 +84,13 @@ Bold figures miss; each is a row in `signoff/pending` with its cause. The mux an
 delays are well over the architecture's latency budget lines (80 and 150 ps); the latency row
 itself (3.5 ns) is still to be benched.
 
-![eye at tt](docs/plots/eye_tt.png) ![channel loss](docs/plots/channel_loss.png)
+![eye at tt](doc/plots/eye_tt.png) ![channel loss](doc/plots/channel_loss.png)
 
 
 ## Set-up: the two commands
 
 ```
-make lane    # the lane at tt through signoff's simulator, then docs/plots/eye_tt.png
+make lane    # the lane at tt through signoff's simulator, then doc/plots/eye_tt.png
 make test    # what CI runs: netlists, channel check, unit tests, signoff run, pending list
 ```
 
@@ -118,11 +118,11 @@ signed off).
 | `benches/` | ngspice decks, the lane's stimulus generator, PRBS7 checker and post-processing |
 | `signoff/` | `gigdq.toml` (cells, benches, the project's own rows), `gigdq.limits.toml` (copy of the locked limits), `pending` |
 | `tests/` | unit tests of the bench's PRBS7 checker; `run.sh`, what `make test` runs |
-| `docs/` | `failures.md` (design failures: what, cause, fix), `review.md` (review findings and their tests), `plots/` |
+| `doc/` | `failures.md` (design failures: what, cause, fix), `review.md` (review findings and their tests), `plots/` |
 
 Buses are written out MSB first as scalar ports (`d7 .. d0`, `t0_5 .. t0_0`). A slice's weight
 w is its instance multiplier (m = w); every device inside sst_slice keeps m = 1, because ngspice
-puts an X line's m in place of the kit devices' own (docs/failures.md).
+puts an X line's m in place of the kit devices' own (doc/failures.md).
 
 ## The lane bench
 
@@ -167,7 +167,7 @@ with eyes of 328.1 mV / 0.830 UI and 379.4 mV / 0.892 UI, slicers 90 / 109 and 4
 
 - **phase_dly has a 5-bit code, dly[4:0]** (architecture: 4 bits). With a 4-bit code a step of
   at most 12 ps at ss_hot caps the range there at 180 ps, and the delay a code varies 1.7 times
-  between ss_hot and ff_cold, so ff_cold reached only 84 ps (docs/failures.md). 31 steps allow
+  between ss_hot and ff_cold, so ff_cold reached only 84 ps (doc/failures.md). 31 steps allow
   a 2x spread. Its base delay is small (about 104 ps at tt) because the lane sets the launch
   delay against the strobe path (about 205 ps at tt), not above it.
 - **The post data reach the slices inverted.** mux4 serialises NOT p_k on outp (p_k = q_(k-1)
@@ -180,7 +180,7 @@ with eyes of 328.1 mV / 0.830 UI and 379.4 mV / 0.892 UI, slicers 90 / 109 and 4
 
 ## Parts to come, and the rules they carry
 
-These are listed in `signoff/pending`; the review findings that bear on them (docs/review.md)
+These are listed in `signoff/pending`; the review findings that bear on them (doc/review.md)
 are written into their descriptions here, so that the part is built to them.
 
 - **psdl** (pulse-shrinking line, shared by the replicas): 32 coarse taps of at least 32 ps at
