@@ -29,7 +29,7 @@ import fit_channel as fc  # noqa: E402
 
 BUILD = os.path.join(ROOT, "build", "channel")
 CHAN = os.path.join(HERE, "chan3.spice")
-PLOT = os.path.join(ROOT, "docs", "plots", "channel_loss.png")
+PLOT = os.path.join(ROOT, "doc", "plots", "channel_loss.png")
 
 S21_TOL_DB = 0.3      # reference |S21| at 1 GHz about -6.0 dB
 FIT_TOL_DB = 0.3      # SPICE against reference, to FIT_FMAX
