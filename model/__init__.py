@@ -1,0 +1,1 @@
+"""Gigdq model: `from model import gigdq_model as gm`."""

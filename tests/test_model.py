@@ -1,0 +1,200 @@
+"""The model (model/gigdq_model.py) against answers known from its equations and the synthetic
+record (model/fixtures/synthetic.json, made-up values)."""
+import copy
+import json
+import math
+import os
+
+import numpy as np
+import pytest
+from scipy.stats import norm
+
+from model import gigdq_model as gm
+
+FIXTURE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model", "fixtures",
+                       "synthetic.json")
+
+
+@pytest.fixture(scope="module")
+def rec():
+    with open(FIXTURE) as f:
+        return json.load(f)
+
+
+@pytest.fixture(scope="module")
+def c(rec):
+    return gm.Corner.load(rec)
+
+
+def test_fixture_is_named_synthetic(rec, c):
+    assert rec["synthetic"] is True and "SYNTHETIC" in rec["note"]
+    assert gm.Corner.load(FIXTURE).name == "tt"
+
+
+# ---------------------------------------------------------------- ZQ
+def first_flip(seq):
+    return next(i for i in range(1, len(seq)) if seq[i] != seq[i - 1])
+
+
+def test_zq_pu_flips_where_chord_crosses_960(rec):
+    r = copy.deepcopy(rec)
+    r["zq_cmp"]["offset_mv"] = 0.0
+    c0 = gm.Corner.load(r)
+    cross = int(np.argmax(np.array(r["slice"]["pu_chord_ohm"]) < 960.0))
+    for swap in (0, 1):
+        seq = [gm.zq_cmp(c0, "pu", p, 0, swap) ^ swap for p in range(32)]
+        assert first_flip(seq) == cross
+        assert seq[cross] == 1 and seq[cross - 1] == 0   # pu above the toggle reads "too high"
+
+
+def test_zq_pd_flips_where_pd_chord_crosses_pu_chord(rec):
+    r = copy.deepcopy(rec)
+    r["zq_cmp"]["offset_mv"] = 0.0
+    c0 = gm.Corner.load(r)
+    pu = 16
+    cross = int(np.argmax(np.array(r["slice"]["pd_chord_ohm"]) < r["slice"]["pu_chord_ohm"][pu]))
+    seq = [gm.zq_cmp(c0, "pd", pu, p, 0) for p in range(32)]
+    assert first_flip(seq) == cross
+    assert seq[cross - 1] == 1 and seq[cross] == 0       # pd below the toggle reads "too low"
+
+
+def test_zq_offset_moves_the_flip_and_swap_moves_it_back(rec):
+    flips = {}
+    for off in (0.0, 15.0):
+        r = copy.deepcopy(rec)
+        r["zq_cmp"]["offset_mv"] = off
+        cc = gm.Corner.load(r)
+        for swap in (0, 1):
+            flips[off, swap] = first_flip([gm.zq_cmp(cc, "pu", p, 0, swap) for p in range(32)])
+    assert flips[0.0, 0] == flips[0.0, 1]
+    assert flips[15.0, 0] > flips[0.0, 0] > flips[15.0, 1]   # +offset: later flip at swap 0
+    # the average of the two swapped codes lands within a code of the offset-free toggle
+    assert abs((flips[15.0, 0] + flips[15.0, 1]) / 2 - flips[0.0, 0]) <= 1
+
+
+def test_zq_bad_arguments(c):
+    for args in (("pu", 32, 0, 0), ("pu", 0, -1, 0), ("pu", 0, 0, 2), ("up", 0, 0, 0)):
+        with pytest.raises(ValueError):
+            gm.zq_cmp(c, *args)
+
+
+# ---------------------------------------------------------------- UI widths and the psdl
+def test_ui_widths_reproduce_the_equations(c, rec):
+    trims, d, skew = [3, 0, 17, 60], 5, [0.0, 30.0, -4.0, 2.5]
+    trim = rec["trim"]["delay_ps"]
+    for path in ("main", "replica"):
+        rise, fall = rec["edges"][path]["rise_ps"], rec["edges"][path]["fall_ps"]
+        hot = gm.ui_widths_ps(c, trims, d, skew, path=path, pol=+1)
+        cold = gm.ui_widths_ps(c, trims, d, skew, path=path, pol=-1)
+        for k in range(4):
+            j = (k + 1) % 4
+            want_hot = 500 + (skew[j] + trim[trims[j]] + fall[j][d]) - (skew[k] + trim[trims[k]] + rise[k][d])
+            want_cold = 500 + (skew[j] + trim[trims[j]] + rise[j][d]) - (skew[k] + trim[trims[k]] + fall[k][d])
+            assert hot[k] == pytest.approx(want_hot, abs=1e-9)
+            assert cold[k] == pytest.approx(want_cold, abs=1e-9)
+        assert sum(hot) == pytest.approx(2000.0 + sum(np.array(fall)[:, d] - np.array(rise)[:, d]))
+
+
+def test_dcd_shows_as_twice_the_rise_fall_difference(rec):
+    r = copy.deepcopy(rec)
+    diff = 6.0
+    for path in ("main", "replica"):
+        r["edges"][path]["rise_ps"] = [[100.0] * 16 for k in range(4)]
+        r["edges"][path]["fall_ps"] = [[100.0 + diff] * 16 for k in range(4)]
+    cc = gm.Corner.load(r)
+    hot = gm.ui_widths_ps(cc, [0] * 4, 8, [0] * 4, pol=+1)
+    cold = gm.ui_widths_ps(cc, [0] * 4, 8, [0] * 4, pol=-1)
+    for k in range(4):
+        assert hot[k] - cold[k] == pytest.approx(2 * diff)
+    w1010 = gm.ui_widths_1010_ps(cc, [0] * 4, 8, [0] * 4)
+    assert max(w1010) - min(w1010) == pytest.approx(2 * diff)
+    # swapped edges in the record give the opposite sign: rise and fall are not confused
+    for path in ("main", "replica"):
+        e = r["edges"][path]
+        e["rise_ps"], e["fall_ps"] = e["fall_ps"], e["rise_ps"]
+    sw = gm.Corner.load(r)
+    hot = gm.ui_widths_ps(sw, [0] * 4, 8, [0] * 4, pol=+1)
+    cold = gm.ui_widths_ps(sw, [0] * 4, 8, [0] * 4, pol=-1)
+    assert hot[0] - cold[0] == pytest.approx(-2 * diff)
+
+
+def test_skew_and_trim_move_neighbouring_uis(c):
+    base = gm.ui_widths_ps(c, [0] * 4, 8, [0] * 4)
+    late1 = gm.ui_widths_ps(c, [0] * 4, 8, [0, 30.0, 0, 0])
+    assert late1[0] - base[0] == pytest.approx(30.0) and late1[1] - base[1] == pytest.approx(-30.0)
+    trim1 = gm.ui_widths_ps(c, [0, 10, 0, 0], 8, [0] * 4)
+    step = c.trim_ps[10]
+    assert trim1[0] - base[0] == pytest.approx(step) and trim1[1] - base[1] == pytest.approx(-step)
+
+
+def test_psdl_count(c):
+    s, tap = c.stage_ps, c.tap_ps
+    assert gm.psdl_count(c, 5 * tap + 10.5 * s, 5) == 10
+    assert gm.psdl_count(c, 5 * tap + 10.0 * s, 5) == 9       # leaves stage 10 with no width
+    assert gm.psdl_count(c, 5 * tap - 1.0, 5) == 0
+    assert gm.psdl_count(c, 5 * tap + 500.0, 5) == 64
+    assert gm.psdl_count(c, 400.0, 10, pol=-1) == gm.psdl_count(c, 400.0, 10, pol=+1)
+    cr = gm.Corner.load(c.record, replica_offset_ps=(2 * s, -2 * s))
+    a = gm.psdl_count(cr, 5 * tap + 20.5 * s, 5, replica="A")
+    b = gm.psdl_count(cr, 5 * tap + 20.5 * s, 5, replica="B")
+    assert (a, b) == (22, 18)
+    for args in ((float("nan"), 5), (400.0, 32), (400.0, 5, 0), (400.0, 5, 1, "C")):
+        with pytest.raises(ValueError):
+            gm.psdl_count(c, *args)
+
+
+def test_psdl_note_names_its_source(c):
+    assert "architecture" in gm.psdl_note(c) and "2.25" in gm.psdl_note(c)
+
+
+# ---------------------------------------------------------------- bad records
+def broken(rec, path, value=KeyError):
+    r = copy.deepcopy(rec)
+    node = r
+    keys = path.split(".")
+    for k in keys[:-1]:
+        node = node[int(k)] if isinstance(node, list) else node[k]
+    last = int(keys[-1]) if isinstance(node, list) else keys[-1]
+    if value is KeyError:
+        del node[last]
+    else:
+        node[last] = value
+    return r
+
+
+@pytest.mark.parametrize("path,value,words", [
+    ("slice.pu_chord_ohm", KeyError, "slice.pu_chord_ohm"),
+    ("slice.pd_chord_ohm", [960.0] * 31, "shape"),
+    ("zq_cmp.offset_mv", float("nan"), "nan"),
+    ("zq_cmp.offset_mv", "3.5", "not a number"),
+    ("trim.delay_ps.5", float("nan"), "non-finite"),
+    ("trim.delay_ps.0", 1.0, "must be 0"),
+    ("edges.main.rise_ps.2", [1.0] * 15, "shape"),
+    ("edges.replica", KeyError, "edges.replica"),
+    ("psdl.stage_ps", 0.0, "above 0"),
+    ("pulse.hot.1", [0.1] * 5, "shape"),
+    ("pulse.xtalk", [[0.0] * 100], "shape"),
+    ("pulse.ui_ps", 502.0, "whole number"),
+    ("pulse.vref", 1.3, "between"),
+    ("codes.zq_pu", 32, "codes.zq_pu"),
+    ("codes", KeyError, "codes"),
+])
+def test_missing_or_garbled_input_fails(rec, path, value, words):
+    with pytest.raises(gm.ModelInputError, match=f"(?i){words}"):
+        gm.Corner.load(broken(rec, path, value))
+
+
+def test_swapped_signs_are_caught(rec):
+    r = copy.deepcopy(rec)
+    r["pulse"]["hot"], r["pulse"]["cold"] = r["pulse"]["cold"], r["pulse"]["hot"]
+    with pytest.raises(gm.ModelInputError, match="wrong sign"):
+        gm.Corner.load(r)
+
+
+def test_garbled_json_fails(tmp_path):
+    p = tmp_path / "rec.json"
+    p.write_text('{"corner": "tt", "vdd": 1.2,')
+    with pytest.raises(gm.ModelInputError, match="not valid JSON"):
+        gm.Corner.load(str(p))
+    with pytest.raises(gm.ModelInputError, match="cannot read"):
+        gm.Corner.load(str(tmp_path / "none.json"))
