@@ -1,0 +1,198 @@
+"""The logic's surroundings in cocotb: clkdiv's clocks (tb_gigdq.sv), the register port, and the
+analog blocks the training reads, answered by the model (model/gigdq_model.py):
+  zq_cmp  on each rise of zq_strobe: gm.zq_cmp at the side, codes and swap the logic drives
+  psdl    on each fall of psdl_clr: therm = 2^count - 1, count = gm.psdl_count of the pulse
+          the replicas send (rep_q one-hot with pol 0, one-cold with pol 1, replica psdl_sel)
+          at the trims, dcd and tap the logic drives, widths from gm.ui_widths_ps (path replica)
+A drive the logic gets wrong (a pattern that is neither one-hot nor one-cold for its pol) is
+kept in Lane.errors and fails the test that made it."""
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+
+import cocotb  # noqa: E402
+from cocotb.clock import Clock  # noqa: E402
+from cocotb.triggers import FallingEdge, RisingEdge, Timer, with_timeout  # noqa: E402
+from cocotb.triggers import SimTimeoutError  # noqa: E402
+
+from model import gigdq_model as gm  # noqa: E402
+
+# register map (rtl/README.md)
+A_MODE, A_CMD, A_STATUS = 0x00, 0x01, 0x02
+A_CODES = {"vref": 0x03, "ffe": 0x04, "dly": 0x05, "zq_pu": 0x06, "zq_pd": 0x07,
+           "t0": 0x08, "t1": 0x09, "t2": 0x0A, "t3": 0x0B, "dcd": 0x0C, "tap": 0x0D}
+A_PRBS_ERR, A_PRBS_CHK, A_QEC_INFO, A_DCD_INFO = 0x0E, 0x0F, 0x10, 0x11
+RESET_CODES = {"vref": 45, "ffe": 0, "dly": 18, "zq_pu": 16, "zq_pd": 16, "t0": 0, "t1": 0,
+               "t2": 0, "t3": 0, "dcd": 8, "tap": 16}
+MISSION, TRAINING, POWER_DOWN = 0, 1, 2
+CMD = {"zq": 0x01, "qec": 0x02, "dcd": 0x04}
+CMD_CHK_CLEAR, CMD_GEN_RESTART = 0x08, 0x10
+STATUS_BITS = ("busy", "zq_done", "zq_fail", "zq_fail_pd", "qec_done", "qec_fail_qec",
+               "dcd_done", "dcd_fail")
+CAUSES = {0: "none", 1: "clipped count", 2: "pass count spent", 3: "trim at 63",
+          4: "dcd at 0 or 15", 5: "dcd step count spent"}
+
+# time-outs from the RTL's parameters (gigdq_zq, gigdq_qec), in clk125 cycles
+READ_CYCLES = 2 + 8 + 1                         # clr, settle and two flops, take
+RANGE_READS = 7 * 4                             # 5 approximations and 2 comparisons, 4 UIs
+ZQ_LIMIT = 2 * 64 * 16 + 64                     # both sides at their step limit
+QEC_LIMIT = (4 * RANGE_READS + 127 * 16) * READ_CYCLES + 256
+DCD_LIMIT = (RANGE_READS + 18 * 32) * READ_CYCLES + 256
+LIMITS = {"zq": ZQ_LIMIT, "qec": QEC_LIMIT, "dcd": DCD_LIMIT}
+CLK125_NS = 8
+
+
+def onehot_index(q, pol):
+    """UI k of the replicas' pattern: rep_q = 1 << k (pol 0) or its complement (pol 1)."""
+    q = q if pol == 0 else (~q) & 0xF
+    return {1: 0, 2: 1, 4: 2, 8: 3}.get(q)
+
+
+class Lane:
+    """The logic with its clocks, register port and model-answered analog blocks."""
+
+    def __init__(self, dut, corner, skew_ps=(0.0, 0.0, 0.0, 0.0), cmp_stuck=None):
+        self.dut = dut
+        self.c = corner
+        self.skew = [float(s) for s in skew_ps]
+        self.cmp_stuck = cmp_stuck
+        self.errors = []
+        self.reads = 0
+        self.strobes = 0
+
+    # ------------------------------------------------------------ start, reset, clocks
+    async def start(self):
+        d = self.dut
+        d.rst_n.value = 1
+        d.reg_we.value = 0
+        d.reg_addr.value = 0
+        d.reg_wdata.value = 0
+        d.tx_word.value = 0
+        d.rx_word.value = 0
+        d.rx_valid.value = 0
+        d.zq_cmp.value = 0
+        d.therm.value = 0
+        Clock(d.c0, 2, unit="ns").start()
+        await Timer(3, unit="ns")
+        d.rst_n.value = 0
+        for _ in range(10):
+            await RisingEdge(d.c0)
+        await FallingEdge(d.c0)
+        d.rst_n.value = 1
+        cocotb.start_soon(self._zq())
+        cocotb.start_soon(self._psdl())
+        for _ in range(4):
+            await RisingEdge(d.clk125)
+
+    async def _zq(self):
+        d = self.dut
+        while True:
+            await RisingEdge(d.zq_strobe)
+            self.strobes += 1
+            if self.cmp_stuck is not None:
+                d.zq_cmp.value = self.cmp_stuck
+                continue
+            if not int(d.zq_en.value):
+                self.errors.append("zq_cmp strobed with zq_en low")
+                continue
+            side = "pd" if int(d.zq_side.value) else "pu"
+            d.zq_cmp.value = gm.zq_cmp(self.c, side, int(d.zq_pu.value), int(d.zq_pd.value),
+                                       int(d.zq_swap.value))
+
+    async def _psdl(self):
+        d = self.dut
+        while True:
+            await FallingEdge(d.psdl_clr)
+            self.reads += 1
+            if not int(d.qec_en.value):
+                self.errors.append("psdl released with qec_en low")
+                continue
+            pol = int(d.psdl_pol.value)
+            k = onehot_index(int(d.rep_q.value), pol)
+            if k is None:
+                self.errors.append(f"replica pattern {int(d.rep_q.value):04b} with pol {pol}")
+                continue
+            trims = [int(getattr(d, f"t{i}").value) for i in range(4)]
+            sign = -1 if pol else +1
+            w = gm.ui_widths_ps(self.c, trims, int(d.dcd.value), self.skew, "replica", sign)[k]
+            n = gm.psdl_count(self.c, w, int(d.tap.value), sign,
+                              "B" if int(d.psdl_sel.value) else "A")
+            d.therm.value = (1 << n) - 1
+            await RisingEdge(d.psdl_clr)
+            d.therm.value = 0
+
+    # ------------------------------------------------------------ register port
+    async def write(self, addr, value):
+        d = self.dut
+        await FallingEdge(d.clk125)
+        d.reg_we.value = 1
+        d.reg_addr.value = addr
+        d.reg_wdata.value = value
+        await FallingEdge(d.clk125)
+        d.reg_we.value = 0
+
+    async def read(self, addr):
+        d = self.dut
+        await FallingEdge(d.clk125)
+        d.reg_addr.value = addr
+        await Timer(1, unit="ns")
+        return int(d.reg_rdata.value)
+
+    async def codes(self):
+        return {name: await self.read(a) for name, a in A_CODES.items()}
+
+    async def status(self):
+        s = await self.read(A_STATUS)
+        st = {name: (s >> i) & 1 for i, name in enumerate(STATUS_BITS)}
+        st["cause"] = CAUSES.get((s >> 8) & 7, "unknown")
+        st["refused"] = (s >> 11) & 1
+        st["prbs_locked"] = (s >> 12) & 1
+        info = await self.read(A_QEC_INFO)
+        st["passes"] = info & 0x7F
+        st["spread"] = info >> 7
+        dsum = await self.read(A_DCD_INFO)
+        st["dsum"] = dsum - 0x10000 if dsum & 0x8000 else dsum
+        return st
+
+    async def set_mode(self, mode, prbs=True):
+        await self.write(A_MODE, mode | (4 if prbs else 0))
+
+    # ------------------------------------------------------------ training
+    async def train(self, step):
+        """Run one training step (zq, qec or dcd) in training mode; returns the clk125 cycles it
+        took. Raises AssertionError when the command is refused or the logic does not end
+        within the step's time-out."""
+        d = self.dut
+        await self.write(A_CMD, CMD[step])
+        t0 = cocotb.utils.get_sim_time("ns")
+        for _ in range(3):
+            await RisingEdge(d.clk125)
+        st = await self.status()
+        assert not st["refused"], f"{step}: command refused"
+        assert int(d.busy.value), f"{step}: the logic did not start"
+        try:
+            left = LIMITS[step] * CLK125_NS - (cocotb.utils.get_sim_time("ns") - t0)
+            await with_timeout(FallingEdge(d.busy), left, "ns")
+        except SimTimeoutError:
+            raise AssertionError(f"{step}: still busy after {LIMITS[step]} clk125 cycles") \
+                from None
+        return int((cocotb.utils.get_sim_time("ns") - t0) // CLK125_NS)
+
+    async def run(self, steps, regs=None):
+        """Write regs, train each step in training mode, return to mission; returns every code,
+        the status and the cycles each step took."""
+        for name, v in (regs or {}).items():
+            await self.write(A_CODES[name], int(v))
+        await self.set_mode(TRAINING)
+        cycles = {}
+        for step in steps:
+            cycles[step] = await self.train(step)
+        await self.set_mode(MISSION)
+        out = await self.codes()
+        out.update(await self.status())
+        out["cycles"] = cycles
+        assert not self.errors, "; ".join(self.errors[:5])
+        return out
