@@ -1,0 +1,26 @@
+latency: 8:4 load edge to the DQ pad crossing of a word's first bit, channel attached
+* Words from benches/latency_stim.inc: 0x00 x3, 0xFF x3, 0x00 x2; words 3 and 6 follow a run of
+* the opposite value (architecture, measurement definitions). ffe 0: with de-emphasis the level
+* ahead of the edge sits nearer mid-level and the crossing comes earlier, so ffe 0 bounds the
+* latency from above. benches/gigdq.py reads latency.dat: the ld rise that captures each word
+* (50 % VDD) to the first crossing of the pad's mid-level after it.
+.param zq_pu=16 zq_pd=16 dly=18 dcd=8 t0=0 t1=0 t2=0 t3=0
+.func bit(n,k) {floor(n/pow(2,k)) - 2*floor(n/pow(2,k+1))}
+.include $ROOT/spice/sst_drv.spice
+.include $ROOT/spice/tx_dq.spice
+.include $ROOT/channel/chan3.spice
+.include $ROOT/benches/latency_stim.inc
+.include $ROOT/benches/codes.inc
+.include $ROOT/benches/tx_fixture.inc
+
+.save v(dq_tx) v(ld)
+.tran 10p 31.5n
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata latency.dat v(dq_tx) v(ld)
+echo "latency_sim_done = 1"
+.endc
+.end
