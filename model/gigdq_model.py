@@ -1,14 +1,4 @@
-"""Gigdq model at one corner, from the measurement record (briefs/interfaces.md).
-
-    rec -> Corner.load
-    ZQ      zq_cmp          divider of the slices' chords against RZQ or the PU replica, offset, swap
-    QEC/DCD ui_widths_ps    UI widths from measured rise and fall edges (F8), trims, skews
-            psdl_count      fine stages a pulse outlasts after the coarse pre-shrink
-    eyes    pulse_ffe       FFE pulse from the ffe-0 pulses (linear driver)
-            pattern_eye     superposition over the lane's PRBS7 bits, the lane's fold
-            stat_eye        ISI and crosstalk PDFs, Gaussian RJ, width and height at a BER
-            pick_ffe        the code with the largest pattern-eye height x width
-"""
+"""Measurement record: one JSON a corner, written by benches/gigdq.py."""
 import json
 import math
 import os
@@ -153,6 +143,10 @@ class Corner:
         self.cold = _arr(rec, "pulse.cold", (4, self.hot.shape[1]))
         self.xtalk = _arr(rec, "pulse.xtalk", (2, None))
         self.t_flight = _num(rec, "pulse.t_flight_ps")
+        for i in range(2):
+            if abs(self.xtalk[i][0]) > 0.05:
+                raise ModelInputError(f"'pulse.xtalk[{i}]' starts at {self.xtalk[i][0]} V: it "
+                                      f"must be the victim's change from its quiet level")
         if self.hot.shape[1] < 2 * self.spu:
             raise ModelInputError(f"'pulse.hot' holds {self.hot.shape[1]} samples, under 2 UI")
         for k in range(4):
@@ -273,5 +267,289 @@ def psdl_count(c, width_ps, tap, pol=+1, replica="A"):
 
 
 def psdl_note(c):
-    return (f"psdl stage {c.stage_ps} ps, tap {c.tap_ps} ps, 64 stages, "
-            f"from: {c.psdl_source}")
+    return (f"psdl: 64 fine stages of {c.stage_ps} ps ({PSDL_STAGES * c.stage_ps:g} ps), "
+            f"coarse taps 0..31 of {c.tap_ps} ps; from: {c.psdl_source}")
+
+
+# ---------------------------------------------------------------- pulses
+def pulse_h(c, k):
+    """The part of phase k's response that the bit sets: h_k = (hot_k - cold_k) / 2 (equal to
+    hot_k for a linear driver; the mean of the two otherwise)."""
+    return 0.5 * (c.hot[k] - c.cold[k])
+
+
+def pulse_ffe(c, k, ffe):
+    """RX pad pulse of a 1 in UI k at FFE code P, from the ffe-0 pulses. At code P, P of the 24
+    slices drive the inverted previous bit:
+        pad[n] = ((24 - P) x[n] + P (1 - x[n-1])) / 24        (swing units)
+    so a 1 in UI k gives
+        p_k(t) = ((24 - P) h_k(t) - P h_k+1(t - UI)) / 24
+    about the level the background sets. Assumes the driver linear (the post slices' pulse is
+    the main slices' pulse of phase k+1, scaled by their share); model_check on transistors
+    measures what that costs. The array is one UI longer than the record's pulses."""
+    P = _check_code("ffe", ffe, N_FFE)
+    k = _check_code("k", k, 4)
+    n = c.hot.shape[1]
+    p = np.zeros(n + c.spu)
+    p[:n] += (N_SLICES - P) * pulse_h(c, k)
+    p[c.spu:] -= P * pulse_h(c, (k + 1) % 4)
+    return p / N_SLICES
+
+
+def xtalk_pulse(c, i):
+    """Victim RX pad, less its quiet level, for a one-UI 1 on aggressor i (t = 0 at the start
+    of that UI)."""
+    return c.xtalk[i]
+
+
+# ---------------------------------------------------------------- the pattern eye
+def lane_bits(nbits=None):
+    """The lane's victim bits and its two aggressors' bits (benches/lane_stim.py): PRBS7 from
+    the lane's seed, LSB first; the aggressors are the same PRBS7 at the lane's bit offsets."""
+    n = 8 * lane_stim.NWORDS if nbits is None else int(nbits)
+    full = prbs7(n + max(lane_stim.AGG_SHIFT), lane_stim.SEED)
+    return full[:n], [full[s:s + n] for s in lane_stim.AGG_SHIFT]
+
+
+def pattern_wave(c, bits, ffe, aggressors=None):
+    """RX pad waveform by superposition, bit n in UI n (phase n mod 4), t = 0 at bit 0's start:
+        v(t) = (v_lo + v_hi)/2 + 1/2 sum_n (2 x[n] - 1) p_(n mod 4)(t - n UI)
+               + sum_i sum_n a_i[n] xt_i(t - n UI)
+    with the bits before bit 0 at 0. Returns (t_ps, v)."""
+    bits = [int(b) for b in bits]
+    if not bits or any(b not in (0, 1) for b in bits):
+        raise ValueError("bits must be a non-empty list of 0 and 1")
+    p = [pulse_ffe(c, k, ffe) for k in range(4)]
+    pre = -(-len(p[0]) // c.spu)                     # zeros ahead: the pulse's length in UI
+    x = [0] * pre + bits
+    n_t = len(x) * c.spu + len(p[0])
+    v = np.full(n_t, 0.5 * (c.v_lo + c.v_hi))
+    for m, b in enumerate(x):
+        i = m * c.spu
+        v[i:i + len(p[0])] += 0.5 * (2 * b - 1) * p[(m - pre) % 4]
+    for i, agg in enumerate(aggressors or []):
+        xt = xtalk_pulse(c, i)
+        for m, a in enumerate([0] * pre + [int(b) for b in agg][:len(bits)]):
+            if a:
+                j = m * c.spu
+                seg = v[j:j + len(xt)]
+                seg += xt[:len(seg)]
+    t = (np.arange(n_t) - pre * c.spu) * c.dt
+    return t, v
+
+
+def _lane_fold_eye(c, t, v, bits):
+    """The lane's eye (benches/lane_post.py): fold from bit 16 on with the ideal bit clock,
+    the fold start scanned for the widest, then highest eye, then centred."""
+    labels = np.array(bits[FIRST_EYE_BIT:])
+    best = None
+    for t0 in np.arange(-c.ui, c.ui, 5.0):
+        tau, V = fold(t, v, t0, len(bits), FIRST_EYE_BIT, step=2.0)
+        width, height, span, _, _ = eye_of(tau, V, labels[:V.shape[0]], c.vref)
+        if best is None or (width, height) > best[0]:
+            best = ((width, height), t0, span)
+    if best is None or best[0][0] <= 0:
+        t0 = 0.0 if best is None else best[1]
+    else:
+        _, t0, span = best
+        tau, V = fold(t, v, t0, len(bits), FIRST_EYE_BIT, step=2.0)
+        t0 += 0.5 * (tau[span[0]] + tau[span[1]]) - c.ui / 2
+    tau, V = fold(t, v, t0, len(bits), FIRST_EYE_BIT, step=1.0)
+    if V.shape[0] == 0:
+        raise ValueError(f"{len(bits)} bits leave no bit after bit {FIRST_EYE_BIT} to fold")
+    lab = labels[:V.shape[0]]
+    width, height, span, upper, lower = eye_of(tau, V, lab, c.vref)
+    centre = 0.5 * (tau[span[0]] + tau[span[1]]) if width > 0 else c.ui / 2
+    return dict(width_ui=width / c.ui, height_mv=height * 1e3, t0_ps=float(t0),
+                centre_ps=float(centre), tau_ps=tau, upper=upper, lower=lower, rows=V.shape[0])
+
+
+def pattern_eye(c, bits=None, ffe=0, aggressors=True):
+    """The eye of the lane's bits by superposition: `bits` is a bit count (the lane's PRBS7) or
+    the victim's bits (then the aggressors are the lane's PRBS7 at its offsets, of that length);
+    aggressors True (the lane's), False, or the two aggressors' bit lists. Folded as the lane
+    folds (from bit 16, four UIs on one, ideal bit clock, Vref = the record's vref)."""
+    if bits is None or isinstance(bits, (int, np.integer)):
+        victim, aggs = lane_bits(bits)
+    else:
+        victim = [int(b) for b in bits]
+        _, aggs = lane_bits(len(victim))
+    if aggressors is False:
+        aggs = []
+    elif aggressors is not True:
+        aggs = [list(a) for a in aggressors]
+        if len(aggs) != 2:
+            raise ValueError("aggressors: True, False or two bit lists")
+    t, v = pattern_wave(c, victim, ffe, aggs)
+    eye = _lane_fold_eye(c, t, v, victim)
+    eye.update(ffe=int(ffe), bits=len(victim), aggressors=bool(aggs), vref=c.vref)
+    return eye
+
+
+def pick_ffe(c, bits=None):
+    """The FFE code with the largest pattern-eye height x width (lane's bits, aggressors on);
+    a closed eye scores 0; ties go to the lower code."""
+    best = None
+    for P in range(N_FFE):
+        e = pattern_eye(c, bits, P, aggressors=True)
+        score = max(e["height_mv"], 0.0) * e["width_ui"]
+        if best is None or score > best[0]:
+            best = (score, P)
+    return best[1]
+
+
+# ---------------------------------------------------------------- the statistical eye
+def _on_grid(p, dt, tau):
+    """p(tau), p sampled at 0, dt, 2 dt, ..., and 0 outside it (linear between samples)."""
+    return np.interp(tau, np.arange(len(p)) * dt, p, left=0.0, right=0.0)
+
+
+def _shift_rows(a, s):
+    """out[r, i] = a[r, i - s[r]], zero where i - s[r] falls outside."""
+    i = np.arange(a.shape[1])[None, :] - s[:, None]
+    ok = (i >= 0) & (i < a.shape[1])
+    return np.where(ok, np.take_along_axis(a, np.clip(i, 0, a.shape[1] - 1), axis=1), 0.0)
+
+
+def _sum_pdf(values, dv):
+    """PDF of a sum of independent two-point terms {lo, hi} (probability 1/2 each), one PDF a
+    row: the convolution of the terms' PDFs on a grid of dv (each term rounded to it).
+    values: list of (lo, hi) arrays, one value a row. Returns (pdf, base): row r holds
+    P(sum = (base[r] + i) dv) in column i."""
+    terms = [(np.rint(lo / dv).astype(int), np.rint(hi / dv).astype(int)) for lo, hi in values]
+    terms.sort(key=lambda t: np.abs(t[1] - t[0]).max())     # small first: the support grows late
+    n_rows = len(terms[0][0]) if terms else 1
+    width = 1 + sum(int(np.abs(hi - lo).max()) for lo, hi in terms)
+    pdf = np.zeros((n_rows, width))
+    pdf[:, 0] = 1.0
+    base = np.zeros(n_rows, dtype=int)
+    occ = 1                                                   # columns in use so far
+    for lo, hi in terms:
+        base += np.minimum(lo, hi)
+        d = np.abs(hi - lo)
+        if d.max() == 0:
+            continue
+        n = occ + int(d.max())
+        pdf[:, :n] = 0.5 * (pdf[:, :n] + _shift_rows(pdf[:, :n], d))
+        occ = n
+    return pdf[:, :occ], base
+
+
+def _runs(ok):
+    """(start, end) of the longest run of True, or None."""
+    best, cur, start = None, 0, 0
+    for i, g in enumerate(ok):
+        if g:
+            if cur == 0:
+                start = i
+            cur += 1
+            if best is None or cur > best[1] - best[0] + 1:
+                best = (start, i)
+        else:
+            cur = 0
+    return best
+
+
+def stat_eye(c, ffe=0, rj_ps=5.0, ber=1e-12, aggressors=True, dv_mv=0.25, step_ps=1.0):
+    """Statistical eye at FFE code P, an estimate. At sampling instant tau of a bit in phase k
+    (tau from the start of its UI), with independent, equally likely bits:
+        v = (v_lo + v_hi)/2 +- 1/2 p_k(tau) + ISI + XT
+        ISI = sum_(j != 0) 1/2 d_j p_(k-j)(tau + j UI),   d_j = +-1       (victim's other bits)
+        XT  = sum_i sum_j a_ij xt_i(tau + j UI),            a_ij = 0 or 1  (aggressors)
+    The ISI PDF is the convolution of the two-point PDFs {+-c_j/2} of the cursors, the crosstalk
+    PDF that of {0, x_ij}; on a dv grid (each cursor rounded to it). Errors at threshold v:
+        BER_k(tau, v) = 1/2 P(v_1 < v) + 1/2 P(v_0 > v)
+    averaged over the four phases (the fold holds them equally). Random jitter moves the
+    sampling instant by a Gaussian of rj_ps rms:
+        BER(tau, v) = integral BER_0(tau - u, v) N(u; 0, rj) du.
+    width_ui: the longest tau interval with BER(tau, vref) <= ber; height_mv: the longest v
+    interval with BER <= ber at the best tau. Assumes the driver linear (pulse_ffe), the
+    bits independent (PRBS7 is not, over 7 bits), crosstalk as measured on its two aggressors,
+    and RJ as the only jitter beyond the pulses' own edges."""
+    if not (rj_ps >= 0 and math.isfinite(rj_ps)) or not 0 < ber < 0.5:
+        raise ValueError(f"rj_ps must be >= 0 and ber in (0, 0.5): {rj_ps}, {ber}")
+    p = [pulse_ffe(c, k, ffe) for k in range(4)]
+    xts = [xtalk_pulse(c, i) for i in range(2)] if aggressors else []
+    dv = dv_mv * 1e-3
+    ui = c.ui
+    t_pk = float(np.argmax(np.mean(p, axis=0))) * c.dt
+    tau = np.arange(t_pk - ui, t_pk + ui + step_ps / 2, step_ps)
+    n_tau = len(tau)
+    span = len(p[0]) * c.dt
+    j_isi = [j for j in range(-int(span // ui) - 3, int(span // ui) + 3) if j != 0]
+    v_mid = 0.5 * (c.v_lo + c.v_hi)
+    v_grid = np.arange(c.v_lo - 0.1, c.v_hi + 0.1, 0.5e-3)
+
+    ber0_v = np.zeros((n_tau, len(v_grid)))
+    ber0_ref = np.zeros(n_tau)
+    for k in range(4):
+        main = _on_grid(p[k], c.dt, tau)
+        isi = [_on_grid(p[(k - j) % 4], c.dt, tau + j * ui) for j in j_isi]
+        xtc = [_on_grid(x, c.dt, tau + j * ui) for x in xts
+               for j in range(-1, int(len(x) * c.dt // ui) + 2)]
+        isi = [a for a in isi if np.abs(a).max() > 0]
+        xtc = [a for a in xtc if np.abs(a).max() > 0]
+        pdf, base = _sum_pdf([(-0.5 * a, 0.5 * a) for a in isi]      # ISI
+                             + [(0.0 * a, a) for a in xtc], dv)           # crosstalk
+        occ = pdf.shape[1]
+        below = np.concatenate([np.zeros((n_tau, 1)), np.cumsum(pdf, axis=1)], axis=1)
+        above = np.concatenate([np.cumsum(pdf[:, ::-1], axis=1)[:, ::-1],
+                                np.zeros((n_tau, 1))], axis=1)
+
+        def p_below(x):                             # P(noise < x), x per row and column
+            i = np.ceil(x / dv - base[:, None] - 1e-9).astype(int)
+            return np.take_along_axis(below, np.clip(i, 0, occ), axis=1)
+
+        def p_above(x):                             # P(noise > x)
+            i = np.floor(x / dv - base[:, None] + 1e-9).astype(int) + 1
+            return np.take_along_axis(above, np.clip(i, 0, occ), axis=1)
+
+        for vv, out in ((v_grid[None, :], ber0_v), (np.array([[c.vref]]), None)):
+            x1 = vv - v_mid - 0.5 * main[:, None]       # a 1 errs below v
+            x0 = vv - v_mid + 0.5 * main[:, None]       # a 0 errs above v
+            x1 = np.broadcast_to(x1, (n_tau, vv.shape[1]))
+            x0 = np.broadcast_to(x0, (n_tau, vv.shape[1]))
+            b = 0.5 * p_below(x1) + 0.5 * p_above(x0)
+            if out is None:
+                ber0_ref += b[:, 0] / 4
+            else:
+                out += b / 4
+
+    if rj_ps > 0:
+        ber_v = gaussian_filter1d(ber0_v, rj_ps / step_ps, axis=0, mode="nearest", truncate=12.0)
+        ber_ref = gaussian_filter1d(ber0_ref, rj_ps / step_ps, mode="nearest", truncate=12.0)
+    else:
+        ber_v, ber_ref = ber0_v, ber0_ref
+
+    run = _runs(ber_ref <= ber)
+    if run is None:
+        width, centre = 0.0, float("nan")
+    else:
+        def edge(i_in, i_out):                      # where BER crosses the target
+            if i_out < 0 or i_out >= n_tau:
+                return tau[i_in]
+            b_in, b_out = ber_ref[i_in], ber_ref[i_out]
+            if b_in > 1e-30:                        # a Gaussian tail: log BER near linear
+                f = math.log(ber / b_in) / math.log(b_out / b_in)
+            else:                                   # a step (no RJ)
+                f = (ber - b_in) / (b_out - b_in)
+            return tau[i_in] + f * (tau[i_out] - tau[i_in])
+
+        left, right = edge(run[0], run[0] - 1), edge(run[1], run[1] + 1)
+        width, centre = min(right - left, ui), 0.5 * (left + right)
+    ok = ber_v <= ber                               # longest v run at each tau
+    cur = np.zeros(n_tau, dtype=int)
+    longest = np.zeros(n_tau, dtype=int)
+    for col in ok.T:
+        cur = np.where(col, cur + 1, 0)
+        longest = np.maximum(longest, cur)
+    r = int(np.argmax(longest))
+    height = max(longest[r] - 1, 0) * (v_grid[1] - v_grid[0])
+    t_best = float(tau[r]) if longest[r] > 0 else float("nan")
+    return dict(width_ui=float(width / ui), height_mv=float(height * 1e3),
+                centre_ps=float(centre), height_at_ps=float(t_best), rj_ps=float(rj_ps),
+                ber=float(ber), ffe=int(ffe), aggressors=bool(xts), tau_ps=tau,
+                ber_vref=ber_ref,
+                note=(f"estimate: linear superposition of the ffe-0 pulses, independent bits, "
+                      f"RJ {rj_ps} ps rms Gaussian on the sampling instant, BER {ber:g} at "
+                      f"vref {c.vref} V"))

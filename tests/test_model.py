@@ -1,5 +1,3 @@
-"""The model (model/gigdq_model.py) against answers known from its equations and the synthetic
-record (model/fixtures/synthetic.json, made-up values)."""
 import copy
 import json
 import math
@@ -88,8 +86,9 @@ def test_ui_widths_reproduce_the_equations(c, rec):
         cold = gm.ui_widths_ps(c, trims, d, skew, path=path, pol=-1)
         for k in range(4):
             j = (k + 1) % 4
-            want_hot = 500 + (skew[j] + trim[trims[j]] + fall[j][d]) - (skew[k] + trim[trims[k]] + rise[k][d])
-            want_cold = 500 + (skew[j] + trim[trims[j]] + rise[j][d]) - (skew[k] + trim[trims[k]] + fall[k][d])
+            lk, lj = skew[k] + trim[trims[k]], skew[j] + trim[trims[j]]
+            want_hot = 500 + (lj + fall[j][d]) - (lk + rise[k][d])
+            want_cold = 500 + (lj + rise[j][d]) - (lk + fall[k][d])
             assert hot[k] == pytest.approx(want_hot, abs=1e-9)
             assert cold[k] == pytest.approx(want_cold, abs=1e-9)
         assert sum(hot) == pytest.approx(2000.0 + sum(np.array(fall)[:, d] - np.array(rise)[:, d]))
@@ -198,3 +197,136 @@ def test_garbled_json_fails(tmp_path):
         gm.Corner.load(str(p))
     with pytest.raises(gm.ModelInputError, match="cannot read"):
         gm.Corner.load(str(tmp_path / "none.json"))
+
+
+# ---------------------------------------------------------------- pulses and eyes
+def rect_corner(rec, post=0.0, xt=0.0):
+    """An ISI-free record: every pulse a one-UI rectangle of the full swing (plus a post cursor
+    of `post` x swing in the next UI), aggressor 1 a one-UI step of -xt volts, vref mid-swing."""
+    r = copy.deepcopy(rec)
+    p = r["pulse"]
+    swing = p["v_hi"] - p["v_lo"]
+    p["vref"] = 0.5 * (p["v_hi"] + p["v_lo"])
+    h = np.zeros(400)
+    h[:100] = swing
+    h[100:200] = post * swing
+    p["hot"], p["cold"] = [h.tolist()] * 4, [(-h).tolist()] * 4
+    x = np.zeros(400)
+    x[:100] = -xt
+    p["xtalk"] = [x.tolist(), [0.0] * 400]
+    return gm.Corner.load(r), swing
+
+
+def test_pulse_ffe_is_its_equation(c):
+    P = 5
+    for k in range(4):
+        h_k = 0.5 * (c.hot[k] - c.cold[k])
+        h_k1 = 0.5 * (c.hot[(k + 1) % 4] - c.cold[(k + 1) % 4])
+        want = np.zeros(len(h_k) + 100)
+        want[:len(h_k)] += (24 - P) / 24 * h_k
+        want[100:] -= P / 24 * h_k1
+        assert np.allclose(gm.pulse_ffe(c, k, P), want)
+    assert np.allclose(gm.pulse_ffe(c, 2, 0)[:c.hot.shape[1]], 0.5 * (c.hot[2] - c.cold[2]))
+
+
+@pytest.mark.parametrize("P", [0, 3, 7])
+def test_ffe_levels_are_the_slice_shares(rec, P):
+    cc, swing = rect_corner(rec)
+    lo, hi = rec["pulse"]["v_lo"], rec["pulse"]["v_hi"]
+    for level, bits in (((24 - P) / 24, [1] * 40), (P / 24, [0] * 40)):
+        t, v = gm.pattern_wave(cc, bits, P)
+        assert np.interp(30 * 500 + 250, t, v) == pytest.approx(lo + level * swing)
+    e = gm.pattern_eye(cc, None, P, aggressors=False)
+    assert e["height_mv"] == pytest.approx(1e3 * swing * (24 - 2 * P) / 24, abs=0.5)
+
+
+def test_isi_free_pulse_gives_the_full_eye(rec):
+    cc, swing = rect_corner(rec)
+    pe = gm.pattern_eye(cc, None, 0)
+    assert pe["height_mv"] == pytest.approx(1e3 * swing, abs=0.5)
+    assert pe["width_ui"] >= 0.995
+    se = gm.stat_eye(cc, 0, rj_ps=0.0)
+    assert se["height_mv"] == pytest.approx(1e3 * swing, abs=1.0)
+    assert se["width_ui"] >= 0.995
+    assert gm.pick_ffe(cc) == 0
+
+
+def test_twice_the_rj_narrows_the_width_by_the_expected_amount(rec):
+    cc, _ = rect_corner(rec)
+    ber = 1e-12
+    # ISI-free: BER(tau) = 1/2 Q(d / rj) at distance d outside the eye's edge, one edge a side,
+    # so each doubling of 5 ps rms takes 2 x 5 ps x Q^-1(2 ber) off the width
+    x = norm.isf(2 * ber)
+    w5 = gm.stat_eye(cc, 0, rj_ps=5.0, ber=ber)["width_ui"]
+    w10 = gm.stat_eye(cc, 0, rj_ps=10.0, ber=ber)["width_ui"]
+    assert w5 - w10 == pytest.approx(2 * 5.0 * x / 500.0, abs=0.002)
+    assert w5 == pytest.approx(1.0 - 2 * 5.0 * x / 500.0, abs=0.004)
+
+
+def test_peak_distortion_isi_and_crosstalk(rec):
+    post, xt = 0.25, 0.03
+    cc, swing = rect_corner(rec, post=post, xt=xt)
+    want = 1e3 * (swing * (1 - post) - xt)
+    assert gm.pattern_eye(cc, None, 0)["height_mv"] == pytest.approx(want, abs=0.5)
+    assert gm.stat_eye(cc, 0, rj_ps=0.0)["height_mv"] == pytest.approx(want, abs=1.0)
+    no_xt = 1e3 * swing * (1 - post)
+    pe = gm.pattern_eye(cc, None, 0, aggressors=False)
+    se = gm.stat_eye(cc, 0, rj_ps=0.0, aggressors=False)
+    assert pe["height_mv"] == pytest.approx(no_xt, abs=0.5)
+    assert se["height_mv"] == pytest.approx(no_xt, abs=1.0)
+
+
+@pytest.fixture(scope="module")
+def synthetic_eyes(c):
+    return [gm.pattern_eye(c, None, P) for P in range(8)]
+
+
+def test_stat_eye_holds_the_pattern_eye(c, synthetic_eyes):
+    for P in (0, 3):
+        pe = synthetic_eyes[P]
+        se0 = gm.stat_eye(c, P, rj_ps=0.0)
+        se5 = gm.stat_eye(c, P, rj_ps=5.0)
+        assert se0["height_mv"] <= pe["height_mv"] + 1.0
+        assert se0["width_ui"] <= pe["width_ui"] + 0.004
+        assert se5["width_ui"] < se0["width_ui"] and se5["height_mv"] <= se0["height_mv"]
+
+
+def test_pick_ffe_takes_the_largest_height_times_width(c, synthetic_eyes):
+    scores = [e["height_mv"] * e["width_ui"] for e in synthetic_eyes]
+    P = gm.pick_ffe(c)
+    assert scores[P] == max(scores) and 0 < P < 7     # the lossy synthetic channel wants some
+
+
+def test_lane_bits_are_the_lane_stimulus():
+    import lane_stim
+    v, (a1, a2) = gm.lane_bits()
+    assert v == lane_stim.victim_bits()
+    assert a1 == lane_stim.aggressor_bits(0) and a2 == lane_stim.aggressor_bits(1)
+
+
+def test_bad_bits_and_codes(c):
+    with pytest.raises(ValueError):
+        gm.pattern_eye(c, [0, 1, 2], 0)
+    with pytest.raises(ValueError):
+        gm.pattern_eye(c, 10, 0)              # no bit after bit 16 to fold
+    with pytest.raises(ValueError):
+        gm.pulse_ffe(c, 0, 8)
+    with pytest.raises(ValueError):
+        gm.stat_eye(c, 0, rj_ps=-1.0)
+
+
+def test_cli_prints_the_eyes(capsys):
+    from model.__main__ import main
+    assert main([FIXTURE, "--ffe", "3"]) == 0
+    out = capsys.readouterr().out
+    figs = dict(line.split(" = ") for line in out.splitlines() if not line.startswith("#"))
+    assert set(figs) >= {"eye_height_mv", "eye_width_ui", "eye_width_1e12_ui", "ffe"}
+    assert all(math.isfinite(float(v)) for v in figs.values())
+    assert "SYNTHETIC" in out and "estimate" in out and "architecture" in out
+
+
+def test_cli_fails_on_a_bad_record(tmp_path):
+    from model.__main__ import main
+    p = tmp_path / "bad.json"
+    p.write_text("{}")
+    assert main([str(p)]) == 2
