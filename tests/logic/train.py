@@ -7,7 +7,8 @@
 runs the RTL (rtl/) in Icarus through cocotb's runner, with the model (model/) answering zq_cmp
 and the psdl's count for the record, in workdir (its own build, so runs can go side by side).
 regs are written before training (names as in the returned dict); steps run in order, each a
-command in training mode, then the logic returns to mission. Returns every code the register
+command in training mode (none: the registers are only written and read back), then the logic
+returns to mission. Returns every code the register
 block holds (vref, ffe, dly, zq_pu, zq_pd, t0..t3, dcd, tap) with the status: zq_fail,
 qec_fail (QEC or DCD, as the architecture names it), dcd_fail, cause, passes, spread, dsum and
 the clk125 cycles each step took. A training that fails its calibration returns with its fail
@@ -32,7 +33,7 @@ def run_training(record_path, workdir, steps=("zq",), skew_ps=(0, 0, 0, 0), regs
     gm.Corner.load(record_path)                 # ModelInputError before any simulation
     steps = tuple(steps)
     bad = [s for s in steps if s not in STEPS]
-    if not steps or bad:
+    if bad:
         raise ValueError(f"steps must be drawn from {STEPS}, got {steps}")
     regs = dict(regs or {})
     bad = [n for n in regs if n not in CODE_NAMES]
@@ -62,7 +63,7 @@ def run_training(record_path, workdir, steps=("zq",), skew_ps=(0, 0, 0, 0), regs
     codes.update(zq_fail=out["zq_fail"], qec_fail=out["qec_fail_qec"] | out["dcd_fail"],
                  dcd_fail=out["dcd_fail"], cause=out["cause"], passes=out["passes"],
                  spread=out["spread"], dsum=out["dsum"], cycles=out["cycles"])
-    print(f"logic training {'+'.join(steps)} on {record_path} (Icarus, {workdir}): "
+    print(f"logic training {'+'.join(steps) or 'none (register write)'} on {record_path} (Icarus, {workdir}): "
           + ", ".join(f"{n} {codes[n]}" for n in CODE_NAMES)
           + f"; zq_fail {codes['zq_fail']}, qec_fail {codes['qec_fail']} ({codes['cause']})",
           flush=True)
