@@ -10,7 +10,7 @@ NETLISTS     := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 # xschem wants a user folder before a batch netlist; parallel runs keep undo in memory.
 XSCHEM       := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
-.PHONY: netlist channel channel-fit lane lane-mix test clean
+.PHONY: netlist channel channel-fit lane lane-mix logic logic-unit test clean
 netlist: $(NETLISTS)
 
 build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym) xschemrc
@@ -44,6 +44,12 @@ lane-mix: netlist
 
 benches/lane_stim.inc: benches/lane_stim.py benches/prbs.py
 	$(PYTHON) benches/lane_stim.py
+
+# ---- the logic: its cocotb suite against the model, and its reset and Yosys tests
+logic:
+	$(PYTHON) benches/logic.py
+logic-unit:
+	$(PYTHON) -m pytest -q tests/logic
 
 # ---- everything CI runs (README: make test)
 test: netlist

@@ -170,3 +170,13 @@ of each block's section.
   res_rppd). Cause: the kit's transistors and rppd are OSDI models that signoff loads through
   its own start-up file. Fix: benches/plain_run.py writes a `.spiceinit` with the kit's `osdi`
   lines into each plain run folder.
+
+## Logic (rtl/)
+- **Every output X after reset.** The asynchronous reset held low from time 0 gave no reset edge
+  in Icarus. Fix: the benches drive rst_n high, then low, then high.
+- **A trim wrapped from 64 to 0** when the QEC pass shifted the codes so that the smallest is 0.
+  Cause: 6-bit arithmetic on a code plus a step. Fix: 8-bit signed arithmetic, clipped, and a
+  trim at 63 sets qec_fail (F9).
+- **cocotb's runner replaced PYTHONPATH** with the caller's `sys.path`, so the model was not
+  found inside the simulation. Fix: the runner is given the project root explicitly
+  (tests/logic/sim.py).
