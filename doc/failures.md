@@ -178,5 +178,5 @@ of each block's section.
   Cause: 6-bit arithmetic on a code plus a step. Fix: 8-bit signed arithmetic, clipped, and a
   trim at 63 sets qec_fail (F9).
 - **cocotb's runner replaced PYTHONPATH** with the caller's `sys.path`, so the model was not
-  found inside the simulation. Fix: the runner is given the project root explicitly
-  (tests/logic/sim.py).
+  found inside the simulation. Fix: the project root and tests/logic go on this process's
+  `sys.path`, which the runner hands on (tests/logic/sim.py).
