@@ -486,7 +486,7 @@ def stat_eye(c, ffe=0, rj_ps=5.0, ber=1e-12, aggressors=True, dv_mv=0.25, step_p
         main = _on_grid(p[k], c.dt, tau)
         isi = [_on_grid(p[(k - j) % 4], c.dt, tau + j * ui) for j in j_isi]
         xtc = [_on_grid(x, c.dt, tau + j * ui) for x in xts
-               for j in range(-1, int(len(x) * c.dt // ui) + 2)]
+               for j in range(-3, int(len(x) * c.dt // ui) + 2)]
         isi = [a for a in isi if np.abs(a).max() > 0]
         xtc = [a for a in xtc if np.abs(a).max() > 0]
         pdf, base = _sum_pdf([(-0.5 * a, 0.5 * a) for a in isi]      # ISI
