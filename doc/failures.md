@@ -180,3 +180,13 @@ of each block's section.
 - **cocotb's runner replaced PYTHONPATH** with the caller's `sys.path`, so the model was not
   found inside the simulation. Fix: the project root and tests/logic go on this process's
   `sys.path`, which the runner hands on (tests/logic/sim.py).
+
+## Model (model/)
+- **Crosstalk lifted by its own height.** The first statistical eye subtracted a crosstalk
+  pulse's first sample as its baseline, so a pulse that starts at t = 0 read high; the
+  peak-distortion known-answer test caught it (446 against 506 mV). Fix: the record's crosstalk
+  is the victim's change from its quiet level (the orchestrator subtracts the quiet level).
+- **A crosstalk spike cut at t = 0.** With t = 0 at the victim pulse's arrival, the aggressors'
+  far-end crosstalk (launched about 50 ps earlier by the bench timing) began before the window and
+  its first sample was its peak. Fix: t = 0 one UI ahead of the first 1's arrival (2 % of its
+  peak) for every pulse of the record.
