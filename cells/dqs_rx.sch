@@ -73,17 +73,18 @@ C {devices/lab_wire.sym} 150 -90 0 0 {name=l3 sig_type=std_logic lab=st}
 T {MT1: tail, m = 12: 12 x 100 uA; the pair's
 current is what the mirrors hand on, so it
 sets the slew of oa and ob into the inverters} 290 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 30 -150 0 0 {name=M1P l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 30 -150 0 0 {name=M1P l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 50 -150 110 -150 {lab=vss}
 C {devices/lab_pin.sym} 110 -150 0 1 {name=l4 sig_type=std_logic lab=vss}
 N -150 -150 10 -150 {lab=pad}
-C {sg13g2_pr/sg13_lv_nmos.sym} 470 -150 0 1 {name=M1R l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 470 -150 0 1 {name=M1R l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 450 -150 390 -150 {lab=vss}
 C {devices/lab_pin.sym} 390 -150 0 0 {name=l5 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 490 -150 0 1 {name=l16 sig_type=std_logic lab=vref}
-T {M1P, M1R: input pair, 16u in 4 fingers:
-fully steered by the +-0.34 V pad swing
-at ss_hot; short L for speed} 100 -290 0 0 0.2 0.2 {}
+T {M1P, M1R: input pair, 32u in 8 fingers:
+half the overdrive of 16u, so the pad moves
+less past vref before the pair is steered
+(16u: 225 ps at ss_hot into the new slicers)} 100 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 30 -420 0 0 {name=MDN l=0.13u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 50 -420 50 -450 {lab=vddq}
 N 50 -450 50 -600 {lab=vddq}
@@ -214,10 +215,10 @@ C {devices/capa.sym} 1950 -310 2 0 {name=CWob m=1 value=2f}
 N 1950 -340 1950 -360 {lab=vss}
 C {devices/lab_pin.sym} 1950 -360 0 0 {name=l15 sig_type=std_logic lab=vss}
 T {CWxn, CWxp, CWoa, CWob: wire estimates} 1880 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2130 -420 0 0 {name=MIPt l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2130 -420 0 0 {name=MIPt l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2150 -420 2150 -450 {lab=vdd}
 N 2150 -450 2150 -680 {lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2130 -150 0 0 {name=MINt l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2130 -150 0 0 {name=MINt l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2150 -150 2150 -120 {lab=vss}
 N 2150 -120 2150 100 {lab=vss}
 N 2110 -420 2090 -420 {lab=ob}
@@ -226,10 +227,10 @@ N 2090 -280 2090 -150 {lab=ob}
 N 2090 -150 2110 -150 {lab=ob}
 N 2150 -390 2150 -350 {lab=dqs_t}
 N 2150 -350 2150 -180 {lab=dqs_t}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2330 -420 0 0 {name=MIPc l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2330 -420 0 0 {name=MIPc l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2350 -420 2350 -450 {lab=vdd}
 N 2350 -450 2350 -680 {lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2330 -150 0 0 {name=MINc l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2330 -150 0 0 {name=MINc l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2350 -150 2350 -120 {lab=vss}
 N 2350 -120 2350 100 {lab=vss}
 N 2310 -420 2290 -420 {lab=oa}
@@ -239,9 +240,10 @@ N 2290 -150 2310 -150 {lab=oa}
 N 2350 -390 2350 -300 {lab=dqs_c}
 N 2350 -300 2350 -180 {lab=dqs_c}
 T {MIPt, MINt, MIPc, MINc: output
-inverters, 6u / 3u: a slicer clock
-(about 20 fF) plus 20 fF of wire;
-P = 2 N for equal edges} 2370 -100 0 0 0.2 0.2 {}
+inverters, 12u / 6u in 2 fingers: a
+slicer clock (40u of gate, about 55 fF)
+plus 20 fF of wire; P = 2 N for
+equal edges} 2370 -100 0 0 0.2 0.2 {}
 N 2150 -350 2540 -350 {lab=dqs_t}
 N 2350 -300 2600 -300 {lab=dqs_c}
 N 2600 -300 2740 -300 {lab=dqs_c}
@@ -273,6 +275,6 @@ N 2540 -350 2800 -350 {lab=dqs_t}
 N 2800 -350 2950 -350 {lab=dqs_t}
 N 2740 -300 2950 -300 {lab=dqs_c}
 T {MXP0, MXN0, MXP1, MXN1: cross-coupled
-pair, half the output inverters
-(3u / 1.5u): dqs_t and dqs_c cross
-together} 2830 -90 0 0 0.2 0.2 {}
+pair, 3u / 1.5u: pulls dqs_t and dqs_c
+to cross together; 6u / 3u aligns them
+better (7.6 ps) but adds 12 ps} 2830 -90 0 0 0.2 0.2 {}

@@ -4,29 +4,29 @@ K {}
 V {}
 S {}
 E {}
-T {sa_slicer: StrongARM latch, evaluates on the clk rise, and a NAND SR latch that holds the decision} -800 -720 0 0 0.45 0.45 {}
-T {q = 1 when inp > inn at the clk rise; q and qb held through precharge (clk low, outp = outn = 1)} -800 -670 0 0 0.28 0.28 {}
+T {sa_slicer: StrongARM latch, evaluates on the clk rise, and an SR latch (drivers plus cut keepers) that holds the decision} -800 -720 0 0 0.45 0.45 {}
+T {q = 1 when inp > inn at the clk rise; q and qb held through precharge (clk low, outp = outn = 1, sn = sp = 0)} -800 -670 0 0 0.28 0.28 {}
 C {devices/ipin.sym} -800 -180 0 0 {name=p0 lab=inp}
 C {devices/ipin.sym} -800 -120 0 0 {name=p1 lab=inn}
 C {devices/ipin.sym} -800 -40 0 0 {name=p2 lab=clk}
-C {devices/opin.sym} 1760 -240 0 0 {name=p3 lab=q}
-C {devices/opin.sym} 2310 -240 0 0 {name=p4 lab=qb}
+C {devices/opin.sym} 1970 -320 0 0 {name=p3 lab=q}
+C {devices/opin.sym} 2720 -320 0 0 {name=p4 lab=qb}
 C {devices/iopin.sym} -800 -550 0 1 {name=p5 lab=vdd}
 C {devices/iopin.sym} -800 60 0 1 {name=p6 lab=vss}
-N -800 -550 2200 -550 {lab=vdd}
-N -800 60 2000 60 {lab=vss}
+N -800 -550 2550 -550 {lab=vdd}
+N -800 60 2550 60 {lab=vss}
 N -800 -180 -40 -180 {lab=inp}
 N -800 -40 160 -40 {lab=clk}
 T {StrongARM} -100 -620 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -620 -320 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -620 -320 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -600 -350 -600 -550 {lab=vdd}
 N -600 -320 -600 -350 {lab=vdd}
 N -600 -290 -600 -250 {lab=p1}
 N -600 -250 0 -250 {lab=p1}
 C {devices/lab_pin.sym} -640 -320 0 0 {name=l1 sig_type=std_logic lab=clk}
-T {M9: precharges p1 while clk is low,
-so no charge from the last decision} -790 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -320 -460 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M9: precharges p1 while clk is low, so no
+charge from the last decision; 2u, as M7} -790 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -320 -460 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -300 -490 -300 -550 {lab=vdd}
 N -300 -460 -300 -490 {lab=vdd}
 N -300 -430 -300 -400 {lab=outn}
@@ -34,15 +34,16 @@ N -300 -400 0 -400 {lab=outn}
 C {devices/lab_pin.sym} -340 -460 0 0 {name=l2 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} -300 -400 0 0 {name=l3 sig_type=std_logic lab=outn}
 T {M7: precharges outn to vdd
-while clk is low; 1u: half
-the latch PMOS, done in 460 ps} -250 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 20 -460 0 1 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+while clk is low; 2u: a third
+of the latch PMOS, done in the
+460 ps low half at ss_hot} -250 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 -460 0 1 {name=M5 l=0.2u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 0 -490 0 -550 {lab=vdd}
 N 0 -460 0 -490 {lab=vdd}
 N 0 -430 0 -400 {lab=outn}
 N 0 -400 0 -375 {lab=outn}
 N 0 -375 0 -350 {lab=outn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 -320 0 1 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 -320 0 1 {name=M3 l=0.2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 0 -320 -80 -320 {lab=vss}
 C {devices/lab_pin.sym} -80 -320 0 0 {name=l4 sig_type=std_logic lab=vss}
 N 0 -290 0 -250 {lab=p1}
@@ -51,29 +52,31 @@ N 40 -460 40 -385 {lab=outp}
 N 40 -385 40 -320 {lab=outp}
 N 40 -385 400 -385 {lab=outp}
 N 0 -375 360 -375 {lab=outn}
-T {M5, M6: latch PMOS,
-regenerate the high side} 90 -520 0 0 0.2 0.2 {}
-T {M3, M4: latch NMOS, 2u;
-their offset is divided
-by the pair's gain} 100 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -180 0 0 {name=M1 l=0.3u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M5, M6: latch PMOS, 6u / 0.2u in 3
+fingers: regenerate the high side;
+W L 1.2 um2: 2.2 / 1.1 = 2 mV a device} 90 -520 0 0 0.2 0.2 {}
+T {M3, M4: latch NMOS, 8u / 0.2u in 4
+fingers: W L 1.6 um2, 3.1 mV a device;
+the pair divides it by little, so the
+2u / 0.13u first cut read 11.2 mV} 100 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -180 0 0 {name=M1 l=0.2u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 0 -180 50 -180 {lab=vss}
 C {devices/lab_pin.sym} 50 -180 0 1 {name=l5 sig_type=std_logic lab=vss}
 N 0 -150 0 -110 {lab=tl}
 N 0 -110 200 -110 {lab=tl}
 N 200 -110 400 -110 {lab=tl}
-T {M1, M2: input pair, W L = 3 um2;
-kit Avt 3.9 mV um a device:
-pair sigma 1.41 x 3.9 / sqrt 3 = 3.2 mV} -480 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 -40 0 0 {name=M0 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1, M2: input pair 32u / 0.2u in 16 fingers:
+W L 6.4 um2, 3.9 / sqrt 6.4 = 1.5 mV a device;
+L 0.2u: the kit's 2 nm L mismatch is 1 %} -480 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -40 0 0 {name=M0 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 200 -110 200 -70 {lab=tl}
 N 200 -40 200 -10 {lab=vss}
 N 200 -10 200 60 {lab=vss}
 C {devices/lab_wire.sym} 120 -110 0 0 {name=l6 sig_type=std_logic lab=tl}
-T {M0: clocked tail, 8u in 4 fingers:
-sets the integration current; wide
-so the pair sees the clk edge at once} 290 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 -460 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M0: clocked tail, 32u in 16 fingers:
+the integration current; 4x the first
+cut, so the latch takes over in 40 ps} 290 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -460 0 0 {name=M6 l=0.2u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 400 -490 400 -550 {lab=vdd}
 N 400 -460 400 -490 {lab=vdd}
 N 400 -430 400 -400 {lab=outp}
@@ -81,17 +84,17 @@ N 400 -400 400 -385 {lab=outp}
 N 400 -385 400 -350 {lab=outp}
 N 360 -460 360 -375 {lab=outn}
 N 360 -375 360 -320 {lab=outn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 -320 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -320 0 0 {name=M4 l=0.2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 400 -320 450 -320 {lab=vss}
 C {devices/lab_pin.sym} 450 -320 0 1 {name=l7 sig_type=std_logic lab=vss}
 N 400 -290 400 -250 {lab=p2}
 N 400 -250 400 -210 {lab=p2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -180 0 1 {name=M2 l=0.3u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -180 0 1 {name=M2 l=0.2u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 400 -180 350 -180 {lab=vss}
 C {devices/lab_pin.sym} 350 -180 0 0 {name=l8 sig_type=std_logic lab=vss}
 N 400 -150 400 -110 {lab=tl}
 C {devices/lab_pin.sym} 440 -180 0 1 {name=l9 sig_type=std_logic lab=inn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -460 0 1 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -460 0 1 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 700 -490 700 -550 {lab=vdd}
 N 700 -460 700 -490 {lab=vdd}
 N 700 -430 700 -400 {lab=outp}
@@ -100,92 +103,144 @@ C {devices/lab_pin.sym} 740 -460 0 1 {name=l10 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 700 -400 0 1 {name=l11 sig_type=std_logic lab=outp}
 T {M8: precharges outp,
 as M7} 800 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -320 0 1 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -320 0 1 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1000 -350 1000 -550 {lab=vdd}
 N 1000 -320 1000 -350 {lab=vdd}
 N 1000 -290 1000 -250 {lab=p2}
 N 1000 -250 400 -250 {lab=p2}
 C {devices/lab_pin.sym} 1040 -320 0 1 {name=l12 sig_type=std_logic lab=clk}
 T {M10: precharges p2, as M9} 780 -230 0 0 0.2 0.2 {}
-T {SR latch (two NAND2)} 1500 -620 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1430 -460 0 0 {name=MAP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1450 -490 1450 -550 {lab=vdd}
-N 1450 -460 1450 -490 {lab=vdd}
-N 1450 -430 1450 -400 {lab=q}
-N 1450 -400 1650 -400 {lab=q}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1670 -460 0 1 {name=MAP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1650 -490 1650 -550 {lab=vdd}
-N 1650 -460 1650 -490 {lab=vdd}
-N 1650 -430 1650 -400 {lab=q}
-C {devices/lab_pin.sym} 1690 -460 0 1 {name=l13 sig_type=std_logic lab=qb}
-N 1450 -400 1450 -350 {lab=q}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1430 -320 0 0 {name=MAN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1410 -320 0 0 {name=l14 sig_type=std_logic lab=qb}
-N 1450 -320 1500 -320 {lab=vss}
-C {devices/lab_pin.sym} 1500 -320 0 1 {name=l15 sig_type=std_logic lab=vss}
-N 1450 -290 1450 -210 {lab=xq}
-C {devices/lab_wire.sym} 1450 -250 3 0 {name=l25 sig_type=std_logic lab=xq}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1430 -180 0 0 {name=MAN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1450 -180 1450 -150 {lab=vss}
-N 1450 -150 1450 60 {lab=vss}
-N 1350 -460 1410 -460 {lab=outn}
-N 1350 -460 1350 -320 {lab=outn}
-N 1350 -320 1350 -180 {lab=outn}
-N 1350 -180 1410 -180 {lab=outn}
-N 1220 -320 1270 -320 {lab=outn}
-N 1270 -320 1350 -320 {lab=outn}
-C {devices/lab_pin.sym} 1220 -320 0 0 {name=l16 sig_type=std_logic lab=outn}
-C {devices/capa.sym} 1270 -290 0 0 {name=CWoutn m=1 value=1f}
+T {SR latch: drivers from outn and sp, keepers cut by the setting input} 1250 -640 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -460 0 0 {name=MIP2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1400 -460 1400 -490 {lab=vdd}
+N 1400 -490 1400 -550 {lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -180 0 0 {name=MIN2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1400 -180 1400 -150 {lab=vss}
+N 1400 -150 1400 60 {lab=vss}
+N 1340 -460 1360 -460 {lab=outp}
+N 1340 -460 1340 -320 {lab=outp}
+N 1340 -320 1340 -180 {lab=outp}
+N 1340 -180 1360 -180 {lab=outp}
+N 1220 -320 1270 -320 {lab=outp}
+N 1270 -320 1340 -320 {lab=outp}
+C {devices/lab_pin.sym} 1220 -320 0 0 {name=l30 sig_type=std_logic lab=outp}
+C {devices/capa.sym} 1270 -290 0 0 {name=CWoutp m=1 value=1f}
 N 1270 -260 1270 -240 {lab=vss}
-C {devices/lab_pin.sym} 1270 -240 0 0 {name=l17 sig_type=std_logic lab=vss}
-N 1650 -400 1650 -240 {lab=q}
-N 1650 -240 1700 -240 {lab=q}
-N 1700 -240 1760 -240 {lab=q}
-C {devices/capa.sym} 1700 -210 0 0 {name=CWq m=1 value=1f}
-N 1700 -180 1700 -160 {lab=vss}
-C {devices/lab_pin.sym} 1700 -160 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1980 -460 0 0 {name=MBP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2000 -490 2000 -550 {lab=vdd}
-N 2000 -460 2000 -490 {lab=vdd}
-N 2000 -430 2000 -400 {lab=qb}
-N 2000 -400 2200 -400 {lab=qb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2220 -460 0 1 {name=MBP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2200 -490 2200 -550 {lab=vdd}
-N 2200 -460 2200 -490 {lab=vdd}
-N 2200 -430 2200 -400 {lab=qb}
-C {devices/lab_pin.sym} 2240 -460 0 1 {name=l19 sig_type=std_logic lab=q}
-N 2000 -400 2000 -350 {lab=qb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -320 0 0 {name=MBN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1960 -320 0 0 {name=l20 sig_type=std_logic lab=q}
-N 2000 -320 2050 -320 {lab=vss}
-C {devices/lab_pin.sym} 2050 -320 0 1 {name=l21 sig_type=std_logic lab=vss}
-N 2000 -290 2000 -210 {lab=xqb}
-C {devices/lab_wire.sym} 2000 -250 3 0 {name=l26 sig_type=std_logic lab=xqb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -180 0 0 {name=MBN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2000 -180 2000 -150 {lab=vss}
-N 2000 -150 2000 60 {lab=vss}
-N 1900 -460 1960 -460 {lab=outp}
-N 1900 -460 1900 -320 {lab=outp}
-N 1900 -320 1900 -180 {lab=outp}
-N 1900 -180 1960 -180 {lab=outp}
-N 1770 -320 1820 -320 {lab=outp}
-N 1820 -320 1900 -320 {lab=outp}
-C {devices/lab_pin.sym} 1770 -320 0 0 {name=l22 sig_type=std_logic lab=outp}
-C {devices/capa.sym} 1820 -290 0 0 {name=CWoutp m=1 value=1f}
-N 1820 -260 1820 -240 {lab=vss}
-C {devices/lab_pin.sym} 1820 -240 0 1 {name=l23 sig_type=std_logic lab=vss}
-N 2200 -400 2200 -240 {lab=qb}
-N 2200 -240 2250 -240 {lab=qb}
-N 2250 -240 2310 -240 {lab=qb}
-C {devices/capa.sym} 2250 -210 0 0 {name=CWqb m=1 value=1f}
-N 2250 -180 2250 -160 {lab=vss}
-C {devices/lab_pin.sym} 2250 -160 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {MAP1, MBP1: set pull-up, 2u:
-one device from the latch to q} 1500 -120 0 0 0.2 0.2 {}
-T {MAP2, MBP2: hold pull-up, 0.5u:
-it only keeps the state} 1500 -80 0 0 0.2 0.2 {}
-T {MAN1, MBN1: series NMOS gated by the latch,
-at the bottom: source on vss, gate load
-the same in either held state} 1500 -40 0 0 0.2 0.2 {}
-T {MAN2, MBN2: series NMOS of the hold input, on top} 1500 10 0 0 0.2 0.2 {}
-T {CW: wire estimates} 1200 -200 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1270 -240 0 0 {name=l31 sig_type=std_logic lab=vss}
+N 1400 -430 1400 -300 {lab=sp}
+N 1400 -300 1400 -210 {lab=sp}
+N 1400 -300 1540 -300 {lab=sp}
+C {devices/lab_wire.sym} 1480 -300 0 0 {name=l32 sig_type=std_logic lab=sp}
+T {MIP2, MIN2: sp = NOT outp,
+3u / 0.8u: switches above
+mid-rail, early in the fall,
+yet below the 0.6 V dip that
+both sides make first} 1410 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -460 0 0 {name=MQP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1600 -460 1600 -490 {lab=vdd}
+N 1600 -490 1600 -550 {lab=vdd}
+C {devices/lab_pin.sym} 1560 -460 0 0 {name=l33 sig_type=std_logic lab=outn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 -180 0 0 {name=MQN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1600 -180 1600 -150 {lab=vss}
+N 1600 -150 1600 60 {lab=vss}
+N 1540 -300 1540 -180 {lab=sp}
+N 1540 -180 1560 -180 {lab=sp}
+N 1600 -430 1600 -320 {lab=q}
+N 1600 -320 1600 -210 {lab=q}
+T {MQP, MQN: 3u drivers,
+q up from outn, down
+from sp: one gate for
+each edge} 1610 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -480 0 0 {name=MQKP1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1800 -480 1800 -510 {lab=vdd}
+N 1800 -510 1800 -550 {lab=vdd}
+C {devices/lab_pin.sym} 1760 -480 0 0 {name=l34 sig_type=std_logic lab=qb}
+N 1800 -450 1800 -430 {lab=kq}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -400 0 0 {name=MQKP2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1800 -400 1870 -400 {lab=vdd}
+C {devices/lab_pin.sym} 1870 -400 0 1 {name=l35 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1760 -400 0 0 {name=l36 sig_type=std_logic lab=sp}
+N 1800 -370 1800 -320 {lab=q}
+N 1600 -320 1800 -320 {lab=q}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -270 0 0 {name=MQKN1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1800 -320 1800 -300 {lab=q}
+N 1800 -270 1870 -270 {lab=vss}
+C {devices/lab_pin.sym} 1870 -270 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1760 -270 0 0 {name=l38 sig_type=std_logic lab=qb}
+N 1800 -240 1800 -200 {lab=jq}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -170 0 0 {name=MQKN2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1800 -170 1800 -140 {lab=vss}
+N 1800 -140 1800 60 {lab=vss}
+C {devices/lab_pin.sym} 1760 -170 0 0 {name=l39 sig_type=std_logic lab=outn}
+N 1800 -320 1930 -320 {lab=q}
+N 1930 -320 1970 -320 {lab=q}
+C {devices/capa.sym} 1930 -290 0 0 {name=CWq m=1 value=1f}
+N 1930 -260 1930 -240 {lab=vss}
+C {devices/lab_pin.sym} 1930 -240 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {MQK: 0.2u keepers; each stack is
+cut by the input that sets q the
+other way (sp above, outn below),
+so a keeper never fights a driver} 1810 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2130 -460 0 0 {name=MIP1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2150 -460 2150 -490 {lab=vdd}
+N 2150 -490 2150 -550 {lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2130 -180 0 0 {name=MIN1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2150 -180 2150 -150 {lab=vss}
+N 2150 -150 2150 60 {lab=vss}
+N 2090 -460 2110 -460 {lab=outn}
+N 2090 -460 2090 -420 {lab=outn}
+N 2090 -420 2090 -180 {lab=outn}
+N 2090 -180 2110 -180 {lab=outn}
+N 1990 -420 2030 -420 {lab=outn}
+N 2030 -420 2090 -420 {lab=outn}
+C {devices/lab_pin.sym} 1990 -420 0 0 {name=l41 sig_type=std_logic lab=outn}
+C {devices/capa.sym} 2030 -390 0 0 {name=CWoutn m=1 value=1f}
+N 2030 -360 2030 -340 {lab=vss}
+C {devices/lab_pin.sym} 2030 -340 0 1 {name=l42 sig_type=std_logic lab=vss}
+N 2150 -430 2150 -300 {lab=sn}
+N 2150 -300 2150 -210 {lab=sn}
+N 2150 -300 2290 -300 {lab=sn}
+C {devices/lab_wire.sym} 2230 -300 0 0 {name=l43 sig_type=std_logic lab=sn}
+T {MIP1, MIN1:
+sn = NOT outn,
+as sp} 2160 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2330 -460 0 0 {name=MBP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2350 -460 2350 -490 {lab=vdd}
+N 2350 -490 2350 -550 {lab=vdd}
+C {devices/lab_pin.sym} 2310 -460 0 0 {name=l44 sig_type=std_logic lab=outp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2330 -180 0 0 {name=MBN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2350 -180 2350 -150 {lab=vss}
+N 2350 -150 2350 60 {lab=vss}
+N 2290 -300 2290 -180 {lab=sn}
+N 2290 -180 2310 -180 {lab=sn}
+N 2350 -430 2350 -320 {lab=qb}
+N 2350 -320 2350 -210 {lab=qb}
+T {MBP, MBN, MBK:
+the same for qb} 2360 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2530 -480 0 0 {name=MBKP1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2550 -480 2550 -510 {lab=vdd}
+N 2550 -510 2550 -550 {lab=vdd}
+C {devices/lab_pin.sym} 2510 -480 0 0 {name=l45 sig_type=std_logic lab=q}
+N 2550 -450 2550 -430 {lab=kqb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2530 -400 0 0 {name=MBKP2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2550 -400 2620 -400 {lab=vdd}
+C {devices/lab_pin.sym} 2620 -400 0 1 {name=l46 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2510 -400 0 0 {name=l47 sig_type=std_logic lab=sn}
+N 2550 -370 2550 -320 {lab=qb}
+N 2350 -320 2550 -320 {lab=qb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2530 -270 0 0 {name=MBKN1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2550 -320 2550 -300 {lab=qb}
+N 2550 -270 2620 -270 {lab=vss}
+C {devices/lab_pin.sym} 2620 -270 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2510 -270 0 0 {name=l49 sig_type=std_logic lab=q}
+N 2550 -240 2550 -200 {lab=jqb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2530 -170 0 0 {name=MBKN2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2550 -170 2550 -140 {lab=vss}
+N 2550 -140 2550 60 {lab=vss}
+C {devices/lab_pin.sym} 2510 -170 0 0 {name=l50 sig_type=std_logic lab=outp}
+N 2550 -320 2680 -320 {lab=qb}
+N 2680 -320 2720 -320 {lab=qb}
+C {devices/capa.sym} 2680 -290 0 0 {name=CWqb m=1 value=1f}
+N 2680 -260 2680 -240 {lab=vss}
+C {devices/lab_pin.sym} 2680 -240 0 1 {name=l51 sig_type=std_logic lab=vss}
+T {CW: wire estimates} 2620 -120 0 0 0.2 0.2 {}

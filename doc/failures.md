@@ -155,6 +155,45 @@ of each block's section.
   Fix: distinct names.
 - **dqs_rx and slicer still slow** (open, signoff/pending): dqs_rx 182 ps at tt and 231 ps at
   ss_hot against 120 ps; slicer 205 / 296 ps for 20 mV against 150 ps at ss_hot.
+- **The NAND SR latch cost 90 to 140 ps after the StrongARM.** With a flop-sized load on q, the
+  StrongARM's outn crossed VDD/2 84 ps after clk at tt and q 176 / 228 ps (rise / fall): q fell
+  only after qb had risen and then through the two-high NAND stack. Fix: q driven up by a PMOS on
+  outn and down by an NMOS on sp = NOT outp (and qb the same way round), with 0.2u keepers whose
+  stacks the setting input cuts, so no keeper fights a driver (scratch runs, plain ngspice, kit
+  models, build/h4/scr).
+- **A high-threshold sp inverter flipped q the wrong way first.** At 20 mV outn and outp both
+  dip to about 0.6 V before they part at ss_hot; a 3u / 0.3u inverter tripped on the losing side
+  as well, and q took 440 to 510 ps to settle. Fix: 3u / 0.8u, which switches below the dip.
+- **StrongARM regeneration slow at ss_hot (open).** After the pair has pulled p1 and p2 to ground
+  (40 ps), outn and outp sit near 0.55 to 0.6 V, where the latch NMOS and PMOS each have about
+  0.1 V of overdrive at 1.14 V: the difference grows 1.6 times in 20 ps (tau about 42 ps). A
+  larger latch PMOS (6u at 0.13u) was slower, larger tails (16u to 32u) saved 10 to 20 ps each.
+  Kept: tail 32u, pair 32u / 0.2u, latch 8u / 6u at 0.2u, precharge 2u. rx bench 2026-12-20
+  (build/h4/new_rx_{tt,ss,ff}): 20 mV resolved in 126.6 / 192.0 / 89.9 ps at tt / ss_hot /
+  ff_cold (first cut 205 / 296 / 150); ss_hot still misses 150 ps. Aperture 17.5 ps at tt.
+- **Offset sigma 11.2 mV from the latch.** The 2u / 0.13u latch devices carry 7.6 mV (NMOS) and
+  4.3 mV (PMOS) of Vt sigma each, and the kit's 2 nm L mismatch is 1.5 % of 0.13u; the pair divides
+  them by little because the tail hands over to the latch within 40 ps. Fix: latch at 0.2u and
+  8u / 6u, pair 32u / 0.2u (W L 6.4 um2, 1.5 mV a device). A 160-slicer probit estimate at tt
+  (scratch, mismatch models, seed 7) read 9.8 mV for the first cut and 4.0 mV for the 32u pair
+  with a 24u tail; the sign-off figure is the rx_offset row below. Cost: the pair's gate area
+  doubles (6.4 um2 a slicer on the DQ pad) and the clock load is 40u of gate.
+- **dqs_rx redesign attempts, all slower than 120 ps at ss_hot (open).** Scratch runs at ss_hot
+  with the new slicers on dqs_t and dqs_c (the first cut reads 225 / 252 ps into them):
+  a second inverter a side with the cross-coupled pair between the first inverters, 240 to 290 ps
+  (one more stage behind slow oa and ob edges); converter copies and mirrors doubled, 191 / 222 ps,
+  skew 12 ps, 3.3 mA; the NMOS mirrors replaced by fixed sinks from iref, trip points 100 mV off
+  (the tail sits in triode on a 0.15 V node at ss_hot, so sinks and tail disagree), 153 / 437 ps;
+  sinks set from the average of the two side currents, 199 / 202 ps but 38 ps of skew; bleed
+  sinks to keep the PMOS diodes on, 40 to 120 ps of skew. Cause: the side whose current falls
+  lets its PMOS diode node rise slowly (its gm falls with the current), so oa or ob slews late,
+  and the inverter after it needs about 80 ps from that crossing. Kept: the pair at 32u (half the
+  overdrive, so the pad travels less past vref before the pair is steered) and 12u / 6u output
+  inverters for the slicers' 40u clocks. rx bench 2026-12-20 (build/h4/new_rx_{tt,ss,ff}):
+  delay 173.2 / 207.3 / 159.1 ps, skew 5.3 / 10.5 / 4.9 ps, duty error 1.4 / 1.1 / 2.0 % at
+  tt / ss_hot / ff_cold, 2.5 to 3.0 mA. Duty now meets at every corner; the skew is worse at
+  ss_hot (8.9 ps before). Next: keep both diode nodes conducting with a side current that does
+  not move the trip point, or a limiting first stage whose outputs never slew rail to rail.
 
 ## Lane bench
 - **A lane run grew to 1.2 GB and slowed to a crawl.** ngspice kept every node of two 1848-element
