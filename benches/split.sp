@@ -7,20 +7,61 @@
 * mux_delay_ps is c3 (50 %) to out rising (50 %) with trim code 0, mux_fall_delay_ps c2 to out
 * falling, mux_dcd_ps their difference (the predriver's DCD trim spans only +-8 ps).
 * Limits (architecture, mux4 row): tc_skew <= 2 ps at every corner.
+* Drivers and loads as in the lane: the bench's phases (50 ps edges) through clkbuf; each data
+* bit through a minimum inverter and a flop's output stage (dffr: 0.6 / 1.2 um); out and outp
+* each into a predrv (DCD code 8) and the predrivers into sst_drv (ZQ 16/16, ffe 4) with the
+* pad's 250 fF and the far end's 60 ohm to VDDQ.
+.param zq_pu = 16
+.param zq_pd = 16
+.include $ROOT/spice/sst_drv.spice
+.subckt ddrv a y vdd vss
+XMN1 n a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMP1 n a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMN2 y n vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMP2 y n vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+.ends ddrv
 vdd vdd 0 {vdd}
+vq vddq 0 {vddq}
 vss vss 0 0
-vc0 c0 0 pulse(0 {vdd} 0p    30p 30p 970p 2n)
-vc1 c1 0 pulse(0 {vdd} 500p  30p 30p 970p 2n)
-vc2 c2 0 pulse(0 {vdd} 1000p 30p 30p 970p 2n)
-vc3 c3 0 pulse(0 {vdd} 1500p 30p 30p 970p 2n)
-ven en 0 {vdd}
 vhi hi 0 {vdd}
+ven en 0 {vdd}
+* bench phases: 500 MHz, 500 ps apart, 50 ps edges, each through clkbuf onto c_k
+vphi0 phi0 0 pulse(0 {vdd} 0p    50p 50p 950p 2n)
+vphi1 phi1 0 pulse(0 {vdd} 500p  50p 50p 950p 2n)
+vphi2 phi2 0 pulse(0 {vdd} 1000p 50p 50p 950p 2n)
+vphi3 phi3 0 pulse(0 {vdd} 1500p 50p 50p 950p 2n)
+xcb0 phi0 c0 vdd vss clkbuf
+xcb1 phi1 c1 vdd vss clkbuf
+xcb2 phi2 c2 vdd vss clkbuf
+xcb3 phi3 c3 vdd vss clkbuf
 * q3 q2 q1 q0 = 1 0 1 1, p3 p2 p1 p0 = 0 1 0 0: out and outp rise in W_3, fall at the start of W_2
-xdut hi vss hi hi  vss hi vss vss  c0 c1 c2 c3
+xdq3 hi  q3 vdd vss ddrv
+xdq2 vss q2 vdd vss ddrv
+xdq1 hi  q1 vdd vss ddrv
+xdq0 hi  q0 vdd vss ddrv
+xdp3 vss p3 vdd vss ddrv
+xdp2 hi  p2 vdd vss ddrv
+xdp1 vss p1 vdd vss ddrv
+xdp0 vss p0 vdd vss ddrv
+xdut q3 q2 q1 q0 p3 p2 p1 p0 c0 c1 c2 c3
 + vss vss vss vss vss vss  vss vss vss vss vss vss
 + vss vss vss vss vss vss  vss vss vss vss vss vss  en out outp vdd vss mux4
-cl1 out 0 15f
-cl2 outp 0 15f
+* next stages: the main and post predrivers, then the driver with its pad load
+xpm out  hi vss vss vss en dmain vdd vss predrv
+xpp outp hi vss vss vss en dpost vdd vss predrv
+vu4 pu4 0 {vdd*(floor(zq_pu/16))}
+vu3 pu3 0 {vdd*(floor(zq_pu/8) - 2*floor(zq_pu/16))}
+vu2 pu2 0 {vdd*(floor(zq_pu/4) - 2*floor(zq_pu/8))}
+vu1 pu1 0 {vdd*(floor(zq_pu/2) - 2*floor(zq_pu/4))}
+vu0 pu0 0 {vdd*(floor(zq_pu/1) - 2*floor(zq_pu/2))}
+vd4 pd4 0 {vdd*(floor(zq_pd/16))}
+vd3 pd3 0 {vdd*(floor(zq_pd/8) - 2*floor(zq_pd/16))}
+vd2 pd2 0 {vdd*(floor(zq_pd/4) - 2*floor(zq_pd/8))}
+vd1 pd1 0 {vdd*(floor(zq_pd/2) - 2*floor(zq_pd/4))}
+vd0 pd0 0 {vdd*(floor(zq_pd/1) - 2*floor(zq_pd/2))}
+xdrv dmain dpost hi vss vss pu4 pu3 pu2 pu1 pu0 pd4 pd3 pd2 pd1 pd0 en pad vdd vddq vss sst_drv
+cpad pad 0 250f
+rpad pad vddq 60
 .tran 2p 4.2n
 .control
 run

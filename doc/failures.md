@@ -95,6 +95,26 @@ of each block's section.
   unbalanced. Fix: base devices of about 20 switch units on both sides, so the curvatures cancel.
 - **Trim range 31.8 ps at ff_cold after the driver change.** The capacitor unit had been sized at
   ss_hot only. Fix: 0.70 um units (39.6 ps at ff_cold, 1.17 ps step at ss_hot).
+- **Trim bank drawn as 63 finger instances tripled the trim bench.** Four codes took 59 s
+  against 19 s at tt. Cause: 504 more kit devices in mux4. Fix: a one-finger sub-cell
+  (trimph_leg) instanced with m = 2^i; ngspice puts that m on the kit devices inside, so the
+  simulated circuit is the old one (trim curve the same to 1 fs).
+- **The finger sub-cell did not match the old netlist.** netgen expands an instance's m into
+  2^i copies, each with its own switch node, so a test bank read 68 devices and 39 nets against
+  4 and 7. Fix: the switch node k brought out as a pin, shared by the fingers of one bit as the
+  m = 2^i device shared it; netgen then matches uniquely.
+- **post_skew_ps 0.8 ps came from the bench's ideal post-data sources.** outp's data gates sat
+  on ideal sources while out's (mux4's minimum static inverters) bounce by about 35 mV as the
+  windows switch. With kit-device drivers on q and p it reads 0.23 / 0.30 / 0.14 ps at tt /
+  ss_hot / ff_cold (0.73 ps at tt with ideal p sources in the same deck).
+- **Bench load heavier than the predriver.** The trim and split benches loaded out and outp with
+  15 fF each; predrv's input (13.5 fF of charge over a full edge, less below mid-swing) left the
+  mux 2.7 to 3 ps faster. Fix: the benches drive predrv itself.
+- **The trim delay depends on the start state by 8 ps.** Starting inside W_0 from the operating
+  point read 250.3 ps at code 0 against 242.1 ps one window earlier: the stack nodes of closed
+  windows and the switch nodes of off trim legs float and keep what their history gives them
+  (up to 1.48 V and down to -0.26 V). Steps moved by less than 0.005 ps; the bench keeps the old
+  start, one window ahead of the measured edge.
 
 ## Clocking and the 8:4 stage (clkdiv, ser8to4, phase_dly, clkbuf)
 - **XSPICE defaults of 1 ns.** adc_bridge and d_dff default their own rise and fall delays to
