@@ -64,9 +64,10 @@ class Corner:
                 f".lib {NG}/models/cornerCAP.lib {cap}",
                 f".temp {temp}", f".param vdd={vdd}", f".param vddq={vdd}"]) + "\n"
             self.netlist = os.path.join(self.dir, "cells.spice")
+            from plain_run import subckts
+            folder = os.path.join(ROOT, "build", "netlist")
             with open(self.netlist, "w") as f:
-                for p in sorted(os.listdir(os.path.join(ROOT, "build", "netlist"))):
-                    f.write(open(os.path.join(ROOT, "build", "netlist", p)).read() + "\n")
+                f.write(subckts([os.path.join(folder, p) for p in sorted(os.listdir(folder))]))
             self.vdd, self.vddq, self.temp = vdd, vdd, temp
         self.cells = open(self.netlist).read()
         self.record = {"corner": self.name, "vdd": self.vdd, "vddq": self.vddq,
@@ -199,15 +200,15 @@ def measure_pulses(c, zq):
 
 
 def measure_edges(c, zq):
-    figs, _ = c.deck("trim.sp", need=["trim_range_ps"])
-    log = open(os.path.join(c.dir, "trim", "run.log")).read()
-    m = re.search(r"trim_delays_ps:\s*(.*)", log)
-    if not m:
-        raise BenchError("trim.sp printed no trim_delays_ps")
-    delays = [float(x) for x in m.group(1).split()]
-    if len(delays) != 64:
-        raise BenchError(f"trim.sp printed {len(delays)} delays, not 64")
-    c.record["trim"] = {"delay_ps": [d - delays[0] for d in delays]}
+    bits = [1, 2, 4, 8, 16, 32]
+    figs, _ = c.deck("trim_bits.sp", need=[f"trim_bit_c{n}" for n in bits + [63]])
+    # the curve from the bit weights, scaled so that code 63 lands on its own measurement
+    w = np.array([figs[f"trim_bit_c{n}"] for n in bits])
+    scale = figs["trim_bit_c63"] / w.sum()
+    curve = [float(scale * sum(w[i] for i in range(6) if (n >> i) & 1)) for n in range(64)]
+    c.record["trim"] = {"delay_ps": curve,
+                        "source": f"bit weights {', '.join(f'{x:.3f}' for x in w)} ps scaled by "
+                                  f"{scale:.4f} to code 63's {figs['trim_bit_c63']:.3f} ps"}
     p = {"zq_pu": zq["zq_pu"], "zq_pd": zq["zq_pd"], "dly": RESET["dly"]}
     need = [f"{e}_{k}_d{d}" for e in ("rise", "fall") for k in range(4) for d in range(16)]
     figs, _ = c.deck("edges.sp", p, need=need)

@@ -29,6 +29,26 @@ CORNERS = {  # the locked corners (signoff/gigdq.limits.toml)
 }
 
 
+def subckts(paths):
+    """The .subckt blocks of the given netlists, each name once (its first definition): xschem
+    writes a sub-cell into every netlist that uses it, and ngspice misreads a repeated one."""
+    seen, out = set(), []
+    for path in paths:
+        block, name = [], None
+        for line in open(path):
+            low = line.lower()
+            if low.startswith(".subckt"):
+                name, block = low.split()[1], [line]
+            elif name is not None:
+                block.append(line)
+                if low.startswith(".ends"):
+                    if name not in seen:
+                        seen.add(name)
+                        out.append("".join(block))
+                    name = None
+    return "\n".join(out)
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("deck")
@@ -70,7 +90,9 @@ def main():
             f".lib {NG}/models/cornerCAP.lib {c['cap']}",
             f".temp {c['temp']}",
             f".param vdd={c['vdd']}", f".param vddq={c['vdd']}"]
-    head += [f".include {p}" for p in cells]
+    with open(os.path.join(run, "cells.spice"), "w") as f:
+        f.write(subckts(cells))
+    head.append(f".include {os.path.join(run, 'cells.spice')}")
     with open(os.path.join(run, "run.sp"), "w") as f:
         # deck parameters given here go last, so they override the deck's own defaults
         tail = "".join(f".param {p}\n" for p in a.param)

@@ -14,12 +14,7 @@
 .param zq_pu = 16
 .param zq_pd = 16
 .include $ROOT/spice/sst_drv.spice
-.subckt ddrv a y vdd vss
-XMN1 n a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMP1 n a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMN2 y n vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMP2 y n vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-.ends ddrv
+.include $ROOT/spice/ddrv.spice
 vdd vdd 0 {vdd}
 vq vddq 0 {vddq}
 vss vss 0 0

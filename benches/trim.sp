@@ -9,50 +9,8 @@
 * each into a predrv (DCD code 8) loaded by 700 fF, sst_drv's input (24 x 24.7 fF) and wire.
 * The split bench carries sst_drv itself behind its predrivers; with 700 fF in its place its
 * figures move by less than 0.01 ps at tt, and sst_drv would cost this bench about 30 minutes.
-.param code=0
-.subckt ddrv a y vdd vss
-XMN1 n a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMP1 n a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMN2 y n vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMP2 y n vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-.ends ddrv
-vdd vdd 0 {vdd}
-vss vss 0 0
-vhi hi 0 {vdd}
-ven en 0 {vdd}
-* bench phases: 500 MHz, 500 ps apart, 50 ps edges, each through clkbuf onto c_k
-vphi0 phi0 0 pulse(0 {vdd} 0p    50p 50p 950p 2n)
-vphi1 phi1 0 pulse(0 {vdd} 500p  50p 50p 950p 2n)
-vphi2 phi2 0 pulse(0 {vdd} 1000p 50p 50p 950p 2n)
-vphi3 phi3 0 pulse(0 {vdd} 1500p 50p 50p 950p 2n)
-xcb0 phi0 c0 vdd vss clkbuf
-xcb1 phi1 c1 vdd vss clkbuf
-xcb2 phi2 c2 vdd vss clkbuf
-xcb3 phi3 c3 vdd vss clkbuf
-* data: only q1 = 1 (and p1 = 1), so out rises when W_1 opens (c1') and falls when it closes (c2')
-xdq3 vss q3 vdd vss ddrv
-xdq2 vss q2 vdd vss ddrv
-xdq1 hi  q1 vdd vss ddrv
-xdq0 vss q0 vdd vss ddrv
-xdp3 vss p3 vdd vss ddrv
-xdp2 vss p2 vdd vss ddrv
-xdp1 hi  p1 vdd vss ddrv
-xdp0 vss p0 vdd vss ddrv
-* trim code of phase 1, bit by bit
-vb5 t1_5 0 {vdd*floor(code/32)}
-vb4 t1_4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vb3 t1_3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vb2 t1_2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vb1 t1_1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vb0 t1_0 0 {vdd*(code-2*floor(code/2))}
-xdut q3 q2 q1 q0 p3 p2 p1 p0 c0 c1 c2 c3
-+ vss vss vss vss vss vss  t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
-+ vss vss vss vss vss vss  vss vss vss vss vss vss  en out outp vdd vss mux4
-* next stages: the main and post predrivers (DCD code 8), each into sst_drv's input and wire
-xpm out  hi vss vss vss en dmain vdd vss predrv
-xpp outp hi vss vss vss en dpost vdd vss predrv
-cdm dmain 0 700f
-cdp dpost 0 700f
+.include $ROOT/spice/ddrv.spice
+.include $ROOT/benches/trim_fixture.inc
 .tran 2p 1.15n
 .control
 let d = vector(64)
