@@ -5,11 +5,11 @@
 *   dqs_c = 1, and iref is shorted to vss (bias off).
 *   iref: a diode-like 5.5 kohm to vss (0.55 V at the bench's 100 uA) when
 *   enabled, 100 ohm when disabled.
-* td_rx = 172 ps: the transistor view at tt (signoff sim signoff/gigdq.toml rx --corner tt:
-* dqsrx_delay_rise_ps 161, dqsrx_delay_fall_ps 182, mean 172). The 120 ps ss_hot budget is not
-* yet met (231 ps at ss_hot).
+* td_rx = 174 ps: the transistor view at tt (signoff sim signoff/gigdq.toml rx --corner tt,
+* 2026-12-20: dqsrx_delay_rise_ps 166.1, dqsrx_delay_fall_ps 182.6, mean 174). The 120 ps ss_hot
+* budget is not yet met (224 ps at ss_hot).
 .subckt dqs_rx pad vref iref en dqs_t dqs_c vddq vdd vss
-.param td_rx=172p
+.param td_rx=174p
 * enable as a 0..1 number
 ben  ken  vss  v = 0.5*(1+tanh((v(en,vss)-0.5*v(vdd,vss))/0.02))
 * the comparator: +-0.5 V about zero, sharp (5 mV) against the pad's 360 mV swing

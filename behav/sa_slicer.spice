@@ -2,13 +2,13 @@
 * Same ports as cells/sa_slicer.sch. On each clk rise q takes (inp > inn) and holds it
 * until the next rise; qb = NOT q. Built as a master (tracks the decision while clk
 * is low) and a slave (follows the master while clk is high), so the decision is the
-* input difference at the clk rise (zero aperture here; the transistor view samples 22.5 ps
-* after the clk 50 % crossing at tt, benches/rx_aperture.sp), then a pure delay td_q to q.
-* td_q = 185 ps: the transistor view at tt for 20 mV (signoff sim signoff/gigdq.toml rx
-* --corner tt: slicer_resolve_rise_ps 165, slicer_resolve_fall_ps 205, mean 185); at the
-* lane's full swing it is faster.
+* input difference at the clk rise (zero aperture here; the transistor view, with its preamp,
+* samples 14.4 ps before the clk 50 % crossing at tt, benches/rx_aperture.sp), then a pure
+* delay td_q to q. td_q = 145 ps: the transistor view at tt for 20 mV (signoff sim
+* signoff/gigdq.toml rx --corner tt, 2026-12-20: slicer_resolve_rise_ps 140.5,
+* slicer_resolve_fall_ps 148.6, mean 145); at the lane's full swing it is faster.
 .subckt sa_slicer inp inn clk q qb vdd vss
-.param td_q=185p
+.param td_q=145p
 bhalf nhalf vss v = 0.5*v(vdd,vss)
 * decision, 0..1, sharp (0.5 mV)
 bdec  ndec vss v = 0.5*(1+tanh((v(inp)-v(inn))/0.0005))

@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 490 -150 0 1 {name=l16 sig_type=std_logic lab=vref}
 T {M1P, M1R: input pair, 32u in 8 fingers:
 half the overdrive of 16u, so the pad moves
 less past vref before the pair is steered
-(16u: 225 ps at ss_hot into the new slicers)} 100 -300 0 0 0.2 0.2 {}
+(16u: 225 ps at ss_hot, old bench)} 100 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 30 -420 0 0 {name=MDN l=0.13u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 50 -420 50 -450 {lab=vddq}
 N 50 -450 50 -600 {lab=vddq}
@@ -215,10 +215,10 @@ C {devices/capa.sym} 1950 -310 2 0 {name=CWob m=1 value=2f}
 N 1950 -340 1950 -360 {lab=vss}
 C {devices/lab_pin.sym} 1950 -360 0 0 {name=l15 sig_type=std_logic lab=vss}
 T {CWxn, CWxp, CWoa, CWob: wire estimates} 1880 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2130 -420 0 0 {name=MIPt l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2130 -420 0 0 {name=MIPt l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2150 -420 2150 -450 {lab=vdd}
 N 2150 -450 2150 -680 {lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2130 -150 0 0 {name=MINt l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2130 -150 0 0 {name=MINt l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2150 -150 2150 -120 {lab=vss}
 N 2150 -120 2150 100 {lab=vss}
 N 2110 -420 2090 -420 {lab=ob}
@@ -227,10 +227,10 @@ N 2090 -280 2090 -150 {lab=ob}
 N 2090 -150 2110 -150 {lab=ob}
 N 2150 -390 2150 -350 {lab=dqs_t}
 N 2150 -350 2150 -180 {lab=dqs_t}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2330 -420 0 0 {name=MIPc l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2330 -420 0 0 {name=MIPc l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2350 -420 2350 -450 {lab=vdd}
 N 2350 -450 2350 -680 {lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2330 -150 0 0 {name=MINc l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2330 -150 0 0 {name=MINc l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2350 -150 2350 -120 {lab=vss}
 N 2350 -120 2350 100 {lab=vss}
 N 2310 -420 2290 -420 {lab=oa}
@@ -240,17 +240,17 @@ N 2290 -150 2310 -150 {lab=oa}
 N 2350 -390 2350 -300 {lab=dqs_c}
 N 2350 -300 2350 -180 {lab=dqs_c}
 T {MIPt, MINt, MIPc, MINc: output
-inverters, 12u / 6u in 2 fingers: a
-slicer clock (40u of gate, about 55 fF)
-plus 20 fF of wire; P = 2 N for
-equal edges} 2370 -100 0 0 0.2 0.2 {}
+inverters, 8u / 4u in 2 fingers: a
+slicer clock (24u of gate, about 35 fF)
+plus 20 fF of wire; P = 2 N: 2.5 N
+skewed t against c by 13 to 17 ps} 2370 -100 0 0 0.2 0.2 {}
 N 2150 -350 2540 -350 {lab=dqs_t}
 N 2350 -300 2600 -300 {lab=dqs_c}
 N 2600 -300 2740 -300 {lab=dqs_c}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2580 -420 0 0 {name=MXP0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2580 -420 0 0 {name=MXP0 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2600 -420 2600 -450 {lab=vdd}
 N 2600 -450 2600 -680 {lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2580 -150 0 0 {name=MXN0 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2580 -150 0 0 {name=MXN0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2600 -150 2600 -120 {lab=vss}
 N 2600 -120 2600 100 {lab=vss}
 N 2560 -420 2540 -420 {lab=dqs_t}
@@ -259,10 +259,10 @@ N 2540 -350 2540 -150 {lab=dqs_t}
 N 2540 -150 2560 -150 {lab=dqs_t}
 N 2600 -390 2600 -300 {lab=dqs_c}
 N 2600 -300 2600 -180 {lab=dqs_c}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2780 -420 0 0 {name=MXP1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2780 -420 0 0 {name=MXP1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2800 -420 2800 -450 {lab=vdd}
 N 2800 -450 2800 -680 {lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2780 -150 0 0 {name=MXN1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2780 -150 0 0 {name=MXN1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2800 -150 2800 -120 {lab=vss}
 N 2800 -120 2800 100 {lab=vss}
 N 2760 -420 2740 -420 {lab=dqs_c}
@@ -275,6 +275,8 @@ N 2540 -350 2800 -350 {lab=dqs_t}
 N 2800 -350 2950 -350 {lab=dqs_t}
 N 2740 -300 2950 -300 {lab=dqs_c}
 T {MXP0, MXN0, MXP1, MXN1: cross-coupled
-pair, 3u / 1.5u: pulls dqs_t and dqs_c
-to cross together; 6u / 3u aligns them
-better (7.6 ps) but adds 12 ps} 2830 -90 0 0 0.2 0.2 {}
+pair, 6u / 3u, 0.75 of the output
+inverters: pulls dqs_t and dqs_c to
+cross together (3u / 1.5u left 6 to
+12 ps of skew, 5u / 2.5u 5.2 ps at
+ss_hot); each 1u adds about 8 ps} 2830 -90 0 0 0.2 0.2 {}

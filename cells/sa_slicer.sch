@@ -4,19 +4,56 @@ K {}
 V {}
 S {}
 E {}
-T {sa_slicer: StrongARM latch, evaluates on the clk rise, and an SR latch (drivers plus cut keepers) that holds the decision} -800 -720 0 0 0.45 0.45 {}
-T {q = 1 when inp > inn at the clk rise; q and qb held through precharge (clk low, outp = outn = 1, sn = sp = 0)} -800 -670 0 0 0.28 0.28 {}
-C {devices/ipin.sym} -800 -180 0 0 {name=p0 lab=inp}
-C {devices/ipin.sym} -800 -120 0 0 {name=p1 lab=inn}
+T {sa_slicer: resistor-loaded preamp, StrongARM latch evaluating on the clk rise, and an SR latch (drivers plus cut keepers) that holds the decision} -1600 -720 0 0 0.45 0.45 {}
+T {q = 1 when inp > inn at the clk rise; q and qb held through precharge (clk low, outp = outn = 1, sn = sp = 0)} -1600 -670 0 0 0.28 0.28 {}
+C {devices/ipin.sym} -1600 -100 0 0 {name=p0 lab=inp}
+C {devices/ipin.sym} -1600 -160 0 0 {name=p1 lab=inn}
 C {devices/ipin.sym} -800 -40 0 0 {name=p2 lab=clk}
 C {devices/opin.sym} 1970 -320 0 0 {name=p3 lab=q}
 C {devices/opin.sym} 2720 -320 0 0 {name=p4 lab=qb}
-C {devices/iopin.sym} -800 -550 0 1 {name=p5 lab=vdd}
-C {devices/iopin.sym} -800 60 0 1 {name=p6 lab=vss}
-N -800 -550 2550 -550 {lab=vdd}
-N -800 60 2550 60 {lab=vss}
-N -800 -180 -40 -180 {lab=inp}
+C {devices/iopin.sym} -1600 -550 0 1 {name=p5 lab=vdd}
+C {devices/iopin.sym} -1600 60 0 1 {name=p6 lab=vss}
+N -1600 -550 2550 -550 {lab=vdd}
+N -1600 60 2550 60 {lab=vss}
+N -1100 -180 -40 -180 {lab=an}
 N -800 -40 160 -40 {lab=clk}
+T {preamp} -1500 -620 0 0 0.35 0.35 {}
+C {sg13g2_pr/rppd.sym} -1300 -420 0 0 {name=RLA w=0.5e-6 l=4.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=2.5k}
+N -1300 -550 -1300 -450 {lab=vdd}
+N -1300 -390 -1300 -250 {lab=ap}
+N -1300 -250 -1300 -130 {lab=ap}
+C {devices/lab_pin.sym} -1300 -250 0 0 {name=l60 sig_type=std_logic lab=ap}
+C {sg13g2_pr/rppd.sym} -1100 -420 0 0 {name=RLB w=0.5e-6 l=4.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=2.5k}
+N -1100 -550 -1100 -450 {lab=vdd}
+N -1100 -390 -1100 -180 {lab=an}
+N -1100 -180 -1100 -130 {lab=an}
+T {RLA, RLB: rppd 0.5u x 4.6u, 2.5 kohm:
+85 uA a side drops 0.2 V, so the latch
+pair sits near 1.0 V; gain about 2.5} -1590 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1320 -100 0 0 {name=MPA1 l=0.3u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -1300 -100 -1250 -100 {lab=vss}
+C {devices/lab_pin.sym} -1250 -100 0 1 {name=l61 sig_type=std_logic lab=vss}
+N -1600 -100 -1340 -100 {lab=inp}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1080 -100 0 1 {name=MPA2 l=0.3u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -1100 -100 -1150 -100 {lab=vss}
+C {devices/lab_pin.sym} -1150 -100 0 0 {name=l62 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -1060 -100 0 1 {name=l63 sig_type=std_logic lab=inn}
+N -1300 -70 -1300 -40 {lab=ps}
+N -1300 -40 -1200 -40 {lab=ps}
+N -1200 -40 -1100 -40 {lab=ps}
+C {devices/lab_wire.sym} -1250 -40 0 0 {name=l64 sig_type=std_logic lab=ps}
+C {devices/lab_wire.sym} -700 -180 0 0 {name=l65 sig_type=std_logic lab=an}
+N -1100 -70 -1100 -40 {lab=ps}
+C {sg13g2_pr/rppd.sym} -1200 -10 0 0 {name=RT w=0.5e-6 l=2.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.5k}
+N -1200 20 -1200 60 {lab=vss}
+T {MPA1, MPA2: preamp pair 16u / 0.3u
+in 8 fingers: W L 4.8 um2, 1.8 mV a
+device; no clocked node at the pad,
+so the latch's kickback (15 mV at the
+pad's 26 ohm) stays off it} -1590 -60 0 0 0.2 0.2 {}
+T {RT: rppd 0.5u x 2.65u, 1.5 kohm tail:
+about 170 uA from the 0.84 V common
+mode (the cell has no bias port)} -1040 -15 0 0 0.2 0.2 {}
 T {StrongARM} -100 -620 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -620 -320 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -600 -350 -600 -550 {lab=vdd}
@@ -37,13 +74,13 @@ T {M7: precharges outn to vdd
 while clk is low; 2u: a third
 of the latch PMOS, done in the
 460 ps low half at ss_hot} -250 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 20 -460 0 1 {name=M5 l=0.2u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 -460 0 1 {name=M5 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 0 -490 0 -550 {lab=vdd}
 N 0 -460 0 -490 {lab=vdd}
 N 0 -430 0 -400 {lab=outn}
 N 0 -400 0 -375 {lab=outn}
 N 0 -375 0 -350 {lab=outn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 -320 0 1 {name=M3 l=0.2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 -320 0 1 {name=M3 l=0.2u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 0 -320 -80 -320 {lab=vss}
 C {devices/lab_pin.sym} -80 -320 0 0 {name=l4 sig_type=std_logic lab=vss}
 N 0 -290 0 -250 {lab=p1}
@@ -52,31 +89,34 @@ N 40 -460 40 -385 {lab=outp}
 N 40 -385 40 -320 {lab=outp}
 N 40 -385 400 -385 {lab=outp}
 N 0 -375 360 -375 {lab=outn}
-T {M5, M6: latch PMOS, 6u / 0.2u in 3
+T {M5, M6: latch PMOS, 4u / 0.2u in 2
 fingers: regenerate the high side;
-W L 1.2 um2: 2.2 / 1.1 = 2 mV a device} 90 -520 0 0 0.2 0.2 {}
-T {M3, M4: latch NMOS, 8u / 0.2u in 4
-fingers: W L 1.6 um2, 3.1 mV a device;
-the pair divides it by little, so the
-2u / 0.13u first cut read 11.2 mV} 100 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -180 0 0 {name=M1 l=0.2u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+W L 0.8 um2: 2.2 / 0.9 = 2.5 mV a device} 90 -520 0 0 0.2 0.2 {}
+T {M3, M4: latch NMOS, 6u / 0.2u in 3
+fingers: W L 1.2 um2, 3.6 mV a device,
+divided by the preamp's gain (the
+2u / 0.13u first cut read 11.2 mV)} 100 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -180 0 0 {name=M1 l=0.2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 0 -180 50 -180 {lab=vss}
 C {devices/lab_pin.sym} 50 -180 0 1 {name=l5 sig_type=std_logic lab=vss}
 N 0 -150 0 -110 {lab=tl}
 N 0 -110 200 -110 {lab=tl}
 N 200 -110 400 -110 {lab=tl}
-T {M1, M2: input pair 32u / 0.2u in 16 fingers:
-W L 6.4 um2, 3.9 / sqrt 6.4 = 1.5 mV a device;
-L 0.2u: the kit's 2 nm L mismatch is 1 %} -480 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 -40 0 0 {name=M0 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1, M2: latch input pair 16u / 0.2u
+in 8 fingers on the preamp's an / ap:
+W L 3.2 um2, 2.2 mV a device, divided
+by the preamp's gain; L 0.2u: the kit's
+2 nm L mismatch is 1 %} -560 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -40 0 0 {name=M0 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 200 -110 200 -70 {lab=tl}
 N 200 -40 200 -10 {lab=vss}
 N 200 -10 200 60 {lab=vss}
 C {devices/lab_wire.sym} 120 -110 0 0 {name=l6 sig_type=std_logic lab=tl}
-T {M0: clocked tail, 32u in 16 fingers:
-the integration current; 4x the first
-cut, so the latch takes over in 40 ps} 290 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 -460 0 0 {name=M6 l=0.2u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M0: clocked tail, 16u in 8 fingers:
+twice the first cut; 32u pulled p1 and
+p2 down fast enough to kick the pad
+24 mV below a 20 mV input} 290 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -460 0 0 {name=M6 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 400 -490 400 -550 {lab=vdd}
 N 400 -460 400 -490 {lab=vdd}
 N 400 -430 400 -400 {lab=outp}
@@ -84,16 +124,16 @@ N 400 -400 400 -385 {lab=outp}
 N 400 -385 400 -350 {lab=outp}
 N 360 -460 360 -375 {lab=outn}
 N 360 -375 360 -320 {lab=outn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 -320 0 0 {name=M4 l=0.2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -320 0 0 {name=M4 l=0.2u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 400 -320 450 -320 {lab=vss}
 C {devices/lab_pin.sym} 450 -320 0 1 {name=l7 sig_type=std_logic lab=vss}
 N 400 -290 400 -250 {lab=p2}
 N 400 -250 400 -210 {lab=p2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -180 0 1 {name=M2 l=0.2u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -180 0 1 {name=M2 l=0.2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 400 -180 350 -180 {lab=vss}
 C {devices/lab_pin.sym} 350 -180 0 0 {name=l8 sig_type=std_logic lab=vss}
 N 400 -150 400 -110 {lab=tl}
-C {devices/lab_pin.sym} 440 -180 0 1 {name=l9 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 440 -180 0 1 {name=l9 sig_type=std_logic lab=ap}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -460 0 1 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 700 -490 700 -550 {lab=vdd}
 N 700 -460 700 -490 {lab=vdd}

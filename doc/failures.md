@@ -214,6 +214,35 @@ of each block's section.
   tt / ss_hot / ff_cold, 2.5 to 3.0 mA. Duty now meets at every corner; the skew is worse at
   ss_hot (8.9 ps before). Next: keep both diode nodes conducting with a side current that does
   not move the trip point, or a limiting first stage whose outputs never slew rail to rail.
+- **The rx benches fed the pad and the clocks from ideal sources.** Fix: inverter chains of kit
+  devices (the DQS pad through 27 ohm into 250 fF against the ODT, 18 to 35 ps edges; the slicer
+  input held by 27 ohm, the lane's 60 ohm ODT beside its 50 ohm line; clocks through a 12u / 6u
+  inverter like dqs_rx's), a flop's D input on every q and qb, and dqs_rx's duty error taken
+  against the pad's own duty (the driver's is 51 to 53 %). The first cut on the new rx bench
+  (plain ngspice, same deck, 2026-12-20): dqs_rx 178.6 / 228.4 / 154.7 ps, skew 7.2 / 10.0 /
+  2.6 ps, duty 3.5 / 3.8 / 3.1 %; slicer 218.7 / 322.2 / 156.7 ps at tt / ss_hot / ff_cold.
+- **The 32u slicer pair lost a 20 mV decision to its own kickback.** On the new bench the pair's
+  drains, falling 1.2 V at the clk edge, pulled the 26 ohm pad node down 24 mV at tt through Cgd
+  (Vref is ideal, as in the lane), and q stayed at 0 on +20 mV. The first cut's threshold sat
+  at +11.7 mV there too (scratch, no mismatch). Fix: a resistor-loaded preamp (16u / 0.3u pair,
+  2.5 kohm rppd loads, 1.5 kohm tail, about 170 uA, gain about 2.5) between the pad and the
+  StrongARM: the kick lands on two equal loads and cancels (2 to 4 mV left at the pad), and the
+  latch's offset is divided by the preamp's gain, so the latch went back to 6u / 4u and the tail
+  to 16u (less clock load for dqs_rx). Scratch probit estimate with the pad network: 4.0 mV
+  sigma, mean 1.9 mV (the 32u pair without preamp: 7.2 mV, mean 16.9 mV).
+- **A scratch sweep ran ss_hot and ff_cold at 1.2 V.** It reused a tt sign-off deck, whose
+  trailing `.param vdd=1.2` overrode the corner's. Fix: those lines stripped; figures rerun.
+- **Slicer on the new rx bench (2026-12-20, build/h4/fin_rx_{tt,ss,ff}):** 20 mV resolved in
+  148.6 / 214.7 / 108.4 ps at tt / ss_hot / ff_cold (first cut on the same bench 218.7 / 322.2 /
+  156.7); ss_hot still misses 150 ps: the latch's regeneration near mid-rail at 1.14 V (above).
+  Aperture -14.4 ps at tt (rx_aperture, build/h4/fin_ap_tt): the preamp's delay puts the
+  effective sampling instant ahead of the clock's crossing.
+- **dqs_rx on the new rx bench (same runs):** output inverters 8u / 4u for the 24u slicer
+  clocks, cross-coupled pair 6u / 3u. Delay 182.6 / 224.0 / 166.6 ps, skew 3.2 / 3.9 / 3.0 ps,
+  duty error 1.9 / 1.1 / 2.8 % at tt / ss_hot / ff_cold, 2.5 to 3.0 mA. Skew now meets at every
+  corner and duty at tt and ss_hot; ff_cold's dqs_t rises 28 ps sooner than it falls, and a
+  stronger output NMOS that would even it skews t against c (13 to 19 ps at tt). The delay
+  is not better than the first cut's: the cause above stands.
 
 ## Lane bench
 - **A lane run grew to 1.2 GB and slowed to a crawl.** ngspice kept every node of two 1848-element
