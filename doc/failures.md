@@ -243,6 +243,13 @@ of each block's section.
   corner and duty at tt and ss_hot; ff_cold's dqs_t rises 28 ps sooner than it falls, and a
   stronger output NMOS that would even it skews t against c (13 to 19 ps at tt). The delay
   is not better than the first cut's: the cause above stands.
+- **Two five-transistor amplifiers for dqs_rx: faster, but 20 ps of skew.** A pad-against-vref
+  pair with a PMOS mirror load for each output (pad on the output side for dqs_t, on the diode
+  side for dqs_c), each into one 8u / 4u inverter: 132.9 / 113.0 ps at tt and 183.5 / 149.2 ps
+  at ss_hot on the new rx bench (scratch, 2026-12-20), but dqs_t against dqs_c 20 ps and duty
+  2.0 / 3.4 %: on one edge of each output the mirror's diode turns off slowly and keeps
+  pulling against the pair, and a stronger cross-coupled pair (10u / 5u, 14u / 7u) latched
+  harder and grew both the delay and the skew. Not adopted.
 
 ## Lane bench
 - **A lane run grew to 1.2 GB and slowed to a crawl.** ngspice kept every node of two 1848-element
