@@ -12,10 +12,11 @@
 *   I(vddq -> pad) = Gpu * (V(vddq) - V(pad)),  I(pad -> vss) = Gpd * (V(pad) - V(vss))
 * The fingers are linear (the transistor view holds slope within 3 % of chord).
 * Timing: data reaches the fingers through four RC sections (a delay), a threshold and one
-* 45 ps RC (the switch turn-on edge), fitted to the transistor view (benches/drv_tran.sp:
-* din to pad 164 ps, 20-80 % 68/86 ps at tt; this view: 168 ps, 64 ps). Codes, sel, en static.
+* 45 ps RC (the switch turn-on edge), fitted to the first transistor view (din to pad 164 ps;
+* this view: 168 ps, 64 ps 20-80 %); the present transistor view reads 163 ps and 83 ps at tt
+* (benches/drv_tran.sp). Codes, sel, en static.
 * Loads: 25 fF on din and on pin per unit whatever sel is (the transistor view's dummy TG
-* keeps the unselected input loaded as the selected one; 24.7 fF at tt), 3 fF on pad per unit.
+* keeps the unselected input loaded as the selected one; 25.0 fF at tt), 3 fF on pad per unit.
 .subckt sst_slice din pin sel pu4 pu3 pu2 pu1 pu0 pd4 pd3 pd2 pd1 pd0 en pad vdd vddq vss
 .param gu = {1/(960*58)}
 .param rsec = 17k

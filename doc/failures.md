@@ -50,6 +50,28 @@ of each block's section.
 - **Loads on din and pin depended on the FFE code.** With bare transmission gates din saw about
   390 fF and pin about 190 fF at ffe 7, so the two predrivers would skew. Fix: a dummy gate and a
   MOS capacitor on the unselected input, so both see the same load at every code.
+- **The slices held most of the lane's simulation cost (F11).** 132 MOS and 86 rppd a slice
+  instance, eight instances in the lane: 1,056 MOS, 688 rppd and 7,568 of the 14,420 equations;
+  with behavioural slices a 14 ns tt run spent 14.1 instead of 25.3 ms an iteration loading
+  devices. Cause: each finger had its own NAND2/NOR2 gate with an en-AND-code decoder a bit (60
+  static MOS a slice), and each binary unit was 1 to 16 rppd cells in series (5 equations a
+  cell). Fix: the codes are static switches at the rails inside each finger (sst_finger), one
+  NAND2/NOR2 pair drives every data switch, and each leg is one rppd (series cells as one longer
+  resistor, the base's parallel cells as one wider one): 64 MOS and 12 rppd a slice, with chord,
+  slope, code range and step in their rows and drv_tran's delays within 2 ps of before.
+- **Series code switches doubled the pad edge.** First cut, data switch at the rail and code
+  switch next to the rppd: 202 / 171 ps rise / fall, 136 ps edge, DCD 31 ps at tt. Cause: every
+  data edge charged the code switch's node and junctions. Fix: code switch at the rail (its node
+  held there), data switch next to the rppd: 171 / 163 ps, 73 ps edge.
+- **Wide switch fingers read 3.4 % high.** The NMOS legs read 988 ohm at code 16 instead of 956.
+  Cause: the kit's narrow fingers conduct more per um of gate (R x W 459 ohm um for a 0.15 um
+  NMOS finger, 766 for 0.3 um; PMOS 1150 and 1780). Fix: every switch in 0.15 um fingers.
+- **Gate sizes set the DCD.** Single-finger NAND2/NOR2 gates swung din-to-pad rise minus fall
+  from +9 to -10 ps between two sizings. Fix: four fingers each (more drive for the same input
+  load), n 1.6 / p 1.16 um and n 1.8 / p 3.4 um: DCD 0.2 / 0.9 / 1.9 ps at tt / ss_hot / ff_cold.
+- **A sub-cell without m dropped the slice's weight.** With the finger as a subcircuit called
+  without m, m = 4 on the slice left its resistance unchanged. Cause: ngspice hands the X line's
+  m only to instances that carry an m. Fix: every sst_finger instance carries m = 1.
 
 ## Quarter-rate mux and predriver (mux4, dqs_mux, trimph, predrv)
 - **Split latched.** Cross-coupled aligners on the split's middle nodes acted as a latch: 30 ps a
