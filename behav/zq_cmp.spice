@@ -11,7 +11,8 @@ bhalf nhalf vss v = 0.5*v(vdd,vss)
 ben   nen  vss v = 0.5*(1+tanh((v(en,vss)-0.5*v(vdd,vss))/0.02))
 bsw   nsw  vss v = 0.5*(1+tanh((v(swap,vss)-0.5*v(vdd,vss))/0.02))
 * decision, 0..1, sharp (0.2 mV)
-bup   nup  vss v = 0.5*(1+tanh((v(inp,vss)-0.5*v(vddq,vss)-voff)/0.0002))
+bref  ref  vss v = 0.5*v(vddq,vss)
+bup   nup  vss v = 0.5*(1+tanh((v(inp,ref)-voff)/0.0002))
 bdec  ndec vss v = v(nup,vss) + v(nsw,vss)*(1 - 2*v(nup,vss))
 * master: closed while strobe is low; slave: closed while strobe is high
 sm ndec nm nhalf strobe swm
