@@ -3,6 +3,9 @@ Gigdq clk bench: clkdiv, ser8to4 and clkbuf at one corner (phase_dly: benches/dl
 * (c0 rise to ld fall), clkdiv_clk125_delay_ps, ser_errors, ser_setup_slack_ps (and per path),
 * clkbuf_rise_ps, clkbuf_fall_ps (20-80 % into 200 fF), clkbuf_delay_ps.
 * Supplies follow the corner ({vdd}); models come from signoff.
+* As in tx_dq, the phase nets feed ser8to4 and phase_dly (code 18), whose outputs clock mux4;
+* ser8to4's q and p feed mux4 (trims 0), whose outputs see one predrv input each (13 fF). The
+* data words come through ddrv (spice/ddrv.spice, a flop's output stage) from the bench words.
 *
 * Timing: c0 rises at 0, 2, 4 ns ...; rst_n rises at 1.5 ns (c0 low), so ld rises on the c0 rise
 * at 2 ns (word 1), 6 ns (word 2) and 10 ns (word 3). The data change 600 ps after each of those c0 rises
@@ -30,11 +33,17 @@ Xb0 ph0 c0 vdd vss clkbuf
 Xb1 ph2 c1 vdd vss clkbuf
 Xb2 ph4 c2 vdd vss clkbuf
 Xb3 ph6 c3 vdd vss clkbuf
-* 30 fF of wire and 20 fF for phase_dly's input (its rhigh into the code's MIM units)
-Cw0 c0 0 50f
-Cw1 c1 0 50f
-Cw2 c2 0 50f
-Cw3 c3 0 50f
+* 30 fF of wire on each phase net; phase_dly at the lane's launch code 18, into mux4
+Cw0 c0 0 30f
+Cw1 c1 0 30f
+Cw2 c2 0 30f
+Cw3 c3 0 30f
+Vk4 dly4 0 {vdd}
+Vk3 dly3 0 0
+Vk2 dly2 0 0
+Vk1 dly1 0 {vdd}
+Vk0 dly0 0 0
+Xdly c0 c1 c2 c3 dly4 dly3 dly2 dly1 dly0 cd0 cd1 cd2 cd3 vdd vss phase_dly
 * a separate clkbuf at its full 200 fF load for the edge figures
 Xbm ph0 cbo vdd vss clkbuf
 Ccb cbo 0 200f
@@ -50,24 +59,39 @@ Cck clk125 0 10f
 * data words, changing 600 ps after the c0 rises that make ld rise (2, 6, 10 ns): the logic
 * launches on ld, so its data move at least its clock-to-q after ld, which lags c0 by clkdiv
 .param ta=2.6n tb=6.6n
-Vd0 d0 0 PWL(0 0 {ta} 0 {ta+tr} {vdd})
-Vd1 d1 0 PWL(0 {vdd} {tb} {vdd} {tb+tr} 0)
-Vd2 d2 0 PWL(0 0 {ta} 0 {ta+tr} {vdd})
-Vd3 d3 0 PWL(0 {vdd} {ta} {vdd} {ta+tr} 0)
-Vd4 d4 0 PWL(0 0 {ta} 0 {ta+tr} {vdd} {tb} {vdd} {tb+tr} 0)
-Vd5 d5 0 PWL(0 0 {ta} 0 {ta+tr} {vdd} {tb} {vdd} {tb+tr} 0)
-Vd6 d6 0 PWL(0 0 {ta} 0 {ta+tr} {vdd})
-Vd7 d7 0 PWL(0 {vdd} {ta} {vdd} {ta+tr} 0 {tb} 0 {tb+tr} {vdd})
+.include $ROOT/spice/ddrv.spice
+Vd0 a0 0 PWL(0 0 {ta} 0 {ta+tr} {vdd})
+Vd1 a1 0 PWL(0 {vdd} {tb} {vdd} {tb+tr} 0)
+Vd2 a2 0 PWL(0 0 {ta} 0 {ta+tr} {vdd})
+Vd3 a3 0 PWL(0 {vdd} {ta} {vdd} {ta+tr} 0)
+Vd4 a4 0 PWL(0 0 {ta} 0 {ta+tr} {vdd} {tb} {vdd} {tb+tr} 0)
+Vd5 a5 0 PWL(0 0 {ta} 0 {ta+tr} {vdd} {tb} {vdd} {tb+tr} 0)
+Vd6 a6 0 PWL(0 0 {ta} 0 {ta+tr} {vdd})
+Vd7 a7 0 PWL(0 {vdd} {ta} {vdd} {ta+tr} 0 {tb} 0 {tb+tr} {vdd})
+Xa0 a0 d0 vdd vss ddrv
+Xa1 a1 d1 vdd vss ddrv
+Xa2 a2 d2 vdd vss ddrv
+Xa3 a3 d3 vdd vss ddrv
+Xa4 a4 d4 vdd vss ddrv
+Xa5 a5 d5 vdd vss ddrv
+Xa6 a6 d6 vdd vss ddrv
+Xa7 a7 d7 vdd vss ddrv
 Xser d7 d6 d5 d4 d3 d2 d1 d0 ld c0 c1 c2 c3 rst_n q3 q2 q1 q0 p3 p2 p1 p0 vdd vss ser8to4
-* each output: one mux4 data input (5 fF) plus 10 fF of wire
-Cq3 q3 0 15f
-Cq2 q2 0 15f
-Cq1 q1 0 15f
-Cq0 q0 0 15f
-Cp3 p3 0 15f
-Cp2 p2 0 15f
-Cp1 p1 0 15f
-Cp0 p0 0 15f
+* each output: mux4 plus 10 fF of wire; mux4 at trims 0, enabled
+Cq3 q3 0 10f
+Cq2 q2 0 10f
+Cq1 q1 0 10f
+Cq0 q0 0 10f
+Cp3 p3 0 10f
+Cp2 p2 0 10f
+Cp1 p1 0 10f
+Cp0 p0 0 10f
+Ven en 0 {vdd}
+Xmux q3 q2 q1 q0 p3 p2 p1 p0 cd0 cd1 cd2 cd3
++ vss vss vss vss vss vss vss vss vss vss vss vss
++ vss vss vss vss vss vss vss vss vss vss vss vss en out outp vdd vss mux4
+Co out 0 13f
+Cop outp 0 13f
 
 .tran 10p 16.5n
 .control

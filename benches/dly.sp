@@ -5,7 +5,9 @@ Gigdq dly bench: phase_dly base delay, range, step, mismatch and duty over its 5
 * farthest from 50 %), dly_duty_err_pct (that distance). Supplies follow the corner ({vdd}).
 *
 * The four bench phases come through four identical clkbufs with identical loads (phase_dly and
-* 30 fF of wire), so the input edges are equal and the mismatch is the cells' own. The code counts
+* 30 fF of wire), so the input edges are equal and the mismatch is the cells' own. Each output
+* drives mux4 (trims 0, enabled, static data, its outputs at one predrv input each) plus 110 fF:
+* the two QEC replicas' phase inputs (2 x 40 fF, not built yet) and 30 fF of wire. The code counts
 * 0..31, one code every 4 ns; code n is set at 4n + 1.97 ns (c0 low, between edges) and read on
 * the period that starts at 4n + 4 ns, a whole period after the change.
 
@@ -32,11 +34,17 @@ Vk2 dly2 0 PULSE(0 {vdd} 17.97n {tr} {tr} {16n-tr} 32n)
 Vk3 dly3 0 PULSE(0 {vdd} 33.97n {tr} {tr} {32n-tr} 64n)
 Vk4 dly4 0 PULSE(0 {vdd} 65.97n {tr} {tr} {64n-tr} 128n)
 Xdly c0 c1 c2 c3 dly4 dly3 dly2 dly1 dly0 c0o c1o c2o c3o vdd vss phase_dly
-* each output: mux4 and two replicas (3 x 40 fF) plus 30 fF of wire
-Co0 c0o 0 150f
-Co1 c1o 0 150f
-Co2 c2o 0 150f
-Co3 c3o 0 150f
+* each output: mux4, and two replicas (2 x 40 fF) plus 30 fF of wire
+Co0 c0o 0 110f
+Co1 c1o 0 110f
+Co2 c2o 0 110f
+Co3 c3o 0 110f
+Ven en 0 {vdd}
+Xmux vss vss vss vss vss vss vss vss c0o c1o c2o c3o
++ vss vss vss vss vss vss vss vss vss vss vss vss
++ vss vss vss vss vss vss vss vss vss vss vss vss en out outp vdd vss mux4
+Cmo out 0 13f
+Cmp outp 0 13f
 
 .tran 5p 131n
 .control
