@@ -137,6 +137,21 @@ of each block's section.
   windows and the switch nodes of off trim legs float and keep what their history gives them
   (up to 1.48 V and down to -0.26 V). Steps moved by less than 0.005 ps; the bench keeps the old
   start, one window ahead of the measured edge.
+- **predrv's DCD span 15.9 ps at ff_cold (limit 16) and 12.3 ps of skew at code 8 at tt** once
+  din came from a kit-device driver with mux4 out's edge (131 / 186 / 247 ps 20-80 % at ff_cold
+  / tt / ss_hot; mux4 out itself reads 177 ps rise, 154 ps fall at tt) and sst_drv was the load.
+  Cause: the first bench's 40 ps ideal edge into 700 fF hid the NAND stage's rise/fall
+  asymmetry under a slow input. Through the whole chain (benches/edges.sp) rise minus fall is
+  +2.1 ps at code 0 at ss_hot, zero near code 1 at tt and near code 14 at ff_cold: the trim
+  cannot centre ss_hot. Fix: open (the din pair's N:P set against a mux4-like edge).
+- **Edge table from a stream with repeated bits.** Switching q between 0101 and 1010 inside one
+  run put dmain's rising edge 8 ps late three windows after a repeated bit (mux4 out already 8 ps
+  late; data glitches on closed windows move it by less than 0.1 ps), so the table depended on
+  the bit history. Fix: static 0101 and 1010, one transient each, the dcd code stepping between
+  reads with two windows left unread after each step.
+- **Edges deck cost.** One run a code (operating point, a warm-up period, two periods read)
+  took 70 s a code, 19 min at tt. Fix: one transient a pattern with all 16 codes, KLU: 2 x 52 ns,
+  about 7 CPU min a corner, still over the 3 min aimed at (sst_drv is two thirds of the cost).
 
 ## Clocking and the 8:4 stage (clkdiv, ser8to4, phase_dly, clkbuf)
 - **XSPICE defaults of 1 ns.** adc_bridge and d_dff default their own rise and fall delays to
@@ -174,6 +189,10 @@ of each block's section.
 - **clkdiv's c0-to-ld was 286 ps at ss_hot.** Two clock inverters, a pass gate and a driver in
   the path. Fix: flop A's slave gate and master take c0 itself, a wider master NAND, slave gate
   and ld driver (139 ps at ss_hot).
+- **clkdiv's c0-to-ld 150.7 ps at ss_hot (limit 150)** once the clk bench loaded the phase nets
+  with phase_dly itself at code 18 instead of 20 fF: its rhigh input charges the code's MIM units
+  through 0.7 kohm, so c0's edge slows (106.9 / 80.0 ps at tt / ff_cold, 100.6 / 76.4 before).
+  Fix: open.
 
 ## DRAM-side receiver (odt60, dqs_rx, sa_slicer)
 - **Floating substrate net.** No operating point ("singular matrix at xodt.sub!"): the rppd
