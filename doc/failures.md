@@ -291,6 +291,10 @@ of each block's section.
   2.0 / 3.4 %: on one edge of each output the mirror's diode turns off slowly and keeps
   pulling against the pair, and a stronger cross-coupled pair (10u / 5u, 14u / 7u) latched
   harder and grew both the delay and the skew. Not adopted.
+- **Slicer offset after the preamp (sign-off run):** sigma 4.07 mV, mean 0.7 mV over 30
+  mismatch samples at tt (signoff sim signoff/gigdq.toml rx_offset --corner tt --samples 30,
+  2026-12-20, build/h4/fin_off_tt), on the new bench with the pad's 27 ohm and the driven clock;
+  the first cut read 11.2 mV.
 
 ## Lane bench
 - **A lane run grew to 1.2 GB and slowed to a crawl.** ngspice kept every node of two 1848-element
