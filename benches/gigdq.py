@@ -132,11 +132,14 @@ def measure_zq_blocks(c):
                      + [f"pd_chord_{n}" for n in range(32)])
     c.record["slice"] = {"pu_chord_ohm": [figs[f"pu_chord_{n}"] for n in range(32)],
                          "pd_chord_ohm": [figs[f"pd_chord_{n}"] for n in range(32)]}
-    figs, _ = c.deck("zq_cmp.sp", need=["zq_cmp_offset_mv"])
-    c.record["zq_cmp"] = {"offset_mv": figs["zq_cmp_offset_mv"], "rzq_ohm": 240.0}
-    for k in ("zq_cmp_polarity",):
-        if k in figs:
-            c.record["zq_cmp"]["polarity"] = figs[k]
+    need = ["zq_cmp_offset_s0_mv", "zq_cmp_offset_s1_mv", "zq_cmp_polarity", "zq_cmp_polarity_s1"]
+    figs, _ = c.deck("zq_cmp.sp", need=need)
+    # the comparator as measured: each swap's threshold and which way its output turns
+    c.record["zq_cmp"] = {"offset_mv": figs["zq_cmp_offset_s0_mv"],
+                          "offset_s1_mv": figs["zq_cmp_offset_s1_mv"],
+                          "polarity": int(round(figs["zq_cmp_polarity"])),
+                          "polarity_s1": int(round(figs["zq_cmp_polarity_s1"])),
+                          "rzq_ohm": 240.0}
 
 
 # ---- 2 and 4: the logic's training in Icarus against the model
@@ -148,9 +151,10 @@ def train(c, steps, regs=None, skew_ps=(0, 0, 0, 0)):
                          regs=dict(regs or {}))
     c.say("logic (" + ", ".join(steps or ("register write",)) + ") found "
           + " ".join(f"{k}={v}" for k, v in sorted(codes.items())))
-    for k, v in sorted(codes.items()):
-        if isinstance(v, (int, bool)):
-            print(f"code_{k} = {int(v)}")
+    for k in ("zq_pu", "zq_pd", "t0", "t1", "t2", "t3", "dcd", "tap", "ffe", "dly", "zq_fail",
+              "qec_fail"):
+        if k in codes:
+            print(f"code_{k} = {int(codes[k])}")
     return codes
 
 

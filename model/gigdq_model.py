@@ -73,13 +73,27 @@ def _code(d, path, n):
     return v
 
 
+def _sign(d, path, default):
+    """A decision polarity (+1 or -1); the default where the record gives none."""
+    try:
+        v = _get(d, path)
+    except ModelInputError:
+        return default
+    if v not in (1, -1, 1.0, -1.0):
+        raise ModelInputError(f"'{path}' must be +1 or -1, is {v!r}")
+    return int(v)
+
+
 class Corner:
     """The measurement record of one corner, checked, as arrays.
 
     replica_offset_ps: width added to a pulse by replica A and by replica B ahead of the psdl
     (F3's replica offset; the record carries none, so it defaults to 0 and tests set it)."""
 
-    def __init__(self, rec, replica_offset_ps=(0.0, 0.0)):
+    PARTS = {"zq": ("slice", "zq_cmp"), "qec": ("trim", "edges", "psdl"),
+             "eye": ("pulse", "codes")}
+
+    def __init__(self, rec, replica_offset_ps=(0.0, 0.0), need=("zq", "qec", "eye")):
         if not isinstance(rec, dict):
             raise ModelInputError("the record is not a JSON object")
         self.record = rec
@@ -94,6 +108,20 @@ class Corner:
         if not isinstance(self.runs, dict):
             raise ModelInputError("'runs' is not an object")
 
+        self.parts = set()
+        for part, keys in self.PARTS.items():
+            if part not in need and not any(k in rec for k in keys):
+                continue
+            self.parts.add(part)
+            getattr(self, "_load_" + part)(rec)
+        self.replica_offset_ps = {"A": float(replica_offset_ps[0]),
+                                  "B": float(replica_offset_ps[1])}
+
+    def needs(self, part):
+        if part not in self.parts:
+            raise ModelInputError(f"record has no {part} part ({', '.join(self.PARTS[part])})")
+
+    def _load_zq(self, rec):
         self.pu_chord = _arr(rec, "slice.pu_chord_ohm", (N_ZQ,))
         self.pd_chord = _arr(rec, "slice.pd_chord_ohm", (N_ZQ,))
         for name, r in (("pu", self.pu_chord), ("pd", self.pd_chord)):
@@ -101,7 +129,12 @@ class Corner:
                 raise ModelInputError(f"'slice.{name}_chord_ohm' holds a resistance <= 0")
         self.zq_offset_mv = _num(rec, "zq_cmp.offset_mv")
         self.rzq = _num(rec, "zq_cmp.rzq_ohm", positive=True)
+        self.zq_offset_s1_mv = None
+        if "offset_s1_mv" in rec["zq_cmp"]:
+            self.zq_offset_s1_mv = _num(rec, "zq_cmp.offset_s1_mv")
+        self.zq_polarity = (_sign(rec, "zq_cmp.polarity", +1), _sign(rec, "zq_cmp.polarity_s1", -1))
 
+    def _load_qec(self, rec):
         self.trim_ps = _arr(rec, "trim.delay_ps", (N_TRIM,))
         if abs(self.trim_ps[0]) > 1e-9:
             raise ModelInputError(f"'trim.delay_ps[0]' must be 0, is {self.trim_ps[0]}")
@@ -123,9 +156,8 @@ class Corner:
         self.psdl_source = _get(rec, "psdl.source")
         if not isinstance(self.psdl_source, str):
             raise ModelInputError("'psdl.source' is not text")
-        self.replica_offset_ps = {"A": float(replica_offset_ps[0]),
-                                  "B": float(replica_offset_ps[1])}
 
+    def _load_eye(self, rec):
         self.dt = _num(rec, "pulse.dt_ps", positive=True)
         self.ui = _num(rec, "pulse.ui_ps", positive=True)
         spu = self.ui / self.dt
@@ -164,9 +196,11 @@ class Corner:
                       "zq_pd": _code(rec, "codes.zq_pd", N_ZQ)}
 
     @classmethod
-    def load(cls, path_or_dict, replica_offset_ps=(0.0, 0.0)):
+    def load(cls, path_or_dict, replica_offset_ps=(0.0, 0.0), need=("zq", "qec", "eye")):
+        """need: the parts that must be in the record (zq: slice curves and comparator; qec:
+        trim curve, edges and psdl; eye: pulses); a part present is always checked."""
         if isinstance(path_or_dict, dict):
-            return cls(path_or_dict, replica_offset_ps)
+            return cls(path_or_dict, replica_offset_ps, need)
         try:
             with open(path_or_dict) as f:
                 rec = json.load(f)
@@ -174,7 +208,7 @@ class Corner:
             raise ModelInputError(f"cannot read record {path_or_dict}: {e}") from None
         except ValueError as e:
             raise ModelInputError(f"record {path_or_dict} is not valid JSON: {e}") from None
-        return cls(rec, replica_offset_ps)
+        return cls(rec, replica_offset_ps, need)
 
 
 def _check_code(name, v, n):
@@ -191,12 +225,16 @@ def zq_cmp(c, side, pu, pd, swap):
     decision is made):
       side "pu": v(zq) = VDDQ RZQ / (RZQ + R_pu(pu)/4)
       side "pd": v(zq) = VDDQ R_pd(pd) / (R_pu(pu) + R_pd(pd))
-    ref = VDDQ/2 (the divider, ideal; its error is in the measured offset). The comparator reads
-    its first input above its second when their difference exceeds offset_mv; swap = 1 exchanges
-    the inputs:
+    ref = VDDQ/2 (the divider, ideal; its error is in the measured thresholds). The comparator
+    turns where v(zq) - ref crosses its measured threshold off_s at that swap, and its measured
+    polarity p_s says which way (+1: cmp rises as v(zq) rises):
+      cmp = (p_s (v(zq) - ref - off_s) > 0)
+    A working comparator reads p_0 = +1 and p_1 = -1 (swap exchanges the inputs); where the record
+    gives no swap-1 threshold, off_1 = -off_0 (the same offset seen from the other input), so
       cmp = (v(zq) - ref > offset)     swap = 0
       cmp = (ref - v(zq) > offset)     swap = 1
     """
+    c.needs("zq")
     pu = _check_code("pu", pu, N_ZQ)
     pd = _check_code("pd", pd, N_ZQ)
     if swap not in (0, 1):
@@ -209,8 +247,9 @@ def zq_cmp(c, side, pu, pd, swap):
         v_zq = c.vddq * r_pd / (r_pu + r_pd)
     else:
         raise ValueError(f"side must be 'pu' or 'pd', is {side!r}")
-    diff = v_zq - c.vddq / 2 if swap == 0 else c.vddq / 2 - v_zq
-    return int(diff * 1e3 > c.zq_offset_mv)
+    off = c.zq_offset_mv if swap == 0 else (
+        -c.zq_offset_mv if c.zq_offset_s1_mv is None else c.zq_offset_s1_mv)
+    return int(c.zq_polarity[swap] * ((v_zq - c.vddq / 2) * 1e3 - off) > 0)
 
 
 # ---------------------------------------------------------------- QEC and DCD
@@ -220,6 +259,7 @@ def ui_widths_ps(c, trims, dcd, skew_ps, path="replica", pol=+1):
       width_hot(k)  = UI + [s_k+1 + trim(t_k+1) + fall[k+1][d]] - [s_k + trim(t_k) + rise[k][d]]
       width_cold(k) = UI + [s_k+1 + trim(t_k+1) + rise[k+1][d]] - [s_k + trim(t_k) + fall[k][d]]
     indices mod 4; trims 0..63 per phase, skew_ps added to each phase c'_k."""
+    c.needs("qec")
     if path not in c.edges:
         raise ValueError(f"path must be 'main' or 'replica', is {path!r}")
     if pol not in (1, -1):
@@ -254,6 +294,7 @@ def psdl_count(c, width_ps, tap, pol=+1, replica="A"):
     pol changes nothing but is checked."""
     if pol not in (1, -1):
         raise ValueError(f"pol must be +1 or -1, is {pol!r}")
+    c.needs("qec")
     if replica not in c.replica_offset_ps:
         raise ValueError(f"replica must be 'A' or 'B', is {replica!r}")
     tap = _check_code("tap", tap, 32)
@@ -287,6 +328,7 @@ def pulse_ffe(c, k, ffe):
     about the level the background sets. Assumes the driver linear (the post slices' pulse is
     the main slices' pulse of phase k+1, scaled by their share); model_check on transistors
     measures what that costs. The array is one UI longer than the record's pulses."""
+    c.needs("eye")
     P = _check_code("ffe", ffe, N_FFE)
     k = _check_code("k", k, 4)
     n = c.hot.shape[1]

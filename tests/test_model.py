@@ -56,6 +56,39 @@ def test_zq_pd_flips_where_pd_chord_crosses_pu_chord(rec):
     assert seq[cross - 1] == 1 and seq[cross] == 0       # pd below the toggle reads "too low"
 
 
+def test_zq_measured_polarity_inverts_the_decision(rec):
+    r = copy.deepcopy(rec)
+    r["zq_cmp"]["offset_mv"] = 0.0
+    c0 = gm.Corner.load(r)
+    r["zq_cmp"].update(polarity=-1, polarity_s1=+1)          # a comparator wired the other way
+    c1 = gm.Corner.load(r)
+    for swap in (0, 1):
+        for p in (0, 10, 31):
+            assert gm.zq_cmp(c1, "pu", p, 0, swap) == 1 - gm.zq_cmp(c0, "pu", p, 0, swap)
+
+
+def test_zq_swap_threshold_from_the_record(rec):
+    r = copy.deepcopy(rec)
+    r["zq_cmp"].update(offset_mv=0.0, offset_s1_mv=-50.0)     # swap 1 turns 50 mV low
+    c0 = gm.Corner.load(r)
+    pu = [gm.zq_cmp(c0, "pu", p, 0, 1) for p in range(32)]
+    v = [r["vddq"] * 240 / (240 + x / 4) - r["vddq"] / 2 for x in r["slice"]["pu_chord_ohm"]]
+    assert pu == [int(1e3 * x < -50.0) for x in v]
+
+
+def test_partial_record_serves_zq_and_refuses_the_eye(rec):
+    r = {k: copy.deepcopy(v) for k, v in rec.items() if k not in ("trim", "edges", "psdl",
+                                                                    "pulse", "codes")}
+    with pytest.raises(gm.ModelInputError, match="trim"):
+        gm.Corner.load(r)
+    c0 = gm.Corner.load(r, need=("zq",))
+    assert gm.zq_cmp(c0, "pu", 31, 0, 0) in (0, 1)
+    with pytest.raises(gm.ModelInputError, match="eye part"):
+        gm.pattern_eye(c0, 32, 0)
+    with pytest.raises(gm.ModelInputError, match="qec part"):
+        gm.ui_widths_ps(c0, (0, 0, 0, 0), 8, (0, 0, 0, 0))
+
+
 def test_zq_offset_moves_the_flip_and_swap_moves_it_back(rec):
     flips = {}
     for off in (0.0, 15.0):

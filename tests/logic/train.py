@@ -28,10 +28,21 @@ CODE_NAMES = ("vref", "ffe", "dly", "zq_pu", "zq_pd", "t0", "t1", "t2", "t3", "d
 STEPS = ("zq", "qec", "dcd")
 
 
+def need_of(steps):
+    """The record's parts a training needs (model.Corner.load): ZQ the slice curves and the
+    comparator, QEC and DCD the trim curve, edges and psdl."""
+    need = []
+    if "zq" in steps:
+        need.append("zq")
+    if "qec" in steps or "dcd" in steps:
+        need.append("qec")
+    return tuple(need)
+
+
 def run_training(record_path, workdir, steps=("zq",), skew_ps=(0, 0, 0, 0), regs=None):
     from model import gigdq_model as gm
-    gm.Corner.load(record_path)                 # ModelInputError before any simulation
     steps = tuple(steps)
+    gm.Corner.load(record_path, need=need_of(steps))   # ModelInputError before any simulation
     bad = [s for s in steps if s not in STEPS]
     if bad:
         raise ValueError(f"steps must be drawn from {STEPS}, got {steps}")

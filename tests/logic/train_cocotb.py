@@ -6,13 +6,14 @@ import os
 import cocotb
 
 from harness import Lane, gm
+from train import need_of
 
 
 @cocotb.test()
 async def train(dut):
     with open(os.environ["GIGDQ_TRAIN"]) as f:
         cfg = json.load(f)
-    c = gm.Corner.load(cfg["record"])
+    c = gm.Corner.load(cfg["record"], need=need_of(cfg["steps"]))
     lane = Lane(dut, c, skew_ps=cfg["skew_ps"])
     await lane.start()
     out = await lane.run(cfg["steps"], regs=cfg["regs"])
