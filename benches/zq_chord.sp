@@ -54,14 +54,14 @@ vm3 ld3 0 {vdd*(floor(lpd/8) - 2*floor(lpd/16))}
 vm2 ld2 0 {vdd*(floor(lpd/4) - 2*floor(lpd/8))}
 vm1 ld1 0 {vdd*(floor(lpd/2) - 2*floor(lpd/4))}
 vm0 ld0 0 {vdd*(floor(lpd/1) - 2*floor(lpd/2))}
-* the logic's flops: en, side, swap, strobe (clk125: rises at 4 ns and 12 ns)
+* the logic's flops: en, side, swap, strobe (one rise at 30 ns, as the training strobes once a step)
 vzen zena 0 {vdd}
 xzen zena zen vdd vss ddrv
 vsid sida 0 0
 xsid sida side vdd vss ddrv
 vswp swpa 0 0
 xswp swpa swap vdd vss ddrv
-vstb stba 0 pulse(0 {vdd} 4n 50p 50p 3.95n 8n)
+vstb stba 0 pulse(0 {vdd} 30n 50p 50p 5n 100n)
 xstb stba strobe vdd vss ddrv
 xzq lu4 lu3 lu2 lu1 lu0 ld4 ld3 ld2 ld1 ld0 side zen strobe swap cmp rzq vdd vddq vss zq
 rzq  rzq 0 240
@@ -120,7 +120,7 @@ alter vsid dc = $vs
 op
 let e = 1000*(v(xzq.zq) - v(vddq)/2)
 echo "zq_loop_pd_mv = $&e"
-* ---- ZQ loop decisions one code either side: two strobes, cmp read after the second
+* ---- ZQ loop decisions one code either side: one strobe after the operating point, cmp read 8 ns later
 * up = 0: code - 1, up = 1: code + 1; want = 1 where the replica should read above
 set okpu = 1
 set okpd = 1
@@ -140,8 +140,8 @@ foreach sd 0 1
       let swv = $vs*$sw
       alter vsid dc = $&ssv
       alter vswp dc = $&swv
-      tran 0.1n 20n
-      meas tran crd$sd$up$sw find v(cmp) at=19.5n
+      tran 0.1n 40n
+      meas tran crd$sd$up$sw find v(cmp) at=38n
       let c = crd$sd$up$sw gt $vs/2
       echo "zq_dec_side{$sd}_up{$up}_swap{$sw} = $&c"
       let above = c
@@ -159,6 +159,7 @@ foreach sd 0 1
           set okpd = 0
         end
       end
+      destroy all
     end
   end
 end
