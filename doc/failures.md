@@ -330,3 +330,35 @@ of each block's section.
   far-end crosstalk (launched about 50 ps earlier by the bench timing) began before the window and
   its first sample was its peak. Fix: t = 0 one UI ahead of the first 1's arrival (2 % of its
   peak) for every pulse of the record.
+
+## ZQ loop (zq_cmp, zq_rep, zq)
+- **Latch kickback on the divider node.** The first zq_cmp put the StrongARM pair (4 / 1 um)
+  straight behind the swap mux: its gates kicked ref by about 20 mV, and ref (19.5 kohm
+  Thevenin) was still off when the next strobe came, so inp had to sit 0.9 mV (tt) to 1.9 mV
+  (ff_cold) above VDDQ/2 at both swaps. Cause: the error follows ref, not the input pair, so
+  the swap cannot cancel it. Fix: a resistor-loaded preamp ahead of the latch, which the latch
+  kicks instead (after the swap average -0.12 to -0.15 mV is left, within 0.1 mV of the
+  divider's own error).
+- **Divider switches unequal.** A 4 um PMOS at vddq and a 2 um NMOS at vss dropped 6.6 and
+  4.4 mV, so ref sat 1.1 mV low (0.4 % of impedance). Fix: 32 / 12 um switches (ref within
+  0.17 mV of VDDQ/2 at every corner).
+- **rhigh divider mismatch.** Two rhigh 1 x 30 um resistors put ref up to 6 mV off in kit
+  mismatch samples, which no swap removes. Cause: rhigh's sheet mismatch is about three times
+  rppd's. Fix: rppd 2 x 150 um (eight samples: -0.86 to +0.55 mV).
+- **Hold latch metastable while disabled.** With en low the operating point found the NAND
+  latch at q = qb = 0.56 V, drawing 16 uA. Fix: en as a third input of the qb NAND forces qb = 1
+  and cmp = 0; the q NAND has a tied-on third input so both load the latch alike.
+- **Ramp offset bench: slow, then fragile, then wrong by 1 mV.** A floor() staircase on inp
+  stopped on "timestep too small"; a linear ramp at 20 ps steps took 9.8 minutes; at 0.5 to 1 ns
+  steps it failed at random on "timestep too small" during decisions, and its thresholds moved
+  by 1 mV between trapezoidal and Gear integration. Cause: with a strobe every 8 ns the decision
+  depends on how far ref has recovered from the last kick, which coarse steps get wrong; the
+  training strobes once in 128 ns. Fix: one settled strobe a trial and a bisection on inp
+  (64 CPU s; the same thresholds at 5 ps steps and with Gear).
+- **Mismatch samples not repeatable.** `set rndseed` in .spiceinit did not give the same kit
+  mismatch draw twice, so swap 0 and swap 1 run in separate decks were different circuits.
+  Fix: both swaps in one deck (benches/zq_cmp.sp); the swap then cancels the comparator's own
+  offset (up to 4.6 mV) to within 0.15 mV in all eight samples.
+- **Replica legs in xschem.** A symbol with spice_stop writes an empty `.subckt sst_slice` into
+  the parent's netlist, which would shadow the real one. Fix: cells/sst_slice.sym as a
+  primitive symbol, so zq_rep's netlist calls sst_slice and defines nothing of it.
