@@ -23,7 +23,8 @@ C {devices/ipin.sym} -900 -210 0 0 {name=p14 lab=pd1}
 C {devices/ipin.sym} -900 -190 0 0 {name=p15 lab=pd0}
 C {devices/ipin.sym} -900 220 0 0 {name=p5 lab=side}
 C {devices/ipin.sym} -900 -80 0 0 {name=p4 lab=en}
-T {codes: to every slice alike, as in sst_drv} -880 -390 0 0 0.2 0.2 {}
+T {codes: to all
+legs alike} -880 -410 0 0 0.2 0.2 {}
 
 T {side controls} -900 -490 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 -150 0 0 {name=MPI1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
