@@ -13,10 +13,8 @@ Gigdq edges: c'_k to the main predriver output, rising and falling data edge of 
 .param t3 = 0
 .param zq_pu = 16
 .param zq_pd = 16
-.param ffe = 0
 .param tr = 50p
 .option klu
-.include $ROOT/spice/sst_drv.spice
 .include $ROOT/spice/ddrv.spice
 
 Vdd vdd 0 {vdd}
@@ -103,10 +101,7 @@ Vd0 dcd0 0 PULSE(0 {vdd} 6.9n  {tr} {tr} {3n-tr}  6n)
 Xpm out dcd3 dcd2 dcd1 dcd0 en dmain vdd vss predrv
 Xpp outp dcd3 dcd2 dcd1 dcd0 en dpost vdd vss predrv
 
-* sst_drv at the ZQ and FFE codes; pad as at the channel's near end (250 fF, 60 ohm to VDDQ)
-Vf2 ffe2 0 {vdd*floor(ffe/4)}
-Vf1 ffe1 0 {vdd*(floor(ffe/2)-2*floor(ffe/4))}
-Vf0 ffe0 0 {vdd*(ffe-2*floor(ffe/2))}
+* the driver at the ZQ codes, ffe 0; pad as at the channel's near end (250 fF, 60 ohm to VDDQ)
 Vu4 pu4 0 {vdd*floor(zq_pu/16)}
 Vu3 pu3 0 {vdd*(floor(zq_pu/8)-2*floor(zq_pu/16))}
 Vu2 pu2 0 {vdd*(floor(zq_pu/4)-2*floor(zq_pu/8))}
@@ -117,7 +112,9 @@ Vn3 pd3 0 {vdd*(floor(zq_pd/8)-2*floor(zq_pd/16))}
 Vn2 pd2 0 {vdd*(floor(zq_pd/4)-2*floor(zq_pd/8))}
 Vn1 pd1 0 {vdd*(floor(zq_pd/2)-2*floor(zq_pd/4))}
 Vn0 pd0 0 {vdd*(zq_pd-2*floor(zq_pd/2))}
-Xdrv dmain dpost ffe2 ffe1 ffe0 pu4 pu3 pu2 pu1 pu0 pd4 pd3 pd2 pd1 pd0 en pad vdd vddq vss sst_drv
+* sst_drv at ffe 0 is 24 identical slices in parallel (every sel low): one instance of m = 24 is
+* the same circuit (ngspice puts the m on every kit device inside) at a quarter of the devices
+Xdrv dmain dpost vss pu4 pu3 pu2 pu1 pu0 pd4 pd3 pd2 pd1 pd0 en pad vdd vddq vss sst_slice m=24
 Cpad pad 0 250f
 Rt pad vddq 60
 

@@ -69,7 +69,8 @@ class Corner:
             with open(self.netlist, "w") as f:
                 f.write(subckts([os.path.join(folder, p) for p in sorted(os.listdir(folder))]))
             self.vdd, self.vddq, self.temp = vdd, vdd, temp
-        self.cells = open(self.netlist).read()
+        from plain_run import subckts
+        self.cells = subckts([self.netlist])     # each subcircuit once: cells share sub-cells
         self.record = {"corner": self.name, "vdd": self.vdd, "vddq": self.vddq,
                        "temp": self.temp, "runs": {}}
         self.cpu = {}
@@ -227,23 +228,21 @@ def measure_edges(c, zq):
           "and coarse tap 35 ps")
 
 
-def train_all(c, need_ffe=True):
-    """Steps 1 to 5: every code the lane runs at."""
+def train_all(c, pulses=True, qec=True):
+    """Steps 1 to 5, as far as the bench's figures need: every code its deck runs at."""
     zq, _ = zq_codes(c)
-    if need_ffe:
-        measure_pulses(c, zq)
-    measure_edges(c, zq)
-    regs = {}
-    if need_ffe:
-        from model import gigdq_model as gm
-        regs["ffe"] = int(gm.pick_ffe(gm.Corner.load(c.save()), lane_bits()))
-        c.say(f"the model's pattern eye picks ffe {regs['ffe']}; the logic writes it with the "
-              "QEC and DCD run")
-    codes = train(c, ("qec", "dcd"), regs=regs)
     out = dict(RESET, **zq)
-    for k in ("t0", "t1", "t2", "t3", "dcd", "dly", "ffe"):
-        out[k] = int(codes[k])
-    print(f"qec_fail = {int(codes.get('qec_fail', 0))}")
+    if pulses:
+        measure_pulses(c, zq)
+        from model import gigdq_model as gm
+        out["ffe"] = int(gm.pick_ffe(gm.Corner.load(c.save(), need=("eye",)), lane_bits()))
+        c.say(f"the model's pattern eye picks ffe {out['ffe']}")
+    if qec:
+        measure_edges(c, zq)
+        codes = train(c, ("qec", "dcd"), regs={"ffe": out["ffe"]})
+        for k in ("t0", "t1", "t2", "t3", "dcd", "dly", "ffe"):
+            out[k] = int(codes[k])
+        print(f"qec_fail = {int(codes.get('qec_fail', 0))}")
     for k, v in out.items():
         print(f"{k} = {v}")
     return out
@@ -273,7 +272,7 @@ def bench_ffe(c):
 
 def bench_latency(c):
     import pulses_stim as P
-    codes = train_all(c, need_ffe=False)
+    codes = train_all(c, pulses=False)
     p = {k: codes[k] for k in ("zq_pu", "zq_pd", "dly", "dcd", "t0", "t1", "t2", "t3")}
     _, run = c.deck("latency.sp", p, need=["latency_sim_done"])
     d = np.loadtxt(os.path.join(run, "latency.dat"), skiprows=1)
@@ -332,14 +331,14 @@ def bench_lane(c):
 
 def model_eyes(c, codes):
     from model import gigdq_model as gm
-    mc = gm.Corner.load(c.save())
+    mc = gm.Corner.load(c.save(), need=("eye",))
     e = gm.pattern_eye(mc, lane_bits(), codes["ffe"])
     s = gm.stat_eye(mc, codes["ffe"], rj_ps=5.0, ber=1e-12)
     return e, s
 
 
 def bench_model(c):
-    codes = train_all(c)
+    codes = train_all(c, qec=False)   # the eyes take the pulses at trims 0 (F12 order)
     e, s = model_eyes(c, codes)
     print(f"eye_height_mv = {e['height_mv']:.2f}")
     print(f"eye_width_ui = {e['width_ui']:.4f}")
