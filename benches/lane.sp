@@ -2,16 +2,17 @@ Gigdq lane: PRBS7 at 2.0 Gb/s from the 8:4 stage through the channel into the sl
 * The bench of rows prbs_errors, prbs_bits, eye_height and eye_width (lane.*). The deck
 * simulates the transistor lane and writes its waveforms to lane.dat; benches/lane_post.py runs
 * the PRBS7 checker on the slicers' bits, compares them with the sent bits, and measures the eye
-* at the RX pad and each slicer's sampling offset (architecture, measurement definitions).
+* at the RX pad, each slicer's aperture (probes below) and its sampling offset (architecture,
+* measurement definitions).
 *
-* Bench settings (README, "Lane bench settings", says where each comes from):
-*   zq_pu, zq_pd: the codes that put one slice at 960 ohm (chord) at tt (benches/zq_sweep.sp)
-*   ffe: the FFE code that opens the tt eye most (README, FFE sweep)
-*   dly: launch delay code (reset value, centres the sampling point at tt)
-*   dcd: predriver DCD trim at mid-scale; QEC trims at 0
-.param zq_pu=16 zq_pd=16 ffe=4 dly=18 dcd=8
+* Codes, as integers; benches/gigdq.py appends the trained ones as .param lines before .end:
+*   zq_pu, zq_pd  ZQ codes (reset 16 / 16)        ffe   FFE code, the model's pick
+*   dly           launch delay (reset 18)          dcd   predriver DCD trim (reset 8)
+*   t0 .. t3      QEC trims of c0 .. c3, 6 bits (reset 0)
+.param zq_pu=16 zq_pd=16 ffe=4 dly=18 dcd=8 t0=0 t1=0 t2=0 t3=0
 .func bit(n,k) {floor(n/pow(2,k)) - 2*floor(n/pow(2,k+1))}
 
+.include $ROOT/spice/ddrv.spice
 .include $ROOT/spice/sst_drv.spice
 .include $ROOT/spice/tx_dq.spice
 .include $ROOT/spice/tx_dqs.spice
@@ -20,7 +21,8 @@ Gigdq lane: PRBS7 at 2.0 Gb/s from the 8:4 stage through the channel into the sl
 .include $ROOT/channel/chan3.spice
 .include $ROOT/benches/lane_stim.inc
 
-* ---- supplies, one source a domain (energy reads each)
+* ---- supplies, one source a domain (energy reads each); the bench's own drivers and probes
+* have theirs (vdat, vapt), outside the lane's energy
 vclk   vdd_clk      0 {vdd}
 vtx    vdd_tx       0 {vdd}
 vtxq   vddq_tx      0 {vddq}
@@ -32,30 +34,48 @@ vrxq   vddq_rx      0 {vddq}
 vrx    vdd_rx       0 {vdd}
 vslc   vdd_slc      0 {vdd}
 vagg   vddq_agg     0 {vddq}
+vdat   vdd_dat      0 {vdd}
+vapt   vdd_apt      0 {vdd}
 vref   vref         0 {0.70*vddq}
 iref   vddq_rx   iref 100u
 
-* ---- bench phases: 500 MHz, 250 ps apart, 50 % duty, 50 ps edges; c0 crosses 50 % at 1.0 ns
-vphi0 phi0 0 pulse(0 {vdd} 0.975n 50p 50p 950p 2n)
-vphi1 phi1 0 pulse(0 {vdd} 1.225n 50p 50p 950p 2n)
-vphi2 phi2 0 pulse(0 {vdd} 1.475n 50p 50p 950p 2n)
-vphi3 phi3 0 pulse(0 {vdd} 1.725n 50p 50p 950p 2n)
-vphi4 phi4 0 pulse(0 {vdd} 1.975n 50p 50p 950p 2n)
-vphi5 phi5 0 pulse(0 {vdd} 2.225n 50p 50p 950p 2n)
-vphi6 phi6 0 pulse(0 {vdd} 2.475n 50p 50p 950p 2n)
-vphi7 phi7 0 pulse(0 {vdd} 2.725n 50p 50p 950p 2n)
+* ---- bench phases: 500 MHz, 250 ps apart, 50 % duty; c0 crosses 50 % at 1.0 ns. Each edge is
+* a raised cosine over 68 ps (10-90 % in 40 ps, as a 50 ps linear ramp), from a B-source that
+* sets no breakpoints: pulse sources cut the step and the integration order at 32 corners a
+* period (doc/failures.md, lane bench: 12 % fewer time points)
+.func phase(t, t50) {(t < t50 - 34p ? 0 : (((t - t50) - 2n*floor((t - t50 + 0.5n)/2n)) < 0.5n ?
++ 0.5*(1 - cos(pi*min(1, max(0, (((t - t50) - 2n*floor((t - t50 + 0.5n)/2n)) + 34p)/68p)))) :
++ 0.5*(1 + cos(pi*min(1, max(0, (((t - t50) - 2n*floor((t - t50 + 0.5n)/2n)) - 1n + 34p)/68p))))))}
+bphi0 phi0 0 v = {vdd}*phase(time, 1.0n)
+bphi1 phi1 0 v = {vdd}*phase(time, 1.25n)
+bphi2 phi2 0 v = {vdd}*phase(time, 1.5n)
+bphi3 phi3 0 v = {vdd}*phase(time, 1.75n)
+bphi4 phi4 0 v = {vdd}*phase(time, 2.0n)
+bphi5 phi5 0 v = {vdd}*phase(time, 2.25n)
+bphi6 phi6 0 v = {vdd}*phase(time, 2.5n)
+bphi7 phi7 0 v = {vdd}*phase(time, 2.75n)
 * reset released at 2.5 ns, while c0 is low: the first ld rise follows c0 at 3.0 ns
 vrst rst_n 0 pwl(0 0 2.475n 0 2.525n {vdd})
 
-* ---- data words and aggressors (0/1 levels from lane_stim.inc, scaled to the supply)
-ed7 d7 0 stim_d7 0 {vdd}
-ed6 d6 0 stim_d6 0 {vdd}
-ed5 d5 0 stim_d5 0 {vdd}
-ed4 d4 0 stim_d4 0 {vdd}
-ed3 d3 0 stim_d3 0 {vdd}
-ed2 d2 0 stim_d2 0 {vdd}
-ed1 d1 0 stim_d1 0 {vdd}
-ed0 d0 0 stim_d0 0 {vdd}
+* ---- data words: 0/1 levels from lane_stim.inc, scaled, through kit-device drivers (ddrv: a
+* flop's output stage) on their own supply
+ed7 s7 0 stim_d7 0 {vdd}
+ed6 s6 0 stim_d6 0 {vdd}
+ed5 s5 0 stim_d5 0 {vdd}
+ed4 s4 0 stim_d4 0 {vdd}
+ed3 s3 0 stim_d3 0 {vdd}
+ed2 s2 0 stim_d2 0 {vdd}
+ed1 s1 0 stim_d1 0 {vdd}
+ed0 s0 0 stim_d0 0 {vdd}
+xdd7 s7 d7 vdd_dat 0 ddrv
+xdd6 s6 d6 vdd_dat 0 ddrv
+xdd5 s5 d5 vdd_dat 0 ddrv
+xdd4 s4 d4 vdd_dat 0 ddrv
+xdd3 s3 d3 vdd_dat 0 ddrv
+xdd2 s2 d2 vdd_dat 0 ddrv
+xdd1 s1 d1 vdd_dat 0 ddrv
+xdd0 s0 d0 vdd_dat 0 ddrv
+* aggressors: bench sources, 40 ohm inside lane.spice (specification)
 eag1 agg1 0 stim_agg1 0 {vddq}
 eag2 agg2 0 stim_agg2 0 {vddq}
 
@@ -83,28 +103,73 @@ vpd3 pd3 0 {vdd*bit(zq_pd,3)}
 vpd2 pd2 0 {vdd*bit(zq_pd,2)}
 vpd1 pd1 0 {vdd*bit(zq_pd,1)}
 vpd0 pd0 0 {vdd*bit(zq_pd,0)}
-* QEC trims at code 0
-vtrim tzero 0 0
+vt05 t0_5 0 {vdd*bit(t0,5)}
+vt04 t0_4 0 {vdd*bit(t0,4)}
+vt03 t0_3 0 {vdd*bit(t0,3)}
+vt02 t0_2 0 {vdd*bit(t0,2)}
+vt01 t0_1 0 {vdd*bit(t0,1)}
+vt00 t0_0 0 {vdd*bit(t0,0)}
+vt15 t1_5 0 {vdd*bit(t1,5)}
+vt14 t1_4 0 {vdd*bit(t1,4)}
+vt13 t1_3 0 {vdd*bit(t1,3)}
+vt12 t1_2 0 {vdd*bit(t1,2)}
+vt11 t1_1 0 {vdd*bit(t1,1)}
+vt10 t1_0 0 {vdd*bit(t1,0)}
+vt25 t2_5 0 {vdd*bit(t2,5)}
+vt24 t2_4 0 {vdd*bit(t2,4)}
+vt23 t2_3 0 {vdd*bit(t2,3)}
+vt22 t2_2 0 {vdd*bit(t2,2)}
+vt21 t2_1 0 {vdd*bit(t2,1)}
+vt20 t2_0 0 {vdd*bit(t2,0)}
+vt35 t3_5 0 {vdd*bit(t3,5)}
+vt34 t3_4 0 {vdd*bit(t3,4)}
+vt33 t3_3 0 {vdd*bit(t3,3)}
+vt32 t3_2 0 {vdd*bit(t3,2)}
+vt31 t3_1 0 {vdd*bit(t3,1)}
+vt30 t3_0 0 {vdd*bit(t3,0)}
 
 xl phi0 phi1 phi2 phi3 phi4 phi5 phi6 phi7 rst_n d7 d6 d5 d4 d3 d2 d1 d0
 + dly4 dly3 dly2 dly1 dly0
-+ tzero tzero tzero tzero tzero tzero tzero tzero tzero tzero tzero tzero
-+ tzero tzero tzero tzero tzero tzero tzero tzero tzero tzero tzero tzero
++ t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
++ t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0
 + dcd3 dcd2 dcd1 dcd0 ffe2 ffe1 ffe0 pu4 pu3 pu2 pu1 pu0 pd4 pd3 pd2 pd1 pd0 en
 + vref iref agg1 agg2
 + ld qr qbr qf qbf dqs_t dqs_c dq_tx dq_rx dqs_tx dqs_rx
 + vdd_clk vdd_tx vddq_tx vdd_dqs vddq_dqs vddq_odt_dq vddq_odt_dqs vddq_rx vdd_rx vdd_slc
 + vddq_agg lane
 
-* 98 ns: reset, 22 words (176 bits) from the first ld rise at 3 ns, flight and slicing
+* ---- aperture probes: a copy of sa_slicer on an ideal copy of each strobe (no load on the
+* lane), its input stepping from Vref - 20 mV to Vref + 20 mV at a delay after each strobe edge
+* that grows over the run (the strobe through 30 ps of RC, against a threshold ramping from
+* 0.1 to 0.8 VDD). lane_post.py reads each step's delay after the strobe's 50 % crossing and the
+* probe's decision; the aperture is the delay where the decisions turn from 1 to 0
+* (benches/rx_aperture.sp's definition, at the lane's own strobe edge).
+vthr thr 0 pwl(0 {0.1*vdd} 5n {0.1*vdd} {lane_t_stop} {0.8*vdd})
+eapr ckr 0 dqs_t 0 1
+rapr ckr ckrd 1k
+capr ckrd 0 30f
+bapr inr 0 v = v(vref) + 0.02*tanh((v(ckrd) - v(thr))/0.01)
+xapr inr vref ckr qar qbar vdd_apt 0 sa_slicer
+eapf ckf 0 dqs_c 0 1
+rapf ckf ckfd 1k
+capf ckfd 0 30f
+bapf inf 0 v = v(vref) + 0.02*tanh((v(ckfd) - v(thr))/0.01)
+xapf inf vref ckf qaf qbaf vdd_apt 0 sa_slicer
+
+* from reset to the read of the last bit sent (lane_stim.py: lane_t_stop). trtol 14 (default 7)
+* doubles the truncation error allowed a step; with the B-source phases a whole tt run takes 14 %
+* less CPU, its eye within 0.2 mV and 0.000 UI, sampling offsets within 1.5 ps (doc/failures.md)
 .save v(dq_rx) v(dqs_rx) v(qr) v(qf) v(dqs_t) v(dqs_c) v(ld) v(dq_tx) v(dqs_tx) v(vref)
-.tran 10p 98n
++ v(vdd_slc) v(inr) v(qar) v(inf) v(qaf)
+.option trtol=14
+.tran 10p {lane_t_stop}
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata lane.dat v(dq_rx) v(dqs_rx) v(qr) v(qf) v(dqs_t) v(dqs_c) v(ld) v(dq_tx) v(dqs_tx) v(vref)
+wrdata lane.dat v(dq_rx) v(dqs_rx) v(qr) v(qf) v(dqs_t) v(dqs_c) v(ld) v(dq_tx) v(dqs_tx) v(vref) v(vdd_slc) v(inr) v(qar) v(inf) v(qaf)
 echo "lane_sim_done = 1"
+rusage time totiter traniter tranpoints accept rejected equations loadtime
 .endc
 .end

@@ -310,6 +310,28 @@ of each block's section.
   res_rppd). Cause: the kit's transistors and rppd are OSDI models that signoff loads through
   its own start-up file. Fix: benches/plain_run.py writes a `.spiceinit` with the kit's `osdi`
   lines into each plain run folder.
+- **The lane cost 12 to 14 CPU s a bit (F11).** Profile of 14 ns at tt (plain run, `rusage`):
+  328 CPU s, 2,227 time points (244 rejected), 8,026 Newton iterations (3.6 a point) of 36 ms:
+  device load 25, factor 6.9, solve 2.4 ms; 14,420 equations. Tried on the same 14 ns: TMAX
+  50 ps, 2,207 points and 447 rejected (the truncation error holds the step near 8 ps, not the
+  10 ps print step); KLU, over three times slower than Sparse 1.3 (stopped); gear, 2,563 points;
+  abstol 1e-10 with vntol 1e-5, 3 % fewer iterations; reltol 2e-3 or trtol 14, 15 % fewer
+  points. Cause: the slices (SST driver section) and the steps. Fix: the slice redesign, the
+  DQS driver as one slice of weight 24 (the same nodes as sst_drv at FFE 0: 8,026 iterations
+  and 2,227 points before and after), trtol 14 and bench phases from B-sources with
+  raised-cosine edges, which set no breakpoints (on a whole tt run together 14 % less CPU, the
+  eye within 0.2 mV and 0.000 UI, sampling offsets within 1.5 ps). 5.7 to 5.9 CPU s a bit at
+  tt, ss_hot and ff_cold with 144 bits; the 3 s aimed at is not met: ser8to4 (590 MOS) holds
+  about a third of the device load an iteration now.
+- **The aperture came from a table.** lane_post added APERTURE_PS, measured once by
+  rx_aperture.sp with a 40 ps bench clock, to each strobe crossing. Fix: two probes in the deck
+  (an sa_slicer on an ideal copy of each strobe, its input stepping 40 mV at a delay that grows
+  over the run); the lane's own strobe gave 31 to 32 ps at tt with the first slicer, against
+  22.5 ps from the table.
+- **A second copy of a subcircuit called with m stops ngspice.** Signoff's lane netlist holds
+  trimph and trimph_leg twice (mux4's and dqs_mux's netlists each carry them) and ngspice stops
+  at "Mismatch: 0 formal but 1 actual params"; a parametrised sst_finger does the same when
+  defined twice. Open: plain runs, which take each subcircuit once, ran the lane.
 
 ## Logic (rtl/)
 - **Every output X after reset.** The asynchronous reset held low from time 0 gave no reset edge
