@@ -256,8 +256,10 @@ def lane_bits():
 # ---- 6: the benches' own decks
 def bench_zq(c):
     zq, _ = zq_codes(c)
-    figs, _ = c.deck("zq_chord.sp", zq, need=["r_pu_ohm", "r_pd_ohm"])
-    for k in ("r_pu_ohm", "r_pd_ohm", "r_pu_slope_ohm", "r_pd_slope_ohm"):
+    figs, _ = c.deck("zq_chord.sp", zq, need=["r_pu_ohm", "r_pd_ohm", "zq_loop_pu_ok",
+                                              "zq_loop_pd_ok"])
+    for k in ("r_pu_ohm", "r_pd_ohm", "r_pu_slope_ohm", "r_pd_slope_ohm", "zq_loop_pu_ok",
+              "zq_loop_pd_ok", "zq_loop_pu_mv", "zq_loop_pd_mv"):
         if k in figs:
             print(f"{k} = {figs[k]:.3f}")
 
