@@ -18,6 +18,7 @@ N_SLICES = 24           # sst_drv: 24 x 960 ohm slices, P of them on the post cu
 R_SLICE = 960.0         # one slice's target chord at VDDQ/2
 ZQ_SLICES = 4           # ZQ replica: 4 slices against RZQ (240 ohm)
 N_ZQ, N_TRIM, N_DCD, N_FFE = 32, 64, 16, 8
+UI_PS = 500.0           # 2.0 Gb/s
 PSDL_STAGES = 64
 
 
@@ -108,6 +109,7 @@ class Corner:
         if not isinstance(self.runs, dict):
             raise ModelInputError("'runs' is not an object")
 
+        self.ui = UI_PS
         self.parts = set()
         for part, keys in self.PARTS.items():
             if part not in need and not any(k in rec for k in keys):
@@ -159,7 +161,8 @@ class Corner:
 
     def _load_eye(self, rec):
         self.dt = _num(rec, "pulse.dt_ps", positive=True)
-        self.ui = _num(rec, "pulse.ui_ps", positive=True)
+        if _num(rec, "pulse.ui_ps", positive=True) != UI_PS:
+            raise ModelInputError(f"'pulse.ui_ps' must be the lane's UI, {UI_PS} ps")
         spu = self.ui / self.dt
         if abs(spu - round(spu)) > 1e-9:
             raise ModelInputError(f"'pulse.ui_ps' {self.ui} is not a whole number of "

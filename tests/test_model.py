@@ -206,7 +206,7 @@ def broken(rec, path, value=KeyError):
     ("psdl.stage_ps", 0.0, "above 0"),
     ("pulse.hot.1", [0.1] * 5, "shape"),
     ("pulse.xtalk", [[0.0] * 100], "shape"),
-    ("pulse.ui_ps", 502.0, "whole number"),
+    ("pulse.ui_ps", 502.0, "lane's UI"),
     ("pulse.vref", 1.3, "between"),
     ("codes.zq_pu", 32, "codes.zq_pu"),
     ("codes", KeyError, "codes"),
