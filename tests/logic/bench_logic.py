@@ -12,8 +12,8 @@ modes   power-down and back with written and with trained codes; commands outsid
 PRBS    the generator's stream; the checker with a flipped bit, a receiver stuck at 0 or at 1
 
 Every case that cannot calibrate must end in its fail flag within the time-out, codes kept.
-Scaled records are marked as such in the case's name; their factors come from the README's
-block figures (blocks run 2026-12-20) named beside each."""
+Scaled records are marked as such in the case's name; their factors come from the block figures
+named beside each."""
 import copy
 import glob
 import json
@@ -33,11 +33,12 @@ from prbs import check as prbs_check, prbs7  # noqa: E402
 SYNTHETIC = os.path.join(ROOT, "model", "fixtures", "synthetic.json")
 RECORDS = sorted(glob.glob(os.path.join(ROOT, "tests", "logic", "records", "*.json")))
 
-# block figures from the README (blocks run 2026-12-20), tt / ss_hot / ff_cold
-CHORD_PU = {"tt": 959.0, "ss_hot": 1098.0, "ff_cold": 840.0}      # sst_slice pu chord, code 16
-CHORD_PD = {"tt": 956.0, "ss_hot": 1083.0, "ff_cold": 855.0}      # sst_slice pd chord, code 16
-TRIM_RANGE = {"tt": 51.3, "ss_hot": 71.1, "ff_cold": 39.6}        # mux4 trim range
-DCD_SPAN = {"tt": 22.4, "ss_hot": 29.5, "ff_cold": 17.3}          # predrv dcd span
+# block figures, tt / ss_hot / ff_cold: chords from zq_slice.sp on the redrawn sst_slice (runs of
+# 2026-12-21), trim range from the trim bench and dcd span from the predrv bench (2026-12-21)
+CHORD_PU = {"tt": 955.7, "ss_hot": 1111.0, "ff_cold": 835.3}      # sst_slice pu chord, code 16
+CHORD_PD = {"tt": 956.1, "ss_hot": 1083.0, "ff_cold": 855.0}      # sst_slice pd chord, code 16
+TRIM_RANGE = {"tt": 51.44, "ss_hot": 71.23, "ff_cold": 39.73}     # mux4 trim range
+DCD_SPAN = {"tt": 20.3, "ss_hot": 27.3, "ff_cold": 15.9}          # predrv dcd span
 MUX_RF = {"ss_hot": 12.5, "ff_cold": 16.4}                        # mux4 rise/fall difference
 PSDL_STAGE = {"tt": 2.25, "ss_hot": 2.5, "ff_cold": 2.0}          # architecture: 2.0 to 2.5 ps
 
