@@ -1,7 +1,7 @@
 drv_tran: sst_drv delays, main against post path, DCD, pad edge and transient de-emphasis
 * Three drivers side by side, each pad loaded as at the channel's near end: 250 fF of pad and
 * ESD and the far end's 60 ohm to VDDQ (an ideal resistor: the bench judges the driver). Codes
-* zq_pu = zq_pd = 16 (the tt bench codes of benches/zq_sweep.sp). Inputs are ideal sources with
+* zq_pu = zq_pd = 16 (mid-scale, near 960 ohm a slice at tt). Inputs are ideal sources with
 * 40 ps (0-100 %) edges.
 *   A: sst_drv at ffe = 0: din steps 0 -> 1 at 0.30 ns and 1 -> 0 at 1.30 ns (main path)
 *   B: one sst_slice of weight 24 with sel = 1 (every unit on the post path): pin steps alike.

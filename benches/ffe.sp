@@ -1,7 +1,7 @@
-ffe: sst_drv de-emphasis and Thevenin impedance at the ZQ bench codes
+ffe: sst_drv de-emphasis and Thevenin impedance at the ZQ codes
 * The 24-slice driver (17 main + 1, 2, 4 post), all static: operating points only.
-* Codes: zq_pu = zq_pd = 16, the codes benches/zq_sweep.sp finds at tt; they stand at every
-* corner until the ZQ loop exists (then the lead sets the corner's calibrated codes here).
+* Codes: zq_pu, zq_pd as .params; benches/gigdq.py ffe sets the codes the logic trained on the
+* model at the corner (F10); 16 / 16 when the deck runs alone.
 * De-emphasis, pad loaded by the far-end 60 ohm to VDDQ (vp open):
 * pin is the inverted post bit as the mux delivers it (pin = NOT previous bit):
 *   V_t1: din = 1, pin = 1 (a 1 after a 0: every slice up)     V_t0: din = 0, pin = 0

@@ -362,7 +362,17 @@ def bench_model_check(c):
     print(f"width_error_pct = {100 * abs(e['width_ui'] - w) / w:.2f}")
 
 
-BENCHES = {"zq": bench_zq, "ffe": bench_ffe, "latency": bench_latency, "lane": bench_lane,
+def bench_record(c):
+    """Steps 1 to 3 alone: the corner's measurement record, for the logic's tests
+    (tests/logic/records, written by tests/logic/make_records.py)."""
+    zq, _ = zq_codes(c)
+    measure_pulses(c, zq)
+    measure_edges(c, zq)
+    print("record = 1")
+
+
+BENCHES = {"record": bench_record, "zq": bench_zq, "ffe": bench_ffe, "latency": bench_latency,
+           "lane": bench_lane,
            "model": bench_model, "model_check": bench_model_check}
 
 

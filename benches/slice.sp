@@ -1,6 +1,6 @@
 slice: one weight-1 sst_slice at the tt ZQ codes: chord, slope, code range and step (F4)
-* Codes: pu = pd = 16, the codes benches/zq_sweep.sp finds at tt (the lane's bench codes
-* until the ZQ loop exists). Operating points only.
+* Codes: pu = pd = 16, mid-scale (the chord at every code: benches/zq_slice.sp). Operating
+* points only.
 * Definitions (pad forced by vpad):
 *   chord (JEDEC RON), pad at VDDQ/2: R_pu = (VDDQ - V)/I holding 1, R_pd = V/I holding 0
 *   slope: dV/dI between VDDQ/2 - 50 mV and VDDQ/2 + 50 mV at the same code

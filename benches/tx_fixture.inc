@@ -9,12 +9,6 @@ vodtq  vddq_odt  0 {vddq}
 vffe2  ffe2 0 0
 vffe1  ffe1 0 0
 vffe0  ffe0 0 0
-* sst_drv at ffe 0 is 24 identical slices in parallel (every sel low): here one instance of
-* m = 24, the same circuit as spice/sst_drv.spice at ffe 0 (ngspice puts the m on every kit device
-* inside) at a quarter of the devices; tx_dq takes this definition
-.subckt sst_drv din pin ffe2 ffe1 ffe0 pu4 pu3 pu2 pu1 pu0 pd4 pd3 pd2 pd1 pd0 en pad vdd vddq vss
-xall din pin vss pu4 pu3 pu2 pu1 pu0 pd4 pd3 pd2 pd1 pd0 en pad vdd vddq vss sst_slice m=24
-.ends sst_drv
 
 * bench phases through the lane's clock buffers; c0 crosses 50 % at 1.0 ns
 vphi0 phi0 0 pulse(0 {vdd} 0.975n 50p 50p 950p 2n)
