@@ -23,7 +23,10 @@ step() {  # step NAME COMMAND...
 step channel make --no-print-directory channel
 step unit "$PYTHON" -m pytest -q tests
 step stimulus bash -c "$PYTHON benches/lane_stim.py build/lane_stim.check && \
-  diff -q build/lane_stim.check benches/lane_stim.inc"
+  diff -q build/lane_stim.check benches/lane_stim.inc && mkdir -p build/stim && \
+  $PYTHON benches/pulses_stim.py build/stim && \
+  diff -q build/stim/pulses_stim.inc benches/pulses_stim.inc && \
+  diff -q build/stim/latency_stim.inc benches/latency_stim.inc"
 
 echo "==== signoff: signoff run signoff/gigdq.toml"
 signoff run signoff/gigdq.toml 2>&1 | tee build/signoff.out
