@@ -33,7 +33,7 @@ channel-fit:
 # ---- the lane at tt: signoff's simulation of the lane bench, then the eye plot
 lane: netlist
 	signoff sim signoff/gigdq.toml lane --corner tt
-	$(PYTHON) benches/plot_eye.py build/signoff/gigdq.sim.lane/spec/lane/tt doc/plots/eye_tt.png
+	$(PYTHON) benches/plot_eye.py build/signoff/gigdq.sim.lane/spec/lane/tt/lane doc/plots/eye_tt.png
 
 # ---- a lane with some blocks behavioural (development; never signed off): BEHAV="mux4 predrv"
 BEHAV ?= all
