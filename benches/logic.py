@@ -32,6 +32,18 @@ def main():
         print(line)
     print(f"failures = {failures}")
     print(f"tests = {tests}")
+    # the same failures by training step or function, from each case's name
+    groups = {"zq": "zq", "qec": "qec", "dcd": "dcd", "prbs": "prbs", "power": "mode",
+              "command": "mode"}
+    count = {g: 0 for g in groups.values()}
+    for name, ok, _ in rows:
+        g = groups.get(name.split("_")[0])
+        if g is None:
+            print(f"logic: case {name} belongs to no group")
+            return 2
+        count[g] += 0 if ok else 1
+    for g, n in count.items():
+        print(f"{g}_failures = {n}")
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"logic: {ru.ru_utime + ru.ru_stime:.0f} CPU s in Icarus and cocotb")
     if tests == 0:
