@@ -384,3 +384,28 @@ of each block's section.
 - **Replica legs in xschem.** A symbol with spice_stop writes an empty `.subckt sst_slice` into
   the parent's netlist, which would shadow the real one. Fix: cells/sst_slice.sym as a
   primitive symbol, so zq_rep's netlist calls sst_slice and defines nothing of it.
+
+## Schematics and netlists
+- **PNGs of the drawings without wires or text.** ImageMagick's own SVG reader stops at the
+  first text of xschem's SVG ("unable to read font") and drops the rest. Fix: `rsvg-convert`
+  (librsvg), with xschem's light colour scheme.
+- **Project symbols drawn as MISSING SYMBOL.** With PDK=sky130A in the shell, xschem outside
+  make reads the other kit's settings and leaves cells/ off its symbol path. Fix: PDK=ihp-sg13g2
+  (the Makefile exports it).
+- **ngspice stopped on a repeated sub-cell** ("Mismatch: 0 formal but 1 actual params"): xschem
+  writes a sub-cell (trimph_leg, sst_finger) into every netlist that uses it, and signoff's
+  cell netlist and the plain runs held it twice; a second copy of a subcircuit instanced with
+  m stops ngspice. Fix: the command benches and plain runs take each subcircuit once
+  (benches/plain_run.py, `subckts`).
+
+## Command benches (benches/gigdq.py)
+- **The model refused a record without pulses** during ZQ training (F12 order: the pulses come
+  after ZQ). Fix: the record's parts load as a training needs them; a call whose part is missing
+  still fails.
+- **The trim curve cost 7 CPU minutes a run** (64 codes, each re-parsed by `alterparam`). Fix:
+  the codes 0, 1, 2, 4, 8, 16, 32 and 63 (trim_bits.sp), the curve from the bit weights scaled
+  to code 63 (1.3 ps of the 52.7 ps sum at tt); the trim bench still steps all 64 codes.
+- **`let c = ...` in a control loop** read the speed of light, and `let v = ( ... )` made no
+  vector. Fix: other names, and `compose NAME values ...`.
+- **An include inside an include did not find $ROOT** (ngspice reads it as an environment
+  variable). Fix: no $ROOT inside the fixtures; the deck includes them all.
