@@ -26,6 +26,15 @@ CORNERS = {  # the locked corners (signoff/gigdq.limits.toml)
                    vdd=1.14, temp=125),
     "ff_cold": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", hbt="hbt_bcs", dio="dio_ff",
                     vdd=1.26, temp=-40),
+    # crossings inside the specification's ranges, outside sign-off (doc/crossed_corners.md)
+    "ss_cold": dict(mos="mos_ss", res="res_wcs", cap="cap_wcs", hbt="hbt_wcs", dio="dio_ss",
+                    vdd=1.14, temp=-40),
+    "ff_hot_low": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", hbt="hbt_bcs", dio="dio_ff",
+                       vdd=1.14, temp=125),
+    "ss_resbcs": dict(mos="mos_ss", res="res_bcs", cap="cap_bcs", hbt="hbt_bcs", dio="dio_ss",
+                      vdd=1.14, temp=125),
+    "ff_reswcs": dict(mos="mos_ff", res="res_wcs", cap="cap_wcs", hbt="hbt_wcs", dio="dio_ff",
+                      vdd=1.26, temp=-40),
 }
 
 

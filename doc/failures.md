@@ -409,3 +409,25 @@ of each block's section.
   vector. Fix: other names, and `compose NAME values ...`.
 - **An include inside an include did not find $ROOT** (ngspice reads it as an environment
   variable). Fix: no $ROOT inside the fixtures; the deck includes them all.
+
+## Crossed corners (doc/crossed_corners.md)
+- **phase_dly misses range and step at the crossings** (benches/crossed.py dly, 2026-12-21):
+  range 138.2 ps at ff_hot_low and 166.6 at ss_resbcs (>= 180), largest step 18.76 ps at ss_cold
+  and 12.58 at ff_reswcs (<= 12). Cause: the step is rhigh times a MIM unit, and rhigh's corner
+  (+-25 %) and temperature (TC1 -2300 ppm/K) add at the crossings where the locked corners set
+  them against each other (R C 0.54 to 1.60 of typ, against 0.79 to 1.09); no unit size meets
+  both rows with a 5-bit code. Fix: open (proposed: rppd, TC1 +170 ppm/K, then re-centre the
+  unit; a sixth code bit if that is not enough).
+- **dly bench reads phase 3 after the next code at ss_cold.** mismatch 57.1 ps, step_min
+  -6.0 ps, duty error 3.9 %: codes change at 4n + 1.97 ns, and a 520 ps delay puts c3o's rise
+  after the next change. Cause: the bench's code period, not the cells (phases 0 to 2 agree
+  within 2 ps). Fix: open (a later code change or a longer code period).
+- **dqs_rx skew and duty at the crossings:** skew 6.07 ps at ss_cold and 7.44 at ff_hot_low
+  (<= 5, met at the locked corners), duty error 4.93 % at ss_cold. Cause: at -40 C with ss MOS
+  the falling-current diode node makes oa fall 43 ps later than it rises; at ff, 125 C, 1.14 V
+  the output inverters' fall and rise part by 8 ps. Fix: open, with the dqs_rx redesign.
+- **clkdiv c0-to-ld 152.7 ps at ss_resbcs** (150.7 at ss_hot): phase_dly's rhigh at bcs and
+  125 C loads c0 with more of its MIM units. Fix: open, with phase_dly's resistor.
+- **An ngspice note split a figure line.** "Starting dynamic gmin stepping" (stderr) landed
+  inside zq_slice's pd_chord_12 line at ss_cold, so the log's parser lost that chord. Fix: the
+  figure read from the log by hand; the crossed table marks it.
