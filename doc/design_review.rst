@@ -4,8 +4,9 @@ Design review table
 One line a finding of the design review: the first round (F1 to F7), the second round's cases
 (R1 to R4) and the third round (F8 to F13). Severity: high, a lane row fails or the loop cannot
 converge; medium, a row's margin or a check's power is spent; low, a figure is mis-stated.
-"CI" is `make test` on a clean clone (`signoff run signoff/gigdq.toml`), RUN_DATE; each figure
-names its bench, read from that run unless another run is named.
+"CI" is `bash .ci/run` on a clean clone (`make test`, `signoff run signoff/gigdq.toml`),
+2026-12-21; "blocks" is `signoff sim signoff/gigdq.toml BENCH --corner C` on the same netlists,
+2026-12-20/21; "logic" is `python3 benches/logic.py`, 2026-12-21 (38 cases).
 
 .. list-table::
    :header-rows: 1
@@ -21,48 +22,48 @@ names its bench, read from that run unless another run is named.
      - DQS on its own copy of the channel (quiet aggressors); launch delay phase_dly ahead of the
        trims; the lane prints each slicer's sampling offset from the eye centre
      - lane bench (`sample_offset_r_ps`, `sample_offset_f_ps`); row prbs_errors at every corner
-     - F1_RESULT
+     - CI, lane: slicer r -35.8 / -5.9 / -37.6 ps, f -9.7 / -18.6 / +21.7 ps from the eye centre at tt / ss_hot / ff_cold (aperture measured in the run), inside +-50 ps; prbs_errors 0 at every corner
    * - F2 psdl range and span
      - high
      - 32 coarse taps, 64 fine stages, ranging on the mean of the four counts, a clipped count
        re-ranges (logic built; the psdl cell comes with the drawn mux)
      - logic bench: ranging and clipped-count cases; psdl bench with the psdl cell
-     - F2_RESULT
+     - logic: the ranging cases and a skew beyond the psdl span end as the rule says (passed); the psdl cell is not built (pending psdl)
    * - F3 QEC convergence
      - high
      - every UI read through both replicas, each phase stepped against its cumulative error,
        codes shifted to a smallest of 0, stop at equal counts
      - logic bench: 30 ps on each phase, both signs, replica offsets
-     - F3_RESULT
+     - logic: 30 ps on each phase, both signs, two replica offsets, the scaled corners and the three measured records converge (19 QEC cases passed); qec_ui_spread on transistors waits for the replicas (pending)
    * - F4 ZQ chord against slope
      - high
      - rppd fingers carrying >= 80 % of the drop; zq_cmp swaps its inputs and the logic averages
        the two codes; zq rows measure the chord, ffe rows the slope
      - slice bench (own rows); zq bench (chord and slope); ffe bench
-     - F4_RESULT
+     - CI, slice: slope against chord 0.52 / 1.21 / 0.27 % (pu) and 0.15 / 0.32 / 0.10 % (pd) at tt / ss_hot / ff_cold (met); CI, zq: chord 39.82 / 39.51 / 39.55 ohm (pu) and 39.16 / 39.08 / 38.95 ohm (pd), slope 40.03 / 39.98 / 39.66 and 39.22 / 39.21 / 38.99 ohm; zq_cmp thresholds at swap 0 and 1 within 0.4 mV of VDDQ/2, their mean within 0.15 mV (zq_cmp deck, 2026-12-21)
    * - F5 DCD outside the loop
      - high
      - matched true/complement split per phase in mux4; DCD trim in predrv; one-hot and one-cold
        pulses compared by the logic
      - split bench (own row split_skew); logic bench DCD cases
-     - F5_RESULT
+     - CI, split: skew 8.76 / 9.01 / 6.34 ps (missed, pending split_skew, with the mux4 rework); logic: DCD cases see one-hot against one-cold counts (see F8, F13)
    * - F6 post bit on its own edge
      - medium
      - ser8to4 makes p_k on the same clock as q_k; mux4 serialises p through the same trimmed
        windows; slice paths matched
      - split bench (`post_skew_ps`); drv_tran bench (`drv_post_skew_ps`)
-     - F6_RESULT
+     - split bench (2026-12-20): mux4 outp against out 0.23 / 0.30 / 0.14 ps; drv_tran plain runs (2026-12-21): slice main against post 0.26 / 0.60 / 0.04 ps
    * - F7 trim range against step
      - high
      - 6-bit binary switched-MOS trims; qec_fail at code 63
      - trim bench (own rows trim_range, trim_step, trim_monotonic)
-     - F7_RESULT
+     - CI, trim: range 51.44 / 71.23 / 39.73 ps, largest step 0.848 / 1.172 / 0.661 ps, monotonic at tt / ss_hot / ff_cold (met)
    * - R1 checker stuck at 0
      - high
      - the checkers (lane post-processing and RTL) lock only on a non-zero state and count a run
        of seven zeros; the lane also compares with the sent bits after alignment
      - tests/test_prbs.py; logic bench PRBS cases (flipped bit, receiver stuck at 0)
-     - R1_RESULT
+     - tests/test_prbs.py passed (CI unit step); logic: flipped bit and receivers stuck at 0 and 1 caught (passed); the lane: CI, lane: the checker and the aligned compare both count 0 errors (137 checked, 144 compared) at every corner
    * - R2 fine psdl span at ff_cold
      - medium
      - rule: the fine line spans 60 ps plus one coarse tap plus margin at every corner
@@ -73,7 +74,7 @@ names its bench, read from that run unless another run is named.
      - stop on equal counts, or one apart with every cumulative error within half a count; at the
        pass limit keep the smallest spread and set qec_fail
      - logic bench QEC cases
-     - R3_RESULT
+     - logic: every QEC case stops by the rule (equal counts, or one apart with every cumulative error within half a count); residual replica-path spread 0.98 to 4.13 ps on the model
    * - R4 UI-spread bench polarity
      - medium
      - rule: the qec bench runs 1010 and 0101 from the same codes and reports the larger spread
@@ -85,33 +86,33 @@ names its bench, read from that run unless another run is named.
        replica path, every dcd code, never from superposition
      - tests/test_model.py (hot minus cold width = 2 x rise/fall difference); logic bench DCD case
        with 12.5 ps
-     - F8_RESULT
+     - tests/test_model.py passed (CI unit step); logic: dcd moves off 8 with sign +1 (passed); with sign -1, 12.5 ps needs code 14.9 of the measured ss_hot span and code 15 fails by rule (listed miss, pending logic_failures)
    * - F9 DCD trim shorter than the DCD
      - high
      - dcd at 0 or 15 sets qec_fail and keeps the best code; rows for mux4's rise/fall difference
        (5 ps) and the slices' own DCD (2 ps) come with the mux4 rework
      - logic bench case beyond the dcd range; lane benches print qec_fail at every corner
-     - F9_RESULT
+     - logic: the case beyond the dcd range ends in qec_fail at code 0 (passed); CI: the lane and latency runs end DCD training at dcd 1 (tt), 0 with qec_fail (ss_hot: the predriver range ends short of the main path DCD) and 14 (ff_cold); the block rows of F9 come with the mux4 rework (pending mux4_dcd_rows)
    * - F10 trained codes never reach ffe and latency
      - high
      - ffe and latency are command benches of the one script, ZQ trained on the model first
      - rows deemphasis_pull_up, _pull_down and latency at every corner
-     - F10_RESULT
+     - CI: deemphasis_pull_up / _pull_down 39.79 / 39.46, 39.75 / 39.43, 39.46 / 39.18 ohm at tt / ss_hot / ff_cold on the trained codes 16/17, 26/25, 9/11 (met; 46.0 and 35.3 ohm before); latency 2.827 / 3.103 / 2.623 ns on trained codes (met)
    * - F11 CI cannot finish on two cores
      - high
      - the lane at most 3 CPU s a bit, 18 words; each bench measures only what its figures need;
        a measured table of CPU minutes per bench (README)
      - lane bench (`lane_cpu_s_per_bit`); CI's time
-     - F11_RESULT
+     - lane: 5.7 to 5.9 CPU s a bit (plain runs at three corners, 2026-12-21; was 13.6), against 3 (pending lane_cost); CI: the lane deck 7.85 / 7.96 / 8.00 CPU s a bit; the spec stage 58 minutes on 8 cores, about 505 core-minutes with the faults (README table): over the 30 minutes on 8 cores asked, and over two cores' 120 minutes (pending lane_cost, ci_time)
    * - F12 pulses at stale ZQ codes
      - medium
      - each run measures slice curves and comparator, trains ZQ, then takes pulses and edges at
        those codes, then QEC, DCD and the FFE pick, then the deck
      - model_check at every corner (the run prints each step with its codes)
-     - F12_RESULT
+     - CI, model_check: height error 1.60 / 9.91 / 1.95 %, width error 2.31 / 1.86 / 0.24 % at tt / ss_hot / ff_cold, pulses and eyes at the trained ZQ codes (met)
    * - F13 DCD stop rule can cycle
      - medium
      - stop where the sign of the one-hot minus one-cold difference changes; keep the code with
        the smaller difference
      - logic bench case with the zero between two codes
-     - F13_RESULT
+     - logic: the zero between codes 9 and 10, both signs: the walk stops at the sign change and keeps the smaller |D| (passed)

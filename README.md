@@ -45,7 +45,78 @@ of the logic's tests.
 
 ## Results
 
-RESULTS_SECTION
+Every figure names the run that made it. "CI" is `bash .ci/run` on a clean clone of this
+repository (`make test`, which runs `signoff run signoff/gigdq.toml`), 2026-12-21, on the
+xschem schematics at every corner; its verdict and the items still open are at the end of this
+section. No block is drawn yet: every figure is on the schematic.
+
+### The specification's rows (CI)
+
+| row | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| prbs_errors (lane, trained codes) | 0 | 0 | 0 | 0 |
+| prbs_bits | >= 127 | 137 | 137 | 137 |
+| eye_height (mV) | >= 150 | 352.3 | 368.3 | 355.6 |
+| eye_width (UI) | >= 0.55 | 0.866 | 0.858 | 0.848 |
+| zq_pull_up / zq_pull_down (ohm, chord at VDDQ/2) | 36..44 | 39.82 / 39.16 | 39.51 / 39.08 | 39.55 / 38.95 |
+| deemphasis_max / _zero (dB) | >= 6 / <= 0.2 | 7.60 / 0 | 7.59 / 0 | 7.60 / 0 |
+| deemphasis_pull_up / _pull_down (ohm, slope at ffe 7) | 36..44 | 39.79 / 39.46 | 39.75 / 39.43 | 39.46 / 39.18 |
+| latency (ns) | <= 3.5 | 2.827 | 3.103 | 2.623 |
+| model_eye_height / _width (% from the lane) | <= 20 | 1.60 / 2.31 | 9.91 / 1.86 | 1.95 / 0.24 |
+| model_eye_width_1e12 (UI, stretch; an estimate, below) | >= 0.4 | 0.696 | 0.737 | 0.748 |
+| logic_failures / logic_tests (no corner) | 0 / >= 1 | **1** / 38 (pending: dcd_moves, sign -1; logic_qec 0) | | |
+| qec_ui_spread, energy, flow rows | | not built yet (`signoff/pending`) | | |
+
+The lane (benches/lane.sp through benches/gigdq.py) ran on these codes, every one found by the
+logic in Icarus against the model built from the same run's transistor measurements:
+
+| code | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ZQ pull-up / pull-down | 16 / 17 | 26 / 25 | 9 / 11 |
+| FFE (the model's eye) | 2 | 3 | 2 |
+| DCD | 1 | 0, qec_fail (the predriver's range ends short of the main path's DCD there, F9) | 14 |
+| QEC trims t0..t3 | 0 0 0 0 | 0 0 0 0 | 0 0 0 0 |
+| launch delay | 18 | 18 | 18 |
+
+The lane also prints each slicer's sampling instant against its eye centre (F1): slicer r
+-35.8 / -5.9 / -37.6 ps and slicer f -9.7 / -18.6 / +21.7 ps at tt / ss_hot / ff_cold (CI;
+negative: before the centre), inside the +-50 ps of the sampling-point budget; the slicers'
+aperture, measured in the same run by two probe slicers, is -6.0 / -1.3 / -13.5 ps (r). The
+model's pattern eye at the same codes and bits is 357.9 / 331.8 / 362.5 mV and 0.846 / 0.874 /
+0.846 UI (CI, model bench). The width at 1e-12 is an estimate: the statistical eye of the
+ffe pulses with ISI and crosstalk PDFs of independent, equally likely bits and 5 ps rms
+Gaussian random jitter, the driver taken as linear.
+
+### Leaf blocks: the project's own rows (CI)
+
+| block: row | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| clkdiv: c0 to ld (ps) | <= 150 | 106.9 | **150.7** | 80.0 |
+| ser8to4: errors / capture slack (ps) | 0 / >= 0 | 0 / 472.7 | 0 / 240.8 | 0 / 624.6 |
+| phase_dly: range / largest step / mismatch (ps) | >= 180 / <= 12 / <= 3 | 230.4 / 10.0 / 0.6 | 261.0 / 11.7 / 0.9 | 182.5 / 7.6 / 0.3 |
+| mux4 trim: range / largest step (ps) / monotonic (F7) | >= 36 / <= 1.3 / 1 | 51.44 / 0.848 / 1 | 71.23 / 1.172 / 1 | 39.73 / 0.661 / 1 |
+| mux4 split: true/complement skew (ps, F5) | <= 2 | **8.76** | **9.01** | **6.34** |
+| predrv: DCD span (ps) | >= 16 | 20.3 | 27.3 | **15.9** |
+| sst_slice: slope against chord pu / pd (%, F4) | <= 3 | 0.52 / 0.15 | 1.21 / 0.32 | 0.27 / 0.10 |
+| sst_slice: code range below / above mid pu (%), largest step (%) | >= 25 / <= 2.5 | 27.6 / 25.9, 2.38 | 27.6 / 25.8, 2.37 | 27.6 / 26.0, 2.40 |
+| dqs_rx: delay (ps) / skew (ps) / duty error (%) | <= 120 / <= 5 / <= 2 | **182.6** / 3.2 / 1.9 | **224.0** / 3.9 / 1.1 | **166.6** / 3.0 / **2.8** |
+| sa_slicer: 20 mV resolved (ps) | <= 150 | 148.6 | **214.7** | 108.4 |
+| sa_slicer: offset sigma, 30 mismatch samples (mV) | <= 5 | 4.07 | | |
+| zq: training ends without zq_fail; the loop on transistors either side of the codes | 0; 1 | 0; 1 / 1 | 0; 1 / 1 | 0; 1 / 1 |
+| model: pattern-eye height at its FFE pick (mV, the architecture's budget) | >= 300 | 357.9 | 331.8 | 362.5 |
+| lane: CPU s of the lane deck a checked bit (F11) | <= 3 | **7.85** | **7.96** | **8.00** |
+
+Bold figures miss; each is a row in `signoff/pending` with its cause and, in
+`doc/failures.md`, the attempts made. At the crossed corners (slow and cold, fast and hot at low
+supply, passives against transistors; plain runs outside CI, `doc/crossed_corners.md`) phase_dly,
+dqs_rx, clkdiv and mux4's rise/fall difference miss as well; they are listed in
+`signoff/pending`.
+
+### The verdict (CI)
+
+The spec stage of `signoff run signoff/gigdq.toml` read OPEN: the specification rows and the project's own rows, 37 of 50 items passed, every
+failing item on `signoff/pending` (qec_ui_spread, energy and the flow rows not built; the leaf
+misses above; logic_failures with its one listed case; lane_cost).
 
 ## The one script: codes from the logic
 
@@ -96,7 +167,31 @@ checker with the zero-run guard and an aligned compare against the sent bits, me
 the RX pad (bits 16 on, four UIs folded with the ideal bit clock) and each slicer's sampling
 offset from the eye centre, the slicers' aperture measured in the same run by two probe slicers.
 
-CPU_SECTION
+### Cost of the benches (F11)
+
+Minutes of one core in the CI run (2026-12-21, 8 cores shared by every run): for the command
+benches, ngspice's own CPU time as the run prints it (`CPU s by deck`); for the decks, the wall
+time of each single-thread run under CI's load, an upper bound on its CPU time.
+
+| bench | runs | minutes of one core | of which ngspice CPU (command benches) |
+|---|---|---|---|
+| lane (chain and deck, 3 corners) | 3 | 116.5 | 103.3; a corner: pulses 7.5, edges 6.3, lane deck 18.1, the rest 2.8 |
+| model_check (the same chain and deck, model eye) | 3 | 115.3 | 103.7 |
+| rx_offset (30 mismatch samples, tt) | 30 | 68.6 | |
+| latency | 3 | 44.0 | 37.1 |
+| model | 3 | 33.1 | 29.7 |
+| trim | 3 | 30.3 | |
+| dly | 3 | 15.9 | |
+| zq | 3 | 11.7 | 9.5 |
+| predrv, ffe, clk, split, rx, slice, logic | 19 | 23.5 | |
+| spec total | | 459 | on 8 cores the spec stage took 58 minutes |
+| faults (zq and model at three corners, logic once) | | about 46 (estimated from the same benches) | |
+| total | | about 505: about 63 minutes on 8 cores at full use, about 253 on two | |
+
+The lane deck alone costs 7.85 / 7.96 / 8.00 CPU s a checked bit at tt / ss_hot / ff_cold in CI
+(5.7 to 5.9 in plain runs on a quieter machine) (row lane_cost, against 3: pending).
+Every lane-type bench repeats its block measurements (no shared results), so the lane and
+model_check chains each cost about 35 minutes of a core a corner.
 
 ## Layout of the project
 

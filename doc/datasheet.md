@@ -1,41 +1,65 @@
-# Gigdq datasheet (first cut, 2026-12-20)
+# Gigdq datasheet
 
 Write-data slice of a DDR4-style controller PHY: one DQ bit and its DQS strobe at 2.0 Gb/s,
-SG13G2 thin-oxide CMOS, VDD = VDDQ = 1.2 V +- 5 %, -40 to 125 C. Figures name their runs; the
-README's results tables hold the full set, and `signoff/pending` what is not met or not built.
+SG13G2 thin-oxide CMOS, VDD = VDDQ = 1.2 V +- 5 %, -40 to 125 C. "CI" is `bash .ci/run` on a
+clean clone, 2026-12-21 (`signoff run signoff/gigdq.toml`, transistors from the xschem
+schematics at every corner; no block is drawn yet, so no figure here is from extracted layout).
+"Model" marks a figure of the Python model built from that run's transistor measurements.
+`signoff/pending` holds what is not met or not built.
 
-## Interface
+## Pins (lane level)
 
-| pin (lane level) | function |
+| pin | function |
 |---|---|
 | phi0..phi7 | eight clock phases at 500 MHz, 250 ps apart (even: data, odd: strobe) |
-| d7..d0 | write data, captured on the ld rise, bit 0 sent first |
-| ld | 250 MHz load clock (c0/2), also the logic's clock; clk125 = c0/4 |
+| d7..d0 | write data from the logic's 16:8 stage, captured on the ld rise, bit 0 sent first |
+| ld | 250 MHz load clock (c0/2), the logic's ld domain; clk125 = c0/4 |
 | rst_n | reset, active low, released while c0 is low |
 | dly4..dly0 | launch delay code (phase_dly), reset value 18 |
 | t0_5..t3_0 | QEC phase trims, 6 bits a phase, code 0 = least delay |
-| dcd3..dcd0 | predriver rise/fall trim, code 8 = no skew |
+| dcd3..dcd0 | predriver rise/fall trim, reset value 8 |
 | ffe2..ffe0 | post-cursor FFE code P: de-emphasis 20 log10(24/(24 - 2P)) dB |
-| pu4..pu0, pd4..pd0 | ZQ codes, pull-up and pull-down, all 24 slices alike |
+| pu4..pu0, pd4..pd0 | ZQ codes, pull-up and pull-down, all 24 slices and the replicas alike |
 | en | enable (drivers high-Z, phases parked, dqs_rx off when low) |
 | vref, iref | receiver reference (0.70 x VDDQ) and 100 uA bias |
+| rzq | the bench's 240 ohm calibration resistor to VSS (zq level) |
 
-## Codes over corners
+## Logic: registers and modes
 
-| | tt | ss_hot | ff_cold | run |
+The register map, ports and training rules are in `rtl/README.md`. Modes:
+
+| mode | drivers, mux | phase buffers | ZQ, QEC | clocks in the logic | codes |
+|---|---|---|---|---|---|
+| mission | on | on | off | running | held |
+| training | off | on | on while a step runs | running | written by the sequencer |
+| power-down | off | off | off | ld and the datapath's clk125 gated | every code kept (logic bench: power_down_written_codes, power_down_trained_codes passed) |
+
+## Codes over corners (CI)
+
+Each found by the logic in Icarus against the model at the corner, from that run's measurements.
+
+| code | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| ZQ code pu / pd for 960 ohm a slice | 16 / 16 | 24 / 23 | 9 / 10 | `signoff sim signoff/gigdq.toml zq_sweep --corner C` |
-| impedance at ffe 7 with that corner's codes (pu / pd slope) | 40.1 / 40.0 | 40.6 / 40.5 | 39.9 / 39.8 ohm | `signoff sim ... ffe --corner C --at zq_pu=N --at zq_pd=N` |
-| launch delay a code (phase_dly) | 7.5 | 8.4 | 5.9 ps | blocks (dly): range / 31 |
-| QEC trim a code | 0.81 | 1.13 | 0.63 ps | blocks (trim): range / 63 |
-| FFE code of the lane bench | 4 | 4 | 4 | README, FFE sweep |
+| ZQ pull-up / pull-down | 16 / 17 | 26 / 25 | 9 / 11 | CI, zq bench |
+| DCD | 1 | 0 (qec_fail: dcd at the end of its range, F9) | 14 | CI, latency bench |
+| QEC trims t0..t3, no added skew | 0 0 0 0 | 0 0 0 0 | 0 0 0 0 | CI, latency bench |
+| FFE (the model's pattern eye) | 2 | 3 | 2 | CI, lane bench |
+| launch delay | 18 (reset value) | 18 | 18 | register |
+| QEC trims with 30 ps on one phase | with the qec bench (replicas, next issue) | | | |
 
-The ss_hot and ff_cold ZQ codes are from runs of 2026-12-20 in the driver's design pass
-(`signoff sim signoff/gigdq.toml zq_sweep --corner ss_hot`, `... ff_cold`); the lane bench uses
-the tt codes at every corner until the ZQ loop exists.
+## Figures over corners (CI)
 
-## Not yet given
+| figure | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| pull-up / pull-down chord after ZQ (ohm) | 36..44 | 39.82 / 39.16 | 39.51 / 39.08 | 39.55 / 38.95 |
+| slope at ffe 7, pull-up / pull-down (ohm) | 36..44 | 39.79 / 39.46 | 39.75 / 39.43 | 39.46 / 39.18 |
+| de-emphasis at ffe 7 / ffe 0 (dB) | >= 6 / <= 0.2 | 7.60 / 0 | 7.59 / 0 | 7.60 / 0 |
+| latency, ld rise to the pad crossing (ns, ffe 0) | <= 3.5 | 2.827 | 3.103 | 2.623 |
+| PRBS7 errors / bits checked (lane) | 0 / >= 127 | 0 / 137 | 0 / 137 | 0 / 137 |
+| eye at the RX pad, height (mV) / width (UI) | >= 150 / >= 0.55 | 352.3 / 0.866 | 368.3 / 0.858 | 355.6 / 0.848 |
+| model: pattern eye (mV / UI), model | | 357.9 / 0.846 | 331.8 / 0.874 | 362.5 / 0.846 |
+| model against the lane, height / width error (%) | <= 20 | 1.60 / 2.31 | 9.91 / 1.86 | 1.95 / 0.24 |
+| model: eye width at 1e-12, 5 ps rms RJ (UI), model estimate | >= 0.4 (stretch) | 0.696 | 0.737 | 0.748 |
 
-Latency, energy per bit, the trained QEC codes and the UI spread over corners come with the
-latency and energy benches, the replicas, the pulse-shrinking line and the training logic
-(`signoff/pending`).
+Power and energy per bit come with the energy bench (next issues); the lane has a supply
+source a domain for it.
