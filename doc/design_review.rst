@@ -103,7 +103,7 @@ converge; medium, a row's margin or a check's power is spent; low, a figure is m
      - the lane at most 3 CPU s a bit, 18 words; each bench measures only what its figures need;
        a measured table of CPU minutes per bench (README)
      - lane bench (`lane_cpu_s_per_bit`); CI's time
-     - lane: 5.7 to 5.9 CPU s a bit (plain runs at three corners, 2026-12-21; was 13.6), against 3 (pending lane_cost); CI: the lane deck 7.85 / 7.96 / 8.00 CPU s a bit; the spec stage 58 minutes on 8 cores, about 505 core-minutes with the faults (README table): over the 30 minutes on 8 cores asked, and over two cores' 120 minutes (pending lane_cost, ci_time)
+     - lane: 5.7 to 5.9 CPU s a bit (plain runs at three corners, 2026-12-21; was 13.6), against 3 (pending lane_cost); CI: the lane deck 7.85 / 7.96 / 8.00 CPU s a bit; CI 78 minutes on 8 cores (spec stage 58, faults 19), about 505 core-minutes (README table): over the 30 minutes on 8 cores asked, and over two cores' 120 minutes (pending lane_cost, ci_time)
    * - F12 pulses at stale ZQ codes
      - medium
      - each run measures slice curves and comparator, trains ZQ, then takes pulses and edges at

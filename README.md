@@ -114,9 +114,14 @@ dqs_rx, clkdiv and mux4's rise/fall difference miss as well; they are listed in
 
 ### The verdict (CI)
 
-The spec stage of `signoff run signoff/gigdq.toml` read OPEN: the specification rows and the project's own rows, 37 of 50 items passed, every
+`bash .ci/run` closed with `gigdq: 4 passed, 0 failed` (exit 0) after 78 minutes on 8 cores
+(other work shared the machine). `signoff run signoff/gigdq.toml` gave SIGNOFF OPEN: spec OPEN
+(58 minutes), the specification rows and the project's own rows, 37 of 50 items passed, every
 failing item on `signoff/pending` (qec_ui_spread, energy and the flow rows not built; the leaf
-misses above; logic_failures with its one listed case; lane_cost).
+misses above; logic_failures with its one listed case; lane_cost); faults PASS, 3 of 3 (19 minutes): with
+its patch, zq_cmp_pair_swapped read 46.29 / 34.80 ohm at ss_hot / ff_cold (zq_pull_up fails),
+model_post_select put the model's eye at 218.8 / 194.8 mV at tt / ss_hot (model_eye_height_budget
+fails), logic_qec_step_sign failed 18 QEC cases (logic_qec fails).
 
 ## The one script: codes from the logic
 
@@ -185,8 +190,8 @@ time of each single-thread run under CI's load, an upper bound on its CPU time.
 | zq | 3 | 11.7 | 9.5 |
 | predrv, ffe, clk, split, rx, slice, logic | 19 | 23.5 | |
 | spec total | | 459 | on 8 cores the spec stage took 58 minutes |
-| faults (zq and model at three corners, logic once) | | about 46 (estimated from the same benches) | |
-| total | | about 505: about 63 minutes on 8 cores at full use, about 253 on two | |
+| faults (zq and model at three corners, logic once) | | about 46 (the same benches; the stage took 19 minutes) | |
+| total | | about 505: CI took 78 minutes on 8 cores; about 253 minutes on two | |
 
 The lane deck alone costs 7.85 / 7.96 / 8.00 CPU s a checked bit at tt / ss_hot / ff_cold in CI
 (5.7 to 5.9 in plain runs on a quieter machine) (row lane_cost, against 3: pending).
