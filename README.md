@@ -87,6 +87,10 @@ model's pattern eye at the same codes and bits is 357.9 / 331.8 / 362.5 mV and 0
 ffe pulses with ISI and crosstalk PDFs of independent, equally likely bits and 5 ps rms
 Gaussian random jitter, the driver taken as linear.
 
+![eye at tt](doc/plots/eye_tt.png) ![channel loss](doc/plots/channel_loss.png)
+
+The eye: the CI run's lane at tt (trained codes, ffe 2), drawn by `benches/plot_eye.py`.
+
 ### Leaf blocks: the project's own rows (CI)
 
 | block: row | limit | tt | ss_hot | ff_cold |
