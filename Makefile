@@ -45,11 +45,27 @@ lane-mix: netlist
 benches/lane_stim.inc: benches/lane_stim.py benches/prbs.py
 	$(PYTHON) benches/lane_stim.py
 
+# ---- outside CI: the qec bench's other phases and signs (30 ps on c0, c2, c3 either way, and
+# -30 ps on c1) at the three corners, one corner after another, then build/qec/sweep.md
+.PHONY: qec-sweep
+qec-sweep: netlist
+	for c in tt ss_hot ff_cold; do $(PYTHON) benches/gigdq.py qec_sweep --corner $$c || exit 1; done
+	$(PYTHON) benches/gigdq.py qec_table
+
 # ---- the logic: its cocotb suite against the model, and its reset and Yosys tests
 logic:
 	$(PYTHON) benches/logic.py
 logic-unit:
 	$(PYTHON) -m pytest -q tests/logic
+
+# ---- mux4's layout: layout/mux4.tcl in Magic writes build/layout/mux4.gds and mux4.mag
+.PHONY: layout
+layout:
+	@mkdir -p build/layout && rm -f build/layout/mux4.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  layout/mux4.tcl > build/layout/magic.log 2>&1 < /dev/null || { tail build/layout/magic.log; exit 1; }
+	@grep -q '^mux4: ' build/layout/magic.log && test -s build/layout/mux4.gds \
+	  || { grep -i -m5 'error' build/layout/magic.log; echo "layout: magic wrote no mux4.gds"; exit 1; }
 
 # ---- everything CI runs (README: make test)
 test: netlist

@@ -1,0 +1,392 @@
+# mux4 on SG13G2, drawn flat in one Magic cell: four trim rows (trimph, one a phase) over two
+# window rows (out, outp). Every row: VSS rail and ptap, nMOS zone, gate channel, pMOS zone in
+# its nwell, VDD rail and ntap. Wires: M1 source/drain strips and gate bars, M2 tracks, M3
+# jumpers inside a row, M4 lines for ct and cb, M5 columns joining them across rows, M3
+# columns for en and enb, M3 supply straps at the sides.
+# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+#        layout/mux4.tcl   (writes $MUX4_OUT/mux4.mag and mux4.gds, default build/layout)
+
+set here [file dirname [file normalize [info script]]]
+set outdir build/layout
+if {[info exists env(MUX4_OUT)]} { set outdir $env(MUX4_OUT) }
+file mkdir $outdir
+cd $outdir
+load mux4 -silent
+select top cell
+erase *
+snap internal
+
+# ---- geometry (um)
+set P   0.51      ;# strip pitch: contact 0.16 + 2 x 0.11 to gate + gate 0.13
+set TP  0.55      ;# track pitch: 0.3 via pad + 0.21 M2 space
+set XL  -2.6      ;# left edge of the VSS strap
+
+proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc R {layer x1 y1 x2 y2} {
+    box values [g $x1] [g $y1] [g $x2] [g $y2]
+    paint $layer
+}
+proc pad {layers x y {h 0.15}} { foreach l $layers { R $l [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] } }
+proc v1 {x y} { pad {m1 m2} $x $y; pad via1 $x $y 0.1 }
+proc v2 {x y} { pad {m2 m3} $x $y; pad via2 $x $y 0.1 }
+proc v3 {x y} { pad {m3 m4} $x $y; pad via3 $x $y 0.1 }
+proc v4 {x y} { pad {m4 m5} $x $y; pad via4 $x $y 0.1 }
+
+# ---- a row: nN tracks over the nMOS zone, nC in the channel, nP over the pMOS zone
+proc row {name y0 nN nC nP HN HP} {
+    global ROW TP
+    set nzlo [expr {$y0 + 1.0}]
+    set nzhi [expr {$nzlo + max($HN, 0.4 + ($nN - 1) * $TP)}]
+    set c0   [expr {$nzhi + 0.55}]
+    set pzlo [expr {$c0 + ($nC - 1) * $TP + 0.55}]
+    set pzhi [expr {$pzlo + max($HP, 0.4 + ($nP - 1) * $TP)}]
+    set ROW($name) [dict create y0 $y0 nzlo $nzlo nzhi $nzhi c0 $c0 pzlo $pzlo pzhi $pzhi \
+        vdd [expr {$pzhi + 0.85}] vss [expr {$y0 + 0.3}] top [expr {$pzhi + 1.15}] xn 0 xp 0 \
+        lastn {} lastp {}]
+}
+proc rv {r k} { global ROW; return [dict get $ROW($r) $k] }
+proc rset {r k v} { global ROW; dict set ROW($r) $k $v }
+# track y: zone n (M2 over nMOS, from the bottom), c (M2 in the channel, from the bottom; l and u
+# are gate landings there, for nMOS and pMOS gates whose net runs on M4), p (M2 over pMOS, from
+# the top), mn and mp (M4 lines over the nMOS and pMOS zones), mt (M4 lines on channel pitch)
+proc ty {r zone i} {
+    global TP
+    switch $zone {
+        n - mn { return [expr {[rv $r nzlo] + 0.2 + $i * $TP}] }
+        c - l - u - mt { return [expr {[rv $r c0] + $i * $TP}] }
+        p - mp { return [expr {[rv $r pzhi] - 0.2 - $i * $TP}] }
+    }
+}
+# trk ROW ZONE INDEX NET: the net's M2 track; each via on it widens its span
+proc trk {r zone i net} { global TRK SPAN; set TRK($r,$zone,$net) $i; set SPAN($r,$zone,$net) {} }
+proc hit {r zone net x} {
+    global TRK SPAN
+    if {![info exists TRK($r,$zone,$net)]} { error "no $zone track for $net in row $r" }
+    lappend SPAN($r,$zone,$net) $x
+    return [ty $r $zone $TRK($r,$zone,$net)]
+}
+
+# ---- one transistor: nf fingers of width wf, strips alternating s, d from the left; gate
+# bar on channel track of net g. Placed at the row's cursor; shares the first strip with the
+# last device when the net and the finger width agree.
+proc mos {type r nf wf s g d {gz c}} {
+    global P
+    set k [expr {$type eq "n" ? "n" : "p"}]
+    set last [rv $r last$k]
+    set x0 [rv $r x$k]
+    if {$last ne "" && [lindex $last 0] eq $s && [lindex $last 1] == $wf} {
+        set x0 [expr {$x0 - $P}]
+    }
+    if {$type eq "n"} {
+        set ylo [rv $r nzlo]; set yhi [expr {$ylo + $wf}]
+        set diff ndiff; set ct ndc; set rail vss
+    } else {
+        set yhi [rv $r pzhi]; set ylo [expr {$yhi - $wf}]
+        set diff pdiff; set ct pdc; set rail vdd
+    }
+    R $diff [expr {$x0 - 0.15}] $ylo [expr {$x0 + $nf * $P + 0.15}] $yhi
+    # gates and their bar on the channel track
+    set yc [hit $r $gz $g [expr {$x0 + $P / 2.0}]]
+    for {set i 0} {$i < $nf} {incr i} {
+        set gx [expr {$x0 + ($i + 0.5) * $P}]
+        if {$type eq "n"} {
+            R poly [expr {$gx - 0.065}] [expr {$ylo - 0.18}] [expr {$gx + 0.065}] $yc
+        } else {
+            R poly [expr {$gx - 0.065}] $yc [expr {$gx + 0.065}] [expr {$yhi + 0.18}]
+        }
+        pad pc $gx $yc 0.08
+    }
+    set gx0 [expr {$x0 + 0.5 * $P}]
+    set gxn [expr {$x0 + ($nf - 0.5) * $P}]
+    R poly [expr {$gx0 - 0.15}] [expr {$yc - 0.15}] [expr {$gxn + 0.15}] [expr {$yc + 0.15}]
+    R m1   [expr {$gx0 - 0.15}] [expr {$yc - 0.15}] [expr {$gxn + 0.15}] [expr {$yc + 0.15}]
+    v1 $gx0 $yc
+    if {$gz ne "c"} {
+        # a landing: M3 stub from the gate bar to the net's M4 line
+        set ym [hit $r [expr {$gz eq "l" ? "mn" : "mp"}] $g $gx0]
+        v2 $gx0 $yc; v3 $gx0 $ym
+        R m3 [expr {$gx0 - 0.1}] [expr {min($yc, $ym)}] [expr {$gx0 + 0.1}] [expr {max($yc, $ym)}]
+    }
+    # source and drain strips
+    for {set i 0} {$i <= $nf} {incr i} {
+        set sx [expr {$x0 + $i * $P}]
+        set net [expr {$i % 2 ? $d : $s}]
+        R $ct [expr {$sx - 0.08}] [expr {$ylo + 0.07}] [expr {$sx + 0.08}] [expr {$yhi - 0.07}]
+        set a [expr {$ylo + 0.02}]; set b [expr {$yhi - 0.02}]
+        if {$net eq $rail} {
+            if {$type eq "n"} { set a [rv $r vss] } else { set b [rv $r vdd] }
+        } else {
+            set y [hit $r $k $net $sx]
+            v1 $sx $y
+            set a [expr {min($a, $y)}]; set b [expr {max($b, $y)}]
+        }
+        R m1 [expr {$sx - 0.08}] $a [expr {$sx + 0.08}] $b
+    }
+    set lastnet [expr {$nf % 2 ? $d : $s}]
+    rset $r last$k [list $lastnet $wf]
+    rset $r x$k [expr {$x0 + ($nf + 1) * $P}]
+}
+proc nmos {r nf wf s g d {gz c}} { mos n $r $nf $wf $s $g $d $gz }
+proc pmos {r nf wf s g d {gz c}} { mos p $r $nf $wf $s $g $d $gz }
+# skip: an empty step of n pitches on the n or p cursor (lines devices up across the channel)
+proc skip {k r n} { global P; rset $r x$k [expr {[rv $r x$k] + $n * $P}]; rset $r last$k {} }
+proc at {k r x} { rset $r x$k $x; rset $r last$k {} }
+
+# jump ROW NET X: M3 from the net's lowest to its highest track in the row (rails included
+# for vdd and vss), a via2 at each
+proc jump {r net x} {
+    global TRK
+    set ys {}
+    foreach z {n c l u p} {
+        if {[info exists TRK($r,$z,$net)]} { set y [hit $r $z $net $x]; v2 $x $y; lappend ys $y }
+    }
+    foreach z {mn mp mt} {
+        if {[info exists TRK($r,$z,$net)]} { set y [hit $r $z $net $x]; v3 $x $y; lappend ys $y }
+    }
+    if {$net in {vdd vss}} {
+        set y [rv $r $net]; v1 $x $y; v2 $x $y; lappend ys $y
+        R m2 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+    }
+    R m3 [expr {$x - 0.1}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.1}] [tcl::mathfunc::max {*}$ys]
+}
+# bus NET X ROWS: an M3 column joining the net's channel tracks and M4 lines in the rows listed
+proc bus {net x rows} {
+    global TRK
+    set ys {}
+    foreach r $rows {
+        set zs {mn mp}
+        if {![info exists TRK($r,mn,$net)] && ![info exists TRK($r,mp,$net)]} { set zs c }
+        foreach z $zs {
+            if {![info exists TRK($r,$z,$net)]} continue
+            set y [hit $r $z $net $x]; lappend ys $y
+            if {$z eq "c"} { v2 $x $y } else { v3 $x $y }
+        }
+    }
+    R m3 [expr {$x - 0.1}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.1}] [tcl::mathfunc::max {*}$ys]
+    return [list $x [tcl::mathfunc::min {*}$ys]]
+}
+# col NET X {ROW ZONE ...}: an M5 column joining the net's M4 lines in the rows and zones listed
+proc col {net x hits} {
+    set ys {}
+    foreach {r z} $hits { set y [hit $r $z $net $x]; v4 $x $y; lappend ys $y }
+    R m5 [expr {$x - 0.1}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.1}] [tcl::mathfunc::max {*}$ys]
+}
+# the M2 tracks, each from its first to its last via
+proc tracks {} {
+    global TRK SPAN
+    foreach key [array names TRK] {
+        lassign [split $key ,] r z net
+        set xs $SPAN($key)
+        if {[llength $xs] == 0} { error "track $key has no via" }
+        set y [ty $r $z $TRK($key)]
+        set a [tcl::mathfunc::min {*}$xs]; set b [tcl::mathfunc::max {*}$xs]
+        if {$b - $a < 0.4} { set a [expr {($a + $b) / 2.0 - 0.2}]; set b [expr {$a + 0.4}] }
+        R [expr {$z in {mn mp mt} ? "m4" : "m2"}] [expr {$a - 0.15}] [expr {$y - 0.1}] [expr {$b + 0.15}] [expr {$y + 0.1}]
+    }
+}
+# rails, taps and nwell of a row from x1 to x2; VSS rail runs on to the left strap, VDD to the right
+proc rails {r x1 x2 xvdd} {
+    global XL
+    set y0 [rv $r y0]
+    R m1 $XL $y0 $x2 [expr {$y0 + 0.6}]
+    R psd $x1 [expr {$y0 + 0.15}] $x2 [expr {$y0 + 0.45}]
+    R psc [expr {$x1 + 0.07}] [expr {$y0 + 0.22}] [expr {$x2 - 0.07}] [expr {$y0 + 0.38}]
+    set yv [rv $r vdd]
+    R m1 $x1 [expr {$yv - 0.3}] $xvdd [expr {$yv + 0.3}]
+    R nsd $x1 [expr {$yv - 0.15}] $x2 [expr {$yv + 0.15}]
+    R nsc [expr {$x1 + 0.07}] [expr {$yv - 0.08}] [expr {$x2 - 0.07}] [expr {$yv + 0.08}]
+    R nwell [expr {$x1 - 0.4}] [expr {[rv $r pzlo] - 0.35}] [expr {$x2 + 0.4}] [expr {$yv + 0.55}]
+}
+proc strap {net x rows} {
+    set ys {}
+    foreach r $rows {
+        set y [rv $r $net]; v1 $x $y; v2 $x $y; lappend ys [expr {$y - 0.3}] [expr {$y + 0.3}]
+        R m2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    }
+    R m3 [expr {$x - 0.3}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.3}] [tcl::mathfunc::max {*}$ys]
+    return [list $x [tcl::mathfunc::min {*}$ys]]
+}
+set PORTN 0
+proc pin {name layer x y} {
+    global PORTN
+    box values [g $x] [g $y] [g $x] [g $y]
+    label $name c $layer
+    port make [incr PORTN]
+}
+proc tport {name r z net} {
+    global SPAN TRK
+    set x [tcl::mathfunc::min {*}$SPAN($r,$z,$net)]
+    pin $name m2 $x [ty $r $z $TRK($r,$z,$net)]
+}
+
+proc al {r} { set x [expr {max([rv $r xn], [rv $r xp])}]; at n $r $x; at p $r $x; return $x }
+
+# ---- trim row k: x = the phase through the gated inverter, loaded by the switched caps; tm and
+# cb by two inverters, cm by the always-on pass gate, ct by one inverter; cross inverters on ct, cb
+proc trimrow {r k y0} {
+    global P
+    set ct ct$k; set cb cb$k; set c c$k
+    row $r $y0 3 7 3 1.75 1.5
+    foreach n [list ne k0 k1 k2 k3 k4 k5 tm cm] { trk $r n 0 $n }
+    trk $r n 1 x
+    foreach n [list $cb $ct] { trk $r n 2 $n }
+    foreach i {0 1 2 3 4 5} { trk $r c 0 t${k}_$i }
+    trk $r c 0 vdd
+    foreach n [list $c en] { trk $r c 1 $n }
+    trk $r c 2 x
+    foreach n {tm cm} { trk $r c 3 $n }
+    trk $r c 4 $ct; trk $r mt 1 $ct
+    trk $r c 5 $cb; trk $r mt 5 $cb
+    foreach n {k0 k1 k2 k3 k4 k5 vss} { trk $r c 6 $n }
+    trk $r p 0 x
+    foreach n {tm cm} { trk $r p 1 $n }
+    foreach n [list $cb $ct] { trk $r p 2 $n }
+
+    at n $r 0; at p $r 0
+    nmos $r 4 0.875 ne $c x           ;# MN4 3.5u: the gated inverter's nMOS
+    pmos $r 4 1.5 vdd $c x            ;# MP4 6u
+    set x [al $r]
+    nmos $r 8 1.75 vss en ne          ;# MN1 14u: the enable foot, wide so x falls fast
+    at p $r $x
+    pmos $r 1 0.3 vdd en x            ;# MP1 0.3u: holds x high when disabled
+    # trim bank: bit i = switch 0.3u x 2^i to a pMOS gate cap 0.7u x 2^i, cap over its switch
+    foreach i {0 1 2 3 4 5} nfs {1 1 1 2 4 8} wfs {0.3 0.6 1.2 1.2 1.2 1.2} \
+            nfc {1 1 2 4 8 16} wfc {0.7 1.4 1.4 1.4 1.4 1.4} {
+        set x [al $r]
+        nmos $r $nfs $wfs x t${k}_$i k$i
+        pmos $r $nfc $wfc vdd k$i vdd
+        jump $r k$i [expr {$x + $P}]
+    }
+    set x [al $r]
+    nmos $r 2 0.75 vss x tm           ;# MN6 1.5u
+    pmos $r 2 1.5 vdd x tm            ;# MP6 3u
+    jump $r x [expr {$x + $P / 2.0}]
+    set x [al $r]
+    nmos $r 4 0.75 vss tm $cb         ;# MN8 3u: cb driver
+    pmos $r 4 1.5 vdd tm $cb          ;# MP8 6u
+    jump $r tm [expr {$x + $P / 2.0}]
+    set x [al $r]
+    nmos $r 1 0.6 vss $ct $cb         ;# MN12 0.6u: cross inverter ct -> cb
+    pmos $r 1 1.2 vdd $ct $cb         ;# MP12 1.2u
+    jump $r $cb [expr {$x + $P}]
+    set x [al $r]
+    nmos $r 2 0.55 x vdd cm           ;# MN7 1.1u: pass gate, always on (matches the cb path's delay)
+    pmos $r 2 1.1 x vss cm            ;# MP7 2.2u
+    jump $r vdd [expr {$x + 1.5 * $P}]
+    jump $r vss [expr {$x + 0.5 * $P}]
+    set x [al $r]
+    nmos $r 4 0.75 vss cm $ct         ;# MN9 3u: ct driver
+    pmos $r 4 1.5 vdd cm $ct          ;# MP9 6u
+    jump $r cm [expr {$x + $P / 2.0}]
+    set x [al $r]
+    nmos $r 1 0.6 vss $cb $ct         ;# MN13 0.6u: cross inverter cb -> ct
+    pmos $r 1 1.2 vdd $cb $ct         ;# MP13 1.2u
+    jump $r $ct [expr {$x + $P}]
+    return [al $r]
+}
+
+# ---- window row: out (o = q, data inverted here) or outp (o = p). Window k pulls up through
+# pMOS a (data), b (ct of k+1), c (cb of k) and down through nMOS c (ct of k), b (cb of k+1),
+# a (data); ct and cb come on M4 lines, nMOS landings below the pMOS ones.
+proc winrow {r o y0} {
+    global P
+    set out [expr {$o eq "q" ? "out" : "outp"}]
+    global XW
+    row $r $y0 4 4 4 2.0 2.2
+    trk $r n 0 $out; trk $r p 0 $out
+    foreach k {0 1 2 3} {
+        trk $r n 1 n3_$k; trk $r n 2 n4_$k
+        trk $r p 1 n1_$k; trk $r p 2 n2_$k
+        trk $r mn 0 ct$k; trk $r mn 1 cb$k
+        trk $r mp 0 ct$k; trk $r mp 1 cb$k
+        trk $r l 0 ct$k; trk $r l 0 cb$k
+        trk $r u 3 ct$k; trk $r u 3 cb$k
+        if {$o eq "q"} {
+            trk $r c 1 q$k; trk $r c 2 db$k; trk $r n 3 db$k; trk $r p 3 db$k
+        } else { trk $r c 2 p$k }
+    }
+    trk $r mn 3 enb; trk $r l 0 enb
+    at n $r 0; at p $r 0
+    nmos $r 1 0.3 vss enb $out l      ;# keeper 0.3u: holds the output low when disabled
+    if {$o eq "q"} {
+        trk $r mp 2 en; trk $r c 1 en; trk $r n 3 enb; trk $r p 3 enb
+        set x [expr {[al $r] + $P}]
+        at n $r $x; at p $r $x
+        jump $r en [expr {$x - $P}]
+        nmos $r 1 0.3 vss en enb          ;# enable inverter 0.6u / 0.3u
+        pmos $r 1 0.6 vdd en enb
+        jump $r enb [expr {$x + $P}]
+    }
+    foreach k {0 1 2 3} {
+        set k1 [expr {($k + 1) % 4}]
+        set x [al $r]
+        if {$o eq "q"} {
+            nmos $r 1 0.3 vss q$k db$k      ;# data inverter 0.6u / 0.3u: the stacks take q inverted
+            pmos $r 1 0.6 vdd q$k db$k
+            jump $r db$k [expr {$x + $P}]
+            set d db$k
+            set x [al $r]
+        } else { set d p$k }
+        if {$o eq "q"} { set XW($k) $x } else { at n $r $XW($k); at p $r $XW($k); set x $XW($k) }
+        nmos $r 4 1.0 vss $d n4_$k          ;# nMOS a 4u: data, at the rail
+        pmos $r 4 2.2 vdd $d n1_$k          ;# pMOS a 8.8u: data, at the rail
+        jump $r $out [expr {$x + 3 * $P}]
+        set x [al $r]
+        nmos $r 2 1.5 n4_$k cb$k1 n3_$k l   ;# nMOS b 3u: cb of the next phase
+        nmos $r 2 1.5 $out ct$k n3_$k l     ;# nMOS c 3u: ct of this phase, at the output
+        at p $r $x
+        pmos $r 4 1.75 n2_$k ct$k1 n1_$k u  ;# pMOS b 7u: ct of the next phase
+        pmos $r 4 1.75 n2_$k cb$k $out u    ;# pMOS c 7u: cb of this phase, at the output
+    }
+    set x [al $r]
+    if {$o eq "q"} { set XW(4) $x } else { at n $r $XW(4); at p $r $XW(4); set x $XW(4) }
+    return $x
+}
+
+# ---- the cell: window rows at the bottom, trim rows above; ct, cb, en, enb on M3 bus columns
+# right of the rows, VSS strap left, VDD strap right
+set rows {wq wp t0 t1 t2 t3}
+set y 0
+set w 0
+set w [expr {max($w, [winrow wq q $y])}]; set y [expr {[rv wq top] + 0.8}]
+set w [expr {max($w, [winrow wp p $y])}]; set y [expr {[rv wp top] + 0.8}]
+foreach k {0 1 2 3} {
+    set w [expr {max($w, [trimrow t$k $k $y])}]; set y [expr {[rv t$k top] + 0.8}]
+}
+# ct and cb of phase k on M5 over window k's data pair; ct0 and cb0 also right of window 3
+set wins {wq mn wq mp wp mn wp mp}
+foreach k {0 1 2 3} {
+    if {$k == 0} {
+        col ct0 [expr {$XW(0) + $P}] [list wq mn wp mn t0 mt]
+        col cb0 [expr {$XW(0) + 4 * $P}] [list wq mp wp mp t0 mt]
+        col ct0 [expr {$XW(4) + $P}] [list wq mp wp mp t0 mt]
+        col cb0 [expr {$XW(4) + 4 * $P}] [list wq mn wp mn t0 mt]
+    } else {
+        col ct$k [expr {$XW($k) + $P}] [concat $wins t$k mt]
+        col cb$k [expr {$XW($k) + 4 * $P}] [concat $wins t$k mt]
+    }
+}
+set xb [expr {$w + 1.0}]
+bus enb $xb {wq wp}; set xb [expr {$xb + 0.6}]
+set pen [bus en $xb {wq t0 t1 t2 t3}]; set xb [expr {$xb + 0.6}]
+set xv [expr {$xb + 0.6}]
+foreach r $rows { rails $r -0.6 [expr {$w + 0.2}] [expr {$xv + 0.3}] }
+tracks
+set pvss [strap vss [expr {$XL + 0.3}] $rows]
+set pvdd [strap vdd $xv $rows]
+
+foreach k {3 2 1 0} { tport q$k wq c q$k }
+foreach k {3 2 1 0} { tport p$k wp c p$k }
+foreach k {0 1 2 3} { tport c$k t$k c c$k }
+foreach k {0 1 2 3} { foreach i {5 4 3 2 1 0} { tport t${k}_$i t$k c t${k}_$i } }
+pin en m3 {*}$pen
+tport out wq n out
+tport outp wp n outp
+pin vdd m3 {*}$pvdd
+pin vss m3 {*}$pvss
+
+select top cell
+puts "mux4: [box values] um"
+save mux4
+gds write mux4.gds
+quit -noprompt
