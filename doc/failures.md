@@ -295,6 +295,10 @@ of each block's section.
   mismatch samples at tt (signoff sim signoff/gigdq.toml rx_offset --corner tt --samples 30,
   2026-12-20, build/h4/fin_off_tt), on the new bench with the pad's 27 ohm and the driven clock;
   the first cut read 11.2 mV.
+- **rx_offset took 2.3 CPU minutes a sample (69 a CI run).** `.tran 1p 101n` held the step at
+  1 ps over 101 ns of mostly idle staircase. Fix: a 10 ps maximum step; the four first mismatch
+  samples at tt decide on the same staircase step as with 1 ps (0.8, 1.6, -5.6, -2.4 mV both
+  ways; signoff sim build/lead/offset.toml, 2026-12-21), 16 s a sample against 140 s.
 
 ## Lane bench
 - **A lane run grew to 1.2 GB and slowed to a crawl.** ngspice kept every node of two 1848-element
