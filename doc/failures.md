@@ -435,3 +435,19 @@ of each block's section.
 - **An ngspice note split a figure line.** "Starting dynamic gmin stepping" (stderr) landed
   inside zq_slice's pd_chord_12 line at ss_cold, so the log's parser lost that chord. Fix: the
   figure read from the log by hand; the crossed table marks it.
+
+## mux4 layout (layout/mux4.tcl)
+- **The script's `port` procedure replaced Magic's own.** The labelling step recursed with the
+  wrong arguments. Cause: Magic's `port make` is a Tcl command of the same name. Fix: the
+  script's procedure is `pin`.
+- **Metal2 minimum area (M2.d, 0.144 um2) at 54 lone via pads** (rail jumpers, one-gate
+  tracks): a 0.3 um pad is 0.09 um2. Fix: rail pads 0.3 x 0.6 um, strap pads 0.6 x 0.6 um, and
+  every M2 track at least 0.7 um long.
+- **q0..q3 shorted to en at LVS.** The en column reached window row q on its M4 line and also on
+  its M2 channel track, which then ran under the four data inverters' gate pads on the same
+  track. Fix: a column lands on a row's M4 lines where the net has them, else on its channel track.
+- **ct and cb at 25 to 48 fF of wiring** (the schematic estimates 10 fF): eight M4 lines a
+  window row, all as long as the row, at 0.55 um pitch, ct_k beside ct_k+1 and cb_k. Fix: ct and
+  cb on M5 columns over their own window, M4 only from a column to the gate it feeds, ct and cb
+  lines 2.2 um apart in the trim rows: 16.5 to 19.7 fF (extraction of 2026-12-21, before the
+  estimated loads were removed).
