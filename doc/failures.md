@@ -451,3 +451,16 @@ of each block's section.
   cb on M5 columns over their own window, M4 only from a column to the gate it feeds, ct and cb
   lines 2.2 um apart in the trim rows: 16.5 to 19.7 fF (extraction of 2026-12-21, before the
   estimated loads were removed).
+
+## QEC replicas (predrv_rep, qec)
+- **A one-slice predriver copy read 4.9 ps more rise/fall skew than predrv at code 0 (tt),
+  1.0 ps at code 15.** predrv's stages 1 to 3 with the output stage cut to 1/20 for one slice:
+  n3 then carried a twentieth of its load, so n3's edges, and how n2's trimmed edges pass on,
+  changed with the code. Fix: dummy gates on n3 (the other 95 % of the output stage, sources on
+  their rails): within 0.55 / 0.25 / 0.43 ps of predrv into sst_drv over the 16 codes at tt /
+  ss_hot / ff_cold (scratch bench, both driven by predrv.sp's data driver, 2026-12-21).
+- **The edge bench with the whole psdl behind the replicas took 894 s for one pattern** (edges.sp:
+  about 180 s). Cause: the line's 1300 devices and 190 rppd bodies are evaluated at every time
+  step, busy or idle, with a 1 ns square wave through all its stages when the replica is selected.
+  Fix: redges.sp loads pa and pb with psdl's input mux (psdl_sel), their only load inside psdl;
+  the replica not read is held low and selected.
