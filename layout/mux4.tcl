@@ -149,6 +149,12 @@ proc jump {r net x} {
     }
     R m3 [expr {$x - 0.1}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.1}] [tcl::mathfunc::max {*}$ys]
 }
+# tie ROW X ZONE NET ZONE NET: an M3 jumper joining two tracks that carry one net
+proc tie {r x z1 n1 z2 n2} {
+    set y1 [hit $r $z1 $n1 $x]; set y2 [hit $r $z2 $n2 $x]
+    v2 $x $y1; v2 $x $y2
+    R m3 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
+}
 # bus NET X ROWS: an M3 column joining the net's channel tracks and M4 lines in the rows listed
 proc bus {net x rows} {
     global TRK
@@ -223,87 +229,88 @@ proc al {r} { set x [expr {max([rv $r xn], [rv $r xp])}]; at n $r $x; at p $r $x
 
 # ---- trim row k: x = the phase through the gated inverter, loaded by the switched caps; tm and
 # cb by two inverters, cm by the always-on pass gate, ct by one inverter; cross inverters on ct, cb
-proc trimrow {r k y0} {
+proc trimrow {r k y0 x0 mct mcb} {
     global P
     set ct ct$k; set cb cb$k; set c c$k
-    row $r $y0 3 7 3 1.75 1.5
+    row $r $y0 3 7 3 2.0 3.0
     foreach n [list ne k0 k1 k2 k3 k4 k5 tm cm] { trk $r n 0 $n }
     trk $r n 1 x
     foreach n [list $cb $ct] { trk $r n 2 $n }
     foreach i {0 1 2 3 4 5} { trk $r c 0 t${k}_$i }
     trk $r c 0 vdd
-    foreach n [list $c en] { trk $r c 1 $n }
-    trk $r c 2 x
+    trk $r c 1 en
+    foreach n [list $c x] { trk $r c 2 $n }
     foreach n {tm cm} { trk $r c 3 $n }
-    trk $r c 4 $ct; trk $r mt 1 $ct
-    trk $r c 5 $cb; trk $r mt 5 $cb
+    trk $r c 4 $ct; trk $r mt $mct $ct
+    trk $r c 5 $cb; trk $r mt $mcb $cb
     foreach n {k0 k1 k2 k3 k4 k5 vss} { trk $r c 6 $n }
     trk $r p 0 x
     foreach n {tm cm} { trk $r p 1 $n }
     foreach n [list $cb $ct] { trk $r p 2 $n }
 
-    at n $r 0; at p $r 0
-    nmos $r 4 0.875 ne $c x           ;# MN4 3.5u: the gated inverter's nMOS
-    pmos $r 4 1.5 vdd $c x            ;# MP4 6u
+    at n $r $x0; at p $r $x0
+    nmos $r 2 1.75 ne $c x            ;# MN4 3.5u: the gated inverter's nMOS
+    pmos $r 2 3.0 vdd $c x            ;# MP4 6u
     set x [al $r]
-    nmos $r 8 1.75 vss en ne          ;# MN1 14u: the enable foot, wide so x falls fast
+    nmos $r 7 2.0 vss en ne           ;# MN1 14u: the enable foot, wide so x falls fast
     at p $r $x
     pmos $r 1 0.3 vdd en x            ;# MP1 0.3u: holds x high when disabled
-    # trim bank: bit i = switch 0.3u x 2^i to a pMOS gate cap 0.7u x 2^i, cap over its switch
-    foreach i {0 1 2 3 4 5} nfs {1 1 1 2 4 8} wfs {0.3 0.6 1.2 1.2 1.2 1.2} \
-            nfc {1 1 2 4 8 16} wfc {0.7 1.4 1.4 1.4 1.4 1.4} {
+    # trim bank: bit i = switch 0.3u x 2^i to a pMOS gate cap 0.7u x 2^i, cap over its switch;
+    # bit 5 is 9.9u / 23.1u (the unit's top step)
+    foreach i {0 1 2 3 4 5} nfs {1 1 1 2 3 5} wfs {0.3 0.6 1.2 1.2 1.6 1.98} \
+            nfc {1 1 1 2 4 10} wfc {0.7 1.4 2.8 2.8 2.8 2.31} {
         set x [al $r]
         nmos $r $nfs $wfs x t${k}_$i k$i
         pmos $r $nfc $wfc vdd k$i vdd
         jump $r k$i [expr {$x + $P}]
     }
     set x [al $r]
-    nmos $r 2 0.75 vss x tm           ;# MN6 1.5u
-    pmos $r 2 1.5 vdd x tm            ;# MP6 3u
+    nmos $r 2 1.25 vss x tm           ;# MN6 2.5u
+    pmos $r 2 2.5 vdd x tm            ;# MP6 5u
     jump $r x [expr {$x + $P / 2.0}]
     set x [al $r]
-    nmos $r 4 0.75 vss tm $cb         ;# MN8 3u: cb driver
-    pmos $r 4 1.5 vdd tm $cb          ;# MP8 6u
+    nmos $r 4 1.5 vss tm $cb          ;# MN8 6u: cb driver
+    pmos $r 4 3.0 vdd tm $cb          ;# MP8 12u
     jump $r tm [expr {$x + $P / 2.0}]
     set x [al $r]
-    nmos $r 1 0.6 vss $ct $cb         ;# MN12 0.6u: cross inverter ct -> cb
-    pmos $r 1 1.2 vdd $ct $cb         ;# MP12 1.2u
+    nmos $r 3 1.2 vss $ct $cb         ;# MN12 3.6u: cross inverter ct -> cb
+    pmos $r 3 2.4 vdd $ct $cb         ;# MP12 7.2u
     jump $r $cb [expr {$x + $P}]
     set x [al $r]
-    nmos $r 2 0.55 x vdd cm           ;# MN7 1.1u: pass gate, always on (matches the cb path's delay)
-    pmos $r 2 1.1 x vss cm            ;# MP7 2.2u
+    nmos $r 2 1.15 x vdd cm           ;# MN7 2.3u: pass gate, always on (matches the cb path's delay)
+    pmos $r 2 2.3 x vss cm            ;# MP7 4.6u
     jump $r vdd [expr {$x + 1.5 * $P}]
     jump $r vss [expr {$x + 0.5 * $P}]
     set x [al $r]
-    nmos $r 4 0.75 vss cm $ct         ;# MN9 3u: ct driver
-    pmos $r 4 1.5 vdd cm $ct          ;# MP9 6u
+    nmos $r 5 1.23 vss cm $ct         ;# MN9 6.15u: ct driver
+    pmos $r 5 2.35 vdd cm $ct         ;# MP9 11.75u
     jump $r cm [expr {$x + $P / 2.0}]
     set x [al $r]
-    nmos $r 1 0.6 vss $cb $ct         ;# MN13 0.6u: cross inverter cb -> ct
-    pmos $r 1 1.2 vdd $cb $ct         ;# MP13 1.2u
+    nmos $r 3 1.2 vss $cb $ct         ;# MN13 3.6u: cross inverter cb -> ct
+    pmos $r 3 2.4 vdd $cb $ct         ;# MP13 7.2u
     jump $r $ct [expr {$x + $P}]
     return [al $r]
 }
 
-# ---- window row: out (o = q, data inverted here) or outp (o = p). Window k pulls up through
-# pMOS a (data), b (ct of k+1), c (cb of k) and down through nMOS c (ct of k), b (cb of k+1),
-# a (data); ct and cb come on M4 lines, nMOS landings below the pMOS ones.
+# ---- window row: out (o = q) or outp (o = p). Window k pulls up through pMOS a (cb of k), b
+# (ct of k+1), c (data) and down through nMOS c (data), b (cb of k+1), a (ct of k): phase
+# devices at the rails, data at the output. ct and cb come on M4 lines, nMOS landings below the
+# pMOS ones; the data gates on a channel track between them.
 proc winrow {r o y0} {
-    global P
+    global P XW
     set out [expr {$o eq "q" ? "out" : "outp"}]
-    global XW
-    row $r $y0 4 4 4 2.0 2.2
-    trk $r n 0 $out; trk $r p 0 $out
+    row $r $y0 4 5 4 1.95 2.0
+    trk $r n 0 $out
     foreach k {0 1 2 3} {
+        trk $r p 0 o$k
         trk $r n 1 n3_$k; trk $r n 2 n4_$k
         trk $r p 1 n1_$k; trk $r p 2 n2_$k
         trk $r mn 0 ct$k; trk $r mn 1 cb$k
         trk $r mp 0 ct$k; trk $r mp 1 cb$k
         trk $r l 0 ct$k; trk $r l 0 cb$k
-        trk $r u 3 ct$k; trk $r u 3 cb$k
-        if {$o eq "q"} {
-            trk $r c 1 q$k; trk $r c 2 db$k; trk $r n 3 db$k; trk $r p 3 db$k
-        } else { trk $r c 2 p$k }
+        trk $r u 4 ct$k; trk $r u 4 cb$k
+        trk $r c 1 $o$k; trk $r c 3 d$k; trk $r n 3 d$k; trk $r p 3 d$k
+        if {$o eq "p"} { trk $r c 2 pn$k; trk $r n 3 pn$k; trk $r p 3 pn$k }
     }
     trk $r mn 3 enb; trk $r l 0 enb
     at n $r 0; at p $r 0
@@ -321,38 +328,47 @@ proc winrow {r o y0} {
         set k1 [expr {($k + 1) % 4}]
         set x [al $r]
         if {$o eq "q"} {
-            nmos $r 1 0.3 vss q$k db$k      ;# data inverter 0.6u / 0.3u: the stacks take q inverted
-            pmos $r 1 0.6 vdd q$k db$k
-            jump $r db$k [expr {$x + $P}]
-            set d db$k
+            nmos $r 2 0.75 vss q$k d$k      ;# data inverter 3u / 1.5u: the stacks take q inverted
+            pmos $r 2 1.5 vdd q$k d$k
+            jump $r d$k [expr {$x + $P}]
+        } else {
+            nmos $r 1 0.3 vss p$k pn$k      ;# post data, two inverters: 0.6u / 0.3u
+            pmos $r 1 0.6 vdd p$k pn$k
+            jump $r pn$k [expr {$x + $P}]
             set x [al $r]
-        } else { set d p$k }
-        if {$o eq "q"} { set XW($k) $x } else { at n $r $XW($k); at p $r $XW($k); set x $XW($k) }
-        nmos $r 4 1.0 vss $d n4_$k          ;# nMOS a 4u: data, at the rail
-        pmos $r 4 2.2 vdd $d n1_$k          ;# pMOS a 8.8u: data, at the rail
-        jump $r $out [expr {$x + 3 * $P}]
-        set x [al $r]
-        nmos $r 2 1.5 n4_$k cb$k1 n3_$k l   ;# nMOS b 3u: cb of the next phase
-        nmos $r 2 1.5 $out ct$k n3_$k l     ;# nMOS c 3u: ct of this phase, at the output
+            nmos $r 2 0.75 vss pn$k d$k     ;# then 3u / 1.5u
+            pmos $r 2 1.5 vdd pn$k d$k
+            jump $r d$k [expr {$x + $P}]
+        }
+        set x [expr {[al $r] + ($o eq "q" ? 3 : 1) * $P}]
+        if {$o eq "q"} { set XW($k) $x } else { set x [expr {max($x, $XW($k))}]; set XW($k) $x }
+        at n $r $x; at p $r $x
+        nmos $r 5 1.77 vss ct$k n4_$k l     ;# nMOS a 8.85u: ct of this phase, at the rail
+        nmos $r 4 1.375 n3_$k cb$k1 n4_$k l ;# nMOS b 5.5u: cb of the next phase
+        nmos $r 4 1.95 $out d$k n3_$k       ;# nMOS c 7.8u: data, at the output
         at p $r $x
-        pmos $r 4 1.75 n2_$k ct$k1 n1_$k u  ;# pMOS b 7u: ct of the next phase
-        pmos $r 4 1.75 n2_$k cb$k $out u    ;# pMOS c 7u: cb of this phase, at the output
+        pmos $r 8 2.0 n1_$k cb$k vdd u      ;# pMOS a 16u: cb of this phase, at the rail
+        pmos $r 5 2.0 n1_$k ct$k1 n2_$k u   ;# pMOS b 10u: ct of the next phase
+        pmos $r 7 2.0 n2_$k d$k o$k         ;# pMOS c 14u: data, at the output (o = out)
+        tie $r [expr {[rv $r xp] - 2 * $P}] n $out p o$k
     }
     set x [al $r]
-    if {$o eq "q"} { set XW(4) $x } else { at n $r $XW(4); at p $r $XW(4); set x $XW(4) }
+    if {$o eq "q"} { set XW(4) $x } else { set x [expr {max($x, $XW(4))}]; set XW(4) $x }
     return $x
 }
 
 # ---- the cell: window rows at the bottom, trim rows above; ct, cb, en, enb on M3 bus columns
 # right of the rows, VSS strap left, VDD strap right
-set rows {wq wp t0 t1 t2 t3}
+set rows {wq wp t1 t0 t2 t3}
 set y 0
-set w 0
-set w [expr {max($w, [winrow wq q $y])}]; set y [expr {[rv wq top] + 0.8}]
+set w [winrow wq q $y]; set y [expr {[rv wq top] + 0.8}]
 set w [expr {max($w, [winrow wp p $y])}]; set y [expr {[rv wp top] + 0.8}]
-foreach k {0 1 2 3} {
-    set w [expr {max($w, [trimrow t$k $k $y])}]; set y [expr {[rv t$k top] + 0.8}]
-}
+# trim rows two abreast, each near the windows its ct and cb feed
+# (their ct and cb M4 lines on different tracks, as ct0's and cb0's run the whole width)
+set xa [trimrow t1 1 $y 0 0 4]
+set w [expr {max($w, [trimrow t0 0 $y [expr {$xa + $P}] 2 6])}]; set y [expr {[rv t0 top] + 0.8}]
+set xa [trimrow t2 2 $y 0 0 4]
+set w [expr {max($w, [trimrow t3 3 $y [expr {$xa + $P}] 2 6])}]
 # ct and cb of phase k on M5 over window k's data pair; ct0 and cb0 also right of window 3
 set wins {wq mn wq mp wp mn wp mp}
 foreach k {0 1 2 3} {
