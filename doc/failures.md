@@ -152,6 +152,28 @@ of each block's section.
 - **Edges deck cost.** One run a code (operating point, a warm-up period, two periods read)
   took 70 s a code, 19 min at tt. Fix: one transient a pattern with all 16 codes, KLU: 2 x 52 ns,
   about 7 CPU min a corner, still over the 3 min aimed at (sst_drv is two thirds of the cost).
+- **Rail-first stack, first try (issue 8).** Opening phase device at the rail, closing in the
+  middle, data at out, old sizes: split skew 3.0 ps at tt, but out/outp skew 4.1 ps, rise/fall
+  difference +25.5 ps and 295 ps c3 to out (split bench, plain runs in build/mux, 2026-12-21).
+  Cause: the data gates now sit on out and take its Miller kick, held by minimum inverters (q)
+  or the flop's output stage (p); the NMOS stack was weak. Fix: q and p buffered by 3 / 1.5 um
+  stages (out/outp skew 0.02 ps), NMOS widened.
+- **Closing device at the rail, opening in the middle.** 5.9 ps skew and 55 ps rise/fall
+  difference at tt: the opening device's drain follows out through the data device. Not adopted.
+- **Output inverter behind the stacks** (each out edge through one N and one P stage): 53 ps
+  rise/fall difference at tt, 85 ps at ss_hot; the three-high PMOS stack onto the inner node,
+  whose stack nodes start at that node's level, dominates. Not adopted.
+- **Rise/fall difference drifts with corner in proportion to the stack's delay.** 8/8/8 um P
+  and 4/4/4 um N stacks: 0.5 / 15.3 / 9.5 ps at tt / ss_hot / ff_cold (the NMOS stack slows more
+  at ss_hot, the PMOS speeds up more at ff_cold; a linear load in place of predrv changed
+  nothing). Fix: wider stacks (P 16 / 10 / 14, N 8.85 / 5.5 / 7.8 um, rail to out), about 8 ps of
+  drift, centred by the N widths: -3.6 / -1.2 / +4.2 ps (signoff sim split, 2026-12-21).
+- **Split skew moved 8 ps with a 4 % change of the true output stage** (3.6 to 6.7 ps at ss_hot
+  with 0.2-strength aligners). Cause: on each phase edge ct's and cb's last stages are of
+  opposite types (MP9 against MN8, MN9 against MP8), so their balance follows the corner; the
+  fall edges also carry a data-dependent kick of about 3 ps from the previous window's closing
+  devices, which turn on as out switches for another window. Fix: aligners at 0.6 of the
+  drivers (7.2 / 3.6 um) and narrower closing devices: 1.38 / 1.46 / 1.49 ps.
 
 ## Clocking and the 8:4 stage (clkdiv, ser8to4, phase_dly, clkbuf)
 - **XSPICE defaults of 1 ns.** adc_bridge and d_dff default their own rise and fall delays to
@@ -464,3 +486,7 @@ of each block's section.
   step, busy or idle, with a 1 ns square wave through all its stages when the replica is selected.
   Fix: redges.sp loads pa and pb with psdl's input mux (psdl_sel), their only load inside psdl;
   the replica not read is held low and selected.
+- **ct0 shorted to ct1 and cb0 to cb1 at LVS** once the trim rows stood two abreast: ct0's and
+  cb0's M4 lines run the whole width (their windows are at both ends), on the same channel
+  tracks as the left-hand row's ct1 and cb1 lines. Fix: the left-hand rows' lines on tracks 0
+  and 4, the right-hand rows' on 2 and 6.
