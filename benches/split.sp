@@ -5,8 +5,9 @@
 * out and outp carry the same bits and should cross together:
 * post_skew_ps is the worst |t(outp) - t(out)| over the two edges of the second period;
 * mux_delay_ps is c3 (50 %) to out rising (50 %) with trim code 0, mux_fall_delay_ps c2 to out
-* falling, mux_dcd_ps their difference (the predriver's DCD trim spans only +-8 ps).
-* Limits (architecture, mux4 row): tc_skew <= 2 ps at every corner.
+* falling, mux_dcd_ps their difference (the predriver's DCD trim spans only +-8 ps) and
+* mux_dcd_abs_ps its size.
+* Limits: tc_skew <= 2 ps (architecture, mux4 row; F5), |mux_dcd| <= 5 ps (F9), every corner.
 * Drivers and loads as in the lane: the bench's phases (50 ps edges) through clkbuf; each data
 * bit through a minimum inverter and a flop's output stage (dffr: 0.6 / 1.2 um); out and outp
 * each into a predrv (DCD code 8) and the predrivers into sst_drv (ZQ 16/16, ffe 4) with the
@@ -109,6 +110,8 @@ let mdcd = dmuxf - dmux
 echo "mux_delay_ps = $&dmux"
 echo "mux_fall_delay_ps = $&dmuxf"
 echo "mux_dcd_ps = $&mdcd"
+let mdabs = abs(mdcd)
+echo "mux_dcd_abs_ps = $&mdabs"
 let sg = vector(8)
 let sg[0] = (a0r-b0f)*1e12
 let sg[1] = (a0f-b0r)*1e12
