@@ -94,7 +94,7 @@ Xdp1 ap1 p1 vdd vss ddrv
 Xdp2 ap2 p2 vdd vss ddrv
 Xdp3 ap3 p3 vdd vss ddrv
 * replica data as the logic's flops drive it: the replica read (ra = 1: A, 0: B) takes the
-* pattern, the other is held low and selected
+* pattern and is selected at the psdl input, the other is held low
 .param ra = 1
 Vqa0 aqa0 0 {vdd*(1-pat)*ra}
 Vqa1 aqa1 0 {vdd*pat*ra}
@@ -144,10 +144,10 @@ Rt pad vddq 60
 
 
 * the replicas, each loaded as inside the psdl: pa and pb meet only its input mux psdl_sel
-* (the line behind it, about 1300 devices, is left out: idle, it cost three times the rest);
-* the replica not read is held low and selected
-Vsel sel 0 {vdd*ra}
-Vselb selb 0 {vdd*(1-ra)}
+* (the line behind it, 1148 devices, is left out: it would double the deck);
+* the replica read is selected
+Vsel sel 0 {vdd*(1-ra)}
+Vselb selb 0 {vdd*ra}
 Xra qa3 qa2 qa1 qa0 cd0 cd1 cd2 cd3
 + t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
 + t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0
