@@ -79,7 +79,7 @@ cc   padc 0 250f
 rc   padc vddq 60
 .option klu
 .control
-tran 5p 2.9n
+tran 5p 3.4n
 meas tran vsup find v(vdd) at=0.1n
 let vh = vsup/2
 * pad levels, settled

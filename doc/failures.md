@@ -174,6 +174,28 @@ of each block's section.
   fall edges also carry a data-dependent kick of about 3 ps from the previous window's closing
   devices, which turn on as out switches for another window. Fix: aligners at 0.6 of the
   drivers (7.2 / 3.6 um) and narrower closing devices: 1.38 / 1.46 / 1.49 ps.
+- **Trim bits as one device pair each: 1.48 ps steps at ss_hot** (range 80.4 ps) with the old
+  0.7 um capacitor unit. The new split and stacks left x's driver as it was, but per unit of
+  width the folded bits weigh differently: fitted over all 64 codes, bit 0 (0.3 / 0.7 um) 4 %
+  light and bit 2 (one 2.8 um finger) 3 % heavy against the rest, and the first MSB-only try at
+  tt read a 0.002 ps step at 31 to 32. Fix: each capacitor's width from its measured weight and
+  the unit cut by 12 %: range 40.2 ps at ff_cold, largest step 1.27 ps at ss_hot, monotonic.
+- **Stale trimph in the trim runs.** After a change to trimph.sch alone, `make netlist` rebuilt
+  trimph.spice but not mux4.spice and dqs_mux.spice, which carry their own copy of trimph, and a
+  run that takes each subcircuit's first copy read the old bank (same figures to 0.1 fs). Cause:
+  a netlist depends on its own schematic and the symbols, not on its children's schematics.
+  Workaround: remove mux4.spice and dqs_mux.spice before `make netlist` (Makefile not changed
+  here).
+- **mux4's clock-to-out delay grew, 244.5 to 267.7 ps at tt.** The wider stacks (rise/fall
+  drift) and 0.6-strength aligners (split skew) load and slow the split's outputs: c to ct 127
+  to 147 ps; the stack itself stays near 120 ps. Larger split drivers (1.35x) gave the same
+  268 ps and 3.9 ps of skew. Open: the latency budget's 80 ps line is not reachable with a
+  trimmed buffer and a three-high stack.
+- **drv_tran through predrv: the slices' own DCD 1.11 / -2.76 / +2.22 ps** at tt / ss_hot /
+  ff_cold against 2 (0.2 / 0.9 / 1.9 ps with ideal 40 ps sources). The de-emphasis reads were
+  timed from the ideal source's edge; with the predrivers' 200 to 400 ps in front they fell in
+  the wrong bits and past the run's end at ss_hot. Fix: bits timed from din's crossing plus the
+  driver's delay, 3.4 ns run. The DCD itself is the slice's (open).
 
 ## Clocking and the 8:4 stage (clkdiv, ser8to4, phase_dly, clkbuf)
 - **XSPICE defaults of 1 ns.** adc_bridge and d_dff default their own rise and fall delays to
