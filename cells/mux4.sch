@@ -305,8 +305,6 @@ N 1820 490 1820 760 {lab=vss}
 N 1820 460 1880 460 {lab=vss}
 N 1880 460 1880 760 {lab=vss}
 N 1760 460 1780 460 {lab=enb}
-N 1960 500 1960 380 {lab=out}
-N 1960 560 1960 760 {lab=vss}
 N 940 1000 2160 1000 {lab=vdd}
 N 940 1760 2160 1760 {lab=vss}
 N 1020 1070 1020 1000 {lab=vdd}
@@ -404,8 +402,6 @@ N 1820 1490 1820 1760 {lab=vss}
 N 1820 1460 1880 1460 {lab=vss}
 N 1880 1460 1880 1760 {lab=vss}
 N 1760 1460 1780 1460 {lab=enb}
-N 1960 1500 1960 1380 {lab=outp}
-N 1960 1560 1960 1760 {lab=vss}
 C {devices/ipin.sym} 1920 -440 0 0 {name=p1 lab=q3}
 C {devices/ipin.sym} 1680 -440 0 0 {name=p2 lab=q2}
 C {devices/ipin.sym} 1440 -440 0 0 {name=p3 lab=q1}
@@ -566,7 +562,6 @@ C {devices/lab_pin.sym} 1560 560 0 0 {name=l50 lab=cb0}
 C {devices/lab_pin.sym} 1560 660 0 0 {name=l51 lab=ct3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 460 0 0 {name=MNqk l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1760 460 0 0 {name=l52 lab=enb}
-C {devices/capa.sym} 1960 530 0 0 {name=C1 m=1 value=20f}
 C {devices/lab_pin.sym} 940 1000 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 940 1760 0 0 {name=l54 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1100 0 0 {name=MPpa0 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -615,7 +610,6 @@ C {devices/lab_pin.sym} 1560 1560 0 0 {name=l73 lab=cb0}
 C {devices/lab_pin.sym} 1560 1660 0 0 {name=l74 lab=ct3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1460 0 0 {name=MNpk l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1760 1460 0 0 {name=l75 lab=enb}
-C {devices/capa.sym} 1960 1530 0 0 {name=C2 m=1 value=20f}
 T {x0..x3: trimmed phase buffers with the matched split
 (cells/trimph.sch): c_k in, trim code t_k_5..t_k_0,
 ct_k and cb_k the true and complement of c'_k} 0 -160 0 0 0.2 0.2 {}
@@ -642,8 +636,6 @@ the fall on ct_k rising (MNqa)} 480 480 0 0 0.2 0.2 {}
 T {MNqk 0.3 um: en = 0 parks ct low
 and cb high, every branch is off;
 this holds out low} 1990 600 0 0 0.2 0.2 {}
-T {C1, C2 20 fF: wire to the
-predriver, until drawn} 1990 420 0 0 0.2 0.2 {}
 T {post windows onto outp: the same devices and sizes on the same ct_k, cb_k nets, so outp moves in lock with out (F6)} 940 910 0 0 0.3 0.3 {}
 T {MPpa..MNpc: as MPqa..MNqc;
 data pd_k = p_k, buffered} 480 1100 0 0 0.2 0.2 {}

@@ -100,8 +100,6 @@ N 2560 -250 2560 150 {lab=tm}
 N 2560 -250 2580 -250 {lab=tm}
 N 2560 150 2580 150 {lab=tm}
 N 2620 -50 2800 -50 {lab=cb}
-N 2740 30 2740 -50 {lab=cb}
-N 2740 90 2740 300 {lab=vss}
 N 3120 -280 3120 -400 {lab=vdd}
 N 3120 -250 3180 -250 {lab=vdd}
 N 3180 -250 3180 -400 {lab=vdd}
@@ -137,8 +135,6 @@ N 2560 650 2560 1050 {lab=cm}
 N 2560 650 2580 650 {lab=cm}
 N 2560 1050 2580 1050 {lab=cm}
 N 2620 850 2800 850 {lab=ct}
-N 2740 930 2740 850 {lab=ct}
-N 2740 990 2740 1200 {lab=vss}
 N 3120 620 3120 500 {lab=vdd}
 N 3120 650 3180 650 {lab=vdd}
 N 3180 650 3180 500 {lab=vdd}
@@ -204,7 +200,6 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -250 0 0 {name=MP6 l=0.13u w=5u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 150 0 0 {name=MN6 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -250 0 0 {name=MP8 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 150 0 0 {name=MN8 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/capa.sym} 2740 60 0 0 {name=C2 m=1 value=10f}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -250 0 0 {name=MP12 l=0.13u w=7.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 150 0 0 {name=MN12 l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3000 -50 0 0 {name=l16 lab=ct}
@@ -219,7 +214,6 @@ C {devices/lab_pin.sym} 2290 850 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 2430 850 2 0 {name=l23 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 650 0 0 {name=MP9 l=0.13u w=11.75u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1050 0 0 {name=MN9 l=0.13u w=6.15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/capa.sym} 2740 960 0 0 {name=C1 m=1 value=10f}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3100 650 0 0 {name=MP13 l=0.13u w=7.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 1050 0 0 {name=MN13 l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3000 850 0 0 {name=l24 lab=cb}
@@ -247,8 +241,6 @@ T {MN8 6 / MP8 12 um: complement output;
 loads: one rail and one middle gate in
 each mux output stack (16 + 5.5 um,
 twice), the aligners, and wire} 2700 -210 0 0 0.2 0.2 {}
-T {C2, C1 10 fF: wire to the
-windows, until drawn} 2790 100 0 0 0.2 0.2 {}
 T {aligners: MN12, MN13 3.6 um, MP12, MP13 7.2 um
 (0.6 of the drivers) pull the ct and cb crossings
 together: they hold the split skew within 1.5 ps

@@ -255,10 +255,11 @@ proc trimrow {r k y0 x0 mct mcb} {
     nmos $r 7 2.0 vss en ne           ;# MN1 14u: the enable foot, wide so x falls fast
     at p $r $x
     pmos $r 1 0.3 vdd en x            ;# MP1 0.3u: holds x high when disabled
-    # trim bank: bit i = switch 0.3u x 2^i to a pMOS gate cap 0.7u x 2^i, cap over its switch;
-    # bit 5 is 9.9u / 23.1u (the unit's top step)
+    # trim bank: bit i = switch 0.3u x 2^i (bit 5 9.9u) to a pMOS gate cap over it, each cap
+    # as the schematic sets it from the bit's measured weight: 0.645 1.255 2.42 4.945 9.85 20.4u
+    # (bit 3 drawn 2 x 2.47u, 0.1 % under: 4.945u has no 5 nm finger split)
     foreach i {0 1 2 3 4 5} nfs {1 1 1 2 3 5} wfs {0.3 0.6 1.2 1.2 1.6 1.98} \
-            nfc {1 1 1 2 4 10} wfc {0.7 1.4 2.8 2.8 2.8 2.31} {
+            nfc {1 1 1 2 5 8} wfc {0.645 1.255 2.42 2.47 1.97 2.55} {
         set x [al $r]
         nmos $r $nfs $wfs x t${k}_$i k$i
         pmos $r $nfc $wfc vdd k$i vdd
