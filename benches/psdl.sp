@@ -1,0 +1,399 @@
+* psdl: pulse-shrinking line behind its pulse former; tap loss, stage shrink, count against width
+* Pulses from an ideal 30 ps source through two kit inverters (the predriver copy's last stages)
+* into pform (replica A) and psdl's pa; replica B's pform idles at the background level; sel = 0,
+* en = 1; each therm output loads the logic's synchroniser input (2 fF). P = 0: one-hot (1-in-0)
+* pulses, pol 0; P = 1: one-cold (0-in-1) pulses, pol 1. Widths at 50 % of vdd.
+* Run 1 a polarity, tap 0: one 2.2 ns pulse (ww, also in the control section); widths at pa, at every coarse tap c[K] and at every
+* fine node give psdl_tap_pP_K_ps = width(pa) - width(c[K]) + tree loss (width(c[0]) -
+* width(f[0]), the same five levels for every tap) and psdl_stage_pP_N_ps (stage N's shrink).
+* Run 2, at tap psdl_ref_tap (at pol 0, the tap whose run-1 losses would put 500 ps at count 28;
+* narrow pulses lose more in the last coarse units and the tree, so the sweep lands lower): ten
+* pulses 495 to 504 ps at the source, each cleared before it and its latches read before the next
+* clear (times from run 1's delays): psdl_width_pP_I_ps (at pa), psdl_count_pP_I, and the direct
+* loss at that tap against run 1's (psdl_tap_check_pP_ps).
+* Rows: psdl_stage_max_ps, psdl_stage_min_ps, psdl_span_ps (sum of the 64 shrinks, worse
+* polarity), psdl_tap_min_ps and psdl_tap_max_ps (steps between adjacent taps),
+* psdl_span_margin_ps (span - 60 - largest tap step), psdl_monotonic (1 = counts never fall as
+* width grows, and no bubble), psdl_missing (counts absent between the sweep's least and largest).
+* F2: psdl_mid_tap_pP_W (W = 470, 530 ps at pa) is the highest tap whose count, predicted from
+* the measured tap losses, stage shrinks and the sweep's dead width, is at least 32;
+* psdl_mid_count_pP_W_lo and _hi are the predicted counts there and one tap higher, so a
+* mid-scale tap exists while both lie inside 1..63 (psdl_mid_scale_ok = 1).
+.param pol=0 tap=0 sweep=0 per=2n tclr=0.6n
+.param ww=2.2n ws0=495p wst=1p
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vb s0 0 {vdd*pol}
+vw s1 s0 pulse(0 {vdd*(1-2*pol)*(1-sweep)} 0.3n 30p 30p {ww-30p} 1)
+vp0 s2 s1 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+0*per} 30p 30p {ws0+0*wst-30p} 1)
+vp1 s3 s2 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+1*per} 30p 30p {ws0+1*wst-30p} 1)
+vp2 s4 s3 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+2*per} 30p 30p {ws0+2*wst-30p} 1)
+vp3 s5 s4 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+3*per} 30p 30p {ws0+3*wst-30p} 1)
+vp4 s6 s5 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+4*per} 30p 30p {ws0+4*wst-30p} 1)
+vp5 s7 s6 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+5*per} 30p 30p {ws0+5*wst-30p} 1)
+vp6 s8 s7 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+6*per} 30p 30p {ws0+6*wst-30p} 1)
+vp7 s9 s8 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+7*per} 30p 30p {ws0+7*wst-30p} 1)
+vp8 s10 s9 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+8*per} 30p 30p {ws0+8*wst-30p} 1)
+vp9 s11 s10 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+9*per} 30p 30p {ws0+9*wst-30p} 1)
+
+* driver: the predriver copy's last two stages
+xd1n d1 s11 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xd1p d1 s11 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xd2n rin d1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xd2p rin d1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1
+
+ven en 0 {vdd}
+vsel sel 0 0
+vpol polin 0 {vdd*pol}
+vt4 tap4 0 {vdd*floor(tap/16)}
+vt3 tap3 0 {vdd*(floor(tap/8)-2*floor(tap/16))}
+vt2 tap2 0 {vdd*(floor(tap/4)-2*floor(tap/8))}
+vt1 tap1 0 {vdd*(floor(tap/2)-2*floor(tap/4))}
+vt0 tap0 0 {vdd*(tap-2*floor(tap/2))}
+* clr: one clear at the start, then (run 2) one a period, ending before the next pulse reaches f[0]
+vclr0 clr c1 pulse(0 {vdd} 0 20p 20p 200p 1)
+vclr1 c1 0 pulse(0 {vdd*sweep} {0.3n+tclr} 20p 20p 200p {per})
+
+xfa rin en pa vdd vss pform
+xfb s0 en pb vdd vss pform
+xdut pa pb sel polin clr tap4 tap3 tap2 tap1 tap0 therm63 therm62 therm61 therm60 therm59 therm58
++ therm57 therm56 therm55 therm54 therm53 therm52 therm51 therm50 therm49 therm48 therm47 therm46
++ therm45 therm44 therm43 therm42 therm41 therm40 therm39 therm38 therm37 therm36 therm35 therm34
++ therm33 therm32 therm31 therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22
++ therm21 therm20 therm19 therm18 therm17 therm16 therm15 therm14 therm13 therm12 therm11 therm10
++ therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 en vdd vss psdl
+
+* the logic's synchroniser inputs on therm, 2 fF each
+.subckt syn8 a7 a6 a5 a4 a3 a2 a1 a0
+c7 a7 0 2f
+c6 a6 0 2f
+c5 a5 0 2f
+c4 a4 0 2f
+c3 a3 0 2f
+c2 a2 0 2f
+c1 a1 0 2f
+c0 a0 0 2f
+.ends syn8
+xs7 therm63 therm62 therm61 therm60 therm59 therm58 therm57 therm56 syn8
+xs6 therm55 therm54 therm53 therm52 therm51 therm50 therm49 therm48 syn8
+xs5 therm47 therm46 therm45 therm44 therm43 therm42 therm41 therm40 syn8
+xs4 therm39 therm38 therm37 therm36 therm35 therm34 therm33 therm32 syn8
+xs3 therm31 therm30 therm29 therm28 therm27 therm26 therm25 therm24 syn8
+xs2 therm23 therm22 therm21 therm20 therm19 therm18 therm17 therm16 syn8
+xs1 therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8 syn8
+xs0 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 syn8
+
+.option klu
+.control
+set tst = 5p
+* count aimed at by the sweep's widths, from run 1's losses, and the allowance (ps) for the
+* narrow-pulse loss of the last coarse units
+let ctgt = 24
+let wallow = 40
+let np = 0
+let stmax = 0
+let stmin = 1e3
+let spanmin = 1e3
+let tapmin = 1e3
+let tapmax = 0
+let margmin = 1e3
+let mono = 1
+let miss = 0
+let bubb = 0
+let midok = 1
+let tref = 0
+while np < 2
+  alterparam pol = $&np
+  alterparam sweep = 0
+  alterparam tap = 0
+  reset
+  tran $tst 6.4n
+  meas tran vs avg v(vdd) from=0 to=100p
+  let half = vs/2
+  let tsrc = 0.3n + 15p
+  if np = 0
+    meas tran pl when v(pa)=$&half rise=1
+    meas tran pt when v(pa)=$&half fall=1
+  else
+    meas tran pl when v(pa)=$&half fall=1
+    meas tran pt when v(pa)=$&half rise=1
+  end
+  let wpa = pt - pl
+  let wc = vector(32)
+  let tc = vector(32)
+  let k = 0
+  while k < 32
+    meas tran cr when v(xdut.c[$&k])=$&half rise=1
+    meas tran cf when v(xdut.c[$&k])=$&half fall=1
+    let wc[k] = cf - cr
+    let tc[k] = cr
+    let k = k + 1
+  end
+  let wf = vector(33)
+  let tf = vector(33)
+  let k = 0
+  while k < 33
+    meas tran fr when v(xdut.f[$&k])=$&half rise=1
+    meas tran ff when v(xdut.f[$&k])=$&half fall=1
+    let wf[k] = ff - fr
+    let tf[k] = fr
+    let k = k + 1
+  end
+  let wm = vector(32)
+  let k = 0
+  while k < 32
+    meas tran mf when v(xdut.xf[$&k].mid)=$&half fall=1
+    meas tran mr when v(xdut.xf[$&k].mid)=$&half rise=1
+    let wm[k] = mr - mf
+    let k = k + 1
+  end
+  * stage shrinks (ps) and their running sum sc[n] = shrink of stages 0..n-1
+  let st = vector(64)
+  let sc = vector(65)
+  let sc[0] = 0
+  let k = 0
+  while k < 32
+    let st[2*k] = (wf[k] - wm[k])*1e12
+    let st[2*k+1] = (wm[k] - wf[k+1])*1e12
+    let k = k + 1
+  end
+  let k = 0
+  while k < 64
+    let sc[k+1] = sc[k] + st[k]
+    let val = st[k]
+    echo "psdl_stage_p{$&np}_{$&k}_ps = $&val"
+    let k = k + 1
+  end
+  * tap losses (ps) and their steps
+  let ltree = wc[0] - wf[0]
+  let tl = vector(32)
+  let k = 0
+  while k < 32
+    let tl[k] = (wpa - wc[k] + ltree)*1e12
+    let val = tl[k]
+    echo "psdl_tap_p{$&np}_{$&k}_ps = $&val"
+    let k = k + 1
+  end
+  let ts = vector(31)
+  let k = 0
+  while k < 31
+    let ts[k] = tl[k+1] - tl[k]
+    let k = k + 1
+  end
+  let dstage = (tf[32] - tf[0])/64
+  let dtree = tf[0] - tc[0]
+  let span = sc[64]
+  let tsmin = vecmin(ts)
+  let tsmax = vecmax(ts)
+  let smax = vecmax(st)
+  let smin = vecmin(st)
+  let dps = dstage*1e12
+  let ltps = ltree*1e12
+  let win = wpa*1e12
+  echo "psdl_in_width_p{$&np}_ps = $&win"
+  echo "psdl_tree_loss_p{$&np}_ps = $&ltps"
+  echo "psdl_stage_delay_p{$&np}_ps = $&dps"
+  echo "psdl_span_p{$&np}_ps = $&span"
+  echo "psdl_tap_step_min_p{$&np}_ps = $&tsmin"
+  echo "psdl_tap_step_max_p{$&np}_ps = $&tsmax"
+  if smax > stmax
+    let stmax = smax
+  end
+  if smin < stmin
+    let stmin = smin
+  end
+  if span < spanmin
+    let spanmin = span
+  end
+  if tsmin < tapmin
+    let tapmin = tsmin
+  end
+  if tsmax > tapmax
+    let tapmax = tsmax
+  end
+  if span - 60 - tsmax < margmin
+    let margmin = span - 60 - tsmax
+  end
+  * the sweep's tap (at pol 0, kept for pol 1): the tap that would put 500 ps at mid-scale by
+  * run 1's losses (dead width taken as two stage delays for the choice only)
+  let wcen = 500 + (wpa - 2.2n)*1e12
+  if np = 0
+    let best = 1e6
+    let k = 0
+    while k < 32
+      let e = mag(wcen - tl[k] - 2*dps - sc[32])
+      if e < best
+        let best = e
+        let tref = k
+      end
+      let k = k + 1
+    end
+    echo "psdl_ref_tap = $&tref"
+  end
+  * the sweep's widths: run 1's losses would put them at count ctgt plus an allowance for the
+  * extra loss of narrow pulses in the last coarse units (wallow ps); so the counts land below
+  let wfp = 2*dps + sc[ctgt] + wallow
+  let w0s = (wfp + tl[tref] - (wpa - 2.2n)*1e12 - 4.5)*1e-12
+  * run 2: clears end 80 ps before a pulse reaches f[0]; a pulse has the stage delays of the
+  * count run 1 predicts for it, plus four, to die before the next clear
+  let df0 = tc[tref] - tsrc + dtree
+  let wfin = (wfp + 4.5)*1e-12
+  let pd = 0.3n + wfin + (ctgt + floor(wallow/(sc[64]/64)) + 9)*dstage + 0.3n
+  let tcl = df0 - 0.3n
+  alterparam sweep = 1
+  alterparam tap = $&tref
+  alterparam per = $&pd
+  alterparam tclr = $&tcl
+  alterparam ws0 = $&w0s
+  reset
+  let tend = 0.3n + 10*pd + tcl
+  tran $tst $&tend
+  meas tran vs2 avg v(vdd) from=0 to=100p
+  let half = vs2/2
+  let cnt = vector(10)
+  let wsw = vector(10)
+  let ldir = 0
+  let i = 0
+  while i < 10
+    let j = i + 1
+    if np = 0
+      meas tran sl when v(pa)=$&half rise=$&j
+      meas tran stl when v(pa)=$&half fall=$&j
+    else
+      meas tran sl when v(pa)=$&half fall=$&j
+      meas tran stl when v(pa)=$&half rise=$&j
+    end
+    meas tran g0l when v(xdut.f[0])=$&half rise=$&j
+    meas tran g0t when v(xdut.f[0])=$&half fall=$&j
+    let wsw[i] = (stl - sl)*1e12
+    let ldir = ldir + (stl - sl - g0t + g0l)*1e12/10
+    let trd = 0.3n + (i+1)*pd + tcl - 15p
+    let c = 0
+    let prev = 1
+    let k = 0
+    while k < 64
+      meas tran q find v(therm$&k) at=$&trd
+      let b = 0
+      if q > half
+        let b = 1
+      end
+      if b > prev
+        let bubb = bubb + 1
+      end
+      let prev = b
+      let c = c + b
+      let k = k + 1
+    end
+    let cnt[i] = c
+    let val = wsw[i]
+    echo "psdl_width_p{$&np}_{$&i}_ps = $&val"
+    echo "psdl_count_p{$&np}_{$&i} = $&c"
+    if i > 0
+      if cnt[i] < cnt[i-1]
+        let mono = 0
+      end
+    end
+    let i = i + 1
+  end
+  * missing counts between the least and the largest count of the sweep
+  let cmin = vecmin(cnt)
+  let cmax = vecmax(cnt)
+  let c = cmin
+  while c <= cmax
+    let seen = 0
+    let i = 0
+    while i < 10
+      if cnt[i] = c
+        let seen = 1
+      end
+      let i = i + 1
+    end
+    if seen = 0
+      let miss = miss + 1
+    end
+    let c = c + 1
+  end
+  let chk = ldir - tl[tref]
+  echo "psdl_tap_check_p{$&np}_ps = $&chk"
+  * dead width at the fine line's input, from the sweep (pulses that lived 1..63 stages)
+  let wd = 0
+  let nd = 0
+  let i = 0
+  while i < 10
+    let c = cnt[i]
+    if c > 0
+      if c < 64
+        let wd = wd + wsw[i] - tl[tref] - sc[c] - st[c]/2
+        let nd = nd + 1
+      end
+    end
+    let i = i + 1
+  end
+  if nd > 0
+    let wd = wd/nd
+  else
+    let wd = 0
+    let midok = 0
+  end
+  echo "psdl_dead_width_p{$&np}_ps = $&wd"
+  * F2: taps that bring 470 and 530 ps to mid-scale
+  let wq = 470
+  while wq < 531
+    let kmid = -1
+    let k = 0
+    while k < 32
+      let c = 0
+      let n = 1
+      while n < 65
+        if sc[n] <= wq - tl[k] - wd
+          let c = n
+        end
+        let n = n + 1
+      end
+      if c >= 32
+        let kmid = k
+        let clo = c
+      end
+      if k = kmid + 1
+        let chi = c
+      end
+      let k = k + 1
+    end
+    if kmid < 0
+      let midok = 0
+      let clo = 0
+      let chi = 0
+    end
+    if kmid = 31
+      let midok = 0
+      let chi = 0
+    end
+    if clo > 63
+      let midok = 0
+    end
+    if chi < 1
+      let midok = 0
+    end
+    echo "psdl_mid_tap_p{$&np}_{$&wq} = $&kmid"
+    echo "psdl_mid_count_p{$&np}_{$&wq}_lo = $&clo"
+    echo "psdl_mid_count_p{$&np}_{$&wq}_hi = $&chi"
+    let wq = wq + 60
+  end
+  let np = np + 1
+end
+echo "psdl_stage_max_ps = $&stmax"
+echo "psdl_stage_min_ps = $&stmin"
+echo "psdl_span_ps = $&spanmin"
+echo "psdl_tap_min_ps = $&tapmin"
+echo "psdl_tap_max_ps = $&tapmax"
+echo "psdl_span_margin_ps = $&margmin"
+if bubb > 0
+  let mono = 0
+end
+echo "psdl_bubbles = $&bubb"
+echo "psdl_monotonic = $&mono"
+echo "psdl_missing = $&miss"
+echo "psdl_mid_scale_ok = $&midok"
+.endc
+.end
