@@ -5,8 +5,9 @@
 * out and outp carry the same bits and should cross together:
 * post_skew_ps is the worst |t(outp) - t(out)| over the two edges of the second period;
 * mux_delay_ps is c3 (50 %) to out rising (50 %) with trim code 0, mux_fall_delay_ps c2 to out
-* falling, mux_dcd_ps their difference (the predriver's DCD trim spans only +-8 ps) and
-* mux_dcd_abs_ps its size.
+* falling, mux_dcd_ps their difference (the predriver's DCD trim spans only +-8 ps); a second
+* run on 1010 prints mux_dcd_1010_ps (fall delay in W_1 less rise delay in W_0), and
+* mux_dcd_abs_ps is the larger size of the two.
 * Limits: tc_skew <= 2 ps (architecture, mux4 row; F5), |mux_dcd| <= 5 ps (F9), every corner.
 * Drivers and loads as in the lane: the bench's phases (50 ps edges) through clkbuf; each data
 * bit through a minimum inverter and a flop's output stage (dffr: 0.6 / 1.2 um); out and outp
@@ -31,14 +32,25 @@ xcb1 phi1 c1 vdd vss clkbuf
 xcb2 phi2 c2 vdd vss clkbuf
 xcb3 phi3 c3 vdd vss clkbuf
 * q3 q2 q1 q0 = 1 0 1 1, p3 p2 p1 p0 = 0 1 0 0: out and outp rise in W_3, fall at the start of W_2
-xdq3 hi  q3 vdd vss ddrv
-xdq2 vss q2 vdd vss ddrv
-xdq1 hi  q1 vdd vss ddrv
-xdq0 hi  q0 vdd vss ddrv
-xdp3 vss p3 vdd vss ddrv
-xdp2 hi  p2 vdd vss ddrv
-xdp1 vss p1 vdd vss ddrv
-xdp0 vss p0 vdd vss ddrv
+* (second run: q = 1010 from bit 0, p = NOT q, the pattern of F5's spread: every window's
+* neighbours carry the other value)
+.param b3=1 b2=0 b1=1 b0=1
+vb3 sq3 0 {vdd*b3}
+vb2 sq2 0 {vdd*b2}
+vb1 sq1 0 {vdd*b1}
+vb0 sq0 0 {vdd*b0}
+vn3 sp3 0 {vdd*(1-b3)}
+vn2 sp2 0 {vdd*(1-b2)}
+vn1 sp1 0 {vdd*(1-b1)}
+vn0 sp0 0 {vdd*(1-b0)}
+xdq3 sq3 q3 vdd vss ddrv
+xdq2 sq2 q2 vdd vss ddrv
+xdq1 sq1 q1 vdd vss ddrv
+xdq0 sq0 q0 vdd vss ddrv
+xdp3 sp3 p3 vdd vss ddrv
+xdp2 sp2 p2 vdd vss ddrv
+xdp1 sp1 p1 vdd vss ddrv
+xdp0 sp0 p0 vdd vss ddrv
 xdut q3 q2 q1 q0 p3 p2 p1 p0 c0 c1 c2 c3
 + vss vss vss vss vss vss  vss vss vss vss vss vss
 + vss vss vss vss vss vss  vss vss vss vss vss vss  en out outp vdd vss mux4
@@ -110,8 +122,6 @@ let mdcd = dmuxf - dmux
 echo "mux_delay_ps = $&dmux"
 echo "mux_fall_delay_ps = $&dmuxf"
 echo "mux_dcd_ps = $&mdcd"
-let mdabs = abs(mdcd)
-echo "mux_dcd_abs_ps = $&mdabs"
 let sg = vector(8)
 let sg[0] = (a0r-b0f)*1e12
 let sg[1] = (a0f-b0r)*1e12
@@ -122,5 +132,27 @@ let sg[5] = (a2f-b2r)*1e12
 let sg[6] = (a3r-b3f)*1e12
 let sg[7] = (a3f-b3r)*1e12
 echo "tc_skews_ps (true - complement; rise, fall per phase): $&sg"
+set mdcdA = $&mdcd
+* 1010: rise as W_0 opens (c0), fall as W_1 opens (c1), second period
+alterparam b3 = 0
+alterparam b2 = 1
+alterparam b1 = 0
+alterparam b0 = 1
+reset
+run
+meas tran vsupb avg v(vdd) from=0 to=1n
+let halfb = vsupb/2
+meas tran tc0b when v(c0)=$&halfb rise=2
+meas tran tc1b when v(c1)=$&halfb rise=2
+meas tran orb when v(out)=$&halfb rise=1 from=$&tc0b
+meas tran ofb when v(out)=$&halfb fall=1 from=$&tc1b
+let drb = (orb - tc0b)*1e12
+let dfb = (ofb - tc1b)*1e12
+let mdcdb = dfb - drb
+echo "mux_delay_1010_ps = $&drb"
+echo "mux_fall_delay_1010_ps = $&dfb"
+echo "mux_dcd_1010_ps = $&mdcdb"
+let mdabs = max(abs($mdcdA), abs(mdcdb))
+echo "mux_dcd_abs_ps = $&mdabs"
 .endc
 .end
