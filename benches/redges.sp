@@ -8,7 +8,7 @@ Gigdq redges: c'_k to the QEC replicas' psdl inputs, rising and falling data edg
 * rep_ab_mismatch_ps: worst |B - A| over the edges at code 0.
 * Static data as in edges.sp: q = 0101 (pat 0) and 1010 (pat 1) on the main mux4 and on the
 * replica read; dcd stepped inside a run, code D read on windows 8+6D .. 11+6D; B read in two
-* 6.5 ns runs (code 0).
+* 7.5 ns runs (code 0).
 
 .param dly = 18
 .param t0 = 0
@@ -194,7 +194,7 @@ while ru < 4
     run
     let nc = 16
   else
-    tran 5p 6.5n
+    tran 5p 7.5n
   end
   rusage time
   meas tran vs{$pn} avg v(vdd) from=0 to=1n

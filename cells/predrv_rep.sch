@@ -11,9 +11,6 @@ T {MPB: base header, 22 switch units (0.9 um): rise-side sensitivity matched to 
 (about 0.75 ps a unit at tt). MPS0..MPS3: 1, 2, 4, 8 units, on when dcd[k] = 0.} 330 -490 0 0 0.2 0.2 {}
 T {MNB: base footer, 20 switch units (0.3 um): sets the fall-side sensitivity (about 0.7 ps a
 unit at tt). MNS0..MNS3: 1, 2, 4, 8 units, on when dcd[k] = 1.} 330 410 0 0 0.2 0.2 {}
-T {Stages 1 to 3 and the DCD trim are predrv's, device for device, and n3 carries predrv's full output-stage gate load, so din loads
-mux4 as predrv does and the rise/fall skew tracks predrv's at every dcd code (within 0.55 ps at tt, ss_hot and ff_cold, against
-predrv into sst_drv). A higher code: dout falls earlier and rises later. en = 0 holds n1 high and dout low.} -200 480 0 0 0.2 0.2 {}
 N -300 -380 2000 -380 {lab=vdd}
 N -300 380 2000 380 {lab=vss}
 N -150 0 -20 0 {lab=din}
@@ -166,20 +163,23 @@ C {devices/lab_wire.sym} 1240 0 0 0 {name=l21 lab=n3}
 T {C1: wire to the
 output stage,
 until drawn} 1320 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -120 0 0 {name=MPD l=0.13u w=121.6u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1450 120 0 0 {name=MND l=0.13u w=60.8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -120 0 0 {name=MPD l=0.13u w=120u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 120 0 0 {name=MND l=0.13u w=60u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MND, MPD: dummy gates,
-the 95 % of predrv's
-output stage that
+the 15 of predrv's 16
+output fingers that
 stage 4 leaves out, so
 n3, and every edge up
 to it, is predrv's} 1490 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -120 0 0 {name=MP6 l=0.13u w=6.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1750 120 0 0 {name=MN6 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MN6, MP6: 1/20 of
-predrv's 64/128 um for
-one slice's input and
-the pulse former: the
-same fan-out, so the
-same edges at dout} 1790 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -120 0 0 {name=MP6 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 120 0 0 {name=MN6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN6, MP6: one of
+predrv's 16 output
+fingers, for one slice
+input and the pulse
+former (about 1/16 of
+24 slice inputs)} 1790 180 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 1600 0 0 0 {name=l22 lab=n3}
+T {Stages 1 to 3 and the DCD trim are predrv's, device for device, and n3 carries predrv's full output-stage gate load, so din loads
+mux4 as predrv does and the rise/fall skew tracks predrv's at every dcd code (within 0.19 / 0.52 / 0.18 ps at tt / ss_hot / ff_cold,
+against predrv into sst_drv). A higher code: dout falls earlier and rises later. en = 0 holds n1 high and dout low.} -200 480 0 0 0.2 0.2 {}

@@ -457,6 +457,20 @@ of each block's section.
   vector. Fix: other names, and `compose NAME values ...`.
 - **An include inside an include did not find $ROOT** (ngspice reads it as an environment
   variable). Fix: no $ROOT inside the fixtures; the deck includes them all.
+- **The codes printed after the QEC training were the reset ZQ codes.** The QEC training's
+  simulation starts from reset, and its register read printed code_zq_pu = 16 and code_zq_pd =
+  16 after the ZQ training's codes (the decks themselves ran at the right codes). Fix: the
+  trained ZQ codes are written into the register block ahead of the QEC training, as a
+  controller holds them.
+- **qec_spread: UIs moved by up to 2.5 ps with the time step.** TMAX 20 ps against 5 ps (tt,
+  30 ps on c1, the same codes): spreads 45.40 / 61.85 / 26.99 / 28.00 / 30.94 ps against
+  44.26 / 59.36 / 26.63 / 27.56 / 29.42 ps for the six segments' five measured ones, at 297
+  against 632 CPU s. Fix: TMAX 5 ps kept.
+- **qec_spread: 7 intervals of one UI.** A 16 ns window holds 32 crossings and 31 intervals.
+  Fix: 16.5 ns from 1.5 ns after the segment starts (8 of each UI).
+- **The replica path's edges cost 20 CPU minutes a corner** (benches/redges.sp holds the main
+  path, both replicas and the psdl; 1,219 CPU s at tt against 7 minutes for edges.sp). Fix in
+  part: the main path's edges come from the same deck, so edges.sp no longer runs in a chain.
 
 ## Crossed corners (doc/crossed_corners.md)
 - **phase_dly misses range and step at the crossings** (benches/crossed.py dly, 2026-12-21):
@@ -512,3 +526,8 @@ of each block's section.
   cb0's M4 lines run the whole width (their windows are at both ends), on the same channel
   tracks as the left-hand row's ct1 and cb1 lines. Fix: the left-hand rows' lines on tracks 0
   and 4, the right-hand rows' on 2 and 6.
+- **predrv_rep 10 to 11 ps slower than predrv at ss_hot, tracking 1.56 ps in the chain.** The
+  1/20 output stage had been sized for one slice input and a guessed pulse former; the real
+  pform (a 2/4 um NAND2) adds about half a slice input. Fix: one of predrv's 16 output fingers
+  (8/4 um) and 15 dummy fingers: 0.19 / 0.52 / 0.18 ps from predrv over the 16 codes at tt /
+  ss_hot / ff_cold (scratch bench with the real pform, 2026-12-21).
