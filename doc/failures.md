@@ -196,6 +196,24 @@ of each block's section.
   timed from the ideal source's edge; with the predrivers' 200 to 400 ps in front they fell in
   the wrong bits and past the run's end at ss_hot. Fix: bits timed from din's crossing plus the
   driver's delay, 3.4 ns run. The DCD itself is the slice's (open).
+- **The rail-first stack's delay depends on the neighbouring bits** (found after the hand-over,
+  05:30). On 1010 the rise takes 282.5 ps and the fall 250.7 ps at tt (-31.8 ps), against 267.7
+  and 264.1 ps on the split bench's 1011 (the old stack: +9.1 ps on 1010). Cause: during W_k the
+  next window's closing device is on and its opening device (at the rail) off, so when its data
+  differs its two stack nodes hang on out through its data device and are charged with every
+  edge; the split bench's pattern never showed it. The DQS serialiser (1010 by construction)
+  reads 467 ps high in 1000 ps at tt. Fix, bench: split.sp runs 1010 too and mux_dcd_abs_ps is
+  the worse pattern. On the extracted layout (gigdq.toml's layout key, CI's view) the split
+  reads: skew 4.10 / 6.02 / 3.36 ps, rise/fall difference 1.8 / 5.6 / 7.4 ps (1011) and -24.2 /
+  -37.9 / -10.2 ps (1010), c to out 256 / 364 / 184 ps at tt / ss_hot / ff_cold (signoff sim
+  split, 2026-12-21): both rows open. Fix, design (scratch netlist build/mux/w2/mux4.spice, not
+  drawn, the hand-over was already made): decode each window once, wpb_k = NAND(ct_k, cb_k+1)
+  and wn_k = NOR(cb_k, ct_k+1), shared by out and outp, into two-high stacks with the data
+  device at the rail and the window device at out, so no closed window touches out and ct/cb
+  load only gate inputs; the split and data buffers back at the first sizes. Plain runs with
+  the old wire estimates: skew 1.55 / 0.76 / 1.27 ps, rise/fall difference at most 2.0 / 2.1 /
+  0.9 ps over both patterns, c to out 224.7 / 314.8 / 166.1 ps; its trim caps are still to be
+  refitted (0.9x: range 77.5 ps at ss_hot, 43.1 at ff_cold, bit 4 heavy).
 
 ## Clocking and the 8:4 stage (clkdiv, ser8to4, phase_dly, clkbuf)
 - **XSPICE defaults of 1 ns.** adc_bridge and d_dff default their own rise and fall delays to
