@@ -13,7 +13,8 @@ XSCHEM       := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile xschemrc 
 .PHONY: netlist channel channel-fit lane lane-mix logic logic-unit test clean
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym) xschemrc
+# a netlist carries its sub-cells' definitions, so any schematic or symbol remakes it
+build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sch) $(wildcard cells/*.sym) xschemrc
 	@mkdir -p build/netlist
 	$(XSCHEM) -o build/netlist --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "netlist $@ has no .subckt $*"; exit 1; }
