@@ -15,6 +15,7 @@ Gigdq lane: PRBS7 at 2.0 Gb/s from the 8:4 stage through the channel into the sl
 .include $ROOT/spice/ddrv.spice
 .include $ROOT/spice/sst_drv.spice
 .include $ROOT/spice/tx_dq.spice
+.include $ROOT/spice/qec.spice
 .include $ROOT/spice/tx_dqs.spice
 .include $ROOT/spice/rx_dram.spice
 .include $ROOT/spice/lane.spice

@@ -7,6 +7,7 @@ latency: 8:4 load edge to the DQ pad crossing of a word's first bit, channel att
 .param zq_pu=16 zq_pd=16 dly=18 dcd=8 t0=0 t1=0 t2=0 t3=0
 .func bit(n,k) {floor(n/pow(2,k)) - 2*floor(n/pow(2,k+1))}
 .include $ROOT/spice/tx_dq.spice
+.include $ROOT/spice/qec.spice
 .include $ROOT/channel/chan3.spice
 .include $ROOT/benches/latency_stim.inc
 .include $ROOT/benches/codes.inc

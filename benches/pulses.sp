@@ -6,6 +6,7 @@ pulses: one-UI pulses of each mux phase at the DQ RX pad, both polarities, ffe 0
 .func bit(n,k) {floor(n/pow(2,k)) - 2*floor(n/pow(2,k+1))}
 .include $ROOT/spice/sst_drv.spice
 .include $ROOT/spice/tx_dq.spice
+.include $ROOT/spice/qec.spice
 .include $ROOT/channel/chan3.spice
 .include $ROOT/benches/pulses_stim.inc
 .include $ROOT/benches/codes.inc
