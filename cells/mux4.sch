@@ -114,186 +114,222 @@ N 1960 -520 1980 -520 {lab=q3}
 N 1960 -360 1980 -360 {lab=q3}
 N 1920 -440 1960 -440 {lab=q3}
 N 2020 -440 2060 -440 {lab=qb3}
-N 2120 -640 4200 -640 {lab=vdd}
-N 2120 -240 4200 -240 {lab=vss}
-N 2420 -550 2420 -640 {lab=vdd}
-N 2420 -520 2480 -520 {lab=vdd}
-N 2480 -520 2480 -640 {lab=vdd}
-N 2420 -330 2420 -240 {lab=vss}
-N 2420 -360 2480 -360 {lab=vss}
-N 2480 -360 2480 -240 {lab=vss}
-N 2420 -490 2420 -390 {lab=pn0}
-N 2360 -520 2360 -360 {lab=p0}
-N 2360 -520 2380 -520 {lab=p0}
-N 2360 -360 2380 -360 {lab=p0}
-N 2320 -440 2360 -440 {lab=p0}
-N 2420 -440 2600 -440 {lab=pn0}
-N 2660 -550 2660 -640 {lab=vdd}
-N 2660 -520 2720 -520 {lab=vdd}
-N 2720 -520 2720 -640 {lab=vdd}
-N 2660 -330 2660 -240 {lab=vss}
-N 2660 -360 2720 -360 {lab=vss}
-N 2720 -360 2720 -240 {lab=vss}
-N 2660 -490 2660 -390 {lab=pd0}
-N 2600 -520 2600 -360 {lab=pn0}
-N 2600 -520 2620 -520 {lab=pn0}
-N 2600 -360 2620 -360 {lab=pn0}
-N 2660 -440 2700 -440 {lab=pd0}
-N 2900 -550 2900 -640 {lab=vdd}
-N 2900 -520 2960 -520 {lab=vdd}
-N 2960 -520 2960 -640 {lab=vdd}
-N 2900 -330 2900 -240 {lab=vss}
-N 2900 -360 2960 -360 {lab=vss}
-N 2960 -360 2960 -240 {lab=vss}
-N 2900 -490 2900 -390 {lab=pn1}
-N 2840 -520 2840 -360 {lab=p1}
-N 2840 -520 2860 -520 {lab=p1}
-N 2840 -360 2860 -360 {lab=p1}
-N 2800 -440 2840 -440 {lab=p1}
-N 2900 -440 3080 -440 {lab=pn1}
-N 3140 -550 3140 -640 {lab=vdd}
-N 3140 -520 3200 -520 {lab=vdd}
-N 3200 -520 3200 -640 {lab=vdd}
-N 3140 -330 3140 -240 {lab=vss}
-N 3140 -360 3200 -360 {lab=vss}
-N 3200 -360 3200 -240 {lab=vss}
-N 3140 -490 3140 -390 {lab=pd1}
-N 3080 -520 3080 -360 {lab=pn1}
-N 3080 -520 3100 -520 {lab=pn1}
-N 3080 -360 3100 -360 {lab=pn1}
-N 3140 -440 3180 -440 {lab=pd1}
-N 3380 -550 3380 -640 {lab=vdd}
-N 3380 -520 3440 -520 {lab=vdd}
-N 3440 -520 3440 -640 {lab=vdd}
-N 3380 -330 3380 -240 {lab=vss}
-N 3380 -360 3440 -360 {lab=vss}
-N 3440 -360 3440 -240 {lab=vss}
-N 3380 -490 3380 -390 {lab=pn2}
-N 3320 -520 3320 -360 {lab=p2}
-N 3320 -520 3340 -520 {lab=p2}
-N 3320 -360 3340 -360 {lab=p2}
-N 3280 -440 3320 -440 {lab=p2}
-N 3380 -440 3560 -440 {lab=pn2}
-N 3620 -550 3620 -640 {lab=vdd}
-N 3620 -520 3680 -520 {lab=vdd}
-N 3680 -520 3680 -640 {lab=vdd}
-N 3620 -330 3620 -240 {lab=vss}
-N 3620 -360 3680 -360 {lab=vss}
-N 3680 -360 3680 -240 {lab=vss}
-N 3620 -490 3620 -390 {lab=pd2}
-N 3560 -520 3560 -360 {lab=pn2}
-N 3560 -520 3580 -520 {lab=pn2}
-N 3560 -360 3580 -360 {lab=pn2}
-N 3620 -440 3660 -440 {lab=pd2}
-N 3860 -550 3860 -640 {lab=vdd}
-N 3860 -520 3920 -520 {lab=vdd}
-N 3920 -520 3920 -640 {lab=vdd}
-N 3860 -330 3860 -240 {lab=vss}
-N 3860 -360 3920 -360 {lab=vss}
-N 3920 -360 3920 -240 {lab=vss}
-N 3860 -490 3860 -390 {lab=pn3}
-N 3800 -520 3800 -360 {lab=p3}
-N 3800 -520 3820 -520 {lab=p3}
-N 3800 -360 3820 -360 {lab=p3}
-N 3760 -440 3800 -440 {lab=p3}
-N 3860 -440 4040 -440 {lab=pn3}
-N 4100 -550 4100 -640 {lab=vdd}
-N 4100 -520 4160 -520 {lab=vdd}
-N 4160 -520 4160 -640 {lab=vdd}
-N 4100 -330 4100 -240 {lab=vss}
-N 4100 -360 4160 -360 {lab=vss}
-N 4160 -360 4160 -240 {lab=vss}
-N 4100 -490 4100 -390 {lab=pd3}
-N 4040 -520 4040 -360 {lab=pn3}
-N 4040 -520 4060 -520 {lab=pn3}
-N 4040 -360 4060 -360 {lab=pn3}
-N 4100 -440 4140 -440 {lab=pd3}
+N 2120 -640 5800 -640 {lab=vdd}
+N 2120 -240 5800 -240 {lab=vss}
+N 2180 -560 2220 -560 {lab=p0}
+N 2180 -520 2220 -520 {lab=p1}
+N 2180 -480 2220 -480 {lab=p2}
+N 2180 -440 2220 -440 {lab=p3}
+N 2420 -590 2420 -640 {lab=vdd}
+N 2660 -590 2660 -640 {lab=vdd}
+N 2420 -560 2460 -560 {lab=vdd}
+N 2460 -560 2460 -640 {lab=vdd}
+N 2660 -560 2700 -560 {lab=vdd}
+N 2700 -560 2700 -640 {lab=vdd}
+N 2420 -530 2420 -450 {lab=wpb0}
+N 2660 -530 2660 -480 {lab=wpb0}
+N 2420 -480 2660 -480 {lab=wpb0}
+N 2420 -390 2420 -350 {lab=wx0}
+N 2420 -290 2420 -240 {lab=vss}
+N 2420 -420 2460 -420 {lab=vss}
+N 2460 -420 2460 -240 {lab=vss}
+N 2420 -320 2460 -320 {lab=vss}
+N 2360 -560 2380 -560 {lab=ct0}
+N 2600 -560 2620 -560 {lab=cb1}
+N 2360 -420 2380 -420 {lab=ct0}
+N 2360 -320 2380 -320 {lab=cb1}
+N 2860 -610 2860 -640 {lab=vdd}
+N 2860 -550 2860 -530 {lab=wy0}
+N 2860 -580 2900 -580 {lab=vdd}
+N 2860 -500 2900 -500 {lab=vdd}
+N 2900 -500 2900 -640 {lab=vdd}
+N 2860 -470 2860 -370 {lab=wn0}
+N 2860 -420 3100 -420 {lab=wn0}
+N 3100 -420 3100 -370 {lab=wn0}
+N 2860 -310 2860 -240 {lab=vss}
+N 3100 -310 3100 -240 {lab=vss}
+N 2860 -340 2900 -340 {lab=vss}
+N 2900 -340 2900 -240 {lab=vss}
+N 3100 -340 3140 -340 {lab=vss}
+N 3140 -340 3140 -240 {lab=vss}
+N 2800 -580 2820 -580 {lab=ct1}
+N 2800 -500 2820 -500 {lab=cb0}
+N 2800 -340 2820 -340 {lab=cb0}
+N 3040 -340 3060 -340 {lab=ct1}
+N 3300 -590 3300 -640 {lab=vdd}
+N 3540 -590 3540 -640 {lab=vdd}
+N 3300 -560 3340 -560 {lab=vdd}
+N 3340 -560 3340 -640 {lab=vdd}
+N 3540 -560 3580 -560 {lab=vdd}
+N 3580 -560 3580 -640 {lab=vdd}
+N 3300 -530 3300 -450 {lab=wpb1}
+N 3540 -530 3540 -480 {lab=wpb1}
+N 3300 -480 3540 -480 {lab=wpb1}
+N 3300 -390 3300 -350 {lab=wx1}
+N 3300 -290 3300 -240 {lab=vss}
+N 3300 -420 3340 -420 {lab=vss}
+N 3340 -420 3340 -240 {lab=vss}
+N 3300 -320 3340 -320 {lab=vss}
+N 3240 -560 3260 -560 {lab=ct1}
+N 3480 -560 3500 -560 {lab=cb2}
+N 3240 -420 3260 -420 {lab=ct1}
+N 3240 -320 3260 -320 {lab=cb2}
+N 3740 -610 3740 -640 {lab=vdd}
+N 3740 -550 3740 -530 {lab=wy1}
+N 3740 -580 3780 -580 {lab=vdd}
+N 3740 -500 3780 -500 {lab=vdd}
+N 3780 -500 3780 -640 {lab=vdd}
+N 3740 -470 3740 -370 {lab=wn1}
+N 3740 -420 3980 -420 {lab=wn1}
+N 3980 -420 3980 -370 {lab=wn1}
+N 3740 -310 3740 -240 {lab=vss}
+N 3980 -310 3980 -240 {lab=vss}
+N 3740 -340 3780 -340 {lab=vss}
+N 3780 -340 3780 -240 {lab=vss}
+N 3980 -340 4020 -340 {lab=vss}
+N 4020 -340 4020 -240 {lab=vss}
+N 3680 -580 3700 -580 {lab=ct2}
+N 3680 -500 3700 -500 {lab=cb1}
+N 3680 -340 3700 -340 {lab=cb1}
+N 3920 -340 3940 -340 {lab=ct2}
+N 4180 -590 4180 -640 {lab=vdd}
+N 4420 -590 4420 -640 {lab=vdd}
+N 4180 -560 4220 -560 {lab=vdd}
+N 4220 -560 4220 -640 {lab=vdd}
+N 4420 -560 4460 -560 {lab=vdd}
+N 4460 -560 4460 -640 {lab=vdd}
+N 4180 -530 4180 -450 {lab=wpb2}
+N 4420 -530 4420 -480 {lab=wpb2}
+N 4180 -480 4420 -480 {lab=wpb2}
+N 4180 -390 4180 -350 {lab=wx2}
+N 4180 -290 4180 -240 {lab=vss}
+N 4180 -420 4220 -420 {lab=vss}
+N 4220 -420 4220 -240 {lab=vss}
+N 4180 -320 4220 -320 {lab=vss}
+N 4120 -560 4140 -560 {lab=ct2}
+N 4360 -560 4380 -560 {lab=cb3}
+N 4120 -420 4140 -420 {lab=ct2}
+N 4120 -320 4140 -320 {lab=cb3}
+N 4620 -610 4620 -640 {lab=vdd}
+N 4620 -550 4620 -530 {lab=wy2}
+N 4620 -580 4660 -580 {lab=vdd}
+N 4620 -500 4660 -500 {lab=vdd}
+N 4660 -500 4660 -640 {lab=vdd}
+N 4620 -470 4620 -370 {lab=wn2}
+N 4620 -420 4860 -420 {lab=wn2}
+N 4860 -420 4860 -370 {lab=wn2}
+N 4620 -310 4620 -240 {lab=vss}
+N 4860 -310 4860 -240 {lab=vss}
+N 4620 -340 4660 -340 {lab=vss}
+N 4660 -340 4660 -240 {lab=vss}
+N 4860 -340 4900 -340 {lab=vss}
+N 4900 -340 4900 -240 {lab=vss}
+N 4560 -580 4580 -580 {lab=ct3}
+N 4560 -500 4580 -500 {lab=cb2}
+N 4560 -340 4580 -340 {lab=cb2}
+N 4800 -340 4820 -340 {lab=ct3}
+N 5060 -590 5060 -640 {lab=vdd}
+N 5300 -590 5300 -640 {lab=vdd}
+N 5060 -560 5100 -560 {lab=vdd}
+N 5100 -560 5100 -640 {lab=vdd}
+N 5300 -560 5340 -560 {lab=vdd}
+N 5340 -560 5340 -640 {lab=vdd}
+N 5060 -530 5060 -450 {lab=wpb3}
+N 5300 -530 5300 -480 {lab=wpb3}
+N 5060 -480 5300 -480 {lab=wpb3}
+N 5060 -390 5060 -350 {lab=wx3}
+N 5060 -290 5060 -240 {lab=vss}
+N 5060 -420 5100 -420 {lab=vss}
+N 5100 -420 5100 -240 {lab=vss}
+N 5060 -320 5100 -320 {lab=vss}
+N 5000 -560 5020 -560 {lab=ct3}
+N 5240 -560 5260 -560 {lab=cb0}
+N 5000 -420 5020 -420 {lab=ct3}
+N 5000 -320 5020 -320 {lab=cb0}
+N 5500 -610 5500 -640 {lab=vdd}
+N 5500 -550 5500 -530 {lab=wy3}
+N 5500 -580 5540 -580 {lab=vdd}
+N 5500 -500 5540 -500 {lab=vdd}
+N 5540 -500 5540 -640 {lab=vdd}
+N 5500 -470 5500 -370 {lab=wn3}
+N 5500 -420 5740 -420 {lab=wn3}
+N 5740 -420 5740 -370 {lab=wn3}
+N 5500 -310 5500 -240 {lab=vss}
+N 5740 -310 5740 -240 {lab=vss}
+N 5500 -340 5540 -340 {lab=vss}
+N 5540 -340 5540 -240 {lab=vss}
+N 5740 -340 5780 -340 {lab=vss}
+N 5780 -340 5780 -240 {lab=vss}
+N 5440 -580 5460 -580 {lab=ct0}
+N 5440 -500 5460 -500 {lab=cb3}
+N 5440 -340 5460 -340 {lab=cb3}
+N 5680 -340 5700 -340 {lab=ct0}
+N 1960 500 1960 380 {lab=out}
+N 1960 560 1960 760 {lab=vss}
+N 1960 1500 1960 1380 {lab=outp}
+N 1960 1560 1960 1760 {lab=vss}
 N 940 0 2160 0 {lab=vdd}
 N 940 760 2160 760 {lab=vss}
-N 1020 70 1020 0 {lab=vdd}
-N 1020 130 1020 170 {lab=mqa0}
-N 1020 230 1020 270 {lab=mqb0}
+N 1020 170 1020 0 {lab=vdd}
+N 1020 230 1020 270 {lab=mqd0}
 N 1020 330 1020 430 {lab=out}
-N 1020 490 1020 530 {lab=nqb0}
-N 1020 590 1020 630 {lab=nqa0}
-N 1020 690 1020 760 {lab=vss}
-N 1020 100 1080 100 {lab=vdd}
+N 1020 490 1020 530 {lab=nqd0}
+N 1020 590 1020 760 {lab=vss}
 N 1020 200 1080 200 {lab=vdd}
 N 1020 300 1080 300 {lab=vdd}
 N 1080 300 1080 0 {lab=vdd}
 N 1020 460 1080 460 {lab=vss}
 N 1020 560 1080 560 {lab=vss}
-N 1020 660 1080 660 {lab=vss}
 N 1080 460 1080 760 {lab=vss}
-N 960 100 980 100 {lab=cb0}
-N 960 200 980 200 {lab=ct1}
-N 960 300 980 300 {lab=qb0}
-N 960 460 980 460 {lab=qb0}
-N 960 560 980 560 {lab=cb1}
-N 960 660 980 660 {lab=ct0}
-N 1220 70 1220 0 {lab=vdd}
-N 1220 130 1220 170 {lab=mqa1}
-N 1220 230 1220 270 {lab=mqb1}
+N 960 200 980 200 {lab=qb0}
+N 960 300 980 300 {lab=wpb0}
+N 960 460 980 460 {lab=wn0}
+N 960 560 980 560 {lab=qb0}
+N 1220 170 1220 0 {lab=vdd}
+N 1220 230 1220 270 {lab=mqd1}
 N 1220 330 1220 430 {lab=out}
-N 1220 490 1220 530 {lab=nqb1}
-N 1220 590 1220 630 {lab=nqa1}
-N 1220 690 1220 760 {lab=vss}
-N 1220 100 1280 100 {lab=vdd}
+N 1220 490 1220 530 {lab=nqd1}
+N 1220 590 1220 760 {lab=vss}
 N 1220 200 1280 200 {lab=vdd}
 N 1220 300 1280 300 {lab=vdd}
 N 1280 300 1280 0 {lab=vdd}
 N 1220 460 1280 460 {lab=vss}
 N 1220 560 1280 560 {lab=vss}
-N 1220 660 1280 660 {lab=vss}
 N 1280 460 1280 760 {lab=vss}
-N 1160 100 1180 100 {lab=cb1}
-N 1160 200 1180 200 {lab=ct2}
-N 1160 300 1180 300 {lab=qb1}
-N 1160 460 1180 460 {lab=qb1}
-N 1160 560 1180 560 {lab=cb2}
-N 1160 660 1180 660 {lab=ct1}
-N 1420 70 1420 0 {lab=vdd}
-N 1420 130 1420 170 {lab=mqa2}
-N 1420 230 1420 270 {lab=mqb2}
+N 1160 200 1180 200 {lab=qb1}
+N 1160 300 1180 300 {lab=wpb1}
+N 1160 460 1180 460 {lab=wn1}
+N 1160 560 1180 560 {lab=qb1}
+N 1420 170 1420 0 {lab=vdd}
+N 1420 230 1420 270 {lab=mqd2}
 N 1420 330 1420 430 {lab=out}
-N 1420 490 1420 530 {lab=nqb2}
-N 1420 590 1420 630 {lab=nqa2}
-N 1420 690 1420 760 {lab=vss}
-N 1420 100 1480 100 {lab=vdd}
+N 1420 490 1420 530 {lab=nqd2}
+N 1420 590 1420 760 {lab=vss}
 N 1420 200 1480 200 {lab=vdd}
 N 1420 300 1480 300 {lab=vdd}
 N 1480 300 1480 0 {lab=vdd}
 N 1420 460 1480 460 {lab=vss}
 N 1420 560 1480 560 {lab=vss}
-N 1420 660 1480 660 {lab=vss}
 N 1480 460 1480 760 {lab=vss}
-N 1360 100 1380 100 {lab=cb2}
-N 1360 200 1380 200 {lab=ct3}
-N 1360 300 1380 300 {lab=qb2}
-N 1360 460 1380 460 {lab=qb2}
-N 1360 560 1380 560 {lab=cb3}
-N 1360 660 1380 660 {lab=ct2}
-N 1620 70 1620 0 {lab=vdd}
-N 1620 130 1620 170 {lab=mqa3}
-N 1620 230 1620 270 {lab=mqb3}
+N 1360 200 1380 200 {lab=qb2}
+N 1360 300 1380 300 {lab=wpb2}
+N 1360 460 1380 460 {lab=wn2}
+N 1360 560 1380 560 {lab=qb2}
+N 1620 170 1620 0 {lab=vdd}
+N 1620 230 1620 270 {lab=mqd3}
 N 1620 330 1620 430 {lab=out}
-N 1620 490 1620 530 {lab=nqb3}
-N 1620 590 1620 630 {lab=nqa3}
-N 1620 690 1620 760 {lab=vss}
-N 1620 100 1680 100 {lab=vdd}
+N 1620 490 1620 530 {lab=nqd3}
+N 1620 590 1620 760 {lab=vss}
 N 1620 200 1680 200 {lab=vdd}
 N 1620 300 1680 300 {lab=vdd}
 N 1680 300 1680 0 {lab=vdd}
 N 1620 460 1680 460 {lab=vss}
 N 1620 560 1680 560 {lab=vss}
-N 1620 660 1680 660 {lab=vss}
 N 1680 460 1680 760 {lab=vss}
-N 1560 100 1580 100 {lab=cb3}
-N 1560 200 1580 200 {lab=ct0}
-N 1560 300 1580 300 {lab=qb3}
-N 1560 460 1580 460 {lab=qb3}
-N 1560 560 1580 560 {lab=cb0}
-N 1560 660 1580 660 {lab=ct3}
+N 1560 200 1580 200 {lab=qb3}
+N 1560 300 1580 300 {lab=wpb3}
+N 1560 460 1580 460 {lab=wn3}
+N 1560 560 1580 560 {lab=qb3}
 N 1020 380 1220 380 {lab=out}
 N 1220 380 1420 380 {lab=out}
 N 1420 380 1620 380 {lab=out}
@@ -307,90 +343,66 @@ N 1880 460 1880 760 {lab=vss}
 N 1760 460 1780 460 {lab=enb}
 N 940 1000 2160 1000 {lab=vdd}
 N 940 1760 2160 1760 {lab=vss}
-N 1020 1070 1020 1000 {lab=vdd}
-N 1020 1130 1020 1170 {lab=mpa0}
-N 1020 1230 1020 1270 {lab=mpb0}
+N 1020 1170 1020 1000 {lab=vdd}
+N 1020 1230 1020 1270 {lab=mpd0}
 N 1020 1330 1020 1430 {lab=outp}
-N 1020 1490 1020 1530 {lab=npb0}
-N 1020 1590 1020 1630 {lab=npa0}
-N 1020 1690 1020 1760 {lab=vss}
-N 1020 1100 1080 1100 {lab=vdd}
+N 1020 1490 1020 1530 {lab=npd0}
+N 1020 1590 1020 1760 {lab=vss}
 N 1020 1200 1080 1200 {lab=vdd}
 N 1020 1300 1080 1300 {lab=vdd}
 N 1080 1300 1080 1000 {lab=vdd}
 N 1020 1460 1080 1460 {lab=vss}
 N 1020 1560 1080 1560 {lab=vss}
-N 1020 1660 1080 1660 {lab=vss}
 N 1080 1460 1080 1760 {lab=vss}
-N 960 1100 980 1100 {lab=cb0}
-N 960 1200 980 1200 {lab=ct1}
-N 960 1300 980 1300 {lab=pd0}
-N 960 1460 980 1460 {lab=pd0}
-N 960 1560 980 1560 {lab=cb1}
-N 960 1660 980 1660 {lab=ct0}
-N 1220 1070 1220 1000 {lab=vdd}
-N 1220 1130 1220 1170 {lab=mpa1}
-N 1220 1230 1220 1270 {lab=mpb1}
+N 960 1200 980 1200 {lab=p0}
+N 960 1300 980 1300 {lab=wpb0}
+N 960 1460 980 1460 {lab=wn0}
+N 960 1560 980 1560 {lab=p0}
+N 1220 1170 1220 1000 {lab=vdd}
+N 1220 1230 1220 1270 {lab=mpd1}
 N 1220 1330 1220 1430 {lab=outp}
-N 1220 1490 1220 1530 {lab=npb1}
-N 1220 1590 1220 1630 {lab=npa1}
-N 1220 1690 1220 1760 {lab=vss}
-N 1220 1100 1280 1100 {lab=vdd}
+N 1220 1490 1220 1530 {lab=npd1}
+N 1220 1590 1220 1760 {lab=vss}
 N 1220 1200 1280 1200 {lab=vdd}
 N 1220 1300 1280 1300 {lab=vdd}
 N 1280 1300 1280 1000 {lab=vdd}
 N 1220 1460 1280 1460 {lab=vss}
 N 1220 1560 1280 1560 {lab=vss}
-N 1220 1660 1280 1660 {lab=vss}
 N 1280 1460 1280 1760 {lab=vss}
-N 1160 1100 1180 1100 {lab=cb1}
-N 1160 1200 1180 1200 {lab=ct2}
-N 1160 1300 1180 1300 {lab=pd1}
-N 1160 1460 1180 1460 {lab=pd1}
-N 1160 1560 1180 1560 {lab=cb2}
-N 1160 1660 1180 1660 {lab=ct1}
-N 1420 1070 1420 1000 {lab=vdd}
-N 1420 1130 1420 1170 {lab=mpa2}
-N 1420 1230 1420 1270 {lab=mpb2}
+N 1160 1200 1180 1200 {lab=p1}
+N 1160 1300 1180 1300 {lab=wpb1}
+N 1160 1460 1180 1460 {lab=wn1}
+N 1160 1560 1180 1560 {lab=p1}
+N 1420 1170 1420 1000 {lab=vdd}
+N 1420 1230 1420 1270 {lab=mpd2}
 N 1420 1330 1420 1430 {lab=outp}
-N 1420 1490 1420 1530 {lab=npb2}
-N 1420 1590 1420 1630 {lab=npa2}
-N 1420 1690 1420 1760 {lab=vss}
-N 1420 1100 1480 1100 {lab=vdd}
+N 1420 1490 1420 1530 {lab=npd2}
+N 1420 1590 1420 1760 {lab=vss}
 N 1420 1200 1480 1200 {lab=vdd}
 N 1420 1300 1480 1300 {lab=vdd}
 N 1480 1300 1480 1000 {lab=vdd}
 N 1420 1460 1480 1460 {lab=vss}
 N 1420 1560 1480 1560 {lab=vss}
-N 1420 1660 1480 1660 {lab=vss}
 N 1480 1460 1480 1760 {lab=vss}
-N 1360 1100 1380 1100 {lab=cb2}
-N 1360 1200 1380 1200 {lab=ct3}
-N 1360 1300 1380 1300 {lab=pd2}
-N 1360 1460 1380 1460 {lab=pd2}
-N 1360 1560 1380 1560 {lab=cb3}
-N 1360 1660 1380 1660 {lab=ct2}
-N 1620 1070 1620 1000 {lab=vdd}
-N 1620 1130 1620 1170 {lab=mpa3}
-N 1620 1230 1620 1270 {lab=mpb3}
+N 1360 1200 1380 1200 {lab=p2}
+N 1360 1300 1380 1300 {lab=wpb2}
+N 1360 1460 1380 1460 {lab=wn2}
+N 1360 1560 1380 1560 {lab=p2}
+N 1620 1170 1620 1000 {lab=vdd}
+N 1620 1230 1620 1270 {lab=mpd3}
 N 1620 1330 1620 1430 {lab=outp}
-N 1620 1490 1620 1530 {lab=npb3}
-N 1620 1590 1620 1630 {lab=npa3}
-N 1620 1690 1620 1760 {lab=vss}
-N 1620 1100 1680 1100 {lab=vdd}
+N 1620 1490 1620 1530 {lab=npd3}
+N 1620 1590 1620 1760 {lab=vss}
 N 1620 1200 1680 1200 {lab=vdd}
 N 1620 1300 1680 1300 {lab=vdd}
 N 1680 1300 1680 1000 {lab=vdd}
 N 1620 1460 1680 1460 {lab=vss}
 N 1620 1560 1680 1560 {lab=vss}
-N 1620 1660 1680 1660 {lab=vss}
 N 1680 1460 1680 1760 {lab=vss}
-N 1560 1100 1580 1100 {lab=cb3}
-N 1560 1200 1580 1200 {lab=ct0}
-N 1560 1300 1580 1300 {lab=pd3}
-N 1560 1460 1580 1460 {lab=pd3}
-N 1560 1560 1580 1560 {lab=cb0}
-N 1560 1660 1580 1660 {lab=ct3}
+N 1560 1200 1580 1200 {lab=p3}
+N 1560 1300 1580 1300 {lab=wpb3}
+N 1560 1460 1580 1460 {lab=wn3}
+N 1560 1560 1580 1560 {lab=p3}
 N 1020 1380 1220 1380 {lab=outp}
 N 1220 1380 1420 1380 {lab=outp}
 N 1420 1380 1620 1380 {lab=outp}
@@ -406,14 +418,10 @@ C {devices/ipin.sym} 1920 -440 0 0 {name=p1 lab=q3}
 C {devices/ipin.sym} 1680 -440 0 0 {name=p2 lab=q2}
 C {devices/ipin.sym} 1440 -440 0 0 {name=p3 lab=q1}
 C {devices/ipin.sym} 1200 -440 0 0 {name=p4 lab=q0}
-C {devices/ipin.sym} 3760 -440 0 0 {name=p5 lab=p3}
-C {devices/lab_pin.sym} 1560 1100 0 0 {name=l80 lab=cb3}
-C {devices/ipin.sym} 3280 -440 0 0 {name=p6 lab=p2}
-C {devices/lab_pin.sym} 1360 1100 0 0 {name=l81 lab=cb2}
-C {devices/ipin.sym} 2800 -440 0 0 {name=p7 lab=p1}
-C {devices/lab_pin.sym} 1160 1100 0 0 {name=l82 lab=cb1}
-C {devices/ipin.sym} 2320 -440 0 0 {name=p8 lab=p0}
-C {devices/lab_pin.sym} 960 1100 0 0 {name=l83 lab=cb0}
+C {devices/ipin.sym} 2180 -440 0 0 {name=p5 lab=p3}
+C {devices/ipin.sym} 2180 -480 0 0 {name=p6 lab=p2}
+C {devices/ipin.sym} 2180 -520 0 0 {name=p7 lab=p1}
+C {devices/ipin.sym} 2180 -560 0 0 {name=p8 lab=p0}
 C {devices/ipin.sym} 100 10 0 0 {name=p9 lab=c0}
 C {devices/ipin.sym} 100 410 0 0 {name=p10 lab=c1}
 C {devices/ipin.sym} 100 810 0 0 {name=p11 lab=c2}
@@ -476,168 +484,196 @@ C {devices/lab_pin.sym} 900 -240 0 0 {name=l22 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -520 0 0 {name=MPe l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -360 0 0 {name=MNe l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -440 2 0 {name=l23 lab=enb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -520 0 0 {name=MPi0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -360 0 0 {name=MNi0 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -520 0 0 {name=MPi0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -360 0 0 {name=MNi0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1340 -440 2 0 {name=l24 lab=qb0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -520 0 0 {name=MPi1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 -360 0 0 {name=MNi1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -520 0 0 {name=MPi1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 -360 0 0 {name=MNi1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -440 2 0 {name=l25 lab=qb1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -520 0 0 {name=MPi2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -360 0 0 {name=MNi2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -520 0 0 {name=MPi2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -360 0 0 {name=MNi2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -440 2 0 {name=l26 lab=qb2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -520 0 0 {name=MPi3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -360 0 0 {name=MNi3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -520 0 0 {name=MPi3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -360 0 0 {name=MNi3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2060 -440 2 0 {name=l27 lab=qb3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -520 0 0 {name=MPj0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -360 0 0 {name=MNj0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -520 0 0 {name=MPk0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2640 -360 0 0 {name=MNk0 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2700 -440 2 0 {name=l84 lab=pd0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2880 -520 0 0 {name=MPj1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2880 -360 0 0 {name=MNj1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3120 -520 0 0 {name=MPk1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3120 -360 0 0 {name=MNk1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3180 -440 2 0 {name=l85 lab=pd1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3360 -520 0 0 {name=MPj2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3360 -360 0 0 {name=MNj2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -520 0 0 {name=MPk2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -360 0 0 {name=MNk2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3660 -440 2 0 {name=l86 lab=pd2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3840 -520 0 0 {name=MPj3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3840 -360 0 0 {name=MNj3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4080 -520 0 0 {name=MPk3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4080 -360 0 0 {name=MNk3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 4140 -440 2 0 {name=l87 lab=pd3}
-C {devices/lab_wire.sym} 2520 -440 0 0 {name=p42 sig_type=std_logic lab=pn0}
-C {devices/lab_wire.sym} 3000 -440 0 0 {name=p43 sig_type=std_logic lab=pn1}
-C {devices/lab_wire.sym} 3480 -440 0 0 {name=p44 sig_type=std_logic lab=pn2}
-C {devices/lab_wire.sym} 3960 -440 0 0 {name=p45 sig_type=std_logic lab=pn3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 100 0 0 {name=MPqa0 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MPqb0 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=MPqc0 l=0.13u w=14u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 460 0 0 {name=MNqc0 l=0.13u w=7.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 560 0 0 {name=MNqb0 l=0.13u w=5.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 660 0 0 {name=MNqa0 l=0.13u w=8.85u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 960 100 0 0 {name=l28 lab=cb0}
-C {devices/lab_pin.sym} 960 200 0 0 {name=l29 lab=ct1}
-C {devices/lab_pin.sym} 960 300 0 0 {name=l30 lab=qb0}
-C {devices/lab_pin.sym} 960 460 0 0 {name=l31 lab=qb0}
-C {devices/lab_pin.sym} 960 560 0 0 {name=l32 lab=cb1}
-C {devices/lab_pin.sym} 960 660 0 0 {name=l33 lab=ct0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=MPqa1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MPqb1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MPqc1 l=0.13u w=14u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 460 0 0 {name=MNqc1 l=0.13u w=7.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 560 0 0 {name=MNqb1 l=0.13u w=5.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 660 0 0 {name=MNqa1 l=0.13u w=8.85u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1160 100 0 0 {name=l34 lab=cb1}
-C {devices/lab_pin.sym} 1160 200 0 0 {name=l35 lab=ct2}
-C {devices/lab_pin.sym} 1160 300 0 0 {name=l36 lab=qb1}
-C {devices/lab_pin.sym} 1160 460 0 0 {name=l37 lab=qb1}
-C {devices/lab_pin.sym} 1160 560 0 0 {name=l38 lab=cb2}
-C {devices/lab_pin.sym} 1160 660 0 0 {name=l39 lab=ct1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 100 0 0 {name=MPqa2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=MPqb2 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 300 0 0 {name=MPqc2 l=0.13u w=14u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 460 0 0 {name=MNqc2 l=0.13u w=7.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 560 0 0 {name=MNqb2 l=0.13u w=5.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 660 0 0 {name=MNqa2 l=0.13u w=8.85u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1360 100 0 0 {name=l40 lab=cb2}
-C {devices/lab_pin.sym} 1360 200 0 0 {name=l41 lab=ct3}
-C {devices/lab_pin.sym} 1360 300 0 0 {name=l42 lab=qb2}
-C {devices/lab_pin.sym} 1360 460 0 0 {name=l43 lab=qb2}
-C {devices/lab_pin.sym} 1360 560 0 0 {name=l44 lab=cb3}
-C {devices/lab_pin.sym} 1360 660 0 0 {name=l45 lab=ct2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 100 0 0 {name=MPqa3 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=MPqb3 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 300 0 0 {name=MPqc3 l=0.13u w=14u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 460 0 0 {name=MNqc3 l=0.13u w=7.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 560 0 0 {name=MNqb3 l=0.13u w=5.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 660 0 0 {name=MNqa3 l=0.13u w=8.85u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1560 100 0 0 {name=l46 lab=cb3}
-C {devices/lab_pin.sym} 1560 200 0 0 {name=l47 lab=ct0}
-C {devices/lab_pin.sym} 1560 300 0 0 {name=l48 lab=qb3}
-C {devices/lab_pin.sym} 1560 460 0 0 {name=l49 lab=qb3}
-C {devices/lab_pin.sym} 1560 560 0 0 {name=l50 lab=cb0}
-C {devices/lab_pin.sym} 1560 660 0 0 {name=l51 lab=ct3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MPqd0 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=MPqw0 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 460 0 0 {name=MNqw0 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 560 0 0 {name=MNqd0 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 960 200 0 0 {name=l29 lab=qb0}
+C {devices/lab_pin.sym} 960 300 0 0 {name=l30 lab=wpb0}
+C {devices/lab_pin.sym} 960 460 0 0 {name=l31 lab=wn0}
+C {devices/lab_pin.sym} 960 560 0 0 {name=l32 lab=qb0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MPqd1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MPqw1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 460 0 0 {name=MNqw1 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 560 0 0 {name=MNqd1 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1160 200 0 0 {name=l35 lab=qb1}
+C {devices/lab_pin.sym} 1160 300 0 0 {name=l36 lab=wpb1}
+C {devices/lab_pin.sym} 1160 460 0 0 {name=l37 lab=wn1}
+C {devices/lab_pin.sym} 1160 560 0 0 {name=l38 lab=qb1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=MPqd2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 300 0 0 {name=MPqw2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 460 0 0 {name=MNqw2 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 560 0 0 {name=MNqd2 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1360 200 0 0 {name=l41 lab=qb2}
+C {devices/lab_pin.sym} 1360 300 0 0 {name=l42 lab=wpb2}
+C {devices/lab_pin.sym} 1360 460 0 0 {name=l43 lab=wn2}
+C {devices/lab_pin.sym} 1360 560 0 0 {name=l44 lab=qb2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=MPqd3 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 300 0 0 {name=MPqw3 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 460 0 0 {name=MNqw3 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 560 0 0 {name=MNqd3 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1560 200 0 0 {name=l47 lab=qb3}
+C {devices/lab_pin.sym} 1560 300 0 0 {name=l48 lab=wpb3}
+C {devices/lab_pin.sym} 1560 460 0 0 {name=l49 lab=wn3}
+C {devices/lab_pin.sym} 1560 560 0 0 {name=l50 lab=qb3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 460 0 0 {name=MNqk l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1760 460 0 0 {name=l52 lab=enb}
 C {devices/lab_pin.sym} 940 1000 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 940 1760 0 0 {name=l54 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1100 0 0 {name=MPpa0 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=MPpb0 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1300 0 0 {name=MPpc0 l=0.13u w=14u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1460 0 0 {name=MNpc0 l=0.13u w=7.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1560 0 0 {name=MNpb0 l=0.13u w=5.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1660 0 0 {name=MNpa0 l=0.13u w=8.85u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 960 1200 0 0 {name=l55 lab=ct1}
-C {devices/lab_pin.sym} 960 1300 0 0 {name=l56 lab=pd0}
-C {devices/lab_pin.sym} 960 1460 0 0 {name=l57 lab=pd0}
-C {devices/lab_pin.sym} 960 1560 0 0 {name=l58 lab=cb1}
-C {devices/lab_pin.sym} 960 1660 0 0 {name=l59 lab=ct0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1100 0 0 {name=MPpa1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MPpb1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1300 0 0 {name=MPpc1 l=0.13u w=14u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1460 0 0 {name=MNpc1 l=0.13u w=7.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1560 0 0 {name=MNpb1 l=0.13u w=5.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1660 0 0 {name=MNpa1 l=0.13u w=8.85u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1160 1200 0 0 {name=l60 lab=ct2}
-C {devices/lab_pin.sym} 1160 1300 0 0 {name=l61 lab=pd1}
-C {devices/lab_pin.sym} 1160 1460 0 0 {name=l62 lab=pd1}
-C {devices/lab_pin.sym} 1160 1560 0 0 {name=l63 lab=cb2}
-C {devices/lab_pin.sym} 1160 1660 0 0 {name=l64 lab=ct1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1100 0 0 {name=MPpa2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=MPpb2 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1300 0 0 {name=MPpc2 l=0.13u w=14u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1460 0 0 {name=MNpc2 l=0.13u w=7.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1560 0 0 {name=MNpb2 l=0.13u w=5.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1660 0 0 {name=MNpa2 l=0.13u w=8.85u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1360 1200 0 0 {name=l65 lab=ct3}
-C {devices/lab_pin.sym} 1360 1300 0 0 {name=l66 lab=pd2}
-C {devices/lab_pin.sym} 1360 1460 0 0 {name=l67 lab=pd2}
-C {devices/lab_pin.sym} 1360 1560 0 0 {name=l68 lab=cb3}
-C {devices/lab_pin.sym} 1360 1660 0 0 {name=l69 lab=ct2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1100 0 0 {name=MPpa3 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1200 0 0 {name=MPpb3 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1300 0 0 {name=MPpc3 l=0.13u w=14u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1460 0 0 {name=MNpc3 l=0.13u w=7.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1560 0 0 {name=MNpb3 l=0.13u w=5.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1660 0 0 {name=MNpa3 l=0.13u w=8.85u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1560 1200 0 0 {name=l70 lab=ct0}
-C {devices/lab_pin.sym} 1560 1300 0 0 {name=l71 lab=pd3}
-C {devices/lab_pin.sym} 1560 1460 0 0 {name=l72 lab=pd3}
-C {devices/lab_pin.sym} 1560 1560 0 0 {name=l73 lab=cb0}
-C {devices/lab_pin.sym} 1560 1660 0 0 {name=l74 lab=ct3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=MPpd0 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1300 0 0 {name=MPpw0 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1460 0 0 {name=MNpw0 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1560 0 0 {name=MNpd0 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 960 1200 0 0 {name=l55 lab=p0}
+C {devices/lab_pin.sym} 960 1300 0 0 {name=l56 lab=wpb0}
+C {devices/lab_pin.sym} 960 1460 0 0 {name=l57 lab=wn0}
+C {devices/lab_pin.sym} 960 1560 0 0 {name=l58 lab=p0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MPpd1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1300 0 0 {name=MPpw1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1460 0 0 {name=MNpw1 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1560 0 0 {name=MNpd1 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1160 1200 0 0 {name=l60 lab=p1}
+C {devices/lab_pin.sym} 1160 1300 0 0 {name=l61 lab=wpb1}
+C {devices/lab_pin.sym} 1160 1460 0 0 {name=l62 lab=wn1}
+C {devices/lab_pin.sym} 1160 1560 0 0 {name=l63 lab=p1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=MPpd2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1300 0 0 {name=MPpw2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1460 0 0 {name=MNpw2 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1560 0 0 {name=MNpd2 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1360 1200 0 0 {name=l65 lab=p2}
+C {devices/lab_pin.sym} 1360 1300 0 0 {name=l66 lab=wpb2}
+C {devices/lab_pin.sym} 1360 1460 0 0 {name=l67 lab=wn2}
+C {devices/lab_pin.sym} 1360 1560 0 0 {name=l68 lab=p2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1200 0 0 {name=MPpd3 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1300 0 0 {name=MPpw3 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1460 0 0 {name=MNpw3 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1560 0 0 {name=MNpd3 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1560 1200 0 0 {name=l70 lab=p3}
+C {devices/lab_pin.sym} 1560 1300 0 0 {name=l71 lab=wpb3}
+C {devices/lab_pin.sym} 1560 1460 0 0 {name=l72 lab=wn3}
+C {devices/lab_pin.sym} 1560 1560 0 0 {name=l73 lab=p3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1460 0 0 {name=MNpk l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1760 1460 0 0 {name=l75 lab=enb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -560 0 0 {name=MPa0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -560 0 0 {name=MPb0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -420 0 0 {name=MNa0 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -320 0 0 {name=MNb0 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -580 0 0 {name=MPd0 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -500 0 0 {name=MPc0 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 -340 0 0 {name=MNc0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3080 -340 0 0 {name=MNd0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2360 -560 0 0 {name=l100 lab=ct0}
+C {devices/lab_pin.sym} 2600 -560 0 0 {name=l101 lab=cb1}
+C {devices/lab_pin.sym} 2360 -420 0 0 {name=l102 lab=ct0}
+C {devices/lab_pin.sym} 2360 -320 0 0 {name=l103 lab=cb1}
+C {devices/lab_pin.sym} 2660 -480 2 0 {name=l104 lab=wpb0}
+C {devices/lab_pin.sym} 2800 -580 0 0 {name=l105 lab=ct1}
+C {devices/lab_pin.sym} 2800 -500 0 0 {name=l106 lab=cb0}
+C {devices/lab_pin.sym} 2800 -340 0 0 {name=l107 lab=cb0}
+C {devices/lab_pin.sym} 3040 -340 0 0 {name=l108 lab=ct1}
+C {devices/lab_pin.sym} 3100 -420 2 0 {name=l109 lab=wn0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3280 -560 0 0 {name=MPa1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3520 -560 0 0 {name=MPb1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3280 -420 0 0 {name=MNa1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3280 -320 0 0 {name=MNb1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3720 -580 0 0 {name=MPd1 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3720 -500 0 0 {name=MPc1 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3720 -340 0 0 {name=MNc1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3960 -340 0 0 {name=MNd1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3240 -560 0 0 {name=l110 lab=ct1}
+C {devices/lab_pin.sym} 3480 -560 0 0 {name=l111 lab=cb2}
+C {devices/lab_pin.sym} 3240 -420 0 0 {name=l112 lab=ct1}
+C {devices/lab_pin.sym} 3240 -320 0 0 {name=l113 lab=cb2}
+C {devices/lab_pin.sym} 3540 -480 2 0 {name=l114 lab=wpb1}
+C {devices/lab_pin.sym} 3680 -580 0 0 {name=l115 lab=ct2}
+C {devices/lab_pin.sym} 3680 -500 0 0 {name=l116 lab=cb1}
+C {devices/lab_pin.sym} 3680 -340 0 0 {name=l117 lab=cb1}
+C {devices/lab_pin.sym} 3920 -340 0 0 {name=l118 lab=ct2}
+C {devices/lab_pin.sym} 3980 -420 2 0 {name=l119 lab=wn1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4160 -560 0 0 {name=MPa2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -560 0 0 {name=MPb2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4160 -420 0 0 {name=MNa2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4160 -320 0 0 {name=MNb2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -580 0 0 {name=MPd2 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -500 0 0 {name=MPc2 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 -340 0 0 {name=MNc2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4840 -340 0 0 {name=MNd2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4120 -560 0 0 {name=l120 lab=ct2}
+C {devices/lab_pin.sym} 4360 -560 0 0 {name=l121 lab=cb3}
+C {devices/lab_pin.sym} 4120 -420 0 0 {name=l122 lab=ct2}
+C {devices/lab_pin.sym} 4120 -320 0 0 {name=l123 lab=cb3}
+C {devices/lab_pin.sym} 4420 -480 2 0 {name=l124 lab=wpb2}
+C {devices/lab_pin.sym} 4560 -580 0 0 {name=l125 lab=ct3}
+C {devices/lab_pin.sym} 4560 -500 0 0 {name=l126 lab=cb2}
+C {devices/lab_pin.sym} 4560 -340 0 0 {name=l127 lab=cb2}
+C {devices/lab_pin.sym} 4800 -340 0 0 {name=l128 lab=ct3}
+C {devices/lab_pin.sym} 4860 -420 2 0 {name=l129 lab=wn2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5040 -560 0 0 {name=MPa3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5280 -560 0 0 {name=MPb3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5040 -420 0 0 {name=MNa3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5040 -320 0 0 {name=MNb3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5480 -580 0 0 {name=MPd3 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5480 -500 0 0 {name=MPc3 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5480 -340 0 0 {name=MNc3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5720 -340 0 0 {name=MNd3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5000 -560 0 0 {name=l130 lab=ct3}
+C {devices/lab_pin.sym} 5240 -560 0 0 {name=l131 lab=cb0}
+C {devices/lab_pin.sym} 5000 -420 0 0 {name=l132 lab=ct3}
+C {devices/lab_pin.sym} 5000 -320 0 0 {name=l133 lab=cb0}
+C {devices/lab_pin.sym} 5300 -480 2 0 {name=l134 lab=wpb3}
+C {devices/lab_pin.sym} 5440 -580 0 0 {name=l135 lab=ct0}
+C {devices/lab_pin.sym} 5440 -500 0 0 {name=l136 lab=cb3}
+C {devices/lab_pin.sym} 5440 -340 0 0 {name=l137 lab=cb3}
+C {devices/lab_pin.sym} 5680 -340 0 0 {name=l138 lab=ct0}
+C {devices/lab_pin.sym} 5740 -420 2 0 {name=l139 lab=wn3}
+C {devices/capa.sym} 1960 530 0 0 {name=C1 m=1 value=20f}
+C {devices/capa.sym} 1960 1530 0 0 {name=C2 m=1 value=20f}
 T {x0..x3: trimmed phase buffers with the matched split
 (cells/trimph.sch): c_k in, trim code t_k_5..t_k_0,
 ct_k and cb_k the true and complement of c'_k} 0 -160 0 0 0.2 0.2 {}
-T {data buffers: MNi 1.5 / MPi 3 um (q_k to qb_k) and MNj 0.3 / MPj 0.6 um then MNk 1.5 / MPk 3 um
-(p_k to pd_k): the data gates sit at the output and take its Miller kick, so each is held by a
-3 / 1.5 um stage (0.6 / 0.3 um gave 4 ps of out/outp skew); data settles a UI ahead of its window
-out takes NOT q_k, outp takes p_k (outp = OR (NOT p_k AND W_k))} 900 -800 0 0 0.2 0.2 {}
+T {data buffers: MNi 0.3 / MPi 0.6 um (q_k to qb_k); p_k drives its rail gates directly: the data gates sit
+at the rails, away from out's Miller kick, and settle a UI ahead of their window
+out takes NOT qb_k = q_k, outp takes NOT p_k (outp = OR (NOT p_k AND W_k))} 900 -800 0 0 0.2 0.2 {}
+T {window decoders, shared by out and outp: W_k = c'_k AND NOT c'_(k+1)
+wpb_k = NAND (ct_k, cb_(k+1)), low through window k; wn_k = NOR (cb_k, ct_(k+1)), high through window k
+ct and cb load gate inputs only: no closed window's stack node reaches out} 2300 -800 0 0 0.2 0.2 {}
+T {MPa, MPb 4 um: NAND pull-ups;
+MNa, MNb 6 um (2 x 3): series pull-down,
+wpb_k falls at c'_k's rise (window opens)} 2300 -200 0 0 0.2 0.2 {}
+T {MPd, MPc 12 um (3 x 4): series pull-up,
+wn_k rises at c'_k's rise; MNc, MNd 3 um:
+NOR pull-downs; the four edges into out
+sized so that the opening rise and fall
+of wpb and wn cross together (split, F5)} 2840 -200 0 0 0.2 0.2 {}
 T {main windows onto out: window k is open while c'_k is high and c'_(k+1) low} 940 -90 0 0 0.3 0.3 {}
-T {MPqa 16 / MNqa 8.85 um: open the window (c_k)
-at the rail: no phase device has its drain on
-out, so ct_k and cb_k see no load from out's
-level or Miller charge (split skew, F5)} 480 60 0 0 0.2 0.2 {}
-T {MPqb 10 / MNqb 5.5 um: close the window
-(c_(k+1)); kept narrower than the others: it
-turns on as out switches for another window,
-and its charge kick on ct/cb depends on the data} 480 180 0 0 0.2 0.2 {}
-T {MPqc 14 / MNqc 7.8 um: data at out, gate static
-through its window; wide stack: the rise/fall
-difference drifts with corner in proportion to
-the stack's delay (mux_dcd_ps); N/P set to centre it} 480 280 0 0 0.2 0.2 {}
+T {MPqd 16 um (4 x 4) / MNqd 7 um (2 x 3.5):
+data at the rail, gate static through its window} 480 180 0 0 0.2 0.2 {}
+T {MPqw 16 um / MNqw 7 um: the window device at out,
+driven by wpb_k / wn_k; a closed window's middle
+node is cut from out, so no stack charge hangs on
+out (rise/fall difference, mux_dcd_ps)} 480 280 0 0 0.2 0.2 {}
 T {every out edge is a window opening:
-the rise on cb_k falling (MPqa),
-the fall on ct_k rising (MNqa)} 480 480 0 0 0.2 0.2 {}
+wpb_k falling (MPqw) or wn_k rising (MNqw)} 480 480 0 0 0.2 0.2 {}
 T {MNqk 0.3 um: en = 0 parks ct low
 and cb high, every branch is off;
 this holds out low} 1990 600 0 0 0.2 0.2 {}
-T {post windows onto outp: the same devices and sizes on the same ct_k, cb_k nets, so outp moves in lock with out (F6)} 940 910 0 0 0.3 0.3 {}
-T {MPpa..MNpc: as MPqa..MNqc;
-data pd_k = p_k, buffered} 480 1100 0 0 0.2 0.2 {}
+T {C1, C2 20 fF: wire estimate onto
+the predriver, for schematic runs;
+the extraction replaces it} 1990 420 0 0 0.2 0.2 {}
+T {post windows onto outp: the same devices and sizes on the same wpb_k, wn_k nets, so outp moves in lock with out (F6)} 940 910 0 0 0.3 0.3 {}
+T {MPpd..MNpw: as MPqd..MNqw;
+data p_k at the rail gates} 480 1100 0 0 0.2 0.2 {}
 T {MNpk 0.3 um: holds outp
 low with en = 0} 1990 1600 0 0 0.2 0.2 {}

@@ -147,6 +147,10 @@ N 3060 650 3080 650 {lab=cb}
 N 3060 1050 3080 1050 {lab=cb}
 N 3000 850 3060 850 {lab=cb}
 N 3120 850 3200 850 {lab=ct}
+N 2740 30 2740 -50 {lab=cb}
+N 2740 90 2740 300 {lab=vss}
+N 2740 930 2740 850 {lab=ct}
+N 2740 990 2740 1200 {lab=vss}
 C {devices/ipin.sym} -200 -100 0 0 {name=p1 lab=c}
 C {devices/ipin.sym} -200 60 0 0 {name=p2 lab=en}
 C {devices/ipin.sym} 1620 -110 0 0 {name=p3 lab=t5}
@@ -165,57 +169,57 @@ C {devices/lab_pin.sym} 180 -250 0 0 {name=l1 lab=en}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MN4 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MN1 l=0.13u w=14u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -110 0 0 {name=MS0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -20 0 0 {name=MC0 l=0.13u w=0.645u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -20 0 0 {name=MC0 l=0.13u w=0.555u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 480 -110 2 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 560 -20 2 0 {name=l3 lab=vdd}
 C {devices/lab_wire.sym} 440 -50 0 0 {name=p17 sig_type=std_logic lab=k0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 -110 0 0 {name=MS1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 -20 0 0 {name=MC1 l=0.13u w=1.255u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -20 0 0 {name=MC1 l=0.13u w=1.085u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 -110 2 0 {name=l4 lab=vss}
 C {devices/lab_pin.sym} 820 -20 2 0 {name=l5 lab=vdd}
 C {devices/lab_wire.sym} 700 -50 0 0 {name=p18 sig_type=std_logic lab=k1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 -110 0 0 {name=MS2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -20 0 0 {name=MC2 l=0.13u w=2.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -20 0 0 {name=MC2 l=0.13u w=2.095u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -110 2 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 1080 -20 2 0 {name=l7 lab=vdd}
 C {devices/lab_wire.sym} 960 -50 0 0 {name=p19 sig_type=std_logic lab=k2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -110 0 0 {name=MS3 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -20 0 0 {name=MC3 l=0.13u w=4.945u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -20 0 0 {name=MC3 l=0.13u w=4.27u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -110 2 0 {name=l8 lab=vss}
 C {devices/lab_pin.sym} 1340 -20 2 0 {name=l9 lab=vdd}
 C {devices/lab_wire.sym} 1220 -50 0 0 {name=p20 sig_type=std_logic lab=k3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -110 0 0 {name=MS4 l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -20 0 0 {name=MC4 l=0.13u w=9.85u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -20 0 0 {name=MC4 l=0.13u w=8.41u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -110 2 0 {name=l10 lab=vss}
 C {devices/lab_pin.sym} 1600 -20 2 0 {name=l11 lab=vdd}
 C {devices/lab_wire.sym} 1480 -50 0 0 {name=p21 sig_type=std_logic lab=k4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -110 0 0 {name=MS5 l=0.13u w=9.9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -20 0 0 {name=MC5 l=0.13u w=20.4u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -110 0 0 {name=MS5 l=0.13u w=9.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -20 0 0 {name=MC5 l=0.13u w=17.75u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -110 2 0 {name=l12 lab=vss}
 C {devices/lab_pin.sym} 1860 -20 2 0 {name=l13 lab=vdd}
 C {devices/lab_wire.sym} 1740 -50 0 0 {name=p22 sig_type=std_logic lab=k5}
 C {devices/lab_pin.sym} 2000 -400 0 0 {name=l14 lab=vdd}
 C {devices/lab_pin.sym} 2000 300 0 0 {name=l15 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -250 0 0 {name=MP6 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 150 0 0 {name=MN6 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -250 0 0 {name=MP8 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 150 0 0 {name=MN8 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -250 0 0 {name=MP12 l=0.13u w=7.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 150 0 0 {name=MN12 l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -250 0 0 {name=MP6 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 150 0 0 {name=MN6 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -250 0 0 {name=MP8 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 150 0 0 {name=MN8 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -250 0 0 {name=MP12 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 150 0 0 {name=MN12 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3000 -50 0 0 {name=l16 lab=ct}
 C {devices/lab_pin.sym} 3200 -50 2 0 {name=l17 lab=cb}
 C {devices/lab_pin.sym} 2000 500 0 0 {name=l18 lab=vdd}
 C {devices/lab_pin.sym} 2000 1200 0 0 {name=l19 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 850 0 0 {name=MN7 l=0.13u w=2.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 850 0 0 {name=MN7 l=0.13u w=1.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2060 850 0 0 {name=l20 lab=vdd}
 C {devices/lab_pin.sym} 2190 850 2 0 {name=l21 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2340 850 2 1 {name=MP7 l=0.13u w=4.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 850 2 1 {name=MP7 l=0.13u w=2.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2290 850 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 2430 850 2 0 {name=l23 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 650 0 0 {name=MP9 l=0.13u w=11.75u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1050 0 0 {name=MN9 l=0.13u w=6.15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 650 0 0 {name=MP13 l=0.13u w=7.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 1050 0 0 {name=MN13 l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 650 0 0 {name=MP9 l=0.13u w=5.85u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1050 0 0 {name=MN9 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 650 0 0 {name=MP13 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 1050 0 0 {name=MN13 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3000 850 0 0 {name=l24 lab=cb}
 C {devices/lab_pin.sym} 3200 850 2 0 {name=l25 lab=ct}
 T {trim driver: NAND2 (c, en) onto x} -200 -480 0 0 0.3 0.3 {}
@@ -230,27 +234,32 @@ stack keeps the driver's R} 100 110 0 0 0.2 0.2 {}
 T {trim bank on x: bit i = one switch MSi (0.3 um x 2^i) and one PMOS gate cap MCi to vdd (about 0.63 um x 2^i),
 folded in fingers of at most 5 um; t_i = 1 switches the cap in; rising c pulls x down through MN4: that edge is
 the trimmed one, code 0 = least delay; the PMOS cap inverts only below vdd - |Vtp|: less C at ss than at ff;
-MC0..MC5 0.645 / 1.255 / 2.42 / 4.945 / 9.85 / 20.4 um: each bit's width from its measured weight (bit 0 light,
-bit 2's one 2.4 um finger heavy a um); the unit sets 1.3 ps steps at ss_hot against 36 ps of range at ff_cold} 440 -560 0 0 0.2 0.2 {}
+MC0..MC5 0.555 / 1.085 / 2.095 / 4.27 / 8.41 / 17.75 um: each bit's width refitted to its weight with the split at its
+first sizes; the unit sets <= 1.3 ps steps at ss_hot against 36 ps of range at ff_cold} 440 -560 0 0 0.2 0.2 {}
 T {matched split (F5): cb = two inverters, ct = pass gate + inverter, same stage count} 2000 -480 0 0 0.3 0.3 {}
-T {MN6 2.5 / MP6 5 um:
+T {MN6 1.5 / MP6 3 um:
 complement stage 1;
 with the pass gate a
 fixed load on x} 2200 -210 0 0 0.2 0.2 {}
-T {MN8 6 / MP8 12 um: complement output;
-loads: one rail and one middle gate in
-each mux output stack (16 + 5.5 um,
-twice), the aligners, and wire} 2700 -210 0 0 0.2 0.2 {}
-T {aligners: MN12, MN13 3.6 um, MP12, MP13 7.2 um
-(0.6 of the drivers) pull the ct and cb crossings
-together: they hold the split skew within 1.5 ps
-over the data and corners (0.2 of the drivers: 5 ps)} 3000 -560 0 0 0.2 0.2 {}
-T {MN7 2.3 / MP7 4.6 um pass gate: delay matched to
-MN6 / MP6 (2.0/4.0 um left ct 2.6 ps late at ss_hot)} 2000 560 0 0 0.2 0.2 {}
-T {MN9 6.15 / MP9 11.75 um: true output,
+T {MN8 3 / MP8 6 um: complement output;
+loads: gates only, one NAND2 and one
+NOR2 window decoder in mux4, the
+aligners, and wire} 2700 -210 0 0 0.2 0.2 {}
+T {aligners: MN12, MN13 0.6 um, MP12, MP13 1.2 um
+(0.2 of the drivers) pull the ct and cb crossings
+together; ct and cb drive gates only, so no
+data-dependent kick reaches them} 3000 -560 0 0 0.2 0.2 {}
+T {MN7 1.15 / MP7 2.3 um pass gate: delay matched to
+MN6 / MP6} 2000 560 0 0 0.2 0.2 {}
+T {MN9 3.2 / MP9 5.85 um: true output,
 MN8 / MP8's load; N/P ratio sets the
 rise edges against the fall edges} 2700 690 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 260 -180 0 0 {name=p13 sig_type=std_logic lab=x}
 C {devices/lab_wire.sym} 20 -20 0 0 {name=p14 sig_type=std_logic lab=ne}
 C {devices/lab_wire.sym} 2560 -50 0 0 {name=p15 sig_type=std_logic lab=tm}
 C {devices/lab_wire.sym} 2560 760 0 0 {name=p16 sig_type=std_logic lab=cm}
+C {devices/capa.sym} 2740 60 0 0 {name=C2 m=1 value=18f}
+C {devices/capa.sym} 2740 960 0 0 {name=C1 m=1 value=18f}
+T {C2, C1 18 fF: wire estimate from the last
+extraction (16.5 to 19.7 fF on ct, cb),
+for schematic runs; the extraction replaces it} 2790 100 0 0 0.2 0.2 {}
