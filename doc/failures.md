@@ -549,3 +549,44 @@ of each block's section.
   pform (a 2/4 um NAND2) adds about half a slice input. Fix: one of predrv's 16 output fingers
   (8/4 um) and 15 dummy fingers: 0.19 / 0.52 / 0.18 ps from predrv over the 16 codes at tt /
   ss_hot / ff_cold (scratch bench with the real pform, 2026-12-21).
+
+## Pulse-shrinking line (psdl, pform)
+- **Fine stages shrank 3.7 ps at tt, not 2.** The stage node carries about 11 fF (next stage's
+  gates, drains, the latch's set device), not the 3.5 fF first assumed, and the shrink grew
+  2.5 times from rppd 0.5 x 0.5 u to 0.5 x 0.7 u. Fix: rppd 1 x 0.75 u (about 0.26 kohm).
+- **Stages A and B alternated 4.1 and -0.4 ps.** With 1 u NMOS and 2 u PMOS the falling path was
+  2.3 ps slower than the rising one in the stage's own context, added to A and taken from B.
+  Fix: NMOS 1.27 u; A and B within 0.3 ps at tt and ss_hot, 0.5 ps at ff_cold.
+- **The first and last units of each line differed.** The first coarse unit, driven by the
+  NOR2's fast edge, lost 23 ps against 38; the last, unloaded, 32; the first fine stage -2.3 ps.
+  Fix: a lead-in coarse unit (xcp), a dummy unit on c[31] (xcd) and a lead-in fine pair (xfp).
+- **A pass-gate tap tree loaded the chain by the tap code** (the even or odd taps' gates on,
+  0.4 ps a unit), and with inverter buffers on the taps it lost 46 ps in the buffer and killed
+  110 ps pulses. Fix: NAND2-NAND2 muxes, data on the grounded device of each stack, the output
+  pull-down as two mirrored stacks, so a and b paths match and inputs see gate loads only.
+- **Two-stage coarse units turned pulses under about 110 ps into runts** (time constant about
+  29 ps at each rppd node). Fix, first pass: four inverters a unit, rppd 0.5 x 2.4 u each (45 ps
+  a tap at tt). Still open: pulses under about 150 ps at the selected tap lose 5 to 15 ps more
+  than wide ones in the last units, so the count against width bends at the low end.
+- **pform widened one-hot pulses by 42 ps and narrowed one-cold ones as much.** Its NAND2's 2 u
+  PMOS against 4 u series NMOS and a 6 u / 3 u output stage both delayed the falling output edge.
+  Fix: PMOS 3.2 u, output NMOS 3.8 u: pa widths of the two polarities within 1 ps at tt.
+- **Bench cost.** About 1450 devices are evaluated at every time step; 15 s a simulated ns
+  without KLU, 9 with it on a quiet machine, 17 to 19 under load. A count needs its pulse to die
+  in the line before the next clear, so each sweep point costs a fine-line traversal. Fix, first
+  pass: one wide pulse a polarity reads every tap and stage width; ten sweep points, clear and
+  read times from that run's delays.
+- **Control-language traps.** `gt` is an operator and `i`, `j` are not free vector names:
+  expressions with them failed and left the counts at 0. Fix: names g0l, g0t, ip, jp.
+- **trim_range gave no value on the extracted mux4** (signoff run signoff/mux4.toml,
+  2026-12-21 05:32): 64 transients a corner, three corners at once on a shared machine, stood
+  at code 42 of 64 when signoff's 30-minute time-out struck. Cause: the bench's length on the
+  extracted netlist (474 fF of wiring over about 700 capacitors), not a failed measure. Fix:
+  `minutes = 90` on mux4.toml's trim bench.
+- **rep_dcd_track 12.5 / 18.7 / 7.8 ps at tt / ss_hot / ff_cold against 2** (redges.sp in plain
+  ngspice on the schematics, 2026-12-21; predrv_rep's own share 0.29 / 0.69 / 0.08 ps). Cause: the
+  pulse former's rise/fall difference; its first draft (2 um NAND2 pull-ups) read 42 ps the
+  other way. Fix: open, in pform.
+- **redges under signoff: unknown subckt psdl_sel.** A deck gets only the netlists of the cells
+  it names; psdl_sel rides inside psdl.spice. Open: psdl's input mux as a listed cell, or the
+  whole psdl in the deck (about twice the cost).
