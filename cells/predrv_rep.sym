@@ -11,8 +11,8 @@ L 4 -80 -80 80 -80 {}
 L 4 -80 80 80 80 {}
 L 4 -80 -80 -80 80 {}
 L 4 80 -80 80 80 {}
-T {@symname} -40 -105 0 0 0.2 0.2 {}
-T {@name} 10 85 0 0 0.2 0.2 {}
+T {@symname} -78 -100 0 0 0.2 0.2 {}
+T {@name} 20 90 0 0 0.2 0.2 {}
 L 7 -100 -50 -80 -50 {}
 B 5 -102.5 -52.5 -97.5 -47.5 {name=din dir=in}
 T {din} -75 -57 0 0 0.15 0.15 {}
