@@ -3,14 +3,16 @@
 * into pform (replica A) and psdl's pa; replica B's pform idles at the background level; sel = 0,
 * en = 1; each therm output loads the logic's synchroniser input (2 fF). P = 0: one-hot (1-in-0)
 * pulses, pol 0; P = 1: one-cold (0-in-1) pulses, pol 1. Widths at 50 % of vdd.
-* Run 1 a polarity, tap 0: one 2.2 ns pulse (ww, also in the control section); widths at pa, at every coarse tap c[K] and at every
-* fine node give psdl_tap_pP_K_ps = width(pa) - width(c[K]) + tree loss (width(c[0]) -
-* width(f[0]), the same five levels for every tap) and psdl_stage_pP_N_ps (stage N's shrink).
-* Run 2, at tap psdl_ref_tap (at pol 0, the tap whose run-1 losses would put 500 ps at count 28;
-* narrow pulses lose more in the last coarse units and the tree, so the sweep lands lower): ten
-* pulses 495 to 504 ps at the source, each cleared before it and its latches read before the next
-* clear (times from run 1's delays): psdl_width_pP_I_ps (at pa), psdl_count_pP_I, and the direct
-* loss at that tap against run 1's (psdl_tap_check_pP_ps).
+* Run 1 a polarity, tap 0: one 2.2 ns pulse (ww, also in the control section); widths at pa, at
+* every coarse tap c[K] and at every fine node give psdl_tap_pP_K_ps = width(pa) - width(c[K])
+* + tree loss (width(c[0]) - width(f[0]); the tree's paths are alike for every tap) and
+* psdl_stage_pP_N_ps (stage N's shrink, of a pulse far wider than the line's span).
+* Run 2, at tap psdl_ref_tap (at pol 0, the tap that would put 500 ps at mid-scale by run 1's
+* losses): ten pulses 1 ps apart whose widths run 1's losses would put at count ctgt + wallow ps
+* (narrow pulses lose more in the last coarse units), each cleared before it reaches f[0] and
+* read before the next clear (times from run 1's delays): psdl_width_pP_I_ps (at pa),
+* psdl_count_pP_I, psdl_dead_width_pP_ps (width at f[0] that ends at count 0, from the sweep),
+* psdl_tap_check_pP_ps (the sweep's direct loss at that tap less run 1's).
 * Rows: psdl_stage_max_ps, psdl_stage_min_ps, psdl_span_ps (sum of the 64 shrinks, worse
 * polarity), psdl_tap_min_ps and psdl_tap_max_ps (steps between adjacent taps),
 * psdl_span_margin_ps (span - 60 - largest tap step), psdl_monotonic (1 = counts never fall as
@@ -103,12 +105,18 @@ let miss = 0
 let bubb = 0
 let midok = 1
 let tref = 0
+* vectors read after run 2 are made here, before any run, so that they outlive the run-1 plot
+let tl = vector(32)
+let sc = vector(65)
+let st = vector(64)
+let pd = 0
+let tcl = 0
 while np < 2
   alterparam pol = $&np
   alterparam sweep = 0
   alterparam tap = 0
   reset
-  tran $tst 6.4n
+  tran $tst 9.5n
   meas tran vs avg v(vdd) from=0 to=100p
   let half = vs/2
   let tsrc = 0.3n + 15p
@@ -254,21 +262,21 @@ while np < 2
   let cnt = vector(10)
   let wsw = vector(10)
   let ldir = 0
-  let i = 0
-  while i < 10
-    let j = i + 1
+  let ip = 0
+  while ip < 10
+    let jp = ip + 1
     if np = 0
-      meas tran sl when v(pa)=$&half rise=$&j
-      meas tran stl when v(pa)=$&half fall=$&j
+      meas tran sl when v(pa)=$&half rise=$&jp
+      meas tran stl when v(pa)=$&half fall=$&jp
     else
-      meas tran sl when v(pa)=$&half fall=$&j
-      meas tran stl when v(pa)=$&half rise=$&j
+      meas tran sl when v(pa)=$&half fall=$&jp
+      meas tran stl when v(pa)=$&half rise=$&jp
     end
-    meas tran g0l when v(xdut.f[0])=$&half rise=$&j
-    meas tran g0t when v(xdut.f[0])=$&half fall=$&j
-    let wsw[i] = (stl - sl)*1e12
+    meas tran g0l when v(xdut.f[0])=$&half rise=$&jp
+    meas tran g0t when v(xdut.f[0])=$&half fall=$&jp
+    let wsw[ip] = (stl - sl)*1e12
     let ldir = ldir + (stl - sl - g0t + g0l)*1e12/10
-    let trd = 0.3n + (i+1)*pd + tcl - 15p
+    let trd = 0.3n + (ip+1)*pd + tcl - 15p
     let c = 0
     let prev = 1
     let k = 0
@@ -285,16 +293,16 @@ while np < 2
       let c = c + b
       let k = k + 1
     end
-    let cnt[i] = c
-    let val = wsw[i]
-    echo "psdl_width_p{$&np}_{$&i}_ps = $&val"
-    echo "psdl_count_p{$&np}_{$&i} = $&c"
-    if i > 0
-      if cnt[i] < cnt[i-1]
+    let cnt[ip] = c
+    let val = wsw[ip]
+    echo "psdl_width_p{$&np}_{$&ip}_ps = $&val"
+    echo "psdl_count_p{$&np}_{$&ip} = $&c"
+    if ip > 0
+      if cnt[ip] < cnt[ip-1]
         let mono = 0
       end
     end
-    let i = i + 1
+    let ip = ip + 1
   end
   * missing counts between the least and the largest count of the sweep
   let cmin = vecmin(cnt)
@@ -302,12 +310,12 @@ while np < 2
   let c = cmin
   while c <= cmax
     let seen = 0
-    let i = 0
-    while i < 10
-      if cnt[i] = c
+    let ip = 0
+    while ip < 10
+      if cnt[ip] = c
         let seen = 1
       end
-      let i = i + 1
+      let ip = ip + 1
     end
     if seen = 0
       let miss = miss + 1
@@ -319,16 +327,16 @@ while np < 2
   * dead width at the fine line's input, from the sweep (pulses that lived 1..63 stages)
   let wd = 0
   let nd = 0
-  let i = 0
-  while i < 10
-    let c = cnt[i]
+  let ip = 0
+  while ip < 10
+    let c = cnt[ip]
     if c > 0
       if c < 64
-        let wd = wd + wsw[i] - tl[tref] - sc[c] - st[c]/2
+        let wd = wd + wsw[ip] - tl[tref] - sc[c] - st[c]/2
         let nd = nd + 1
       end
     end
-    let i = i + 1
+    let ip = ip + 1
   end
   if nd > 0
     let wd = wd/nd
