@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-# The lane's command benches: zq, ffe, latency, lane, model, model_check.
+# The lane's command benches: zq, ffe, latency, lane, qec, model, model_check
+# (and qec_sweep, outside CI: make qec-sweep).
 #   signoff: command = "python3 benches/gigdq.py BENCH" (SIGNOFF_* from signoff)
 #   by hand: python3 benches/gigdq.py BENCH --corner tt   (build/gigdq/BENCH/CORNER, xschem netlists)
 # Order inside a run (architecture, lane bench as a command bench; F12):
@@ -87,6 +88,8 @@ class Corner:
             f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
             for o in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
                 f.write(f"osdi {NG}/osdi/{o}.osdi\n")
+        if not os.path.exists(os.path.join(ROOT, "benches", deck)):
+            raise BenchError(f"benches/{deck} does not exist")
         text = open(os.path.join(ROOT, "benches", deck)).read().replace("$ROOT", ROOT)
         title, _, body = text.partition("\n")
         over = "".join(f".param {k}={v}\n" for k, v in (params or {}).items())
@@ -214,18 +217,69 @@ def measure_edges(c, zq):
     c.record["trim"] = {"delay_ps": curve,
                         "source": f"bit weights {', '.join(f'{x:.3f}' for x in w)} ps scaled by "
                                   f"{scale:.4f} to code 63's {figs['trim_bit_c63']:.3f} ps"}
+    # main and replica edges from one deck (benches/redges.sp: the main path as benches/edges.sp
+    # has it, with both replicas on the same phases)
+    need_cells(c, ("predrv_rep", "pform", "psdl"), "the replica path and the psdl")
     p = {"zq_pu": zq["zq_pu"], "zq_pd": zq["zq_pd"], "dly": RESET["dly"]}
-    need = [f"{e}_{k}_d{d}" for e in ("rise", "fall") for k in range(4) for d in range(16)]
-    figs, _ = c.deck("edges.sp", p, need=need)
-    main = {"rise_ps": [[figs[f"rise_{k}_d{d}"] for d in range(16)] for k in range(4)],
+    figs, run = c.deck("redges.sp", p, need=EDGE_FIGS + ["main_" + n for n in EDGE_FIGS])
+    where = os.path.relpath(run, ROOT)
+    main = edges_of({n: figs["main_" + n] for n in EDGE_FIGS})
+    main["source"] = f"benches/redges.sp in {where}: c'_K to dmain (main predrv into sst_drv)"
+    c.record["edges"] = {"main": main, "replica": edges_of(figs),
+                         "replica_source": f"benches/redges.sp in {where}: c'_K to the pulse "
+                                           f"former's output (psdl input) through replica A, "
+                                           f"every dcd code"}
+    for k in ("rep_dcd_track_ps", "rep_ab_mismatch_ps"):
+        if k in figs:
+            c.say(f"replica path: {k} {figs[k]:.3f}")
+    measure_psdl(c)
+
+
+def need_cells(c, names, what):
+    have = set(re.findall(r"^\.subckt\s+(\S+)", c.cells, re.M | re.I))
+    missing = [n for n in names if n not in have]
+    if missing:
+        raise BenchError(f"{what} need the cells {', '.join(missing)}, not in this bench's "
+                         f"netlist ({c.netlist}): list them in the bench's cell")
+
+
+EDGE_FIGS = [f"{e}_{k}_d{d}" for e in ("rise", "fall") for k in range(4) for d in range(16)]
+
+
+def edges_of(figs):
+    return {"rise_ps": [[figs[f"rise_{k}_d{d}"] for d in range(16)] for k in range(4)],
             "fall_ps": [[figs[f"fall_{k}_d{d}"] for d in range(16)] for k in range(4)]}
-    c.record["edges"] = {"main": main, "replica": main,
-                         "replica_source": "the main path's edges: the replicas are not built "
-                                           "yet (mux4 and predrv copies come with the layout)"}
-    c.record["psdl"] = {"stage_ps": 2.25, "tap_ps": 35.0,
-                        "source": "architecture figures (psdl not built yet)"}
-    c.say("psdl not built yet: the model's count uses the architecture's stage delay 2.25 ps "
-          "and coarse tap 35 ps")
+
+
+def measure_psdl(c):
+    """The psdl as benches/psdl.sp measures it, both polarities (P = 0 one-hot, pol 0; P = 1
+    one-cold, pol 1): per-tap loss, per-stage shrink and the count sweep at psdl_ref_tap."""
+    need = ["psdl_ref_tap"] + [f"psdl_tap_p{p}_{k}_ps" for p in (0, 1) for k in range(32)] \
+        + [f"psdl_stage_p{p}_{n}_ps" for p in (0, 1) for n in range(64)]
+    figs, run = c.deck("psdl.sp", need=need)
+    rec = {"ref_tap": int(round(figs["psdl_ref_tap"])),
+           "source": f"benches/psdl.sp in {os.path.relpath(run, ROOT)}: per-tap loss, per-stage "
+                     f"shrink and the count sweep at tap {int(round(figs['psdl_ref_tap']))}"}
+    for p in (0, 1):
+        n_sweep = 0
+        while f"psdl_width_p{p}_{n_sweep}_ps" in figs and f"psdl_count_p{p}_{n_sweep}" in figs:
+            n_sweep += 1
+        if n_sweep < 2:
+            raise BenchError(f"psdl.sp at {c.name} printed no count sweep for P = {p}")
+        rec[f"p{p}"] = {"tap_loss_ps": [figs[f"psdl_tap_p{p}_{k}_ps"] for k in range(32)],
+                        "stage_ps": [figs[f"psdl_stage_p{p}_{n}_ps"] for n in range(64)],
+                        "sweep_width_ps": [figs[f"psdl_width_p{p}_{i}_ps"] for i in range(n_sweep)],
+                        "sweep_count": [int(round(figs[f"psdl_count_p{p}_{i}"]))
+                                        for i in range(n_sweep)]}
+    c.record["psdl"] = rec
+    rows = ("psdl_stage_max_ps", "psdl_stage_min_ps", "psdl_span_ps", "psdl_tap_min_ps",
+            "psdl_span_margin_ps", "psdl_monotonic", "psdl_missing")
+    c.say("psdl bench: " + ", ".join(f"{k} {figs[k]:g}" for k in rows if k in figs))
+    from model import gigdq_model as gm
+    try:
+        c.say(gm.psdl_note(gm.Corner.load(c.record, need=("qec",))))
+    except gm.ModelInputError as e:
+        raise BenchError(f"the psdl figures do not make a model: {e}") from None
 
 
 def train_all(c, pulses=True, qec=True):
@@ -239,7 +293,7 @@ def train_all(c, pulses=True, qec=True):
         c.say(f"the model's pattern eye picks ffe {out['ffe']}")
     if qec:
         measure_edges(c, zq)
-        codes = train(c, ("qec", "dcd"), regs={"ffe": out["ffe"]})
+        codes = train(c, ("qec", "dcd"), regs={"ffe": out["ffe"], **zq})
         for k in ("t0", "t1", "t2", "t3", "dcd", "dly", "ffe"):
             out[k] = int(codes[k])
         print(f"qec_fail = {int(codes.get('qec_fail', 0))}")
@@ -294,6 +348,188 @@ def bench_latency(c):
     print(f"latency_rise_ns = {out[0]:.4f}")
     print(f"latency_fall_ns = {out[1]:.4f}")
     print(f"latency_ns = {max(out):.4f}")
+
+
+# ---- the qec bench: QEC and DCD trained on the model with a skewed phase, then the UI spread
+# on transistors at the codes found (benches/qec_spread.sp; architecture, measurement
+# definitions: UI spread)
+QEC_SKEW = (0.0, 30.0, 0.0, 0.0)       # 30 ps on c1, the measurement definition's
+SEGMENTS = {  # benches/qec_spread.sp: name, start (ps), W0..W3 bits
+    "P": (0.0, (1, 0, 0, 0)), "A": (6000.0, (1, 0, 1, 0)), "B": (24000.0, (0, 1, 0, 1)),
+    "C": (42000.0, (1, 0, 1, 0)), "D": (60000.0, (1, 0, 1, 0)), "E": (78000.0, (0, 1, 0, 1))}
+SEG_PS, SETTLE_PS, PERIOD_PS, UI = 18000.0, 1500.0, 2000.0, 500.0
+
+
+def spread_segments(run, vdd):
+    """UI widths of each segment of qec_spread.dat: UI_k = mean interval from the pad's
+    mid-level crossing that opens W_k to the one that opens W_k+1, over the segment's last 8
+    periods. Segment P (1000) labels the windows: its W0 crossing's delay after c'_0's rise."""
+    d = np.loadtxt(os.path.join(run, "qec_spread.dat"), skiprows=1)
+    t, pad, cd0, dmain = d[:, 0] * 1e12, d[:, 1], d[:, 2], d[:, 3]
+    r0 = crossings(t, cd0 - vdd / 2, True)
+    if len(r0) < 40:
+        raise BenchError(f"qec_spread: {len(r0)} rises of c'_0, fewer than the run holds")
+
+    def window(t0, t1):
+        m = (t >= t0) & (t < t1)
+        lo, hi = np.percentile(pad[m], 2), np.percentile(pad[m], 98)
+        mid = 0.5 * (lo + hi)
+        up = crossings(t[m], pad[m] - mid, True)
+        dn = crossings(t[m], pad[m] - mid, False)
+        return lo, hi, mid, up, dn, float(np.mean(pad[m] > mid))
+
+    lo, hi, mid, up, dn, frac = window(SETTLE_PS, 6000.0)
+    invert = frac > 0.5          # 1000 high a quarter of the time unless the path inverts
+    open0 = dn if invert else up
+    if not len(open0):
+        raise BenchError("qec_spread: no W0 crossing in the labelling segment")
+    lag = [x - r0[r0 < x][-1] for x in open0 if (r0 < x).any()]
+    d0 = float(np.mean(lag))
+    ref = r0[r0 > SETTLE_PS][0]
+    out = {"d0_ps": d0, "invert": invert}
+    for name, (start, bits) in SEGMENTS.items():
+        if name == "P":
+            continue
+        lo, hi, mid, up, dn, _ = window(start + SETTLE_PS, start + SEG_PS)
+        ev = sorted([(x, 1) for x in up] + [(x, 0) for x in dn])
+        lab = [(x, int(round(((x - ref - d0) % PERIOD_PS) / UI)) % 4, r) for x, r in ev]
+        for x, k, r in lab:
+            want = bits[k] ^ bits[(k - 1) % 4]
+            rising = bool(bits[k]) != invert
+            if not want or r != int(rising):
+                raise BenchError(f"qec_spread: segment {name}: a {'rise' if r else 'fall'} at "
+                                 f"{x:.1f} ps labelled W{k}, not the pattern's")
+        samples = {k: [] for k in range(4)}
+        for (x, k, _), (y, k2, _) in zip(lab, lab[1:]):
+            if k2 != (k + 1) % 4:
+                raise BenchError(f"qec_spread: segment {name}: W{k} at {x:.1f} ps followed by "
+                                 f"W{k2}")
+            samples[k].append(y - x)
+        if any(len(v) < 8 for v in samples.values()):
+            raise BenchError(f"qec_spread: segment {name}: fewer than 8 periods of each UI "
+                             f"({[len(v) for v in samples.values()]})")
+        ui = [float(np.mean(samples[k])) for k in range(4)]
+        # the driver's own part: dmain's 50 % crossing to the pad's mid-level crossing, rising
+        # and falling data (dmain follows the data)
+        m = (t >= start + SETTLE_PS - 1000.0) & (t < start + SEG_PS)
+        lag = {}
+        for rising in (True, False):
+            src = crossings(t[m], dmain[m] - vdd / 2, rising)
+            dst = [x for x, r in ev if r == int(rising != invert)]
+            lag[rising] = float(np.mean([x - src[src < x][-1] for x in dst
+                                         if (src < x).any()]))
+        out[name] = {"ui": ui, "spread": max(ui) - min(ui), "drv_rise_ps": lag[True],
+                     "drv_fall_ps": lag[False],
+                     "dcd": 0.5 * (ui[0] + ui[2]) - 0.5 * (ui[1] + ui[3]),
+                     "levels": (lo, hi), "n": min(len(v) for v in samples.values())}
+    return out
+
+
+def qec_train(c, skew):
+    """Steps 1 to 3 and 5 for the qec bench: ZQ, then the blocks the model's QEC needs (trim
+    bits, main and replica edges, psdl), then QEC and DCD in Icarus with `skew` on the phases."""
+    zq, _ = zq_codes(c)
+    measure_edges(c, zq)
+    return zq
+
+
+def qec_case(c, zq, skew, tag="qec_spread"):
+    """QEC and DCD on the model with `skew`, then the transistor deck at the codes found."""
+    codes = train(c, ("qec", "dcd"), regs=dict(zq), skew_ps=skew)
+    fail = int(codes.get("qec_fail", 0))
+    c.say(f"QEC and DCD with skew {list(skew)} ps on c0..c3: cause {codes.get('cause')}, "
+          f"{codes.get('passes')} passes")
+    p = {"zq_pu": zq["zq_pu"], "zq_pd": zq["zq_pd"], "dly": RESET["dly"], "dcd": codes["dcd"]}
+    for k in range(4):
+        p[f"t{k}"] = int(codes[f"t{k}"])
+        p[f"sk{k}"] = float(skew[k])
+    _, run = c.deck("qec_spread.sp", p, tag=tag, need=["qec_spread_done"])
+    seg = spread_segments(run, c.vdd)
+    from model import gigdq_model as gm
+    mc = gm.Corner.load(c.save(), need=("qec",))
+    trims = [p[f"t{k}"] for k in range(4)]
+    model = gm.ui_widths_1010_ps(mc, trims, codes["dcd"], skew)
+    return codes, fail, seg, model
+
+
+def print_spread(c, codes, fail, seg, model):
+    print(f"qec_fail = {fail}")
+    c.say(f"pad levels {seg['D']['levels'][0]:.3f} / {seg['D']['levels'][1]:.3f} V, W0 crossing "
+          f"{seg['d0_ps']:.1f} ps after c'_0 ({'inverting' if seg['invert'] else 'non-inverting'}"
+          f" path), {seg['D']['n']} periods a UI")
+    for name, what in (("A", "untrained 1010 (trims 0, dcd 8)"),
+                       ("B", "untrained 0101 (trims 0, dcd 8)"),
+                       ("C", "1010, trims trained, dcd 8"), ("D", "1010, trained"),
+                       ("E", "0101, trained")):
+        g = seg[name]
+        c.say(f"{what}: UIs " + " ".join(f"{x:.2f}" for x in g["ui"])
+              + f" ps, spread {g['spread']:.2f} ps, even minus odd {g['dcd']:+.2f} ps; dmain to "
+              f"pad {g['drv_rise_ps']:.2f} ps rising, {g['drv_fall_ps']:.2f} ps falling")
+    for k in range(4):
+        print(f"ui_{k}_ps = {seg['D']['ui'][k]:.3f}")
+    for k in range(4):
+        print(f"ui_0101_{k}_ps = {seg['E']['ui'][k]:.3f}")
+    print(f"ui_spread_untrained_1010_ps = {seg['A']['spread']:.3f}")
+    print(f"ui_spread_untrained_0101_ps = {seg['B']['spread']:.3f}")
+    print(f"ui_spread_untrained_ps = {max(seg['A']['spread'], seg['B']['spread']):.3f}")
+    # F5 / F9: the 1010 spread's DCD part (mean of even UIs minus odd UIs), trims trained,
+    # before the dcd code (dcd 8) and after it
+    print(f"ui_dcd_1010_untrained_ps = {seg['A']['dcd']:.3f}")
+    print(f"ui_dcd_1010_before_ps = {seg['C']['dcd']:.3f}")
+    print(f"ui_dcd_1010_after_ps = {seg['D']['dcd']:.3f}")
+    print(f"ui_spread_trims_dcd8_ps = {seg['C']['spread']:.3f}")
+    # outside the replica path (F9): the driver's rise/fall difference from dmain to the pad
+    print(f"drv_dcd_1010_ps = {seg['D']['drv_fall_ps'] - seg['D']['drv_rise_ps']:.3f}")
+    print(f"ui_spread_1010_ps = {seg['D']['spread']:.3f}")
+    print(f"ui_spread_0101_ps = {seg['E']['spread']:.3f}")
+    print(f"ui_spread_ps = {max(seg['D']['spread'], seg['E']['spread']):.3f}")
+    c.say("the model's 1010 UIs at the same codes (main path edges): "
+          + " ".join(f"{x:.2f}" for x in model) + f" ps, spread {max(model) - min(model):.2f} ps")
+    print(f"model_ui_spread_1010_ps = {max(model) - min(model):.3f}")
+
+
+def bench_qec(c):
+    zq = qec_train(c, QEC_SKEW)
+    codes, fail, seg, model = qec_case(c, zq, QEC_SKEW)
+    print_spread(c, codes, fail, seg, model)
+
+
+def bench_qec_sweep(c):
+    """Outside CI (make qec-sweep): the other phases and both signs, 30 ps each, at one corner;
+    the blocks measured once, then training and the transistor deck for each case."""
+    zq = qec_train(c, QEC_SKEW)
+    rows = []
+    for phase in range(4):
+        for sign in (+1, -1):
+            if (phase, sign) == (1, +1):
+                continue                           # the qec bench's own case
+            skew = [0.0] * 4
+            skew[phase] = 30.0 * sign
+            tag = f"qec_spread_c{phase}{'p' if sign > 0 else 'm'}"
+            try:
+                codes, fail, seg, model = qec_case(c, zq, skew, tag)
+            except (BenchError, RuntimeError) as e:
+                c.say(f"c{phase} {30 * sign:+d} ps: {e}")
+                rows.append({"phase": phase, "skew_ps": 30 * sign, "error": str(e)})
+                continue
+            row = {"phase": phase, "skew_ps": 30 * sign, "qec_fail": fail,
+                   "codes": {k: int(codes[k]) for k in ("t0", "t1", "t2", "t3", "dcd", "tap")},
+                   "cause": codes.get("cause"),
+                   "untrained_ps": max(seg["A"]["spread"], seg["B"]["spread"]),
+                   "spread_1010_ps": seg["D"]["spread"], "spread_0101_ps": seg["E"]["spread"],
+                   "spread_ps": max(seg["D"]["spread"], seg["E"]["spread"]),
+                   "dcd_before_ps": seg["C"]["dcd"], "dcd_after_ps": seg["D"]["dcd"],
+                   "ui_1010_ps": seg["D"]["ui"], "ui_0101_ps": seg["E"]["ui"],
+                   "model_spread_1010_ps": max(model) - min(model),
+                   "run": c.record["runs"].get(tag), "cpu_s": c.cpu.get(tag)}
+            rows.append(row)
+            c.say(f"c{phase} {30 * sign:+d} ps: codes {row['codes']}, qec_fail {fail}, spread "
+                  f"{row['spread_ps']:.2f} ps (1010 {row['spread_1010_ps']:.2f}, 0101 "
+                  f"{row['spread_0101_ps']:.2f}), untrained {row['untrained_ps']:.2f}")
+    with open(os.path.join(c.dir, "sweep.json"), "w") as f:
+        json.dump({"corner": c.name, "zq": zq, "rows": rows, "cpu_s": c.cpu}, f, indent=1)
+    print(f"sweep_cases = {len(rows)}")
+    print(f"sweep_errors = {sum(1 for r in rows if 'error' in r)}")
 
 
 def crossings(t, s, rising, after=-1e99):
@@ -363,20 +599,62 @@ def bench_model_check(c):
 
 
 def bench_record(c):
-    """Steps 1 to 3 alone: the corner's measurement record, for the logic's tests
-    (tests/logic/records, written by tests/logic/make_records.py)."""
+    """Steps 1 and 3 without the pulses: the corner's measurement record of the blocks the
+    logic's training reads, for the logic's tests (tests/logic/records, written by
+    tests/logic/make_records.py)."""
     zq, _ = zq_codes(c)
-    measure_pulses(c, zq)
     measure_edges(c, zq)
     print("record = 1")
 
 
 BENCHES = {"record": bench_record, "zq": bench_zq, "ffe": bench_ffe, "latency": bench_latency,
-           "lane": bench_lane,
+           "lane": bench_lane, "qec": bench_qec, "qec_sweep": bench_qec_sweep,
            "model": bench_model, "model_check": bench_model_check}
 
 
+def sweep_table(out):
+    """make qec-sweep's summary: every case of build/gigdq/qec_sweep/CORNER/sweep.json as one
+    table (markdown) in `out`."""
+    rows = []
+    for corner in CORNERS:
+        path = os.path.join(ROOT, "build", "gigdq", "qec_sweep", corner, "sweep.json")
+        if not os.path.exists(path):
+            raise BenchError(f"{path} is missing: make qec-sweep runs every corner first")
+        with open(path) as f:
+            sw = json.load(f)
+        cpu = sum(sw["cpu_s"].values())
+        for r in sw["rows"]:
+            if "error" in r:
+                rows.append(f"| {corner} | c{r['phase']} | {r['skew_ps']:+d} | failed: "
+                            f"{r['error'][:60]} | | | | | | |")
+                continue
+            k = r["codes"]
+            rows.append(f"| {corner} | c{r['phase']} | {r['skew_ps']:+d} | "
+                        f"{k['t0']} {k['t1']} {k['t2']} {k['t3']} / {k['dcd']} | {r['qec_fail']} | "
+                        f"{r['untrained_ps']:.2f} | {r['spread_1010_ps']:.2f} | "
+                        f"{r['spread_0101_ps']:.2f} | {r['dcd_before_ps']:+.2f} / "
+                        f"{r['dcd_after_ps']:+.2f} | {r['model_spread_1010_ps']:.2f} |")
+        rows.append(f"| {corner} | | | CPU {cpu / 60:.0f} min (ngspice, blocks once and 7 "
+                    f"cases) | | | | | | |")
+    head = ("| corner | phase | skew (ps) | t0 t1 t2 t3 / dcd | qec_fail | untrained (ps) | "
+            "1010 (ps) | 0101 (ps) | DCD part before / after (ps) | model 1010 (ps) |\n"
+            + "|---" * 10 + "|\n")
+    with open(out, "w") as f:
+        f.write("UI spread at the DQ pad after QEC and DCD on the model (benches/qec_spread.sp, "
+                "make qec-sweep)\n\n" + head + "\n".join(rows) + "\n")
+    print(open(out).read())
+
+
 def main():
+    if sys.argv[1:2] == ["qec_table"]:             # no simulation: the sweep's summary
+        out = os.path.join(ROOT, "build", "qec", "sweep.md")
+        os.makedirs(os.path.dirname(out), exist_ok=True)
+        try:
+            sweep_table(out)
+        except BenchError as e:
+            print(f"gigdq.py qec_table: {e}", file=sys.stderr)
+            return 1
+        return 0
     ap = argparse.ArgumentParser()
     ap.add_argument("bench", choices=sorted(BENCHES))
     ap.add_argument("--corner", choices=sorted(CORNERS), help="by hand, outside signoff")

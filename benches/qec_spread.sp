@@ -22,6 +22,7 @@ qec_spread: UI widths at the DQ pad, phase_dly + mux4 + predrv + sst_drv, skew o
 .func bit(n,k) {floor(n/pow(2,k)) - 2*floor(n/pow(2,k+1))}
 .option klu
 .include $ROOT/spice/ddrv.spice
+.include $ROOT/spice/qec.spice
 
 Vdd vdd 0 {vdd}
 Vddq vddq 0 {vddq}
@@ -101,18 +102,18 @@ Xmux q3 q2 q1 q0 p3 p2 p1 p0 cd0 cd1 cd2 cd3
 + t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
 + t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0 en out outp vdd vss mux4
 
-* the replicas' mux4s (spice/qec.spice: the same cell on the same phases and trims) as the
-* phases' second and third loads, disabled as in mission (qec_en low, phases parked). Their
-* predriver copies, pulse formers and psdl sit behind mux4 out and do not load the phases; the
-* psdl alone is 1116 devices, so the deck takes the two mux4s and leaves qec.spice's rest out.
-Xra vss vss vss vss vss vss vss vss cd0 cd1 cd2 cd3
+* the QEC replicas (spice/qec.spice: mux4, predrv_rep, a slice input, pform) on the same phases
+* and codes, idle as in mission (en 0), loaded by psdl's input mux; the line behind it is idle and
+* left out, as in the lane (benches/tx_fixture.inc): the phases carry all three mux4s
+Xqra vss vss vss vss cd0 cd1 cd2 cd3
 + t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
-+ t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0 vss raout raoutp vdd vss mux4
-Xrb vss vss vss vss vss vss vss vss cd0 cd1 cd2 cd3
++ t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0
++ dcd3 dcd2 dcd1 dcd0 vss qpa vdd vss qec_rep
+Xqrb vss vss vss vss cd0 cd1 cd2 cd3
 + t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
-+ t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0 vss rbout rboutp vdd vss mux4
-Cra raout 0 10f
-Crb rbout 0 10f
++ t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0
++ dcd3 dcd2 dcd1 dcd0 vss qpb vdd vss qec_rep
+Xqsel qpa qpb vss vdd qsel vdd vss psdl_sel
 
 Xpm out dcd3 dcd2 dcd1 dcd0 en dmain vdd vss predrv
 Xpp outp dcd3 dcd2 dcd1 dcd0 en dpost vdd vss predrv
@@ -133,7 +134,7 @@ Xdrv dmain dpost vss pu4 pu3 pu2 pu1 pu0 pd4 pd3 pd2 pd1 pd0 en pad vdd vddq vss
 Cpad pad 0 250f
 Rt pad vddq 60
 
-.save v(pad) v(cd0)
+.save v(pad) v(cd0) v(dmain)
 .param tmax=5p
 .tran 5p {tend} 0 {tmax}
 .control
@@ -142,7 +143,7 @@ rusage time
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata qec_spread.dat v(pad) v(cd0)
+wrdata qec_spread.dat v(pad) v(cd0) v(dmain)
 echo "qec_spread_done = 1"
 rusage traniter
 .endc

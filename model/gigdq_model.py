@@ -85,6 +85,90 @@ def _sign(d, path, default):
     return int(v)
 
 
+N_TAPS = 32
+PSDL_POLS = {+1: "p0", -1: "p1"}     # +1: one-hot pulse, pol 0; -1: one-cold pulse, pol 1
+
+
+def _psdl_line(rec, key, ref_tap):
+    """One polarity of the psdl as benches/psdl.sp measured it, with the count offset fitted to
+    its sweep. tap_loss_ps[K]: width lost from the psdl input to the fine line's input at coarse
+    tap K; stage_ps[N]: fine stage N's shrink; S_n = stage_ps[0] + .. + stage_ps[n-1]. A pulse
+    of width w at the psdl input reaches the fine line as w - tap_loss_ps[K], and sets the latch
+    of every stage N with
+        w - tap_loss_ps[K] + offset > S_(N+1)
+    so that count = #{N : S_(N+1) < w - tap_loss_ps[K] + offset}. offset (the latch's set
+    threshold and what the per-stage figures leave out) is the value that reproduces most of
+    the bench's own count sweep at tap ref_tap (unclipped points, 0 < count < 64): each point
+    (w_i, n_i) asks S_(n_i) < w_i - tap_loss_ps[ref_tap] + offset <= S_(n_i + 1)."""
+    path = f"psdl.{key}"
+    tap = _arr(rec, f"{path}.tap_loss_ps", (N_TAPS,))
+    stage = _arr(rec, f"{path}.stage_ps", (PSDL_STAGES,))
+    if (stage <= 0).any():
+        n = int(np.argmax(stage <= 0))
+        raise ModelInputError(f"'{path}.stage_ps[{n}]' is {stage[n]}: a fine stage that does "
+                              f"not shrink the pulse")
+    cum = np.concatenate([[0.0], np.cumsum(stage)])
+    if "sweep_width_ps" not in _get(rec, path):           # synthetic lines: offset 0
+        if not rec.get("synthetic", False):
+            raise ModelInputError(f"record has no '{path}.sweep_width_ps'")
+        return {"tap_loss_ps": tap, "stage_ps": stage, "cum_ps": cum, "offset_ps": 0.0,
+                "fit": "no sweep (synthetic record): offset 0"}
+    sw = _arr(rec, f"{path}.sweep_width_ps", (None,))
+    sn = _arr(rec, f"{path}.sweep_count", (len(sw),))
+    if (sn != np.round(sn)).any() or (sn < 0).any() or (sn > PSDL_STAGES).any():
+        raise ModelInputError(f"'{path}.sweep_count' must hold counts 0..{PSDL_STAGES}")
+    use = (sn > 0) & (sn < PSDL_STAGES)
+    if not use.any():
+        raise ModelInputError(f"'{path}.sweep_count' has no unclipped count to fix the offset")
+    wf = sw[use] - tap[ref_tap]
+    n = sn[use].astype(int)
+    lo, hi = cum[n] - wf, cum[n + 1] - wf                  # offset in (lo, hi] for each point
+
+    def counts(off):
+        return np.array([int(np.sum(cum[1:] < w + off - 1e-9)) for w in sw - tap[ref_tap]])
+
+    cand = np.concatenate([0.5 * (lo + hi), lo + 1e-6, hi])
+    miss = [int(np.sum(counts(o) != sn)) for o in cand]
+    best = [o for o, m in zip(cand, miss) if m == min(miss)]
+    # among the offsets with the fewest misses, the one nearest the middle of the points' own
+    # intervals
+    mid = float(np.median(0.5 * (lo + hi)))
+    off = float(min(best, key=lambda o: abs(o - mid)))
+    err = np.abs(counts(off) - sn)
+    fit = (f"offset {off:+.2f} ps from {len(sw)} sweep points at tap {ref_tap}: "
+           f"{int(np.sum(err == 0))} reproduced, largest count error {int(err.max())}")
+    return {"tap_loss_ps": tap, "stage_ps": stage, "cum_ps": cum, "offset_ps": off,
+            "fit": fit, "fit_max_err": int(err.max()), "sweep": (sw, sn)}
+
+
+def _load_psdl(rec, synthetic):
+    """The psdl part of a record. Measured (benches/psdl.sp): psdl.p0 and psdl.p1 (one-hot
+    pol 0, one-cold pol 1), each with tap_loss_ps[32], stage_ps[64], sweep_width_ps[] and
+    sweep_count[], psdl.ref_tap and psdl.source. A synthetic record (model/fixtures) may instead
+    give one stage_ps and tap_ps for both polarities: tap K loses K tap_ps, every stage
+    stage_ps."""
+    source = _get(rec, "psdl.source")
+    if not isinstance(source, str):
+        raise ModelInputError("'psdl.source' is not text")
+    node = _get(rec, "psdl")
+    if "p0" not in node and "p1" not in node:
+        if not synthetic:
+            raise ModelInputError("record's psdl has no measured lines 'p0' and 'p1' (a single "
+                                  "stage_ps and tap_ps are for synthetic records only)")
+        s = _num(rec, "psdl.stage_ps", positive=True)
+        t = _num(rec, "psdl.tap_ps", positive=True)
+        lines = {}
+        for pol in PSDL_POLS:
+            stage = np.full(PSDL_STAGES, s)
+            lines[pol] = {"tap_loss_ps": t * np.arange(N_TAPS), "stage_ps": stage,
+                          "cum_ps": np.concatenate([[0.0], np.cumsum(stage)]),
+                          "offset_ps": 0.0, "fit": f"synthetic: stages {s} ps, taps {t} ps"}
+        return {"source": source, "ref_tap": None, "lines": lines}
+    ref = _code(rec, "psdl.ref_tap", N_TAPS)
+    lines = {pol: _psdl_line(rec, key, ref) for pol, key in PSDL_POLS.items()}
+    return {"source": source, "ref_tap": ref, "lines": lines}
+
+
 class Corner:
     """The measurement record of one corner, checked, as arrays.
 
@@ -153,11 +237,13 @@ class Corner:
         if not isinstance(self.replica_source, str):
             raise ModelInputError("'edges.replica_source' is not text")
 
-        self.stage_ps = _num(rec, "psdl.stage_ps", positive=True)
-        self.tap_ps = _num(rec, "psdl.tap_ps", positive=True)
-        self.psdl_source = _get(rec, "psdl.source")
-        if not isinstance(self.psdl_source, str):
-            raise ModelInputError("'psdl.source' is not text")
+        self.psdl = _load_psdl(rec, self.synthetic)
+        self.psdl_source = self.psdl["source"]
+        # the figures the logic's bounds and notes quote: the largest fine stage and the mean
+        # coarse tap over both polarities
+        self.stage_ps = max(float(line["stage_ps"].max()) for line in self.psdl["lines"].values())
+        self.tap_ps = float(np.mean([(line["tap_loss_ps"][-1] - line["tap_loss_ps"][0]) / 31.0
+                                     for line in self.psdl["lines"].values()]))
 
     def _load_eye(self, rec):
         self.dt = _num(rec, "pulse.dt_ps", positive=True)
@@ -289,30 +375,34 @@ def ui_widths_1010_ps(c, trims, dcd, skew_ps):
 
 
 def psdl_count(c, width_ps, tap, pol=+1, replica="A"):
-    """Fine stages a pulse outlasts: after the coarse pre-shrink of tap x tap_ps, the pulse left
-    is w = width + offset(replica) - tap tap_ps; stage n passes it on while w - n stage_ps > 0, so
-      count = clip(ceil(w / stage_ps) - 1, 0, 64).
-    stage_ps and tap_ps are the record's (psdl.source says where they come from). pol selects the
-    psdl's inverter for a one-cold pulse; the record has no polarity difference of its own, so
-    pol changes nothing but is checked."""
+    """Fine stages a pulse of width_ps at the psdl input outlasts, at coarse tap `tap`, pol +1
+    (one-hot, the psdl's pol 0) or -1 (one-cold, pol 1), from that polarity's measured line
+    (_psdl_line): with w = width_ps + offset(replica) - tap_loss_ps[tap] + offset_ps,
+      count = #{N in 0..63 : S_(N+1) < w}      (S_n: the first n stages' shrink)
+    never an assumed stage delay where the record is measured (psdl.source says where)."""
     if pol not in (1, -1):
         raise ValueError(f"pol must be +1 or -1, is {pol!r}")
     c.needs("qec")
     if replica not in c.replica_offset_ps:
         raise ValueError(f"replica must be 'A' or 'B', is {replica!r}")
-    tap = _check_code("tap", tap, 32)
+    tap = _check_code("tap", tap, N_TAPS)
     width_ps = float(width_ps)
     if not math.isfinite(width_ps):
         raise ValueError(f"width_ps must be finite, is {width_ps}")
-    w = width_ps + c.replica_offset_ps[replica] - tap * c.tap_ps
-    if w <= 0:
-        return 0
-    return int(min(PSDL_STAGES, max(0, math.ceil(w / c.stage_ps - 1e-9) - 1)))
+    line = c.psdl["lines"][pol]
+    w = width_ps + c.replica_offset_ps[replica] - line["tap_loss_ps"][tap] + line["offset_ps"]
+    return int(np.sum(line["cum_ps"][1:] < w - 1e-9))
 
 
 def psdl_note(c):
-    return (f"psdl: 64 fine stages of {c.stage_ps} ps ({PSDL_STAGES * c.stage_ps:g} ps), "
-            f"coarse taps 0..31 of {c.tap_ps} ps; from: {c.psdl_source}")
+    out = []
+    for pol, key in PSDL_POLS.items():
+        line = c.psdl["lines"][pol]
+        st, tl = line["stage_ps"], line["tap_loss_ps"]
+        out.append(f"{key}: 64 fine stages {st.min():.3f} to {st.max():.3f} ps "
+                   f"(span {line['cum_ps'][-1]:.1f} ps), taps 0..31 lose {tl[0]:.1f} to "
+                   f"{tl[-1]:.1f} ps; {line['fit']}")
+    return "psdl: " + "; ".join(out) + f"; from: {c.psdl_source}"
 
 
 # ---------------------------------------------------------------- pulses

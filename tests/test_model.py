@@ -179,6 +179,84 @@ def test_psdl_note_names_its_source(c):
     assert "architecture" in gm.psdl_note(c) and "2.25" in gm.psdl_note(c)
 
 
+# ---------------------------------------------------------------- the psdl as measured
+def measured_psdl(rec, offset=(1.3, -0.7), ref_tap=15, corner="tt"):
+    """A measured-form record (benches/psdl.sp's figures as benches/gigdq.py stores them): uneven
+    taps and stages, each polarity its own, and a count sweep made with a known offset."""
+    r = copy.deepcopy(rec)
+    r["synthetic"] = False
+    r["corner"] = corner
+    ps = {"ref_tap": ref_tap, "source": "benches/psdl.sp (made up for the test)"}
+    for p, off in zip((0, 1), offset):
+        tap = [5.0 + 3 * p + k * (30.0 + 0.4 * p) + 0.02 * k * k for k in range(32)]
+        stage = [2.0 + 0.5 * ((7 * n + 3 * p) % 11) / 10 for n in range(64)]
+        cum = np.concatenate([[0.0], np.cumsum(stage)])
+        widths = [440.0 + 2.5 * i for i in range(40)]
+        counts = [int(np.sum(cum[1:] < w - tap[ref_tap] + off - 1e-9)) for w in widths]
+        ps[f"p{p}"] = {"tap_loss_ps": tap, "stage_ps": stage, "sweep_width_ps": widths,
+                       "sweep_count": counts}
+    r["psdl"] = ps
+    return r
+
+
+def test_psdl_measured_count_is_its_equation(rec):
+    r = measured_psdl(rec)
+    c = gm.Corner.load(r)
+    for pol, key in ((1, "p0"), (-1, "p1")):
+        line = r["psdl"][key]
+        cum = np.concatenate([[0.0], np.cumsum(line["stage_ps"])])
+        off = c.psdl["lines"][pol]["offset_ps"]
+        # the sweep is reproduced, and the offset sits where the sweep allows it
+        assert c.psdl["lines"][pol]["fit_max_err"] == 0
+        for w, n in zip(line["sweep_width_ps"], line["sweep_count"]):
+            assert gm.psdl_count(c, w, 15, pol) == n
+        for tap in (0, 7, 31):
+            for w in (300.0, 480.0, 500.0, 510.0, 1600.0):
+                x = w - line["tap_loss_ps"][tap] + off
+                assert gm.psdl_count(c, w, tap, pol) == int(np.sum(cum[1:] < x - 1e-9))
+    # the two polarities are measured apart and count apart
+    w = 500.0
+    assert gm.psdl_count(c, w, 15, +1) != gm.psdl_count(c, w, 15, -1)
+    assert c.stage_ps == pytest.approx(2.5) and "psdl.sp" in gm.psdl_note(c)
+
+
+def test_psdl_measured_count_is_monotonic_in_width_and_tap(rec):
+    c = gm.Corner.load(measured_psdl(rec))
+    for pol in (1, -1):
+        n = [gm.psdl_count(c, w, 15, pol) for w in np.arange(400.0, 700.0, 0.25)]
+        assert all(b >= a for a, b in zip(n, n[1:])) and n[0] == 0 and n[-1] == 64
+        assert set(range(65)) <= set(n)                 # no count is skipped
+        m = [gm.psdl_count(c, 520.0, tap, pol) for tap in range(32)]
+        assert all(b <= a for a, b in zip(m, m[1:]))
+
+
+@pytest.mark.parametrize("change,words", [
+    (lambda r: r["psdl"].pop("p1"), "psdl.p1"),
+    (lambda r: r["psdl"]["p0"].pop("sweep_width_ps"), "sweep_width_ps"),
+    (lambda r: r["psdl"]["p0"]["stage_ps"].__setitem__(9, 0.0), "does not shrink"),
+    (lambda r: r["psdl"]["p1"]["tap_loss_ps"].pop(), "shape"),
+    (lambda r: r["psdl"]["p0"].__setitem__("sweep_count", [0] * 40), "no unclipped"),
+    (lambda r: r["psdl"]["p0"]["sweep_count"].__setitem__(3, 2.5), "counts"),
+    (lambda r: r["psdl"].pop("ref_tap"), "ref_tap"),
+    (lambda r: r.__setitem__("psdl", {"stage_ps": 2.25, "tap_ps": 35.0, "source": "assumed"}),
+     "synthetic records only"),
+])
+def test_psdl_measured_record_must_be_whole(rec, change, words):
+    r = measured_psdl(rec)
+    change(r)
+    with pytest.raises(gm.ModelInputError, match=words):
+        gm.Corner.load(r)
+
+
+def test_psdl_sweep_fixes_the_offset(rec):
+    """A sweep that the per-stage figures alone would miss by several counts: the offset taken
+    from the sweep brings the count back onto it."""
+    for off in (-6.0, 0.0, 4.4, 9.1):
+        c = gm.Corner.load(measured_psdl(rec, offset=(off, off)))
+        assert abs(c.psdl["lines"][1]["offset_ps"] - off) <= 2.5
+        assert c.psdl["lines"][-1]["fit_max_err"] == 0
+
+
 # ---------------------------------------------------------------- bad records
 def broken(rec, path, value=KeyError):
     r = copy.deepcopy(rec)

@@ -127,7 +127,7 @@ async def zq_record(dut, case):
     and within one code of the chord that best meets RZQ."""
     name, rec = ZQ_CASES[case]
     dut._log.info("record %s", name)
-    c = gm.Corner.load(rec)
+    c = gm.Corner.load(rec, need=("zq", "qec"))
     _, out = await lane_run(dut, c, steps=("zq",))
     assert not out["zq_fail"], f"{name}: zq_fail"
     assert out["cycles"]["zq"] <= LIMITS["zq"]
@@ -212,7 +212,7 @@ async def qec_corner(dut, corner, skew_ps):
 async def qec_record(dut, case):
     """30 ps on c1 at a measured record (tests/logic/records)."""
     skew = [0.0, 30.0, 0.0, 0.0]
-    c = gm.Corner.load(RECORDS[case])
+    c = gm.Corner.load(RECORDS[case], need=("zq", "qec"))
     _, out = await lane_run(dut, c, skew)
     qec_check(c, out, skew, os.path.basename(RECORDS[case]))
 

@@ -1,7 +1,12 @@
-"""`python3 tests/logic/make_records.py [CORNER ...]` writes tests/logic/records/CORNER.json: the
-corner's measurement record on transistors (benches/gigdq.py record: slice chords, comparator,
-ZQ training, pulses, crosstalk, trim curve, edges), for the logic's cocotb cases. Generated,
-committed with this generator; rerun after a change to a block the record measures."""
+"""`python3 tests/logic/make_records.py [--from DIR] [CORNER ...]` writes
+tests/logic/records/CORNER.json: the corner's measurement record on transistors (slice chords,
+comparator, ZQ training, trim curve, main and replica edges, psdl), for the logic's cocotb cases.
+By default it runs `benches/gigdq.py record --corner CORNER`; with --from DIR it takes
+DIR/CORNER/record.json, written by a qec bench run (benches/gigdq.py qec, by hand in
+build/gigdq/qec or under signoff), which measures the same blocks in the same order before its
+training. Generated, committed with this generator; rerun after a change to a block the record
+measures."""
+import argparse
 import json
 import os
 import subprocess
@@ -9,20 +14,34 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 OUT = os.path.join(ROOT, "tests", "logic", "records")
+PARTS = ("corner", "vdd", "vddq", "temp", "runs", "slice", "zq_cmp", "trim", "edges", "psdl")
 
 
-def main(corners):
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--from", dest="src", help="take DIR/CORNER/record.json of a qec run")
+    ap.add_argument("corners", nargs="*", default=["tt", "ss_hot", "ff_cold"])
+    a = ap.parse_args()
     os.makedirs(OUT, exist_ok=True)
-    for corner in corners:
-        subprocess.run([sys.executable, os.path.join(ROOT, "benches", "gigdq.py"), "record",
-                        "--corner", corner], cwd=ROOT, check=True)
-        with open(os.path.join(ROOT, "build", "gigdq", "record", corner, "record.json")) as f:
-            rec = json.load(f)
-        rec["generated"] = ("tests/logic/make_records.py from benches/gigdq.py record "
-                            f"--corner {corner}")
+    for corner in a.corners:
+        if a.src:
+            path = os.path.join(a.src, corner, "record.json")
+            how = f"the record of the qec bench run in {os.path.relpath(path, ROOT)}"
+        else:
+            subprocess.run([sys.executable, os.path.join(ROOT, "benches", "gigdq.py"), "record",
+                            "--corner", corner], cwd=ROOT, check=True)
+            path = os.path.join(ROOT, "build", "gigdq", "record", corner, "record.json")
+            how = f"benches/gigdq.py record --corner {corner}"
+        with open(path) as f:
+            full = json.load(f)
+        missing = [k for k in PARTS if k not in full]
+        if missing:
+            sys.exit(f"{path} has no {', '.join(missing)}")
+        rec = {k: full[k] for k in PARTS}
+        rec["generated"] = f"tests/logic/make_records.py from {how}"
         with open(os.path.join(OUT, f"{corner}.json"), "w") as f:
             json.dump(rec, f, indent=None, separators=(",", ":"))
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:] or ["tt", "ss_hot", "ff_cold"])
+    main()
