@@ -1,7 +1,8 @@
-# mux4 on SG13G2, drawn flat in one Magic cell: four trim rows (trimph, one a phase) over two
-# window rows (out, outp). Every row: VSS rail and ptap, nMOS zone, gate channel, pMOS zone in
-# its nwell, VDD rail and ntap. Wires: M1 source/drain strips and gate bars, M2 tracks, M3
-# jumpers inside a row, M4 lines for ct and cb, M5 columns joining them across rows, M3
+# mux4 on SG13G2, drawn flat in one Magic cell: three window rows (out, the window decode,
+# outp) under four trim rows (trimph, one a phase, two abreast). Every row: VSS rail and ptap,
+# nMOS zone, gate channel, pMOS zone in its nwell, VDD rail and ntap. Devices in single
+# fingers where the row allows. Wires: M1 source/drain strips and gate bars, M2 tracks, M3
+# jumpers inside a row, M4 columns for the windows wpb and wn, M5 columns for ct and cb, M3
 # columns for en and enb, M3 supply straps at the sides.
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #        layout/mux4.tcl   (writes $MUX4_OUT/mux4.mag and mux4.gds, default build/layout)
@@ -111,6 +112,7 @@ proc mos {type r nf wf s g d {gz c}} {
     for {set i 0} {$i <= $nf} {incr i} {
         set sx [expr {$x0 + $i * $P}]
         set net [expr {$i % 2 ? $d : $s}]
+        if {[string index $net 0] eq "~"} continue
         R $ct [expr {$sx - 0.08}] [expr {$ylo + 0.07}] [expr {$sx + 0.08}] [expr {$yhi - 0.07}]
         set a [expr {$ylo + 0.02}]; set b [expr {$yhi - 0.02}]
         if {$net eq $rail} {
@@ -220,19 +222,42 @@ proc pin {name layer x y} {
     port make [incr PORTN]
 }
 proc tport {name r z net} {
-    global SPAN TRK
-    set x [tcl::mathfunc::min {*}$SPAN($r,$z,$net)]
+    global SPAN TRK P
+    set x [expr {[tcl::mathfunc::min {*}$SPAN($r,$z,$net)] + $P / 2.0}]
     pin $name m2 $x [ty $r $z $TRK($r,$z,$net)]
 }
 
 proc al {r} { set x [expr {max([rv $r xn], [rv $r xp])}]; at n $r $x; at p $r $x; return $x }
+
+# land ROW ZONE NET X: M2 track up to M4 (via2, via3, M3 pad long enough for its area)
+proc land {r z net x} {
+    set y [hit $r $z $net $x]
+    v2 $x $y; v3 $x $y
+    R m3 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+    return $y
+}
+# wcol NET X {ROW ZONE ...}: an M4 column joining the net's M2 tracks in the rows listed
+proc wcol {net x hits} {
+    set ys {}
+    foreach {r z} $hits { lappend ys [land $r $z $net $x] }
+    R m4 [expr {$x - 0.1}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.1}] [tcl::mathfunc::max {*}$ys]
+}
+# drop NET X ROW TROW: from the net's channel track in ROW up to M5, an M5 column to its M4
+# line in trim row TROW
+proc drop {net x r tr} {
+    set y1 [land $r c $net $x]
+    R m4 [expr {$x - 0.15}] [expr {$y1 - 0.3}] [expr {$x + 0.15}] [expr {$y1 + 0.3}]
+    v4 $x $y1
+    set y2 [hit $tr mt $net $x]; v4 $x $y2
+    R m5 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+}
 
 # ---- trim row k: x = the phase through the gated inverter, loaded by the switched caps; tm and
 # cb by two inverters, cm by the always-on pass gate, ct by one inverter; cross inverters on ct, cb
 proc trimrow {r k y0 x0 mct mcb} {
     global P
     set ct ct$k; set cb cb$k; set c c$k
-    row $r $y0 3 7 3 2.0 3.0
+    row $r $y0 3 7 3 7.0 9.0
     foreach n [list ne k0 k1 k2 k3 k4 k5 tm cm] { trk $r n 0 $n }
     trk $r n 1 x
     foreach n [list $cb $ct] { trk $r n 2 $n }
@@ -249,143 +274,146 @@ proc trimrow {r k y0 x0 mct mcb} {
     foreach n [list $cb $ct] { trk $r p 2 $n }
 
     at n $r $x0; at p $r $x0
-    nmos $r 2 1.75 ne $c x            ;# MN4 3.5u: the gated inverter's nMOS
-    pmos $r 2 3.0 vdd $c x            ;# MP4 6u
+    nmos $r 1 3.5 ne $c x             ;# MN4 3.5u: the gated inverter's nMOS
+    pmos $r 1 6.0 vdd $c x            ;# MP4 6u
     set x [al $r]
-    nmos $r 7 2.0 vss en ne           ;# MN1 14u: the enable foot, wide so x falls fast
+    nmos $r 2 7.0 ne en vss           ;# MN1 14u: the enable foot, wide so x falls fast
     at p $r $x
     pmos $r 1 0.3 vdd en x            ;# MP1 0.3u: holds x high when disabled
-    # trim bank: bit i = switch 0.3u x 2^i (bit 5 9.9u) to a pMOS gate cap over it, each cap
-    # as the schematic sets it from the bit's measured weight: 0.645 1.255 2.42 4.945 9.85 20.4u
-    # (bit 3 drawn 2 x 2.47u, 0.1 % under: 4.945u has no 5 nm finger split)
-    foreach i {0 1 2 3 4 5} nfs {1 1 1 2 3 5} wfs {0.3 0.6 1.2 1.2 1.6 1.98} \
-            nfc {1 1 1 2 5 8} wfc {0.645 1.255 2.42 2.47 1.97 2.55} {
+    # trim bank: bit i = switch 0.3u x 2^i to a pMOS gate cap over it, the caps as the
+    # schematic sets them from each bit's weight: 0.555 1.085 2.095 4.27 8.41 17.75u
+    foreach i {0 1 2 3 4 5} nfs {1 1 1 1 1 2} wfs {0.3 0.6 1.2 2.4 4.8 4.8} \
+            nfc {1 1 1 1 1 2} wfc {0.555 1.085 2.095 4.27 8.41 8.875} {
         set x [al $r]
         nmos $r $nfs $wfs x t${k}_$i k$i
         pmos $r $nfc $wfc vdd k$i vdd
         jump $r k$i [expr {$x + $P}]
     }
     set x [al $r]
-    nmos $r 2 1.25 vss x tm           ;# MN6 2.5u
-    pmos $r 2 2.5 vdd x tm            ;# MP6 5u
+    nmos $r 1 1.5 vss x tm            ;# MN6 1.5u
+    pmos $r 1 3.0 vdd x tm            ;# MP6 3u
     jump $r x [expr {$x + $P / 2.0}]
     set x [al $r]
-    nmos $r 4 1.5 vss tm $cb          ;# MN8 6u: cb driver
-    pmos $r 4 3.0 vdd tm $cb          ;# MP8 12u
+    nmos $r 1 3.0 vss tm $cb          ;# MN8 3u: cb driver
+    pmos $r 1 6.0 vdd tm $cb          ;# MP8 6u
     jump $r tm [expr {$x + $P / 2.0}]
     set x [al $r]
-    nmos $r 3 1.2 vss $ct $cb         ;# MN12 3.6u: cross inverter ct -> cb
-    pmos $r 3 2.4 vdd $ct $cb         ;# MP12 7.2u
+    nmos $r 1 0.6 vss $ct $cb         ;# MN12 0.6u: cross inverter ct -> cb
+    pmos $r 1 1.2 vdd $ct $cb         ;# MP12 1.2u
     jump $r $cb [expr {$x + $P}]
-    set x [al $r]
-    nmos $r 2 1.15 x vdd cm           ;# MN7 2.3u: pass gate, always on (matches the cb path's delay)
-    pmos $r 2 2.3 x vss cm            ;# MP7 4.6u
-    jump $r vdd [expr {$x + 1.5 * $P}]
-    jump $r vss [expr {$x + 0.5 * $P}]
-    set x [al $r]
-    nmos $r 5 1.23 vss cm $ct         ;# MN9 6.15u: ct driver
-    pmos $r 5 2.35 vdd cm $ct         ;# MP9 11.75u
+    set x [expr {[al $r] + $P}]
+    at n $r $x; at p $r [expr {$x + $P}]
+    nmos $r 1 1.15 x vdd cm           ;# MN7 1.15u: pass gate, always on (matches the cb path's delay)
+    pmos $r 1 2.3 x vss cm            ;# MP7 2.3u
+    jump $r vdd [expr {$x + 0.5 * $P}]
+    jump $r vss [expr {$x + 1.5 * $P}]
+    set x [expr {[al $r] + $P}]
+    at n $r $x; at p $r $x
+    nmos $r 1 3.2 vss cm $ct          ;# MN9 3.2u: ct driver
+    pmos $r 1 5.85 vdd cm $ct         ;# MP9 5.85u
     jump $r cm [expr {$x + $P / 2.0}]
     set x [al $r]
-    nmos $r 3 1.2 vss $cb $ct         ;# MN13 3.6u: cross inverter cb -> ct
-    pmos $r 3 2.4 vdd $cb $ct         ;# MP13 7.2u
+    nmos $r 1 0.6 vss $cb $ct         ;# MN13 0.6u: cross inverter cb -> ct
+    pmos $r 1 1.2 vdd $cb $ct         ;# MP13 1.2u
     jump $r $ct [expr {$x + $P}]
     return [al $r]
 }
 
-# ---- window row: out (o = q) or outp (o = p). Window k pulls up through pMOS a (cb of k), b
-# (ct of k+1), c (data) and down through nMOS c (data), b (cb of k+1), a (ct of k): phase
-# devices at the rails, data at the output. ct and cb come on M4 lines, nMOS landings below the
-# pMOS ones; the data gates on a channel track between them.
+# ---- window k of the out (o = q) and outp (o = p) rows, from xs: q's data inverter (q row only),
+# then the two-high stacks: data at the rail, the window device at the output, one finger each.
+# wn and wpb come up on M4 columns at xs + 7P and 9P from the decode row.
+set W 12                              ;# window pitch, in strip pitches
 proc winrow {r o y0} {
-    global P XW
+    global P W
     set out [expr {$o eq "q" ? "out" : "outp"}]
-    row $r $y0 4 5 4 1.95 2.0
-    trk $r n 0 $out
+    row $r $y0 2 5 2 7.0 16.0
+    trk $r n 0 $out; trk $r p 0 $out
+    trk $r c 4 enb
     foreach k {0 1 2 3} {
-        trk $r p 0 o$k
-        trk $r n 1 n3_$k; trk $r n 2 n4_$k
-        trk $r p 1 n1_$k; trk $r p 2 n2_$k
-        trk $r mn 0 ct$k; trk $r mn 1 cb$k
-        trk $r mp 0 ct$k; trk $r mp 1 cb$k
-        trk $r l 0 ct$k; trk $r l 0 cb$k
-        trk $r u 4 ct$k; trk $r u 4 cb$k
-        trk $r c 1 $o$k; trk $r c 3 d$k; trk $r n 3 d$k; trk $r p 3 d$k
-        if {$o eq "p"} { trk $r c 2 pn$k; trk $r n 3 pn$k; trk $r p 3 pn$k }
-    }
-    trk $r mn 3 enb; trk $r l 0 enb
-    at n $r 0; at p $r 0
-    nmos $r 1 0.3 vss enb $out l      ;# keeper 0.3u: holds the output low when disabled
-    if {$o eq "q"} {
-        trk $r mp 2 en; trk $r c 1 en; trk $r n 3 enb; trk $r p 3 enb
-        set x [expr {[al $r] + $P}]
-        at n $r $x; at p $r $x
-        jump $r en [expr {$x - $P}]
-        nmos $r 1 0.3 vss en enb          ;# enable inverter 0.6u / 0.3u
-        pmos $r 1 0.6 vdd en enb
-        jump $r enb [expr {$x + $P}]
-    }
-    foreach k {0 1 2 3} {
-        set k1 [expr {($k + 1) % 4}]
-        set x [al $r]
+        set xs [expr {$k * $W * $P}]
+        set g [expr {$o eq "q" ? "qb$k" : "p$k"}]
+        trk $r c 0 wn$k; trk $r c 3 wpb$k
         if {$o eq "q"} {
-            nmos $r 2 0.75 vss q$k d$k      ;# data inverter 3u / 1.5u: the stacks take q inverted
-            pmos $r 2 1.5 vdd q$k d$k
-            jump $r d$k [expr {$x + $P}]
+            trk $r c 1 q$k; trk $r c 2 qb$k; trk $r n 1 qb$k; trk $r p 1 qb$k
+            at n $r $xs; at p $r $xs
+            nmos $r 1 0.3 qb$k q$k vss    ;# data inverter 0.3u / 0.6u
+            pmos $r 1 0.6 qb$k q$k vdd
+            jump $r qb$k $xs
         } else {
-            nmos $r 1 0.3 vss p$k pn$k      ;# post data, two inverters: 0.6u / 0.3u
-            pmos $r 1 0.6 vdd p$k pn$k
-            jump $r pn$k [expr {$x + $P}]
-            set x [al $r]
-            nmos $r 2 0.75 vss pn$k d$k     ;# then 3u / 1.5u
-            pmos $r 2 1.5 vdd pn$k d$k
-            jump $r d$k [expr {$x + $P}]
+            trk $r c 1 p$k
         }
-        set x [expr {[al $r] + ($o eq "q" ? 3 : 1) * $P}]
-        if {$o eq "q"} { set XW($k) $x } else { set x [expr {max($x, $XW($k))}]; set XW($k) $x }
+        set x [expr {$xs + 3 * $P}]
         at n $r $x; at p $r $x
-        nmos $r 5 1.77 vss ct$k n4_$k l     ;# nMOS a 8.85u: ct of this phase, at the rail
-        nmos $r 4 1.375 n3_$k cb$k1 n4_$k l ;# nMOS b 5.5u: cb of the next phase
-        nmos $r 4 1.95 $out d$k n3_$k       ;# nMOS c 7.8u: data, at the output
-        at p $r $x
-        pmos $r 8 2.0 n1_$k cb$k vdd u      ;# pMOS a 16u: cb of this phase, at the rail
-        pmos $r 5 2.0 n1_$k ct$k1 n2_$k u   ;# pMOS b 10u: ct of the next phase
-        pmos $r 7 2.0 n2_$k d$k o$k         ;# pMOS c 14u: data, at the output (o = out)
-        tie $r [expr {[rv $r xp] - 2 * $P}] n $out p o$k
+        nmos $r 1 7.0 vss $g ~n$o$k       ;# data nMOS 7u, at the rail
+        nmos $r 1 7.0 ~n$o$k wn$k $out    ;# window nMOS 7u, at the output
+        pmos $r 1 16.0 vdd $g ~p$o$k      ;# data pMOS 16u, at the rail
+        pmos $r 1 16.0 ~p$o$k wpb$k $out  ;# window pMOS 16u, at the output
     }
-    set x [al $r]
-    if {$o eq "q"} { set XW(4) $x } else { set x [expr {max($x, $XW(4))}]; set XW(4) $x }
-    return $x
+    set x [expr {4 * $W * $P}]
+    at n $r $x; at p $r $x
+    nmos $r 1 0.3 vss enb $out        ;# keeper 0.3u: holds the output low when disabled
+    jump $r $out [expr {$x + 3 * $P}]
+    return [expr {$x + 4 * $P}]
 }
 
-# ---- the cell: window rows at the bottom, trim rows above; ct, cb, en, enb on M3 bus columns
-# right of the rows, VSS strap left, VDD strap right
-set rows {wq wp t1 t0 t2 t3}
+# ---- decode row: window k's wpb = NAND(ct_k, cb_k+1) and wn = NOR(cb_k, ct_k+1), gates
+# aligned n over p; ct and cb on channel tracks, up to their trim rows on M5
+proc decrow {r y0} {
+    global P W
+    row $r $y0 2 7 2 6.0 12.0
+    # ct1..3 on c0, ct0 on c1 (it spans the row), cb1 and cb3 on c2, cb2 on c3, cb0 on c4
+    trk $r c 0 ct1; trk $r c 0 ct2; trk $r c 0 ct3; trk $r c 1 ct0
+    trk $r c 2 cb1; trk $r c 2 cb3; trk $r c 3 cb2; trk $r c 4 cb0
+    trk $r c 5 en; trk $r c 6 enb; trk $r n 0 enb; trk $r p 0 enb
+    foreach k {0 1 2 3} {
+        set k1 [expr {($k + 1) % 4}]
+        set xs [expr {$k * $W * $P}]
+        trk $r n 0 wpb$k; trk $r p 0 wpb$k
+        trk $r n 1 wn$k; trk $r p 1 wn$k
+        at n $r $xs; at p $r $xs
+        pmos $r 1 4.0 vdd ct$k wpb$k      ;# MPa 4u
+        pmos $r 1 4.0 wpb$k cb$k1 vdd     ;# MPb 4u
+        nmos $r 1 6.0 wpb$k ct$k ~a$k     ;# MNa 6u, at wpb
+        nmos $r 1 6.0 ~a$k cb$k1 vss      ;# MNb 6u, at the rail
+        set x [expr {$xs + 4 * $P}]
+        at n $r $x; at p $r $x
+        pmos $r 1 12.0 vdd ct$k1 ~b$k     ;# MPd 12u, at the rail
+        pmos $r 1 12.0 ~b$k cb$k wn$k     ;# MPc 12u, at wn
+        nmos $r 1 3.0 vss ct$k1 wn$k      ;# MNd 3u
+        nmos $r 1 3.0 wn$k cb$k vss       ;# MNc 3u
+        jump $r wpb$k [expr {$xs + 7 * $P}]
+        jump $r wn$k [expr {$xs + 9 * $P}]
+    }
+    set x [expr {4 * $W * $P}]
+    at n $r $x; at p $r $x
+    nmos $r 1 0.3 enb en vss          ;# enable inverter 0.3u / 0.6u
+    pmos $r 1 0.6 enb en vdd
+    jump $r enb $x
+    return [expr {$x + 3 * $P}]
+}
+
+# ---- the cell: out, decode and outp rows at the bottom, trim rows above two abreast; en and
+# enb on M3 bus columns right of the rows, VSS strap left, VDD strap right
+set rows {wq wd wp t1 t0 t2 t3}
 set y 0
 set w [winrow wq q $y]; set y [expr {[rv wq top] + 0.8}]
+set w [expr {max($w, [decrow wd $y])}]; set y [expr {[rv wd top] + 0.8}]
 set w [expr {max($w, [winrow wp p $y])}]; set y [expr {[rv wp top] + 0.8}]
-# trim rows two abreast, each near the windows its ct and cb feed
-# (their ct and cb M4 lines on different tracks, as ct0's and cb0's run the whole width)
+# (ct and cb M4 lines of the two rows abreast on different tracks: t0's run under t1)
 set xa [trimrow t1 1 $y 0 0 4]
 set w [expr {max($w, [trimrow t0 0 $y [expr {$xa + $P}] 2 6])}]; set y [expr {[rv t0 top] + 0.8}]
 set xa [trimrow t2 2 $y 0 0 4]
 set w [expr {max($w, [trimrow t3 3 $y [expr {$xa + $P}] 2 6])}]
-# ct and cb of phase k on M5 over window k's data pair; ct0 and cb0 also right of window 3
-set wins {wq mn wq mp wp mn wp mp}
 foreach k {0 1 2 3} {
-    if {$k == 0} {
-        col ct0 [expr {$XW(0) + $P}] [list wq mn wp mn t0 mt]
-        col cb0 [expr {$XW(0) + 4 * $P}] [list wq mp wp mp t0 mt]
-        col ct0 [expr {$XW(4) + $P}] [list wq mp wp mp t0 mt]
-        col cb0 [expr {$XW(4) + 4 * $P}] [list wq mn wp mn t0 mt]
-    } else {
-        col ct$k [expr {$XW($k) + $P}] [concat $wins t$k mt]
-        col cb$k [expr {$XW($k) + 4 * $P}] [concat $wins t$k mt]
-    }
+    set xs [expr {$k * $W * $P}]
+    wcol wpb$k [expr {$xs + 7 * $P}] {wq c wd n wp c}
+    wcol wn$k [expr {$xs + 9 * $P}] {wq c wd n wp c}
+    drop ct$k [expr {$xs + 2.5 * $P}] wd t$k
+    drop cb$k [expr {$xs + 4 * $P}] wd t$k
 }
 set xb [expr {$w + 1.0}]
-bus enb $xb {wq wp}; set xb [expr {$xb + 0.6}]
-set pen [bus en $xb {wq t0 t1 t2 t3}]; set xb [expr {$xb + 0.6}]
+bus enb $xb {wq wd wp}; set xb [expr {$xb + 0.6}]
+set pen [bus en $xb {wd t0 t1 t2 t3}]; set xb [expr {$xb + 0.6}]
 set xv [expr {$xb + 0.6}]
 foreach r $rows { rails $r -0.6 [expr {$w + 0.2}] [expr {$xv + 0.3}] }
 tracks
@@ -396,7 +424,7 @@ foreach k {3 2 1 0} { tport q$k wq c q$k }
 foreach k {3 2 1 0} { tport p$k wp c p$k }
 foreach k {0 1 2 3} { tport c$k t$k c c$k }
 foreach k {0 1 2 3} { foreach i {5 4 3 2 1 0} { tport t${k}_$i t$k c t${k}_$i } }
-pin en m3 {*}$pen
+pin en m3 [lindex $pen 0] [expr {[lindex $pen 1] + $P / 2.0}]
 tport out wq n out
 tport outp wp n outp
 pin vdd m3 {*}$pvdd
