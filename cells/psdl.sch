@@ -22,8 +22,9 @@ about 2.2 ps of shrink a stage at ss_hot;
 therm[2i] from stage A, therm[2i+1] from stage B of pair i} 2660 380 0 0 0.2 0.2 {}
 T {MPD, MND: dummy load on f[32],
 the next stage's gates} 2900 -380 0 0 0.2 0.2 {}
-T {clr buffer: MPC2, MNC2 4 u / 2 u
-drive 32 clear devices a phase} 240 -1040 0 0 0.2 0.2 {}
+T {clr buffer: MPC1, MNC1 4 u / 2 u drive clrbi,
+the 32 latch-B clear PMOS (about 30 fF); MPC2,
+MNC2 4 u / 2 u drive clri, 32 clear NMOS} 240 -1040 0 0 0.2 0.2 {}
 T {NOR2 (yp, enb): MP1, MP2 4 u,
 MN1, MN2 1 u: drives c[0]
 as a coarse stage's output} 320 -380 0 0 0.2 0.2 {}
@@ -252,8 +253,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 100 -600 0 0 {name=MNE l=0.13u w=0.5u ng=1 m=1 mo
 C {devices/lab_pin.sym} 120 -800 2 0 {name=l72 lab=vdd}
 C {devices/lab_pin.sym} 120 -600 2 0 {name=l73 lab=vss}
 C {devices/lab_pin.sym} 180 -700 2 0 {name=l74 lab=enb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 350 -800 0 0 {name=MPC1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 350 -600 0 0 {name=MNC1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 350 -800 0 0 {name=MPC1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 -600 0 0 {name=MNC1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 370 -800 2 0 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} 370 -600 2 0 {name=l76 lab=vss}
 C {devices/lab_wire.sym} 480 -700 0 0 {name=l77 lab=clrbi}

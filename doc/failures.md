@@ -214,6 +214,20 @@ of each block's section.
   the old wire estimates: skew 1.55 / 0.76 / 1.27 ps, rise/fall difference at most 2.0 / 2.1 /
   0.9 ps over both patterns, c to out 224.7 / 314.8 / 166.1 ps; its trim caps are still to be
   refitted (0.9x: range 77.5 ps at ss_hot, 43.1 at ff_cold, bit 4 heavy).
+- **Window-decoded mux4 drawn (issue 8).** The rail-first stack's pattern-dependent delay is
+  fixed by drawing the scratch design: per window one NAND2 (wpb_k, ct_k and cb_k+1) and one
+  NOR2 (wn_k, cb_k and ct_k+1) shared by out and outp, two-high stacks (data at the rail, window
+  device at out), data buffers 0.3 / 0.6 um, p_k direct, trimph's split at its first sizes and
+  the refitted trim caps. Schematic runs with wire estimates put back for the run only (20 fF on
+  out and outp, 18 fF on ct and cb, from the last extraction's 16.5 to 19.7 fF): skew 1.47 /
+  0.80 / 1.36 ps, rise/fall difference (worse pattern) 2.9 / 1.9 / 0.8 ps, c to out 232.0 /
+  325.3 / 171.1 ps at tt / ss_hot / ff_cold; trim range 42.5 ps and largest step 0.74 ps at
+  ff_cold (signoff sim split/trim --schematic, build/mux2/, 2026-12-21). The extracted layout's
+  figures are CI's. Left: c to out stays far above the latency budget's 80 ps.
+- **dqs_mux follows:** each leg holds the window decoder and two stacks (one onto dqs_ser, one
+  onto a shared dummy standing for mux4's outp), so ct/cb and wpb/wn carry mux4's loads; the
+  old post-window dummy legs are gone. DQS high 499 ps of 1000 at tt (own deck
+  build/mux2/dqs/run_tt.sp: bench phases through clkbuf, predrv and sst_drv with the pad load).
 
 ## Clocking and the 8:4 stage (clkdiv, ser8to4, phase_dly, clkbuf)
 - **XSPICE defaults of 1 ns.** adc_bridge and d_dff default their own rise and fall delays to
@@ -578,6 +592,13 @@ of each block's section.
   read times from that run's delays.
 - **Control-language traps.** `gt` is an operator and `i`, `j` are not free vector names:
   expressions with them failed and left the counts at 0. Fix: names g0l, g0t, ip, jp.
+  Vectors first made after a `tran` are gone after the next one: made before any run.
+- **Stage-B latches never cleared at tt.** The clr buffer's first inverter (1 u / 0.5 u) drove
+  the 32 clear PMOS on clrbi (about 30 fF) down to only 0.35 V in the 200 ps clear, so every
+  odd therm bit beyond the pulse read 1 (sweep at tt: 319 bubbles; ff_cold: 3). Fix: 4 u / 2 u;
+  all 64 latches, started set, read 0 after one clear at tt (scratch deck, 2026-12-21).
+- **The first pulse after the operating point reads low** (sweep: 10 against 32 at tt, 32
+  against 42 at ff_cold, true thermometer lengths). Cause not found yet; open.
 - **trim_range gave no value on the extracted mux4** (signoff run signoff/mux4.toml,
   2026-12-21 05:32): 64 transients a corner, three corners at once on a shared machine, stood
   at code 42 of 64 when signoff's 30-minute time-out struck. Cause: the bench's length on the
