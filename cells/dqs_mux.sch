@@ -8,8 +8,8 @@ T {x[0:3]: trimmed phase buffers (cells/trimph.sch)
 with the trims tied to code 0: mux4's code-0 load and delay} 90 120 0 0 0.2 0.2 {}
 T {xq[0:3]: the DQS windows onto dqs_ser, one a phase (cells/dqs_mux_leg.sch);
 d takes the inverted bit: vss,vdd,vss,vdd for DQS = 1,0,1,0} 520 -300 0 0 0.2 0.2 {}
-T {ct_k and cb_k each load one NMOS and one PMOS gate a leg:
-equal loads on the split pair (F5)} 520 -230 0 0 0.2 0.2 {}
+T {ct_k and cb_k each load one NAND2 and one NOR2 input in
+each of two legs, as in mux4: equal loads on the split pair (F5)} 520 -230 0 0 0.2 0.2 {}
 T {C1: wire to the predriver,
 until drawn} 530 240 0 0 0.2 0.2 {}
 T {MNqk: en = 0 parks every phase (ct low, cb high),
@@ -17,8 +17,8 @@ so every window is off: this weak device
 holds dqs_ser low} 940 290 0 0 0.2 0.2 {}
 T {MPe, MNe: NOT en, static:
 minimum size} 1340 -230 0 0 0.2 0.2 {}
-T {xp[0:3]: the post windows as mux4 has them, d held high,
-onto a dummy: the phases see mux4's load} 1730 -300 0 0 0.2 0.2 {}
+T {dmy: the legs' second stacks, as mux4's outp
+stacks: wpb_k and wn_k see mux4's load} 1730 -300 0 0 0.2 0.2 {}
 T {MNpk: en = 0: holds dmy low} 1940 320 0 0 0.2 0.2 {}
 T {C2: dummy post output load,
 as mux4 outp} 2120 150 0 0 0.2 0.2 {}
@@ -61,10 +61,9 @@ N 1460 40 1460 360 {lab=enb}
 N 1460 360 1840 360 {lab=enb}
 N 1840 250 1840 360 {lab=enb}
 N 1840 250 1880 250 {lab=enb}
-N 1700 -400 1700 -90 {lab=vdd}
-N 1700 90 1700 130 {lab=vss}
-N 1780 0 2100 0 {lab=dmy}
+N 1840 0 2100 0 {lab=dmy}
 N 1920 0 1920 220 {lab=dmy}
+N 580 40 620 40 {lab=dmy}
 N 1920 280 1920 500 {lab=vss}
 N 1920 250 1928 250 {lab=vss}
 N 1928 250 1928 500 {lab=vss}
@@ -92,13 +91,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -150 0 0 {name=MPe l=0.13u w=0.6u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 150 0 0 {name=MNe l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -150 0 0 {name=l9 lab=en}
 C {devices/lab_pin.sym} 1280 150 0 0 {name=l10 lab=en}
-C {dqs_mux_leg.sym} 1700 0 0 0 {name=xp[0:3]}
-C {devices/lab_pin.sym} 1620 -40 0 0 {name=l11 lab=vdd}
-C {devices/lab_pin.sym} 1620 -20 0 0 {name=l12 lab=ct[0:3]}
-C {devices/lab_pin.sym} 1620 0 0 0 {name=l13 lab=cb[0:3]}
-C {devices/lab_pin.sym} 1620 20 0 0 {name=l14 lab=ct[1:3],ct[0]}
-C {devices/lab_pin.sym} 1620 40 0 0 {name=l15 lab=cb[1:3],cb[0]}
-C {devices/lab_pin.sym} 1700 130 0 1 {name=l16 lab=vss}
-C {devices/lab_wire.sym} 1860 0 0 0 {name=l18 lab=dmy}
+C {devices/lab_pin.sym} 1840 0 0 0 {name=l18 lab=dmy}
+C {devices/lab_pin.sym} 620 40 2 0 {name=l19 lab=dmy}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 250 0 0 {name=MNpk l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/capa.sym} 2100 250 0 0 {name=C2 m=1 value=20f}

@@ -31,6 +31,9 @@ T {cbn} -55 33 0 0 0.2 0.2 {}
 L 7 60 0 80 0 {}
 B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
 T {out} 55 -7 0 1 0.2 0.2 {}
+L 7 60 40 80 40 {}
+B 5 77.5 37.5 82.5 42.5 {name=dmy dir=out}
+T {dmy} 55 33 0 1 0.2 0.2 {}
 L 7 0 -90 0 -70 {}
 B 5 -2.5 -92.5 2.5 -87.5 {name=vdd dir=inout}
 T {vdd} 5 -67 0 0 0.2 0.2 {}

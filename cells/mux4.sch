@@ -264,10 +264,6 @@ N 5440 -580 5460 -580 {lab=ct0}
 N 5440 -500 5460 -500 {lab=cb3}
 N 5440 -340 5460 -340 {lab=cb3}
 N 5680 -340 5700 -340 {lab=ct0}
-N 1960 500 1960 380 {lab=out}
-N 1960 560 1960 760 {lab=vss}
-N 1960 1500 1960 1380 {lab=outp}
-N 1960 1560 1960 1760 {lab=vss}
 N 940 0 2160 0 {lab=vdd}
 N 940 760 2160 760 {lab=vss}
 N 1020 170 1020 0 {lab=vdd}
@@ -638,8 +634,6 @@ C {devices/lab_pin.sym} 5440 -500 0 0 {name=l136 lab=cb3}
 C {devices/lab_pin.sym} 5440 -340 0 0 {name=l137 lab=cb3}
 C {devices/lab_pin.sym} 5680 -340 0 0 {name=l138 lab=ct0}
 C {devices/lab_pin.sym} 5740 -420 2 0 {name=l139 lab=wn3}
-C {devices/capa.sym} 1960 530 0 0 {name=C1 m=1 value=20f}
-C {devices/capa.sym} 1960 1530 0 0 {name=C2 m=1 value=20f}
 T {x0..x3: trimmed phase buffers with the matched split
 (cells/trimph.sch): c_k in, trim code t_k_5..t_k_0,
 ct_k and cb_k the true and complement of c'_k} 0 -160 0 0 0.2 0.2 {}
@@ -669,9 +663,6 @@ wpb_k falling (MPqw) or wn_k rising (MNqw)} 480 480 0 0 0.2 0.2 {}
 T {MNqk 0.3 um: en = 0 parks ct low
 and cb high, every branch is off;
 this holds out low} 1990 600 0 0 0.2 0.2 {}
-T {C1, C2 20 fF: wire estimate onto
-the predriver, for schematic runs;
-the extraction replaces it} 1990 420 0 0 0.2 0.2 {}
 T {post windows onto outp: the same devices and sizes on the same wpb_k, wn_k nets, so outp moves in lock with out (F6)} 940 910 0 0 0.3 0.3 {}
 T {MPpd..MNpw: as MPqd..MNqw;
 data p_k at the rail gates} 480 1100 0 0 0.2 0.2 {}

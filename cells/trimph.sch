@@ -147,10 +147,6 @@ N 3060 650 3080 650 {lab=cb}
 N 3060 1050 3080 1050 {lab=cb}
 N 3000 850 3060 850 {lab=cb}
 N 3120 850 3200 850 {lab=ct}
-N 2740 30 2740 -50 {lab=cb}
-N 2740 90 2740 300 {lab=vss}
-N 2740 930 2740 850 {lab=ct}
-N 2740 990 2740 1200 {lab=vss}
 C {devices/ipin.sym} -200 -100 0 0 {name=p1 lab=c}
 C {devices/ipin.sym} -200 60 0 0 {name=p2 lab=en}
 C {devices/ipin.sym} 1620 -110 0 0 {name=p3 lab=t5}
@@ -258,8 +254,3 @@ C {devices/lab_wire.sym} 260 -180 0 0 {name=p13 sig_type=std_logic lab=x}
 C {devices/lab_wire.sym} 20 -20 0 0 {name=p14 sig_type=std_logic lab=ne}
 C {devices/lab_wire.sym} 2560 -50 0 0 {name=p15 sig_type=std_logic lab=tm}
 C {devices/lab_wire.sym} 2560 760 0 0 {name=p16 sig_type=std_logic lab=cm}
-C {devices/capa.sym} 2740 60 0 0 {name=C2 m=1 value=18f}
-C {devices/capa.sym} 2740 960 0 0 {name=C1 m=1 value=18f}
-T {C2, C1 18 fF: wire estimate from the last
-extraction (16.5 to 19.7 fF on ct, cb),
-for schematic runs; the extraction replaces it} 2790 100 0 0 0.2 0.2 {}

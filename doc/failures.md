@@ -226,8 +226,8 @@ of each block's section.
   figures are CI's. Left: c to out stays far above the latency budget's 80 ps.
 - **dqs_mux follows:** each leg holds the window decoder and two stacks (one onto dqs_ser, one
   onto a shared dummy standing for mux4's outp), so ct/cb and wpb/wn carry mux4's loads; the
-  old post-window dummy legs are gone. DQS high 499 ps of 1000 at tt (own deck
-  build/mux2/dqs/run_tt.sp: bench phases through clkbuf, predrv and sst_drv with the pad load).
+  old post-window dummy legs are gone. DQS high 498.6 / 500.6 / 500.3 ps of 1000 at tt / ss_hot / ff_cold (own deck
+  build/mux2/dqs/run_C.sp, on the schematic with the estimates: bench phases through clkbuf, predrv and sst_drv with the pad load).
 
 ## Clocking and the 8:4 stage (clkdiv, ser8to4, phase_dly, clkbuf)
 - **XSPICE defaults of 1 ns.** adc_bridge and d_dff default their own rise and fall delays to
