@@ -541,6 +541,14 @@ of each block's section.
   cb on M5 columns over their own window, M4 only from a column to the gate it feeds, ct and cb
   lines 2.2 um apart in the trim rows: 16.5 to 19.7 fF (extraction of 2026-12-21, before the
   estimated loads were removed).
+- **The extracted rail-first mux4 cost 636 devices** (about 150 in the schematic): every device
+  in 2 um fingers, each finger one extracted MOS; the trim bench took over 25 minutes a corner.
+  Fix (window-decoded redraw): one finger a device up to 16 um (the stacks' pMOS), two where a
+  row's zone is lower (MN1, MS5, MC5); stack middles left as uncontacted shared diffusion:
+  200 devices (extraction of 2026-12-21, `signoff extract`, build/layout2/ex/mux4.spice).
+- **Port labels moved from metal2 to via1** (37 of them, en from metal3 to via2): each label sat
+  on its track's first via pad, and Magic attaches a label there to the via. Fix: every port
+  label half a strip pitch along its track or column, clear of the pad.
 
 ## QEC replicas (predrv_rep, qec)
 - **A one-slice predriver copy read 4.9 ps more rise/fall skew than predrv at code 0 (tt),
