@@ -228,6 +228,14 @@ of each block's section.
   onto a shared dummy standing for mux4's outp), so ct/cb and wpb/wn carry mux4's loads; the
   old post-window dummy legs are gone. DQS high 498.6 / 500.6 / 500.3 ps of 1000 at tt / ss_hot / ff_cold (own deck
   build/mux2/dqs/run_C.sp, on the schematic with the estimates: bench phases through clkbuf, predrv and sst_drv with the pad load).
+- **Split skew on the redrawn layout: 2.93 / 5.77 / 1.72 ps** at tt / ss_hot / ff_cold against 2
+  (signoff sim split, layout of 0900a4e, build/mux2/lay_split_C, 2026-12-21); rise/fall
+  difference 3.76 / 4.02 / 2.41 ps (1010 the worse), c to out 245.9 / 351.9 / 178.2 ps. On the
+  schematic without the estimates (the final commit) the skew reads 1.50 ps at tt. Every phase
+  but 0 has cb late on both edges, most at phase 2 and 3's ct fall / cb rise (5.7 ps at
+  ss_hot); the extraction has cb2 and cb3 1.3 to 1.5 fF above ct2 and ct3 (19.3 to 25.0 fF on
+  each) and 6 to 8 fF between each pair. Open: equal ct and cb wiring in the layout, or a split
+  sized for the drawn loads.
 
 ## Clocking and the 8:4 stage (clkdiv, ser8to4, phase_dly, clkbuf)
 - **XSPICE defaults of 1 ns.** adc_bridge and d_dff default their own rise and fall delays to
