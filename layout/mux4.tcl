@@ -54,6 +54,8 @@ proc ty {r zone i} {
     global TP
     switch $zone {
         n - mn { return [expr {[rv $r nzlo] + 0.2 + $i * $TP}] }
+        nt { return [expr {[rv $r nzhi] - 0.2 - $i * $TP}] }
+        pt { return [expr {[rv $r pzlo] + 0.2 + $i * $TP}] }
         c - l - u - mt { return [expr {[rv $r c0] + $i * $TP}] }
         p - mp { return [expr {[rv $r pzhi] - 0.2 - $i * $TP}] }
     }
@@ -70,7 +72,7 @@ proc hit {r zone net x} {
 # ---- one transistor: nf fingers of width wf, strips alternating s, d from the left; gate
 # bar on channel track of net g. Placed at the row's cursor; shares the first strip with the
 # last device when the net and the finger width agree.
-proc mos {type r nf wf s g d {gz c}} {
+proc mos {type r nf wf s g d {gz c} {anchor rail}} {
     global P
     set k [expr {$type eq "n" ? "n" : "p"}]
     set last [rv $r last$k]
@@ -78,11 +80,14 @@ proc mos {type r nf wf s g d {gz c}} {
     if {$last ne "" && [lindex $last 0] eq $s && [lindex $last 1] == $wf} {
         set x0 [expr {$x0 - $P}]
     }
+    set tz $k
     if {$type eq "n"} {
         set ylo [rv $r nzlo]; set yhi [expr {$ylo + $wf}]
+        if {$anchor eq "chan"} { set yhi [rv $r nzhi]; set ylo [expr {$yhi - $wf}]; set tz nt }
         set diff ndiff; set ct ndc; set rail vss
     } else {
         set yhi [rv $r pzhi]; set ylo [expr {$yhi - $wf}]
+        if {$anchor eq "chan"} { set ylo [rv $r pzlo]; set yhi [expr {$ylo + $wf}]; set tz pt }
         set diff pdiff; set ct pdc; set rail vdd
     }
     R $diff [expr {$x0 - 0.15}] $ylo [expr {$x0 + $nf * $P + 0.15}] $yhi
@@ -118,7 +123,7 @@ proc mos {type r nf wf s g d {gz c}} {
         if {$net eq $rail} {
             if {$type eq "n"} { set a [rv $r vss] } else { set b [rv $r vdd] }
         } else {
-            set y [hit $r $k $net $sx]
+            set y [hit $r $tz $net $sx]
             v1 $sx $y
             set a [expr {min($a, $y)}]; set b [expr {max($b, $y)}]
         }
@@ -128,8 +133,8 @@ proc mos {type r nf wf s g d {gz c}} {
     rset $r last$k [list $lastnet $wf]
     rset $r x$k [expr {$x0 + ($nf + 1) * $P}]
 }
-proc nmos {r nf wf s g d {gz c}} { mos n $r $nf $wf $s $g $d $gz }
-proc pmos {r nf wf s g d {gz c}} { mos p $r $nf $wf $s $g $d $gz }
+proc nmos {r nf wf s g d {gz c} {a rail}} { mos n $r $nf $wf $s $g $d $gz $a }
+proc pmos {r nf wf s g d {gz c} {a rail}} { mos p $r $nf $wf $s $g $d $gz $a }
 # skip: an empty step of n pitches on the n or p cursor (lines devices up across the channel)
 proc skip {k r n} { global P; rset $r x$k [expr {[rv $r x$k] + $n * $P}]; rset $r last$k {} }
 proc at {k r x} { rset $r x$k $x; rset $r last$k {} }
@@ -139,7 +144,7 @@ proc at {k r x} { rset $r x$k $x; rset $r last$k {} }
 proc jump {r net x} {
     global TRK
     set ys {}
-    foreach z {n c l u p} {
+    foreach z {n nt c l u pt p} {
         if {[info exists TRK($r,$z,$net)]} { set y [hit $r $z $net $x]; v2 $x $y; lappend ys $y }
     }
     foreach z {mn mp mt} {
@@ -258,8 +263,10 @@ proc trimrow {r k y0 x0 mct mcb} {
     global P
     set ct ct$k; set cb cb$k; set c c$k
     row $r $y0 3 7 3 7.0 9.0
-    foreach n [list ne k0 k1 k2 k3 k4 k5 tm cm] { trk $r n 0 $n }
+    foreach n [list ne tm cm] { trk $r n 0 $n }
     trk $r n 1 x
+    foreach n [list k0 k1 k2 k3 k4 k5] { trk $r nt 0 $n }
+    trk $r nt 1 x
     foreach n [list $cb $ct] { trk $r n 2 $n }
     foreach i {0 1 2 3 4 5} { trk $r c 0 t${k}_$i }
     trk $r c 0 vdd
@@ -281,12 +288,13 @@ proc trimrow {r k y0 x0 mct mcb} {
     at p $r $x
     pmos $r 1 0.3 vdd en x            ;# MP1 0.3u: holds x high when disabled
     # trim bank: bit i = switch 0.3u x 2^i to a pMOS gate cap over it, the caps as the
-    # schematic sets them from each bit's weight: 0.555 1.085 2.095 4.27 8.41 17.75u
+    # schematic sets them from each bit's weight: 0.555 1.085 2.095 4.27 8.41 17.75u;
+    # both against the channel, so that k_i's poly and M3 stay short (its wire is no bit weight)
     foreach i {0 1 2 3 4 5} nfs {1 1 1 1 1 2} wfs {0.3 0.6 1.2 2.4 4.8 4.8} \
             nfc {1 1 1 1 1 2} wfc {0.555 1.085 2.095 4.27 8.41 8.875} {
         set x [al $r]
-        nmos $r $nfs $wfs x t${k}_$i k$i
-        pmos $r $nfc $wfc vdd k$i vdd
+        nmos $r $nfs $wfs x t${k}_$i k$i c chan
+        pmos $r $nfc $wfc vdd k$i vdd c chan
         jump $r k$i [expr {$x + $P}]
     }
     set x [al $r]
@@ -408,8 +416,12 @@ foreach k {0 1 2 3} {
     set xs [expr {$k * $W * $P}]
     wcol wpb$k [expr {$xs + 7 * $P}] {wq c wd n wp c}
     wcol wn$k [expr {$xs + 9 * $P}] {wq c wd n wp c}
-    drop ct$k [expr {$xs + 2.5 * $P}] wd t$k
-    drop cb$k [expr {$xs + 4 * $P}] wd t$k
+    # ct_k and cb_k 5 pitches apart (their columns run the height of the cell); phase 0's
+    # swapped, so that ct0, which spans the decode row, gains no stub
+    set a [expr {$xs - 1.5 * $P}]; set b [expr {$xs + 3.5 * $P}]
+    if {$k == 0} { lassign [list $a $b] b a }
+    drop ct$k $a wd t$k
+    drop cb$k $b wd t$k
 }
 set xb [expr {$w + 1.0}]
 bus enb $xb {wq wd wp}; set xb [expr {$xb + 0.6}]
