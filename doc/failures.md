@@ -627,3 +627,9 @@ of each block's section.
 - **redges under signoff: unknown subckt psdl_sel.** A deck gets only the netlists of the cells
   it names; psdl_sel rides inside psdl.spice. Open: psdl's input mux as a listed cell, or the
   whole psdl in the deck (about twice the cost).
+- **The project's trim rows on the extracted mux4** (signoff run signoff/mux4.toml, started
+  06:14, trim deck): range 41.74 / 60.50 / 31.46 ps at tt / ss_hot / ff_cold (F7 asks 36; the
+  locked 30.1 holds), largest step 1.06 / 1.50 / 0.80 ps (1.3), monotonic 0 / 1 / 1 (smallest
+  step -0.013 ps at tt). Cause: the caps were set from the bits' weights on the schematic with
+  estimated loads; the drawn bank adds about 15 fF of wire on x and its own load on each k node.
+  Fix: open (the cap widths from the extracted bits' weights, then the script's bank table).
