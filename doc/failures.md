@@ -557,6 +557,17 @@ of each block's section.
 - **Port labels moved from metal2 to via1** (37 of them, en from metal3 to via2): each label sat
   on its track's first via pad, and Magic attaches a label there to the via. Fix: every port
   label half a strip pitch along its track or column, clear of the pad.
+- **Trim not monotonic on the first redraw (0900a4e):** steps down to -1.83 ps at code 32 (tt)
+  and -2.72 ps (ss_hot), over codes 0 to 44 and 0 to 42 (signoff run signoff/mux4.toml, stopped
+  at 8 minutes, build/layout2/full, 2026-12-21). Cause: the rows' zones had grown to 7 and 9 um
+  for single fingers, and every k_i ran from a switch at the zone's far side over a 10 um M3
+  jumper to a cap at the top of the pMOS zone: 2.5 to 3.5 fF of wire on each k_i, the same for
+  every bit, which the schematic's binary cap fit does not hold. Fix: switches and caps drawn
+  against the channel, k_i on a track at the nMOS zone's top: 1.1 to 2.8 fF.
+- **ct_k to cb_k coupling 6.0 to 8.4 fF** on the first redraw (their M5 columns 0.77 um apart
+  over the cell's height), cb2 and cb3 late in the split. Fix: the columns 5 pitches (2.55 um)
+  apart, each on a point of its own decode-row track: coupling 2.2 to 3.0 fF, ct 15.6 to 21.1 fF,
+  cb 16.1 to 19.2 fF (extraction of 72653ac, `signoff extract`).
 
 ## QEC replicas (predrv_rep, qec)
 - **A one-slice predriver copy read 4.9 ps more rise/fall skew than predrv at code 0 (tt),
