@@ -236,6 +236,12 @@ of each block's section.
   ss_hot); the extraction has cb2 and cb3 1.3 to 1.5 fF above ct2 and ct3 (19.3 to 25.0 fF on
   each) and 6 to 8 fF between each pair. Open: equal ct and cb wiring in the layout, or a split
   sized for the drawn loads.
+- **Trim on the redrawn layout misses** (signoff sim signoff/mux4.toml trim, build/mux2/lay_trim_C,
+  2026-12-21): range 32.5 ps at ff_cold (36), 59.5 at ss_hot; largest step 1.34 / 2.39 ps and
+  a negative step (-1.45 / -2.74 ps) at ff_cold / ss_hot, so not monotonic. On the schematic
+  the same caps gave 42.5 ps and 0.74 ps at ff_cold, 1.27 ps at ss_hot, monotonic: the drawn
+  bank's wiring on x shifts the bit weights. Open: the caps refitted on the extraction, or the
+  bank's x wiring equalised per bit.
 
 ## Clocking and the 8:4 stage (clkdiv, ser8to4, phase_dly, clkbuf)
 - **XSPICE defaults of 1 ns.** adc_bridge and d_dff default their own rise and fall delays to
@@ -644,3 +650,24 @@ of each block's section.
   step -0.013 ps at tt). Cause: the caps were set from the bits' weights on the schematic with
   estimated loads; the drawn bank adds about 15 fF of wire on x and its own load on each k node.
   Fix: open (the cap widths from the extracted bits' weights, then the script's bank table).
+- **The first pulse after the operating point, cause narrowed.** Same pa width (556 ps at tt,
+  tap 8), the first pulse reached f[0] at 104.7 ps and the next at 152.2 ps (count 12 against
+  32; psdl2 scratch deck, build/psdl2/new/tt, 2026-12-21); from the second pulse on the direct
+  loss pa to f[0] matches run 1's wide-pulse tap loss within 1.5 ps. So the extra 47 ps are lost
+  between pa and f[0], not in the latches or the clear; the node is not found yet. Fix in the
+  bench: a warm-up pulse as wide as the first point, read and printed (psdl_warm_*), kept out
+  of the sweep. Open in the circuit.
+- **Odd counts missing at tt** (sweep at tap 8, 1 ps steps: 32 32 34 34 36 36 38 38, old and new
+  deck alike; psdl_missing 2). A pulse at the end of its life dies in an A stage (rppd in the
+  pull-down), so the count moves by a pair, about 4.4 ps of input width a step instead of 2.2.
+  Open: A and B stages' shrink for the last, narrow pulses, or the A latch's set threshold.
+- **Narrow pulses lose more in the coarse line.** Pulses under about 150 ps at the selected tap
+  lose 5 to 15 ps more than wide ones in the last units; at tt the sweep's width at f[0] grows
+  1.7 ps for each ps at pa. The count against width bends at its low end; the sweep's dead
+  width carries it into the model. Open.
+- **Bench cost, second pass.** The line behind the polarity stage carries the same 1-in-0 pulse
+  at either polarity: at tt the direct pol-1 run gave stage shrinks within 0.12 ps of pol 0's
+  and tap losses 1.28 +- 0.04 ps above them (ff_cold: 0.30 ps, -1.47 +- 0.08 ps). Fix: one wide
+  pulse run (pol 0); pol 1's stages are pol 0's and its taps pol 0's plus psdl_pol_ps, the two
+  sweeps' difference of loss from pa to c[0]; seven sweep points after the warm-up; 0.05 ns
+  tail a period instead of 0.3.
