@@ -671,3 +671,8 @@ of each block's section.
   pulse run (pol 0); pol 1's stages are pol 0's and its taps pol 0's plus psdl_pol_ps, the two
   sweeps' difference of loss from pa to c[0]; seven sweep points after the warm-up; 0.05 ns
   tail a period instead of 0.3.
+- **The two bench fixes above are not in benches/psdl.sp yet.** They stand in the scratch deck
+  build/psdl2/new/psdl.sp (tt, 2026-12-21: 730 CPU s against about 1200): its pol-1 sweep took
+  pol 0's source widths, reached pa 30 ps narrower (526 against 556 ps; pform), died before
+  f[0] and read count 0 at every point. Open: aim pol 1's widths by its own pa width (a short
+  pol-1 run of the wide pulse's edges at pa), then move the deck over.
