@@ -2,13 +2,16 @@ Gigdq redges: c'_k to the QEC replicas' psdl inputs, rising and falling data edg
 * Figures (ps): rise_K_dD, fall_K_dD, K = phase 0..3, D = dcd code 0..15: 50 % crossing of c'_K
 * (phase_dly output K) to the 50 % crossing of replica A's pulse-former output (psdl pa) for the
 * data edge that window W_K opens; main_rise_K_dD, main_fall_K_dD: the same edge at dmain (the
-* main predrv into sst_drv), as benches/edges.sp reads it; repb_rise_K_d0, repb_fall_K_d0:
-* replica B at code 0. rep_dcd_track_ps: worst |(rise - fall) on the replica path - (rise - fall)
-* on the main path| over K and D; rep_pre_track_ps: the same at predrv_rep's output;
-* rep_ab_mismatch_ps: worst |B - A| over the edges at code 0.
-* Static data as in edges.sp: q = 0101 (pat 0) and 1010 (pat 1) on the main mux4 and on the
-* replica read; dcd stepped inside a run, code D read on windows 8+6D .. 11+6D; B read in two
-* 7.5 ns runs (code 0).
+* main predrv into sst_drv), as benches/edges.sp reads it. rep_dcd_track_ps: worst |(rise - fall)
+* on the replica path - (rise - fall) on the main path| over K and D; rep_pre_track_ps: the same
+* at predrv_rep's output.
+* Static data as in edges.sp: q = 0101 (pat 0) and 1010 (pat 1) on the main mux4 and replica A,
+* one transient each. Window n opens at about 0.5n ns; windows 0..7 settle the start; code D is
+* read on windows 8+5D .. 11+5D and steps 0.7 ns into window 7+5D, which is left unread.
+* Replica B is the same netlist as A (schematic or the same extracted mux4), so a run of B shows
+* nothing a run of A does not; their mismatch is a mismatch-run matter. B stays as the phases'
+* third mux4 with its data low; its out is still, so its predrv_rep, slice input and pform are
+* left out and psdl's pb input is held low.
 
 .param dly = 18
 .param t0 = 0
@@ -75,7 +78,7 @@ Vt32 t3_2 0 {vdd*(floor(t3/4)-2*floor(t3/8))}
 Vt31 t3_1 0 {vdd*(floor(t3/2)-2*floor(t3/4))}
 Vt30 t3_0 0 {vdd*(t3-2*floor(t3/2))}
 
-* data: static, p_k = q_(k-1 mod 4) on the main mux4; the replicas take the same q
+* data: static, p_k = q_(k-1 mod 4) on the main mux4; replica A takes the same q
 .param pat = 0
 Vq0 aq0 0 {vdd*(1-pat)}
 Vq1 aq1 0 {vdd*pat}
@@ -93,17 +96,15 @@ Xdp0 ap0 p0 vdd vss ddrv
 Xdp1 ap1 p1 vdd vss ddrv
 Xdp2 ap2 p2 vdd vss ddrv
 Xdp3 ap3 p3 vdd vss ddrv
-* replica data as the logic's flops drive it: the replica read (ra = 1: A, 0: B) takes the
-* pattern and is selected at the psdl input, the other is held low
-.param ra = 1
-Vqa0 aqa0 0 {vdd*(1-pat)*ra}
-Vqa1 aqa1 0 {vdd*pat*ra}
-Vqa2 aqa2 0 {vdd*(1-pat)*ra}
-Vqa3 aqa3 0 {vdd*pat*ra}
-Vqb0 aqb0 0 {vdd*(1-pat)*(1-ra)}
-Vqb1 aqb1 0 {vdd*pat*(1-ra)}
-Vqb2 aqb2 0 {vdd*(1-pat)*(1-ra)}
-Vqb3 aqb3 0 {vdd*pat*(1-ra)}
+* replica data as the logic's flops drive it: A takes the pattern, B is held low
+Vqa0 aqa0 0 {vdd*(1-pat)}
+Vqa1 aqa1 0 {vdd*pat}
+Vqa2 aqa2 0 {vdd*(1-pat)}
+Vqa3 aqa3 0 {vdd*pat}
+Vqb0 aqb0 0 0
+Vqb1 aqb1 0 0
+Vqb2 aqb2 0 0
+Vqb3 aqb3 0 0
 Xda0 aqa0 qa0 vdd vss ddrv
 Xda1 aqa1 qa1 vdd vss ddrv
 Xda2 aqa2 qa2 vdd vss ddrv
@@ -117,11 +118,11 @@ Xmux q3 q2 q1 q0 p3 p2 p1 p0 cd0 cd1 cd2 cd3
 + t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
 + t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0 en out outp vdd vss mux4
 
-* DCD code dcd[3:0], both predrivers as in tx_dq: code D from 3.9 + 3D ns
-Vd3 dcd3 0 PULSE(0 {vdd} 27.9n {tr} {tr} {24n-tr} 48n)
-Vd2 dcd2 0 PULSE(0 {vdd} 15.9n {tr} {tr} {12n-tr} 24n)
-Vd1 dcd1 0 PULSE(0 {vdd} 9.9n  {tr} {tr} {6n-tr}  12n)
-Vd0 dcd0 0 PULSE(0 {vdd} 6.9n  {tr} {tr} {3n-tr}  6n)
+* DCD code dcd[3:0], both predrivers as in tx_dq: code D from 4.2 + 2.5D ns
+Vd3 dcd3 0 PULSE(0 {vdd} 24.2n {tr} {tr} {20n-tr} 40n)
+Vd2 dcd2 0 PULSE(0 {vdd} 14.2n {tr} {tr} {10n-tr} 20n)
+Vd1 dcd1 0 PULSE(0 {vdd} 9.2n  {tr} {tr} {5n-tr}  10n)
+Vd0 dcd0 0 PULSE(0 {vdd} 6.7n  {tr} {tr} {2.5n-tr} 5n)
 Xpm out dcd3 dcd2 dcd1 dcd0 en dmain vdd vss predrv
 Xpp outp dcd3 dcd2 dcd1 dcd0 en dpost vdd vss predrv
 
@@ -143,126 +144,85 @@ Cpad pad 0 250f
 Rt pad vddq 60
 
 
-* the replicas, each loaded as inside the psdl: pa and pb meet only its input mux psdl_sel
-* (the line behind it, 1148 devices, is left out: it would double the deck);
-* the replica read is selected
-Vsel sel 0 {vdd*(1-ra)}
-Vselb selb 0 {vdd*ra}
+* replica A loaded as inside the psdl: pa meets only its input mux psdl_sel (the line behind it,
+* 1148 devices, is left out: it would double the deck); A is selected
+Vsel sel 0 0
+Vselb selb 0 {vdd}
 Xra qa3 qa2 qa1 qa0 cd0 cd1 cd2 cd3
 + t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
 + t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0
 + dcd3 dcd2 dcd1 dcd0 en pa vdd vss qec_rep
-Xrb qb3 qb2 qb1 qb0 cd0 cd1 cd2 cd3
+Xrb qb3 qb2 qb1 qb0 vss vss vss vss cd0 cd1 cd2 cd3
 + t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
-+ t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0
-+ dcd3 dcd2 dcd1 dcd0 en pb vdd vss qec_rep
++ t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0 en ob obp vdd vss mux4
+Vpb pb 0 0
 Xin pa pb sel selb mb vdd vss psdl_sel
 
-.save v(vdd) v(cd0) v(cd1) v(cd2) v(cd3) v(dmain) v(xra.d) v(xrb.d) v(pa) v(pb)
-.tran 5p 52.5n
+.save v(vdd) v(cd0) v(cd1) v(cd2) v(cd3) v(dmain) v(xra.d) v(pa)
+.tran 5p 45n
 .control
 setplot const
-compose kv values 0 1 2 3 0 1
 let rr = vector(64)
 let rf = vector(64)
 let mr = vector(64)
 let mf = vector(64)
 let pr = vector(64)
 let pf = vector(64)
-let br = vector(64)
-let bf = vector(64)
-let ab = 0
-let ru = 0
-while ru < 4
-  let pt = ru - 2*floor(ru/2)
-  let rep = 1 - floor(ru/2)
+let pt = 0
+while pt < 2
   alterparam pat = $&pt
-  alterparam ra = $&rep
   reset
   set pn = a
-  if ru eq 1
+  if pt eq 1
     set pn = b
   end
-  if ru eq 2
-    set pn = c
-  end
-  if ru eq 3
-    set pn = d
-  end
-  let nc = 1
-  if rep eq 1
-    run
-    let nc = 16
-  else
-    tran 5p 7.5n
-  end
+  run
   rusage time
   meas tran vs{$pn} avg v(vdd) from=0 to=1n
   let h = vs{$pn}/2
   let c = 0
-  let codd = 0
-  while c < nc
+  while c < 16
     let m = 0
-    let modd = 0
     while m < 4
-      let n = 8 + 6*c + m
-      let kk = kv[m + 2*codd]
+      let n = 8 + 5*c + m
+      let kk = n - 4*floor(n/4)
       let ix = 16*kk + c
       set ed = fall
-      if modd eq pt
+      if kk - 2*floor(kk/2) eq pt
         set ed = rise
       end
       let ts = 0.5e-9*n
       meas tran c{$pn}{$&n} when v(cd{$&kk})=$&h rise=1 td=$&ts
       let s = c{$pn}{$&n}
-      if rep eq 1
-        meas tran e{$pn}{$&n} when v(dmain)=$&h {$ed}=1 td=$&s
-        meas tran r{$pn}{$&n} when v(xra.d)=$&h {$ed}=1 td=$&s
-        let sr = r{$pn}{$&n}
-        meas tran f{$pn}{$&n} when v(pa)=$&h cross=1 td=$&sr
-        let dm = (e{$pn}{$&n} - s)*1e12
-        let dp = (sr - s)*1e12
-        let wa = (f{$pn}{$&n} - s)*1e12
-        if modd eq pt
-          let const.mr[ix] = dm
-          let const.pr[ix] = dp
-          let const.rr[ix] = wa
-        else
-          let const.mf[ix] = dm
-          let const.pf[ix] = dp
-          let const.rf[ix] = wa
-        end
-        echo "{$ed}_{$&kk}_d{$&c} = $&wa"
-        echo "main_{$ed}_{$&kk}_d{$&c} = $&dm"
+      meas tran e{$pn}{$&n} when v(dmain)=$&h {$ed}=1 td=$&s
+      meas tran r{$pn}{$&n} when v(xra.d)=$&h {$ed}=1 td=$&s
+      let sr = r{$pn}{$&n}
+      meas tran f{$pn}{$&n} when v(pa)=$&h cross=1 td=$&sr
+      let dm = (e{$pn}{$&n} - s)*1e12
+      let dp = (sr - s)*1e12
+      let wa = (f{$pn}{$&n} - s)*1e12
+      if kk - 2*floor(kk/2) eq pt
+        let const.mr[ix] = dm
+        let const.pr[ix] = dp
+        let const.rr[ix] = wa
       else
-        meas tran r{$pn}{$&n} when v(xrb.d)=$&h {$ed}=1 td=$&s
-        let sr = r{$pn}{$&n}
-        meas tran f{$pn}{$&n} when v(pb)=$&h cross=1 td=$&sr
-        let wb = (f{$pn}{$&n} - s)*1e12
-        if modd eq pt
-          let wd = abs(wb - const.rr[ix])
-        else
-          let wd = abs(wb - const.rf[ix])
-        end
-        if wd gt ab
-          let ab = wd
-        end
-        echo "repb_{$ed}_{$&kk}_d{$&c} = $&wb"
+        let const.mf[ix] = dm
+        let const.pf[ix] = dp
+        let const.rf[ix] = wa
       end
-      let modd = 1 - modd
+      echo "{$ed}_{$&kk}_d{$&c} = $&wa"
+      echo "main_{$ed}_{$&kk}_d{$&c} = $&dm"
       let m = m + 1
     end
-    let codd = 1 - codd
     let c = c + 1
   end
-  let ru = ru + 1
+  let pt = pt + 1
 end
 setplot const
 let trk = vecmax(abs((rr - rf) - (mr - mf)))
 let pre = vecmax(abs((pr - pf) - (mr - mf)))
 echo "rep_dcd_track_ps = $&trk"
 echo "rep_pre_track_ps = $&pre"
-echo "rep_ab_mismatch_ps = $&ab"
 rusage traniter
 .endc
 .end
