@@ -28,19 +28,26 @@ step stimulus bash -c "$PYTHON benches/lane_stim.py build/lane_stim.check && \
   diff -q build/stim/pulses_stim.inc benches/pulses_stim.inc && \
   diff -q build/stim/latency_stim.inc benches/latency_stim.inc"
 
-echo "==== signoff: signoff run signoff/gigdq.toml"
-signoff run signoff/gigdq.toml 2>&1 | tee build/signoff.out
-verdict=$(tail -n 1 build/signoff.out)
-case "$verdict" in
-  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) passed=$((passed + 1)) ;;
-  *) failed=$((failed + 1)); failures+=("signoff") ;;
-esac
+# the drawn mux4 (build/layout/mux4.gds), which both configurations take
+step layout make --no-print-directory layout
+
+verdicts=()
+for cfg in gigdq mux4; do
+  echo "==== signoff: signoff run signoff/$cfg.toml"
+  signoff run "signoff/$cfg.toml" 2>&1 | tee "build/signoff.$cfg.out"
+  verdict=$(tail -n 1 "build/signoff.$cfg.out")
+  verdicts+=("$cfg: $verdict")
+  case "$verdict" in
+    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) passed=$((passed + 1)) ;;
+    *) failed=$((failed + 1)); failures+=("signoff $cfg") ;;
+  esac
+done
 
 echo
 echo "==== signoff/pending: what is not met or not built yet (each row still runs where it can)"
 cat signoff/pending
 echo
-echo "==== sign-off verdict: $verdict (only SIGNOFF PASS is signed off)"
+for v in "${verdicts[@]}"; do echo "==== sign-off verdict, $v (only SIGNOFF PASS is signed off)"; done
 [ ${#failures[@]} -gt 0 ] && echo "failed: ${failures[*]}"
 echo "gigdq: $passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -24,14 +24,15 @@ it finds.
 
 ```
 make lane    # the lane at tt through signoff, on codes the logic trains at tt, then doc/plots/eye_tt.png
-make test    # what CI runs: netlists, channel check, unit tests, signoff run, pending list
+make test    # what CI runs: netlists, channel check, unit tests, mux4's layout, signoff run on both configurations, pending list
 ```
 
 Both need the machine's tools: ngspice 45, xschem, Icarus Verilog and Yosys, the SG13G2 kit
 under `$PDK_ROOT` (default /opt/pdk), Python 3 with numpy, scipy, scikit-rf, matplotlib, pytest
 and cocotb (`.ci/run` installs these), and **`signoff`**, the project's sign-off tool, which
-judges every row of the specification over the three corners. The last line of
-`signoff run signoff/gigdq.toml` is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF
+judges every row of the specification over the three corners, and Magic, Netgen and KLayout for
+the drawn mux4. The last line of `signoff run signoff/gigdq.toml` (and of `signoff run
+signoff/mux4.toml`, the drawn mux4 alone) is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF
 OPEN means every miss is on the pending list `signoff/pending` (printed by `make test`), which
 also lists every row, cell and fault of the specification not built yet.
 
@@ -48,7 +49,10 @@ of the logic's tests.
 Every figure names the run that made it. "CI" is `bash .ci/run` on a clean clone of this
 repository (`make test`, which runs `signoff run signoff/gigdq.toml`), 2026-12-21, on the
 xschem schematics at every corner; its verdict and the items still open are at the end of this
-section. No block is drawn yet: every figure is on the schematic.
+section. Those figures are of commit e83fda6, every block on its schematic. Since then mux4 has
+been reworked (window-decoded) and drawn in Magic, and the QEC replicas, the pulse-shrinking
+line and the qec bench built; their runs are in `doc/qec.md`. CI has not been run on them: the
+new block measurements made it too long (`signoff/pending`: ci_time).
 
 ### The specification's rows (CI)
 
@@ -206,16 +210,17 @@ model_check chains each cost about 35 minutes of a core a corner.
 
 | folder | what |
 |---|---|
-| `cells/` | leaf blocks as xschem schematics drawn by hand, one block a file, with their one-finger sub-cells (sst_finger, trimph_leg, dqs_mux_leg) |
+| `cells/` | leaf blocks as xschem schematics drawn by hand, one block a file, with their sub-cells (sst_finger, trimph, dqs_mux_leg, psdl_sel, psdl_crs, psdl_fine) |
+| `layout/` | `mux4.tcl`, the Magic script that draws mux4 alone (`make layout` writes build/layout/mux4.gds); `signoff/mux4.toml` judges it |
 | `behav/` | a behavioural view of each leaf, same ports |
-| `spice/` | levels above: `sst_drv`, `tx_dq`, `tx_dqs`, `rx_dram`, `zq`, `lane`; `ddrv`, the benches' kit-device data driver |
+| `spice/` | levels above: `sst_drv`, `tx_dq`, `tx_dqs`, `rx_dram`, `zq`, `qec` (qec_rep, qec), `lane`; `ddrv`, the benches' kit-device data driver |
 | `channel/` | the channel's scikit-rf reference and fit (`fit_channel.py`), the generated SPICE view `chan3.spice`, its check |
 | `benches/` | ngspice decks, `gigdq.py` (the lane's command benches), `logic.py` (the logic's), stimulus generators, PRBS7 checker, post-processing |
 | `rtl/` | the logic in SystemVerilog (`rtl/README.md`: ports, registers, modes, training) |
 | `model/` | the lane's model in NumPy and scipy; `fixtures/synthetic.json` (made-up values, named so) |
 | `tests/` | pytest: PRBS7 checker, model; `tests/logic`: cocotb bench, training entry, reset and Yosys tests, measured records; `tests/faults`: the planted faults; `run.sh`, what `make test` runs |
-| `signoff/` | `gigdq.toml` (cells, benches, the project's own rows, faults), `gigdq.limits.toml` (copy of the locked limits), `pending` |
-| `doc/` | `datasheet.md`, `design_review.rst` (the review table), `failures.md` (design failures: what, cause, fix), `crossed_corners.md`, `plots/` |
+| `signoff/` | `gigdq.toml` (cells, benches, the project's own rows, faults), `mux4.toml` (the drawn mux4 alone, with its trim rows and layout fault), `gigdq.limits.toml` and `mux4.limits.toml` (copies of the locked limits), `pending` |
+| `doc/` | `datasheet.md`, `design_review.rst` (the review table), `failures.md` (design failures: what, cause, fix), `qec.md` (QEC blocks and runs), `crossed_corners.md`, `plots/` |
 
 Buses are written out MSB first as scalar ports (`d7 .. d0`, `t0_5 .. t0_0`). A slice's weight
 w is its instance multiplier (m = w); ngspice puts an X line's m in place of the kit devices'
@@ -241,6 +246,5 @@ build/NAME.svg cells/NAME.sch` with `PDK=ihp-sg13g2`, then `rsvg-convert -b whit
 
 ## Parts to come
 
-Listed in `signoff/pending` with their rules (doc/design_review.rst): the pulse-shrinking line
-(F2, R2), the QEC replicas and the qec bench with both polarities (R4), the drawn and extracted
-mux4 with its analog configuration, the energy bench, the logic's OpenROAD flow.
+Listed in `signoff/pending` with their rules (doc/design_review.rst): the energy bench, the
+logic's OpenROAD flow, and the misses of the drawn mux4, the psdl and the qec bench (`doc/qec.md`).

@@ -1,0 +1,61 @@
+# QEC: replicas, pulse-shrinking line and the UI spread
+
+The blocks, benches and runs of the quadrature-error loop on transistors. Runs are named by
+their command and folder; none of these is a CI run (the last CI run, README, predates them).
+
+## Blocks
+
+| block | file | what it is |
+|---|---|---|
+| mux4 | cells/mux4.sch, cells/trimph.sch; layout/mux4.tcl | window-decoded 4:1: per window a NAND2 (wpb_k from ct_k, cb_k+1) and a NOR2 (wn_k from cb_k, ct_k+1) shared by out and outp, two-high stacks with the data device at the rail and the window device at out; trims as one switch and one capacitor a bit; drawn in Magic, 200 extracted devices, 5183 um2 |
+| qec_rep | spice/qec.spice | one replica: mux4 (post data low), predrv_rep, one sst_slice input, pform |
+| predrv_rep | cells/predrv_rep.sch | predrv device for device up to stage 3 (same input load, same DCD trim), one of its 16 output fingers and 15 dummy fingers |
+| pform | cells/pform.sch | out = in AND en, from predrv_rep to psdl's pa or pb |
+| psdl | cells/psdl.sch, psdl_sel, psdl_crs, psdl_fine | sel and pol input muxes, a lead-in and 31 coarse rppd units (taps 0..31, NAND2 tap tree), 64 fine rppd stages each with a set latch (therm0..63), a clear buffer |
+| qec | spice/qec.spice | two qec_rep and psdl (not yet instanced: see qec_level in signoff/pending) |
+
+The lane, latency and pulse decks carry both replicas on phase_dly's outputs, idle (en 0) and
+loaded by psdl's input mux, so that the phases carry all three mux4s as in the product.
+
+## Benches
+
+| bench | deck or command | figures |
+|---|---|---|
+| split | benches/split.sp | true/complement skew, rise/fall difference on 1011 and 1010, c to out |
+| trim (mux4.toml) | benches/trim.sp | range, largest step, monotonic over 64 codes, on the extracted layout |
+| psdl | benches/psdl.sp | per-tap loss, per-stage shrink, count against width at one tap, both polarities; span margin (span - 60 - largest tap), mid-scale taps for 470 and 530 ps (F2) |
+| redges (in the chains) | benches/redges.sp | c'_k to the replica's psdl input and to the main predriver, rise and fall, every dcd code; rep_dcd_track_ps |
+| qec | python3 benches/gigdq.py qec | ZQ, trim bits, redges, psdl, QEC and DCD in Icarus with 30 ps on c1, then benches/qec_spread.sp: the UI widths at the DQ pad (250 fF, 60 ohm to VDDQ) on 1010 and 0101, untrained and trained |
+| qec-sweep (outside CI) | make qec-sweep | the other phases and both signs; not run yet |
+
+## Figures
+
+mux4 on the extracted layout 72653ac (`signoff sim signoff/gigdq.toml split`, build/lead/split3;
+`signoff run signoff/mux4.toml`, build/layout2/full2; 2026-12-21):
+
+| figure | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| split skew (ps) | <= 2 | 2.86 | 5.70 | 1.91 |
+| rise/fall difference, 1011 / 1010 (ps) | <= 5 | 2.93 / -0.99 | 5.10 / -0.50 | 2.08 / -0.87 |
+| c to out (ps) | | 236.1 | 338.0 | 171.6 |
+| trim range (ps) | > 30.1 (lock), >= 36 | 40.69 | 57.13 | 31.22 |
+| trim largest step (ps) / monotonic | <= 1.3 / 1 | 1.08 / 0 | 1.49 / 0 | 0.84 / 0 |
+
+The rail-first stack that came before it read -24.2 / -37.9 / -10.2 ps of rise/fall difference
+on 1010 on its layout (doc/failures.md).
+
+psdl (plain runs of benches/psdl.sp, build/psdl/proto and build/psdl2, 2026-12-21; pol 0):
+
+| figure | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| fine stage shrink, min..max (ps) | 2.0..2.5 at ss_hot, <= 2.5 | 1.99..2.35 | 2.15..2.47 | 1.63..2.48 |
+| fine span (ps) | | 137.4 | 144.6 | 130.4 |
+| coarse tap step (ps) | >= 32 | 45.4..47.6 | 47.8..50.4 | 40.8..42.6 |
+| span margin: span - 60 - largest tap (ps, R2) | >= 0 | 29.8 | 34.2 | 27.8 |
+| monotonic / missing counts | 1 / 0 | 0 / about 20 | not read | 0 / 19 |
+
+QEC on the rail-first mux4 (python3 benches/gigdq.py qec, build/gigdq/qec/tt and
+build/gigdq/qec_resume/ff_cold, 2026-12-21): codes t 34 0 34 34, dcd 0 (tt) and 47 0 47 47,
+dcd 0 (ff_cold), qec_fail 1 (dcd at 0); spread 75.2 / 37.2 ps (0101 the worse), untrained 147.3
+/ 109.8 ps. The DCD trim ran out against that stack's rise/fall difference; the window-decoded
+mux4 removes it.
