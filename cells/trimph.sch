@@ -165,32 +165,32 @@ C {devices/lab_pin.sym} 180 -250 0 0 {name=l1 lab=en}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MN4 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MN1 l=0.13u w=14u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -110 0 0 {name=MS0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -20 0 0 {name=MC0 l=0.13u w=0.555u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -20 0 0 {name=MC0 l=0.13u w=0.635u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 480 -110 2 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 560 -20 2 0 {name=l3 lab=vdd}
 C {devices/lab_wire.sym} 440 -50 0 0 {name=p17 sig_type=std_logic lab=k0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 -110 0 0 {name=MS1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 -20 0 0 {name=MC1 l=0.13u w=1.085u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -110 0 0 {name=MS1 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -20 0 0 {name=MC1 l=0.13u w=1.045u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 -110 2 0 {name=l4 lab=vss}
 C {devices/lab_pin.sym} 820 -20 2 0 {name=l5 lab=vdd}
 C {devices/lab_wire.sym} 700 -50 0 0 {name=p18 sig_type=std_logic lab=k1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 -110 0 0 {name=MS2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -20 0 0 {name=MC2 l=0.13u w=2.095u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 -110 0 0 {name=MS2 l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -20 0 0 {name=MC2 l=0.13u w=2.715u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -110 2 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 1080 -20 2 0 {name=l7 lab=vdd}
 C {devices/lab_wire.sym} 960 -50 0 0 {name=p19 sig_type=std_logic lab=k2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -110 0 0 {name=MS3 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -20 0 0 {name=MC3 l=0.13u w=4.27u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -110 0 0 {name=MS3 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -20 0 0 {name=MC3 l=0.13u w=5.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -110 2 0 {name=l8 lab=vss}
 C {devices/lab_pin.sym} 1340 -20 2 0 {name=l9 lab=vdd}
 C {devices/lab_wire.sym} 1220 -50 0 0 {name=p20 sig_type=std_logic lab=k3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -110 0 0 {name=MS4 l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -20 0 0 {name=MC4 l=0.13u w=8.41u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -110 0 0 {name=MS4 l=0.13u w=4.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -20 0 0 {name=MC4 l=0.13u w=11.64u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -110 2 0 {name=l10 lab=vss}
 C {devices/lab_pin.sym} 1600 -20 2 0 {name=l11 lab=vdd}
 C {devices/lab_wire.sym} 1480 -50 0 0 {name=p21 sig_type=std_logic lab=k4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -110 0 0 {name=MS5 l=0.13u w=9.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -20 0 0 {name=MC5 l=0.13u w=17.75u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -20 0 0 {name=MC5 l=0.13u w=23.505u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -110 2 0 {name=l12 lab=vss}
 C {devices/lab_pin.sym} 1860 -20 2 0 {name=l13 lab=vdd}
 C {devices/lab_wire.sym} 1740 -50 0 0 {name=p22 sig_type=std_logic lab=k5}
@@ -227,11 +227,12 @@ MN1 its R times the unit C sets the trim step
 (0.6 ps ff_cold, <= 1.3 ps ss_hot); c sees 20 fF
 MN1 14 um: en, static; 4 x MN4 so that the
 stack keeps the driver's R} 100 110 0 0 0.2 0.2 {}
-T {trim bank on x: bit i = one switch MSi (0.3 um x 2^i) and one PMOS gate cap MCi to vdd (about 0.63 um x 2^i),
-folded in fingers of at most 5 um; t_i = 1 switches the cap in; rising c pulls x down through MN4: that edge is
-the trimmed one, code 0 = least delay; the PMOS cap inverts only below vdd - |Vtp|: less C at ss than at ff;
-MC0..MC5 0.555 / 1.085 / 2.095 / 4.27 / 8.41 / 17.75 um: each bit's width refitted to its weight with the split at its
-first sizes; the unit sets <= 1.3 ps steps at ss_hot against 36 ps of range at ff_cold} 440 -560 0 0 0.2 0.2 {}
+T {trim bank on x: bit i = switch MSi (0.3 um x 2^i, two fingers from bit 1 on, k_i on the middle strip) and PMOS
+gate cap MCi to vdd; t_i = 1 switches the cap in; rising c pulls x down through MN4: that edge is the trimmed one,
+code 0 = least delay; the PMOS cap inverts only below vdd - |Vtp|: less C at ss than at ff;
+MC0..MC5 0.635 / 1.045 / 2.715 / 5.7 / 11.64 / 23.505 um: fitted on the extracted layout, where each k_i carries
+1 to 3 fF of wire and couples to its neighbour's k, and each switch's channel adds to its bit; largest step
+<= 1.3 ps at ss_hot against 36 ps of range at ff_cold} 440 -560 0 0 0.2 0.2 {}
 T {matched split (F5): cb = two inverters, ct = pass gate + inverter, same stage count} 2000 -480 0 0 0.3 0.3 {}
 T {MN6 1.5 / MP6 3 um:
 complement stage 1;

@@ -287,11 +287,12 @@ proc trimrow {r k y0 x0 mct mcb} {
     nmos $r 2 7.0 ne en vss           ;# MN1 14u: the enable foot, wide so x falls fast
     at p $r $x
     pmos $r 1 0.3 vdd en x            ;# MP1 0.3u: holds x high when disabled
-    # trim bank: bit i = switch 0.3u x 2^i to a pMOS gate cap over it, the caps as the
-    # schematic sets them from each bit's weight: 0.555 1.085 2.095 4.27 8.41 17.75u;
-    # both against the channel, so that k_i's poly and M3 stay short (its wire is no bit weight)
-    foreach i {0 1 2 3 4 5} nfs {1 1 1 1 1 2} wfs {0.3 0.6 1.2 2.4 4.8 4.8} \
-            nfc {1 1 1 1 1 2} wfc {0.555 1.085 2.095 4.27 8.41 8.875} {
+    # trim bank: bit i = switch 0.3u x 2^i (two fingers from bit 1, k_i on the middle strip)
+    # to a pMOS gate cap over it, both against the channel so that k_i's poly and M3 stay
+    # short; caps as the schematic sets them, fitted on this extraction. Bit 0 last, beside
+    # bit 5: its k neighbour 4 pitches off, not 2 (a floating k beside k_0 adds to the LSB)
+    foreach i {1 2 3 4 5 0} nfs {2 2 2 2 2 1} wfs {0.3 0.6 1.2 2.4 4.8 0.3} \
+            nfc {1 1 1 2 3 1} wfc {1.045 2.715 5.7 5.82 7.835 0.635} {
         set x [al $r]
         nmos $r $nfs $wfs x t${k}_$i k$i c chan
         pmos $r $nfc $wfc vdd k$i vdd c chan
