@@ -574,6 +574,24 @@ of each block's section.
   over the cell's height), cb2 and cb3 late in the split. Fix: the columns 5 pitches (2.55 um)
   apart, each on a point of its own decode-row track: coupling 2.2 to 3.0 fF, ct 15.6 to 21.1 fF,
   cb 16.1 to 19.2 fF (extraction of 72653ac, `signoff extract`).
+- **Trim bits short of binary on the extracted bank (72653ac).** A fit to the 64-code curves
+  (bit weights, one term per adjacent pair of bits, a cubic in their sum; rms 0.003 to 0.011 ps)
+  showed, beside each k_i's own wire, two loads the schematic fit did not hold: each switch's
+  channel adds to its bit, and k_i couples 0.32 fF to its neighbour k_i+1, which a lone bit sees
+  (the neighbour floats on its cap) and two bits on together lose. Pair terms -0.19 to -0.31 ps
+  at ff_cold, -0.35 to -0.63 ps at ss_hot; with them the curve cannot reach 36 ps at ff_cold
+  with every step under 1.3 ps at ss_hot. Fix: switches of bits 1 to 5 in two fingers, k_i on
+  the middle strip (each bit 3 pitches wide): coupling 0.17 fF, pair terms -0.14 to -0.20 ps at
+  ff_cold (scratch runs build/trimfit/it1 to it6, codes deck, 2026-12-21).
+- **Bit 0 stuck at 1.27 ps a step at ss_hot at the kit's least cap (0.3 um)**, 1.31 ps mid-curve
+  where the delay's slope is 3 % steeper (it3): k_0's wire, its switch and the coupling to the
+  floating k_1 made most of the LSB. A second finger on bit 0 to space it off made it heavier
+  (1.72 ps with 0.42 um, it1). Fix: bit 0 drawn last, beside bit 5 (its k neighbour 4 pitches
+  off, 0.14 fF) and beside x's jumper (0.49 fF to x, shorted once the bit is on): its weight
+  0.96 ps at 0.3 um; caps then refitted, 0.635 / 1.045 / 2.715 / 5.7 / 11.64 / 23.505 um.
+  Codes deck on the extraction (it6): range 37.15 ps at ff_cold, largest step 1.26 ps at
+  ss_hot (fit over all 64 codes), smallest 0.39 / 0.75 ps. The bank is 5.1 um wider (cell
+  44.97 x 130 um), 224 extracted devices, ct and cb 0.3 to 0.5 fF more wire.
 
 ## QEC replicas (predrv_rep, qec)
 - **A one-slice predriver copy read 4.9 ps more rise/fall skew than predrv at code 0 (tt),
