@@ -614,6 +614,21 @@ of each block's section.
   pform (a 2/4 um NAND2) adds about half a slice input. Fix: one of predrv's 16 output fingers
   (8/4 um) and 15 dummy fingers: 0.19 / 0.52 / 0.18 ps from predrv over the 16 codes at tt /
   ss_hot / ff_cold (scratch bench with the real pform, 2026-12-21).
+- **redges cost 964 CPU s at tt**, run 12 times in CI (two 52.5 ns transients for replica A and
+  the main path, two 7.5 ns for B; plain run build/plain/redges/tt-redges2ref, 2026-12-21).
+  Cause: TMAX 5 ps sets every time point (1,277 in 6 ns, none rejected), so the cost follows the
+  simulated time; B's runs repeat A's netlist (rep_ab_mismatch 0.000 ps); each code took six
+  windows. Tried on 6 ns: TMAX 10 ps, half the points, pa's crossing 0.9 ps off; trtol 1 with
+  TMAX 10 or 20 ps, more CPU than TMAX 5 ps (rejected points); phases from B-sources, 7 % more.
+  Fix: B's runs dropped, B kept as the phases' third mux4 with its data low (its out still, so
+  its predrv_rep, slice input and pform left out); five windows a code, the step in the unread
+  one: 2 x 45 ns, 618 and 714 CPU s at tt (two runs, build/redges2/v1 and
+  build/plain/redges/tt-redges2, on a loaded machine), all 256 edge figures within 0.01 ps of
+  the old deck's;
+  607 / 673 s at ss_hot / ff_cold, phases K and K+2 alike within 0.01 ps, so the windows beside
+  a step read as the middle ones. Six CPU minutes not met: four windows a code would put the
+  step between two read edges, which sit 300 (ff_cold) to 580 ps (ss_hot) after c'_K, a spread
+  wider than the quiet time between two windows' predriver edges.
 
 ## Pulse-shrinking line (psdl, pform)
 - **Fine stages shrank 3.7 ps at tt, not 2.** The stage node carries about 11 fF (next stage's
