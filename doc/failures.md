@@ -624,9 +624,8 @@ of each block's section.
   its predrv_rep, slice input and pform left out); five windows a code, the step in the unread
   one: 2 x 45 ns, 618 and 714 CPU s at tt (two runs, build/redges2/v1 and
   build/plain/redges/tt-redges2, on a loaded machine), all 256 edge figures within 0.01 ps of
-  the old deck's;
-  607 / 673 s at ss_hot / ff_cold, phases K and K+2 alike within 0.01 ps, so the windows beside
-  a step read as the middle ones. Six CPU minutes not met: four windows a code would put the
+  the old deck's; 607 / 673 s at ss_hot / ff_cold, phases K and K+2 alike within 0.01 ps, so
+  the windows beside a step read as the middle ones. Six CPU minutes not met: four windows a code would put the
   step between two read edges, which sit 300 (ff_cold) to 580 ps (ss_hot) after c'_K, a spread
   wider than the quiet time between two windows' predriver edges.
 
