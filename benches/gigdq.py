@@ -229,9 +229,9 @@ def measure_edges(c, zq):
                          "replica_source": f"benches/redges.sp in {where}: c'_K to the pulse "
                                            f"former's output (psdl input) through replica A, "
                                            f"every dcd code"}
-    for k in ("rep_dcd_track_ps", "rep_ab_mismatch_ps"):
+    for k in ("rep_dcd_track_ps", "rep_pre_track_ps", "rep_ab_mismatch_ps"):
         if k in figs:
-            c.say(f"replica path: {k} {figs[k]:.3f}")
+            print(f"{k} = {figs[k]:.3f}")
     measure_psdl(c)
 
 
