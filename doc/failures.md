@@ -592,6 +592,10 @@ of each block's section.
   Codes deck on the extraction (it6): range 37.15 ps at ff_cold, largest step 1.26 ps at
   ss_hot (fit over all 64 codes), smallest 0.39 / 0.75 ps. The bank is 5.1 um wider (cell
   44.97 x 130 um), 224 extracted devices, ct and cb 0.3 to 0.5 fF more wire.
+  Trim deck on the extraction of cd93774 (signoff run signoff/mux4.toml, build/trimfit/full,
+  2026-12-21): range 48.42 / 67.72 / 37.15 ps, largest step 0.91 / 1.28 / 0.70 ps, smallest
+  0.50 / 0.76 / 0.39 ps, monotonic at tt / ss_hot / ff_cold; code 0 0.5 to 0.7 ps later.
+
 
 ## QEC replicas (predrv_rep, qec)
 - **A one-slice predriver copy read 4.9 ps more rise/fall skew than predrv at code 0 (tt),
