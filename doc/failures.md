@@ -596,7 +596,6 @@ of each block's section.
   2026-12-21): range 48.42 / 67.72 / 37.15 ps, largest step 0.91 / 1.28 / 0.70 ps, smallest
   0.50 / 0.76 / 0.39 ps, monotonic at tt / ss_hot / ff_cold; code 0 0.5 to 0.7 ps later.
 
-
 ## QEC replicas (predrv_rep, qec)
 - **A one-slice predriver copy read 4.9 ps more rise/fall skew than predrv at code 0 (tt),
   1.0 ps at code 15.** predrv's stages 1 to 3 with the output stage cut to 1/20 for one slice:
