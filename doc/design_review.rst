@@ -6,7 +6,9 @@ One line a finding of the design review: the first round (F1 to F7), the second 
 converge; medium, a row's margin or a check's power is spent; low, a figure is mis-stated.
 "CI" is `bash .ci/run` on a clean clone (`make test`, `signoff run signoff/gigdq.toml`),
 2026-12-21; "blocks" is `signoff sim signoff/gigdq.toml BENCH --corner C` on the same netlists,
-2026-12-20/21; "logic" is `python3 benches/logic.py`, 2026-12-21 (38 cases).
+2026-12-20/21; "logic" is `python3 benches/logic.py`, 2026-12-21 (38 cases). "Layout" is a run on
+the drawn mux4 (layout/mux4.tcl at 72653ac), named in the line; CI has not yet run on it
+(doc/qec.md).
 
 .. list-table::
    :header-rows: 1
@@ -26,15 +28,16 @@ converge; medium, a row's margin or a check's power is spent; low, a figure is m
    * - F2 psdl range and span
      - high
      - 32 coarse taps, 64 fine stages, ranging on the mean of the four counts, a clipped count
-       re-ranges (logic built; the psdl cell comes with the drawn mux)
-     - logic bench: ranging and clipped-count cases; psdl bench with the psdl cell
-     - logic: the ranging cases and a skew beyond the psdl span end as the rule says (passed); the psdl cell is not built (pending psdl)
+       re-ranges; psdl drawn (cells/psdl.sch): 31 coarse rppd units and a NAND2 tap tree, 64
+       fine rppd stages with set latches, pol input
+     - logic bench: ranging and clipped-count cases; psdl bench (psdl_mid_tap for 470 and 530 ps)
+     - logic: the ranging cases and a skew beyond the psdl span end as the rule says (passed); psdl plain runs (build/psdl/proto, build/psdl2, 2026-12-21): coarse taps 45.4..47.6 / 47.8..50.4 / 40.8..42.6 ps (>= 32), 470 ps at tap 7 and 530 ps at tap 9 at ff_cold; the count sweep misses counts (pending psdl_monotonic, psdl_missing)
    * - F3 QEC convergence
      - high
      - every UI read through both replicas, each phase stepped against its cumulative error,
        codes shifted to a smallest of 0, stop at equal counts
      - logic bench: 30 ps on each phase, both signs, replica offsets
-     - logic: 30 ps on each phase, both signs, two replica offsets, the scaled corners and the three measured records converge (19 QEC cases passed); qec_ui_spread on transistors waits for the replicas (pending)
+     - logic: 30 ps on each phase, both signs, two replica offsets, the scaled corners and the three measured records converge (19 QEC cases passed); on transistors (qec bench, build/lead/qec3): QEC and DCD trained on the model with 30 ps on c1 end without qec_fail at tt and ff_cold (t 37 0 43 41, dcd 11; t 53 0 59 57, dcd 10) and take the untrained spread from 53.6 / 59.5 ps to 27.1 / 18.1 ps: the driver's own DCD and the replica path's DCD against the main path's stay outside the loop (pending qec_ui_spread, rep_dcd_track)
    * - F4 ZQ chord against slope
      - high
      - rppd fingers carrying >= 80 % of the drop; zq_cmp swaps its inputs and the logic averages
@@ -46,7 +49,7 @@ converge; medium, a row's margin or a check's power is spent; low, a figure is m
      - matched true/complement split per phase in mux4; DCD trim in predrv; one-hot and one-cold
        pulses compared by the logic
      - split bench (own row split_skew); logic bench DCD cases
-     - CI, split: skew 8.76 / 9.01 / 6.34 ps (missed, pending split_skew, with the mux4 rework); logic: DCD cases see one-hot against one-cold counts (see F8, F13)
+     - layout, split (signoff sim split, build/lead/split3, window-decoded mux4 on its layout): skew 2.86 / 5.70 / 1.91 ps (8.76 / 9.01 / 6.34 before; missed, pending split_skew); replicas with predrv_rep (predrv within 0.29 / 0.69 / 0.08 ps) and pform, psdl pol input built; the pulse former's own rise/fall difference leaves rep_dcd_track at 12.5 / 18.7 / 7.8 ps (redges plain runs, pending); logic: DCD cases see one-hot against one-cold counts (see F8, F13)
    * - F6 post bit on its own edge
      - medium
      - ser8to4 makes p_k on the same clock as q_k; mux4 serialises p through the same trimmed
@@ -57,7 +60,7 @@ converge; medium, a row's margin or a check's power is spent; low, a figure is m
      - high
      - 6-bit binary switched-MOS trims; qec_fail at code 63
      - trim bench (own rows trim_range, trim_step, trim_monotonic)
-     - CI, trim: range 51.44 / 71.23 / 39.73 ps, largest step 0.848 / 1.172 / 0.661 ps, monotonic at tt / ss_hot / ff_cold (met)
+     - CI (schematic, e83fda6), trim: range 51.44 / 71.23 / 39.73 ps, largest step 0.848 / 1.172 / 0.661 ps, monotonic (met); layout (signoff run signoff/mux4.toml, build/layout2/full2): range 40.69 / 57.13 / 31.22 ps (the locked row above 30.1 met; 36 at ff_cold missed), step 1.49 ps at ss_hot, not monotonic (bit weights short of binary with the drawn wiring); caps refitted on the extraction (cd93774; signoff run signoff/mux4.toml, build/trimfit/full): range 48.42 / 67.72 / 37.15 ps, largest step 0.906 / 1.277 / 0.702 ps, monotonic at every corner (met; DRC, LVS and the layout fault pass)
    * - R1 checker stuck at 0
      - high
      - the checkers (lane post-processing and RTL) lock only on a non-zero state and count a run
@@ -67,8 +70,8 @@ converge; medium, a row's margin or a check's power is spent; low, a figure is m
    * - R2 fine psdl span at ff_cold
      - medium
      - rule: the fine line spans 60 ps plus one coarse tap plus margin at every corner
-     - psdl bench, with the psdl cell (next issue)
-     - not built yet (psdl, signoff/pending)
+     - psdl bench (psdl_span_margin_ps = span - 60 - largest coarse tap)
+     - psdl plain runs (2026-12-21): span 137.4 / 144.6 / 130.4 ps, margin 29.8 / 34.2 / 27.8 ps at tt / ss_hot / ff_cold (met); not yet a signoff run at every corner
    * - R3 QEC stop rule
      - high
      - stop on equal counts, or one apart with every cumulative error within half a count; at the
@@ -78,8 +81,8 @@ converge; medium, a row's margin or a check's power is spent; low, a figure is m
    * - R4 UI-spread bench polarity
      - medium
      - rule: the qec bench runs 1010 and 0101 from the same codes and reports the larger spread
-     - qec bench, with the replicas (next issue)
-     - not built yet (qec bench, signoff/pending)
+     - qec bench (benches/qec_spread.sp: 1010 and 0101 from the same codes, the larger reported)
+     - qec (signoff sim signoff/gigdq.toml qec, build/lead/qec3, extracted window-decoded mux4, 2026-12-21): spread 1010 / 0101 12.58 / 27.13 ps at tt and 14.25 / 18.10 ps at ff_cold, the larger reported (27.13, 18.10; against 12: pending qec_ui_spread); ss_hot rerunning
    * - F8 the model cannot see DCD
      - high
      - the model builds UI widths from each phase's measured rise and fall delays, main and
@@ -92,7 +95,7 @@ converge; medium, a row's margin or a check's power is spent; low, a figure is m
      - dcd at 0 or 15 sets qec_fail and keeps the best code; rows for mux4's rise/fall difference
        (5 ps) and the slices' own DCD (2 ps) come with the mux4 rework
      - logic bench case beyond the dcd range; lane benches print qec_fail at every corner
-     - logic: the case beyond the dcd range ends in qec_fail at code 0 (passed); CI: the lane and latency runs end DCD training at dcd 1 (tt), 0 with qec_fail (ss_hot: the predriver range ends short of the main path DCD) and 14 (ff_cold); the block rows of F9 come with the mux4 rework (pending mux4_dcd_rows)
+     - logic: the case beyond the dcd range ends in qec_fail at code 0 (passed); CI: the lane and latency runs end DCD training at dcd 1 (tt), 0 with qec_fail (ss_hot: the predriver range ends short of the main path DCD) and 14 (ff_cold); layout, split: mux4 rise/fall difference 2.93 / 5.10 / 2.08 ps (1011) and -0.99 / -0.50 / -0.87 ps (1010) on the window-decoded layout (row mux4_dcd, 0.1 ps over at ss_hot; -24 to -38 ps on 1010 with the rail-first stack); drv_tran through predrv: the slices' own DCD 1.11 / 2.76 / 2.22 ps (row slice_dcd, pending)
    * - F10 trained codes never reach ffe and latency
      - high
      - ffe and latency are command benches of the one script, ZQ trained on the model first
@@ -103,7 +106,7 @@ converge; medium, a row's margin or a check's power is spent; low, a figure is m
      - the lane at most 3 CPU s a bit, 18 words; each bench measures only what its figures need;
        a measured table of CPU minutes per bench (README)
      - lane bench (`lane_cpu_s_per_bit`); CI's time
-     - lane: 5.7 to 5.9 CPU s a bit (plain runs at three corners, 2026-12-21; was 13.6), against 3 (pending lane_cost); CI: the lane deck 7.85 / 7.96 / 8.00 CPU s a bit; CI 78 minutes on 8 cores (spec stage 58, faults 19), about 505 core-minutes (README table): over the 30 minutes on 8 cores asked, and over two cores' 120 minutes (pending lane_cost, ci_time)
+     - lane: 5.7 to 5.9 CPU s a bit (plain runs at three corners, 2026-12-21; was 13.6), against 3 (pending lane_cost); CI: the lane deck 7.85 / 7.96 / 8.00 CPU s a bit; CI 78 minutes on 8 cores (spec stage 58, faults 19), about 505 core-minutes (README table): over the 30 minutes on 8 cores asked, and over two cores' 120 minutes (pending lane_cost, ci_time); since then the chains also run redges.sp and psdl.sp (about 20 CPU minutes each a corner), so CI was not run on the drawn mux4 (pending ci_time); rx_offset cut from 140 to 16 s a sample (same decisions on four samples)
    * - F12 pulses at stale ZQ codes
      - medium
      - each run measures slice curves and comparator, trains ZQ, then takes pulses and edges at

@@ -7,7 +7,7 @@ their command and folder; none of these is a CI run (the last CI run, README, pr
 
 | block | file | what it is |
 |---|---|---|
-| mux4 | cells/mux4.sch, cells/trimph.sch; layout/mux4.tcl | window-decoded 4:1: per window a NAND2 (wpb_k from ct_k, cb_k+1) and a NOR2 (wn_k from cb_k, ct_k+1) shared by out and outp, two-high stacks with the data device at the rail and the window device at out; trims as one switch and one capacitor a bit; drawn in Magic, 200 extracted devices, 5183 um2 |
+| mux4 | cells/mux4.sch, cells/trimph.sch; layout/mux4.tcl | window-decoded 4:1: per window a NAND2 (wpb_k from ct_k, cb_k+1) and a NOR2 (wn_k from cb_k, ct_k+1) shared by out and outp, two-high stacks with the data device at the rail and the window device at out; trims as one switch and one capacitor a bit; drawn in Magic, 224 extracted devices, 5846 um2 |
 | qec_rep | spice/qec.spice | one replica: mux4 (post data low), predrv_rep, one sst_slice input, pform |
 | predrv_rep | cells/predrv_rep.sch | predrv device for device up to stage 3 (same input load, same DCD trim), one of its 16 output fingers and 15 dummy fingers |
 | pform | cells/pform.sch | out = in AND en, from predrv_rep to psdl's pa or pb |
@@ -31,15 +31,19 @@ loaded by psdl's input mux, so that the phases carry all three mux4s as in the p
 ## Figures
 
 mux4 on the extracted layout 72653ac (`signoff sim signoff/gigdq.toml split`, build/lead/split3;
-`signoff run signoff/mux4.toml`, build/layout2/full2; 2026-12-21):
+`signoff run signoff/mux4.toml`, build/layout2/full2; 2026-12-21), and with the trim caps refitted
+on its extraction (cd93774: 224 devices, 44.97 x 130 um; `signoff run signoff/mux4.toml`,
+build/trimfit/full: DRC, LVS, pex and the layout fault pass; the split has not been rerun on it):
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | split skew (ps) | <= 2 | 2.86 | 5.70 | 1.91 |
 | rise/fall difference, 1011 / 1010 (ps) | <= 5 | 2.93 / -0.99 | 5.10 / -0.50 | 2.08 / -0.87 |
 | c to out (ps) | | 236.1 | 338.0 | 171.6 |
-| trim range (ps) | > 30.1 (lock), >= 36 | 40.69 | 57.13 | 31.22 |
-| trim largest step (ps) / monotonic | <= 1.3 / 1 | 1.08 / 0 | 1.49 / 0 | 0.84 / 0 |
+| trim range (ps), layout 72653ac | > 30.1 (lock), >= 36 | 40.69 | 57.13 | 31.22 |
+| trim largest step (ps) / monotonic, layout 72653ac | <= 1.3 / 1 | 1.08 / 0 | 1.49 / 0 | 0.84 / 0 |
+| trim range (ps), caps refitted on the extraction (cd93774) | > 30.1 (lock), >= 36 | 48.42 | 67.72 | 37.15 |
+| trim largest step (ps) / monotonic, cd93774 | <= 1.3 / 1 | 0.906 / 1 | 1.277 / 1 | 0.702 / 1 |
 
 The rail-first stack that came before it read -24.2 / -37.9 / -10.2 ps of rise/fall difference
 on 1010 on its layout (doc/failures.md).
@@ -59,3 +63,20 @@ build/gigdq/qec_resume/ff_cold, 2026-12-21): codes t 34 0 34 34, dcd 0 (tt) and 
 dcd 0 (ff_cold), qec_fail 1 (dcd at 0); spread 75.2 / 37.2 ps (0101 the worse), untrained 147.3
 / 109.8 ps. The DCD trim ran out against that stack's rise/fall difference; the window-decoded
 mux4 removes it.
+
+QEC on the extracted window-decoded mux4 (`signoff sim signoff/gigdq.toml qec`, build/lead/qec3,
+2026-12-21; ss_hot's run stopped on a psdl.sp measure that has since been mended):
+
+| figure | limit | tt | ff_cold |
+|---|---|---|---|
+| ZQ pu / pd | | 16 / 17 | 9 / 11 |
+| trims t0 t1 t2 t3, dcd, tap | | 37 0 43 41, 11, 7 | 53 0 59 57, 10, 8 |
+| qec_fail | 0 | 0 | 0 |
+| UI spread untrained, 1010 / 0101 (ps) | | 53.64 / 48.84 | 59.47 / 44.71 |
+| UI spread trained, 1010 / 0101 (ps) | <= 12 | 12.58 / 27.13 | 14.25 / 18.10 |
+| UIs on 1010, trained (ps) | | 502.2 495.2 495.0 507.6 | 506.2 491.9 499.0 502.8 |
+| 1010 DCD part: untrained / trims only / trained (ps) | | 28.2 / 5.8 / -2.8 | 34.4 / 9.4 / 5.2 |
+| driver's own DCD, dmain to pad (ps) | | 6.81 | 5.57 |
+| rep_dcd_track (ps) | <= 2 | 8.22 | 4.40 |
+| the model's 1010 spread at the same codes (ps) | | 21.5 | 8.8 |
+| CPU s: redges / psdl / qec_spread / whole bench | | 995 / 1102 / 773 / 2995 | 1059 / 1048 / 793 / 3024 |
