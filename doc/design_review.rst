@@ -49,7 +49,7 @@ the drawn mux4 (layout/mux4.tcl at 72653ac), named in the line; CI has not yet r
      - matched true/complement split per phase in mux4; DCD trim in predrv; one-hot and one-cold
        pulses compared by the logic
      - split bench (own row split_skew); logic bench DCD cases
-     - layout, split (signoff sim split, build/lead/split3, window-decoded mux4 on its layout): skew 2.86 / 5.70 / 1.91 ps (8.76 / 9.01 / 6.34 before; missed, pending split_skew); replicas with predrv_rep (predrv within 0.29 / 0.69 / 0.08 ps) and pform, psdl pol input built; the pulse former's own rise/fall difference leaves rep_dcd_track at 12.5 / 18.7 / 7.8 ps (redges plain runs, pending); logic: DCD cases see one-hot against one-cold counts (see F8, F13)
+     - layout, split (signoff sim split, build/lead/split4, window-decoded mux4 on its layout cd93774): skew 2.78 / 5.37 / 1.78 ps (8.76 / 9.01 / 6.34 before; missed, pending split_skew); replicas with predrv_rep (predrv within 0.29 / 0.69 / 0.08 ps) and pform, psdl pol input built; the pulse former's own rise/fall difference leaves rep_dcd_track at 12.5 / 18.7 / 7.8 ps (redges plain runs, pending); logic: DCD cases see one-hot against one-cold counts (see F8, F13)
    * - F6 post bit on its own edge
      - medium
      - ser8to4 makes p_k on the same clock as q_k; mux4 serialises p through the same trimmed
@@ -95,7 +95,7 @@ the drawn mux4 (layout/mux4.tcl at 72653ac), named in the line; CI has not yet r
      - dcd at 0 or 15 sets qec_fail and keeps the best code; rows for mux4's rise/fall difference
        (5 ps) and the slices' own DCD (2 ps) come with the mux4 rework
      - logic bench case beyond the dcd range; lane benches print qec_fail at every corner
-     - logic: the case beyond the dcd range ends in qec_fail at code 0 (passed); CI: the lane and latency runs end DCD training at dcd 1 (tt), 0 with qec_fail (ss_hot: the predriver range ends short of the main path DCD) and 14 (ff_cold); layout, split: mux4 rise/fall difference 2.93 / 5.10 / 2.08 ps (1011) and -0.99 / -0.50 / -0.87 ps (1010) on the window-decoded layout (row mux4_dcd, 0.1 ps over at ss_hot; -24 to -38 ps on 1010 with the rail-first stack); drv_tran through predrv: the slices' own DCD 1.11 / 2.76 / 2.22 ps (row slice_dcd, pending)
+     - logic: the case beyond the dcd range ends in qec_fail at code 0 (passed); CI: the lane and latency runs end DCD training at dcd 1 (tt), 0 with qec_fail (ss_hot: the predriver range ends short of the main path DCD) and 14 (ff_cold); layout, split (build/lead/split4): mux4 rise/fall difference 2.36 / 4.27 / 1.69 ps (the worse pattern) and -1.10 / -0.62 / -0.92 ps (1010) on the window-decoded layout (row mux4_dcd met; -24 to -38 ps on 1010 with the rail-first stack); drv_tran through predrv: the slices' own DCD 1.11 / 2.76 / 2.22 ps (row slice_dcd, pending)
    * - F10 trained codes never reach ffe and latency
      - high
      - ffe and latency are command benches of the one script, ZQ trained on the model first

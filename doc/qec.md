@@ -33,13 +33,16 @@ loaded by psdl's input mux, so that the phases carry all three mux4s as in the p
 mux4 on the extracted layout 72653ac (`signoff sim signoff/gigdq.toml split`, build/lead/split3;
 `signoff run signoff/mux4.toml`, build/layout2/full2; 2026-12-21), and with the trim caps refitted
 on its extraction (cd93774: 224 devices, 44.97 x 130 um; `signoff run signoff/mux4.toml`,
-build/trimfit/full: DRC, LVS, pex and the layout fault pass; the split has not been rerun on it):
+build/trimfit/full: DRC, LVS, pex and the layout fault pass; split: build/lead/split4):
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | split skew (ps) | <= 2 | 2.86 | 5.70 | 1.91 |
 | rise/fall difference, 1011 / 1010 (ps) | <= 5 | 2.93 / -0.99 | 5.10 / -0.50 | 2.08 / -0.87 |
 | c to out (ps) | | 236.1 | 338.0 | 171.6 |
+| split skew (ps), cd93774 | <= 2 | 2.78 | 5.37 | 1.78 |
+| rise/fall difference, worse pattern / 1010 (ps), cd93774 | <= 5 | 2.36 / -1.10 | 4.27 / -0.62 | 1.69 / -0.92 |
+| c to out (ps), cd93774 | | 236.8 | 339.0 | 172.0 |
 | trim range (ps), layout 72653ac | > 30.1 (lock), >= 36 | 40.69 | 57.13 | 31.22 |
 | trim largest step (ps) / monotonic, layout 72653ac | <= 1.3 / 1 | 1.08 / 0 | 1.49 / 0 | 0.84 / 0 |
 | trim range (ps), caps refitted on the extraction (cd93774) | > 30.1 (lock), >= 36 | 48.42 | 67.72 | 37.15 |
