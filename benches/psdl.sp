@@ -262,6 +262,7 @@ while np < 2
   let cnt = vector(10)
   let wsw = vector(10)
   let ldir = 0
+  let nreach = 0
   let ip = 0
   while ip < 10
     let jp = ip + 1
@@ -272,10 +273,7 @@ while np < 2
       meas tran sl when v(pa)=$&half fall=$&jp
       meas tran stl when v(pa)=$&half rise=$&jp
     end
-    meas tran g0l when v(xdut.f[0])=$&half rise=$&jp
-    meas tran g0t when v(xdut.f[0])=$&half fall=$&jp
     let wsw[ip] = (stl - sl)*1e12
-    let ldir = ldir + (stl - sl - g0t + g0l)*1e12/10
     let trd = 0.3n + (ip+1)*pd + tcl - 15p
     let c = 0
     let prev = 1
@@ -294,6 +292,16 @@ while np < 2
       let k = k + 1
     end
     let cnt[ip] = c
+    * the direct loss pa to f[0], from the pulses that reached the fine line (count > 0), each
+    * read from 150 ps ahead of its arrival at f[0] (tcl + 0.3 ns after its start): a pulse that
+    * died in the coarse line has no f[0] edge
+    if c > 0
+      let tpl = 0.45n + ip*pd + tcl
+      meas tran g0l when v(xdut.f[0])=$&half rise=1 td=$&tpl
+      meas tran g0t when v(xdut.f[0])=$&half fall=1 td=$&tpl
+      let ldir = ldir + (stl - sl - g0t + g0l)*1e12
+      let nreach = nreach + 1
+    end
     let val = wsw[ip]
     echo "psdl_width_p{$&np}_{$&ip}_ps = $&val"
     echo "psdl_count_p{$&np}_{$&ip} = $&c"
@@ -322,7 +330,11 @@ while np < 2
     end
     let c = c + 1
   end
+  if nreach > 0
+    let ldir = ldir/nreach
+  end
   let chk = ldir - tl[tref]
+  echo "psdl_reached_p{$&np} = $&nreach"
   echo "psdl_tap_check_p{$&np}_ps = $&chk"
   * dead width at the fine line's input, from the sweep (pulses that lived 1..63 stages)
   let wd = 0

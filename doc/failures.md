@@ -711,3 +711,11 @@ of each block's section.
   pol 0's source widths, reached pa 30 ps narrower (526 against 556 ps; pform), died before
   f[0] and read count 0 at every point. Open: aim pol 1's widths by its own pa width (a short
   pol-1 run of the wide pulse's edges at pa), then move the deck over.
+- **psdl.sp stopped every chain at ss_hot.** The sweep read each pulse's crossing of f[0] by its
+  index (rise = I), so a pulse that died in the coarse line (count 0 at ss_hot) left the last
+  index with no crossing: "measure g0l failed", and benches/gigdq.py stops on an ngspice error
+  (qec at ss_hot, build/lead/qec3, 2026-12-21). A first mend read from a vector made before the
+  sweep's run, which that run's plot no longer holds, and stopped the tt lane as well
+  (build/lead/lane_tt). Fix: the direct loss read only for pulses with a count, each from
+  150 ps ahead of its own arrival (tclr + 0.3 ns after its start), averaged over those
+  (psdl_reached_pP printed).
