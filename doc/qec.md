@@ -59,7 +59,13 @@ psdl (plain runs of benches/psdl.sp, build/psdl/proto and build/psdl2, 2026-12-2
 | fine span (ps) | | 137.4 | 144.6 | 130.4 |
 | coarse tap step (ps) | >= 32 | 45.4..47.6 | 47.8..50.4 | 40.8..42.6 |
 | span margin: span - 60 - largest tap (ps, R2) | >= 0 | 29.8 | 34.2 | 27.8 |
-| monotonic / missing counts | 1 / 0 | 0 / about 20 | not read | 0 / 19 |
+| monotonic / missing counts | 1 / 0 | 0 / about 20 | 1 / 20 | 0 / 19 |
+
+ss_hot through signoff (`signoff sim signoff/gigdq.toml psdl --corner ss_hot`, build/lead/psdl_ss2,
+2026-12-21, the mended deck): stage shrink 2.142..2.494 ps, span 144.6 ps, tap step from 47.77 ps,
+margin 34.2 ps, reference tap 7; the count sweep (1 ps steps at pa) reads 0 2 7 9 11 13 14 16 18 19
+(pol 0): near the line's start a pulse shrinks by about half a stage's wide-pulse figure, so the
+count moves by about 2 a ps; 470 and 530 ps land at mid-scale on taps 4 and 5.
 
 QEC on the rail-first mux4 (python3 benches/gigdq.py qec, build/gigdq/qec/tt and
 build/gigdq/qec_resume/ff_cold, 2026-12-21): codes t 34 0 34 34, dcd 0 (tt) and 47 0 47 47,
