@@ -3,7 +3,9 @@
 Write-data slice of a DDR4-style controller PHY: one DQ bit and its DQS strobe at 2.0 Gb/s,
 SG13G2 thin-oxide CMOS, VDD = VDDQ = 1.2 V +- 5 %, -40 to 125 C. "CI" is `bash .ci/run` on a
 clean clone, 2026-12-21 (`signoff run signoff/gigdq.toml`, transistors from the xschem
-schematics at every corner; no block is drawn yet, so no figure here is from extracted layout).
+schematics at every corner) of commit e83fda6. Since then mux4 is drawn and extracted, and the
+QEC replicas and psdl are built: the lines that name a `signoff sim` run come from the extracted
+mux4 (doc/qec.md); CI has not yet run on it.
 "Model" marks a figure of the Python model built from that run's transistor measurements.
 `signoff/pending` holds what is not met or not built.
 
@@ -45,7 +47,7 @@ Each found by the logic in Icarus against the model at the corner, from that run
 | QEC trims t0..t3, no added skew | 0 0 0 0 | 0 0 0 0 | 0 0 0 0 | CI, latency bench |
 | FFE (the model's pattern eye) | 2 | 3 | 2 | CI, lane bench |
 | launch delay | 18 (reset value) | 18 | 18 | register |
-| QEC trims with 30 ps on one phase | with the qec bench (replicas, next issue) | | | |
+| QEC trims t0..t3, dcd, tap with 30 ps on c1 | 37 0 43 41, 11, 7 | ss_hot rerunning | 53 0 59 57, 10, 8 | qec bench on the extracted mux4 of 72653ac (signoff sim, build/lead/qec3; not CI) |
 
 ## Figures over corners (CI)
 
@@ -63,3 +65,15 @@ Each found by the logic in Icarus against the model at the corner, from that run
 
 Power and energy per bit come with the energy bench (next issues); the lane has a supply
 source a domain for it.
+
+## The drawn mux4
+
+| figure | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|
+| layout | 44.97 x 130 um, 5846 um2, 224 extracted devices | | | layout/mux4.tcl at cd93774; signoff run signoff/mux4.toml, build/trimfit/full (DRC, LVS, pex, layout fault pass) |
+| trim range (ps; > 30.1, >= 36) | 48.42 | 67.72 | 37.15 | same run |
+| trim largest step (ps; <= 1.3), monotonic | 0.906, yes | 1.277, yes | 0.702, yes | same run |
+| true/complement skew (ps; <= 2) | 2.78 | 5.37 | 1.78 | signoff sim split, build/lead/split4 |
+| rise/fall difference, worse pattern (ps; <= 5) | 2.36 | 4.27 | 1.69 | same run |
+| c to out at code 0 (ps) | 236.8 | 339.0 | 172.0 | same run |
+
