@@ -274,7 +274,12 @@ def measure_psdl(c):
     c.record["psdl"] = rec
     rows = ("psdl_stage_max_ps", "psdl_stage_min_ps", "psdl_span_ps", "psdl_tap_min_ps",
             "psdl_span_margin_ps", "psdl_monotonic", "psdl_missing")
-    c.say("psdl bench: " + ", ".join(f"{k} {figs[k]:g}" for k in rows if k in figs))
+    missing = [k for k in rows if k not in figs]
+    if missing:
+        raise BenchError(f"psdl.sp at {c.name} printed no {', '.join(missing)}")
+    # the psdl rows are judged on this run (the qec bench's): one psdl deck a corner in CI
+    for k in rows:
+        print(f"{k} = {figs[k]:g}")
     from model import gigdq_model as gm
     try:
         c.say(gm.psdl_note(gm.Corner.load(c.record, need=("qec",))))
@@ -328,7 +333,11 @@ def bench_ffe(c):
 
 def bench_latency(c):
     import pulses_stim as P
-    codes = train_all(c, pulses=False)
+    # ZQ trained (F10); the QEC and DCD codes at reset (trims 0, the least delay; dcd 8): with no
+    # skew on the phases their training moves the first bit by a few ps, and it costs a replica
+    # edge and psdl run a corner (F11)
+    codes = train_all(c, pulses=False, qec=False)
+    c.say("latency at the QEC reset codes: trims 0, dcd 8")
     p = {k: codes[k] for k in ("zq_pu", "zq_pd", "dly", "dcd", "t0", "t1", "t2", "t3")}
     _, run = c.deck("latency.sp", p, need=["latency_sim_done"])
     d = np.loadtxt(os.path.join(run, "latency.dat"), skiprows=1)

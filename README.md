@@ -133,29 +133,29 @@ fails), logic_qec_step_sign failed 18 QEC cases (logic_qec fails).
 
 ## The one script: codes from the logic
 
-`benches/gigdq.py` is the command bench of the rows zq, ffe, latency, lane, model and
-model_check (signoff/gigdq.toml lists every leaf cell in its `cell`). At its corner a run:
+`benches/gigdq.py` is the command bench of the rows zq, ffe, latency, lane, model, model_check
+and qec (signoff/gigdq.toml lists every leaf cell in its `cell`). At its corner a run:
 
 | step | what runs | deck or code |
 |---|---|---|
 | 1 | one slice's pull-up and pull-down chord at VDDQ/2 for codes 0..31; zq_cmp's threshold and decision polarity at swap 0 and 1 | `benches/zq_slice.sp`, `benches/zq_cmp.sp` |
 | 2 | ZQ training: the logic (rtl/) in Icarus through cocotb, the model answering zq_cmp | `tests/logic/train.py` |
-| 3 | at those ZQ codes: per-phase one-UI pulses at the RX pad, both polarities, ffe 0; aggressor crosstalk; the trim curve; each phase's rise and fall edge for every dcd code | `benches/pulses.sp`, `xtalk.sp`, `trim_bits.sp`, `edges.sp` |
+| 3 | at those ZQ codes: per-phase one-UI pulses at the RX pad, both polarities, ffe 0; aggressor crosstalk; the trim curve; each phase's rise and fall edge for every dcd code along the main path and through replica A; the psdl's tap losses, stage shrinks and count sweep | `benches/pulses.sp`, `xtalk.sp`, `trim_bits.sp`, `redges.sp`, `psdl.sp` |
 | 4 | FFE pick: the model's pattern eye on the lane's bits, largest height x width | `model/gigdq_model.py` |
 | 5 | QEC and DCD training in Icarus against the model; the picked ffe written to the register block | `tests/logic/train.py` |
-| 6 | the bench's own deck at every code found | `zq_chord.sp`, `ffe.sp`, `latency.sp`, `lane.sp` |
+| 6 | the bench's own deck at every code found | `zq_chord.sp`, `ffe.sp`, `latency.sp`, `lane.sp`, `qec_spread.sp` |
 
-Each bench runs only the steps its figures need (zq and ffe: 1, 2 and the deck; latency: 1 to
-3 without pulses, 5 and the deck, at ffe 0, which bounds the latency from above; model: 1 to 4
-and the model's eyes; lane and model_check: all). Every step prints the deck, folder, codes and
+Each bench runs only the steps its figures need (zq, ffe and latency: 1, 2 and the deck, latency
+at ffe 0, which bounds it from above, and at the QEC reset codes; model: 1 to 4 and the model's
+eyes; lane and model_check: all; qec: 1, 2, 3 without pulses, 5 with 30 ps on c1, then its
+deck, and it prints the psdl rows and rep_dcd_track from its own psdl and redges runs). Every step prints the deck, folder, codes and
 CPU seconds it used, so each figure traces to its simulation. Benches share no results: each run
 measures again.
 
 The record that the model reads (`record.json` in the run folder) holds the slice chords, the
 comparator thresholds and polarities, the trim curve (from the bit weights of codes 1 to 32,
-scaled to the measured code 63), the edges (the replicas are not built yet: the replica path is
-the main path's edges, and the record says so), the psdl's stage delay and coarse tap (the
-architecture's 2.25 and 35 ps until the psdl exists: the record and the run say so), and the
+scaled to the measured code 63), the edges of the main path and of replica A (benches/redges.sp), the psdl's per-tap losses,
+per-stage shrinks and count sweep for each polarity (benches/psdl.sp), and the
 pulses (t = 0 one UI ahead of the first 1's arrival at the RX pad).
 
 The model (`model/`) builds UI widths from the measured edges and trim curve (never from

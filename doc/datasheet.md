@@ -43,8 +43,8 @@ Each found by the logic in Icarus against the model at the corner, from that run
 | code | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
 | ZQ pull-up / pull-down | 16 / 17 | 26 / 25 | 9 / 11 | CI, zq bench |
-| DCD | 1 | 0 (qec_fail: dcd at the end of its range, F9) | 14 | CI, latency bench |
-| QEC trims t0..t3, no added skew | 0 0 0 0 | 0 0 0 0 | 0 0 0 0 | CI, latency bench |
+| DCD | 1 | 0 (qec_fail: dcd at the end of its range, F9) | 14 | CI (e83fda6), latency bench |
+| QEC trims t0..t3, no added skew | 0 0 0 0 | 0 0 0 0 | 0 0 0 0 | CI (e83fda6), latency bench |
 | FFE (the model's pattern eye) | 2 | 3 | 2 | CI, lane bench |
 | launch delay | 18 (reset value) | 18 | 18 | register |
 | QEC trims t0..t3, dcd, tap with 30 ps on c1 | 37 0 43 41, 11, 7 | ss_hot rerunning | 53 0 59 57, 10, 8 | qec bench on the extracted mux4 of 72653ac (signoff sim, build/lead/qec3; not CI) |
