@@ -30,7 +30,7 @@ the drawn mux4 (layout/mux4.tcl at 72653ac), named in the line; CI has not yet r
      - 32 coarse taps, 64 fine stages, ranging on the mean of the four counts, a clipped count
        re-ranges; psdl drawn (cells/psdl.sch): 31 coarse rppd units and a NAND2 tap tree, 64
        fine rppd stages with set latches, pol input
-     - logic bench: ranging and clipped-count cases; psdl bench (psdl_mid_tap for 470 and 530 ps)
+     - logic bench: ranging and clipped-count cases; benches/psdl.sp in the qec bench (psdl_mid_tap for 470 and 530 ps)
      - logic: the ranging cases and a skew beyond the psdl span end as the rule says (passed); psdl plain runs (build/psdl/proto, build/psdl2, 2026-12-21): coarse taps 45.4..47.6 / 47.8..50.4 / 40.8..42.6 ps (>= 32), 470 ps at tap 7 and 530 ps at tap 9 at ff_cold; the count sweep misses counts (pending psdl_monotonic, psdl_missing)
    * - F3 QEC convergence
      - high
@@ -100,7 +100,7 @@ the drawn mux4 (layout/mux4.tcl at 72653ac), named in the line; CI has not yet r
      - high
      - ffe and latency are command benches of the one script, ZQ trained on the model first
      - rows deemphasis_pull_up, _pull_down and latency at every corner
-     - CI: deemphasis_pull_up / _pull_down 39.79 / 39.46, 39.75 / 39.43, 39.46 / 39.18 ohm at tt / ss_hot / ff_cold on the trained codes 16/17, 26/25, 9/11 (met; 46.0 and 35.3 ohm before); latency 2.827 / 3.103 / 2.623 ns on trained codes (met)
+     - CI: deemphasis_pull_up / _pull_down 39.79 / 39.46, 39.75 / 39.43, 39.46 / 39.18 ohm at tt / ss_hot / ff_cold on the trained codes 16/17, 26/25, 9/11 (met; 46.0 and 35.3 ohm before); latency 2.827 / 3.103 / 2.623 ns on trained codes (met); since 221892a the latency bench trains ZQ only and runs at the QEC reset codes (trims 0, dcd 8), to keep CI within its time (F11)
    * - F11 CI cannot finish on two cores
      - high
      - the lane at most 3 CPU s a bit, 18 words; each bench measures only what its figures need;
