@@ -37,7 +37,7 @@ the drawn mux4 (layout/mux4.tcl at 72653ac), named in the line; CI has not yet r
      - every UI read through both replicas, each phase stepped against its cumulative error,
        codes shifted to a smallest of 0, stop at equal counts
      - logic bench: 30 ps on each phase, both signs, replica offsets
-     - logic: 30 ps on each phase, both signs, two replica offsets, the scaled corners and the three measured records converge (19 QEC cases passed); on transistors (qec bench, build/lead/qec3): QEC and DCD trained on the model with 30 ps on c1 end without qec_fail at tt and ff_cold (t 37 0 43 41, dcd 11; t 53 0 59 57, dcd 10) and take the untrained spread from 53.6 / 59.5 ps to 27.1 / 18.1 ps: the driver's own DCD and the replica path's DCD against the main path's stay outside the loop (pending qec_ui_spread, rep_dcd_track)
+     - logic: 30 ps on each phase, both signs, two replica offsets, the scaled corners and the three measured records converge (19 QEC cases passed); on transistors (qec bench, build/lead/qec3): QEC and DCD trained on the model with 30 ps on c1 end without qec_fail at every corner (t 37 0 43 41, dcd 11; t 20 0 24 22, dcd 11; t 53 0 59 57, dcd 10) and take the untrained spread from 53.6 / 49.4 / 59.5 ps to 27.1 / 33.9 / 18.1 ps: the driver's own DCD and the replica path's DCD against the main path's stay outside the loop (pending qec_ui_spread, rep_dcd_track)
    * - F4 ZQ chord against slope
      - high
      - rppd fingers carrying >= 80 % of the drop; zq_cmp swaps its inputs and the logic averages
@@ -82,7 +82,7 @@ the drawn mux4 (layout/mux4.tcl at 72653ac), named in the line; CI has not yet r
      - medium
      - rule: the qec bench runs 1010 and 0101 from the same codes and reports the larger spread
      - qec bench (benches/qec_spread.sp: 1010 and 0101 from the same codes, the larger reported)
-     - qec (signoff sim signoff/gigdq.toml qec, build/lead/qec3, extracted window-decoded mux4, 2026-12-21): spread 1010 / 0101 12.58 / 27.13 ps at tt and 14.25 / 18.10 ps at ff_cold, the larger reported (27.13, 18.10; against 12: pending qec_ui_spread); ss_hot rerunning
+     - qec (signoff sim signoff/gigdq.toml qec, build/lead/qec3, extracted window-decoded mux4, 2026-12-21): spread 1010 / 0101 12.58 / 27.13, 20.08 / 33.94 and 14.25 / 18.10 ps at tt / ss_hot / ff_cold, the larger reported (27.13 / 33.94 / 18.10; against 12: pending qec_ui_spread)
    * - F8 the model cannot see DCD
      - high
      - the model builds UI widths from each phase's measured rise and fall delays, main and

@@ -47,7 +47,7 @@ Each found by the logic in Icarus against the model at the corner, from that run
 | QEC trims t0..t3, no added skew | 0 0 0 0 | 0 0 0 0 | 0 0 0 0 | CI (e83fda6), latency bench |
 | FFE (the model's pattern eye) | 2 | 3 | 2 | CI, lane bench |
 | launch delay | 18 (reset value) | 18 | 18 | register |
-| QEC trims t0..t3, dcd, tap with 30 ps on c1 | 37 0 43 41, 11, 7 | ss_hot rerunning | 53 0 59 57, 10, 8 | qec bench on the extracted mux4 of 72653ac (signoff sim, build/lead/qec3; not CI) |
+| QEC trims t0..t3, dcd, tap with 30 ps on c1 | 37 0 43 41, 11, 7 | 20 0 24 22, 11, 5 | 53 0 59 57, 10, 8 | qec bench on the extracted mux4 (signoff sim, build/lead/qec3 and build/lead/qec_ss; not CI) |
 
 ## Figures over corners (CI)
 

@@ -73,19 +73,19 @@ dcd 0 (ff_cold), qec_fail 1 (dcd at 0); spread 75.2 / 37.2 ps (0101 the worse), 
 / 109.8 ps. The DCD trim ran out against that stack's rise/fall difference; the window-decoded
 mux4 removes it.
 
-QEC on the extracted window-decoded mux4 (`signoff sim signoff/gigdq.toml qec`, build/lead/qec3,
-2026-12-21; ss_hot's run stopped on a psdl.sp measure that has since been mended):
+QEC on the extracted window-decoded mux4 (`signoff sim signoff/gigdq.toml qec`, build/lead/qec3 for
+tt and ff_cold on layout 72653ac, build/lead/qec_ss for ss_hot on cd93774, 2026-12-21):
 
-| figure | limit | tt | ff_cold |
-|---|---|---|---|
-| ZQ pu / pd | | 16 / 17 | 9 / 11 |
-| trims t0 t1 t2 t3, dcd, tap | | 37 0 43 41, 11, 7 | 53 0 59 57, 10, 8 |
-| qec_fail | 0 | 0 | 0 |
-| UI spread untrained, 1010 / 0101 (ps) | | 53.64 / 48.84 | 59.47 / 44.71 |
-| UI spread trained, 1010 / 0101 (ps) | <= 12 | 12.58 / 27.13 | 14.25 / 18.10 |
-| UIs on 1010, trained (ps) | | 502.2 495.2 495.0 507.6 | 506.2 491.9 499.0 502.8 |
-| 1010 DCD part: untrained / trims only / trained (ps) | | 28.2 / 5.8 / -2.8 | 34.4 / 9.4 / 5.2 |
-| driver's own DCD, dmain to pad (ps) | | 6.81 | 5.57 |
-| rep_dcd_track (ps) | <= 2 | 8.22 | 4.40 |
-| the model's 1010 spread at the same codes (ps) | | 21.5 | 8.8 |
-| CPU s: redges / psdl / qec_spread / whole bench | | 995 / 1102 / 773 / 2995 | 1059 / 1048 / 793 / 3024 |
+| figure | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| ZQ pu / pd | | 16 / 17 | 26 / 25 | 9 / 11 |
+| trims t0 t1 t2 t3, dcd, tap | | 37 0 43 41, 11, 7 | 20 0 24 22, 11, 5 | 53 0 59 57, 10, 8 |
+| qec_fail | 0 | 0 | 0 | 0 |
+| UI spread untrained, 1010 / 0101 (ps) | | 53.64 / 48.84 | 48.36 / 49.36 | 59.47 / 44.71 |
+| UI spread trained, 1010 / 0101 (ps) | <= 12 | 12.58 / 27.13 | 20.08 / 33.94 | 14.25 / 18.10 |
+| UIs on 1010, trained (ps) | | 502.2 495.2 495.0 507.6 | 499.0 495.8 492.6 512.7 | 506.2 491.9 499.0 502.8 |
+| 1010 DCD part, trained (ps) | | -2.8 | -8.4 | 5.2 |
+| driver's own DCD, dmain to pad (ps) | | 6.81 | 6.69 | 5.57 |
+| rep_dcd_track (ps) | <= 2 | 8.22 | 12.67 | 4.40 |
+| the model's 1010 spread at the same codes (ps) | | 21.5 | 29.1 | 8.8 |
+| CPU s: redges / psdl / qec_spread | | 995 / 1102 / 773 | 742 / psdl and spread in the run's log | 1059 / 1048 / 793 |
