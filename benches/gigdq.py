@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# The lane's command benches: zq, ffe, latency, lane, qec, model, model_check
+# The lane's command benches: zq, ffe, latency, lane, qec, model, model_check, energy
 # (and qec_sweep, outside CI: make qec-sweep).
 #   signoff: command = "python3 benches/gigdq.py BENCH" (SIGNOFF_* from signoff)
 #   by hand: python3 benches/gigdq.py BENCH --corner tt   (build/gigdq/BENCH/CORNER, xschem netlists)
@@ -15,7 +15,6 @@ import argparse
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -99,12 +98,13 @@ class Corner:
         body = body[:cut] + "\n" + over + body[cut:]
         with open(os.path.join(run, "run.sp"), "w") as f:
             f.write(f"{title} ({self.bench} at {self.name})\n{self.header}\n{self.cells}\n{body}")
-        t0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         w0 = time.time()
         with open(os.path.join(run, "run.log"), "w") as log:
-            r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log,
-                               stderr=subprocess.STDOUT)
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - t0
+            r = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=log,
+                                 stderr=subprocess.STDOUT)
+            _, status, use = os.wait4(r.pid, 0)      # this run's own CPU, whatever runs beside it
+            r.returncode = os.waitstatus_to_exitcode(status)
+        cpu = use.ru_utime
         self.cpu[tag] = cpu
         log = open(os.path.join(run, "run.log")).read()
         figs = {}
@@ -123,6 +123,17 @@ class Corner:
             raise BenchError(f"{deck} at {self.name} printed no {', '.join(missing)}")
         self.record["runs"][tag] = f"benches/{deck} in {os.path.relpath(run, ROOT)}"
         return figs, run
+
+    def parallel(self, *jobs):
+        """Independent steps at once, each deck in its own folder and one ngspice thread; the
+        first error stops the bench once all have ended."""
+        from concurrent.futures import ThreadPoolExecutor
+        with ThreadPoolExecutor(len(jobs)) as ex:
+            futs = [ex.submit(j) for j in jobs]
+        for f in futs:
+            if f.exception() is not None:
+                raise f.exception()
+        return [f.result() for f in futs]
 
     def save(self):
         with open(os.path.join(self.dir, "record.json"), "w") as f:
@@ -232,7 +243,15 @@ def measure_edges(c, zq):
     for k in ("rep_dcd_track_ps", "rep_pre_track_ps", "rep_ab_mismatch_ps"):
         if k in figs:
             print(f"{k} = {figs[k]:.3f}")
-    measure_psdl(c)
+
+
+def measure_qec_blocks(c, zq, *more):
+    """What the model's QEC needs, at once: trim bits and edges, and the psdl at each polarity
+    (with any other independent steps in `more`)."""
+    out = c.parallel(lambda: measure_edges(c, zq), lambda: psdl_run(c, 0),
+                     lambda: psdl_run(c, 1), *more)
+    measure_psdl(c, out[1], out[2])
+    return out[3:]
 
 
 def need_cells(c, names, what):
@@ -251,35 +270,50 @@ def edges_of(figs):
             "fall_ps": [[figs[f"fall_{k}_d{d}"] for d in range(16)] for k in range(4)]}
 
 
-def measure_psdl(c):
-    """The psdl as benches/psdl.sp measures it, both polarities (P = 0 one-hot, pol 0; P = 1
-    one-cold, pol 1): per-tap loss, per-stage shrink and the count sweep at psdl_ref_tap."""
-    need = ["psdl_ref_tap"] + [f"psdl_tap_p{p}_{k}_ps" for p in (0, 1) for k in range(32)] \
-        + [f"psdl_stage_p{p}_{n}_ps" for p in (0, 1) for n in range(64)]
-    figs, run = c.deck("psdl.sp", need=need)
-    rec = {"ref_tap": int(round(figs["psdl_ref_tap"])),
-           "source": f"benches/psdl.sp in {os.path.relpath(run, ROOT)}: per-tap loss, per-stage "
-                     f"shrink and the count sweep at tap {int(round(figs['psdl_ref_tap']))}"}
-    for p in (0, 1):
+def psdl_run(c, p):
+    """benches/psdl.sp at one polarity (P = 0 one-hot, pol 0; P = 1 one-cold, pol 1)."""
+    need = [f"psdl_ref_tap_p{p}"] + [f"psdl_tap_p{p}_{k}_ps" for k in range(32)] \
+        + [f"psdl_stage_p{p}_{n}_ps" for n in range(64)] \
+        + [f"psdl_{k}_p{p}" for k in ("monotonic", "missing", "bubbles", "mid_scale_ok")] \
+        + [f"psdl_{k}_p{p}_ps" for k in ("span", "tap_step_min", "tap_step_max", "span_margin")]
+    return c.deck("psdl.sp", {"pfirst": p, "plast": p + 1}, tag=f"psdl_p{p}", need=need)
+
+
+def measure_psdl(c, *runs):
+    """The psdl as the two runs of benches/psdl.sp measured it: per-tap loss, per-stage shrink
+    and the count sweep at each polarity's reference tap; the rows from the worse polarity."""
+    rec = {"source": "benches/psdl.sp in " + " and ".join(os.path.relpath(r, ROOT)
+                                                         for _, r in runs)
+                     + ": per-tap loss, per-stage shrink and the count sweep at each "
+                       "polarity's reference tap"}
+    for p, (figs, _) in enumerate(runs):
         n_sweep = 0
         while f"psdl_width_p{p}_{n_sweep}_ps" in figs and f"psdl_count_p{p}_{n_sweep}" in figs:
             n_sweep += 1
         if n_sweep < 2:
             raise BenchError(f"psdl.sp at {c.name} printed no count sweep for P = {p}")
-        rec[f"p{p}"] = {"tap_loss_ps": [figs[f"psdl_tap_p{p}_{k}_ps"] for k in range(32)],
+        rec[f"p{p}"] = {"ref_tap": int(round(figs[f"psdl_ref_tap_p{p}"])),
+                        "tap_loss_ps": [figs[f"psdl_tap_p{p}_{k}_ps"] for k in range(32)],
                         "stage_ps": [figs[f"psdl_stage_p{p}_{n}_ps"] for n in range(64)],
                         "sweep_width_ps": [figs[f"psdl_width_p{p}_{i}_ps"] for i in range(n_sweep)],
                         "sweep_count": [int(round(figs[f"psdl_count_p{p}_{i}"]))
                                         for i in range(n_sweep)]}
+    rec["ref_tap"] = rec["p0"]["ref_tap"]
     c.record["psdl"] = rec
-    rows = ("psdl_stage_max_ps", "psdl_stage_min_ps", "psdl_span_ps", "psdl_tap_min_ps",
-            "psdl_span_margin_ps", "psdl_monotonic", "psdl_missing")
-    missing = [k for k in rows if k not in figs]
-    if missing:
-        raise BenchError(f"psdl.sp at {c.name} printed no {', '.join(missing)}")
-    # the psdl rows are judged on this run (the qec bench's): one psdl deck a corner in CI
-    for k in rows:
-        print(f"{k} = {figs[k]:g}")
+    f = [figs for figs, _ in runs]
+    rows = {
+        "psdl_stage_max_ps": max(max(rec[f"p{p}"]["stage_ps"]) for p in (0, 1)),
+        "psdl_stage_min_ps": min(min(rec[f"p{p}"]["stage_ps"]) for p in (0, 1)),
+        "psdl_span_ps": min(f[p][f"psdl_span_p{p}_ps"] for p in (0, 1)),
+        "psdl_tap_min_ps": min(f[p][f"psdl_tap_step_min_p{p}_ps"] for p in (0, 1)),
+        "psdl_tap_max_ps": max(f[p][f"psdl_tap_step_max_p{p}_ps"] for p in (0, 1)),
+        "psdl_span_margin_ps": min(f[p][f"psdl_span_margin_p{p}_ps"] for p in (0, 1)),
+        "psdl_monotonic": min(f[p][f"psdl_monotonic_p{p}"] for p in (0, 1)),
+        "psdl_missing": sum(f[p][f"psdl_missing_p{p}"] for p in (0, 1)),
+        "psdl_mid_scale_ok": min(f[p][f"psdl_mid_scale_ok_p{p}"] for p in (0, 1))}
+    # the psdl rows are judged on the qec bench's runs; the lane prints them too
+    for k, v in rows.items():
+        print(f"{k} = {v:g}")
     from model import gigdq_model as gm
     try:
         c.say(gm.psdl_note(gm.Corner.load(c.record, need=("qec",))))
@@ -291,13 +325,17 @@ def train_all(c, pulses=True, qec=True):
     """Steps 1 to 5, as far as the bench's figures need: every code its deck runs at."""
     zq, _ = zq_codes(c)
     out = dict(RESET, **zq)
-    if pulses:
+    if pulses and qec:
+        measure_qec_blocks(c, zq, lambda: measure_pulses(c, zq))
+    elif pulses:
         measure_pulses(c, zq)
+    if pulses:
         from model import gigdq_model as gm
         out["ffe"] = int(gm.pick_ffe(gm.Corner.load(c.save(), need=("eye",)), lane_bits()))
         c.say(f"the model's pattern eye picks ffe {out['ffe']}")
     if qec:
-        measure_edges(c, zq)
+        if not pulses:
+            measure_qec_blocks(c, zq)
         codes = train(c, ("qec", "dcd"), regs={"ffe": out["ffe"], **zq})
         for k in ("t0", "t1", "t2", "t3", "dcd", "dly", "ffe"):
             out[k] = int(codes[k])
@@ -438,7 +476,7 @@ def qec_train(c, skew):
     """Steps 1 to 3 and 5 for the qec bench: ZQ, then the blocks the model's QEC needs (trim
     bits, main and replica edges, psdl), then QEC and DCD in Icarus with `skew` on the phases."""
     zq, _ = zq_codes(c)
-    measure_edges(c, zq)
+    measure_qec_blocks(c, zq)
     return zq
 
 
@@ -550,9 +588,9 @@ def crossings(t, s, rising, after=-1e99):
     return tc[tc > after]
 
 
-def run_lane(c, codes):
+def run_lane(c, codes, need=()):
     p = {k: codes[k] for k in ("zq_pu", "zq_pd", "ffe", "dly", "dcd", "t0", "t1", "t2", "t3")}
-    _, run = c.deck("lane.sp", p, need=["lane_sim_done"])
+    deck_figs, run = c.deck("lane.sp", p, need=["lane_sim_done", *need])
     env = dict(os.environ, SIGNOFF_DIR=run, SIGNOFF_CORNER=c.name)
     r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "lane_post.py")],
                        cwd=ROOT, env=env, capture_output=True, text=True)
@@ -565,7 +603,7 @@ def run_lane(c, codes):
         m = FIG.match(line.strip())
         if m:
             figs[m.group(1)] = float(m.group(2))
-    return figs, run
+    return dict(deck_figs, **figs), run
 
 
 def bench_lane(c):
@@ -574,6 +612,30 @@ def bench_lane(c):
     bits = int(figs.get("bits_checked", 0))
     cpu = c.cpu.get("lane", 0.0)
     print(f"lane_cpu_s_per_bit = {cpu / max(bits, 1):.2f}")
+
+
+E_DQ = ("clk", "tx", "txq", "odtq", "slc")      # clocks, DQ TX core and I/O, DQ ODT, slicers
+E_DQS = ("dqs", "dqsq", "odts", "rxq", "rx")     # DQS TX core and I/O, DQS ODT, dqs_rx
+
+
+def bench_energy(c):
+    """Energy a bit (architecture, measurement definitions: energy): the lane deck with PRBS7 at
+    ffe 0 (0 dB), trained ZQ codes, QEC codes at reset, each domain's source integrated over the
+    127 checked bits; the DQ's domains plus one eighth of the strobe's."""
+    zq, _ = zq_codes(c)
+    codes = dict(RESET, **zq)
+    c.say("energy at ffe 0 and the QEC reset codes (trims 0, dcd 8)")
+    figs, _ = run_lane(c, codes, need=[f"e_{d}_pj" for d in E_DQ + E_DQS])
+    bits = 127
+    e = {d: figs[f"e_{d}_pj"] / bits for d in E_DQ + E_DQS}
+    if int(figs.get("errors", -1)) != 0:
+        c.say(f"the energy run's lane reports {figs.get('errors')} errors")
+    parts = {"odt": e["odtq"] + e["odts"] / 8, "drivers": e["txq"] + e["dqsq"] / 8,
+             "predrivers_mux": e["tx"] + e["dqs"] / 8, "clocks": e["clk"],
+             "receiver": e["slc"] + (e["rxq"] + e["rx"]) / 8}
+    for k, v in parts.items():
+        print(f"energy_{k}_pj_per_bit = {v:.4f}")
+    print(f"energy_pj_per_bit = {sum(parts.values()):.4f}")
 
 
 def model_eyes(c, codes):
@@ -595,7 +657,10 @@ def bench_model(c):
 
 
 def bench_model_check(c):
-    codes = train_all(c)
+    # the model's pulses are measured at the QEC reset codes (trims 0, dcd 8), so the lane it is
+    # held against runs at those codes too: no replica edges, psdl or QEC training (F11)
+    codes = train_all(c, qec=False)
+    c.say("model_check at the QEC reset codes: trims 0, dcd 8, the codes of the model's pulses")
     e, _ = model_eyes(c, codes)
     figs, _ = run_lane(c, codes)
     h, w = figs.get("eye_height_mv"), figs.get("eye_width_ui")
@@ -612,13 +677,13 @@ def bench_record(c):
     logic's training reads, for the logic's tests (tests/logic/records, written by
     tests/logic/make_records.py)."""
     zq, _ = zq_codes(c)
-    measure_edges(c, zq)
+    measure_qec_blocks(c, zq)
     print("record = 1")
 
 
 BENCHES = {"record": bench_record, "zq": bench_zq, "ffe": bench_ffe, "latency": bench_latency,
            "lane": bench_lane, "qec": bench_qec, "qec_sweep": bench_qec_sweep,
-           "model": bench_model, "model_check": bench_model_check}
+           "model": bench_model, "model_check": bench_model_check, "energy": bench_energy}
 
 
 def sweep_table(out):

@@ -162,6 +162,9 @@ xapf inf vref ckf qaf qbaf vdd_apt 0 sa_slicer
 * less CPU, its eye within 0.2 mV and 0.000 UI, sampling offsets within 1.5 ps (doc/failures.md)
 .save v(dq_rx) v(dqs_rx) v(qr) v(qf) v(dqs_t) v(dqs_c) v(ld) v(dq_tx) v(dqs_tx) v(vref)
 + v(vdd_slc) v(inr) v(qar) v(inf) v(qaf)
++ vclk#branch vtx#branch vtxq#branch vodtq#branch vslc#branch vdqs#branch vdqsq#branch
++ vodts#branch vrxq#branch vrx#branch v(vdd_clk) v(vdd_tx) v(vddq_tx) v(vddq_odt_dq) v(vdd_dqs)
++ v(vddq_dqs) v(vddq_odt_dqs) v(vddq_rx) v(vdd_rx)
 .option trtol=14
 .tran 10p {lane_t_stop}
 .control
@@ -171,6 +174,49 @@ set wr_vecnames
 option numdgt=7
 wrdata lane.dat v(dq_rx) v(dqs_rx) v(qr) v(qf) v(dqs_t) v(dqs_c) v(ld) v(dq_tx) v(dqs_tx) v(vref) v(vdd_slc) v(inr) v(qar) v(inf) v(qaf)
 echo "lane_sim_done = 1"
+* energy of each domain (pJ) over the checked bits as they leave the TX: bits 16 to 142 of
+* lane_stim.py, T_LD0 + 2 ns + 16 UI = 13 ns to 127 UI later (architecture, measurement
+* definitions: energy)
+let pw_clk = -v(vdd_clk)*vclk#branch
+meas tran e_clk integ pw_clk from=13n to=76.5n
+let epj = e_clk*1e12
+echo "e_clk_pj = $&epj"
+let pw_tx = -v(vdd_tx)*vtx#branch
+meas tran e_tx integ pw_tx from=13n to=76.5n
+let epj = e_tx*1e12
+echo "e_tx_pj = $&epj"
+let pw_txq = -v(vddq_tx)*vtxq#branch
+meas tran e_txq integ pw_txq from=13n to=76.5n
+let epj = e_txq*1e12
+echo "e_txq_pj = $&epj"
+let pw_odtq = -v(vddq_odt_dq)*vodtq#branch
+meas tran e_odtq integ pw_odtq from=13n to=76.5n
+let epj = e_odtq*1e12
+echo "e_odtq_pj = $&epj"
+let pw_slc = -v(vdd_slc)*vslc#branch
+meas tran e_slc integ pw_slc from=13n to=76.5n
+let epj = e_slc*1e12
+echo "e_slc_pj = $&epj"
+let pw_dqs = -v(vdd_dqs)*vdqs#branch
+meas tran e_dqs integ pw_dqs from=13n to=76.5n
+let epj = e_dqs*1e12
+echo "e_dqs_pj = $&epj"
+let pw_dqsq = -v(vddq_dqs)*vdqsq#branch
+meas tran e_dqsq integ pw_dqsq from=13n to=76.5n
+let epj = e_dqsq*1e12
+echo "e_dqsq_pj = $&epj"
+let pw_odts = -v(vddq_odt_dqs)*vodts#branch
+meas tran e_odts integ pw_odts from=13n to=76.5n
+let epj = e_odts*1e12
+echo "e_odts_pj = $&epj"
+let pw_rxq = -v(vddq_rx)*vrxq#branch
+meas tran e_rxq integ pw_rxq from=13n to=76.5n
+let epj = e_rxq*1e12
+echo "e_rxq_pj = $&epj"
+let pw_rx = -v(vdd_rx)*vrx#branch
+meas tran e_rx integ pw_rx from=13n to=76.5n
+let epj = e_rx*1e12
+echo "e_rx_pj = $&epj"
 rusage time totiter traniter tranpoints accept rejected equations loadtime
 .endc
 .end

@@ -7,21 +7,26 @@
 * every coarse tap c[K] and at every fine node give psdl_tap_pP_K_ps = width(pa) - width(c[K])
 * + tree loss (width(c[0]) - width(f[0]); the tree's paths are alike for every tap) and
 * psdl_stage_pP_N_ps (stage N's shrink, of a pulse far wider than the line's span).
-* Run 2, at tap psdl_ref_tap (at pol 0, the tap that would put 500 ps at mid-scale by run 1's
+* Run 2, at tap psdl_ref_tap_pP (the tap that would put 500 ps at mid-scale by run 1's
 * losses): ten pulses 1 ps apart whose widths run 1's losses would put at count ctgt + wallow ps
 * (narrow pulses lose more in the last coarse units), each cleared before it reaches f[0] and
 * read before the next clear (times from run 1's delays): psdl_width_pP_I_ps (at pa),
 * psdl_count_pP_I, psdl_dead_width_pP_ps (width at f[0] that ends at count 0, from the sweep),
 * psdl_tap_check_pP_ps (the sweep's direct loss at that tap less run 1's).
-* Rows: psdl_stage_max_ps, psdl_stage_min_ps, psdl_span_ps (sum of the 64 shrinks, worse
-* polarity), psdl_tap_min_ps and psdl_tap_max_ps (steps between adjacent taps),
-* psdl_span_margin_ps (span - 60 - largest tap step), psdl_monotonic (1 = counts never fall as
-* width grows, and no bubble), psdl_missing (counts absent between the sweep's least and largest).
+* Per polarity: psdl_span_pP_ps (sum of the 64 shrinks), psdl_tap_step_min_pP_ps and _max_
+* (steps between adjacent taps), psdl_span_margin_pP_ps (span - 60 - largest tap step),
+* psdl_monotonic_pP (1 = counts never fall as width grows, and no bubble), psdl_missing_pP
+* (counts absent between the sweep's least and largest); benches/gigdq.py prints the rows from
+* the worse polarity.
 * F2: psdl_mid_tap_pP_W (W = 470, 530 ps at pa) is the highest tap whose count, predicted from
 * the measured tap losses, stage shrinks and the sweep's dead width, is at least 32;
 * psdl_mid_count_pP_W_lo and _hi are the predicted counts there and one tap higher, so a
-* mid-scale tap exists while both lie inside 1..63 (psdl_mid_scale_ok = 1).
+* mid-scale tap exists while both lie inside 1..63 (psdl_mid_scale_ok_pP = 1).
 .param pol=0 tap=0 sweep=0 per=2n tclr=0.6n
+* polarities pfirst .. plast-1 (benches/gigdq.py runs each in its own folder, at once)
+.param pfirst=0 plast=2
+.csparam npf={pfirst}
+.csparam npl={plast}
 .param ww=2.2n ws0=495p wst=1p
 
 vdd vdd 0 {vdd}
@@ -86,6 +91,31 @@ xs2 therm23 therm22 therm21 therm20 therm19 therm18 therm17 therm16 syn8
 xs1 therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8 syn8
 xs0 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 syn8
 
+.save v(vdd) v(pa) v(xdut.c[0]) v(xdut.c[1]) v(xdut.c[2]) v(xdut.c[3]) v(xdut.c[4]) v(xdut.c[5])
++ v(xdut.c[6]) v(xdut.c[7]) v(xdut.c[8]) v(xdut.c[9]) v(xdut.c[10]) v(xdut.c[11]) v(xdut.c[12])
++ v(xdut.c[13]) v(xdut.c[14]) v(xdut.c[15]) v(xdut.c[16]) v(xdut.c[17]) v(xdut.c[18])
++ v(xdut.c[19]) v(xdut.c[20]) v(xdut.c[21]) v(xdut.c[22]) v(xdut.c[23]) v(xdut.c[24])
++ v(xdut.c[25]) v(xdut.c[26]) v(xdut.c[27]) v(xdut.c[28]) v(xdut.c[29]) v(xdut.c[30])
++ v(xdut.c[31]) v(xdut.f[0]) v(xdut.f[1]) v(xdut.f[2]) v(xdut.f[3]) v(xdut.f[4]) v(xdut.f[5])
++ v(xdut.f[6]) v(xdut.f[7]) v(xdut.f[8]) v(xdut.f[9]) v(xdut.f[10]) v(xdut.f[11]) v(xdut.f[12])
++ v(xdut.f[13]) v(xdut.f[14]) v(xdut.f[15]) v(xdut.f[16]) v(xdut.f[17]) v(xdut.f[18])
++ v(xdut.f[19]) v(xdut.f[20]) v(xdut.f[21]) v(xdut.f[22]) v(xdut.f[23]) v(xdut.f[24])
++ v(xdut.f[25]) v(xdut.f[26]) v(xdut.f[27]) v(xdut.f[28]) v(xdut.f[29]) v(xdut.f[30])
++ v(xdut.f[31]) v(xdut.f[32]) v(xdut.xf[0].mid) v(xdut.xf[1].mid) v(xdut.xf[2].mid)
++ v(xdut.xf[3].mid) v(xdut.xf[4].mid) v(xdut.xf[5].mid) v(xdut.xf[6].mid) v(xdut.xf[7].mid)
++ v(xdut.xf[8].mid) v(xdut.xf[9].mid) v(xdut.xf[10].mid) v(xdut.xf[11].mid) v(xdut.xf[12].mid)
++ v(xdut.xf[13].mid) v(xdut.xf[14].mid) v(xdut.xf[15].mid) v(xdut.xf[16].mid) v(xdut.xf[17].mid)
++ v(xdut.xf[18].mid) v(xdut.xf[19].mid) v(xdut.xf[20].mid) v(xdut.xf[21].mid) v(xdut.xf[22].mid)
++ v(xdut.xf[23].mid) v(xdut.xf[24].mid) v(xdut.xf[25].mid) v(xdut.xf[26].mid) v(xdut.xf[27].mid)
++ v(xdut.xf[28].mid) v(xdut.xf[29].mid) v(xdut.xf[30].mid) v(xdut.xf[31].mid) v(therm0) v(therm1)
++ v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10)
++ v(therm11) v(therm12) v(therm13) v(therm14) v(therm15) v(therm16) v(therm17) v(therm18)
++ v(therm19) v(therm20) v(therm21) v(therm22) v(therm23) v(therm24) v(therm25) v(therm26)
++ v(therm27) v(therm28) v(therm29) v(therm30) v(therm31) v(therm32) v(therm33) v(therm34)
++ v(therm35) v(therm36) v(therm37) v(therm38) v(therm39) v(therm40) v(therm41) v(therm42)
++ v(therm43) v(therm44) v(therm45) v(therm46) v(therm47) v(therm48) v(therm49) v(therm50)
++ v(therm51) v(therm52) v(therm53) v(therm54) v(therm55) v(therm56) v(therm57) v(therm58)
++ v(therm59) v(therm60) v(therm61) v(therm62) v(therm63)
 .option klu
 .control
 set tst = 5p
@@ -93,17 +123,7 @@ set tst = 5p
 * narrow-pulse loss of the last coarse units
 let ctgt = 24
 let wallow = 40
-let np = 0
-let stmax = 0
-let stmin = 1e3
-let spanmin = 1e3
-let tapmin = 1e3
-let tapmax = 0
-let margmin = 1e3
-let mono = 1
-let miss = 0
-let bubb = 0
-let midok = 1
+let np = npf
 let tref = 0
 * vectors read after run 2 are made here, before any run, so that they outlive the run-1 plot
 let tl = vector(32)
@@ -111,7 +131,11 @@ let sc = vector(65)
 let st = vector(64)
 let pd = 0
 let tcl = 0
-while np < 2
+while np < npl
+  let mono = 1
+  let miss = 0
+  let bubb = 0
+  let midok = 1
   alterparam pol = $&np
   alterparam sweep = 0
   alterparam tap = 0
@@ -205,40 +229,22 @@ while np < 2
   echo "psdl_span_p{$&np}_ps = $&span"
   echo "psdl_tap_step_min_p{$&np}_ps = $&tsmin"
   echo "psdl_tap_step_max_p{$&np}_ps = $&tsmax"
-  if smax > stmax
-    let stmax = smax
-  end
-  if smin < stmin
-    let stmin = smin
-  end
-  if span < spanmin
-    let spanmin = span
-  end
-  if tsmin < tapmin
-    let tapmin = tsmin
-  end
-  if tsmax > tapmax
-    let tapmax = tsmax
-  end
-  if span - 60 - tsmax < margmin
-    let margmin = span - 60 - tsmax
-  end
-  * the sweep's tap (at pol 0, kept for pol 1): the tap that would put 500 ps at mid-scale by
-  * run 1's losses (dead width taken as two stage delays for the choice only)
+  let marg = span - 60 - tsmax
+  echo "psdl_span_margin_p{$&np}_ps = $&marg"
+  * the sweep's tap, each polarity its own: the tap that would put 500 ps at mid-scale by run 1's
+  * losses (dead width taken as two stage delays for the choice only)
   let wcen = 500 + (wpa - 2.2n)*1e12
-  if np = 0
-    let best = 1e6
-    let k = 0
-    while k < 32
-      let e = mag(wcen - tl[k] - 2*dps - sc[32])
-      if e < best
-        let best = e
-        let tref = k
-      end
-      let k = k + 1
+  let best = 1e6
+  let k = 0
+  while k < 32
+    let e = mag(wcen - tl[k] - 2*dps - sc[32])
+    if e < best
+      let best = e
+      let tref = k
     end
-    echo "psdl_ref_tap = $&tref"
+    let k = k + 1
   end
+  echo "psdl_ref_tap_p{$&np} = $&tref"
   * the sweep's widths: run 1's losses would put them at count ctgt plus an allowance for the
   * extra loss of narrow pulses in the last coarse units (wallow ps); so the counts land below
   let wfp = 2*dps + sc[ctgt] + wallow
@@ -400,20 +406,14 @@ while np < 2
     echo "psdl_mid_count_p{$&np}_{$&wq}_hi = $&chi"
     let wq = wq + 60
   end
+  if bubb > 0
+    let mono = 0
+  end
+  echo "psdl_bubbles_p{$&np} = $&bubb"
+  echo "psdl_monotonic_p{$&np} = $&mono"
+  echo "psdl_missing_p{$&np} = $&miss"
+  echo "psdl_mid_scale_ok_p{$&np} = $&midok"
   let np = np + 1
 end
-echo "psdl_stage_max_ps = $&stmax"
-echo "psdl_stage_min_ps = $&stmin"
-echo "psdl_span_ps = $&spanmin"
-echo "psdl_tap_min_ps = $&tapmin"
-echo "psdl_tap_max_ps = $&tapmax"
-echo "psdl_span_margin_ps = $&margmin"
-if bubb > 0
-  let mono = 0
-end
-echo "psdl_bubbles = $&bubb"
-echo "psdl_monotonic = $&mono"
-echo "psdl_missing = $&miss"
-echo "psdl_mid_scale_ok = $&midok"
 .endc
 .end

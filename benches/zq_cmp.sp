@@ -2,8 +2,8 @@ zq_cmp: threshold and decision polarity of the ZQ comparator at swap 0 and swap 
 * As the training uses it: one strobe after the inputs have settled (the logic strobes once a
 * step, every 16 clk125 cycles). en, swap and strobe come from the logic's flops (ddrv); cmp
 * drives a flop input (ddrv). inp comes from a 120 ohm source (the replica at balance: 240 ohm
-* against 240 ohm). Each trial is a 40 ns transient from the operating point at a fixed inp,
-* with one strobe rise at 30 ns and cmp read at 38 ns. Per swap: a trial at VDDQ/2 - 25 mV and
+* against 240 ohm). Each trial is a 12 ns transient from the operating point at a fixed inp
+* (settled by the operating point itself), with one strobe rise at 3 ns and cmp read at 11 ns. Per swap: a trial at VDDQ/2 - 25 mV and
 * one at VDDQ/2 + 25 mV give the decision polarity (the same decision at both: no threshold in
 * range, and the run prints no figure), then 10 bisection trials on inp (50 mV / 2^10 =
 * 0.05 mV). Figures (thresholds on inp against the ideal VDDQ/2, so the divider's error is in
@@ -25,7 +25,7 @@ ven  ena 0 {vdd}
 xen  ena en vdd vss ddrv
 vsw  swa 0 0
 xsw  swa swap vdd vss ddrv
-vst  sta 0 pulse(0 {vdd} 30n 50p 50p 5n 100n)
+vst  sta 0 pulse(0 {vdd} 3n 50p 50p 5n 100n)
 xst  sta strobe vdd vss ddrv
 vin  inps 0 {vddq/2}
 rin  inps inp 120
@@ -46,15 +46,15 @@ foreach sw 0 1
   * the two ends of the range
   let x = $vm - 0.025
   alter vin dc = $&x
-  tran 20p 40n
-  meas tran ca$sw find v(cmp) at=38n
+  tran 20p 12n
+  meas tran ca$sw find v(cmp) at=11n
   let d = ca$sw gt $vs/2
   set dlo = "$&d"
   destroy all
   let x = $vm + 0.025
   alter vin dc = $&x
-  tran 20p 40n
-  meas tran cb$sw find v(cmp) at=38n
+  tran 20p 12n
+  meas tran cb$sw find v(cmp) at=11n
   let d = cb$sw gt $vs/2
   set dhi = "$&d"
   destroy all
@@ -69,8 +69,8 @@ foreach sw 0 1
       let mid = ($lo + $hi)/2
       let x = $vm + mid/1000
       alter vin dc = $&x
-      tran 20p 40n
-      meas tran cm$sw$k find v(cmp) at=38n
+      tran 20p 12n
+      meas tran cm$sw$k find v(cmp) at=11n
       let d = cm$sw$k gt $vs/2
       if d eq $dhi
         set hi = "$&mid"

@@ -143,8 +143,8 @@ def _psdl_line(rec, key, ref_tap):
 
 def _load_psdl(rec, synthetic):
     """The psdl part of a record. Measured (benches/psdl.sp): psdl.p0 and psdl.p1 (one-hot
-    pol 0, one-cold pol 1), each with tap_loss_ps[32], stage_ps[64], sweep_width_ps[] and
-    sweep_count[], psdl.ref_tap and psdl.source. A synthetic record (model/fixtures) may instead
+    pol 0, one-cold pol 1), each with tap_loss_ps[32], stage_ps[64], sweep_width_ps[],
+    sweep_count[] and its sweep's ref_tap (psdl.ref_tap where a line has none), and psdl.source. A synthetic record (model/fixtures) may instead
     give one stage_ps and tap_ps for both polarities: tap K loses K tap_ps, every stage
     stage_ps."""
     source = _get(rec, "psdl.source")
@@ -165,7 +165,10 @@ def _load_psdl(rec, synthetic):
                           "offset_ps": 0.0, "fit": f"synthetic: stages {s} ps, taps {t} ps"}
         return {"source": source, "ref_tap": None, "lines": lines}
     ref = _code(rec, "psdl.ref_tap", N_TAPS)
-    lines = {pol: _psdl_line(rec, key, ref) for pol, key in PSDL_POLS.items()}
+    # each polarity's sweep ran at its own reference tap where the record says so
+    lines = {pol: _psdl_line(rec, key, _code(rec, f"psdl.{key}.ref_tap", N_TAPS)
+                             if "ref_tap" in _get(rec, f"psdl.{key}") else ref)
+             for pol, key in PSDL_POLS.items()}
     return {"source": source, "ref_tap": ref, "lines": lines}
 
 

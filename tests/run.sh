@@ -31,10 +31,18 @@ step stimulus bash -c "$PYTHON benches/lane_stim.py build/lane_stim.check && \
 # the drawn mux4 (build/layout/mux4.gds), which both configurations take
 step layout make --no-print-directory layout
 
+# both configurations at once (each writes only build/signoff/NAME): mux4's short run fills the
+# cores that gigdq's long lane chains leave idle; its output is printed when it ends
 verdicts=()
+mkdir -p build
+signoff run signoff/mux4.toml > build/signoff.mux4.out 2>&1 &
+mux4_pid=$!
+echo "==== signoff: signoff run signoff/gigdq.toml"
+signoff run signoff/gigdq.toml 2>&1 | tee build/signoff.gigdq.out
+wait "$mux4_pid"
+echo "==== signoff: signoff run signoff/mux4.toml"
+cat build/signoff.mux4.out
 for cfg in gigdq mux4; do
-  echo "==== signoff: signoff run signoff/$cfg.toml"
-  signoff run "signoff/$cfg.toml" 2>&1 | tee "build/signoff.$cfg.out"
   verdict=$(tail -n 1 "build/signoff.$cfg.out")
   verdicts+=("$cfg: $verdict")
   case "$verdict" in

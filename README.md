@@ -133,8 +133,8 @@ fails), logic_qec_step_sign failed 18 QEC cases (logic_qec fails).
 
 ## The one script: codes from the logic
 
-`benches/gigdq.py` is the command bench of the rows zq, ffe, latency, lane, model, model_check
-and qec (signoff/gigdq.toml lists every leaf cell in its `cell`). At its corner a run:
+`benches/gigdq.py` is the command bench of the rows zq, ffe, latency, lane, model, model_check,
+qec and energy (signoff/gigdq.toml lists every leaf cell in its `cell`). At its corner a run:
 
 | step | what runs | deck or code |
 |---|---|---|
@@ -145,10 +145,16 @@ and qec (signoff/gigdq.toml lists every leaf cell in its `cell`). At its corner 
 | 5 | QEC and DCD training in Icarus against the model; the picked ffe written to the register block | `tests/logic/train.py` |
 | 6 | the bench's own deck at every code found | `zq_chord.sp`, `ffe.sp`, `latency.sp`, `lane.sp`, `qec_spread.sp` |
 
+Step 3's decks are independent of each other: the pulses (with crosstalk), the trim bits with the
+edges, and the psdl at each polarity run at once, each in its own folder with one ngspice thread,
+so a chain's length is its longest deck.
+
 Each bench runs only the steps its figures need (zq, ffe and latency: 1, 2 and the deck, latency
 at ffe 0, which bounds it from above, and at the QEC reset codes; model: 1 to 4 and the model's
-eyes; lane and model_check: all; qec: 1, 2, 3 without pulses, 5 with 30 ps on c1, then its
-deck, and it prints the psdl rows and rep_dcd_track from its own psdl and redges runs). Every step prints the deck, folder, codes and
+eyes; model_check: 1 to 4 and the lane deck at the QEC reset codes, the codes the model's pulses
+were measured at; lane: all; energy: 1, 2 and the lane deck at ffe 0 and the QEC reset codes;
+qec: 1, 2, 3 without pulses, 5 with 30 ps on c1, then its deck, and it prints the psdl rows and
+rep_dcd_track from its own psdl and redges runs). Every step prints the deck, folder, codes and
 CPU seconds it used, so each figure traces to its simulation. Benches share no results: each run
 measures again.
 

@@ -517,6 +517,56 @@ of each block's section.
 - **The replica path's edges cost 20 CPU minutes a corner** (benches/redges.sp holds the main
   path, both replicas and the psdl; 1,219 CPU s at tt against 7 minutes for edges.sp). Fix in
   part: the main path's edges come from the same deck, so edges.sp no longer runs in a chain.
+- **CI ran out of its 7,200 s** on the drawn mux4 with both replicas (stop 11, 2026-12-21): it
+  was still in gigdq's spec stage. Causes: the lane, model_check and qec chains each ran
+  trim_bits, redges and psdl one after the other (about 30 CPU minutes a corner, psdl 17.5 of
+  them, tt: build/psdlprof), model_check ran them too though its model eye is built from pulses
+  at the QEC reset codes, the model fault reran the model bench (pulses) at three corners, and
+  mux4's configuration waited for gigdq's. Fix: model_check holds the model against a lane at
+  the QEC reset codes; step 3's decks run at once (pulses, trim and edges, psdl at each
+  polarity, each its own folder and one ngspice thread); psdl.sp runs one polarity a call
+  (524 / 525 CPU s at tt against 1,050 for both) and saves only the nodes it reads (469 CPU s);
+  the model fault is caught by the ffe bench's deemphasis_zero (7.60 dB against 0.2 at tt, a
+  patched copy, 88 CPU s); both configurations run at once; zq_cmp.sp's trials (24 a run, in
+  every chain) strobe at 3 ns instead of 30 (the operating point settles the inputs) and read
+  8 ns later as before: the same thresholds at tt (+0.024 / -0.317 mV), 27 CPU s against 75.
+
+## Mismatch runs (zq_cmp_mc, rep_mm, dly_mm; tt, fixed seeds)
+- **zq_cmp offset before swap: 3 sigma of -8.8 / +9.2 mV against +-4.8 mV** (one code step at
+  balance; sigma 3.0 mV over 20 samples, build/mc/final_zq). Cause: the preamp pair MA1 / MA2,
+  8 / 0.5 um (4 um2 each). The kit gives 3.9 mV um of Vt mismatch, so 1.95 mV a device and
+  2.8 mV for the pair, which is the sigma measured. The swap still works: the mean of the two
+  thresholds stays within -1.5 / +1.4 mV at 3 sigma, about 0.5 % of impedance (zq_cmp_swap met).
+  The cost is each swap's code, which can sit up to two codes from balance. That spends range
+  (the trained codes are 9 to 26 of 0..31 at the crossed corners) and lets uneven steps into the
+  average. Fix: a 16 / 1 um pair (four times the area, sigma about 1.4 mV, 3 sigma about 4.2 mV).
+  A pair of that size settles slowly, which suits one strobe in 128 ns. The other way: judge
+  zq_cmp by the swap residual alone (zq_cmp_swap) and drop the row.
+- **QEC replicas A and B: 3 sigma 18.1 ps against 1 ps** (worst UI of A less B width at psdl's
+  input; the UIs have sigma 4.4 to 8.2 ps; 12 samples, build/mc/final_rep). Cause: MOS mismatch
+  alone. The resistors and capacitors add 0.000 ps. Two parts of the MOS mismatch give 3 to 6 ps
+  each in three samples (build/mc/hand/repa): Vt and mobility, and the kit's W and L draw of
+  each instance. The L draw is 2 nm at any area, 1.5 % of 0.13 um, so wider devices do not
+  remove it. Most of the error is already there at the mux4 outputs (rep_ab_mux_ps mean
+  7.3 ps). Each replica has its own mux4, with phase buffers, trims and window gates of its own,
+  so its per-phase random delay is as large as the error that QEC removes. The main mux4 has
+  its own too. The replicas therefore measure their own mismatch, and the main path's (about
+  5 ps sigma a UI) stays in the UI spread after training. No sizing alone reaches 1 ps: that
+  needs about 0.25 ps sigma a UI. Fix: first find the stages that dominate (the same bench with
+  mm_ok = 0 outside one block). If the trimmed phase buffers dominate, drive the replicas'
+  windows from the main mux4's ct / cb, so that those delays are common to all three paths.
+  Whatever stays separate (window gates, predrv_rep, pform) gets long-L devices.
+- **phase_dly: 3 sigma 45.3 ps against 3 ps** (largest less smallest of the four delays at codes
+  18 and 31; sigma 9.2 ps, mean 17.7 ps; 34.3 ps at code 18 alone; 15 samples,
+  build/mc/final_dly). Cause: mostly the 2 x 0.5 um rhigh series resistor (1 um2; kit rhigh:
+  5 % sheet, 10 nm on w and l). With only resistor and capacitor mismatch the range is 6.8 /
+  19.0 / 23.6 ps; with only MOS mismatch, 7.1 / 3.3 / 2.7 ps, from the restoring inverters
+  switching on the slow RC ramp (seeds 1 to 3, build/mc/hand/dly). QEC removes this mismatch,
+  because phase_dly feeds mux4 and both replicas, but it takes trim range: 45 ps plus the
+  30 ps skew case is more than the 36 ps range. Fix: the same resistance in much more area
+  (rppd, whose sheet mismatch is about a third of rhigh's, as in zq_cmp), and 0.5 um L on
+  MNr / MPr. Then rerun dly_mm; the nominal launch_mismatch row (dly.sp) does not see any of
+  this.
 
 ## Crossed corners (doc/crossed_corners.md)
 - **phase_dly misses range and step at the crossings** (benches/crossed.py dly, 2026-12-21):
