@@ -229,7 +229,7 @@ N 500 -510 560 -510 {lab=o1}
 C {devices/capa.sym} 560 -480 0 0 {name=CWo1 value=1f m=1}
 C {devices/lab_pin.sym} 560 -450 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 560 -510 0 1 {name=l36 sig_type=std_logic lab=o1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 -400 0 0 {name=MA1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 -400 0 0 {name=MA1 l=1.5u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 460 -400 0 0 {name=l37 sig_type=std_logic lab=a}
 N 500 -400 560 -400 {lab=vss}
 C {devices/lab_pin.sym} 560 -400 0 1 {name=l38 sig_type=std_logic lab=vss}
@@ -238,7 +238,7 @@ N 500 -330 650 -330 {lab=ts}
 N 650 -330 800 -330 {lab=ts}
 N 800 -370 800 -330 {lab=ts}
 C {devices/lab_wire.sym} 570 -330 0 0 {name=l39 sig_type=std_logic lab=ts}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -400 0 1 {name=MA2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -400 0 1 {name=MA2 l=1.5u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 840 -400 0 1 {name=l40 sig_type=std_logic lab=b}
 N 800 -400 690 -400 {lab=vss}
 C {devices/lab_pin.sym} 690 -400 0 0 {name=l41 sig_type=std_logic lab=vss}
@@ -254,14 +254,14 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 630 -260 0 0 {name=MT l=1u w=2u ng=1 m=1 model=sg
 N 650 -330 650 -290 {lab=ts}
 N 650 -230 650 400 {lab=vss}
 N 650 -260 650 -230 {lab=vss}
-T {MA1, MA2: preamp pair 8 / 0.5 um in
-4 fingers (4 um2: about 2 mV a device;
-the swap average cancels it); the latch
-kicks o1, o2, not a and b} 670 -200 0 0 0.2 0.2 {}
+T {MA1, MA2: preamp pair 48 / 1.5 um in
+8 fingers: 72 um2 holds Vt to 0.46 mV a
+device, W/L 32 lifts the gain to divide the
+latch's offset; the latch kicks o1, o2} 670 -200 0 0 0.2 0.2 {}
 T {RL1, RL2: rppd 0.5 x 58 um, 30 kohm:
-16 uA a side drops 0.5 V, gain about 8,
-o1 and o2 near 0.7 V for the latch pair} 670 -90 0 0 0.2 0.2 {}
-T {MT: tail, twice MB: about 32 uA} 670 0 0 0 0.2 0.2 {}
+18 uA a side drops 0.53 V, gain about 8,
+o1 and o2 near 0.67 V for the latch pair} 670 -90 0 0 0.2 0.2 {}
+T {MT: tail, twice MB: about 36 uA} 670 0 0 0 0.2 0.2 {}
 T {CWo1, CWo2: wire estimates} 670 50 0 0 0.2 0.2 {}
 
 T {StrongARM latch} 1100 -760 0 0 0.35 0.35 {}

@@ -542,6 +542,17 @@ of each block's section.
   average. Fix: a 16 / 1 um pair (four times the area, sigma about 1.4 mV, 3 sigma about 4.2 mV).
   A pair of that size settles slowly, which suits one strobe in 128 ns. The other way: judge
   zq_cmp by the swap residual alone (zq_cmp_swap) and drop the row.
+- **zq_cmp's 16 / 1 um pair: 3 sigma -5.96 / +6.13 mV** (sigma 2.01 mV, 20 samples at tt,
+  `signoff sim signoff/gigdq.toml zq_cmp_mc`, build/zqmc in a worktree, 2026-12-21). The pair's
+  own sigma fell to 1.37 mV as predicted; with mismatch on one group at a time (12 seeds), the
+  latch M0..M10 gave 0.96 mV at the input (preamp gain 6.7) and the RT / RB divider about
+  0.5 mV. Fix: 48 / 1.5 um in 8 fingers (0.46 mV a device, W/L 32 lifts the gain to 8.0):
+  -4.38 / +4.45 mV (sigma 1.47, build/zqmc2; zq_cmp_swap -1.57 / +1.39 mV); the zq bench at
+  the three corners keeps codes 16 / 17, 26 / 25, 9 / 11, zq_fail 0, both loop flags 1, chords
+  39.82 / 39.16, 39.51 / 39.08, 39.55 / 38.95 ohm (build/zq_C); every trial at ss_hot reads cmp
+  at a rail 8 ns after the strobe (the latch resolves in 0.53 to 0.57 ns 0.024 mV from the
+  threshold). The margin is 0.35 mV: the latch (about 0.8 mV), the pair (0.64) and the divider
+  (about 0.5) remain.
 - **QEC replicas A and B: 3 sigma 18.1 ps against 1 ps** (worst UI of A less B width at psdl's
   input; the UIs have sigma 4.4 to 8.2 ps; 12 samples, build/mc/final_rep). Cause: MOS mismatch
   alone. The resistors and capacitors add 0.000 ps. Two parts of the MOS mismatch give 3 to 6 ps
