@@ -579,6 +579,59 @@ of each block's section.
   MNr / MPr. Then rerun dly_mm; the nominal launch_mismatch row (dly.sp) does not see any of
   this.
 
+- **rppd for R fails range and step together at the locked corners** (v7: rppd 8 x 20 um,
+  0.66 kohm; build/hand in a worktree/v7): range 164.3 ps at ff_cold with the largest step 11.42 ps at
+  ss_hot; the largest step at ss_hot over the range at ff_cold is 0.0695 against the 12/180 =
+  0.0667 the two rows allow, so no unit size meets both (v6 the same: 13.09 ps step at ss_hot).
+  Cause: rppd's +170 ppm/K adds to its wcs sheet at 125 C (R 1.12 of typ at ss_hot, 0.89 at
+  ff_cold), where rhigh's -2300 ppm/K cancels its wcs (0.99 / 0.87). Fix: rhigh, much wider and
+  longer (30 x 16.2 um), which keeps the cancellation; rppd stays the answer for the crossed
+  corners (crossed_phase_dly) only with a smaller spread elsewhere (MIM, or a mixed
+  rppd + rhigh string).
+- **0.5 um L on the restore made it worse, not better** (v1, v2: MNr 4 u / MPr 11 u at 0.5 um;
+  build/hand in a worktree/v2): MOS-only sigma a cell 1.9 ps at code 31, of which the restore alone 2.3 ps
+  and the output inverter 1.5 ps. Cause: at 0.5 um the restore drives the output inverter's
+  50 um of gate slowly, and a slow e edge turns drive mismatch into delay; the offsets are
+  the same at codes 18 and 31, so they come from stage delays, not from the slope at x.
+- **a buffer chain after a 0.5 um restore was worse still** (v3: restore, 4/1.5 u, 13/5 u,
+  output; build/hand in a worktree/v3): MOS-only sigma 2.6 ps, base delay 231 ps. Cause: two more 50 ps
+  stages of small 0.13 um devices, each with its own Vt and 2 nm L draw. Fix: one restore of
+  0.25 um L and 9 um2 that drives the output inverter directly (sigma 1.4 / 1.7 ps at codes
+  18 / 31, v5).
+- **the remaining MOS mismatch does not reach 3 ps**: sigma a cell must be <= 0.64 ps for 3 ps
+  at 3 sigma of the four cells' spread, and the restore's static threshold (1.3 mV sigma at
+  26/10 u, 0.25 um; build/hand in a worktree/vm) is only 0.5 ps of it; the rest is the drive of the restore
+  and output stages on a 250 ps ramp. Open: fewer, faster stages after x with large-area
+  devices, or the delay split over several shorter RC stages.
+- **MIM units with m = 16 are drawn as one device to the model**: the kit draws one mismatch
+  sample an instance (1 %um, 0.33 % for a 3.05 um unit), whatever m, so bit 4 has the mismatch
+  of one unit, not of 16 (cap-only sigma 0.45 to 0.5 ps a cell; build/hand in a worktree/v2 mm_cap). Silicon
+  averages the units; drawing each bit's units as their own array elements would show it.
+- **v10 (in the tree) misses launch_mismatch at tt and ss_hot and its duty error is 4.8 %**
+  (signoff: 4.6 / 13.2 / 2.93 ps, duty error 4.79 / 4.71 / 3.78 % at tt / ss_hot / ff_cold;
+  build/dly_tt, build/dly_ss_hot, build/dly_ff_cold). Duty: the 26 / 10 u restore at 0.25 um
+  switches at 0.546 V, not at 0.6 V (build/hand in a worktree/vm), and x now ramps 1.7 times slower
+  (R 0.74 kohm, more gate on x), so rise and fall differ. Mismatch: it grows with the longest
+  delay (407 ps at tt, 469 at ss_hot; 486 ps and 9.6 ps with the threshold mended,
+  build/dly_tt_n5). The cause is not confirmed, probably phase 3 read near the bench's next
+  code change, as at ss_cold in doc/crossed_corners.md.
+  Fix tried: MNr 5 u (threshold 0.600 V, v12). It brings the duty error to 1.33 % at tt, but the largest
+  step becomes 12.097 ps at tt (build/dly_tt_n5) and 14.16 ps at ss_hot (hand, range 212.3 at
+  ff_cold), so the step row and the duty cannot both be met.
+  Open: less base delay and a threshold at VDD/2 together, e.g. a smaller restore after a
+  short RC, or the delay split over two RC stages.
+- **phase_dly with rhigh 30 x 16.2 um and 26 / 10 um restores at 0.25 um, not adopted**
+  (`signoff sim signoff/gigdq.toml dly` and `dly_mm` on the schematic, build/dly_C and
+  build/dlymm in a worktree, 2026-12-21): dly_mm 9.39 ps at 3 sigma (sigma 1.92) against 45.31,
+  range 222.5 / 252.1 / 181.2 ps, largest step 9.80 / 11.70 / 7.24 ps, clkdiv_ld_delay at ss_hot
+  147.5 ps (150.7 before); but launch_mismatch 4.6 / 13.2 / 2.93 ps at tt / ss_hot / ff_cold
+  against 3 (0.6 before at tt), duty error 4.79 / 4.71 / 3.78 % (0.74 % before at tt) and the
+  base delay 185 ps against 101. Cause: the restore switches at 0.546 V on the slower ramp (a
+  5 um NMOS puts it at 0.600 V and duty at 1.33 %, but the largest step at tt becomes 12.10 ps),
+  and the nominal mismatch grows with the longest delay (phase 3 read near the bench's next code
+  change, not confirmed). Kept: the drawn phase_dly as it was. Next: the delay over several
+  shorter RC stages with large-area devices after each.
+
 ## Crossed corners (doc/crossed_corners.md)
 - **phase_dly misses range and step at the crossings** (benches/crossed.py dly, 2026-12-21):
   range 138.2 ps at ff_hot_low and 166.6 at ss_resbcs (>= 180), largest step 18.76 ps at ss_cold
