@@ -530,6 +530,10 @@ of each block's section.
   patched copy, 88 CPU s); both configurations run at once; zq_cmp.sp's trials (24 a run, in
   every chain) strobe at 3 ns instead of 30 (the operating point settles the inputs) and read
   8 ns later as before: the same thresholds at tt (+0.024 / -0.317 mV), 27 CPU s against 75.
+- **The lane deck with a 40 ps time-step ceiling** (the energy run's deck at tt, build/tmax,
+  2026-12-21): 6,820 accepted and 1,919 rejected steps against 8,888 and 307 at 10 ps, 5 % fewer
+  steps tried, the domains' energies within 0.2 %. Not adopted: the rejected steps cost what the
+  longer ones save.
 
 ## Mismatch runs (zq_cmp_mc, rep_mm, dly_mm; tt, fixed seeds)
 - **zq_cmp offset before swap: 3 sigma of -8.8 / +9.2 mV against +-4.8 mV** (one code step at
