@@ -51,8 +51,10 @@ repository (`make test`, which runs `signoff run signoff/gigdq.toml`), 2026-12-2
 xschem schematics at every corner; its verdict and the items still open are at the end of this
 section. Those figures are of commit e83fda6, every block on its schematic. Since then mux4 has
 been reworked (window-decoded) and drawn in Magic, and the QEC replicas, the pulse-shrinking
-line and the qec bench built; their runs are in `doc/qec.md`. CI has not been run on them: the
-new block measurements made it too long (`signoff/pending`: ci_time).
+line, the qec and energy benches and the mismatch runs built; their runs are in `doc/qec.md`,
+`doc/datasheet.md` and the section below. A CI of that state ran out of its 7,200 s (stop 11);
+the benches' cost has been cut since (doc/failures.md, Command benches), and a clean-clone run
+of commit 0204099 was started on 2026-12-21 (see "Runs on the drawn mux4").
 
 ### The specification's rows (CI)
 
@@ -94,6 +96,24 @@ Gaussian random jitter, the driver taken as linear.
 ![eye at tt](doc/plots/eye_tt.png) ![channel loss](doc/plots/channel_loss.png)
 
 The eye: the CI run's lane at tt (trained codes, ffe 2), drawn by `benches/plot_eye.py`.
+
+### Runs on the drawn mux4 (2026-12-21)
+
+mux4 extracted and instanced three times (the mux and both replicas) in every lane-type deck.
+
+| figure | limit | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|---|
+| mux4 alone: DRC, LVS, pex, trim rows, layout fault | | pass | pass | pass | `signoff run signoff/mux4.toml --release`: SIGNOFF PASS, nothing refused (build/rel_mux4.log) |
+| energy (pJ/bit, ffe 0, QEC reset codes) | <= 16 | 9.375 | | | `signoff sim signoff/gigdq.toml energy --corner tt`, build/prof/energy_tt |
+| the same run's lane: errors / bits, eye (mV / UI) | 0 / >= 127, >= 150 / >= 0.55 | 0 / 137, 339.8 / 0.860 | | | same run |
+| lane deck CPU s a checked bit | <= 3 | 10.1 | | | same run (1380 CPU s) |
+| qec UI spread, 30 ps on c1 (ps; 1010 / 0101) | <= 12 | 24.31 (14.73 / 24.31) | **50.97** (37.10 / 50.97; qec_fail 1: dcd at 15) | 22.24 (12.81 / 22.24) | clean-clone CI run of 0204099, qec bench (tt codes t 31 0 34 33, dcd 9) |
+| latency (ns, QEC reset codes) | <= 3.5 | 2.783 | 3.046 | 2.590 | same run, latency bench |
+| psdl: span margin (ps), missing counts, monotonic | >= 0, 0, 1 | 29.6, **40**, 1 | 34.2, **16**, 1 | 27.8, **21**, **0** | same run, qec bench |
+| replica path against main, rise-minus-fall (ps, rep_dcd_track) | <= 2 | **8.22** | **12.67** | **4.40** | same run |
+| zq_cmp offset, 3 sigma of 20 samples (mV) | +-4.8 | -4.38 / +4.45 | | | zq_cmp_mc, build/zqmc2 in a worktree |
+| replica A less B, 3 sigma of 12 samples (ps) | <= 1 | **18.15** | | | rep_mm, build/mc/final_rep |
+| phase_dly four cells, 3 sigma of 15 samples (ps) | <= 3 | **45.31** | | | dly_mm, build/mc/final_dly |
 
 ### Leaf blocks: the project's own rows (CI)
 
@@ -252,5 +272,8 @@ build/NAME.svg cells/NAME.sch` with `PDK=ihp-sg13g2`, then `rsvg-convert -b whit
 
 ## Parts to come
 
-Listed in `signoff/pending` with their rules (doc/design_review.rst): the energy bench, the
-logic's OpenROAD flow, and the misses of the drawn mux4, the psdl and the qec bench (`doc/qec.md`).
+Listed in `signoff/pending` with their rules (doc/design_review.rst): the logic's OpenROAD flow
+(its rows stay pending until `benches/flow.py` is a bench of signoff/gigdq.toml), and the misses
+of the drawn mux4, the psdl, the qec bench and the mismatch runs (`doc/qec.md`,
+`doc/unmet.md`). `doc/corners.py` writes `doc/corners.md` (codes, every row's figure at each
+corner, energy by domain, CPU) from a `signoff run` folder.

@@ -63,8 +63,34 @@ Each found by the logic in Icarus against the model at the corner, from that run
 | model against the lane, height / width error (%) | <= 20 | 1.60 / 2.31 | 9.91 / 1.86 | 1.95 / 0.24 |
 | model: eye width at 1e-12, 5 ps rms RJ (UI), model estimate | >= 0.4 (stretch) | 0.696 | 0.737 | 0.748 |
 
-Power and energy per bit come with the energy bench (next issues); the lane has a supply
-source a domain for it.
+## Energy a bit (tt)
+
+The energy bench (`python3 benches/gigdq.py energy`): the lane deck with PRBS7, ffe 0 (0 dB),
+trained ZQ codes 16 / 17 and the QEC codes at reset, each supply domain's source integrated over
+the 127 checked bits as they leave the TX; the DQ's domains and one eighth of the strobe's
+(architecture, measurement definitions). `signoff sim signoff/gigdq.toml energy --corner tt`,
+build/prof/energy_tt, 2026-12-21, mux4 extracted (three instances); the same run's lane: 0
+errors in 137 bits, eye 339.8 mV / 0.860 UI. The psdl's line and zq_cmp are not in the lane
+deck: their disabled leakage is not counted.
+
+| domain | pJ/bit | sources |
+|---|---|---|
+| ODT | 4.036 | DQ ODT + DQS ODT / 8 |
+| drivers | 0.686 | DQ and DQS VDDQ of sst_drv (DQS / 8) |
+| predrivers and mux | 2.829 | DQ TX core (ser8to4, phase_dly, mux4 x3, predrv) + DQS TX core / 8 |
+| clocks | 1.097 | clock buffers of both the data and strobe phases, clkdiv |
+| receiver | 0.728 | slicers + dqs_rx / 8 |
+| total (row energy, <= 16) | 9.375 | |
+
+## Mismatch (tt, fixed seeds)
+
+| row | samples, statistic | figure | limit | run |
+|---|---|---|---|---|
+| sa_slicer offset | 30, sigma | 4.07 mV (CI of e83fda6) | 5 | rx_offset |
+| zq_cmp threshold at swap 0 | 20, 3 sigma | -4.38 / +4.45 mV | +-4.8 | zq_cmp_mc, build/zqmc2 (48 / 1.5 um pair) |
+| zq_cmp swap mean | 20, 3 sigma | -1.57 / +1.39 mV | +-4.5 | same run |
+| replica A less B UI width at psdl's input | 12, 3 sigma | 18.15 ps (unmet) | 1 | rep_mm, build/mc/final_rep |
+| phase_dly, largest less smallest delay of four cells | 15, 3 sigma | 45.31 ps (unmet) | 3 | dly_mm, build/mc/final_dly |
 
 ## The drawn mux4
 

@@ -530,6 +530,14 @@ of each block's section.
   patched copy, 88 CPU s); both configurations run at once; zq_cmp.sp's trials (24 a run, in
   every chain) strobe at 3 ns instead of 30 (the operating point settles the inputs) and read
   8 ns later as before: the same thresholds at tt (+0.024 / -0.317 mV), 27 CPU s against 75.
+- **qec_fail at ss_hot after the psdl ran one polarity a call** (clean-clone CI run of 0204099,
+  2026-12-21, qec bench): each polarity's sweep now picks its own reference tap, and at ss_hot
+  the one-cold sweep ran at tap 6 against the one-hot's 7 (before: both at 7). The model's count
+  offset fitted to it is -179.0 ps against -151.9 ps for one-hot, with 5 and 2 of 10 sweep points
+  reproduced; the DCD walk ran to code 15 (qec_fail, cause dcd at 15) and the UI spread read
+  50.97 ps against 33.94 before. The QEC trims came out as before (20 0 24 22, tap 5). Open:
+  the sweep's pair counts leave the offset fit loose; both polarities' sweeps at one tap (pol 1
+  taking pol 0's rule on its own wide-pulse losses) or a fit that weighs the counts' pairs.
 - **The lane deck with a 40 ps time-step ceiling** (the energy run's deck at tt, build/tmax,
   2026-12-21): 6,820 accepted and 1,919 rejected steps against 8,888 and 307 at 10 ps, 5 % fewer
   steps tried, the domains' energies within 0.2 %. Not adopted: the rejected steps cost what the

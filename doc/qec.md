@@ -26,7 +26,7 @@ loaded by psdl's input mux, so that the phases carry all three mux4s as in the p
 | psdl | benches/psdl.sp | per-tap loss, per-stage shrink, count against width at one tap, both polarities; span margin (span - 60 - largest tap), mid-scale taps for 470 and 530 ps (F2) |
 | redges (in the chains) | benches/redges.sp | c'_k to the replica's psdl input and to the main predriver, rise and fall, every dcd code; rep_dcd_track_ps |
 | qec | python3 benches/gigdq.py qec | ZQ, trim bits, redges, psdl, QEC and DCD in Icarus with 30 ps on c1, then benches/qec_spread.sp: the UI widths at the DQ pad (250 fF, 60 ohm to VDDQ) on 1010 and 0101, untrained and trained |
-| qec-sweep (outside CI) | make qec-sweep | the other phases and both signs; not run yet |
+| qec-sweep (outside CI) | make qec-sweep | the other phases and both signs (by hand: schematic netlists, build/netlist); four cases run at tt, below |
 
 ## Figures
 
@@ -89,3 +89,25 @@ tt and ff_cold on layout 72653ac, build/lead/qec_ss for ss_hot on cd93774, 2026-
 | rep_dcd_track (ps) | <= 2 | 8.22 | 12.67 | 4.40 |
 | the model's 1010 spread at the same codes (ps) | | 21.5 | 29.1 | 8.8 |
 | CPU s: redges / psdl / qec_spread | | 995 / 1102 / 773 | 742 / psdl and spread in the run's log | 1059 / 1048 / 793 |
+
+## The other phases and signs (qec-sweep, tt)
+
+`python3 benches/gigdq.py qec_sweep --corner tt` (build/gigdq/qec_sweep/tt, 2026-12-21, commit
+e992750 with the qec bench's blocks measured once: trim bits, redges, psdl at each polarity; mux4
+on its schematic, by hand). 30 ps on one phase ahead of its clock buffer; QEC and DCD trained on
+the model, then benches/qec_spread.sp at the codes found. The run was stopped after four of its
+seven cases to free the machine for CI; c2 -30, c3 +30 and c3 -30 ps were not run, and no
+sweep.json was written (the figures are the run's own say-lines in build/qec_sweep_tt.log).
+
+| skew | t0 t1 t2 t3 / dcd / tap | qec_fail | untrained (ps) | trained 1010 / 0101 (ps) | spread (ps) |
+|---|---|---|---|---|---|
+| c0 +30 ps | 0 29 29 29 / 9 / 7 | 0 | 64.76 | 16.27 / 16.94 | 16.94 |
+| c0 -30 ps | 29 0 0 0 / 9 / 7 | 0 | 65.53 | 17.02 / 16.46 | 17.02 |
+| c1 -30 ps | 0 29 0 0 / 9 / 7 | 0 | 65.37 | 16.28 / 17.17 | 17.17 |
+| c2 +30 ps | 29 29 0 29 / 9 / 7 | 0 | 65.72 | 16.27 / 17.76 | 17.76 |
+
+Every case trains without its fail flag and leaves 16.9 to 17.8 ps against the row's 12: the same
+part of the spread that the qec bench leaves with 30 ps on c1 (the driver's own DCD and the
+replica path's DCD against the main path's, rep_dcd_track). Each case's transistor deck took
+about 15 CPU minutes (qec_spread.sp, 883 CPU s for c0 +30 ps).
+
