@@ -106,7 +106,7 @@ the drawn mux4 (layout/mux4.tcl at 72653ac), named in the line; CI has not yet r
      - the lane at most 3 CPU s a bit, 18 words; each bench measures only what its figures need;
        a measured table of CPU minutes per bench (README)
      - lane bench (`lane_cpu_s_per_bit`); CI's time
-     - lane: 5.7 to 5.9 CPU s a bit (plain runs at three corners, 2026-12-21; was 13.6), against 3 (pending lane_cost); CI: the lane deck 7.85 / 7.96 / 8.00 CPU s a bit; CI 78 minutes on 8 cores (spec stage 58, faults 19), about 505 core-minutes (README table): over the 30 minutes on 8 cores asked, and over two cores' 120 minutes (pending lane_cost, ci_time); since then the chains also run redges.sp and psdl.sp (about 20 CPU minutes each a corner), so CI was not run on the drawn mux4 (pending ci_time); rx_offset cut from 140 to 16 s a sample (same decisions on four samples)
+     - lane: 10.1 / 10.6 CPU s a bit at tt / ss_hot with the extracted mux4 three times (energy run at tt, build/prof/energy_tt; clean-clone CI run of 0204099 at ss_hot, 2026-12-21), against 3 (pending lane_cost). CI of stop 11 ran out of its 7,200 s; since then model_check runs at the QEC reset codes, step 3's decks run at once, psdl.sp one polarity a call, zq_cmp.sp's trials are 12 ns, the model fault is caught on the ffe bench and both configurations run at once (doc/failures.md, Command benches); the clean-clone run of 0204099 on this machine (other work beside it) was still in gigdq's spec stage after 97 minutes, model_check and the short deck benches left (pending ci_time)
    * - F12 pulses at stale ZQ codes
      - medium
      - each run measures slice curves and comparator, trains ZQ, then takes pulses and edges at

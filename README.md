@@ -107,6 +107,8 @@ mux4 extracted and instanced three times (the mux and both replicas) in every la
 | energy (pJ/bit, ffe 0, QEC reset codes) | <= 16 | 9.375 | | | `signoff sim signoff/gigdq.toml energy --corner tt`, build/prof/energy_tt |
 | the same run's lane: errors / bits, eye (mV / UI) | 0 / >= 127, >= 150 / >= 0.55 | 0 / 137, 339.8 / 0.860 | | | same run |
 | lane deck CPU s a checked bit | <= 3 | 10.1 | | | same run (1380 CPU s) |
+| lane on trained codes: errors / bits, eye (mV / UI) | 0 / >= 127, >= 150 / >= 0.55 | 0 / 137, 361.6 / 0.912 | 0 / 137, 370.3 / 0.866 | 0 / 137, 360.4 / 0.884 | clean-clone CI run of 0204099, lane bench (dcd 9 / 15 / 11; ss_hot with qec_fail 1) |
+| lane deck CPU s a checked bit | <= 3 | **10.82** | **10.60** | **11.37** | same run |
 | qec UI spread, 30 ps on c1 (ps; 1010 / 0101) | <= 12 | 24.31 (14.73 / 24.31) | **50.97** (37.10 / 50.97; qec_fail 1: dcd at 15) | 22.24 (12.81 / 22.24) | clean-clone CI run of 0204099, qec bench (tt codes t 31 0 34 33, dcd 9) |
 | latency (ns, QEC reset codes) | <= 3.5 | 2.783 | 3.046 | 2.590 | same run, latency bench |
 | psdl: span margin (ps), missing counts, monotonic | >= 0, 0, 1 | 29.6, **40**, 1 | 34.2, **16**, 1 | 27.8, **21**, **0** | same run, qec bench |

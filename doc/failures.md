@@ -437,6 +437,45 @@ of each block's section.
   found inside the simulation. Fix: the project root and tests/logic go on this process's
   `sys.path`, which the runner hands on (tests/logic/sim.py).
 
+## Logic flow (flow/, benches/flow.py; by hand, build/flow)
+- **Setup at the slow corner, 5.0 ns short, QEC pass.** First routed-placement timing (clock tree
+  built, 1.08 V, 125 C) missed by 5.0 ns from u_qec.acc to u_qec.t. Cause: the pass arithmetic
+  (n_k sums, E_k, step, smallest code, subtract) is about 60 gates deep, 12.6 ns at the slow
+  corner; repair_timing won 0.7 ns and ABC's period target changes nothing. Fix, first pass: the
+  S_EVAL and S_DEVAL registers take acc and accd two cycles after the read engine writes them
+  (two-cycle paths in flow/constraint.sdc, proved on the RTL by flow/qec_mcp.sby). Open: tap also
+  takes rsum from acc one cycle after jdone (ranging), so acc to tap stays one cycle and misses by
+  4.2 ns (`python3 benches/flow.py`, build/flow); the RTL needs the pass result (nspread, quiet,
+  mv, hit63) registered before S_EVAL's choice.
+- **Setup at the slow corner, PRBS checker.** rx_word to u_chk.errors misses by 2.5 ns and to
+  u_chk.checked by 1.2 ns with 30 % of clk125 outside (same run). Cause: the checker's 16-bit loop is serial
+  (lock, zero run and error count bit after bit), about 8 ns at the slow corner. Open: the RTL
+  needs rx_word registered at the port and the loop's count built as a sum of 16 compares.
+- **Recovery on the ld registers, 1.4 ns short.** rst_n had a clk125 input budget (2.4 ns), so
+  it met ld's next rise 1.6 ns later through a 616-pin tree, and hold repair put 1.1 ns of delay
+  on it for removal. Cause: rst_n is not launched by clk125: clkdiv holds both clocks while it is
+  low. Fix: rst_n against ld, released 0.5 ns before the c0 rise that starts ld (as the benches
+  release it), with no removal check.
+- **Port paths 0.3 ns worse from clkdiv's lag.** clk125's 0 to 0.3 ns lag behind ld, written as
+  source latency, also counted against every clk125 port path (the reference pin gets no common-
+  path credit). Fix: the lag as setup uncertainty from clk125 to ld only.
+- **GRT-0116 after the repair in global routing.** The first global route had no overflow (17 %
+  used); the incremental route after repair_timing stopped with congestion and no report
+  (OpenROAD issue 10254, edge usage underflow). Fix: SKIP_INCREMENTAL_REPAIR = 1, the timing
+  repaired once after the tree.
+- **Repair that cannot finish.** repair_timing after the tree spent 315 to 458 s on the two open
+  paths above. Fix: -max_iterations 600 in flow/cts.tcl (192 s).
+- **Small misses after routing.** u_qec.th2 to accd (-0.23 ns) and u_qec.t to t (-0.14 ns) met
+  their 0.05 ns margin at the clock tree and lost it to routed parasitics, with no repair after
+  global routing. Fix, first pass: SETUP_SLACK_MARGIN 0.20; open (the same two paths remain).
+- **KLayout DRC took 22 min.** run_drc.py with --mp=2 ran 40 tables, each loading the GDS again,
+  beside the extra rules (sg13g2_maximal, 1315 s on one core). Fix: the main rules in one
+  KLayout run (--mp=1 --disable_extra_rules, 380 s); the extra rules stay as make drc_extra.
+- **The bench's cost.** One run takes 4865 CPU s (48 min on 2 threads), three times the aim.
+  Cause: detailed routing, 3300 CPU s; its first three passes keep about a thousand Metal2
+  spacing and short markers (2296, 1098, 1031) that the fourth clears (39, then 0). A Via1_XY
+  default via changed nothing. Open.
+
 ## Model (model/)
 - **Crosstalk lifted by its own height.** The first statistical eye subtracted a crosstalk
   pulse's first sample as its baseline, so a pulse that starts at t = 0 read high; the

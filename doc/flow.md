@@ -51,7 +51,7 @@ hold_slack_ns and drc_violations.
 | of which detailed routing, global routing (pin access), clock tree and repair, DRC | 3300, 389, 339, 380 CPU s | logs/.../5_2_route.log, 5_1_grt.log, 4_1_cts.log, drc/ |
 
 The kit's extra rules (`make -f flow/Makefile drc_extra` on the same GDS, build/flow/drc_extra):
-EXTRA.
+0 violations (main and extra rules, 1644 s on one core).
 
 ![routed logic](plots/flow_routed.png)
 
