@@ -97,8 +97,8 @@ def main():
         f"{os.path.join(work, RESULTS, '6_final.odb')} with its SPEF)")
     for (kind, corner), v in sorted(s.items()):
         say(f"  {kind} {corner} {v:.3f} ns")
-    say(f"DRC of {os.path.join(work, RESULTS, '6_final.gds')}: "
-        f"{', '.join(os.path.basename(d) for d in dbs)}")
+    say(f"DRC of {os.path.join(work, RESULTS, '6_final.gds')}, the kit's run_drc.py, main rules, "
+        f"no density: {', '.join(os.path.basename(d) for d in dbs)}")
     for rule, n in sorted(rules.items()):
         say(f"  {rule} {n}")
     say(f"{cells} cells, {area} um2 of cells, {util} % of the core (openroad report_design_area)")

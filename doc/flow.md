@@ -41,12 +41,12 @@ hold_slack_ns and drc_violations.
 | hold slack, slow / fast (ns) | 0.315 / 0.097 | reports/.../slack.txt |
 | hold_slack_ns | 0.097 | bench |
 | drc_violations (main rules) | 0 | drc/6_final_gigdq_logic_main.lyrdb, 590 rules |
-| cells after synthesis (registers) | 6571 (616 flip-flops, 2 latches) | reports/.../synth_stat.txt |
+| cells after synthesis | 6571, of them 616 flip-flops and 2 latches | reports/.../synth_stat.txt |
 | cells placed, routed (no fill) | 8010 | reports/.../sta.log |
 | fill cells | 25086 | reports/.../sta.log |
 | cell area (um2) | 107082 | report_design_area |
 | utilisation of the core | 55 % | report_design_area |
-| die, core (um) | 477.9 x 477.9, 442.6 x 438.5 | 2_1_floorplan.log |
+| die, core (um) | 477.9 x 477.9, 442.6 x 438.5 | 6_final.odb |
 | CPU, wall (2 threads) | 4865 s, 2889 s | bench (`# flow:` line) |
 | of which detailed routing, global routing (pin access), clock tree and repair, DRC | 3300, 389, 339, 380 CPU s | logs/.../5_2_route.log, 5_1_grt.log, 4_1_cts.log, drc/ |
 
@@ -69,10 +69,10 @@ Setup at the slow corner fails by these paths (same run, 6_final with its SPEF):
 | u_qec.th2 | u_qec.accd | 6 | -0.226 | the 64-bit count and the 13-bit sum in one cycle |
 | u_qec.t | u_qec.t | 16 | -0.140 | step, smallest code and subtract in S_EVAL |
 
-The first two need the RTL: the pass result (nspread, quiet, mv, hit63) registered in a state
+The first three need the RTL: the pass result (nspread, quiet, mv, hit63) registered in a state
 before S_EVAL's choice, and rx_word registered at the port with the loop's count built from 16
 parallel compares. The last two are within what repair after global routing would win; that
-repair is skipped (flow_failures: GRT-0116).
+repair is skipped (doc/failures.md, Logic flow: GRT-0116).
 
-The bench's cost is over the 15 minutes aimed at: detailed routing on IHP spends three passes at
-about a thousand Metal2 markers before the fourth clears them.
+One run costs 4865 CPU s, two thirds of it in the detailed router: its first three passes keep
+about a thousand Metal2 markers, the fourth clears them.
