@@ -50,6 +50,10 @@ hold_slack_ns and drc_violations.
 | CPU, wall (2 threads) | 4865 s, 2889 s | bench (`# flow:` line) |
 | of which detailed routing, global routing (pin access), clock tree and repair, DRC | 3300, 389, 339, 380 CPU s | logs/.../5_2_route.log, 5_1_grt.log, 4_1_cts.log, drc/ |
 
+`signoff sim build/flowcfg/gigdq.toml flow --corner tt` (a scratch copy of signoff/gigdq.toml with
+the bench added; build/signoff/gigdq.sim.flow, 2026-12-21) read the same three figures (setup
+missed, hold and DRC met) in 4625 CPU s, 2673 s wall.
+
 The kit's extra rules (`make -f flow/Makefile drc_extra` on the same GDS, build/flow/drc_extra):
 0 violations (main and extra rules, 1644 s on one core).
 
