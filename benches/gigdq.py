@@ -606,16 +606,31 @@ def run_lane(c, codes, need=()):
     return dict(deck_figs, **figs), run
 
 
+E_DQ = ("clk", "tx", "txq", "odtq", "slc")      # clocks, DQ TX core and I/O, DQ ODT, slicers
+E_DQS = ("dqs", "dqsq", "odts", "rxq", "rx")     # DQS TX core and I/O, DQS ODT, dqs_rx
+E_BITS = 127
+BIT_RATE_GBPS = 2.0
+
+
+def energy_parts(figs):
+    """pJ a bit by domain over the lane's 127 checked bits: the DQ's domains plus one eighth of
+    the strobe's."""
+    e = {d: figs[f"e_{d}_pj"] / E_BITS for d in E_DQ + E_DQS}
+    return {"odt": e["odtq"] + e["odts"] / 8, "drivers": e["txq"] + e["dqsq"] / 8,
+            "predrivers_mux": e["tx"] + e["dqs"] / 8, "clocks": e["clk"],
+            "receiver": e["slc"] + (e["rxq"] + e["rx"]) / 8}
+
+
 def bench_lane(c):
     codes = train_all(c)
-    figs, _ = run_lane(c, codes)
+    figs, _ = run_lane(c, codes, need=[f"e_{d}_pj" for d in E_DQ + E_DQS])
     bits = int(figs.get("bits_checked", 0))
     cpu = c.cpu.get("lane", 0.0)
     print(f"lane_cpu_s_per_bit = {cpu / max(bits, 1):.2f}")
-
-
-E_DQ = ("clk", "tx", "txq", "odtq", "slc")      # clocks, DQ TX core and I/O, DQ ODT, slicers
-E_DQS = ("dqs", "dqsq", "odts", "rxq", "rx")     # DQS TX core and I/O, DQS ODT, dqs_rx
+    # at the trained codes and the chosen FFE, PRBS7 (the energy bench: ffe 0, reset QEC codes)
+    e = sum(energy_parts(figs).values())
+    print(f"lane_energy_pj_per_bit = {e:.4f}")
+    print(f"lane_power_mw = {e * BIT_RATE_GBPS:.3f}")
 
 
 def bench_energy(c):
@@ -626,13 +641,9 @@ def bench_energy(c):
     codes = dict(RESET, **zq)
     c.say("energy at ffe 0 and the QEC reset codes (trims 0, dcd 8)")
     figs, _ = run_lane(c, codes, need=[f"e_{d}_pj" for d in E_DQ + E_DQS])
-    bits = 127
-    e = {d: figs[f"e_{d}_pj"] / bits for d in E_DQ + E_DQS}
     if int(figs.get("errors", -1)) != 0:
         c.say(f"the energy run's lane reports {figs.get('errors')} errors")
-    parts = {"odt": e["odtq"] + e["odts"] / 8, "drivers": e["txq"] + e["dqsq"] / 8,
-             "predrivers_mux": e["tx"] + e["dqs"] / 8, "clocks": e["clk"],
-             "receiver": e["slc"] + (e["rxq"] + e["rx"]) / 8}
+    parts = energy_parts(figs)
     for k, v in parts.items():
         print(f"energy_{k}_pj_per_bit = {v:.4f}")
     print(f"energy_pj_per_bit = {sum(parts.values()):.4f}")

@@ -258,8 +258,8 @@ C {devices/lab_pin.sym} 1580 -50 2 0 {name=l18 lab=ma}
 T {at3: master keeper
 gate, closed while
 c0 is high; minimum} 1280 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1750 0 0 0 {name=MNat2 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1950 0 2 1 {name=MPat2 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 0 0 0 {name=MNat2 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 0 2 1 {name=MPat2 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1670 50 0 0 {name=l19 lab=mba}
 C {devices/lab_pin.sym} 1730 0 0 0 {name=l20 lab=c0}
 C {devices/lab_pin.sym} 1930 0 0 0 {name=l21 lab=ckba}
@@ -268,8 +268,10 @@ C {devices/lab_pin.sym} 2030 0 2 0 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 2070 -50 0 0 {name=l24 lab=sa}
 T {at2: slave gate on c0
 itself (the NMOS opens
-at the c0 rise); wide to
-drive the ld driver's gate} 1730 90 0 0 0.2 0.2 {}
+at the c0 rise); 3.2u / 4u
+drive the ld driver's gate:
+c0 to ld 145 ps at ss_hot
+(2.4u / 3u: 151)} 1730 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -130 0 0 {name=MPaq l=0.13u w=8.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 130 0 0 {name=MNaq l=0.13u w=4.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {aq: ld driver: 12 flop

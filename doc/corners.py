@@ -89,6 +89,14 @@ def main(folder, what):
         out.append(f"| {p.replace('_', ' and ', 1) if p == 'predrivers_mux' else p} | "
                    f"{cell(get('energy', 'tt', f'energy_{p}_pj_per_bit'), '{:.3f}')} |")
     out.append(f"| total | {cell(get('energy', 'tt', 'energy_pj_per_bit'), '{:.3f}')} |")
+    out += ["", "## Energy and power over corners (lane bench)", "",
+            "The lane deck at the corner's trained codes and chosen FFE, PRBS7, the same "
+            "domains and bits as the energy bench; power at 2.0 Gb/s.", "",
+            "| figure | tt | ss_hot | ff_cold |", "|---|---|---|---|"]
+    for name, key, fmt in (("energy (pJ/bit)", "lane_energy_pj_per_bit", "{:.3f}"),
+                           ("power (mW)", "lane_power_mw", "{:.2f}")):
+        out.append(f"| {name} | " + " | ".join(cell(get("lane", c, key), fmt)
+                                               for c in CORNERS) + " |")
     out += ["", "## ngspice CPU of the command benches (minutes of one core)", "",
             "| bench | tt | ss_hot | ff_cold |", "|---|---|---|---|"]
     for b in ("zq", "ffe", "latency", "lane", "model", "model_check", "qec", "energy"):

@@ -21,6 +21,9 @@ the corner table), the kit's corner libraries, the transistor netlists of `make 
 (build/netlist, written at 00:00 and unchanged through the runs), the decks as committed (HEAD
 7e7601d to 441270f; zq_cmp.sp as committed at 96b2e3a; no other bench or cell used here changed
 in between but a comment in slice.sp).
+The clk rows were run again on 2026-12-21 from 17:46 to 18:05 UTC (`python3 benches/crossed.py
+clk`, all seven corners) with clkdiv's slave gate at 3.2u / 4u (uncommitted then; the
+commit that follows bdbf6f9), the machine shared with a sign-off run.
 Each run folder is build/plain/BENCH/CORNER-crossed, with its crossed.txt (command, deck and
 commit, start, time taken). `python3 benches/crossed.py --table` rebuilds the table from them.
 
@@ -40,9 +43,9 @@ Bold: misses its limit. All figures are from the "crossed" runs, the locked corn
 
 | block | bench | figure | limit | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | ss_resbcs | ff_reswcs |
 |---|---|---|---|---|---|---|---|---|---|---|
-| clkdiv, ser8to4 | clk | clkdiv_ld_delay_ps | max 150 ps | 106.9 | **150.7** | 79.98 | 140.5 | 104.9 | **152.7** | 78.82 |
+| clkdiv, ser8to4 | clk | clkdiv_ld_delay_ps | max 150 ps | 102.99 | 145.26 | 77.17 | 135.3 | 101.04 | 147.16 | 76.15 |
 | clkdiv, ser8to4 | clk | ser_errors | max 0 errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| clkdiv, ser8to4 | clk | ser_setup_slack_ps | min 0 ps | 472.7 | 240.8 | 624.6 | 253 | 528 | 238.7 | 626.2 |
+| clkdiv, ser8to4 | clk | ser_setup_slack_ps | min 0 ps | 471.8 | 238.82 | 624.06 | 250.6 | 527.51 | 236.7 | 625.71 |
 | phase_dly | dly | dly_range_ps | min 180 ps | 230.4 | 261 | 182.5 | 367.1 | **138.2** | **166.6** | 286.1 |
 | phase_dly | dly | dly_step_max_ps | max 12 ps | 9.998 | 11.73 | 7.592 | **18.76** | 5.485 | 7.01 | **12.58** |
 | phase_dly | dly | dly_mismatch_ps | max 3 ps | 0.6 | 0.92 | 0.3 | **57.1** (bench, below) | 0.11 | 0.1 | 2.23 |
@@ -89,7 +92,7 @@ Bold: misses its limit. All figures are from the "crossed" runs, the locked corn
 |---|---|---|
 | phase_dly, dly | launch_range 138.2 ps at ff_hot_low, 166.6 at ss_resbcs (182.5 at ff_cold); launch_step 18.76 ps at ss_cold, 12.58 at ff_reswcs (11.73 at ss_hot) | The step is rhigh times a MIM unit. rhigh's sheet is 1020 / 1360 / 1700 ohm at bcs / typ / wcs, TC1 -2300 ppm/K (about +16 % at -40 C, -20 % at 125 C); MIM is +-10 %. The locked corners pair wcs with 125 C and bcs with -40 C, so corner and temperature cancel in part (R C 1.09 and 0.79 of typ); the crossings add them (1.60 at wcs and -40 C, 0.54 at bcs and 125 C). ss at 1.14 V adds 1.5 times on top (ss_cold against ff_reswcs). Range over 32 codes runs 138 to 367 ps. No unit size meets both limits with this resistor and a 5-bit code: 180 ps at ff_hot_low needs the unit 1.30 times larger, and 12 ps at ss_cold needs it 0.64 times smaller. |
 | phase_dly, dly | launch_mismatch 57.1 ps, dly_step_min -6.0 ps, dly_duty_err 3.9 % at ss_cold | The bench, not the cells. The deck sets code n+1 at 4n + 5.97 ns. At ss_cold the delay reaches 520 ps, so c3o's rise at codes 16 and up, and c1o's fall at code 31, land after the next code is set. Phases 0 to 2 agree within 2 ps at every code. From the deck's own vectors (scratch copy, build/h9/scr_dly): d3 reads 465 ps at code 31 against 522 ps for the other phases. At ff_reswcs the 2.23 ps appears only at codes 16, 24 and 28, where phases 2 and 3 (read 1 ns later in the period) read up to 2.2 ps less than phases 0 and 1 (build/h9/scr_dly_ff_reswcs). This is probably settling after a code change rather than cell mismatch; the cause is not confirmed. The ss_cold range (367.1 ps) carries phase 3's misread too: the other phases give about 382 ps. |
-| clkdiv, clk | clkdiv_ld_delay 152.7 ps at ss_resbcs (150.7 at ss_hot, pending) | The pending row's cause, at its worst corner. phase_dly's rhigh is lowest at bcs and 125 C, so c0 charges more of the code's MIM units through it and c0's edge slows; clkbuf's own delay is the same as at ss_hot (121.2 ps). |
+| clkdiv, clk | clkdiv_ld_delay 152.7 ps at ss_resbcs (150.7 at ss_hot), met since clkdiv's slave gate went to 3.2u / 4u: 147.16 ps | phase_dly's rhigh is lowest at bcs and 125 C, so c0 charges more of the code's MIM units through it and c0's edge slows; clkbuf's own delay is the same as at ss_hot (121.2 ps). |
 | dqs_rx, rx | dqsrx_skew 6.07 ps at ss_cold, 7.44 at ff_hot_low (met at the locked corners); dqsrx_duty 4.93 % at ss_cold, 2.74 at ff_reswcs (2.83 at ff_cold, pending) | Internal crossings come from a scratch copy of the deck (build/h9/scr_rx/CORNER). At ss_cold the pad's falling edge runs 41 ps behind its rising edge. oa falls 114 ps after the pad (71 ps for its rise): the side whose current falls lets its PMOS diode node rise slowly, the pending cause, which is worse at -40 C with ss thresholds at 1.14 V. dqs_t then falls 127 ps after ob against 93 ps for its rise, held by the cross-coupled pair until dqs_c moves. At ff_hot_low the output stage sets the skew: on the pad's fall, dqs_t falls 90 ps after ob (4u NMOS), while dqs_c rises 82 ps after oa (8u PMOS). ff_reswcs duty equals ff_cold's cause: MOS and temperature; the resistor corner adds nothing. |
 | dqs_rx, rx | dqsrx_delay 166 to 227 ps at every crossing (pending at every corner) | Pending cause; worst at ss_resbcs (227.2 ps), where the pad swings less against the lower ODT (low level 0.45 VDDQ). |
 | sa_slicer, rx | slicer_resolve 204.1 ps at ss_cold, 212.8 at ss_resbcs (214.7 at ss_hot, pending) | Pending cause (latch regeneration with ss MOS at 1.14 V); no new cause. |

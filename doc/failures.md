@@ -282,7 +282,11 @@ of each block's section.
 - **clkdiv's c0-to-ld 150.7 ps at ss_hot (limit 150)** once the clk bench loaded the phase nets
   with phase_dly itself at code 18 instead of 20 fF: its rhigh input charges the code's MIM units
   through 0.7 kohm, so c0's edge slows (106.9 / 80.0 ps at tt / ff_cold, 100.6 / 76.4 before).
-  Fix: open.
+  A wider ld driver (MPaq / MNaq 10u / 5u against 8u / 4u) read 157.8 ps: the slave gate then
+  drives a larger gate. Fix: the slave gate at2 3.2u / 4u (2.4u / 3u): 102.99 / 145.26 / 77.17
+  ps at tt / ss_hot / ff_cold, ser_errors 0, capture slack 471.8 / 238.8 / 624.1 ps
+  (`signoff sim signoff/gigdq.toml clk`, build/clkt/a2_tt, build/clkt/a2, build/clkt/a2_ff_cold,
+  2026-12-21).
 
 ## DRAM-side receiver (odt60, dqs_rx, sa_slicer)
 - **Floating substrate net.** No operating point ("singular matrix at xodt.sub!"): the rppd
@@ -700,7 +704,9 @@ of each block's section.
   the falling-current diode node makes oa fall 43 ps later than it rises; at ff, 125 C, 1.14 V
   the output inverters' fall and rise part by 8 ps. Fix: open, with the dqs_rx redesign.
 - **clkdiv c0-to-ld 152.7 ps at ss_resbcs** (150.7 at ss_hot): phase_dly's rhigh at bcs and
-  125 C loads c0 with more of its MIM units. Fix: open, with phase_dly's resistor.
+  125 C loads c0 with more of its MIM units. Fix: clkdiv's slave gate at2 3.2u / 4u (see clkdiv
+  above): 147.16 ps at ss_resbcs, 135.30 / 101.04 / 76.15 at ss_cold / ff_hot_low / ff_reswcs
+  (`python3 benches/crossed.py clk`, build/plain/clk/CORNER-crossed, 2026-12-21).
 - **An ngspice note split a figure line.** "Starting dynamic gmin stepping" (stderr) landed
   inside zq_slice's pd_chord_12 line at ss_cold, so the log's parser lost that chord. Fix: the
   figure read from the log by hand; the crossed table marks it.
