@@ -7,9 +7,9 @@ E {}
 T {stage 1: NAND2 (din, en)} -200 -560 0 0 0.3 0.3 {}
 T {stage 2: inverter with DCD header and footer} 330 -560 0 0 0.3 0.3 {}
 T {stage 3 as in predrv; stage 4: one slice's share} 1130 -560 0 0 0.3 0.3 {}
-T {MPB: base header, 22 switch units (0.9 um): rise-side sensitivity matched to the fall side
-(about 0.75 ps a unit at tt). MPS0..MPS3: 1, 2, 4, 8 units, on when dcd[k] = 0.} 330 -490 0 0 0.2 0.2 {}
-T {MNB: base footer, 20 switch units (0.3 um): sets the fall-side sensitivity (about 0.7 ps a
+T {MPB: base header, 18 switch units (1.1 um): rise-side sensitivity matched to the fall side
+(about 0.8 ps a unit at tt). MPS0..MPS3: 1, 2, 4, 8 units, on when dcd[k] = 0.} 330 -490 0 0 0.2 0.2 {}
+T {MNB: base footer, 17 switch units (0.36 um): sets the fall-side sensitivity (about 0.7 ps a
 unit at tt). MNS0..MNS3: 1, 2, 4, 8 units, on when dcd[k] = 1.} 330 410 0 0 0.2 0.2 {}
 N -300 -380 2000 -380 {lab=vdd}
 N -300 380 2000 380 {lab=vss}
@@ -133,20 +133,20 @@ MP3, MN3 take their sources
 on the trimmed header vp
 and footer vn} 480 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 350 -280 0 0 {name=MPB l=0.13u w=19.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -280 0 0 {name=MPS0 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 650 -280 0 0 {name=MPS1 l=0.13u w=0.9u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -280 0 0 {name=MPS2 l=0.13u w=0.9u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 950 -280 0 0 {name=MPS3 l=0.13u w=0.9u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -280 0 0 {name=MPS0 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 -280 0 0 {name=MPS1 l=0.13u w=1.1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -280 0 0 {name=MPS2 l=0.13u w=1.1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 950 -280 0 0 {name=MPS3 l=0.13u w=1.1u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 330 -280 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 480 -280 0 0 {name=l12 lab=dcd0}
 C {devices/lab_pin.sym} 630 -280 0 0 {name=l13 lab=dcd1}
 C {devices/lab_pin.sym} 780 -280 0 0 {name=l14 lab=dcd2}
 C {devices/lab_pin.sym} 930 -280 0 0 {name=l15 lab=dcd3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 280 0 0 {name=MNB l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 280 0 0 {name=MNS0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 650 280 0 0 {name=MNS1 l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 280 0 0 {name=MNS2 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 280 0 0 {name=MNS3 l=0.13u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 280 0 0 {name=MNS0 l=0.13u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 280 0 0 {name=MNS1 l=0.13u w=0.36u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 280 0 0 {name=MNS2 l=0.13u w=0.36u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 280 0 0 {name=MNS3 l=0.13u w=0.36u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 330 280 0 0 {name=l16 lab=vdd}
 C {devices/lab_pin.sym} 480 280 0 0 {name=l17 lab=dcd0}
 C {devices/lab_pin.sym} 630 280 0 0 {name=l18 lab=dcd1}

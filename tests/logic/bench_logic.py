@@ -38,7 +38,7 @@ RECORDS = sorted(glob.glob(os.path.join(ROOT, "tests", "logic", "records", "*.js
 CHORD_PU = {"tt": 955.7, "ss_hot": 1111.0, "ff_cold": 835.3}      # sst_slice pu chord, code 16
 CHORD_PD = {"tt": 956.1, "ss_hot": 1083.0, "ff_cold": 855.0}      # sst_slice pd chord, code 16
 TRIM_RANGE = {"tt": 51.44, "ss_hot": 71.23, "ff_cold": 39.73}     # mux4 trim range
-DCD_SPAN = {"tt": 20.3, "ss_hot": 27.3, "ff_cold": 15.9}          # predrv dcd span
+DCD_SPAN = {"tt": 22.48, "ss_hot": 30.24, "ff_cold": 17.50}       # predrv dcd span
 MUX_RF = {"ss_hot": 12.5, "ff_cold": 16.4}                        # mux4 rise/fall difference
 PSDL_STAGE = {"tt": 2.25, "ss_hot": 2.5, "ff_cold": 2.0}          # architecture: 2.0 to 2.5 ps
 

@@ -144,6 +144,14 @@ of each block's section.
   asymmetry under a slow input. Through the whole chain (benches/edges.sp) rise minus fall is
   +2.1 ps at code 0 at ss_hot, zero near code 1 at tt and near code 14 at ff_cold: the trim
   cannot centre ss_hot. Fix: open (the din pair's N:P set against a mux4-like edge).
+- **The DCD span: 15.9 ps at ff_cold against 16, and 27.3 ps at ss_hot too short for mux4's
+  12.5 ps** (logic bench, dcd_moves at sign -1: the code 14.9 it needs lies past code 14, and dcd
+  at 15 fails by rule, F9). Cause: the switch banks held 22 and 20 units against their bases.
+  Switch units 1.0 / 0.33 um (0.9 / 0.3): 16.71 ps at ff_cold, 28.80 at ss_hot (build/pd/a1*).
+  Fix: 1.1 / 0.36 um in predrv and predrv_rep alike: span 22.48 / 30.24 / 17.50 ps at tt /
+  ss_hot / ff_cold, skew at code 8 within 0.04 ps of before, delay within 1 ps
+  (`signoff sim signoff/gigdq.toml predrv`, build/pd/a2_CORNER, 2026-12-21); the logic bench
+  with these spans: 0 of 38 cases fail (build/lg/a2).
 - **Edge table from a stream with repeated bits.** Switching q between 0101 and 1010 inside one
   run put dmain's rising edge 8 ps late three windows after a repeated bit (mux4 out already 8 ps
   late; data glitches on closed windows move it by less than 0.1 ps), so the table depended on
