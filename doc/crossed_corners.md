@@ -22,8 +22,9 @@ the corner table), the kit's corner libraries, the transistor netlists of `make 
 7e7601d to 441270f; zq_cmp.sp as committed at 96b2e3a; no other bench or cell used here changed
 in between but a comment in slice.sp).
 The clk rows were run again on 2026-12-21 from 17:46 to 18:05 UTC (`python3 benches/crossed.py
-clk`, all seven corners) with clkdiv's slave gate at 3.2u / 4u (uncommitted then; the
-commit that follows bdbf6f9), the machine shared with a sign-off run.
+clk`, all seven corners) with clkdiv's slave gate at 3.2u / 4u (commit b538446), and the predrv
+rows from 18:22 to 18:58 UTC with its switch units at 1.1 / 0.36 um (commit f7b9033), the
+machine shared with a sign-off run.
 Each run folder is build/plain/BENCH/CORNER-crossed, with its crossed.txt (command, deck and
 commit, start, time taken). `python3 benches/crossed.py --table` rebuilds the table from them.
 
@@ -57,9 +58,9 @@ Bold: misses its limit. All figures are from the "crossed" runs, the locked corn
 | mux4 | trim | trim_step_max_ps | max 1.3 ps | not run | not run | not run | 1.122 | 0.8566 | not run | not run |
 | mux4 | trim | trim_monotonic | min 1 flag | not run | not run | not run | 1 | 1 | not run | not run |
 | mux4 | trim | trim_delay0_ps |  | not run | not run | not run | 311.7 | 226.2 | not run | not run |
-| predrv | predrv | dcd_span_ps | min 16 ps | 20.34 | 27.28 | **15.89** | 27.06 | 19.84 | 27.28 | **15.89** |
-| predrv | predrv | predrv_delay_ps |  | 248.4 | 345.6 | 181.2 | 344.6 | 225.6 | 345.6 | 181.2 |
-| predrv | predrv | predrv_edge_ps |  | 26.58 | 35.98 | 20.33 | 29.67 | 27.7 | 35.98 | 20.33 |
+| predrv | predrv | dcd_span_ps | min 16 ps | 22.48 | 30.24 | 17.5 | 30.04 | 21.93 | 30.24 | 17.5 |
+| predrv | predrv | predrv_delay_ps |  | 247.5 | 344.4 | 180.5 | 343.4 | 224.7 | 344.3 | 180.5 |
+| predrv | predrv | predrv_edge_ps |  | 26.44 | 36.05 | 20.08 | 29.58 | 27.67 | 36.05 | 20.07 |
 | sst_slice | slice | pu_slope_chord_pct | max 3 % | 0.5207 | 1.207 | 0.2661 | 0.754 | 0.5604 | 1.812 | 0.1781 |
 | sst_slice | slice | pd_slope_chord_pct | max 3 % | 0.1538 | 0.3165 | 0.09659 | 0.2489 | 0.1603 | 0.4834 | 0.06546 |
 | sst_slice | slice | pu_range_lo_pct | min 25 % | 27.6 | 27.6 | 27.6 | 27.6 | 27.59 | 27.6 | 27.6 |
@@ -97,7 +98,7 @@ Bold: misses its limit. All figures are from the "crossed" runs, the locked corn
 | dqs_rx, rx | dqsrx_delay 166 to 227 ps at every crossing (pending at every corner) | Pending cause; worst at ss_resbcs (227.2 ps), where the pad swings less against the lower ODT (low level 0.45 VDDQ). |
 | sa_slicer, rx | slicer_resolve 204.1 ps at ss_cold, 212.8 at ss_resbcs (214.7 at ss_hot, pending) | Pending cause (latch regeneration with ss MOS at 1.14 V); no new cause. |
 | mux4, split | split_skew 11.5 ps at ss_cold, 7.2 at ff_hot_low (pending at every corner) | Pending cause; ss_cold is the worst corner. |
-| predrv, predrv | dcd_span 15.89 ps at ff_reswcs (= ff_cold, pending) | Pending cause. The path holds no kit passive that moves it: ff_reswcs reads ff_cold's figures exactly, and ss_resbcs reads ss_hot's. |
+| predrv, predrv | dcd_span 15.89 ps at ff_reswcs (= ff_cold), met since the switch units went to 1.1 / 0.36 um: 17.50 ps | The path holds no kit passive that moves it: ff_reswcs reads ff_cold's figures exactly, and ss_resbcs reads ss_hot's. |
 | mux4, split (no row) | mux_dcd 19.2 ps at ss_cold, 23.5 at ff_hot_low (11.4 / 15.5 at ss_hot / ff_cold) | Against the architecture's F9 line (mux4 rise/fall difference <= 5 ps at every corner). At ff_hot_low the predriver's whole DCD span (19.8 ps) is less than the mux's 23.5 ps. |
 
 What holds at every crossing: ser8to4 (0 errors, setup slack >= 238.7 ps); the mux4 trim at
