@@ -1,6 +1,6 @@
 // Gigdq logic: register block, training sequencers (ZQ, QEC, DCD), PRBS7 generator and checker,
 // 16:8 stage. clk125 and ld come from clkdiv (c0/4 and c0/2, from reset); rst_n is
-// asynchronous. Modes (register MODE):
+// asynchronous and reaches each clock domain through its own synchroniser. Modes (register MODE):
 //   0 mission      tx_en and clk_en high, d[7:0] from tx_word or the PRBS7 generator
 //   1 training     tx_en low; commands start ZQ, QEC or DCD, which raise zq_en or qec_en
 //   2, 3 power-down  every analog enable low, clk_en low (phase buffers), ld and the datapath's
@@ -53,6 +53,7 @@ module gigdq_logic (
   output logic        qec_fail,
   output logic        prbs_locked
 );
+  logic        rst125_n, rstld_n;
   logic [1:0]  mode;
   logic        prbs_en, run, gclk, gld;
   logic        cmd_zq, cmd_qec, cmd_dcd, cmd_chk_clear, cmd_gen_restart;
@@ -81,11 +82,14 @@ module gigdq_logic (
   assign status = {3'd0, prbs_locked, 1'b0, cause, dcd_fail, dcd_done, qec_fail_q, qec_done,
                    zq_fail_pd, zq_fail, zq_done, busy};
 
+  gigdq_rst_sync u_rs_clk (.clk(clk125), .rst_n(rst_n), .q(rst125_n));
+  gigdq_rst_sync u_rs_ld  (.clk(ld),     .rst_n(rst_n), .q(rstld_n));
+
   gigdq_icg u_icg_clk (.clk(clk125), .en(run), .gclk(gclk));
   gigdq_icg u_icg_ld  (.clk(ld),     .en(run), .gclk(gld));
 
   gigdq_regs u_regs (
-    .clk(clk125), .rst_n(rst_n), .we(reg_we), .addr(reg_addr), .wdata(reg_wdata),
+    .clk(clk125), .rst_n(rst125_n), .we(reg_we), .addr(reg_addr), .wdata(reg_wdata),
     .rdata(reg_rdata), .busy(busy | cmd_zq | cmd_qec | cmd_dcd), .status_in(status),
     .prbs_err(prbs_err), .prbs_chk(prbs_chk),
     .qec_info({spread, passes}), .dcd_info({{3{dsum[12]}}, dsum}),
@@ -98,14 +102,14 @@ module gigdq_logic (
   );
 
   gigdq_zq u_zq (
-    .clk(gclk), .rst_n(rst_n), .start(cmd_zq), .pu_in(zq_pu), .pd_in(zq_pd), .cmp(zq_cmp),
+    .clk(gclk), .rst_n(rst125_n), .start(cmd_zq), .pu_in(zq_pu), .pd_in(zq_pd), .cmp(zq_cmp),
     .en(zq_en), .side(zq_side), .swap(zq_swap), .strobe(zq_strobe), .wr(zq_wr),
     .pu(zq_pu_n), .pd(zq_pd_n), .busy(zq_busy), .done(zq_done), .fail(zq_fail),
     .fail_pd(zq_fail_pd)
   );
 
   gigdq_qec u_qec (
-    .clk(gclk), .rst_n(rst_n), .start_qec(cmd_qec), .start_dcd(cmd_dcd),
+    .clk(gclk), .rst_n(rst125_n), .start_qec(cmd_qec), .start_dcd(cmd_dcd),
     .t_in(t), .dcd_in(dcd), .tap_in(tap), .wr(qec_wr), .t(t_n), .dcd(dcd_n), .tap(tap_n),
     .en(qec_en), .rep_q(rep_q), .sel(psdl_sel), .pol(psdl_pol), .clr(psdl_clr),
     .therm(therm), .busy(qec_busy), .qec_done(qec_done), .qec_fail(qec_fail_q),
@@ -114,15 +118,16 @@ module gigdq_logic (
   );
 
   gigdq_prbs_gen u_gen (
-    .clk(gclk), .rst_n(rst_n), .restart(cmd_gen_restart), .word(gen_word)
+    .clk(gclk), .rst_n(rst125_n), .restart(cmd_gen_restart), .word(gen_word)
   );
 
   gigdq_prbs_chk u_chk (
-    .clk(gclk), .rst_n(rst_n), .clear(cmd_chk_clear), .valid(rx_valid), .word(rx_word),
+    .clk(gclk), .rst_n(rst125_n), .clear(cmd_chk_clear), .valid(rx_valid), .word(rx_word),
     .locked(prbs_locked), .errors(prbs_err), .checked(prbs_chk)
   );
 
   gigdq_ser16 u_ser (
-    .clk125(gclk), .ld(gld), .rst_n(rst_n), .word(prbs_en ? gen_word : tx_word), .d(d)
+    .clk125(gclk), .ld(gld), .rst125_n(rst125_n), .rstld_n(rstld_n),
+    .word(prbs_en ? gen_word : tx_word), .d(d)
   );
 endmodule

@@ -28,6 +28,10 @@
 // of the last two codes, the one with the smaller |D| (F13). Fail (keeping the code of the
 // smallest |D|): the kept code at 0 or 15, the walk at 0 or 15 without a sign change (F9), a
 // clipped count, DSTEPS measurements spent.
+//
+// Timing: the count of th2 is registered before the read engine adds it; the pass result is
+// built from acc and accd in PIPE registered stages, and the sequencer acts on jdone PIPE
+// cycles late (rdone), when every stage holds the finished job.
 module gigdq_qec #(
   parameter int MB       = 1,      // M = 2^MB reads a replica and UI
   parameter int PASSES   = 127,
@@ -67,6 +71,7 @@ module gigdq_qec #(
   localparam int NR   = 2 * M;
   localparam int NW   = 8 + MB;    // n_k <= 64 NR
   localparam int CW   = 4;
+  localparam int PIPE = 5;
 
   localparam logic [2:0] C_NONE = 3'd0, C_CLIP = 3'd1, C_SPENT = 3'd2, C_TRIM63 = 3'd3,
                          C_DEND = 3'd4, C_DSPENT = 3'd5;
@@ -85,13 +90,17 @@ module gigdq_qec #(
   logic signed [12:0] accd;
   logic          clipped;
   logic [63:0]   th1, th2;
-  logic [6:0]    count;
+  logic [6:0]    count, count_q;
   logic          last;
+  logic [PIPE-1:0] jd;
+  logic          rdone;
 
   always @* begin
     count = '0;
     for (int i = 0; i < 64; i++) count = count + {6'd0, th2[i]};
   end
+
+  assign rdone = jd[PIPE-1];
 
   assign rep_q = it_p ? ~(4'b0001 << it_k) : (4'b0001 << it_k);
   assign sel   = it_r;
@@ -104,9 +113,13 @@ module gigdq_qec #(
     if (!rst_n) begin
       th1 <= '0;
       th2 <= '0;
+      count_q <= '0;
+      jd <= '0;
     end else begin
       th1 <= therm;
       th2 <= th1;
+      count_q <= count;
+      jd <= {jd[PIPE-2:0], jdone};
     end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -127,12 +140,12 @@ module gigdq_qec #(
           if (rcnt == CW'(CLR - 1)) begin rs <= R_WAIT; rcnt <= '0; end
           else rcnt <= rcnt + 1'b1;
         R_WAIT:
-          if (rcnt == CW'(SETTLE + 1)) rs <= R_TAKE;
+          if (rcnt == CW'(SETTLE + 2)) rs <= R_TAKE;
           else rcnt <= rcnt + 1'b1;
         default: begin                                   // R_TAKE
-          acc[NW*it_k +: NW] <= acc[NW*it_k +: NW] + NW'(count);
-          accd    <= it_p ? accd - 13'(count) : accd + 13'(count);
-          clipped <= clipped | (count == 7'd0) | (count == 7'd64);
+          acc[NW*it_k +: NW] <= acc[NW*it_k +: NW] + NW'(count_q);
+          accd    <= it_p ? accd - 13'(count_q) : accd + 13'(count_q);
+          clipped <= clipped | (count_q == 7'd0) | (count_q == 7'd64);
           rcnt    <= '0;
           if (last) begin
             rs <= R_IDLE; jdone <= 1'b1;
@@ -154,8 +167,11 @@ module gigdq_qec #(
     end
 
   // ---------------------------------------------------------------- pass arithmetic
+  // stage 1: n_k extremes and partial sums; stage 2: spread and E_k; stage 3: quiet;
+  // stage 4: stepped codes; stage 5: their smallest. |accd| and its sign in stage 1.
   logic [NW-1:0]      n0, n1, n2, n3, nmax, nmin;
-  logic [NW+1:0]      ssum;
+  logic [NW-1:0]      p_n0, p_nmax, p_nmin;
+  logic [NW+1:0]      ssum, p_ssum, p_c2, p_c3;
   logic [NW:0]        nspread;
   logic signed [15:0] e1, e2, e3;
   logic               quiet;
@@ -163,6 +179,8 @@ module gigdq_qec #(
   logic signed [7:0]  nt0, nt1, nt2, nt3, ntmin;
   logic signed [7:0]  mv0, mv1, mv2, mv3;
   logic               hit63;
+  logic [12:0]        absd;
+  logic               dzero;
 
   function automatic logic signed [7:0] step(input logic [5:0] code, input logic signed [15:0] e,
                                             input logic signed [15:0] lim);
@@ -176,27 +194,47 @@ module gigdq_qec #(
     n1 = acc[1*NW +: NW];
     n2 = acc[2*NW +: NW];
     n3 = acc[3*NW +: NW];
-    nmax = n0; nmin = n0;
-    if (n1 > nmax) nmax = n1;  if (n1 < nmin) nmin = n1;
-    if (n2 > nmax) nmax = n2;  if (n2 < nmin) nmin = n2;
-    if (n3 > nmax) nmax = n3;  if (n3 < nmin) nmin = n3;
-    nspread = {1'b0, nmax} - {1'b0, nmin};
+    nmax = (n0 > n1 ? n0 : n1) > (n2 > n3 ? n2 : n3) ? (n0 > n1 ? n0 : n1) : (n2 > n3 ? n2 : n3);
+    nmin = (n0 < n1 ? n0 : n1) < (n2 < n3 ? n2 : n3) ? (n0 < n1 ? n0 : n1) : (n2 < n3 ? n2 : n3);
     ssum = {2'b00, n0} + {2'b00, n1} + {2'b00, n2} + {2'b00, n3};
-    e1 = $signed(16'(4 * n0))               - $signed(16'(ssum));
-    e2 = $signed(16'(4 * ({1'b0, n0} + n1))) - $signed(16'(2 * ssum));
-    e3 = $signed(16'(4 * ({2'b00, n0} + n1 + n2))) - $signed(16'(3 * ssum));
-    quiet = (e1 <= 16'sd2 * NR) && (e1 >= -16'sd2 * NR) &&
-            (e2 <= 16'sd2 * NR) && (e2 >= -16'sd2 * NR) &&
-            (e3 <= 16'sd2 * NR) && (e3 >= -16'sd2 * NR);
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      p_n0 <= '0; p_nmax <= '0; p_nmin <= '0; p_ssum <= '0; p_c2 <= '0; p_c3 <= '0;
+      nspread <= '0; e1 <= '0; e2 <= '0; e3 <= '0; quiet <= 1'b0;
+      nt0 <= '0; nt1 <= '0; nt2 <= '0; nt3 <= '0; ntmin <= '0;
+      absd <= '0; dzero <= 1'b0;
+    end else begin
+      p_n0   <= n0;
+      p_nmax <= nmax;
+      p_nmin <= nmin;
+      p_ssum <= ssum;
+      p_c2   <= {2'b00, n0} + {2'b00, n1};
+      p_c3   <= {2'b00, n0} + {2'b00, n1} + {2'b00, n2};
+      absd   <= accd[12] ? 13'(-accd) : 13'(accd);
+      dzero  <= (accd == 13'sd0);
+
+      nspread <= {1'b0, p_nmax} - {1'b0, p_nmin};
+      e1 <= $signed(16'(4 * p_n0)) - $signed(16'(p_ssum));
+      e2 <= $signed(16'(4 * p_c2)) - $signed(16'(2 * p_ssum));
+      e3 <= $signed(16'(4 * p_c3)) - $signed(16'(3 * p_ssum));
+
+      quiet <= (e1 <= 16'sd2 * NR) && (e1 >= -16'sd2 * NR) &&
+               (e2 <= 16'sd2 * NR) && (e2 >= -16'sd2 * NR) &&
+               (e3 <= 16'sd2 * NR) && (e3 >= -16'sd2 * NR);
+
+      nt0 <= $signed({2'b00, t[5:0]});
+      nt1 <= step(t[11:6],  e1, th);
+      nt2 <= step(t[17:12], e2, th);
+      nt3 <= step(t[23:18], e3, th);
+
+      ntmin <= (nt0 < nt1 ? nt0 : nt1) < (nt2 < nt3 ? nt2 : nt3) ? (nt0 < nt1 ? nt0 : nt1)
+                                                                 : (nt2 < nt3 ? nt2 : nt3);
+    end
+
+  always @* begin
     th  = quiet ? 16'sd0 : 16'sd2 * NR;
-    nt0 = $signed({2'b00, t[5:0]});
-    nt1 = step(t[11:6],  e1, th);
-    nt2 = step(t[17:12], e2, th);
-    nt3 = step(t[23:18], e3, th);
-    ntmin = nt0;
-    if (nt1 < ntmin) ntmin = nt1;
-    if (nt2 < ntmin) ntmin = nt2;
-    if (nt3 < ntmin) ntmin = nt3;
     mv0 = nt0 - ntmin;
     mv1 = nt1 - ntmin;
     mv2 = nt2 - ntmin;
@@ -228,19 +266,18 @@ module gigdq_qec #(
 
   logic [9:0]  rsum;
   logic [9:0]  dist0, dist1;
-  logic [12:0] absd, absprev, absbest, absd0;
+  logic [12:0] absprev, absbest, absd0;
   logic        dsign_change;
   logic [3:0]  keep;
 
   always @* begin
-    rsum  = 10'(ssum);
+    rsum  = 10'(p_ssum);
     dist0 = (s0 >= 10'd128) ? s0 - 10'd128 : 10'd128 - s0;
     dist1 = (rsum >= 10'd128) ? rsum - 10'd128 : 10'd128 - rsum;
-    absd    = accd[12]   ? 13'(-accd)   : 13'(accd);
     absprev = dprevv[12] ? 13'(-dprevv) : 13'(dprevv);
     absbest = bdv[12]    ? 13'(-bdv)    : 13'(bdv);
     absd0   = dd0[12]    ? 13'(-dd0)    : 13'(dd0);
-    dsign_change = (accd == 13'sd0) || (accd[12] != dprevv[12]);
+    dsign_change = dzero || (accd[12] != dprevv[12]);
     keep = (absd <= absprev) ? dcd : dprev;
   end
 
@@ -282,7 +319,7 @@ module gigdq_qec #(
           tap <= tap_acc | (5'd1 << bitn); job <= J_RANGE; jgo <= 1'b1; st <= S_SAR_W;
         end
         S_SAR_W:
-          if (jdone) begin
+          if (rdone) begin
             if (rsum >= 10'd128) tap_acc <= tap;
             if (bitn == 3'd0) begin
               tap <= (rsum >= 10'd128) ? tap : tap_acc;
@@ -292,7 +329,7 @@ module gigdq_qec #(
             end
           end
         S_FIN0_W:
-          if (jdone) begin
+          if (rdone) begin
             s0 <= rsum;
             if (tap == 5'd31) st <= dmode ? S_DMEAS : S_PASS;
             else begin
@@ -300,7 +337,7 @@ module gigdq_qec #(
             end
           end
         S_FIN1_W:
-          if (jdone) begin
+          if (rdone) begin
             if (!(dist1 < dist0)) tap <= tap_acc;
             st <= dmode ? S_DMEAS : S_PASS;
           end
@@ -310,7 +347,7 @@ module gigdq_qec #(
           job <= J_PASS; jgo <= 1'b1; st <= S_PASS_W;
         end
         S_PASS_W:
-          if (jdone) st <= S_EVAL;
+          if (rdone) st <= S_EVAL;
         S_EVAL: begin
           passes <= passes + 7'd1;
           if (clipped) begin
@@ -345,7 +382,7 @@ module gigdq_qec #(
           job <= J_DCD; jgo <= 1'b1; st <= S_DMEAS_W;
         end
         S_DMEAS_W:
-          if (jdone) st <= S_DEVAL;
+          if (rdone) st <= S_DEVAL;
         S_DEVAL: begin
           dsteps <= dsteps + 5'd1;
           if (!clipped && (dsteps == '0 || absd < absbest)) begin
@@ -355,7 +392,7 @@ module gigdq_qec #(
             dcd_fail <= 1'b1; cause <= C_CLIP; dcd <= bd; dsum <= bdv; st <= S_END;
           end else if (dph == 2'd0) begin
             d0 <= dcd; dd0 <= accd; dprev <= dcd; dprevv <= accd;
-            if (accd == 13'sd0) begin
+            if (dzero) begin
               dsum <= accd; st <= S_END;
               if (dcd == 4'd0 || dcd == 4'd15) begin dcd_fail <= 1'b1; cause <= C_DEND; end
             end else begin

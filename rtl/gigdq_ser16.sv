@@ -5,7 +5,8 @@
 module gigdq_ser16 (
   input  logic        clk125,
   input  logic        ld,
-  input  logic        rst_n,
+  input  logic        rst125_n,    // rst_n through the clk125 synchroniser
+  input  logic        rstld_n,     // rst_n through the ld synchroniser
   input  logic [15:0] word,
   output logic [7:0]  d
 );
@@ -14,8 +15,8 @@ module gigdq_ser16 (
   logic        lt;             // the toggle last taken in the ld domain
   logic [7:0]  hi;
 
-  always_ff @(posedge clk125 or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk125 or negedge rst125_n)
+    if (!rst125_n) begin
       w  <= '0;
       wt <= 1'b0;
     end else begin
@@ -23,8 +24,8 @@ module gigdq_ser16 (
       wt <= ~wt;
     end
 
-  always_ff @(posedge ld or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge ld or negedge rstld_n)
+    if (!rstld_n) begin
       lt <= 1'b0;
       hi <= '0;
       d  <= '0;

@@ -36,11 +36,12 @@ CAUSES = {0: "none", 1: "clipped count", 2: "pass count spent", 3: "trim at 63",
           4: "dcd at 0 or 15", 5: "dcd step count spent"}
 
 # time-outs from the RTL's parameters (gigdq_zq, gigdq_qec), in clk125 cycles
-READ_CYCLES = 2 + 8 + 1                         # clr, settle and two flops, take
+READ_CYCLES = 2 + 9 + 1                         # clr, settle, two flops and count, take
+JOB_CYCLES = 5 + 1                              # the pass result's stages, the sequencer's wait
 RANGE_READS = 7 * 4                             # 5 approximations and 2 comparisons, 4 UIs
 ZQ_LIMIT = 2 * 64 * 16 + 64                     # both sides at their step limit
-QEC_LIMIT = (4 * RANGE_READS + 127 * 16) * READ_CYCLES + 256
-DCD_LIMIT = (RANGE_READS + 18 * 32) * READ_CYCLES + 256
+QEC_LIMIT = (4 * RANGE_READS + 127 * 16) * READ_CYCLES + (4 * 7 + 127) * JOB_CYCLES + 256
+DCD_LIMIT = (RANGE_READS + 18 * 32) * READ_CYCLES + (7 + 18) * JOB_CYCLES + 256
 LIMITS = {"zq": ZQ_LIMIT, "qec": QEC_LIMIT, "dcd": DCD_LIMIT}
 CLK125_NS = 8
 

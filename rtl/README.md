@@ -2,7 +2,7 @@
 
 Synthesisable SystemVerilog in the subset that Icarus 13 (`iverilog -g2012`) and Yosys
 (`read_slang`) both read. Top `gigdq_logic`; clk125 and ld from clkdiv (c0/4 and c0/2, from
-reset); rst_n asynchronous.
+reset); rst_n asynchronous, through a synchroniser for each clock.
 
 | file | block |
 |---|---|
@@ -13,6 +13,16 @@ reset); rst_n asynchronous.
 | gigdq_prbs_gen.sv, gigdq_prbs_chk.sv | PRBS7 generator and self-synchronising checker, 16 bits a cycle |
 | gigdq_ser16.sv | 16:8 stage on ld (250 MHz) to ser8to4 |
 | gigdq_icg.sv | latch-based clock gate |
+| gigdq_rst_sync.sv | reset synchroniser: cleared by rst_n at once, released after two rises of its clock |
+
+## Reset and latency
+
+| item | cycles |
+|---|---|
+| rst_n release to the registers | two rises of clk125 (u_rs_clk: register block, sequencers, PRBS, ser16's word) and two of ld (u_rs_ld: ser16's ld flops) |
+| rx_word, rx_valid to the checker's state and counts | 2 clk125 cycles (the word registered at the port, then 16 compares side by side and their sum) |
+| a psdl read | clr 2, settle 6, therm through two flops, its count registered, take: 12 clk125 cycles |
+| a job's result to the sequencer | 5 registered stages after the last read (stage 1 n_k extremes, partial sums, abs(D); 2 spread, E_k; 3 quiet; 4 stepped codes; 5 their smallest), then the sequencer's state: 6 cycles a job |
 
 ## Ports
 
@@ -67,7 +77,7 @@ the sequencer loads its codes into the registers as it goes.
 | DCD | range, D = sum over UIs, replicas and 2 reads of one-hot minus one-cold counts. The first step goes up (down from 15); if abs(D) did not shrink and its sign held, the walk turns back. Stops where D changes sign (or is 0), keeping the code with the smaller abs(D) | 18 measurements; the kept code at 0 or 15, or the walk at 0 or 15 with no sign change, fails |
 
 A read: rep_q and pol set, clr for 2 cycles, 6 cycles of settle, therm through two flops, count
-= number of ones. The direction of a dcd code's effect is measured, not assumed.
+= number of ones, registered before it is added. The direction of a dcd code's effect is measured, not assumed.
 
 ## Tests
 
