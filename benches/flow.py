@@ -76,7 +76,7 @@ def main():
         f"platform ihp-sg13g2, corners slow (1.08 V, 125 C) and fast (1.32 V, -40 C), "
         f"{THREADS} threads")
     t0 = time.time()
-    for target in ("mcp", "flow", "sta", "drc"):
+    for target in ("flow", "sta", "drc"):
         if not make(work, target):
             return 1
     wall = time.time() - t0

@@ -11,13 +11,8 @@ ORFS    = $(MAKE) -C $(FLOW_WORK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(ROOT)
           FLOW_HOME=$(FLOW_HOME) WORK_HOME=$(FLOW_WORK) NUM_CORES=$(NUM_CORES)
 DRC     = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 
-.PHONY: all mcp flow sta drc drc_extra png clean
-all: mcp flow sta drc
-
-# the two-cycle paths of constraint.sdc, proved on the RTL
-mcp:
-	mkdir -p $(FLOW_WORK)
-	cd $(ROOT)/flow && sby -f -d $(FLOW_WORK)/qec_mcp qec_mcp.sby > $(FLOW_WORK)/qec_mcp.log 2>&1
+.PHONY: all flow sta drc drc_extra png clean
+all: flow sta drc
 
 flow:
 	mkdir -p $(FLOW_WORK)

@@ -37,23 +37,9 @@ set_output_delay {*}$clk125_at -min 0.0 $clk125_out
 set_output_delay {*}$ld_at -max 1.2 $ld_out
 set_output_delay {*}$ld_at -min 0.0 $ld_out
 
-# rst_n rises in the middle of c0's low half (benches/lane.sp, benches/clk.sp), 0.5 ns before
-# the c0 rise that starts ld; clkdiv holds ld and clk125 while rst_n is low
-set_input_delay -clock ld -max 3.5 [get_ports rst_n]
-# no clock edge comes before rst_n rises, so its release has no removal check
-set_false_path -hold -from [get_ports rst_n]
-
-# the read engine writes acc and accd, then raises jdone; the sequencer's next state, S_EVAL or
-# S_DEVAL, uses them a cycle later, so they hold two cycles before its registers take them
-# (flow/qec_mcp.sby); tap, tap_acc and s0 also take rsum from acc the cycle jdone is high
-# (ranging) and keep one cycle
-set qec_acc [get_cells {u_qec.acc[*]* u_qec.accd[*]*}]
-set qec_eval [get_cells {u_qec.t[*]* u_qec.bt[*]* u_qec.btap[*]* u_qec.spread[*]* u_qec.bspread[*]*
-  u_qec.st[*]* u_qec.qec_fail* u_qec.cause[*]* u_qec.passes[*]* u_qec.reranges[*]*
-  u_qec.dcd[*]* u_qec.dsum[*]* u_qec.bd[*]* u_qec.bdv[*]* u_qec.dprev[*]* u_qec.dprevv[*]*
-  u_qec.d0[*]* u_qec.dd0[*]* u_qec.dph[*]* u_qec.ddown* u_qec.dcd_fail* u_qec.dsteps[*]*}]
-set_multicycle_path -setup 2 -from $qec_acc -to $qec_eval
-set_multicycle_path -hold 1 -from $qec_acc -to $qec_eval
+# rst_n clears the logic at once and is released through two flops on each clock
+# (gigdq_rst_sync): no timing from the port; the synchronisers' outputs are timed as data
+set_false_path -from [get_ports rst_n]
 
 # zq_cmp and therm come from the comparator and psdl's latches, each into two flops on clk125:
 # bounded to one period, no hold
