@@ -34,6 +34,9 @@ export SKIP_INCREMENTAL_REPAIR = 1
 # tracks on the cells' grid
 export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+# the router takes the access points that global routing found and saved (5_1_grt.odb)
+export DETAILED_ROUTE_ARGS = -or_seed 1 -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 \
+  -no_pin_access
 
 # decap cells break M1.b
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
