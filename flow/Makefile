@@ -27,13 +27,13 @@ sta:
 drc:
 	rm -rf $(FLOW_WORK)/drc
 	$(PYTHON_EXE) $(DRC) --path=$(RESULTS)/6_final.gds --topcell=gigdq_logic \
-	  --run_dir=$(FLOW_WORK)/drc --mp=1 --no_density --disable_extra_rules > $(REPORTS)/drc.log 2>&1
+	  --run_dir=$(FLOW_WORK)/drc --mp=1 --density_thr=1 --no_density --disable_extra_rules > $(REPORTS)/drc.log 2>&1
 
 # the extra rules too (sg13g2_maximal, 22 min here)
 drc_extra:
 	rm -rf $(FLOW_WORK)/drc_extra
 	$(PYTHON_EXE) $(DRC) --path=$(RESULTS)/6_final.gds --topcell=gigdq_logic \
-	  --run_dir=$(FLOW_WORK)/drc_extra --mp=1 --no_density > $(REPORTS)/drc_extra.log 2>&1
+	  --run_dir=$(FLOW_WORK)/drc_extra --mp=1 --density_thr=1 --no_density > $(REPORTS)/drc_extra.log 2>&1
 
 png:
 	$(PYTHON_EXE) $(ROOT)/flow/plot.py $(RESULTS)/6_final.gds $(ROOT)/doc/plots/flow_routed.png
