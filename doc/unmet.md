@@ -5,7 +5,9 @@ CI run, with the attempts that `doc/failures.md` records for it (an attempt: a c
 tried, aimed at the row's figure, with its result after the change; "(bench)" marks a change of
 bench rather than circuit). Figures and runs are as pending and failures.md give them; where
 they disagree, both are given. zq_cmp_offset is met since commit ddbc9d4 (48 / 1.5 um pair,
-doc/failures.md, Mismatch runs) and is left out.
+doc/failures.md, Mismatch runs) and is left out; flow_setup_slack, flow_hold_slack and flow_drc are
+met by the flow bench since commit 278da8d (`signoff sim signoff/gigdq.toml flow --corner tt`,
+build/s_flow) and are left out.
 
 | row | limit | best figure (corner, run as pending or failures.md names it) | attempts recorded in doc/failures.md (count, each by its bold title, shortened) | next work |
 |---|---|---|---|---|
@@ -15,9 +17,6 @@ doc/failures.md, Mismatch runs) and is left out.
 | gigdq:spec:clkdiv_ld_delay | clk.clkdiv_ld_delay_ps max 150 ps | 106.9 / 150.7 / 80.0 ps (clk bench with phase_dly as c0's load, 2026-12-21, no folder named; crossed runs build/plain/clk/CORNER-crossed: 106.9 / 150.7 / 79.98). With the old 20 fF load: 139 ps at ss_hot, 100.6 / 76.4 ps at tt / ff_cold (no folder named) | 2 (1 design, 1 bench). "c0-to-ld was 286 ps at ss_hot" (flop A on c0, wider master NAND, slave gate, ld driver): 139 ps at ss_hot. "c0-to-ld 150.7 ps at ss_hot" (bench: phase_dly as load): 106.9 / 150.7 / 80.0 ps, fix open | failures.md: open. crossed_corners.md (Proposed mends): rppd in phase_dly takes most of the ss_resbcs share off c0's edge |
 | gigdq:spec:dcd_span | predrv.dcd_span_ps min 16 ps | 20.3 / 27.3 / 15.9 ps (predrv bench, mux4's slow edge on din, sst_drv as load, 2026-12-21, no folder named; crossed runs build/plain/predrv/CORNER-crossed: 20.34 / 27.28 / 15.89, 15.89 at ff_reswcs) | 1 (bench). "predrv's DCD span 15.9 ps at ff_cold": kit-device driver with mux4's edge and sst_drv load, fix open. Not counted (no figure after the retune): "DCD span fell from 23 to 17 ps" | The din pair's N:P set against a mux4-like edge (pending, failures.md) |
 | gigdq:spec:logic_failures | logic.failures max 0 tests, tt (gigdq.limits.toml) | 1 of 38 cases fails, dcd_moves (logic bench, 2026-12-21, no folder named) | None recorded | Widen predrv's dcd range (dcd_span) (pending) |
-| gigdq:spec:flow_setup_slack | flow.setup_slack_ns min 0 ns, tt | None: the flow is not built | None recorded | Build the logic's OpenROAD flow |
-| gigdq:spec:flow_hold_slack | flow.hold_slack_ns min 0 ns, tt | None: the flow is not built | None recorded | Build the logic's OpenROAD flow |
-| gigdq:spec:flow_drc | flow.drc_violations max 0, tt | None: the flow is not built | None recorded | Build the logic's OpenROAD flow |
 | crossed_phase_dly | launch_range min 180 ps, launch_step max 12 ps (gigdq.toml rows; crossings outside sign-off) | Range 138.2 ps at ff_hot_low, 166.6 at ss_resbcs; step 18.76 ps at ss_cold (`python3 benches/crossed.py dly`, build/plain/dly/CORNER-crossed, 2026-12-21; ss_cold also `signoff sim signoff/gigdq.toml dly --corner ss_hot --at temp=-40`, build/h9/so_dly_sscold). The files disagree: crossed_corners.md and failures.md also give step 12.58 ps at ff_reswcs, which pending leaves out | None recorded at the crossings. "phase_dly misses range and step at the crossings" gives the figures and cause only. The sizing notes "range against step" (5-bit code) and "ff_cold range against ss_hot step" (3.05 um: 183 ps, 11.75 ps) were for the locked corners | rppd in place of rhigh (TC1 +170 ppm/K), then re-centre the unit; a sixth code bit if needed (failures.md, crossed_corners.md). For the ss_cold mismatch reading: a later code change or a longer code period in the dly bench |
 | crossed_dqs_rx | dqsrx_skew max 5 ps, dqsrx_duty max 2 % | Skew 6.07 ps at ss_cold, 7.44 at ff_hot_low; duty 4.93 % at ss_cold, 2.74 at ff_reswcs (crossed runs, build/plain/rx/CORNER-crossed; ss_cold and ff_hot_low also `signoff sim ... rx --at`, build/h9/so_rx_sscold, build/h9/so_rx_ffhotlow). failures.md gives the first three only | None recorded | With the dqs_rx redesign (dqsrx_delay). crossed_corners.md: make ss_cold and ff_hot_low rows for it |
 | crossed_clkdiv | clkdiv_ld_delay max 150 ps | 152.7 ps at ss_resbcs (crossed runs, build/plain/clk/ss_resbcs-crossed) | None recorded | phase_dly's resistor, rppd (failures.md "open, with phase_dly's resistor"; crossed_corners.md) |
@@ -44,6 +43,6 @@ Counting rule used: a note is counted when it names a change, made or tried, aim
 
 - dqsrx_duty (2), clkdiv_ld_delay (2), dcd_span (1), psdl_monotonic (2), lane_cost (2): each has one note or more, but fewer than three.
 - qec_ui_spread and qec_ui_spread_stretch (1 each, bench only; no design note in failures.md).
-- None recorded: logic_failures, flow_setup_slack, flow_hold_slack, flow_drc, crossed_phase_dly, crossed_dqs_rx, crossed_clkdiv, crossed_mux4_dcd, psdl_missing, qec_level, qec_sweep, rep_ab.
+- None recorded: logic_failures, crossed_phase_dly, crossed_dqs_rx, crossed_clkdiv, crossed_mux4_dcd, psdl_missing, qec_level, qec_sweep, rep_ab.
 - slicer_resolve and slice_dcd reach three only with one bench note each (2 design notes each).
 - Three or more: dqsrx_delay (4), split_skew (5), rep_dcd_track (3; two of them give predrv_rep's share only), ci_time (5).
