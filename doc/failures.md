@@ -437,7 +437,7 @@ of each block's section.
   found inside the simulation. Fix: the project root and tests/logic go on this process's
   `sys.path`, which the runner hands on (tests/logic/sim.py).
 
-## Logic flow (flow/, benches/flow.py; by hand, build/flow)
+## Logic flow (flow/, benches/flow.py; bench `flow`)
 - **Setup at the slow corner, 5.0 ns short, QEC pass.** First routed-placement timing (clock tree
   built, 1.08 V, 125 C) missed by 5.0 ns from u_qec.acc to u_qec.t. Cause: the pass arithmetic
   (n_k sums, E_k, step, smallest code, subtract) is about 60 gates deep, 12.6 ns at the slow
@@ -445,17 +445,22 @@ of each block's section.
   S_EVAL and S_DEVAL registers take acc and accd two cycles after the read engine writes them
   (two-cycle paths in flow/constraint.sdc, proved on the RTL by flow/qec_mcp.sby). Open: tap also
   takes rsum from acc one cycle after jdone (ranging), so acc to tap stays one cycle and misses by
-  4.2 ns (`python3 benches/flow.py`, build/flow); the RTL needs the pass result (nspread, quiet,
-  mv, hit63) registered before S_EVAL's choice.
+  4.2 ns (`python3 benches/flow.py`, build/flow). Fix: the pass result built in five registered
+  stages (n_k extremes and partial sums and abs(D); spread and E_k; quiet; stepped codes; their
+  smallest), the sequencer acting on jdone five cycles late; the two-cycle paths and their proof
+  are gone. Setup +0.496 ns at slow (`python3 benches/flow.py`, build/flow, 9dcf4fc).
 - **Setup at the slow corner, PRBS checker.** rx_word to u_chk.errors misses by 2.5 ns and to
   u_chk.checked by 1.2 ns with 30 % of clk125 outside (same run). Cause: the checker's 16-bit loop is serial
-  (lock, zero run and error count bit after bit), about 8 ns at the slow corner. Open: the RTL
-  needs rx_word registered at the port and the loop's count built as a sum of 16 compares.
+  (lock, zero run and error count bit after bit), about 8 ns at the slow corner. Fix: rx_word
+  and rx_valid registered at the port; lock, prediction and zero run as 16 compares side by side
+  (a prefix OR for the lock), the counts their sums; the same counts a cycle later.
 - **Recovery on the ld registers, 1.4 ns short.** rst_n had a clk125 input budget (2.4 ns), so
   it met ld's next rise 1.6 ns later through a 616-pin tree, and hold repair put 1.1 ns of delay
   on it for removal. Cause: rst_n is not launched by clk125: clkdiv holds both clocks while it is
-  low. Fix: rst_n against ld, released 0.5 ns before the c0 rise that starts ld (as the benches
-  release it), with no removal check.
+  low. Fix, first pass: rst_n against ld, released 0.5 ns before the c0 rise that starts ld (as
+  the benches release it), with no removal check; that release was a guarantee the datasheet
+  does not give. Fix: a reset synchroniser on each clock (rtl/gigdq_rst_sync.sv), rst_n a false
+  path into them, their outputs timed as data (recovery +0.50 ns at slow, the worst setup check).
 - **Port paths 0.3 ns worse from clkdiv's lag.** clk125's 0 to 0.3 ns lag behind ld, written as
   source latency, also counted against every clk125 port path (the reference pin gets no common-
   path credit). Fix: the lag as setup uncertainty from clk125 to ld only.
@@ -464,17 +469,39 @@ of each block's section.
   (OpenROAD issue 10254, edge usage underflow). Fix: SKIP_INCREMENTAL_REPAIR = 1, the timing
   repaired once after the tree.
 - **Repair that cannot finish.** repair_timing after the tree spent 315 to 458 s on the two open
-  paths above. Fix: -max_iterations 600 in flow/cts.tcl (192 s).
+  paths above. Fix: -max_iterations 600 in flow/cts.tcl (192 s); with the RTL fixed, the clock
+  tree step takes 44 CPU s.
 - **Small misses after routing.** u_qec.th2 to accd (-0.23 ns) and u_qec.t to t (-0.14 ns) met
   their 0.05 ns margin at the clock tree and lost it to routed parasitics, with no repair after
-  global routing. Fix, first pass: SETUP_SLACK_MARGIN 0.20; open (the same two paths remain).
+  global routing. Fix, first pass: SETUP_SLACK_MARGIN 0.20. Fix: the psdl count registered
+  before it is added (one cycle more a read, therm taken at the same instant), and t from the
+  registered stepped codes.
 - **KLayout DRC took 22 min.** run_drc.py with --mp=2 ran 40 tables, each loading the GDS again,
   beside the extra rules (sg13g2_maximal, 1315 s on one core). Fix: the main rules in one
   KLayout run (--mp=1 --disable_extra_rules, 380 s); the extra rules stay as make drc_extra.
 - **The bench's cost.** One run takes 4865 CPU s (48 min on 2 threads), three times the aim.
   Cause: detailed routing, 3300 CPU s; its first three passes keep about a thousand Metal2
   spacing and short markers (2296, 1098, 1031) that the fourth clears (39, then 0). A Via1_XY
-  default via changed nothing. Open.
+  default via changed nothing. Fixes in part, each a run of the whole bench on 2 threads (doc/flow.md,
+  Cost): the RTL's timing fixes took the repair after the tree from 339 to 54 CPU s and the
+  router's passes to 2295, 934, 934 markers (3219 CPU s, build/flow); the detailed router took
+  the access points that global routing had saved (-no_pin_access, the same routes: 398 markers
+  at 30 % of pass 0 as before, 270 CPU s saved), and the global route left Metal2 and Metal3
+  more room (adjustment 0.6 and 0.5, Metal4 and Metal5 0.2: Metal2 guides 45 % used against 33 %
+  at 0.3, Metal4 8 % against 3 %), so the passes kept 1492, 337, 306 markers (2381 CPU s,
+  build/s_flow). Open: the aim of 1200 CPU s.
+- **A smaller die did not route cheaper.** CORE_UTILIZATION 55 instead of 45 (die 438.4 um
+  against 481.0, the bench, build/s_flow_u55): the global route's demand hardly moved (23703
+  against 24078; the cells sit at the placement density either way), the router's first four
+  passes cost the same 1400 CPU s (1445, 381, 363, 4 markers), and two Metal3 spacing markers
+  then stayed through pass 19 at about 250 CPU s a pass. Stopped; back to 45 %.
+- **Pin access, 4.5 CPU minutes, twice.** Global routing finds the access points and the
+  detailed router found them again (276 s on one thread for 95 unique cells, most in the groups
+  of abutting cells). With the power grid's wires removed the groups still took over 200 s, so
+  the grid is not the cause. Fix in part: found once (above). Open.
+- **KLayout set to eight threads.** run_drc.py sets KLayout's threads to the machine's
+  core count through --density_thr even without density; the main rules ran on one core in deep
+  mode all the same. Fix: --density_thr=1, so the bench keeps to its share.
 
 ## Model (model/)
 - **Crosstalk lifted by its own height.** The first statistical eye subtracted a crosstalk

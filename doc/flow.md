@@ -1,9 +1,9 @@
 # Logic flow: gigdq_logic on ihp-sg13g2
 
 rtl/ through the stock OpenROAD-flow-scripts ($FLOW_HOME, platform ihp-sg13g2) by
-`make -f flow/Makefile` (mcp, flow, sta, drc), into build/flow; the command bench `flow`
-(`python3 benches/flow.py`) runs the same from a clean folder and prints setup_slack_ns,
-hold_slack_ns and drc_violations.
+`make -f flow/Makefile` (flow, sta, drc), into build/flow; the command bench `flow` of
+signoff/gigdq.toml (`python3 benches/flow.py`) runs the same from a clean folder and prints
+setup_slack_ns, hold_slack_ns and drc_violations.
 
 ## What the flow is given
 
@@ -16,67 +16,64 @@ hold_slack_ns and drc_violations.
 | clock crossing | clk125 to ld is synchronous (ser16's word and toggle, taken 4 ns later); no clock groups | flow/constraint.sdc |
 | ports | 30 % of the period outside: 2.4 ns on the register bus, tx_word, rx_word, rx_valid and every clk125 output; 1.2 ns on d (ld); -min 0; counted from the mean clock arrival at the registers (/opt/signoff/sdc.tcl, at_mean_arrival), read again once the tree is built | flow/constraint.sdc, flow/cts.tcl |
 | driver, load | sg13g2_buf_4 on every input, 10 fF on every output, fanout 8 | flow/constraint.sdc |
-| rst_n | 3.5 ns after an ld edge (released 0.5 ns before the c0 rise that starts ld, as the benches release it); no removal check (clkdiv holds both clocks while rst_n is low) | flow/constraint.sdc |
+| rst_n | a false path into the two synchronisers (u_rs_clk on clk125, u_rs_ld on ld); their outputs reach the registers' resets as timed data (recovery, removal) | flow/constraint.sdc, rtl/gigdq_rst_sync.sv |
 | zq_cmp, therm | into two-flop synchronisers: max delay 8 ns without clock latency, no hold | flow/constraint.sdc |
-| two-cycle paths | u_qec.acc and accd to the registers that S_EVAL and S_DEVAL write (not tap, tap_acc, s0); acc and accd hold in every S_EVAL and S_DEVAL cycle, proved by k-induction | flow/constraint.sdc, flow/qec_mcp.sby |
+| multicycle paths | none: every path is one cycle (the QEC's pass result is registered in five stages) | |
 | floorplan | CORE_UTILIZATION 45 %, PLACE_DENSITY 0.65, platform margins and grid (Metal1 rails, TopMetal1/2 ring and stripes) | flow/config.mk |
 | clock tree | CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100 um; SKIP_CTS_REPAIR_TIMING = 1, then POST_CTS_TCL: ::clock_tree_built 1, the SDC again, repair_timing (-max_iterations 600), detailed_placement | flow/config.mk, flow/cts.tcl |
 | repair margins | SETUP_SLACK_MARGIN 0.20 ns, HOLD_SLACK_MARGIN 0.10 ns | flow/config.mk |
-| routing | Metal2 to Metal5; MAKE_TRACKS 0.48 um in x, 0.42 um in y on Metal1 to Metal5; layer adjustment 0.3; SKIP_INCREMENTAL_REPAIR = 1 | flow/make_tracks.tcl, flow/fastroute.tcl |
+| routing | Metal2 to Metal5; MAKE_TRACKS 0.48 um in x, 0.42 um in y on Metal1 to Metal5; layer adjustment 0.6 on Metal2, 0.5 on Metal3, 0.2 on Metal4 and Metal5; SKIP_INCREMENTAL_REPAIR = 1; the detailed router takes the access points that global routing saved (DETAILED_ROUTE_ARGS with -no_pin_access, otherwise ORFS's arguments) | flow/make_tracks.tcl, flow/fastroute.tcl, flow/config.mk |
 | fill | FILL_CELLS sg13g2_fill_1 sg13g2_fill_2 (no decap: M1.b) | flow/config.mk |
 | threads, seed | NUM_CORES 2 in the bench, OR_SEED 1 | benches/flow.py, flow/config.mk |
 | timing read-out | 6_final.odb, 6_final.sdc and the flow's 6_final.spef, both corners in one openroad session, propagated clocks | flow/sta.tcl |
-| DRC | the kit's run_drc.py on 6_final.gds: main rules in one KLayout run, no density (the chip's); `make -f flow/Makefile drc_extra` adds the extra rules | flow/Makefile |
+| DRC | the kit's run_drc.py on 6_final.gds: main rules in one KLayout run on one thread, no density (the chip's); `make -f flow/Makefile drc_extra` adds the extra rules | flow/Makefile |
 | picture | doc/plots/flow_routed.png from 6_final.gds with the kit's sg13g2.lyp | flow/plot.py (`make -f flow/Makefile png`) |
 
 ## Figures
 
-`python3 benches/flow.py` from the project root (SIGNOFF_DIR unset), run folder build/flow,
-2026-12-21, on commit 0204099 (rtl/ as committed).
+`signoff sim signoff/gigdq.toml flow --corner tt --out build/s_flow` (the bench, run folder
+build/s_flow/spec/flow/tt/flow), 2026-12-21, on commit 278da8d.
 
 | figure | value | source |
 |---|---|---|
-| setup slack, slow / fast (ns) | -4.195 / 0.308 | reports/.../slack.txt (flow/sta.tcl) |
-| setup_slack_ns (worse of the two) | -4.195 | bench |
-| hold slack, slow / fast (ns) | 0.315 / 0.097 | reports/.../slack.txt |
-| hold_slack_ns | 0.097 | bench |
+| setup slack, slow / fast (ns) | 0.483 / 1.139 | reports/.../slack.txt (flow/sta.tcl) |
+| setup_slack_ns (worse of the two) | 0.483 | bench |
+| hold slack, slow / fast (ns) | 0.250 / 0.066 | reports/.../slack.txt |
+| hold_slack_ns | 0.066 | bench |
 | drc_violations (main rules) | 0 | drc/6_final_gigdq_logic_main.lyrdb, 590 rules |
-| cells after synthesis | 6571, of them 616 flip-flops and 2 latches | reports/.../synth_stat.txt |
-| cells placed, routed (no fill) | 8010 | reports/.../sta.log |
-| fill cells | 25086 | reports/.../sta.log |
-| cell area (um2) | 107082 | report_design_area |
-| utilisation of the core | 55 % | report_design_area |
-| die, core (um) | 477.9 x 477.9, 442.6 x 438.5 | 6_final.odb |
-| CPU, wall (2 threads) | 4865 s, 2889 s | bench (`# flow:` line) |
-| of which detailed routing, global routing (pin access), clock tree and repair, DRC | 3300, 389, 339, 380 CPU s | logs/.../5_2_route.log, 5_1_grt.log, 4_1_cts.log, drc/ |
+| cells after synthesis | 6004, of them 805 flip-flops and 2 latches | reports/.../synth_stat.txt |
+| cells placed, routed (no fill) | 6290 | reports/.../sta.log |
+| fill cells | 27373 | reports/.../sta.log |
+| cell area (um2) | 100946 | report_design_area |
+| utilisation of the core | 51 % | report_design_area |
+| die, core (um) | 481.0 x 481.0, 445.4 x 442.3 | 6_final.def |
+| CPU, wall (2 threads) | 2381 s, 1663 s | bench (`# flow:` line) |
+| of which detailed routing, global routing (pin access 269), DRC, clock tree and repair, the rest | 1431, 309, about 350, 54, about 240 CPU s | logs/.../5_2_route.log, 5_1_grt.log, drc/, 4_1_cts.log |
+| detailed routing: markers after passes 0 to 4 | 1492, 337, 306, 5, 0 | logs/.../5_2_route.log |
 
-`signoff sim build/flowcfg/gigdq.toml flow --corner tt` (a scratch copy of signoff/gigdq.toml with
-the bench added; build/signoff/gigdq.sim.flow, 2026-12-21) read the same three figures (setup
-missed, hold and DRC met) in 4625 CPU s, 2673 s wall.
+The worst setup check at slow is the recovery of ser16's ld flops from u_rs_ld (+0.48 ns, a 4 ns
+period); the QEC and the checker hold more than that.
 
-The kit's extra rules (`make -f flow/Makefile drc_extra` on the same GDS, build/flow/drc_extra):
-0 violations (main and extra rules, 1644 s on one core).
+The kit's extra rules (`make -f flow/Makefile drc_extra` on the GDS of commit 0204099's run,
+build/flow/drc_extra): 0 violations (main and extra rules, 1644 s on one core); not run on this
+layout.
 
 ![routed logic](plots/flow_routed.png)
 
-doc/plots/flow_routed.png: Metal2 to TopMetal2 of that run's 6_final.gds (`make -f flow/Makefile png`).
+doc/plots/flow_routed.png: Metal2 to TopMetal2 of the bench run's 6_final.gds (`make -f flow/Makefile
+png FLOW_WORK=build/s_flow/spec/flow/tt/flow`).
 
-## Open
+## Cost
 
-Setup at the slow corner fails by these paths (same run, 6_final with its SPEF):
-
-| from | to | endpoints | worst slack (ns) | cause |
+| run | change | CPU s (detailed routing) | wall s | markers after passes 0, 1, 2 |
 |---|---|---|---|---|
-| u_qec.acc | u_qec.tap | 5 | -4.195 | S_EVAL's choice of tap (hit63, quiet, nspread) from the pass arithmetic, about 60 gates; tap also takes rsum one cycle after jdone, so it keeps one cycle |
-| rx_word | u_chk.errors | 16 | -2.544 | the checker's 16-bit loop is serial, about 8 ns at the slow corner, after 2.4 ns outside |
-| rx_word | u_chk.checked | 16 | -1.152 | the same loop |
-| u_qec.th2 | u_qec.accd | 6 | -0.226 | the 64-bit count and the 13-bit sum in one cycle |
-| u_qec.t | u_qec.t | 16 | -0.140 | step, smallest code and subtract in S_EVAL |
+| commit 0204099, build/flow by hand | before this work | 4865 (3300) | 2889 | 2296, 1098, 1031 |
+| commit 9dcf4fc, `python3 benches/flow.py`, build/flow | the RTL: pipelined QEC, parallel checker, reset synchronisers | 3219 (2240) | 1998 | 2295, 934, 934 |
+| commit 278da8d, the bench, build/s_flow | access points from global routing; Metal2 and Metal3 adjusted 0.6 and 0.5, Metal4 and Metal5 0.2 | 2381 (1431) | 1663 | 1492, 337, 306 |
+| commit f6c6a2e, the bench, build/s_flow_u55 (stopped) | CORE_UTILIZATION 55 (die 438.4 um against 481.0) | passes 0 to 3 1400, as before; then two Metal3 spacing markers kept through pass 19 (about 250 CPU s a pass), stopped | | 1445, 381, 363 |
 
-The first three need the RTL: the pass result (nspread, quiet, mv, hit63) registered in a state
-before S_EVAL's choice, and rx_word registered at the port with the loop's count built from 16
-parallel compares. The last two are within what repair after global routing would win; that
-repair is skipped (doc/failures.md, Logic flow: GRT-0116).
-
-One run costs 4865 CPU s, two thirds of it in the detailed router: its first three passes keep
-about a thousand Metal2 markers, the fourth clears them.
+The aim, 1200 CPU s for the bench, is not met. What is left is the detailed router's first four
+passes (Metal2 spacing and shorts about the pin vias and their min-area patches), pin access
+(269 CPU s; the groups of abutting cells take most of it, and with the power grid's wires removed
+it still ran over 200 s on one thread, against 276 s with them), and KLayout's
+main rules (about 350 s, one thread).
