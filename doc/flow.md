@@ -51,8 +51,9 @@ build/s_flow/spec/flow/tt/flow), 2026-12-21, on commit 278da8d.
 | of which detailed routing, global routing (pin access 269), DRC, clock tree and repair, the rest | 1431, 309, about 350, 54, about 240 CPU s | logs/.../5_2_route.log, 5_1_grt.log, drc/, 4_1_cts.log |
 | detailed routing: markers after passes 0 to 4 | 1492, 337, 306, 5, 0 | logs/.../5_2_route.log |
 
-The worst setup check at slow is the recovery of ser16's ld flops from u_rs_ld (+0.48 ns, a 4 ns
-period); the QEC and the checker hold more than that.
+At slow, the worst setup slack is ld's clock gate latch (u_icg_ld, half an ld period, +0.48 ns),
+then reg_rdata at the port (+0.72 ns); the checker's counts hold +1.31 ns, the QEC's psdl count
++1.98 ns, the reset synchronisers' recovery +2.49 ns (openroad on the same 6_final.odb and SPEF).
 
 The kit's extra rules (`make -f flow/Makefile drc_extra` on the GDS of commit 0204099's run,
 build/flow/drc_extra): 0 violations (main and extra rules, 1644 s on one core); not run on this
@@ -73,7 +74,8 @@ png FLOW_WORK=build/s_flow/spec/flow/tt/flow`).
 | commit f6c6a2e, the bench, build/s_flow_u55 (stopped) | CORE_UTILIZATION 55 (die 438.4 um against 481.0) | passes 0 to 3 1400, as before; then two Metal3 spacing markers kept through pass 19 (about 250 CPU s a pass), stopped | | 1445, 381, 363 |
 
 The aim, 1200 CPU s for the bench, is not met. What is left is the detailed router's first four
-passes (Metal2 spacing and shorts about the pin vias and their min-area patches), pin access
+passes (Metal2 spacing and shorts; Metal2's minimum area of 0.144 um2 makes every Via1 landing
+a patch, a likely cause not yet shown), pin access
 (269 CPU s; the groups of abutting cells take most of it, and with the power grid's wires removed
 it still ran over 200 s on one thread, against 276 s with them), and KLayout's
 main rules (about 350 s, one thread).
