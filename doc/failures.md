@@ -495,6 +495,12 @@ of each block's section.
   against 24078; the cells sit at the placement density either way), the router's first four
   passes cost the same 1400 CPU s (1445, 381, 363, 4 markers), and two Metal3 spacing markers
   then stayed through pass 19 at about 250 CPU s a pass. Stopped; back to 45 %.
+- **Cells packed at 0.65 in a 45 % core.** The routed plot shows the cells in a blob at the
+  placement density, a quarter of the core empty, so the router works at 0.65 locally. Tried:
+  PLACE_DENSITY 0.55 (`python3 benches/flow.py` in a scratch copy of 5e3e5c5, build/v3root):
+  markers 1209, 359, 273, 1, 0, detailed routing 1142 CPU s against 1431, the run 2074 CPU s
+  against 2381, setup +0.617 ns, hold +0.057 ns, 0 DRC. Next: into flow/config.mk with a bench
+  run.
 - **Pin access, 4.5 CPU minutes, twice.** Global routing finds the access points and the
   detailed router found them again (276 s on one thread for 95 unique cells, most in the groups
   of abutting cells). With the power grid's wires removed the groups still took over 200 s, so

@@ -71,9 +71,12 @@ png FLOW_WORK=build/s_flow/spec/flow/tt/flow`).
 | commit 0204099, build/flow by hand | before this work | 4865 (3300) | 2889 | 2296, 1098, 1031 |
 | commit 9dcf4fc, `python3 benches/flow.py`, build/flow | the RTL: pipelined QEC, parallel checker, reset synchronisers | 3219 (2240) | 1998 | 2295, 934, 934 |
 | commit 278da8d, the bench, build/s_flow | access points from global routing; Metal2 and Metal3 adjusted 0.6 and 0.5, Metal4 and Metal5 0.2 | 2381 (1431) | 1663 | 1492, 337, 306 |
+| commit 5e3e5c5 with PLACE_DENSITY 0.55, `python3 benches/flow.py` in a scratch copy (build/v3root, run folder build/v3root/build/flow) | placement density 0.55 instead of 0.65 at 45 % of the core: the cells spread over the core instead of a blob with empty corners | 2074 (1142) | 1377 | 1209, 359, 273 |
 | commit f6c6a2e, the bench, build/s_flow_u55 (stopped) | CORE_UTILIZATION 55 (die 438.4 um against 481.0) | passes 0 to 3 1400, as before; then two Metal3 spacing markers kept through pass 19 (about 250 CPU s a pass), stopped | | 1445, 381, 363 |
 
-The aim, 1200 CPU s for the bench, is not met. What is left is the detailed router's first four
+PLACE_DENSITY 0.55 met all three figures too (setup 0.617 ns, hold 0.057 ns, 0 DRC) and cut
+the run by 13 %; it is not in flow/config.mk, for want of a bench run of it (next). The aim,
+1200 CPU s for the bench, is not met. What is left is the detailed router's first four
 passes (Metal2 spacing and shorts; Metal2's minimum area of 0.144 um2 makes every Via1 landing
 a patch, a likely cause not yet shown), pin access
 (269 CPU s; the groups of abutting cells take most of it, and with the power grid's wires removed
