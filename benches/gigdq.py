@@ -248,10 +248,9 @@ def measure_edges(c, zq):
 def measure_qec_blocks(c, zq, *more):
     """What the model's QEC needs, at once: trim bits and edges, and the psdl at each polarity
     (with any other independent steps in `more`)."""
-    out = c.parallel(lambda: measure_edges(c, zq), lambda: psdl_run(c, 0),
-                     lambda: psdl_run(c, 1), *more)
-    measure_psdl(c, out[1], out[2])
-    return out[3:]
+    out = c.parallel(lambda: measure_edges(c, zq), lambda: psdl_runs(c), *more)
+    measure_psdl(c, *out[1])
+    return out[2:]
 
 
 def need_cells(c, names, what):
@@ -270,22 +269,34 @@ def edges_of(figs):
             "fall_ps": [[figs[f"fall_{k}_d{d}"] for d in range(16)] for k in range(4)]}
 
 
-def psdl_run(c, p):
-    """benches/psdl.sp at one polarity (P = 0 one-hot, pol 0; P = 1 one-cold, pol 1)."""
-    need = [f"psdl_ref_tap_p{p}"] + [f"psdl_tap_p{p}_{k}_ps" for k in range(32)] \
+def psdl_run(c, p, tap=None):
+    """benches/psdl.sp at one polarity (P = 0 one-hot, pol 0; P = 1 one-cold, pol 1), its count
+    sweep at `tap` where given."""
+    need = [f"psdl_ref_tap_p{p}", f"psdl_warm_count_p{p}"] \
+        + [f"psdl_tap_p{p}_{k}_ps" for k in range(32)] \
         + [f"psdl_stage_p{p}_{n}_ps" for n in range(64)] \
         + [f"psdl_{k}_p{p}" for k in ("monotonic", "missing", "bubbles", "mid_scale_ok")] \
         + [f"psdl_{k}_p{p}_ps" for k in ("span", "tap_step_min", "tap_step_max", "span_margin")]
-    return c.deck("psdl.sp", {"pfirst": p, "plast": p + 1}, tag=f"psdl_p{p}", need=need)
+    p_over = {"pfirst": p, "plast": p + 1}
+    if tap is not None:
+        p_over["tapsw"] = int(tap)
+    return c.deck("psdl.sp", p_over, tag=f"psdl_p{p}", need=need)
+
+
+def psdl_runs(c):
+    """Both polarities, one after the other: pol 1's count sweep at pol 0's tap, so that the
+    model's two count laws are fitted where they can be compared (the same coarse units)."""
+    r0 = psdl_run(c, 0)
+    return r0, psdl_run(c, 1, tap=int(round(r0[0]["psdl_ref_tap_p0"])))
 
 
 def measure_psdl(c, *runs):
     """The psdl as the two runs of benches/psdl.sp measured it: per-tap loss, per-stage shrink
-    and the count sweep at each polarity's reference tap; the rows from the worse polarity."""
+    and the count sweep at the reference tap; the rows from the worse polarity."""
     rec = {"source": "benches/psdl.sp in " + " and ".join(os.path.relpath(r, ROOT)
                                                          for _, r in runs)
-                     + ": per-tap loss, per-stage shrink and the count sweep at each "
-                       "polarity's reference tap"}
+                     + ": per-tap loss, per-stage shrink and each polarity's count sweep "
+                       "after a warm-up pulse, pol 1 at pol 0's reference tap"}
     for p, (figs, _) in enumerate(runs):
         n_sweep = 0
         while f"psdl_width_p{p}_{n_sweep}_ps" in figs and f"psdl_count_p{p}_{n_sweep}" in figs:
@@ -297,7 +308,8 @@ def measure_psdl(c, *runs):
                         "stage_ps": [figs[f"psdl_stage_p{p}_{n}_ps"] for n in range(64)],
                         "sweep_width_ps": [figs[f"psdl_width_p{p}_{i}_ps"] for i in range(n_sweep)],
                         "sweep_count": [int(round(figs[f"psdl_count_p{p}_{i}"]))
-                                        for i in range(n_sweep)]}
+                                        for i in range(n_sweep)],
+                        "warm_count": int(round(figs[f"psdl_warm_count_p{p}"]))}
     rec["ref_tap"] = rec["p0"]["ref_tap"]
     c.record["psdl"] = rec
     f = [figs for figs, _ in runs]
@@ -316,9 +328,17 @@ def measure_psdl(c, *runs):
         print(f"{k} = {v:g}")
     from model import gigdq_model as gm
     try:
-        c.say(gm.psdl_note(gm.Corner.load(c.record, need=("qec",))))
+        mc = gm.Corner.load(c.record, need=("qec",))
     except gm.ModelInputError as e:
         raise BenchError(f"the psdl figures do not make a model: {e}") from None
+    c.say(gm.psdl_note(mc))
+    # the model's count law against each polarity's own sweep: points it reproduces
+    for p, pol in ((0, +1), (1, -1)):
+        line = mc.psdl["lines"][pol]
+        print(f"psdl_fit_reproduced_p{p} = {line['fit_reproduced']}")
+        print(f"psdl_fit_points_p{p} = {len(rec[f'p{p}']['sweep_count'])}")
+        print(f"psdl_fit_gain_p{p} = {line['gain']:.3f}")
+        print(f"psdl_fit_offset_p{p}_ps = {line['offset_ps']:.3f}")
 
 
 def train_all(c, pulses=True, qec=True):

@@ -7,11 +7,15 @@
 * every coarse tap c[K] and at every fine node give psdl_tap_pP_K_ps = width(pa) - width(c[K])
 * + tree loss (width(c[0]) - width(f[0]); the tree's paths are alike for every tap) and
 * psdl_stage_pP_N_ps (stage N's shrink, of a pulse far wider than the line's span).
-* Run 2, at tap psdl_ref_tap_pP (the tap that would put 500 ps at mid-scale by run 1's
-* losses): ten pulses 1 ps apart whose widths run 1's losses would put at count ctgt + wallow ps
-* (narrow pulses lose more in the last coarse units), each cleared before it reaches f[0] and
-* read before the next clear (times from run 1's delays): psdl_width_pP_I_ps (at pa),
-* psdl_count_pP_I, psdl_dead_width_pP_ps (width at f[0] that ends at count 0, from the sweep),
+* Run 2, at tap psdl_ref_tap_pP (P = 0: the tap that would put 500 ps at mid-scale by run 1's
+* losses; P = 1 takes P = 0's, from tapsw or from the same call, so both sweeps share a tap):
+* a warm-up pulse as wide as the first point (the first pulse after the operating point reads
+* low), read and printed as psdl_warm_width_pP_ps and psdl_warm_count_pP, kept out of the
+* sweep; then nine pulses 1 ps apart whose widths run 1's losses would put at count ctgt +
+* wallow ps (narrow pulses lose more in the last coarse units), each cleared before it reaches
+* f[0] and read before the next clear (times from run 1's delays): psdl_width_pP_I_ps (at pa),
+* psdl_count_pP_I, psdl_f0_width_pP_I_ps (at f[0], pulses with a count),
+* psdl_dead_width_pP_ps (width at f[0] that ends at count 0, from the sweep),
 * psdl_tap_check_pP_ps (the sweep's direct loss at that tap less run 1's).
 * Per polarity: psdl_span_pP_ps (sum of the 64 shrinks), psdl_tap_step_min_pP_ps and _max_
 * (steps between adjacent taps), psdl_span_margin_pP_ps (span - 60 - largest tap step),
@@ -27,22 +31,26 @@
 .param pfirst=0 plast=2
 .csparam npf={pfirst}
 .csparam npl={plast}
+* the sweep's tap for P = 1 (-1: P = 0's from the same call, else the rule)
+.param tapsw=-1
+.csparam ntsw={tapsw}
 .param ww=2.2n ws0=495p wst=1p
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 vb s0 0 {vdd*pol}
 vw s1 s0 pulse(0 {vdd*(1-2*pol)*(1-sweep)} 0.3n 30p 30p {ww-30p} 1)
-vp0 s2 s1 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+0*per} 30p 30p {ws0+0*wst-30p} 1)
-vp1 s3 s2 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+1*per} 30p 30p {ws0+1*wst-30p} 1)
-vp2 s4 s3 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+2*per} 30p 30p {ws0+2*wst-30p} 1)
-vp3 s5 s4 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+3*per} 30p 30p {ws0+3*wst-30p} 1)
-vp4 s6 s5 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+4*per} 30p 30p {ws0+4*wst-30p} 1)
-vp5 s7 s6 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+5*per} 30p 30p {ws0+5*wst-30p} 1)
-vp6 s8 s7 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+6*per} 30p 30p {ws0+6*wst-30p} 1)
-vp7 s9 s8 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+7*per} 30p 30p {ws0+7*wst-30p} 1)
-vp8 s10 s9 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+8*per} 30p 30p {ws0+8*wst-30p} 1)
-vp9 s11 s10 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+9*per} 30p 30p {ws0+9*wst-30p} 1)
+* vpw: the warm-up pulse, as wide as the sweep's first (vp0)
+vpw s2 s1 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+0*per} 30p 30p {ws0-30p} 1)
+vp0 s3 s2 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+1*per} 30p 30p {ws0+0*wst-30p} 1)
+vp1 s4 s3 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+2*per} 30p 30p {ws0+1*wst-30p} 1)
+vp2 s5 s4 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+3*per} 30p 30p {ws0+2*wst-30p} 1)
+vp3 s6 s5 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+4*per} 30p 30p {ws0+3*wst-30p} 1)
+vp4 s7 s6 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+5*per} 30p 30p {ws0+4*wst-30p} 1)
+vp5 s8 s7 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+6*per} 30p 30p {ws0+5*wst-30p} 1)
+vp6 s9 s8 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+7*per} 30p 30p {ws0+6*wst-30p} 1)
+vp7 s10 s9 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+8*per} 30p 30p {ws0+7*wst-30p} 1)
+vp8 s11 s10 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+9*per} 30p 30p {ws0+8*wst-30p} 1)
 
 * driver: the predriver copy's last two stages
 xd1n d1 s11 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
@@ -131,6 +139,7 @@ let sc = vector(65)
 let st = vector(64)
 let pd = 0
 let tcl = 0
+let tp0 = -1
 while np < npl
   let mono = 1
   let miss = 0
@@ -244,6 +253,17 @@ while np < npl
     end
     let k = k + 1
   end
+  if np = 0
+    let tp0 = tref
+  else
+    if ntsw >= 0
+      let tref = ntsw
+    else
+      if tp0 >= 0
+        let tref = tp0
+      end
+    end
+  end
   echo "psdl_ref_tap_p{$&np} = $&tref"
   * the sweep's widths: run 1's losses would put them at count ctgt plus an allowance for the
   * extra loss of narrow pulses in the last coarse units (wallow ps); so the counts land below
@@ -265,13 +285,14 @@ while np < npl
   tran $tst $&tend
   meas tran vs2 avg v(vdd) from=0 to=100p
   let half = vs2/2
-  let cnt = vector(10)
-  let wsw = vector(10)
+  let cnt = vector(9)
+  let wsw = vector(9)
   let ldir = 0
   let nreach = 0
   let ip = 0
   while ip < 10
     let jp = ip + 1
+    let isw = ip - 1
     if np = 0
       meas tran sl when v(pa)=$&half rise=$&jp
       meas tran stl when v(pa)=$&half fall=$&jp
@@ -279,9 +300,10 @@ while np < npl
       meas tran sl when v(pa)=$&half fall=$&jp
       meas tran stl when v(pa)=$&half rise=$&jp
     end
-    let wsw[ip] = (stl - sl)*1e12
+    let wp = (stl - sl)*1e12
     let trd = 0.3n + (ip+1)*pd + tcl - 15p
     let c = 0
+    let nb = 0
     let prev = 1
     let k = 0
     while k < 64
@@ -291,29 +313,37 @@ while np < npl
         let b = 1
       end
       if b > prev
-        let bubb = bubb + 1
+        let nb = nb + 1
       end
       let prev = b
       let c = c + b
       let k = k + 1
     end
-    let cnt[ip] = c
-    * the direct loss pa to f[0], from the pulses that reached the fine line (count > 0), each
-    * read from 150 ps ahead of its arrival at f[0] (tcl + 0.3 ns after its start): a pulse that
-    * died in the coarse line has no f[0] edge
-    if c > 0
-      let tpl = 0.45n + ip*pd + tcl
-      meas tran g0l when v(xdut.f[0])=$&half rise=1 td=$&tpl
-      meas tran g0t when v(xdut.f[0])=$&half fall=1 td=$&tpl
-      let ldir = ldir + (stl - sl - g0t + g0l)*1e12
-      let nreach = nreach + 1
-    end
-    let val = wsw[ip]
-    echo "psdl_width_p{$&np}_{$&ip}_ps = $&val"
-    echo "psdl_count_p{$&np}_{$&ip} = $&c"
-    if ip > 0
-      if cnt[ip] < cnt[ip-1]
-        let mono = 0
+    if ip = 0
+      echo "psdl_warm_width_p{$&np}_ps = $&wp"
+      echo "psdl_warm_count_p{$&np} = $&c"
+    else
+      let bubb = bubb + nb
+      let wsw[isw] = wp
+      let cnt[isw] = c
+      * the direct loss pa to f[0], from the pulses that reached the fine line (count > 0), each
+      * read from 150 ps ahead of its arrival at f[0] (tcl + 0.3 ns after its start): a pulse
+      * that died in the coarse line has no f[0] edge
+      if c > 0
+        let tpl = 0.45n + ip*pd + tcl
+        meas tran g0l when v(xdut.f[0])=$&half rise=1 td=$&tpl
+        meas tran g0t when v(xdut.f[0])=$&half fall=1 td=$&tpl
+        let ldir = ldir + (stl - sl - g0t + g0l)*1e12
+        let nreach = nreach + 1
+        let wg = (g0t - g0l)*1e12
+        echo "psdl_f0_width_p{$&np}_{$&isw}_ps = $&wg"
+      end
+      echo "psdl_width_p{$&np}_{$&isw}_ps = $&wp"
+      echo "psdl_count_p{$&np}_{$&isw} = $&c"
+      if isw > 0
+        if cnt[isw] < cnt[isw-1]
+          let mono = 0
+        end
       end
     end
     let ip = ip + 1
@@ -325,7 +355,7 @@ while np < npl
   while c <= cmax
     let seen = 0
     let ip = 0
-    while ip < 10
+    while ip < 9
       if cnt[ip] = c
         let seen = 1
       end
@@ -346,7 +376,7 @@ while np < npl
   let wd = 0
   let nd = 0
   let ip = 0
-  while ip < 10
+  while ip < 9
     let c = cnt[ip]
     if c > 0
       if c < 64
