@@ -20,6 +20,7 @@ ZQ_SLICES = 4           # ZQ replica: 4 slices against RZQ (240 ohm)
 N_ZQ, N_TRIM, N_DCD, N_FFE = 32, 64, 16, 8
 UI_PS = 500.0           # 2.0 Gb/s
 PSDL_STAGES = 64
+PSDL_GAIN = (0.5, 8.0, 0.01)  # the count law's gain: searched from, to, step
 
 
 class ModelInputError(ValueError):
@@ -90,16 +91,20 @@ PSDL_POLS = {+1: "p0", -1: "p1"}     # +1: one-hot pulse, pol 0; -1: one-cold pu
 
 
 def _psdl_line(rec, key, ref_tap):
-    """One polarity of the psdl as benches/psdl.sp measured it, with the count offset fitted to
-    its sweep. tap_loss_ps[K]: width lost from the psdl input to the fine line's input at coarse
-    tap K; stage_ps[N]: fine stage N's shrink; S_n = stage_ps[0] + .. + stage_ps[n-1]. A pulse
-    of width w at the psdl input reaches the fine line as w - tap_loss_ps[K], and sets the latch
-    of every stage N with
-        w - tap_loss_ps[K] + offset > S_(N+1)
-    so that count = #{N : S_(N+1) < w - tap_loss_ps[K] + offset}. offset (the latch's set
-    threshold and what the per-stage figures leave out) is the value that reproduces most of
-    the bench's own count sweep at tap ref_tap (unclipped points, 0 < count < 64): each point
-    (w_i, n_i) asks S_(n_i) < w_i - tap_loss_ps[ref_tap] + offset <= S_(n_i + 1)."""
+    """One polarity of the psdl as benches/psdl.sp measured it, with its count law fitted to its
+    sweep. tap_loss_ps[K]: width lost from the psdl input to the fine line's input at coarse tap
+    K, for a wide pulse; stage_ps[N]: fine stage N's shrink; S_n = stage_ps[0] + .. +
+    stage_ps[n-1]. A pulse of width w at the psdl input, u = w - tap_loss_ps[K], reaches the
+    fine line as
+        x = u + offset - (gain - 1) max(0, knee - u)
+    and sets the latch of every stage N with S_(N+1) < x, so that count = #{N : S_(N+1) < x}.
+    offset holds the latch's set threshold and the dead width; below knee (the sweep's widest
+    u) a narrow pulse loses gain - 1 ps more in the last coarse units for each ps it is narrower;
+    above it the wide-pulse figures hold. gain and offset reproduce the most points of the
+    bench's own count sweep at tap ref_tap: each point (w_i, n_i) asks S_(n_i) < x_i <=
+    S_(n_i + 1) (x_i <= S_1 for a count of 0, x_i > S_64 for 64). Gain 1 where it reproduces
+    as many as any other; else the middle of the gains that reproduce the most; the offset in
+    the middle of its interval."""
     path = f"psdl.{key}"
     tap = _arr(rec, f"{path}.tap_loss_ps", (N_TAPS,))
     stage = _arr(rec, f"{path}.stage_ps", (PSDL_STAGES,))
@@ -108,37 +113,56 @@ def _psdl_line(rec, key, ref_tap):
         raise ModelInputError(f"'{path}.stage_ps[{n}]' is {stage[n]}: a fine stage that does "
                               f"not shrink the pulse")
     cum = np.concatenate([[0.0], np.cumsum(stage)])
-    if "sweep_width_ps" not in _get(rec, path):           # synthetic lines: offset 0
+    if "sweep_width_ps" not in _get(rec, path):           # synthetic lines: gain 1, offset 0
         if not rec.get("synthetic", False):
             raise ModelInputError(f"record has no '{path}.sweep_width_ps'")
         return {"tap_loss_ps": tap, "stage_ps": stage, "cum_ps": cum, "offset_ps": 0.0,
-                "fit": "no sweep (synthetic record): offset 0"}
+                "gain": 1.0, "knee_ps": 0.0, "fit": "no sweep (synthetic record): gain 1, offset 0"}
     sw = _arr(rec, f"{path}.sweep_width_ps", (None,))
     sn = _arr(rec, f"{path}.sweep_count", (len(sw),))
     if (sn != np.round(sn)).any() or (sn < 0).any() or (sn > PSDL_STAGES).any():
         raise ModelInputError(f"'{path}.sweep_count' must hold counts 0..{PSDL_STAGES}")
-    use = (sn > 0) & (sn < PSDL_STAGES)
-    if not use.any():
+    if not ((sn > 0) & (sn < PSDL_STAGES)).any():
         raise ModelInputError(f"'{path}.sweep_count' has no unclipped count to fix the offset")
-    wf = sw[use] - tap[ref_tap]
-    n = sn[use].astype(int)
-    lo, hi = cum[n] - wf, cum[n + 1] - wf                  # offset in (lo, hi] for each point
+    wf = sw - tap[ref_tap]
+    n = sn.astype(int)
+    edge = np.concatenate([[-np.inf], cum[1:], [np.inf]])  # count n: edge[n] < x <= edge[n+1]
 
-    def counts(off):
-        return np.array([int(np.sum(cum[1:] < w + off - 1e-9)) for w in sw - tap[ref_tap]])
+    def best_offset(g):
+        lo, hi = edge[n] - g * wf, edge[n + 1] - g * wf    # offset in (lo, hi] for each point
+        top, pick = -1, None
+        for b in hi[np.isfinite(hi)]:
+            inside = (lo < b) & (b <= hi)
+            if inside.sum() > top:
+                top, pick = int(inside.sum()), (float(np.max(lo[inside])), float(b))
+        a, b = pick
+        return top, (b if not np.isfinite(a) else 0.5 * (a + b))
 
-    cand = np.concatenate([0.5 * (lo + hi), lo + 1e-6, hi])
-    miss = [int(np.sum(counts(o) != sn)) for o in cand]
-    best = [o for o, m in zip(cand, miss) if m == min(miss)]
-    # among the offsets with the fewest misses, the one nearest the middle of the points' own
-    # intervals
-    mid = float(np.median(0.5 * (lo + hi)))
-    off = float(min(best, key=lambda o: abs(o - mid)))
-    err = np.abs(counts(off) - sn)
-    fit = (f"offset {off:+.2f} ps from {len(sw)} sweep points at tap {ref_tap}: "
+    gains = np.round(np.arange(PSDL_GAIN[0], PSDL_GAIN[1] + 1e-9, PSDL_GAIN[2]), 6)
+    fits = [best_offset(g) for g in gains]        # every point lies at or below the knee
+    most = max(m for m, _ in fits)
+    ok = [i for i, (m, _) in enumerate(fits) if m == most]
+    one = [i for i in ok if gains[i] == 1.0]
+    i = one[0] if one else ok[len(ok) // 2]
+    knee = float(wf.max())
+    gain = float(gains[i])
+    off = fits[i][1] + (gain - 1.0) * knee         # x = gain u + b at u <= knee
+
+    def counts(w):
+        return np.array([int(np.sum(cum[1:] < _psdl_x(u, gain, off, knee) - 1e-9))
+                         for u in w - tap[ref_tap]])
+
+    err = np.abs(counts(sw) - sn)
+    fit = (f"gain {gain:.2f} under {knee:.1f} ps, offset {off:+.2f} ps from {len(sw)} sweep points at tap {ref_tap}: "
            f"{int(np.sum(err == 0))} reproduced, largest count error {int(err.max())}")
     return {"tap_loss_ps": tap, "stage_ps": stage, "cum_ps": cum, "offset_ps": off,
-            "fit": fit, "fit_max_err": int(err.max()), "sweep": (sw, sn)}
+            "gain": gain, "knee_ps": knee, "fit": fit, "fit_max_err": int(err.max()),
+            "fit_reproduced": int(np.sum(err == 0)), "sweep": (sw, sn)}
+
+
+def _psdl_x(u, gain, offset, knee):
+    """The width a pulse brings to the fine line, u = w - tap_loss_ps[K] (_psdl_line)."""
+    return u + offset - (gain - 1.0) * max(0.0, knee - u)
 
 
 def _load_psdl(rec, synthetic):
@@ -162,7 +186,8 @@ def _load_psdl(rec, synthetic):
             stage = np.full(PSDL_STAGES, s)
             lines[pol] = {"tap_loss_ps": t * np.arange(N_TAPS), "stage_ps": stage,
                           "cum_ps": np.concatenate([[0.0], np.cumsum(stage)]),
-                          "offset_ps": 0.0, "fit": f"synthetic: stages {s} ps, taps {t} ps"}
+                          "offset_ps": 0.0, "gain": 1.0, "knee_ps": 0.0,
+                          "fit": f"synthetic: stages {s} ps, taps {t} ps"}
         return {"source": source, "ref_tap": None, "lines": lines}
     ref = _code(rec, "psdl.ref_tap", N_TAPS)
     # each polarity's sweep ran at its own reference tap where the record says so
@@ -380,8 +405,8 @@ def ui_widths_1010_ps(c, trims, dcd, skew_ps):
 def psdl_count(c, width_ps, tap, pol=+1, replica="A"):
     """Fine stages a pulse of width_ps at the psdl input outlasts, at coarse tap `tap`, pol +1
     (one-hot, the psdl's pol 0) or -1 (one-cold, pol 1), from that polarity's measured line
-    (_psdl_line): with w = width_ps + offset(replica) - tap_loss_ps[tap] + offset_ps,
-      count = #{N in 0..63 : S_(N+1) < w}      (S_n: the first n stages' shrink)
+    (_psdl_line): with u = width_ps + offset(replica) - tap_loss_ps[tap] and x from _psdl_x,
+      count = #{N in 0..63 : S_(N+1) < x}      (S_n: the first n stages' shrink)
     never an assumed stage delay where the record is measured (psdl.source says where)."""
     if pol not in (1, -1):
         raise ValueError(f"pol must be +1 or -1, is {pol!r}")
@@ -393,8 +418,9 @@ def psdl_count(c, width_ps, tap, pol=+1, replica="A"):
     if not math.isfinite(width_ps):
         raise ValueError(f"width_ps must be finite, is {width_ps}")
     line = c.psdl["lines"][pol]
-    w = width_ps + c.replica_offset_ps[replica] - line["tap_loss_ps"][tap] + line["offset_ps"]
-    return int(np.sum(line["cum_ps"][1:] < w - 1e-9))
+    u = width_ps + c.replica_offset_ps[replica] - line["tap_loss_ps"][tap]
+    x = _psdl_x(u, line["gain"], line["offset_ps"], line["knee_ps"])
+    return int(np.sum(line["cum_ps"][1:] < x - 1e-9))
 
 
 def psdl_note(c):

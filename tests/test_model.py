@@ -257,6 +257,30 @@ def test_psdl_sweep_fixes_the_offset(rec):
         assert c.psdl["lines"][-1]["fit_max_err"] == 0
 
 
+def test_psdl_sweep_fixes_a_gain(rec):
+    """A sweep whose counts rise three times as fast as the wide-pulse stages give (narrow
+    pulses lose more in the last coarse units): the fitted gain reproduces every point, and
+    above the sweep's widest pulse the wide-pulse figures hold."""
+    r = measured_psdl(rec)
+    for key in ("p0", "p1"):
+        line = r["psdl"][key]
+        cum = np.concatenate([[0.0], np.cumsum(line["stage_ps"])])
+        widths = [500.0 + 1.0 * i for i in range(10)]
+        u = np.array(widths) - line["tap_loss_ps"][15]
+        x = u + 20.0 - 2.0 * (u.max() - u)
+        line["sweep_width_ps"] = widths
+        line["sweep_count"] = [int(np.sum(cum[1:] < v - 1e-9)) for v in x]
+    c = gm.Corner.load(r)
+    for pol, key in ((1, "p0"), (-1, "p1")):
+        line, fit = r["psdl"][key], c.psdl["lines"][pol]
+        assert fit["fit_max_err"] == 0 and 2.5 <= fit["gain"] <= 3.5
+        assert len(set(line["sweep_count"])) >= 8
+        cum = fit["cum_ps"]
+        for w in (520.0, 560.0):
+            xw = w - line["tap_loss_ps"][15] + fit["offset_ps"]
+            assert gm.psdl_count(c, w, 15, pol) == int(np.sum(cum[1:] < xw - 1e-9))
+
+
 # ---------------------------------------------------------------- bad records
 def broken(rec, path, value=KeyError):
     r = copy.deepcopy(rec)
