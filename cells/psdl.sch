@@ -21,7 +21,7 @@ T {fine line: 32 pairs = 64 stages f[N] to f[N+1],
 about 2.2 ps of shrink a stage at ss_hot;
 therm[2i] from stage A, therm[2i+1] from stage B of pair i} 2660 380 0 0 0.2 0.2 {}
 T {MPD, MND: dummy load on f[32],
-the next stage's gates} 2900 -380 0 0 0.2 0.2 {}
+the next stage's gates (2 u, 1.27 u as MPA, MNA)} 2900 -380 0 0 0.2 0.2 {}
 T {clr buffer: MPC1, MNC1 4 u / 2 u drive clrbi,
 the 32 latch-B clear PMOS (about 30 fF); MPC2,
 MNC2 4 u / 2 u drive clri, 32 clear NMOS} 240 -1040 0 0 0.2 0.2 {}
@@ -234,7 +234,7 @@ C {devices/lab_pin.sym} 2810 -40 2 0 {name=l60 lab=therm62,therm60,therm58,therm
 C {devices/lab_pin.sym} 2810 40 2 0 {name=l61 lab=therm63,therm61,therm59,therm57,therm55,therm53,therm51,therm49,therm47,therm45,therm43,therm41,therm39,therm37,therm35,therm33,therm31,therm29,therm27,therm25,therm23,therm21,therm19,therm17,therm15,therm13,therm11,therm9,therm7,therm5,therm3,therm1}
 C {devices/lab_pin.sym} 2900 0 0 0 {name=l62 lab=f[32]}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -100 0 0 {name=MPD l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 100 0 0 {name=MND l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 100 0 0 {name=MND l=0.13u w=1.27u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -100 2 0 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 3020 100 2 0 {name=l64 lab=vss}
 C {devices/lab_wire.sym} 3020 30 0 0 {name=l65 lab=fdum}
