@@ -574,9 +574,19 @@ of each block's section.
   the one-cold sweep ran at tap 6 against the one-hot's 7 (before: both at 7). The model's count
   offset fitted to it is -179.0 ps against -151.9 ps for one-hot, with 5 and 2 of 10 sweep points
   reproduced; the DCD walk ran to code 15 (qec_fail, cause dcd at 15) and the UI spread read
-  50.97 ps against 33.94 before. The QEC trims came out as before (20 0 24 22, tap 5). Open:
-  the sweep's pair counts leave the offset fit loose; both polarities' sweeps at one tap (pol 1
-  taking pol 0's rule on its own wide-pulse losses) or a fit that weighs the counts' pairs.
+  50.97 ps against 33.94 before. The QEC trims came out as before (20 0 24 22, tap 5); the same
+  codes in a worktree (`signoff sim signoff/gigdq.toml qec --corner ss_hot`, build/q_ss0).
+  Cause: at ss_hot the sweep's pulses reach f[0] where narrow pulses lose 80 to 27 ps more than
+  a wide one in the last coarse units, so the count rises about 2 a ps at pa, four times the
+  wide-pulse figures' rate; there tap 6 loses about 5 ps more than tap 7 (pol 1 at tap 7 counts
+  within one or two of pol 0 at the same widths, build/new_ss), and an offset alone, at 2.26 ps
+  a count, took those 5 ps for 27 between the polarities. Fix: pol 1's sweep at pol 0's tap
+  (benches/gigdq.py runs pol 0, then pol 1 with tapsw, beside the edges deck), and a count law
+  with a gain below the sweep's widest pulse (model, _psdl_line): 7 and 6 of 9 sweep points
+  reproduced at ss_hot, against 2 and 2 by an offset alone; trims 19 0 24 22, dcd 10, tap 5,
+  qec_fail 0, UI spread 30.97 ps (by hand: build/new_ss, build/repro/ss_new, build/spread_ss).
+  The two psdl decks now run one after the other beside trim_bits and redges: 526 + 512 CPU s
+  against 79 + 871 at ss_hot (build/q_ss2), about 90 s more on that step's longest path.
 - **The lane deck with a 40 ps time-step ceiling** (the energy run's deck at tt, build/tmax,
   2026-12-21): 6,820 accepted and 1,919 rejected steps against 8,888 and 307 at 10 ps, 5 % fewer
   steps tried, the domains' energies within 0.2 %. Not adopted: the rejected steps cost what the
@@ -876,6 +886,25 @@ of each block's section.
   pol 0's source widths, reached pa 30 ps narrower (526 against 556 ps; pform), died before
   f[0] and read count 0 at every point. Open: aim pol 1's widths by its own pa width (a short
   pol-1 run of the wide pulse's edges at pa), then move the deck over.
+- **The warm-up pulse in benches/psdl.sp.** One pulse as wide as the first sweep point ahead of
+  the sweep, read and printed (psdl_warm_width_pP_ps, psdl_warm_count_pP), kept out of it; nine
+  sweep points after it, so run 2 keeps its ten periods: 511 / 517 CPU s at ss_hot against
+  520 / 514 (build/new_ss, build/q_ss0). Pol 0's warm-up pulse reads 12 / 0 / 32 at tt / ss_hot
+  / ff_cold, and the first sweep point after it 32 / 0 / 40 (the old first points: 12 / 0 / 32);
+  at ss_hot the second pulse read 2 and now reads 4. The one-pulse pol-1 run (psdl_pol_ps) is
+  not moved: each polarity keeps its own wide-pulse run.
+- **psdl_monotonic 0 at ff_cold is a bubble, not the first pulse.** The CI run of 0204099 read
+  32 42 42 42 43 44 (rising) with one bubble; with the warm-up, pol 0 reads 40 42 42 42 43 44 44
+  44 46, and its 43 is therm 0..41 and 43 set, 42 clear; pol 1's 41 is 40 clear, 41 set
+  (build/new_ff, 2026-12-21). A pulse dying in an A stage leaves mid a runt too shallow for
+  latch A's set (MSA 0.6 u against its keeper), and stage B restores it to a full edge that sets
+  latch B. Open: latch A's set threshold against stage B's.
+- **The last fine stage shrank most: 2.507 ps at ss_hot against 2.5** (one-cold; 2.494 one-hot,
+  CI run of 0204099). The dummy load on f[32] (MPD, MND) kept the 1 u NMOS of the stage before
+  its NMOS went to 1.27 u, so f[32] carried less gate than every other f[N] and stage 63's
+  output edges measured apart. Fix: MND 1.27 u; stage 63 2.287 ps at ss_hot (pol 1), the
+  largest stage 2.291 / 2.300, 2.350 / 2.350 and 2.350 / 2.361 ps (pol 0 / pol 1) at tt, ss_hot
+  and ff_cold (run 1 of benches/psdl.sp by hand on the schematic, build/mnd_*, 2026-12-21).
 - **psdl.sp stopped every chain at ss_hot.** The sweep read each pulse's crossing of f[0] by its
   index (rise = I), so a pulse that died in the coarse line (count 0 at ss_hot) left the last
   index with no crossing: "measure g0l failed", and benches/gigdq.py stops on an ngspice error

@@ -23,7 +23,7 @@ loaded by psdl's input mux, so that the phases carry all three mux4s as in the p
 |---|---|---|
 | split | benches/split.sp | true/complement skew, rise/fall difference on 1011 and 1010, c to out |
 | trim (mux4.toml) | benches/trim.sp | range, largest step, monotonic over 64 codes, on the extracted layout |
-| psdl | benches/psdl.sp | per-tap loss, per-stage shrink, count against width at one tap, both polarities; span margin (span - 60 - largest tap), mid-scale taps for 470 and 530 ps (F2) |
+| psdl | benches/psdl.sp | per-tap loss and per-stage shrink from one 2.2 ns pulse; count against width at one tap, both polarities (pol 0 picks the tap, pol 1 runs after it at the same tap), a warm-up pulse, then nine points 1 ps apart; span margin (span - 60 - largest tap), mid-scale taps for 470 and 530 ps (F2) |
 | redges (in the chains) | benches/redges.sp | c'_k to the replica's psdl input and to the main predriver, rise and fall, every dcd code; rep_dcd_track_ps |
 | qec | python3 benches/gigdq.py qec | ZQ, trim bits, redges, psdl, QEC and DCD in Icarus with 30 ps on c1, then benches/qec_spread.sp: the UI widths at the DQ pad (250 fF, 60 ohm to VDDQ) on 1010 and 0101, untrained and trained |
 | qec-sweep (outside CI) | make qec-sweep | the other phases and both signs (by hand: schematic netlists, build/netlist); four cases run at tt, below |
@@ -89,6 +89,37 @@ tt and ff_cold on layout 72653ac, build/lead/qec_ss for ss_hot on cd93774, 2026-
 | rep_dcd_track (ps) | <= 2 | 8.22 | 12.67 | 4.40 |
 | the model's 1010 spread at the same codes (ps) | | 21.5 | 29.1 | 8.8 |
 | CPU s: redges / psdl / qec_spread | | 995 / 1102 / 773 | 742 / psdl and spread in the run's log | 1059 / 1048 / 793 |
+
+QEC with both psdl sweeps at one tap and the count law's gain (by hand, 2026-12-21: benches/psdl.sp
+through benches/gigdq.py's deck runner with the CI run's header and cells, pol 0 then pol 1 at its
+tap, build/new_tt, build/new_ss, build/new_ff; QEC and DCD in Icarus on the CI records with these
+psdl parts, build/repro/*_new; benches/qec_spread.sp at the codes found, build/spread_*). The
+model's count law: with u = w - tap_loss[K], x = u + offset - (gain - 1) max(0, knee - u) and
+count = #{N : S_(N+1) < x}; gain and offset fitted to each polarity's own sweep, knee its widest u.
+
+| figure | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| sweep tap, pol 0 / pol 1 | | 8 / 8 | 7 / 7 | 9 / 9 |
+| warm-up count, pol 0 / pol 1 | | 12 / 10 | 0 / 0 | 32 / 32 |
+| sweep counts, pol 0 (1 ps steps) | | 32 32 32 34 34 36 36 36 38 | 0 4 7 9 11 13 14 16 18 | 40 42 42 42 43 44 44 44 46 |
+| sweep counts, pol 1 | | 30 30 32 32 34 34 34 36 36 | 0 2 5 8 10 12 14 15 16 | 40 41 42 42 42 44 44 44 44 |
+| gain, pol 0 / pol 1 | | 1.50 / 1.56 | 4.14 / 5.47 | 1.00 / 1.00 |
+| points reproduced of 9, pol 0 / pol 1 | | 6 / 6 | 7 / 6 | 7 / 8 |
+| the same by an offset alone | | 4 / 3 | 2 / 2 | 7 / 8 |
+| psdl CPU s, pol 0 / pol 1 | | 431 / 514 | 511 / 517 | 396 / 436 |
+| trims t0 t1 t2 t3, dcd, tap | | 31 0 36 34, 11, 7 | 19 0 24 22, 10, 5 | 43 0 46 46, 10, 8 |
+| qec_fail | 0 | 0 | 0 | 0 |
+| UI spread trained, 1010 / 0101 (ps) | <= 12 | 12.75 / 28.34 | 15.89 / 30.97 | 15.65 / 20.48 |
+| 1010 DCD part, trained (ps) | | -2.5 | -3.6 | 5.8 |
+| the model's 1010 spread at the same codes (ps) | | 22.2 | 24.3 | 7.9 |
+
+The clean-clone CI run of 0204099 (pol 1's sweep at its own tap, offset alone) reproduced 3 / 4,
+2 / 5 and 8 / 7 of 10 points and ended with qec_fail 1 at ss_hot (dcd 15, UI spread 50.97 ps).
+
+Through signoff at ss_hot (`signoff sim signoff/gigdq.toml qec --corner ss_hot`, build/q_ss2,
+commit 3f755a8, MND 1.27 u): 7 / 6 of 9 points reproduced (gains 4.14 / 5.45), trims 19 0 23 22,
+dcd 10, tap 5, qec_fail 0, UI spread 16.83 / 31.86 ps (1010 / 0101), psdl_stage_max 2.35 ps,
+psdl_missing 18, psdl_monotonic 1; 2,944 CPU s in all (3,128 in the CI run).
 
 ## The other phases and signs (qec-sweep, tt)
 
