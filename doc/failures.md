@@ -587,6 +587,8 @@ of each block's section.
   qec_fail 0, UI spread 30.97 ps (by hand: build/new_ss, build/repro/ss_new, build/spread_ss).
   The two psdl decks now run one after the other beside trim_bits and redges: 526 + 512 CPU s
   against 79 + 871 at ss_hot (build/q_ss2), about 90 s more on that step's longest path.
+  At tt pol 0's rule stands at a tie between taps 7 and 8 (22.7 ps either way in the CI run):
+  by hand it took 8, through signoff with MND at 1.27 u 7 (build/q_tt2), and pol 1 followed.
 - **The lane deck with a 40 ps time-step ceiling** (the energy run's deck at tt, build/tmax,
   2026-12-21): 6,820 accepted and 1,919 rejected steps against 8,888 and 307 at 10 ps, 5 % fewer
   steps tried, the domains' energies within 0.2 %. Not adopted: the rejected steps cost what the

@@ -120,6 +120,10 @@ Through signoff at ss_hot (`signoff sim signoff/gigdq.toml qec --corner ss_hot`,
 commit 3f755a8, MND 1.27 u): 7 / 6 of 9 points reproduced (gains 4.14 / 5.45), trims 19 0 23 22,
 dcd 10, tap 5, qec_fail 0, UI spread 16.83 / 31.86 ps (1010 / 0101), psdl_stage_max 2.35 ps,
 psdl_missing 18, psdl_monotonic 1; 2,944 CPU s in all (3,128 in the CI run).
+At tt (`--corner tt`, build/q_tt2): both sweeps at tap 7 (by hand, before MND's change: 8), 6 / 6
+of 9 reproduced (gains 1.57 / 1.34), trims 31 0 36 34, dcd 10, tap 7, qec_fail 0, UI spread
+12.28 / 26.14 ps, psdl_stage_max 2.30 ps, psdl_missing 5, psdl_monotonic 1; 2,953 CPU s in all.
+ff_cold has not run through signoff since (by hand above).
 
 ## The other phases and signs (qec-sweep, tt)
 
