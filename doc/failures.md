@@ -589,6 +589,11 @@ of each block's section.
   against 79 + 871 at ss_hot (build/q_ss2), about 90 s more on that step's longest path.
   At tt pol 0's rule stands at a tie between taps 7 and 8 (22.7 ps either way in the CI run):
   by hand it took 8, through signoff with MND at 1.27 u 7 (build/q_tt2), and pol 1 followed.
+- **A count law with one gain over the whole line clipped the training at ss_hot.** Fitted to the
+  CI run's sweeps (gains 3.87 / 6.19 at ss_hot), it squeezed the line's 64 counts into 25 to 37 ps
+  of input width, and the QEC's first passes read clipped counts (cause clipped count, trims 0;
+  Icarus on the CI record, build/repro/ss_hot/train1, 2026-12-21). Fix: the gain only below the
+  sweep's widest pulse (the knee), the wide-pulse figures above it.
 - **The lane deck with a 40 ps time-step ceiling** (the energy run's deck at tt, build/tmax,
   2026-12-21): 6,820 accepted and 1,919 rejected steps against 8,888 and 307 at 10 ps, 5 % fewer
   steps tried, the domains' energies within 0.2 %. Not adopted: the rejected steps cost what the
