@@ -89,7 +89,7 @@ the drawn mux4 (layout/mux4.tcl at 72653ac), named in the line; CI has not yet r
        replica path, every dcd code, never from superposition
      - tests/test_model.py (hot minus cold width = 2 x rise/fall difference); logic bench DCD case
        with 12.5 ps
-     - tests/test_model.py passed (CI unit step); logic: dcd moves off 8 with sign +1 (passed); with sign -1, 12.5 ps needs code 14.9 of the measured ss_hot span and code 15 fails by rule (listed miss, pending logic_failures)
+     - tests/test_model.py passed (CI unit step); logic: dcd moves off 8 with either sign (passed, 0 of 38 cases fail, signoff sim logic, build/lg/merged, 2026-12-21) since predrv's switch units widened its span to 22.48 / 30.24 / 17.50 ps (predrv bench, build/pd/a2_CORNER); before, with sign -1, 12.5 ps needed code 14.9 of the 27.3 ps span and code 15 failed by rule
    * - F9 DCD trim shorter than the DCD
      - high
      - dcd at 0 or 15 sets qec_fail and keeps the best code; rows for mux4's rise/fall difference
