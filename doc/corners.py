@@ -62,15 +62,22 @@ def main(folder, what):
     row("DCD, psdl tap with 30 ps on c1", "qec", ("code_dcd", "code_tap"), ", ")
     row("qec_fail (30 ps on c1)", "qec", ("qec_fail",))
     out += ["", "## Figures over corners", "",
-            "Every row's figure at each corner (spec/values.csv); netlist: schematic, or layout "
-            "where the extracted mux4 is in the run.", "",
+            "Every row's figure at each corner (spec/values.csv); netlist as signoff names it. "
+            "The command benches (lane, qec, latency, energy, model, model_check, zq, ffe) are "
+            "named schematic, though their decks take mux4 as extracted from its layout "
+            "(cells.spice: the drawn devices and wiring capacitance, three instances in the lane "
+            "and qec decks); the other blocks are on their xschem schematics.", "",
             "| row | unit | tt | ss_hot | ff_cold | netlist |", "|---|---|---|---|---|---|"]
     vals, units, nets, order = {}, {}, {}, []
     path = os.path.join(folder, "spec", "values.csv")
     if not os.path.exists(path):
         raise SystemExit(f"corners.py: {path} is missing")
+    other = {}
     with open(path) as f:
         for r in csv.DictReader(f):
+            if r["where"] not in CORNERS:
+                other.setdefault((r["row"], r["where"], r["unit"]), []).append(r["value"])
+                continue
             if r["row"] not in order:
                 order.append(r["row"])
             vals[(r["row"], r["where"])] = r["value"]
@@ -80,6 +87,13 @@ def main(folder, what):
         out.append(f"| {name} | {units[name]} | "
                    + " | ".join(vals.get((name, c), "-") for c in CORNERS)
                    + f" | {', '.join(sorted(nets[name]))} |")
+    out += ["", "## Mismatch rows", "",
+            "Fixed-seed mismatch samples at tt; each row's figures as signoff lists them (the "
+            "lower and upper 3 sigma bound, or sigma).", "",
+            "| row | unit | samples | figures |", "|---|---|---|---|"]
+    for (name, where, unit), v in other.items():
+        out.append(f"| {name} | {unit} | {where} | "
+                   + " / ".join(f"{float(x):.3f}" for x in v) + " |")
     parts = ("odt", "drivers", "predrivers_mux", "clocks", "receiver")
     out += ["", "## Energy a bit at tt (energy bench)", "",
             "DQ's domains plus one eighth of the strobe's, over the 127 checked bits, PRBS7, "

@@ -95,7 +95,7 @@ the drawn mux4 (layout/mux4.tcl at 72653ac), named in the line; CI has not yet r
      - dcd at 0 or 15 sets qec_fail and keeps the best code; rows for mux4's rise/fall difference
        (5 ps) and the slices' own DCD (2 ps) come with the mux4 rework
      - logic bench case beyond the dcd range; lane benches print qec_fail at every corner
-     - logic: the case beyond the dcd range ends in qec_fail at code 0 (passed); CI: the lane and latency runs end DCD training at dcd 1 (tt), 0 with qec_fail (ss_hot: the predriver range ends short of the main path DCD) and 14 (ff_cold); layout, split (build/lead/split4): mux4 rise/fall difference 2.36 / 4.27 / 1.69 ps (the worse pattern) and -1.10 / -0.62 / -0.92 ps (1010) on the window-decoded layout (row mux4_dcd met; -24 to -38 ps on 1010 with the rail-first stack); drv_tran through predrv: the slices' own DCD 1.11 / 2.76 / 2.22 ps (row slice_dcd, pending)
+     - logic: the case beyond the dcd range ends in qec_fail at code 0 (passed); CI of 695a44d (2026-12-21): the lane's training ends at dcd 10 at every corner and the qec bench's (30 ps on c1) at dcd 10, qec_fail 0 at every corner (predrv span 22.48 / 30.24 / 17.50 ps); layout, split (build/lead/split4): mux4 rise/fall difference 2.36 / 4.27 / 1.69 ps (the worse pattern) and -1.10 / -0.62 / -0.92 ps (1010) on the window-decoded layout (row mux4_dcd met; -24 to -38 ps on 1010 with the rail-first stack); drv_tran through predrv: the slices' own DCD 1.11 / 2.76 / 2.22 ps (row slice_dcd, pending)
    * - F10 trained codes never reach ffe and latency
      - high
      - ffe and latency are command benches of the one script, ZQ trained on the model first
@@ -106,7 +106,7 @@ the drawn mux4 (layout/mux4.tcl at 72653ac), named in the line; CI has not yet r
      - the lane at most 3 CPU s a bit, 18 words; each bench measures only what its figures need;
        a measured table of CPU minutes per bench (README)
      - lane bench (`lane_cpu_s_per_bit`); CI's time
-     - lane: 10.1 / 10.6 CPU s a bit at tt / ss_hot with the extracted mux4 three times (energy run at tt, build/prof/energy_tt; clean-clone CI run of 0204099 at ss_hot, 2026-12-21), against 3 (pending lane_cost). CI of stop 11 ran out of its 7,200 s; since then model_check runs at the QEC reset codes, step 3's decks run at once, psdl.sp one polarity a call, zq_cmp.sp's trials are 12 ns, the model fault is caught on the ffe bench and both configurations run at once (doc/failures.md, Command benches); the clean-clone run of 0204099 on this machine (other work beside it) was still in gigdq's spec stage after 97 minutes, model_check and the short deck benches left (pending ci_time)
+     - CI of 695a44d (2026-12-21, this machine): lane deck 9.81 / 8.96 / 9.85 CPU s a bit at tt / ss_hot / ff_cold against 3 (pending lane_cost); gigdq's spec stage 5,486 s on 8 cores; the landing CI of stop 11 passed in 5,994 s. The benches' CPU by corner: doc/corners.md; cuts: doc/failures.md, Command benches
    * - F12 pulses at stale ZQ codes
      - medium
      - each run measures slice curves and comparator, trains ZQ, then takes pulses and edges at

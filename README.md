@@ -30,8 +30,9 @@ make test    # what CI runs: netlists, channel check, unit tests, mux4's layout,
 Both need the machine's tools: ngspice 45, xschem, Icarus Verilog and Yosys, the SG13G2 kit
 under `$PDK_ROOT` (default /opt/pdk), Python 3 with numpy, scipy, scikit-rf, matplotlib, pytest
 and cocotb (`.ci/run` installs these), and **`signoff`**, the project's sign-off tool, which
-judges every row of the specification over the three corners, and Magic, Netgen and KLayout for
-the drawn mux4. The last line of `signoff run signoff/gigdq.toml` (and of `signoff run
+judges every row of the specification over the three corners, Magic, Netgen and KLayout for
+the drawn mux4, and OpenROAD with its flow scripts ($FLOW_HOME, default /opt/orfs/flow) for the
+logic's flow bench (`flow/`, doc/flow.md). The last line of `signoff run signoff/gigdq.toml` (and of `signoff run
 signoff/mux4.toml`, the drawn mux4 alone) is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF
 OPEN means every miss is on the pending list `signoff/pending` (printed by `make test`), which
 also lists every row, cell and fault of the specification not built yet.
@@ -46,112 +47,58 @@ of the logic's tests.
 
 ## Results
 
-Every figure names the run that made it. "CI" is `bash .ci/run` on a clean clone of this
-repository (`make test`, which runs `signoff run signoff/gigdq.toml`), 2026-12-21, on the
-xschem schematics at every corner; its verdict and the items still open are at the end of this
-section. Those figures are of commit e83fda6, every block on its schematic. Since then mux4 has
-been reworked (window-decoded) and drawn in Magic, and the QEC replicas, the pulse-shrinking
-line, the qec and energy benches and the mismatch runs built; their runs are in `doc/qec.md`,
-`doc/datasheet.md` and the section below. A CI of that state ran out of its 7,200 s (stop 11);
-the benches' cost has been cut since (doc/failures.md, Command benches), and a clean-clone run
-of commit 0204099 was started on 2026-12-21 (see "Runs on the drawn mux4").
+Every figure names the run that made it. "CI" is `bash .ci/run` on a clean clone of commit
+695a44d on this machine, 2026-12-21 from 19:35 UTC (`make test`; `signoff run
+signoff/gigdq.toml` and `signoff run signoff/mux4.toml` at once), mux4 extracted from its drawn
+layout and instanced three times (the mux and both replicas) in every lane-type deck, the other
+blocks on their xschem schematics. `doc/corners.md` holds every row's figure at each corner, the
+codes the logic trained, the energy and power and the benches' CPU, written by
+`python3 doc/corners.py` from that run's folder; `doc/datasheet.md` is the reference.
 
-### The specification's rows (CI)
-
-| row | limit | tt | ss_hot | ff_cold |
+| figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| prbs_errors (lane, trained codes) | 0 | 0 | 0 | 0 |
-| prbs_bits | >= 127 | 137 | 137 | 137 |
-| eye_height (mV) | >= 150 | 352.3 | 368.3 | 355.6 |
-| eye_width (UI) | >= 0.55 | 0.866 | 0.858 | 0.848 |
-| zq_pull_up / zq_pull_down (ohm, chord at VDDQ/2) | 36..44 | 39.82 / 39.16 | 39.51 / 39.08 | 39.55 / 38.95 |
-| deemphasis_max / _zero (dB) | >= 6 / <= 0.2 | 7.60 / 0 | 7.59 / 0 | 7.60 / 0 |
-| deemphasis_pull_up / _pull_down (ohm, slope at ffe 7) | 36..44 | 39.79 / 39.46 | 39.75 / 39.43 | 39.46 / 39.18 |
-| latency (ns) | <= 3.5 | 2.827 | 3.103 | 2.623 |
-| model_eye_height / _width (% from the lane) | <= 20 | 1.60 / 2.31 | 9.91 / 1.86 | 1.95 / 0.24 |
-| model_eye_width_1e12 (UI, stretch; an estimate, below) | >= 0.4 | 0.696 | 0.737 | 0.748 |
-| logic_failures / logic_tests (no corner) | 0 / >= 1 | **1** / 38 (pending: dcd_moves, sign -1; logic_qec 0) | | |
-| qec_ui_spread, energy, flow rows | | not built yet (`signoff/pending`) | | |
+| PRBS7 errors (lane, trained codes) | 0 | 0 | 0 | 0 |
+| bits checked | >= 127 | 137 | 137 | 137 |
+| eye height at the RX pad (mV) | >= 150 | 361.7 | 372.1 | 360.4 |
+| eye width (UI) | >= 0.55 | 0.912 | 0.886 | 0.882 |
+| ZQ pull-up chord (ohm) | 36..44 | 39.82 | 39.51 | 39.55 |
+| ZQ pull-down chord (ohm) | 36..44 | 39.16 | 39.08 | 38.95 |
+| de-emphasis at ffe 7 (dB) | >= 6 | 7.60 | 7.59 | 7.60 |
+| latency, ld rise to the pad (ns) | <= 3.5 | 2.786 | 3.050 | 2.592 |
+| energy (pJ/bit, ffe 0) | <= 16 | 9.376 |  |  |
+| model against the lane, height error (%) | <= 20 | 3.34 | 4.50 | 4.10 |
+| model against the lane, width error (%) | <= 20 | 7.69 | 3.83 | 3.86 |
+| model eye width at 1e-12, an estimate (UI, stretch) | >= 0.4 | 0.702 | 0.731 | 0.751 |
+| UI spread after QEC and DCD, 30 ps on c1 (ps) | <= 12 | **24.79** | **32.47** | **20.59** |
+| QEC and DCD training ends without qec_fail | 0 | 0 | 0 | 0 |
+| logic cases failing (of logic_tests) | 0 | 0 |  |  |
+| logic flow: setup slack, worse of slow and fast (ns) | >= 0 | 0.483 |  |  |
+| logic flow: hold slack (ns) | >= 0 | 0.066 |  |  |
+| logic flow: DRC violations | 0 | 0 |  |  |
+| lane deck CPU s a checked bit | <= 3 | **9.81** | **8.96** | **9.85** |
 
-The lane (benches/lane.sp through benches/gigdq.py) ran on these codes, every one found by the
-logic in Icarus against the model built from the same run's transistor measurements:
+Bold figures miss; each is a row in `signoff/pending` with its cause, and `doc/unmet.md` lists
+the attempts `doc/failures.md` records for it. At the crossed corners (plain runs outside CI,
+`doc/crossed_corners.md`) phase_dly, dqs_rx and mux4's rise/fall difference miss as well.
 
-| code | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| ZQ pull-up / pull-down | 16 / 17 | 26 / 25 | 9 / 11 |
-| FFE (the model's eye) | 2 | 3 | 2 |
-| DCD | 1 | 0, qec_fail (the predriver's range ends short of the main path's DCD there, F9) | 14 |
-| QEC trims t0..t3 | 0 0 0 0 | 0 0 0 0 | 0 0 0 0 |
-| launch delay | 18 | 18 | 18 |
-
-The lane also prints each slicer's sampling instant against its eye centre (F1): slicer r
--35.8 / -5.9 / -37.6 ps and slicer f -9.7 / -18.6 / +21.7 ps at tt / ss_hot / ff_cold (CI;
-negative: before the centre), inside the +-50 ps of the sampling-point budget; the slicers'
-aperture, measured in the same run by two probe slicers, is -6.0 / -1.3 / -13.5 ps (r). The
-model's pattern eye at the same codes and bits is 357.9 / 331.8 / 362.5 mV and 0.846 / 0.874 /
-0.846 UI (CI, model bench). The width at 1e-12 is an estimate: the statistical eye of the
-ffe pulses with ISI and crosstalk PDFs of independent, equally likely bits and 5 ps rms
-Gaussian random jitter, the driver taken as linear.
+The width at 1e-12 is an estimate: the statistical eye of the ffe pulses with ISI and crosstalk
+PDFs of independent, equally likely bits and 5 ps rms Gaussian random jitter, the driver taken as
+linear.
 
 ![eye at tt](doc/plots/eye_tt.png) ![channel loss](doc/plots/channel_loss.png)
 
-The eye: the CI run's lane at tt (trained codes, ffe 2), drawn by `benches/plot_eye.py`.
-
-### Runs on the drawn mux4 (2026-12-21)
-
-mux4 extracted and instanced three times (the mux and both replicas) in every lane-type deck.
-
-| figure | limit | tt | ss_hot | ff_cold | run |
-|---|---|---|---|---|---|
-| mux4 alone: DRC, LVS, pex, trim rows, layout fault | | pass | pass | pass | `signoff run signoff/mux4.toml --release`: SIGNOFF PASS, nothing refused (build/rel_mux4.log) |
-| energy (pJ/bit, ffe 0, QEC reset codes) | <= 16 | 9.375 | | | `signoff sim signoff/gigdq.toml energy --corner tt`, build/prof/energy_tt |
-| the same run's lane: errors / bits, eye (mV / UI) | 0 / >= 127, >= 150 / >= 0.55 | 0 / 137, 339.8 / 0.860 | | | same run |
-| lane deck CPU s a checked bit | <= 3 | 10.1 | | | same run (1380 CPU s) |
-| lane on trained codes: errors / bits, eye (mV / UI) | 0 / >= 127, >= 150 / >= 0.55 | 0 / 137, 361.6 / 0.912 | 0 / 137, 370.3 / 0.866 | 0 / 137, 360.4 / 0.884 | clean-clone CI run of 0204099, lane bench (dcd 9 / 15 / 11; ss_hot with qec_fail 1) |
-| lane deck CPU s a checked bit | <= 3 | **10.82** | **10.60** | **11.37** | same run |
-| qec UI spread, 30 ps on c1 (ps; 1010 / 0101) | <= 12 | 24.31 (14.73 / 24.31) | **50.97** (37.10 / 50.97; qec_fail 1: dcd at 15) | 22.24 (12.81 / 22.24) | clean-clone CI run of 0204099, qec bench (tt codes t 31 0 34 33, dcd 9) |
-| latency (ns, QEC reset codes) | <= 3.5 | 2.783 | 3.046 | 2.590 | same run, latency bench |
-| psdl: span margin (ps), missing counts, monotonic | >= 0, 0, 1 | 29.6, **40**, 1 | 34.2, **16**, 1 | 27.8, **21**, **0** | same run, qec bench |
-| replica path against main, rise-minus-fall (ps, rep_dcd_track) | <= 2 | **8.22** | **12.67** | **4.40** | same run |
-| zq_cmp offset, 3 sigma of 20 samples (mV) | +-4.8 | -4.38 / +4.45 | | | zq_cmp_mc, build/zqmc2 in a worktree |
-| replica A less B, 3 sigma of 12 samples (ps) | <= 1 | **18.15** | | | rep_mm, build/mc/final_rep |
-| phase_dly four cells, 3 sigma of 15 samples (ps) | <= 3 | **45.31** | | | dly_mm, build/mc/final_dly |
-
-### Leaf blocks: the project's own rows (CI)
-
-| block: row | limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| clkdiv: c0 to ld (ps) | <= 150 | 106.9 | **150.7** | 80.0 |
-| ser8to4: errors / capture slack (ps) | 0 / >= 0 | 0 / 472.7 | 0 / 240.8 | 0 / 624.6 |
-| phase_dly: range / largest step / mismatch (ps) | >= 180 / <= 12 / <= 3 | 230.4 / 10.0 / 0.6 | 261.0 / 11.7 / 0.9 | 182.5 / 7.6 / 0.3 |
-| mux4 trim: range / largest step (ps) / monotonic (F7) | >= 36 / <= 1.3 / 1 | 51.44 / 0.848 / 1 | 71.23 / 1.172 / 1 | 39.73 / 0.661 / 1 |
-| mux4 split: true/complement skew (ps, F5) | <= 2 | **8.76** | **9.01** | **6.34** |
-| predrv: DCD span (ps) | >= 16 | 20.3 | 27.3 | **15.9** |
-| sst_slice: slope against chord pu / pd (%, F4) | <= 3 | 0.52 / 0.15 | 1.21 / 0.32 | 0.27 / 0.10 |
-| sst_slice: code range below / above mid pu (%), largest step (%) | >= 25 / <= 2.5 | 27.6 / 25.9, 2.38 | 27.6 / 25.8, 2.37 | 27.6 / 26.0, 2.40 |
-| dqs_rx: delay (ps) / skew (ps) / duty error (%) | <= 120 / <= 5 / <= 2 | **182.6** / 3.2 / 1.9 | **224.0** / 3.9 / 1.1 | **166.6** / 3.0 / **2.8** |
-| sa_slicer: 20 mV resolved (ps) | <= 150 | 148.6 | **214.7** | 108.4 |
-| sa_slicer: offset sigma, 30 mismatch samples (mV) | <= 5 | 4.07 | | |
-| zq: training ends without zq_fail; the loop on transistors either side of the codes | 0; 1 | 0; 1 / 1 | 0; 1 / 1 | 0; 1 / 1 |
-| model: pattern-eye height at its FFE pick (mV, the architecture's budget) | >= 300 | 357.9 | 331.8 | 362.5 |
-| lane: CPU s of the lane deck a checked bit (F11) | <= 3 | **7.85** | **7.96** | **8.00** |
-
-Bold figures miss; each is a row in `signoff/pending` with its cause and, in
-`doc/failures.md`, the attempts made. At the crossed corners (slow and cold, fast and hot at low
-supply, passives against transistors; plain runs outside CI, `doc/crossed_corners.md`) phase_dly,
-dqs_rx, clkdiv and mux4's rise/fall difference miss as well; they are listed in
-`signoff/pending`.
+The eye: the lane at tt on trained codes, drawn by `benches/plot_eye.py` (an earlier CI run, of
+commit e83fda6; `make lane` draws it again).
 
 ### The verdict (CI)
 
-`bash .ci/run` closed with `gigdq: 4 passed, 0 failed` (exit 0) after 78 minutes on 8 cores
-(other work shared the machine). `signoff run signoff/gigdq.toml` gave SIGNOFF OPEN: spec OPEN
-(58 minutes), the specification rows and the project's own rows, 37 of 50 items passed, every
-failing item on `signoff/pending` (qec_ui_spread, energy and the flow rows not built; the leaf
-misses above; logic_failures with its one listed case; lane_cost); faults PASS, 3 of 3 (19 minutes): with
-its patch, zq_cmp_pair_swapped read 46.29 / 34.80 ohm at ss_hot / ff_cold (zq_pull_up fails),
-model_post_select put the model's eye at 218.8 / 194.8 mV at tt / ss_hot (model_eye_height_budget
-fails), logic_qec_step_sign failed 18 QEC cases (logic_qec fails).
+@@VERDICT@@
+
+`signoff run signoff/mux4.toml --release` (the drawn mux4 alone, 2026-12-21) gave SIGNOFF PASS
+with nothing refused. `signoff run signoff/gigdq.toml --release` was started on a clean clone of
+bdbf6f9 (17:53 UTC) and stopped after 2 h 20 min, unfinished, to give the CI run the machine;
+gigdq's release refusals are not listed yet.
+
 
 ## The one script: codes from the logic
 
@@ -210,29 +157,12 @@ offset from the eye centre, the slicers' aperture measured in the same run by tw
 
 ### Cost of the benches (F11)
 
-Minutes of one core in the CI run (2026-12-21, 8 cores shared by every run): for the command
-benches, ngspice's own CPU time as the run prints it (`CPU s by deck`); for the decks, the wall
-time of each single-thread run under CI's load, an upper bound on its CPU time.
-
-| bench | runs | minutes of one core | of which ngspice CPU (command benches) |
-|---|---|---|---|
-| lane (chain and deck, 3 corners) | 3 | 116.5 | 103.3; a corner: pulses 7.5, edges 6.3, lane deck 18.1, the rest 2.8 |
-| model_check (the same chain and deck, model eye) | 3 | 115.3 | 103.7 |
-| rx_offset (30 mismatch samples, tt) | 30 | 68.6 | |
-| latency | 3 | 44.0 | 37.1 |
-| model | 3 | 33.1 | 29.7 |
-| trim | 3 | 30.3 | |
-| dly | 3 | 15.9 | |
-| zq | 3 | 11.7 | 9.5 |
-| predrv, ffe, clk, split, rx, slice, logic | 19 | 23.5 | |
-| spec total | | 459 | on 8 cores the spec stage took 58 minutes |
-| faults (zq and model at three corners, logic once) | | about 46 (the same benches; the stage took 19 minutes) | |
-| total | | about 505: CI took 78 minutes on 8 cores; about 253 minutes on two | |
-
-The lane deck alone costs 7.85 / 7.96 / 8.00 CPU s a checked bit at tt / ss_hot / ff_cold in CI
-(5.7 to 5.9 in plain runs on a quieter machine) (row lane_cost, against 3: pending).
-Every lane-type bench repeats its block measurements (no shared results), so the lane and
-model_check chains each cost about 35 minutes of a core a corner.
+The command benches' ngspice CPU at each corner is in `doc/corners.md` (the CI run above): a
+lane chain costs about 66 minutes of a core a corner (its lane deck 20 to 22 of them, 8.96 to
+9.85 CPU s a checked bit against 3: lane_cost, pending), model_check 32 to 34, qec 47, model 11,
+latency 7, energy 23 at tt; the flow bench 2,064 CPU s (1,490 s wall on two threads). gigdq's
+spec stage took 5,486 s on this machine's 8 cores. Every lane-type bench repeats its block
+measurements (no shared results).
 
 ## Layout of the project
 
@@ -274,8 +204,7 @@ build/NAME.svg cells/NAME.sch` with `PDK=ihp-sg13g2`, then `rsvg-convert -b whit
 
 ## Parts to come
 
-Listed in `signoff/pending` with their rules (doc/design_review.rst): the logic's OpenROAD flow
-(its rows stay pending until `benches/flow.py` is a bench of signoff/gigdq.toml), and the misses
-of the drawn mux4, the psdl, the qec bench and the mismatch runs (`doc/qec.md`,
-`doc/unmet.md`). `doc/corners.py` writes `doc/corners.md` (codes, every row's figure at each
-corner, energy by domain, CPU) from a `signoff run` folder.
+Listed in `signoff/pending` with their rules (doc/design_review.rst) and, with the attempts made,
+in `doc/unmet.md`: the misses of the drawn mux4, the psdl, the qec bench, the receiver and the
+mismatch runs, and the crossed corners. `doc/corners.py` writes `doc/corners.md` (codes, every
+row's figure at each corner, mismatch rows, energy and power, CPU) from a `signoff run` folder.

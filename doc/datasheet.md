@@ -2,12 +2,15 @@
 
 Write-data slice of a DDR4-style controller PHY: one DQ bit and its DQS strobe at 2.0 Gb/s,
 SG13G2 thin-oxide CMOS, VDD = VDDQ = 1.2 V +- 5 %, -40 to 125 C. "CI" is `bash .ci/run` on a
-clean clone, 2026-12-21 (`signoff run signoff/gigdq.toml`, transistors from the xschem
-schematics at every corner) of commit e83fda6. Since then mux4 is drawn and extracted, and the
-QEC replicas and psdl are built: the lines that name a `signoff sim` run come from the extracted
-mux4 (doc/qec.md); CI has not yet run on it.
-"Model" marks a figure of the Python model built from that run's transistor measurements.
-`signoff/pending` holds what is not met or not built.
+clean clone of commit 695a44d on this machine, 2026-12-21 from 19:35 UTC (`signoff run
+signoff/gigdq.toml`, build/signoff/gigdq); `doc/corners.md` holds every figure of that run at
+each corner, written from its folder by `doc/corners.py`.
+
+Where each figure comes from: "model" marks the Python model built from the run's own transistor
+measurements; the lane, qec, latency, energy, model_check and mismatch decks take mux4 as
+extracted from its drawn layout (three instances in the lane and qec decks) and every other
+block from its xschem schematic; the logic's figures come from its RTL in Icarus (training)
+and from its routed layout (flow). `signoff/pending` holds what is not met or not built.
 
 ## Pins (lane level)
 
@@ -67,41 +70,49 @@ count spent. While training runs the bus writes no code and no mode, and a comma
 | training | off | on | on while a step runs | running | the codes not being trained; the sequencer writes its own as it goes |
 | power-down | off | off | off | ld and the datapath's clk125 gated; the register block runs | every code and the status (logic bench: power_down_written_codes, power_down_trained_codes) |
 
-## Codes over corners (CI)
+## Latency, power and codes over corners (CI)
 
-Each found by the logic in Icarus against the model at the corner, from that run's measurements.
+| figure | limit | tt | ss_hot | ff_cold | bench |
+|---|---|---|---|---|---|
+| latency, ld rise to the DQ pad crossing (ns; ZQ trained, QEC codes at reset) | <= 3.5 | 2.786 | 3.050 | 2.592 | latency |
+| energy, lane at its trained codes and FFE (pJ/bit) | | 9.773 | 8.495 | 11.210 | lane |
+| power at 2.0 Gb/s (mW) | | 19.55 | 16.99 | 22.42 | lane |
 
-| code | tt | ss_hot | ff_cold | run |
+The codes the logic trained (in Icarus, against the model at the corner):
+
+| code | tt | ss_hot | ff_cold | bench (folder spec/BENCH/CORNER) |
 |---|---|---|---|---|
-| ZQ pull-up / pull-down | 16 / 17 | 26 / 25 | 9 / 11 | CI, zq bench |
-| DCD | 1 | 0 (qec_fail: dcd at the end of its range, F9) | 14 | CI (e83fda6), latency bench |
-| QEC trims t0..t3, no added skew | 0 0 0 0 | 0 0 0 0 | 0 0 0 0 | CI (e83fda6), latency bench |
-| FFE (the model's pattern eye) | 2 | 3 | 2 | CI, lane bench |
-| launch delay | 18 (reset value) | 18 | 18 | register |
-| QEC trims t0..t3, dcd, tap with 30 ps on c1 | 37 0 43 41, 11, 7 | 20 0 24 22, 11, 5 | 53 0 59 57, 10, 8 | qec bench on the extracted mux4 (signoff sim, build/lead/qec3 and build/lead/qec_ss; not CI) |
+| ZQ pull-up / pull-down | 16 / 17 | 26 / 25 | 9 / 11 | zq |
+| QEC trims t0 t1 t2 t3, no added skew | 0 6 4 3 | 0 5 4 2 | 0 5 2 2 | lane |
+| DCD, no added skew | 10 | 10 | 10 | lane |
+| FFE (the model's pattern eye) | 2 | 2 | 2 | lane |
+| launch delay (register reset value) | 18 | 18 | 18 | lane |
+| QEC trims t0 t1 t2 t3 with 30 ps on c1 | 32 0 37 35 | 19 0 23 22 | 43 0 45 45 | qec |
+| DCD, psdl tap with 30 ps on c1 | 10, 7 | 10, 5 | 10, 8 | qec |
+| qec_fail (30 ps on c1) | 0 | 0 | 0 | qec |
 
 ## Figures over corners (CI)
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
+| PRBS7 errors / bits checked (lane) | 0 / >= 127 | 0 / 137 | 0 / 137 | 0 / 137 |
+| eye at the RX pad, height (mV) / width (UI) | >= 150 / >= 0.55 | 361.7 / 0.912 | 372.1 / 0.886 | 360.4 / 0.882 |
 | pull-up / pull-down chord after ZQ (ohm) | 36..44 | 39.82 / 39.16 | 39.51 / 39.08 | 39.55 / 38.95 |
 | slope at ffe 7, pull-up / pull-down (ohm) | 36..44 | 39.79 / 39.46 | 39.75 / 39.43 | 39.46 / 39.18 |
 | de-emphasis at ffe 7 / ffe 0 (dB) | >= 6 / <= 0.2 | 7.60 / 0 | 7.59 / 0 | 7.60 / 0 |
-| latency, ld rise to the pad crossing (ns, ffe 0) | <= 3.5 | 2.827 | 3.103 | 2.623 |
-| PRBS7 errors / bits checked (lane) | 0 / >= 127 | 0 / 137 | 0 / 137 | 0 / 137 |
-| eye at the RX pad, height (mV) / width (UI) | >= 150 / >= 0.55 | 352.3 / 0.866 | 368.3 / 0.858 | 355.6 / 0.848 |
-| model: pattern eye (mV / UI), model | | 357.9 / 0.846 | 331.8 / 0.874 | 362.5 / 0.846 |
-| model against the lane, height / width error (%) | <= 20 | 1.60 / 2.31 | 9.91 / 1.86 | 1.95 / 0.24 |
-| model: eye width at 1e-12, 5 ps rms RJ (UI), model estimate | >= 0.4 (stretch) | 0.696 | 0.737 | 0.748 |
+| UI spread after QEC and DCD, 30 ps on c1 (ps) | <= 12 | **24.79** | **32.47** | **20.59** |
+| model against the lane, height / width error (%) | <= 20 | 3.34 / 7.69 | 4.50 / 3.83 | 4.10 / 3.86 |
+| model: eye width at 1e-12, 5 ps rms RJ (UI), model estimate | >= 0.4 (stretch) | 0.702 | 0.731 | 0.751 |
+| model: pattern-eye height at its FFE pick (mV) | >= 300 | 374.4 | 354.8 | 375.6 |
+
+Bold: missed, in `signoff/pending`. The leaf blocks' own rows are in `doc/corners.md`.
 
 ## Energy a bit (tt)
 
-The energy bench (`python3 benches/gigdq.py energy`): the lane deck with PRBS7, ffe 0 (0 dB),
-trained ZQ codes 16 / 17 and the QEC codes at reset, each supply domain's source integrated over
-the 127 checked bits as they leave the TX; the DQ's domains and one eighth of the strobe's
-(architecture, measurement definitions). `signoff sim signoff/gigdq.toml energy --corner tt`,
-build/prof/energy_tt, 2026-12-21, mux4 extracted (three instances); the same run's lane: 0
-errors in 137 bits, eye 339.8 mV / 0.860 UI. The psdl's line and zq_cmp are not in the lane
+The energy bench: the lane deck with PRBS7, ffe 0 (0 dB), trained ZQ codes 16 / 17 and the QEC
+codes at reset, each supply domain's source integrated over the 127 checked bits as they leave
+the TX; the DQ's domains and one eighth of the strobe's (architecture, measurement definitions).
+CI, energy bench; its lane at ffe 0: 0 errors in 137 bits, eye 339.9 mV / 0.860 UI. The psdl's line and zq_cmp are not in the lane
 deck: their disabled leakage is not counted.
 
 | domain | pJ/bit | sources |
@@ -109,19 +120,32 @@ deck: their disabled leakage is not counted.
 | ODT | 4.036 | DQ ODT + DQS ODT / 8 |
 | drivers | 0.686 | DQ and DQS VDDQ of sst_drv (DQS / 8) |
 | predrivers and mux | 2.829 | DQ TX core (ser8to4, phase_dly, mux4 x3, predrv) + DQS TX core / 8 |
-| clocks | 1.097 | clock buffers of both the data and strobe phases, clkdiv |
+| clocks | 1.098 | clock buffers of both the data and strobe phases, clkdiv |
 | receiver | 0.728 | slicers + dqs_rx / 8 |
-| total (row energy, <= 16) | 9.375 | |
+| total (row energy, <= 16) | 9.376 | |
 
-## Mismatch (tt, fixed seeds)
+## Mismatch (tt, fixed seeds, CI)
 
-| row | samples, statistic | figure | limit | run |
-|---|---|---|---|---|
-| sa_slicer offset | 30, sigma | 4.07 mV (CI of e83fda6) | 5 | rx_offset |
-| zq_cmp threshold at swap 0 | 20, 3 sigma | -4.38 / +4.45 mV | +-4.8 | zq_cmp_mc, build/zqmc2 (48 / 1.5 um pair) |
-| zq_cmp swap mean | 20, 3 sigma | -1.57 / +1.39 mV | +-4.5 | same run |
-| replica A less B UI width at psdl's input | 12, 3 sigma | 18.15 ps (unmet) | 1 | rep_mm, build/mc/final_rep |
-| phase_dly, largest less smallest delay of four cells | 15, 3 sigma | 45.31 ps (unmet) | 3 | dly_mm, build/mc/final_dly |
+| row | samples, statistic | figure | limit |
+|---|---|---|---|
+| sa_slicer offset | 30, sigma | 4.06 mV | 5 |
+| zq_cmp threshold at swap 0 | 20, 3 sigma | -4.38 / +4.45 mV | +-4.8 |
+| zq_cmp swap mean | 20, 3 sigma | -1.57 / +1.39 mV | +-4.5 |
+| replica A less B UI width at psdl's input | 12, 3 sigma | 0.56 / **17.07** ps | 1 |
+| phase_dly, largest less smallest delay of four cells | 15, 3 sigma | -9.93 / **45.31** ps | 3 |
+
+## Logic flow (CI)
+
+rtl/ through OpenROAD-flow-scripts on ihp-sg13g2 (flow/, doc/flow.md), the flow bench in CI:
+
+| figure | limit | value |
+|---|---|---|
+| setup slack, worse of slow (1.08 V, 125 C) and fast, 5 % derate (ns) | >= 0 | 0.483 |
+| hold slack (ns) | >= 0 | 0.066 |
+| DRC violations, the kit's main rules | 0 | 0 |
+| CPU, wall (two threads) | | 2,064 s, 1,490 s |
+
+Cell count, area and utilisation: doc/flow.md (its bench run, build/s_flow).
 
 ## The drawn mux4
 
@@ -130,7 +154,7 @@ deck: their disabled leakage is not counted.
 | layout | 44.97 x 130 um, 5846 um2, 224 extracted devices | | | layout/mux4.tcl at cd93774; signoff run signoff/mux4.toml, build/trimfit/full (DRC, LVS, pex, layout fault pass) |
 | trim range (ps; > 30.1, >= 36) | 48.42 | 67.72 | 37.15 | same run |
 | trim largest step (ps; <= 1.3), monotonic | 0.906, yes | 1.277, yes | 0.702, yes | same run |
-| true/complement skew (ps; <= 2) | 2.78 | 5.37 | 1.78 | signoff sim split, build/lead/split4 |
-| rise/fall difference, worse pattern (ps; <= 5) | 2.36 | 4.27 | 1.69 | same run |
+| true/complement skew (ps; <= 2) | **2.78** | **5.37** | 1.78 | CI, split bench (build/lead/split4 read the same) |
+| rise/fall difference, worse pattern (ps; <= 5) | 2.36 | 4.27 | 1.69 | CI, split bench |
 | c to out at code 0 (ps) | 236.8 | 339.0 | 172.0 | same run |
 
