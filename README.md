@@ -92,7 +92,12 @@ commit e83fda6; `make lane` draws it again).
 
 ### The verdict (CI)
 
-@@VERDICT@@
+`bash .ci/run` closed with `gigdq: 6 passed, 0 failed` (exit 0) after 98.5 minutes on 8 cores
+(659 minutes of CPU), nothing else on the machine. `signoff run signoff/gigdq.toml` gave SIGNOFF
+OPEN: spec OPEN, 50 of 62 items passed in 5,486 s, every failing item on `signoff/pending`
+(qec_ui_spread, lane_cost, split_skew, dqsrx_delay, dqsrx_duty, slicer_resolve, slice_dcd,
+rep_dcd_track, psdl_monotonic, psdl_missing, rep_ab, dly_mm); faults PASS, 3 of 3 (330 s).
+`signoff run signoff/mux4.toml` gave SIGNOFF PASS (spec 5 of 5, DRC, LVS, pex, faults).
 
 `signoff run signoff/mux4.toml --release` (the drawn mux4 alone, 2026-12-21) gave SIGNOFF PASS
 with nothing refused. `signoff run signoff/gigdq.toml --release` was started on a clean clone of
