@@ -182,4 +182,4 @@ former (about 1/16 of
 C {devices/lab_wire.sym} 1600 0 0 0 {name=l22 lab=n3}
 T {Stages 1 to 3 and the DCD trim are predrv's, device for device, and n3 carries predrv's full output-stage gate load, so din loads
 mux4 as predrv does and the rise/fall skew tracks predrv's at every dcd code (within 0.19 / 0.52 / 0.18 ps at tt / ss_hot / ff_cold
-against predrv into sst_drv, with the 0.9 / 0.3 um switch units; not measured since). A higher code: dout falls earlier and rises later. en = 0 holds n1 high and dout low.} -200 480 0 0 0.2 0.2 {}
+against predrv into sst_drv, with the 0.9 / 0.3 um switch units; with 1.1 / 0.36 um the qec bench read the replica path at predrv_rep's output, mux4 included, within 0.011 ps of before). A higher code: dout falls earlier and rises later. en = 0 holds n1 high and dout low.} -200 480 0 0 0.2 0.2 {}

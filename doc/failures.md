@@ -151,7 +151,10 @@ of each block's section.
   Fix: 1.1 / 0.36 um in predrv and predrv_rep alike: span 22.48 / 30.24 / 17.50 ps at tt /
   ss_hot / ff_cold, skew at code 8 within 0.04 ps of before, delay within 1 ps
   (`signoff sim signoff/gigdq.toml predrv`, build/pd/a2_CORNER, 2026-12-21); the logic bench
-  with these spans: 0 of 38 cases fail (build/lg/a2).
+  with these spans: 0 of 38 cases fail (build/lg/a2). The replicas' tracking did not move: the qec
+  bench's rep_pre_track_ps (predrv_rep's output against the main predrv's, mux4 included) read
+  4.643 / 5.729 / 3.566 ps at tt / ss_hot / ff_cold on bdbf6f9 (release run, stopped unfinished,
+  its qec redges decks complete) and 4.644 / 5.740 / 3.567 in the clean-clone CI run of 695a44d.
 - **Edge table from a stream with repeated bits.** Switching q between 0101 and 1010 inside one
   run put dmain's rising edge 8 ps late three windows after a repeated bit (mux4 out already 8 ps
   late; data glitches on closed windows move it by less than 0.1 ps), so the table depended on
