@@ -87,8 +87,8 @@ linear.
 
 ![eye at tt](doc/plots/eye_tt.png) ![channel loss](doc/plots/channel_loss.png)
 
-The eye: the lane at tt on trained codes, drawn by `benches/plot_eye.py` (an earlier CI run, of
-commit e83fda6; `make lane` draws it again).
+The eye: the CI run's lane at tt on trained codes (ffe 2; spec/lane/tt/lane of that run's
+folder), drawn by `benches/plot_eye.py`; 0 errors in 137 bits, 361.7 mV and 0.912 UI.
 
 ### The verdict (CI)
 
