@@ -10,7 +10,7 @@ NETLISTS     := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 # xschem wants a user folder before a batch netlist; parallel runs keep undo in memory.
 XSCHEM       := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
-.PHONY: netlist channel channel-fit lane lane-mix logic logic-unit test clean
+.PHONY: deps netlist channel channel-fit lane lane-mix logic logic-unit test clean
 netlist: $(NETLISTS)
 
 # a netlist carries its sub-cells' definitions, so any schematic or symbol remakes it
@@ -31,10 +31,16 @@ channel:
 channel-fit:
 	$(PYTHON) channel/fit_channel.py
 
-# ---- the lane at tt: signoff's simulation of the lane bench, then the eye plot
-lane: netlist
-	signoff sim signoff/gigdq.toml lane --corner tt
-	$(PYTHON) benches/plot_eye.py build/signoff/gigdq.sim.lane/spec/lane/tt/lane doc/plots/eye_tt.png
+# ---- the Python packages the benches, model and tests import (PyPI), when one is missing
+PYPKGS := numpy scipy scikit-rf matplotlib pytest cocotb
+deps:
+	@$(PYTHON) -c "import numpy, scipy, skrf, matplotlib, pytest, cocotb, cocotb_tools" 2>/dev/null \
+	  || $(PYTHON) -m pip install --quiet --disable-pip-version-check $(PYPKGS)
+
+# ---- the lane at tt: signoff's simulation of the lane bench, its steps as they run, its rows,
+# figures and eye plot (doc/plots/eye_tt.png) whether or not a row is missed
+lane: deps netlist layout
+	bash benches/lane_tt.sh
 
 # ---- a lane with some blocks behavioural (development; never signed off): BEHAV="mux4 predrv"
 BEHAV ?= all
@@ -69,5 +75,5 @@ layout:
 	  || { grep -i -m5 'error' build/layout/magic.log; echo "layout: magic wrote no mux4.gds"; exit 1; }
 
 # ---- everything CI runs (README: make test)
-test: netlist
+test: deps netlist
 	bash tests/run.sh

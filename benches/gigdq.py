@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-# The lane's command benches: zq, ffe, latency, lane, qec, model, model_check, energy
-# (and qec_sweep, outside CI: make qec-sweep).
+# The lane's command benches: zq, ffe, latency, lane, model, energy (and qec_sweep, outside CI:
+# make qec-sweep).
 #   signoff: command = "python3 benches/gigdq.py BENCH" (SIGNOFF_* from signoff)
 #   by hand: python3 benches/gigdq.py BENCH --corner tt   (build/gigdq/BENCH/CORNER, xschem netlists)
 # Order inside a run (architecture, lane bench as a command bench; F12):
@@ -9,7 +9,8 @@
 #   3 pulses, crosstalk, trim, edges   transistors at the trained ZQ codes
 #   4 FFE pick                         model's pattern eye at the trained ZQ codes
 #   5 QEC and DCD training             logic in Icarus against the model; ffe written to its register
-#   6 the bench's own deck             transistors at every code found
+#   6 the bench's own deck             transistors at every code found (lane: the lane deck, the
+#                                      spread deck and the model's eye against the lane's, at once)
 # No cache: every run simulates what its figures need.
 import argparse
 import json
@@ -158,18 +159,21 @@ def measure_zq_blocks(c):
 
 
 # ---- 2 and 4: the logic's training in Icarus against the model
-def train(c, steps, regs=None, skew_ps=(0, 0, 0, 0)):
+def train(c, steps, regs=None, skew_ps=(0, 0, 0, 0), tag="", path=None):
+    """The logic in Icarus on the record at `path` (default: the corner's record, saved now);
+    codes printed as code_NAME, or TAG_code_NAME for a second training in the same run."""
     from tests.logic.train import run_training
-    path = c.save()
-    work = os.path.join(c.dir, "logic_" + "_".join(steps or ("regs",)))
+    path = path or c.save()
+    work = os.path.join(c.dir, "logic_" + "_".join(steps or ("regs",)) + (f"_{tag}" if tag else ""))
     codes = run_training(path, work, steps=tuple(steps), skew_ps=tuple(skew_ps),
                          regs=dict(regs or {}))
-    c.say("logic (" + ", ".join(steps or ("register write",)) + ") found "
+    c.say("logic (" + ", ".join(steps or ("register write",))
+          + (f", skew {list(skew_ps)} ps" if any(skew_ps) else "") + ") found "
           + " ".join(f"{k}={v}" for k, v in sorted(codes.items())))
     for k in ("zq_pu", "zq_pd", "t0", "t1", "t2", "t3", "dcd", "tap", "ffe", "dly", "zq_fail",
               "qec_fail"):
         if k in codes:
-            print(f"code_{k} = {int(codes[k])}")
+            print(f"{tag + '_' if tag else ''}code_{k} = {int(codes[k])}")
     return codes
 
 
@@ -215,7 +219,8 @@ def measure_pulses(c, zq):
         "t_flight_ps": t_off,
         "hot": [list(map(float, h)) for h in hot], "cold": [list(map(float, h)) for h in cold],
         "xtalk": [list(map(float, x)) for x in xt]}
-    c.record["codes"] = dict(zq)
+    c.record["codes"] = {k: int(p[k]) for k in ("zq_pu", "zq_pd", "t0", "t1", "t2", "t3", "dcd",
+                                                 "dly")}
 
 
 def measure_edges(c, zq):
@@ -323,7 +328,7 @@ def measure_psdl(c, *runs):
         "psdl_monotonic": min(f[p][f"psdl_monotonic_p{p}"] for p in (0, 1)),
         "psdl_missing": sum(f[p][f"psdl_missing_p{p}"] for p in (0, 1)),
         "psdl_mid_scale_ok": min(f[p][f"psdl_mid_scale_ok_p{p}"] for p in (0, 1))}
-    # the psdl rows are judged on the qec bench's runs; the lane prints them too
+    # the psdl rows, judged on the lane bench's runs
     for k, v in rows.items():
         print(f"{k} = {v:g}")
     from model import gigdq_model as gm
@@ -341,25 +346,16 @@ def measure_psdl(c, *runs):
         print(f"psdl_fit_offset_p{p}_ps = {line['offset_ps']:.3f}")
 
 
-def train_all(c, pulses=True, qec=True):
-    """Steps 1 to 5, as far as the bench's figures need: every code its deck runs at."""
+def zq_and_ffe(c, pulses=True):
+    """Steps 1, 2 and (with pulses) 3's pulses and 4: the codes of a bench that runs at the QEC
+    reset codes (trims 0, dcd 8)."""
     zq, _ = zq_codes(c)
     out = dict(RESET, **zq)
-    if pulses and qec:
-        measure_qec_blocks(c, zq, lambda: measure_pulses(c, zq))
-    elif pulses:
-        measure_pulses(c, zq)
     if pulses:
         from model import gigdq_model as gm
+        measure_pulses(c, zq)
         out["ffe"] = int(gm.pick_ffe(gm.Corner.load(c.save(), need=("eye",)), lane_bits()))
         c.say(f"the model's pattern eye picks ffe {out['ffe']}")
-    if qec:
-        if not pulses:
-            measure_qec_blocks(c, zq)
-        codes = train(c, ("qec", "dcd"), regs={"ffe": out["ffe"], **zq})
-        for k in ("t0", "t1", "t2", "t3", "dcd", "dly", "ffe"):
-            out[k] = int(codes[k])
-        print(f"qec_fail = {int(codes.get('qec_fail', 0))}")
     for k, v in out.items():
         print(f"{k} = {v}")
     return out
@@ -394,7 +390,7 @@ def bench_latency(c):
     # ZQ trained (F10); the QEC and DCD codes at reset (trims 0, the least delay; dcd 8): with no
     # skew on the phases their training moves the first bit by a few ps, and it costs a replica
     # edge and psdl run a corner (F11)
-    codes = train_all(c, pulses=False, qec=False)
+    codes = zq_and_ffe(c, pulses=False)
     c.say("latency at the QEC reset codes: trims 0, dcd 8")
     p = {k: codes[k] for k in ("zq_pu", "zq_pd", "dly", "dcd", "t0", "t1", "t2", "t3")}
     _, run = c.deck("latency.sp", p, need=["latency_sim_done"])
@@ -417,9 +413,9 @@ def bench_latency(c):
     print(f"latency_ns = {max(out):.4f}")
 
 
-# ---- the qec bench: QEC and DCD trained on the model with a skewed phase, then the UI spread
+# ---- the spread deck: QEC and DCD trained on the model with a skewed phase, then the UI spread
 # on transistors at the codes found (benches/qec_spread.sp; architecture, measurement
-# definitions: UI spread)
+# definitions: UI spread); the lane bench runs the case of 30 ps on c1, make qec-sweep the rest
 QEC_SKEW = (0.0, 30.0, 0.0, 0.0)       # 30 ps on c1, the measurement definition's
 SEGMENTS = {  # benches/qec_spread.sp: name, start (ps), W0..W3 bits
     "P": (0.0, (1, 0, 0, 0)), "A": (6000.0, (1, 0, 1, 0)), "B": (24000.0, (0, 1, 0, 1)),
@@ -493,8 +489,8 @@ def spread_segments(run, vdd):
 
 
 def qec_train(c, skew):
-    """Steps 1 to 3 and 5 for the qec bench: ZQ, then the blocks the model's QEC needs (trim
-    bits, main and replica edges, psdl), then QEC and DCD in Icarus with `skew` on the phases."""
+    """Steps 1 and 3 for make qec-sweep: ZQ, then the blocks the model's QEC needs (trim bits,
+    main and replica edges, psdl)."""
     zq, _ = zq_codes(c)
     measure_qec_blocks(c, zq)
     return zq
@@ -503,6 +499,12 @@ def qec_train(c, skew):
 def qec_case(c, zq, skew, tag="qec_spread"):
     """QEC and DCD on the model with `skew`, then the transistor deck at the codes found."""
     codes = train(c, ("qec", "dcd"), regs=dict(zq), skew_ps=skew)
+    return (codes,) + spread_deck(c, zq, codes, skew, tag)
+
+
+def spread_deck(c, zq, codes, skew, tag="qec_spread"):
+    """benches/qec_spread.sp at the codes the logic found with `skew` on the phases; the pad's
+    segments and the model's 1010 UIs at the same codes."""
     fail = int(codes.get("qec_fail", 0))
     c.say(f"QEC and DCD with skew {list(skew)} ps on c0..c3: cause {codes.get('cause')}, "
           f"{codes.get('passes')} passes")
@@ -513,10 +515,10 @@ def qec_case(c, zq, skew, tag="qec_spread"):
     _, run = c.deck("qec_spread.sp", p, tag=tag, need=["qec_spread_done"])
     seg = spread_segments(run, c.vdd)
     from model import gigdq_model as gm
-    mc = gm.Corner.load(c.save(), need=("qec",))
+    mc = gm.Corner.load(c.record, need=("qec",))
     trims = [p[f"t{k}"] for k in range(4)]
     model = gm.ui_widths_1010_ps(mc, trims, codes["dcd"], skew)
-    return codes, fail, seg, model
+    return fail, seg, model
 
 
 def print_spread(c, codes, fail, seg, model):
@@ -555,12 +557,6 @@ def print_spread(c, codes, fail, seg, model):
     print(f"model_ui_spread_1010_ps = {max(model) - min(model):.3f}")
 
 
-def bench_qec(c):
-    zq = qec_train(c, QEC_SKEW)
-    codes, fail, seg, model = qec_case(c, zq, QEC_SKEW)
-    print_spread(c, codes, fail, seg, model)
-
-
 def bench_qec_sweep(c):
     """Outside CI (make qec-sweep): the other phases and both signs, 30 ps each, at one corner;
     the blocks measured once, then training and the transistor deck for each case."""
@@ -569,7 +565,7 @@ def bench_qec_sweep(c):
     for phase in range(4):
         for sign in (+1, -1):
             if (phase, sign) == (1, +1):
-                continue                           # the qec bench's own case
+                continue                           # the lane bench's own case
             skew = [0.0] * 4
             skew[phase] = 30.0 * sign
             tag = f"qec_spread_c{phase}{'p' if sign > 0 else 'm'}"
@@ -611,6 +607,10 @@ def crossings(t, s, rising, after=-1e99):
 def run_lane(c, codes, need=()):
     p = {k: codes[k] for k in ("zq_pu", "zq_pd", "ffe", "dly", "dcd", "t0", "t1", "t2", "t3")}
     deck_figs, run = c.deck("lane.sp", p, need=["lane_sim_done", *need])
+    m = re.search(r"^Transient iterations = (\d+)", open(os.path.join(run, "run.log")).read(), re.M)
+    if not m:
+        raise BenchError(f"lane.sp at {c.name} printed no transient iterations (rusage traniter)")
+    deck_figs["lane_traniter"] = int(m.group(1))
     env = dict(os.environ, SIGNOFF_DIR=run, SIGNOFF_CORNER=c.name)
     r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "lane_post.py")],
                        cwd=ROOT, env=env, capture_output=True, text=True)
@@ -642,15 +642,51 @@ def energy_parts(figs):
 
 
 def bench_lane(c):
-    codes = train_all(c)
-    figs, _ = run_lane(c, codes, need=[f"e_{d}_pj" for d in E_DQ + E_DQS])
+    """The chain once (F16), the two trainings (none and 30 ps on c1), then at once: the lane
+    deck at the codes found without skew, the spread deck at the codes found with it, and the
+    model's eye at the lane's codes against the lane deck's eye."""
+    from model import gigdq_model as gm
+    zq, _ = zq_codes(c)
+    measure_qec_blocks(c, zq, lambda: measure_pulses(c, zq))
+    codes = dict(RESET, **zq)
+    codes["ffe"] = int(gm.pick_ffe(gm.Corner.load(c.record, need=("eye",)), lane_bits()))
+    c.say(f"the model's pattern eye picks ffe {codes['ffe']}")
+    path = c.save()
+    found, skewed = c.parallel(
+        lambda: train(c, ("qec", "dcd"), regs={"ffe": codes["ffe"], **zq}, path=path),
+        lambda: train(c, ("qec", "dcd"), regs=dict(zq), skew_ps=QEC_SKEW, tag="skew", path=path))
+    for k in ("t0", "t1", "t2", "t3", "dcd", "dly", "ffe"):
+        codes[k] = int(found[k])
+    print(f"qec_fail_noskew = {int(found.get('qec_fail', 0))}")
+    for k, v in codes.items():
+        print(f"{k} = {v}")
+    c.say("the lane deck at these codes and the spread deck at the skewed training's, at once")
+    (figs, _), spread = c.parallel(
+        lambda: run_lane(c, codes, need=[f"e_{d}_pj" for d in E_DQ + E_DQS]),
+        lambda: spread_deck(c, zq, skewed, QEC_SKEW))
+    print_spread(c, skewed, *spread)
     bits = int(figs.get("bits_checked", 0))
-    cpu = c.cpu.get("lane", 0.0)
-    print(f"lane_cpu_s_per_bit = {cpu / max(bits, 1):.2f}")
-    # at the trained codes and the chosen FFE, PRBS7 (the energy bench: ffe 0, reset QEC codes)
+    if bits <= 0:
+        raise BenchError("the lane checked no bits")
+    print(f"lane_cpu_s_per_bit = {c.cpu.get('lane', 0.0) / bits:.2f}")
+    print(f"lane_traniter_per_bit = {figs['lane_traniter'] / bits:.1f}")
     e = sum(energy_parts(figs).values())
     print(f"lane_energy_pj_per_bit = {e:.4f}")
     print(f"lane_power_mw = {e * BIT_RATE_GBPS:.3f}")
+    # the model against this lane deck: the same bits, fold and codes (the pulses moved to the
+    # lane's trims and dcd by the measured trim curve and main-path edges)
+    trims = [codes[f"t{k}"] for k in range(4)]
+    mc = gm.at_codes(gm.Corner.load(c.record, need=("eye", "qec")), trims, codes["dcd"])
+    m = gm.pattern_eye(mc, lane_bits(), codes["ffe"])
+    h, w = figs.get("eye_height_mv"), figs.get("eye_width_ui")
+    if not h or not w:
+        raise BenchError("the lane printed no eye")
+    c.say(f"model at trims {trims}, dcd {codes['dcd']}, ffe {codes['ffe']}: "
+          f"{m['height_mv']:.1f} mV, {m['width_ui']:.4f} UI; lane {h:.1f} mV, {w:.4f} UI")
+    print(f"model_eye_height_mv = {m['height_mv']:.2f}")
+    print(f"model_eye_width_ui = {m['width_ui']:.4f}")
+    print(f"model_height_error_pct = {100 * abs(m['height_mv'] - h) / h:.2f}")
+    print(f"model_width_error_pct = {100 * abs(m['width_ui'] - w) / w:.2f}")
 
 
 def bench_energy(c):
@@ -678,29 +714,13 @@ def model_eyes(c, codes):
 
 
 def bench_model(c):
-    codes = train_all(c, qec=False)   # the eyes take the pulses at trims 0 (F12 order)
+    codes = zq_and_ffe(c)   # the eyes take the pulses at trims 0 (F12 order)
     e, s = model_eyes(c, codes)
     print(f"eye_height_mv = {e['height_mv']:.2f}")
     print(f"eye_width_ui = {e['width_ui']:.4f}")
     c.say("eye_width_1e12_ui is an estimate: statistical eye from the ffe pulses, ISI and "
           "crosstalk PDFs and 5 ps rms random jitter (Gaussian), at BER 1e-12")
     print(f"eye_width_1e12_ui = {s['width_ui']:.4f}")
-
-
-def bench_model_check(c):
-    # the model's pulses are measured at the QEC reset codes (trims 0, dcd 8), so the lane it is
-    # held against runs at those codes too: no replica edges, psdl or QEC training (F11)
-    codes = train_all(c, qec=False)
-    c.say("model_check at the QEC reset codes: trims 0, dcd 8, the codes of the model's pulses")
-    e, _ = model_eyes(c, codes)
-    figs, _ = run_lane(c, codes)
-    h, w = figs.get("eye_height_mv"), figs.get("eye_width_ui")
-    if not h or not w:
-        raise BenchError("the lane printed no eye")
-    print(f"model_eye_height_mv = {e['height_mv']:.2f}")
-    print(f"model_eye_width_ui = {e['width_ui']:.4f}")
-    print(f"height_error_pct = {100 * abs(e['height_mv'] - h) / h:.2f}")
-    print(f"width_error_pct = {100 * abs(e['width_ui'] - w) / w:.2f}")
 
 
 def bench_record(c):
@@ -713,8 +733,8 @@ def bench_record(c):
 
 
 BENCHES = {"record": bench_record, "zq": bench_zq, "ffe": bench_ffe, "latency": bench_latency,
-           "lane": bench_lane, "qec": bench_qec, "qec_sweep": bench_qec_sweep,
-           "model": bench_model, "model_check": bench_model_check, "energy": bench_energy}
+           "lane": bench_lane, "qec_sweep": bench_qec_sweep, "model": bench_model,
+           "energy": bench_energy}
 
 
 def sweep_table(out):

@@ -33,8 +33,8 @@ def cell(v, fmt="{:g}"):
 
 
 def main(folder, what):
-    runs = {(b, c): printed(folder, b, c) for b in ("zq", "lane", "qec", "latency", "energy",
-                                                     "model", "model_check", "ffe")
+    runs = {(b, c): printed(folder, b, c) for b in ("zq", "lane", "latency", "energy", "model",
+                                                     "ffe")
             for c in CORNERS}
     get = lambda b, c, k: (runs[(b, c)][0] or {}).get(k)  # noqa: E731
     rel = folder
@@ -57,16 +57,16 @@ def main(folder, what):
     row("DCD, no added skew", "lane", ("dcd",))
     row("FFE (the model's pattern eye)", "lane", ("ffe",))
     row("launch delay (register reset value)", "lane", ("dly",))
-    row("QEC trims t0 t1 t2 t3 with 30 ps on c1", "qec", ("code_t0", "code_t1", "code_t2",
-                                                         "code_t3"))
-    row("DCD, psdl tap with 30 ps on c1", "qec", ("code_dcd", "code_tap"), ", ")
-    row("qec_fail (30 ps on c1)", "qec", ("qec_fail",))
+    row("QEC trims t0 t1 t2 t3 with 30 ps on c1", "lane", ("skew_code_t0", "skew_code_t1",
+                                                          "skew_code_t2", "skew_code_t3"))
+    row("DCD, psdl tap with 30 ps on c1", "lane", ("skew_code_dcd", "skew_code_tap"), ", ")
+    row("qec_fail (30 ps on c1)", "lane", ("qec_fail",))
     out += ["", "## Figures over corners", "",
             "Every row's figure at each corner (spec/values.csv); netlist as signoff names it. "
-            "The command benches (lane, qec, latency, energy, model, model_check, zq, ffe) are "
+            "The command benches (lane, latency, energy, model, zq, ffe) are "
             "named schematic, though their decks take mux4 as extracted from its layout "
             "(cells.spice: the drawn devices and wiring capacitance, three instances in the lane "
-            "and qec decks); the other blocks are on their xschem schematics.", "",
+            "and spread decks); the other blocks are on their xschem schematics.", "",
             "| row | unit | tt | ss_hot | ff_cold | netlist |", "|---|---|---|---|---|---|"]
     vals, units, nets, order = {}, {}, {}, []
     path = os.path.join(folder, "spec", "values.csv")
@@ -113,7 +113,7 @@ def main(folder, what):
                                                for c in CORNERS) + " |")
     out += ["", "## ngspice CPU of the command benches (minutes of one core)", "",
             "| bench | tt | ss_hot | ff_cold |", "|---|---|---|---|"]
-    for b in ("zq", "ffe", "latency", "lane", "model", "model_check", "qec", "energy"):
+    for b in ("zq", "ffe", "latency", "lane", "model", "energy"):
         cpus = [runs[(b, c)][1] for c in CORNERS]
         if all(x is None for x in cpus):
             continue

@@ -1,4 +1,5 @@
 """Measurement record: one JSON a corner, written by benches/gigdq.py."""
+import copy
 import json
 import math
 import os
@@ -448,7 +449,7 @@ def pulse_ffe(c, k, ffe):
     so a 1 in UI k gives
         p_k(t) = ((24 - P) h_k(t) - P h_k+1(t - UI)) / 24
     about the level the background sets. Assumes the driver linear (the post slices' pulse is
-    the main slices' pulse of phase k+1, scaled by their share); model_check on transistors
+    the main slices' pulse of phase k+1, scaled by their share); the lane bench on transistors
     measures what that costs. The array is one UI longer than the record's pulses."""
     c.needs("eye")
     P = _check_code("ffe", ffe, N_FFE)
@@ -464,6 +465,48 @@ def xtalk_pulse(c, i):
     """Victim RX pad, less its quiet level, for a one-UI 1 on aggressor i (t = 0 at the start
     of that UI)."""
     return c.xtalk[i]
+
+
+def _moved(p, a, b, dt, ui):
+    """Pulse p (one UI wide, t = 0 at its UI's start) with its opening edge moved by a ps and its
+    closing edge by b ps: p'(t) = s(t - a) - s(t - UI - b), s(t) = sum_j p(t - j UI), the step
+    that the pulse and its copies one UI apart build (p = s(t) - s(t - UI) exactly)."""
+    n, spu = len(p), int(round(ui / dt))
+    s = np.zeros(n)
+    for j in range(0, n, spu):
+        s[j:] += p[:n - j]
+    t = np.arange(n) * dt
+    return (np.interp(t - a, t, s, left=0.0, right=s[-1])
+            - np.interp(t - ui - b, t, s, left=0.0, right=s[-1]))
+
+
+def at_codes(c, trims, dcd):
+    """The corner with its pulses moved from the codes they were measured at (record: codes) to
+    QEC trims t_k and DCD code d, by the trim curve and the main path's measured edges: a 1 in
+    UI k opens on a rise at boundary k and closes on a fall at boundary k+1, a 0 the other way
+    round, and each edge moves by
+        trim(t_k) - trim(m_k) + edge_k[d] - edge_k[m_d]       (m: the measured codes)
+    Nothing else of the pulse changes (the driver and channel as measured)."""
+    c.needs("eye")
+    c.needs("qec")
+    if len(trims) != 4:
+        raise ValueError("trims hold one code a phase (4)")
+    t = [_check_code(f"trims[{k}]", trims[k], N_TRIM) for k in range(4)]
+    d = _check_code("dcd", dcd, N_DCD)
+    m = [_code(c.record, f"codes.t{k}", N_TRIM) for k in range(4)]
+    md = _code(c.record, "codes.dcd", N_DCD)
+    rise, fall = c.edges["main"][+1]
+
+    def move(k, edge):
+        k %= 4
+        return float(c.trim_ps[t[k]] - c.trim_ps[m[k]] + edge[k][d] - edge[k][md])
+
+    out = copy.copy(c)
+    out.hot = np.array([_moved(c.hot[k], move(k, rise), move(k + 1, fall), c.dt, c.ui)
+                        for k in range(4)])
+    out.cold = np.array([_moved(c.cold[k], move(k, fall), move(k + 1, rise), c.dt, c.ui)
+                         for k in range(4)])
+    return out
 
 
 # ---------------------------------------------------------------- the pattern eye

@@ -364,6 +364,48 @@ def test_pulse_ffe_is_its_equation(c):
     assert np.allclose(gm.pulse_ffe(c, 2, 0)[:c.hot.shape[1]], 0.5 * (c.hot[2] - c.cold[2]))
 
 
+def measured_at(rec, **codes):
+    r = copy.deepcopy(rec)
+    r["codes"].update(dict(t0=0, t1=0, t2=0, t3=0, dcd=8), **codes)
+    return r
+
+
+def test_at_codes_keeps_the_pulses_at_their_own_codes(rec):
+    c0 = gm.Corner.load(measured_at(rec, t1=5, dcd=10))
+    m = gm.at_codes(c0, [0, 5, 0, 0], 10)
+    assert np.allclose(m.hot, c0.hot) and np.allclose(m.cold, c0.cold)
+
+
+def test_at_codes_moves_each_edge_by_its_trim_and_dcd_edge(rec):
+    r = measured_at(rec)
+    swing = r["pulse"]["v_hi"] - r["pulse"]["v_lo"]
+    t = np.arange(400) * 5.0            # one UI after t = 0, 40 ps ramps, so either edge may move
+    h = swing * np.clip(np.minimum((t - 480) / 40, (1020 - t) / 40), 0, 1)
+    r["pulse"]["hot"], r["pulse"]["cold"] = [h.tolist()] * 4, [(-h).tolist()] * 4
+    cc = gm.Corner.load(r)
+    t1, d = 20, 11
+    m = gm.at_codes(cc, [0, t1, 0, 0], d)
+    rise, fall = cc.edges["main"][+1]
+    t = np.arange(cc.hot.shape[1]) * cc.dt
+
+    def edges(p):   # the two half-swing crossings of a rectangle, interpolated
+        a = np.abs(p) - 0.5 * swing
+        i = np.where(np.diff(np.sign(a)) != 0)[0]
+        return [t[j] + (t[j + 1] - t[j]) * a[j] / (a[j] - a[j + 1]) for j in i]
+
+    tr = cc.trim_ps[t1]
+    for k, (o, cl) in enumerate(((rise[0][d] - rise[0][8], tr + fall[1][d] - fall[1][8]),
+                                 (tr + rise[1][d] - rise[1][8], fall[2][d] - fall[2][8]))):
+        assert edges(m.hot[k]) == pytest.approx([500 + o, 1000 + cl], abs=0.05)
+    o, cl = tr + fall[1][d] - fall[1][8], rise[2][d] - rise[2][8]
+    assert edges(m.cold[1]) == pytest.approx([500 + o, 1000 + cl], abs=0.05)
+
+
+def test_at_codes_needs_the_measured_codes(rec):
+    with pytest.raises(gm.ModelInputError, match="codes.t0"):
+        gm.at_codes(gm.Corner.load(rec), [0, 0, 0, 0], 8)
+
+
 @pytest.mark.parametrize("P", [0, 3, 7])
 def test_ffe_levels_are_the_slice_shares(rec, P):
     cc, swing = rect_corner(rec)

@@ -2,8 +2,8 @@
 tests/logic/records/CORNER.json: the corner's measurement record on transistors (slice chords,
 comparator, ZQ training, trim curve, main and replica edges, psdl), for the logic's cocotb cases.
 By default it runs `benches/gigdq.py record --corner CORNER`; with --from DIR it takes
-DIR/CORNER/record.json, written by a qec bench run (benches/gigdq.py qec, by hand in
-build/gigdq/qec or under signoff), which measures the same blocks in the same order before its
+DIR/CORNER/record.json, written by a lane bench run (benches/gigdq.py lane, by hand in
+build/gigdq/lane or under signoff), which measures the same blocks in the same order before its
 training. Generated, committed with this generator; rerun after a change to a block the record
 measures."""
 import argparse
@@ -19,14 +19,14 @@ PARTS = ("corner", "vdd", "vddq", "temp", "runs", "slice", "zq_cmp", "trim", "ed
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("--from", dest="src", help="take DIR/CORNER/record.json of a qec run")
+    ap.add_argument("--from", dest="src", help="take DIR/CORNER/record.json of a lane run")
     ap.add_argument("corners", nargs="*", default=["tt", "ss_hot", "ff_cold"])
     a = ap.parse_args()
     os.makedirs(OUT, exist_ok=True)
     for corner in a.corners:
         if a.src:
             path = os.path.join(a.src, corner, "record.json")
-            how = f"the record of the qec bench run in {os.path.relpath(path, ROOT)}"
+            how = f"the record of the lane bench run in {os.path.relpath(path, ROOT)}"
         else:
             subprocess.run([sys.executable, os.path.join(ROOT, "benches", "gigdq.py"), "record",
                             "--corner", corner], cwd=ROOT, check=True)

@@ -970,3 +970,17 @@ of each block's section.
   (build/lead/lane_tt). Fix: the direct loss read only for pulses with a count, each from
   150 ps ahead of its own arrival (tclr + 0.3 ns after its start), averaged over those
   (psdl_reached_pP printed).
+
+## Earlier figures of the pending rows
+Moved from signoff/pending (working tree over commit 99cf15c, 2026-12-22), where each row carried
+its figures before the clean-clone CI run of 695a44d; each line as it stood there.
+
+- **gigdq:spec:split_skew.** mux4 true/complement split on the extracted layout (cd93774, trim caps refitted): 2.78 / 5.37 / 1.78 ps at tt / ss_hot / ff_cold against 2 (signoff sim signoff/gigdq.toml split, build/lead/split4, 2026-12-21; 8.76 / 9.01 / 6.34 before the rework; the window-decoded schematic with wire estimates reads 1.47 / 0.80 / 1.36): cb_k is late on both edges, worst at phases 2 and 3 at ss_hot; the split's last stages are of opposite types and take the drawn ct/cb loads unequally; a split sized for the extracted loads is next
+- **gigdq:spec:slice_dcd.** the slices' own DCD (dmain to pad, drv_tran driven through predrv) 1.11 / 2.76 / 2.22 ps at tt / ss_hot / ff_cold against 2 (signoff sim drv_tran, build/mux/s_drv_C, 2026-12-21); the ideal 40 ps sources had hidden it; sst_slice's finger gating is to be balanced
+- **gigdq:spec:rep_dcd_track.** the replica path's rise-minus-fall against the main path's, worst over phases and dcd codes: 8.22 / 4.40 ps at tt / ff_cold on the extracted window-decoded mux4 (qec bench chain, build/lead/qec3, 2026-12-21) and 5.00 / 8.57 / 1.86 ps at tt / ss_hot / ff_cold on its schematic (plain runs of benches/redges.sp, build/plain/redges/C-redges2) against 2: predrv_rep tracks predrv within 0.3 to 0.7 ps; the pulse former's own rise/fall difference holds the rest
+- **gigdq:spec:qec_ui_spread.** UI spread after QEC and DCD with 30 ps on c1, on the extracted window-decoded mux4: 28.34 / 30.97 / 20.48 ps at tt / ss_hot / ff_cold (1010 12.75 / 15.89 / 15.65, 0101 the worse; qec_fail 0 at each) with both psdl sweeps at one tap and the count law's gain (by hand, 2026-12-21: the psdl decks in build/new_tt, build/new_ss, build/new_ff, QEC and DCD in Icarus on those records in build/repro/*_new, benches/qec_spread.sp at the codes found in build/spread_tt, build/spread_ss, build/spread_ff; through signoff 26.14 / 31.86 ps at tt / ss_hot (1010 12.28 / 16.83; trims 31 0 36 34, dcd 10, tap 7 / 19 0 23 22, dcd 10, tap 5; qec_fail 0; signoff sim signoff/gigdq.toml qec, build/q_tt2, build/q_ss2)); 24.31 / 50.97 / 22.24 ps in the clean-clone CI run of 0204099 (ss_hot with qec_fail 1) and 27.13 / 33.94 / 18.10 ps before the psdl ran one polarity a call (build/lead/qec3, build/lead/qec_ss; untrained 53.5 / 49.4 / 59.3 ps): the 0101 spread is DCD (even minus odd +22.3 / +23.0 / +15.7 ps after the dcd code, 1010 -2.5 / -3.6 / +5.8): the driver's own DCD (dmain to pad, 6.8 / 6.7 / 5.3 ps) is outside the replicas, the replica path's DCD differs from the main path's by 8.2 / 12.7 / 4.4 ps (rep_dcd_track), and the model put the 1010 spread at 22.2 / 24.3 / 7.9 ps at the same codes
+- **gigdq:spec:psdl_monotonic.** psdl count against input width not monotonic at ff_cold: one bubble a polarity (pol 0's 43: therm 42 clear, 43 set; pol 1's 41), by hand with the warm-up pulse now in benches/psdl.sp (build/new_ff, 2026-12-21; monotonic at tt and ss_hot by hand, build/new_tt, build/new_ss, and through signoff, build/q_tt2, build/q_ss2); the CI run of 0204099 failed on the same bubble, its counts rose (32 42 42 42 43 ...): a pulse dying in an A stage leaves mid a runt that does not set latch A, and stage B restores it to an edge that sets latch B; latch A's set threshold against stage B's is next. The first pulse after the operating point still reads low (warm-up counts 12 / 0 / 32 at tt / ss_hot / ff_cold, printed as psdl_warm_count_pP and kept out of the sweep)
+- **gigdq:spec:psdl_missing.** missing counts over the sweeps, both polarities: 5 / 18 at tt / ss_hot through signoff (signoff sim signoff/gigdq.toml qec, build/q_tt2, build/q_ss2, 2026-12-21; tt at tap 7) and 6 / 18 / 3 at tt / ss_hot / ff_cold by hand, nine points 1 ps apart after the warm-up pulse (build/new_tt, build/new_ss, build/new_ff; 40 / 16 / 21 in the clean-clone CI run of 0204099, whose first points read low); ss_hot reads 0 4 7 9 11 13 14 16 18 (pol 0) and 0 2 5 8 10 12 14 15 16 (pol 1): its pulses reach f[0] where they lose 80 to 27 ps more than a wide pulse in the last coarse units, so the count rises about 2 a ps at pa; at tt a dying pulse ends in an A stage and the count moves in pairs (32 32 32 34 34 36 36 36 38); open in the coarse units' narrow-pulse loss and the fine stages
+- **gigdq:spec:lane_cost.** the lane deck costs 10.1 CPU s a checked bit at tt with both replicas and the extracted mux4 three times (1380 CPU s for 137 bits, energy bench at ffe 0, signoff sim, build/prof/energy_tt, 2026-12-21; 7.85 / 7.96 / 8.00 in the CI of e83fda6, before the replicas) against 3; ser8to4 (590 MOS) holds about a third of the device load; a larger time-step ceiling (40 ps) saved 5 % of the steps tried and was dropped (doc/failures.md)
+- **gigdq:spec:rep_ab.** QEC replica A less B UI width at psdl's input, 3 sigma 18.15 ps against 1 (12 mismatch samples at tt, rep_mm at trims 37 0 43 41 and dcd 11, build/mc/final_rep, 2026-12-21; the deck now runs at the reset codes, no code from another bench): MOS mismatch of each replica's own mux4 (7.3 ps mean already at the mux4 outputs), the kit's L draw among it; the replicas' windows from the main mux4's ct / cb and long-L devices in what stays separate are next
+- **gigdq:spec:dly_mm.** phase_dly: largest less smallest delay of the four cells, 3 sigma 45.31 ps against 3 (15 mismatch samples at tt, dly_mm, build/mc/final_dly, 2026-12-21): MOS mismatch of the restore and output stages on a 250 ps ramp after the rhigh resistor's; four redesigns tried (doc/failures.md, Mismatch runs: rppd, 0.5 um restores, a buffer chain, rhigh 30 x 16.2 um at 9.39 ps but launch_mismatch and duty broken), none adopted; several shorter RC stages are next
