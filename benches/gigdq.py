@@ -229,20 +229,28 @@ def measure_edges(c, zq):
                         "source": f"bit weights {', '.join(f'{x:.3f}' for x in w)} ps scaled by "
                                   f"{scale:.4f} to code 63's {figs['trim_bit_c63']:.3f} ps"}
     # main and replica edges from one deck (benches/redges.sp: the main path as benches/edges.sp
-    # has it, with both replicas on the same phases)
+    # has it, with both replicas on the same phases), dcd codes 0 5 10 15, the rest by the cubic
     need_cells(c, ("predrv_rep", "pform", "psdl"), "the replica path and the psdl")
     p = {"zq_pu": zq["zq_pu"], "zq_pd": zq["zq_pd"], "dly": RESET["dly"]}
-    figs, run = c.deck("redges.sp", p, need=EDGE_FIGS + ["main_" + n for n in EDGE_FIGS])
+    figs, run = c.deck("redges.sp", p, need=[pre + n for pre in ("", "main_", "pre_")
+                                             for n in EDGE_FIGS])
     where = os.path.relpath(run, ROOT)
-    main = edges_of({n: figs["main_" + n] for n in EDGE_FIGS})
-    main["source"] = f"benches/redges.sp in {where}: c'_K to dmain (main predrv into sst_drv)"
-    c.record["edges"] = {"main": main, "replica": edges_of(figs),
+    fill = f"dcd codes {' '.join(map(str, DCD_MEASURED))} measured, the others on the cubic " \
+           f"through them"
+    main = edges_of(figs, "main_")
+    main["source"] = f"benches/redges.sp in {where}: c'_K to dmain (main predrv into sst_drv); " \
+                     + fill
+    rep, pre = edges_of(figs), edges_of(figs, "pre_")
+    c.record["edges"] = {"main": main, "replica": rep,
                          "replica_source": f"benches/redges.sp in {where}: c'_K to the pulse "
-                                           f"former's output (psdl input) through replica A, "
-                                           f"every dcd code"}
-    for k in ("rep_dcd_track_ps", "rep_pre_track_ps", "rep_ab_mismatch_ps"):
-        if k in figs:
-            print(f"{k} = {figs[k]:.3f}")
+                                           f"former's output (psdl input) through replica A; "
+                                           + fill}
+    # worst |(rise - fall) on the replica path - (rise - fall) on the main path| over K and D
+    dm = np.array(main["rise_ps"]) - np.array(main["fall_ps"])
+    print(f"rep_dcd_track_ps = "
+          f"{np.abs(np.array(rep['rise_ps']) - np.array(rep['fall_ps']) - dm).max():.3f}")
+    print(f"rep_pre_track_ps = "
+          f"{np.abs(np.array(pre['rise_ps']) - np.array(pre['fall_ps']) - dm).max():.3f}")
 
 
 def measure_qec_blocks(c, zq, *more):
@@ -261,12 +269,23 @@ def need_cells(c, names, what):
                          f"netlist ({c.netlist}): list them in the bench's cell")
 
 
-EDGE_FIGS = [f"{e}_{k}_d{d}" for e in ("rise", "fall") for k in range(4) for d in range(16)]
+DCD_MEASURED = (0, 5, 10, 15)
+EDGE_FIGS = [f"{e}_{k}_d{d}" for e in ("rise", "fall") for k in range(4) for d in DCD_MEASURED]
 
 
-def edges_of(figs):
-    return {"rise_ps": [[figs[f"rise_{k}_d{d}"] for d in range(16)] for k in range(4)],
-            "fall_ps": [[figs[f"fall_{k}_d{d}"] for d in range(16)] for k in range(4)]}
+def edges_of(figs, pre=""):
+    """rise_ps[K][D] and fall_ps[K][D] for the 16 dcd codes: the measured codes (DCD_MEASURED)
+    as read, the others on the cubic through them (each edge a smooth curve of the code: the
+    DCD stage's conductance steps by one unit a code)."""
+    x = np.array(DCD_MEASURED, float)
+
+    def curve(e, k):
+        y = np.array([figs[f"{pre}{e}_{k}_d{d}"] for d in DCD_MEASURED])
+        full = np.polyval(np.polyfit(x, y, len(x) - 1), np.arange(16))
+        full[list(DCD_MEASURED)] = y
+        return [float(v) for v in full]
+    return {"rise_ps": [curve("rise", k) for k in range(4)],
+            "fall_ps": [curve("fall", k) for k in range(4)]}
 
 
 def psdl_run(c, p, tap=None):

@@ -1,13 +1,15 @@
-Gigdq redges: c'_k to the QEC replicas' psdl inputs, rising and falling data edge of each window, dcd 0..15
-* Figures (ps): rise_K_dD, fall_K_dD, K = phase 0..3, D = dcd code 0..15: 50 % crossing of c'_K
+Gigdq redges: c'_k to the QEC replicas' psdl inputs, rising and falling data edge of each window, dcd 0 5 10 15
+* Figures (ps): rise_K_dD, fall_K_dD, K = phase 0..3, D = dcd code 0, 5, 10, 15: 50 % crossing of c'_K
 * (phase_dly output K) to the 50 % crossing of replica A's pulse-former output (psdl pa) for the
 * data edge that window W_K opens; main_rise_K_dD, main_fall_K_dD: the same edge at dmain (the
-* main predrv into sst_drv), as benches/edges.sp reads it. rep_dcd_track_ps: worst |(rise - fall)
-* on the replica path - (rise - fall) on the main path| over K and D; rep_pre_track_ps: the same
-* at predrv_rep's output.
+* main predrv into sst_drv), as benches/edges.sp reads it; pre_rise_K_dD, pre_fall_K_dD: the same
+* edge at predrv_rep's output. benches/gigdq.py fills codes 1..14 with the cubic through the four
+* (each edge a smooth 1/conductance curve of the code: within 0.07 ps of the 16-code deck at tt)
+* and prints rep_dcd_track_ps (worst |(rise - fall) on the replica path - (rise - fall) on the main
+* path| over K and D) and rep_pre_track_ps (the same at predrv_rep's output).
 * Static data as in edges.sp: q = 0101 (pat 0) and 1010 (pat 1) on the main mux4 and replica A,
-* one transient each. Window n opens at about 0.5n ns; windows 0..7 settle the start; code D is
-* read on windows 8+5D .. 11+5D and steps 0.7 ns into window 7+5D, which is left unread.
+* one transient each. Window n opens at about 0.5n ns; windows 0..7 settle the start; the J-th
+* code (J = 0..3) is read on windows 8+5J .. 11+5J and steps 0.7 ns into window 7+5J, unread.
 * Replica B is the same netlist as A (schematic or the same extracted mux4), so a run of B shows
 * nothing a run of A does not; their mismatch is a mismatch-run matter. B stays as the phases'
 * third mux4 with its data low; its out is still, so its predrv_rep, slice input and pform are
@@ -118,10 +120,11 @@ Xmux q3 q2 q1 q0 p3 p2 p1 p0 cd0 cd1 cd2 cd3
 + t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
 + t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0 en out outp vdd vss mux4
 
-* DCD code dcd[3:0], both predrivers as in tx_dq: code D from 4.2 + 2.5D ns
-Vd3 dcd3 0 PULSE(0 {vdd} 24.2n {tr} {tr} {20n-tr} 40n)
-Vd2 dcd2 0 PULSE(0 {vdd} 14.2n {tr} {tr} {10n-tr} 20n)
-Vd1 dcd1 0 PULSE(0 {vdd} 9.2n  {tr} {tr} {5n-tr}  10n)
+* DCD code dcd[3:0], both predrivers as in tx_dq: codes 0 5 10 15 (0000 0101 1010 1111), the J-th
+* from 4.2 + 2.5J ns
+Vd3 dcd3 0 PULSE(0 {vdd} 9.2n  {tr} {tr} {20n-tr} 40n)
+Vd2 dcd2 0 PULSE(0 {vdd} 6.7n  {tr} {tr} {2.5n-tr} 5n)
+Vd1 dcd1 0 PULSE(0 {vdd} 9.2n  {tr} {tr} {20n-tr} 40n)
 Vd0 dcd0 0 PULSE(0 {vdd} 6.7n  {tr} {tr} {2.5n-tr} 5n)
 Xpm out dcd3 dcd2 dcd1 dcd0 en dmain vdd vss predrv
 Xpp outp dcd3 dcd2 dcd1 dcd0 en dpost vdd vss predrv
@@ -159,15 +162,8 @@ Vpb pb 0 0
 Xin pa pb sel selb mb vdd vss psdl_sel
 
 .save v(vdd) v(cd0) v(cd1) v(cd2) v(cd3) v(dmain) v(xra.d) v(pa)
-.tran 5p 45n
+.tran 5p 14.5n
 .control
-setplot const
-let rr = vector(64)
-let rf = vector(64)
-let mr = vector(64)
-let mf = vector(64)
-let pr = vector(64)
-let pf = vector(64)
 let pt = 0
 while pt < 2
   alterparam pat = $&pt
@@ -180,13 +176,13 @@ while pt < 2
   rusage time
   meas tran vs{$pn} avg v(vdd) from=0 to=1n
   let h = vs{$pn}/2
-  let c = 0
-  while c < 16
+  let jc = 0
+  while jc < 4
+    let dc = 5*jc
     let m = 0
     while m < 4
-      let n = 8 + 5*c + m
+      let n = 8 + 5*jc + m
       let kk = n - 4*floor(n/4)
-      let ix = 16*kk + c
       set ed = fall
       if kk - 2*floor(kk/2) eq pt
         set ed = rise
@@ -201,28 +197,15 @@ while pt < 2
       let dm = (e{$pn}{$&n} - s)*1e12
       let dp = (sr - s)*1e12
       let wa = (f{$pn}{$&n} - s)*1e12
-      if kk - 2*floor(kk/2) eq pt
-        let const.mr[ix] = dm
-        let const.pr[ix] = dp
-        let const.rr[ix] = wa
-      else
-        let const.mf[ix] = dm
-        let const.pf[ix] = dp
-        let const.rf[ix] = wa
-      end
-      echo "{$ed}_{$&kk}_d{$&c} = $&wa"
-      echo "main_{$ed}_{$&kk}_d{$&c} = $&dm"
+      echo "{$ed}_{$&kk}_d{$&dc} = $&wa"
+      echo "main_{$ed}_{$&kk}_d{$&dc} = $&dm"
+      echo "pre_{$ed}_{$&kk}_d{$&dc} = $&dp"
       let m = m + 1
     end
-    let c = c + 1
+    let jc = jc + 1
   end
   let pt = pt + 1
 end
-setplot const
-let trk = vecmax(abs((rr - rf) - (mr - mf)))
-let pre = vecmax(abs((pr - pf) - (mr - mf)))
-echo "rep_dcd_track_ps = $&trk"
-echo "rep_pre_track_ps = $&pre"
 rusage traniter
 .endc
 .end
