@@ -14,8 +14,7 @@ latency: 8:4 load edge to the DQ pad crossing of a word's first bit, channel att
 .include $ROOT/benches/tx_fixture.inc
 * sst_drv at ffe 0 is 24 identical slices in parallel (every sel low): here one instance of
 * m = 24, the same circuit as spice/sst_drv.spice at ffe 0 (ngspice puts the m on every kit device
-* inside) at a quarter of the devices; tx_dq takes this definition;
-* the pulse deck keeps spice/sst_drv.spice, so that the model sees the driver as built
+* inside) at a quarter of the devices; tx_dq takes this definition (benches/pulses.sp does the same)
 .subckt sst_drv din pin ffe2 ffe1 ffe0 pu4 pu3 pu2 pu1 pu0 pd4 pd3 pd2 pd1 pd0 en pad vdd vddq vss
 xall din pin vss pu4 pu3 pu2 pu1 pu0 pd4 pd3 pd2 pd1 pd0 en pad vdd vddq vss sst_slice m=24
 .ends sst_drv

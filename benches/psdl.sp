@@ -34,6 +34,7 @@
 * the sweep's tap for P = 1 (-1: P = 0's from the same call, else the rule)
 .param tapsw=-1
 .csparam ntsw={tapsw}
+.csparam hv={vdd/2}
 .param ww=2.2n ws0=495p wst=1p
 
 vdd vdd 0 {vdd}
@@ -149,7 +150,18 @@ while np < npl
   alterparam sweep = 0
   alterparam tap = 0
   reset
+  * run 1 ends 50 ps after c[31]'s trailing edge, the last edge it reads (9.5 ns at most)
+  stop when v(xdut.c[31]) gt $&hv
   tran $tst 9.5n
+  let tstp = time[length(time)-1] + 10p
+  delete all
+  stop when v(xdut.c[31]) lt $&hv when time gt $&tstp
+  resume
+  let tstp = time[length(time)-1] + 50p
+  delete all
+  stop when time gt $&tstp
+  resume
+  delete all
   meas tran vs avg v(vdd) from=0 to=100p
   let half = vs/2
   let tsrc = 0.3n + 15p

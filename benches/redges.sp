@@ -162,7 +162,7 @@ Vpb pb 0 0
 Xin pa pb sel selb mb vdd vss psdl_sel
 
 .save v(vdd) v(cd0) v(cd1) v(cd2) v(cd3) v(dmain) v(xra.d) v(pa)
-.tran 5p 14.5n
+.tran 5p 15n
 .control
 let pt = 0
 while pt < 2
