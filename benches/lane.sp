@@ -160,12 +160,13 @@ xapf inf vref ckf qaf qbaf vdd_apt 0 sa_slicer
 * from reset to the read of the last bit sent (lane_stim.py: lane_t_stop). trtol 14 (default 7)
 * doubles the truncation error allowed a step; with the B-source phases a whole tt run takes 14 %
 * less CPU, its eye within 0.2 mV and 0.000 UI, sampling offsets within 1.5 ps (doc/failures.md)
+* reltol 2e-3 (default 1e-3): 5 % fewer iterations, the eye the same, offsets within 1.2 ps
 .save v(dq_rx) v(dqs_rx) v(qr) v(qf) v(dqs_t) v(dqs_c) v(ld) v(dq_tx) v(dqs_tx) v(vref)
 + v(vdd_slc) v(inr) v(qar) v(inf) v(qaf)
 + vclk#branch vtx#branch vtxq#branch vodtq#branch vslc#branch vdqs#branch vdqsq#branch
 + vodts#branch vrxq#branch vrx#branch v(vdd_clk) v(vdd_tx) v(vddq_tx) v(vddq_odt_dq) v(vdd_dqs)
 + v(vddq_dqs) v(vddq_odt_dqs) v(vddq_rx) v(vdd_rx)
-.option trtol=14
+.option trtol=14 reltol=2e-3
 .tran 10p {lane_t_stop}
 .control
 run

@@ -17,11 +17,15 @@ Reads lane.dat in $SIGNOFF_DIR and prints, as `name = number`:
   sample_offset_r_ps  slicer r (dqs_t) sampling instant (strobe crossing + aperture) minus the
                       eye centre, mean over bits
   sample_offset_f_ps  slicer f (dqs_c) alike
+  lane_traniter       the deck's Newton iterations in the transient (ngspice `rusage traniter`,
+                      from run.log): the lane's cost as a count, whatever the machine's load
+  lane_tranpoints     its transient time points (`rusage tranpoints`)
 It also writes lane_eye.npz beside lane.dat for the eye plot (benches/plot_eye.py).
 lane_eye(path) returns the eye of a lane.dat for other scripts (the model check).
 Any missing or unreadable input exits non-zero: a check that can't run fails.
 """
 import os
+import re
 import sys
 
 import numpy as np
@@ -190,8 +194,23 @@ def aperture(t, w, clk, inp, q, vref, vdd):
     return 0.5 * (d[k - 1] + d[k]), len(b), min(miss), d[k] - d[k - 1]
 
 
+def tran_counts(log_path):
+    """ngspice's `rusage traniter tranpoints` from the deck's log: (iterations, time points)."""
+    if not os.path.exists(log_path):
+        raise SystemExit(f"lane_post: no {log_path}: no traniter count")
+    text = open(log_path).read()
+    out = []
+    for label in ("Transient iterations", "Transient timepoints"):
+        m = re.search(rf"^\s*{label}\s*=\s*(\d+)", text, re.M)
+        if not m:
+            raise SystemExit(f"lane_post: {log_path} holds no '{label}' (rusage)")
+        out.append(int(m.group(1)))
+    return tuple(out)
+
+
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
+    traniter, tranpoints = tran_counts(os.path.join(run, "run.log"))
     path = os.path.join(run, "lane.dat")
     if not os.path.exists(path):
         raise SystemExit(f"lane_post: no {path}")
@@ -245,6 +264,9 @@ def main():
         if not offs:
             raise SystemExit(f"lane_post: no {clk} strobe fell in the eye window")
         print(f"sample_offset_{tag}_ps = {float(np.mean(offs)):.1f}")
+
+    print(f"lane_traniter = {traniter}")
+    print(f"lane_tranpoints = {tranpoints}")
 
     np.savez_compressed(os.path.join(run, "lane_eye.npz"), tau=eye["tau"], V=eye["V"],
                         labels=eye["labels"], vref=vref, t0=t0, centre=centre,

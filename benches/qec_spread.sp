@@ -102,18 +102,11 @@ Xmux q3 q2 q1 q0 p3 p2 p1 p0 cd0 cd1 cd2 cd3
 + t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
 + t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0 en out outp vdd vss mux4
 
-* the QEC replicas (spice/qec.spice: mux4, predrv_rep, a slice input, pform) on the same phases
-* and codes, idle as in mission (en 0), loaded by psdl's input mux; the line behind it is idle and
-* left out, as in the lane (benches/tx_fixture.inc): the phases carry all three mux4s
-Xqra vss vss vss vss cd0 cd1 cd2 cd3
-+ t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
-+ t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0
-+ dcd3 dcd2 dcd1 dcd0 vss qpa vdd vss qec_rep
-Xqrb vss vss vss vss cd0 cd1 cd2 cd3
-+ t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
-+ t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0
-+ dcd3 dcd2 dcd1 dcd0 vss qpb vdd vss qec_rep
-Xqsel qpa qpb vss vdd qsel vdd vss psdl_sel
+* the QEC replicas on the same phases, idle as in mission (en 0): their load on the phases, as
+* the phases see it (spice/qec.spice, qec_rep_in); the rest of each replica and psdl_sel sit
+* behind static nodes, as in the lane
+Xqra cd0 cd1 cd2 cd3 vss vdd vss qec_rep_in
+Xqrb cd0 cd1 cd2 cd3 vss vdd vss qec_rep_in
 
 Xpm out dcd3 dcd2 dcd1 dcd0 en dmain vdd vss predrv
 Xpp outp dcd3 dcd2 dcd1 dcd0 en dpost vdd vss predrv

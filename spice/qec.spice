@@ -47,3 +47,30 @@ xl pa pb sel pol clr tap4 tap3 tap2 tap1 tap0
 + therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8
 + therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 en vdd vss psdl
 .ends qec
+
+* one replica as the phases see it in mission mode (en 0): each trimph input pair of the drawn
+* mux4 as extracted (its NAND held high by en, so x is taken as VDD; the foot off), and its c0..c3
+* wires; the rest of mux4, predrv_rep, the slice input, pform and psdl_sel sit on static nodes
+.subckt qec_rep_in c0 c1 c2 c3 en vdd vss
+xp0 vdd c0 vdd vdd sg13_lv_pmos w=6u l=0.13u ad=2.04p pd=12.68u as=2.04p ps=12.68u pre_layout=0
+xn0 vdd c0 ne0 vss sg13_lv_nmos w=3.5u l=0.13u ad=1.19p pd=7.68u as=1.19p ps=7.68u pre_layout=0
+xf0 ne0 en vss vss sg13_lv_nmos w=7u l=0.13u ad=2.38p pd=14.68u as=1.33p ps=7.38u pre_layout=0
+xg0 vss en ne0 vss sg13_lv_nmos w=7u l=0.13u ad=1.33p pd=7.38u as=2.38p ps=14.68u pre_layout=0
+xp1 vdd c1 vdd vdd sg13_lv_pmos w=6u l=0.13u ad=2.04p pd=12.68u as=2.04p ps=12.68u pre_layout=0
+xn1 vdd c1 ne1 vss sg13_lv_nmos w=3.5u l=0.13u ad=1.19p pd=7.68u as=1.19p ps=7.68u pre_layout=0
+xf1 ne1 en vss vss sg13_lv_nmos w=7u l=0.13u ad=2.38p pd=14.68u as=1.33p ps=7.38u pre_layout=0
+xg1 vss en ne1 vss sg13_lv_nmos w=7u l=0.13u ad=1.33p pd=7.38u as=2.38p ps=14.68u pre_layout=0
+xp2 vdd c2 vdd vdd sg13_lv_pmos w=6u l=0.13u ad=2.04p pd=12.68u as=2.04p ps=12.68u pre_layout=0
+xn2 vdd c2 ne2 vss sg13_lv_nmos w=3.5u l=0.13u ad=1.19p pd=7.68u as=1.19p ps=7.68u pre_layout=0
+xf2 ne2 en vss vss sg13_lv_nmos w=7u l=0.13u ad=2.38p pd=14.68u as=1.33p ps=7.38u pre_layout=0
+xg2 vss en ne2 vss sg13_lv_nmos w=7u l=0.13u ad=1.33p pd=7.38u as=2.38p ps=14.68u pre_layout=0
+xp3 vdd c3 vdd vdd sg13_lv_pmos w=6u l=0.13u ad=2.04p pd=12.68u as=2.04p ps=12.68u pre_layout=0
+xn3 vdd c3 ne3 vss sg13_lv_nmos w=3.5u l=0.13u ad=1.19p pd=7.68u as=1.19p ps=7.68u pre_layout=0
+xf3 ne3 en vss vss sg13_lv_nmos w=7u l=0.13u ad=2.38p pd=14.68u as=1.33p ps=7.38u pre_layout=0
+xg3 vss en ne3 vss sg13_lv_nmos w=7u l=0.13u ad=1.33p pd=7.38u as=2.38p ps=14.68u pre_layout=0
+* wires (extraction: 1.58 1.49 1.45 1.57 fF)
+cw0 c0 vss 1.58f
+cw1 c1 vss 1.49f
+cw2 c2 vss 1.45f
+cw3 c3 vss 1.57f
+.ends qec_rep_in

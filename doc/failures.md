@@ -441,6 +441,45 @@ of each block's section.
   trimph and trimph_leg twice (mux4's and dqs_mux's netlists each carry them) and ngspice stops
   at "Mismatch: 0 formal but 1 actual params"; a parametrised sst_finger does the same when
   defined twice. Open: plain runs, which take each subcircuit once, ran the lane.
+- **The idle QEC replicas held a quarter of the lane deck's devices** (issue 14). Profile at tt,
+  fixed codes (ZQ 16/17, trims 0 6 4 3, dcd 10, ffe 2, dly 18; reference netlists, mux4 drawn;
+  build/h/lane_base): 606 CPU s, 36,533 Newton iterations at 9,187 time points (300 rejected, 4.0
+  iterations a point), 11,256 equations, device load 499 of 623 s; 77 % of the steps sit at the
+  10 ps ceiling. Kit devices by block:
+
+  | block | MOS | block | MOS |
+  |---|---|---|---|
+  | ser8to4 | 590 | tx_dqs | 264 |
+  | two qec_rep | 636 | rx_dram | 87 |
+  | sst_drv | 256 | aperture probes | 64 |
+  | mux4 | 224 | clkdiv | 46 |
+  | phase_dly | 44 | clock buffers, data drivers | 32, 32 |
+  | two predrv | 40 | psdl_sel | 14 |
+
+  The two chan3 copies are linear (1,848 elements each). With en 0 all of a replica behind
+  trimph's NAND is static: only the four input pairs see the phases. Tried: the replicas as the
+  input pairs at schematic sizes (build/h/lane_repin) or as four schematic trimph
+  (build/h/lane_trin): offsets -2.2 / -1.9 ps, e_tx +0.35 %; in a phase_dly bench (build/h/rl_*)
+  cd0 1.6 ps late and 3.5 % more energy than with the full replicas. Cause: schematic devices
+  carry the kit's pre-layout parasitics (pre_layout=1), the drawn mux4's do not. A bare mux4 in
+  place of each replica gives the full replica's edges to the fs (build/h/rl_mux). Fix: qec_rep_in
+  (spice/qec.spice): each input pair and foot as extracted (pre_layout=0) and the c0..c3 wires;
+  cd edges within 0.17 ps and energy within 0.1 % of the full replicas at trims 0 6 4 3 and
+  32 0 37 35 (build/h/rl_pair, rl_pairS). Lane (build/h/lane_pair): the same errors (0), bits
+  (137), eye (361.7 mV, 0.912 UI), apertures and offsets (-58.4 / -42.1 ps), energies within
+  0.005 %; 446 CPU s against 606 side by side, 36,517 iterations, 9,009 equations. qec_spread
+  (trims 32 0 37 35, dcd 10, sk1 30; build/h/spread_pair against spread_base): every printed
+  ui_* figure within 0.064 ps, 152 CPU s against 401.
+- **Lane deck, time-step ceiling 20 ps** (build/h/lane_pair_t20): 8,555 points (1,695 rejected)
+  against 9,180, 5 % fewer iterations, but the eye 5.3 mV lower and the r offset 4.5 ps off.
+  Not adopted.
+- **Lane deck, reltol 2e-3** with trtol 14 (build/h/lane_trin_rt against lane_trin): 5.3 % fewer
+  iterations, aperture r -0.9 ps, offset r -1.1 ps, the aperture gap 5.7 ps against 1.9. On
+  the qec_rep_in deck (build/h/lane_pair_rt against lane_pair): 34,641 iterations against 36,517,
+  8,745 points, 422 CPU s against 446; errors, bits and eye the same, apertures -1.1 / +0.4 ps,
+  offsets -1.2 / +0.4 ps, energies within 0.06 %. Adopted (benches/lane.sp).
+- **qec_spread without KLU** (Sparse; build/h/spread_base_sparse): the same figures to the fs,
+  438 CPU s against 401. KLU kept.
 
 ## Logic (rtl/)
 - **Every output X after reset.** The asynchronous reset held low from time 0 gave no reset edge

@@ -12,10 +12,13 @@ their command and folder; none of these is a CI run (the last CI run, README, pr
 | predrv_rep | cells/predrv_rep.sch | predrv device for device up to stage 3 (same input load, same DCD trim), one of its 16 output fingers and 15 dummy fingers |
 | pform | cells/pform.sch | out = in AND en, from predrv_rep to psdl's pa or pb |
 | psdl | cells/psdl.sch, psdl_sel, psdl_crs, psdl_fine | sel and pol input muxes, a lead-in and 31 coarse rppd units (taps 0..31, NAND2 tap tree), 64 fine rppd stages each with a set latch (therm0..63), a clear buffer |
+| qec_rep_in | spice/qec.spice | a replica's load on the phases at en 0: mux4's four input pairs and feet as extracted (pre_layout=0), the c0..c3 wires |
 | qec | spice/qec.spice | two qec_rep and psdl (not yet instanced: see qec_level in signoff/pending) |
 
-The lane, latency and pulse decks carry both replicas on phase_dly's outputs, idle (en 0) and
-loaded by psdl's input mux, so that the phases carry all three mux4s as in the product.
+The latency and pulse decks carry both replicas on phase_dly's outputs, idle (en 0) and
+loaded by psdl's input mux, so that the phases carry all three mux4s as in the product. The lane
+deck and qec_spread carry each replica as qec_rep_in, what the phases see of it at en 0: cd
+edges within 0.17 ps and energy within 0.1 % of the whole replica (doc/failures.md, Lane bench).
 
 ## Benches
 
