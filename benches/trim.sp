@@ -11,14 +11,28 @@
 * figures move by less than 0.01 ps at tt, and sst_drv would cost this bench about 30 minutes.
 .include $ROOT/spice/ddrv.spice
 .include $ROOT/benches/trim_fixture.inc
-.tran 2p 1.15n
+* codes set by alter, not alterparam and reset (no re-parse); KLU; three nodes saved: the same
+* 64 delays within 0.001 ps at tt and ss_hot, 2.9 against 3.8 CPU min a corner
+.option klu
+.save v(vdd) v(c1) v(out)
 .control
+let vs = @vhi[dc]
 let d = vector(64)
 let k = 0
 while k < 64
-  alterparam code = $&k
-  reset
-  run
+  let b5 = vs*floor(k/32)
+  let b4 = vs*(floor(k/16) - 2*floor(k/32))
+  let b3 = vs*(floor(k/8) - 2*floor(k/16))
+  let b2 = vs*(floor(k/4) - 2*floor(k/8))
+  let b1 = vs*(floor(k/2) - 2*floor(k/4))
+  let b0 = vs*(k - 2*floor(k/2))
+  alter vb5 dc = $&b5
+  alter vb4 dc = $&b4
+  alter vb3 dc = $&b3
+  alter vb2 dc = $&b2
+  alter vb1 dc = $&b1
+  alter vb0 dc = $&b0
+  tran 2p 1.15n
   meas tran vsup avg v(vdd) from=0 to=1n
   let half = vsup/2
   meas tran tc1 when v(c1)=$&half rise=1
