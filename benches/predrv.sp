@@ -62,12 +62,20 @@ rt pad vddq 60
 .save v(vdd) v(din) v(dout) i(vmi)
 .tran 5p 1.2n
 .control
+* codes and enable by alter, not alterparam and reset: the same figures at tt, 0.44 against 0.57 CPU min
+let vs = @vdd[dc]
 let sk = vector(16)
 let k = 0
 while k < 16
-  alterparam code = $&k
-  reset
-  run
+  let b3 = vs*floor(k/8)
+  let b2 = vs*(floor(k/4) - 2*floor(k/8))
+  let b1 = vs*(floor(k/2) - 2*floor(k/4))
+  let b0 = vs*(k - 2*floor(k/2))
+  alter vd3 dc = $&b3
+  alter vd2 dc = $&b2
+  alter vd1 dc = $&b1
+  alter vd0 dc = $&b0
+  tran 5p 1.2n
   meas tran vsup avg v(vdd) from=0 to=100p
   let half = vsup/2
   meas tran tir when v(din)=$&half rise=1
@@ -93,9 +101,11 @@ echo "dcd_step_max_ps = $&smax"
 echo "dcd_step_min_ps = $&smin"
 echo "dcd_skew_ps: $&sk"
 * code 8 once more for delay and edges
-alterparam code = 8
-reset
-run
+alter vd3 dc = $&vs
+alter vd2 dc = 0
+alter vd1 dc = 0
+alter vd0 dc = 0
+tran 5p 1.2n
 meas tran vsup8 avg v(vdd) from=0 to=100p
 let half8 = vsup8/2
 let lo8 = 0.2*vsup8
@@ -129,9 +139,8 @@ meas tran qin integ i(vmi) from=50p to=600p
 let cin = qin/vsup8*1e15
 echo "predrv_cin_ff = $&cin"
 * en = 0: dout held low while din toggles
-alterparam enable = 0
-reset
-run
+alter ven dc = 0
+tran 5p 1.2n
 meas tran voff max v(dout) from=50p to=1.2n
 let off = voff*1e3
 echo "predrv_off_mv = $&off"
