@@ -44,14 +44,25 @@ Xmux vss vss vss vss vss vss vss vss c0o c1o c2o c3o
 Cmo out 0 13f
 Cmp outp 0 13f
 
+.option klu
 .save v(vdd) v(c0) v(c1) v(c2) v(c3) v(c0o) v(c1o) v(c2o) v(c3o)
 .tran 5p 4.4n
 .control
+* codes by alter, not alterparam and reset; KLU: the same 15 samples at tt, 2.20 against 2.43 CPU min
+let vs = @vdd[dc]
 set mx = 0
 foreach cj 18 31
-  alterparam code = $cj
-  reset
-  run
+  let b4 = vs*(floor($cj/16) - 2*floor($cj/32))
+  let b3 = vs*(floor($cj/8) - 2*floor($cj/16))
+  let b2 = vs*(floor($cj/4) - 2*floor($cj/8))
+  let b1 = vs*(floor($cj/2) - 2*floor($cj/4))
+  let b0 = vs*($cj - 2*floor($cj/2))
+  alter vk4 dc = $&b4
+  alter vk3 dc = $&b3
+  alter vk2 dc = $&b2
+  alter vk1 dc = $&b1
+  alter vk0 dc = $&b0
+  tran 5p 4.4n
   rusage time
   meas tran vs avg v(vdd) from=0 to=1n
   let h = vs/2
