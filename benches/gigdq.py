@@ -626,10 +626,6 @@ def crossings(t, s, rising, after=-1e99):
 def run_lane(c, codes, need=()):
     p = {k: codes[k] for k in ("zq_pu", "zq_pd", "ffe", "dly", "dcd", "t0", "t1", "t2", "t3")}
     deck_figs, run = c.deck("lane.sp", p, need=["lane_sim_done", *need])
-    m = re.search(r"^Transient iterations = (\d+)", open(os.path.join(run, "run.log")).read(), re.M)
-    if not m:
-        raise BenchError(f"lane.sp at {c.name} printed no transient iterations (rusage traniter)")
-    deck_figs["lane_traniter"] = int(m.group(1))
     env = dict(os.environ, SIGNOFF_DIR=run, SIGNOFF_CORNER=c.name)
     r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "lane_post.py")],
                        cwd=ROOT, env=env, capture_output=True, text=True)

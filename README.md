@@ -107,30 +107,31 @@ gigdq's release refusals are not listed yet.
 
 ## The one script: codes from the logic
 
-`benches/gigdq.py` is the command bench of the rows zq, ffe, latency, lane, model, model_check,
-qec and energy (signoff/gigdq.toml lists every leaf cell in its `cell`). At its corner a run:
+`benches/gigdq.py` is the command bench of the rows zq, ffe, latency, lane, model and energy
+(signoff/gigdq.toml lists every leaf cell in its `cell`). At its corner a run:
 
 | step | what runs | deck or code |
 |---|---|---|
 | 1 | one slice's pull-up and pull-down chord at VDDQ/2 for codes 0..31; zq_cmp's threshold and decision polarity at swap 0 and 1 | `benches/zq_slice.sp`, `benches/zq_cmp.sp` |
 | 2 | ZQ training: the logic (rtl/) in Icarus through cocotb, the model answering zq_cmp | `tests/logic/train.py` |
-| 3 | at those ZQ codes: per-phase one-UI pulses at the RX pad, both polarities, ffe 0; aggressor crosstalk; the trim curve; each phase's rise and fall edge for every dcd code along the main path and through replica A; the psdl's tap losses, stage shrinks and count sweep | `benches/pulses.sp`, `xtalk.sp`, `trim_bits.sp`, `redges.sp`, `psdl.sp` |
+| 3 | at those ZQ codes: per-phase one-UI pulses at the RX pad, both polarities, ffe 0; aggressor crosstalk; the trim curve; each phase's rise and fall edge along the main path and through replica A over the dcd codes; the psdl's tap losses, stage shrinks and count sweep | `benches/pulses.sp`, `xtalk.sp`, `trim_bits.sp`, `redges.sp`, `psdl.sp` |
 | 4 | FFE pick: the model's pattern eye on the lane's bits, largest height x width | `model/gigdq_model.py` |
-| 5 | QEC and DCD training in Icarus against the model; the picked ffe written to the register block | `tests/logic/train.py` |
-| 6 | the bench's own deck at every code found | `zq_chord.sp`, `ffe.sp`, `latency.sp`, `lane.sp`, `qec_spread.sp` |
+| 5 | QEC and DCD training in Icarus against the model, at once: with no skew (the picked ffe written to the register block) and with 30 ps on c1 | `tests/logic/train.py` |
+| 6 | the bench's own decks at the codes found | `zq_chord.sp`, `ffe.sp`, `latency.sp`, `lane.sp` with `qec_spread.sp` |
 
 Step 3's decks are independent of each other: the pulses (with crosstalk), the trim bits with the
 edges, and the psdl at each polarity run at once, each in its own folder with one ngspice thread,
 so a chain's length is its longest deck.
 
-Each bench runs only the steps its figures need (zq, ffe and latency: 1, 2 and the deck, latency
-at ffe 0, which bounds it from above, and at the QEC reset codes; model: 1 to 4 and the model's
-eyes; model_check: 1 to 4 and the lane deck at the QEC reset codes, the codes the model's pulses
-were measured at; lane: all; energy: 1, 2 and the lane deck at ffe 0 and the QEC reset codes;
-qec: 1, 2, 3 without pulses, 5 with 30 ps on c1, then its deck, and it prints the psdl rows and
-rep_dcd_track from its own psdl and redges runs). Every step prints the deck, folder, codes and
-CPU seconds it used, so each figure traces to its simulation. Benches share no results: each run
-measures again.
+Each bench runs only the steps its figures need: zq, ffe and latency 1, 2 and the deck (latency
+at ffe 0, which bounds it from above, and at the QEC reset codes); model 1 to 4 and the model's
+eyes (F21); energy 1, 2 and the lane deck at ffe 0 and the QEC reset codes; lane all of them,
+the chain once (F16), then at once the lane deck at the codes trained without skew, the spread
+deck (`qec_spread.sp`, the UI-spread definition) at the codes trained with 30 ps on c1, and,
+when the lane deck ends, the model's pattern eye at the lane's own codes against the lane's eye
+(`model_height_error_pct`, `model_width_error_pct`). The lane bench prints the psdl rows and
+rep_dcd_track from its own chain. Every step prints the deck, folder, codes and CPU seconds it
+used, so each figure traces to its simulation. Benches share no results: each run measures again.
 
 The record that the model reads (`record.json` in the run folder) holds the slice chords, the
 comparator thresholds and polarities, the trim curve (from the bit weights of codes 1 to 32,
@@ -143,8 +144,10 @@ superposition, F8), the psdl count, the ZQ comparator's decision from the measur
 thresholds and polarities, the pattern eye by superposition over the lane's bits with the lane's
 fold, and the statistical eye at 1e-12 from ISI and crosstalk PDFs with 5 ps rms Gaussian random
 jitter. FFE pulses come from the ffe-0 pulses by the driver's equation
-p = ((24 - P) h_k(t) - P h_k+1(t - UI)) / 24, which assumes the driver linear; model_check on
-the transistor lane measures what that costs.
+p = ((24 - P) h_k(t) - P h_k+1(t - UI)) / 24, which assumes the driver linear; the lane bench
+measures what that costs. The pulses are measured at the QEC reset codes; at the lane's codes
+each pulse's opening and closing edge moves by the trim curve and the main path's measured edges
+(`at_codes`: p'(t) = s(t - a) - s(t - UI - b), s the step the pulse and its copies build).
 
 ## The lane bench
 
