@@ -93,10 +93,6 @@ Xmux q3 q2 q1 q0 p3 p2 p1 p0 cd0 cd1 cd2 cd3
 Co out 0 13f
 Cop outp 0 13f
 
-* KLU, the nodes read saved: the same figures at tt, 0.61 against 0.75 CPU min
-.option klu
-.save v(vdd) v(ph0) v(c0) v(c2) v(cbo) v(ld) v(clk125) v(xser.m0) v(xser.m2)
-+ v(q0) v(q1) v(q2) v(q3) v(p0) v(p1) v(p2) v(p3)
 .tran 10p 16.5n
 .control
 run

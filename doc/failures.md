@@ -254,6 +254,24 @@ of each block's section.
   bank's wiring on x shifts the bit weights. Open: the caps refitted on the extraction, or the
   bank's x wiring equalised per bit.
 
+- **The trim bench cost 3.8 CPU minutes a corner on the extracted mux4** (tt, `signoff sim`
+  of the deck as it was, build/m/t.trim.orig.tt; about 11 CPU min of mux4's configuration,
+  build/signoff/mux4, 2026-12-22). Each of the 64 codes went through `alterparam` and `reset`,
+  which re-parse the deck, and every node was saved. Fix: the code's six bit sources set by
+  `alter`, KLU, and only vdd, c1 and out saved: 2.93 CPU min at tt, 2.96 at ss_hot
+  (build/m/t.trim.klu.tt, build/m/t.trim.klu.ss_hot); the 64 delays within 0.001 ps of the old
+  deck's at both corners, range 48.4183 / 67.7227 ps, largest step 0.9062 -> 0.9064 /
+  1.2772 -> 1.2772 ps (0.023 ps of margin at ss_hot), smallest 0.4983 -> 0.4984 /
+  0.7572 -> 0.7573 ps, monotonic. `alter` and saved nodes alone, Sparse: 3.20 CPU min
+  (build/m/t.trim.new.tt).
+- **The predrv bench re-parsed its deck 18 times** (`alterparam` and `reset` for each DCD code,
+  code 8 and enable 0). Fix: the DCD bit sources and en set by `alter`: every figure the same at
+  tt (dcd_span 22.4775 ps, largest step 1.7858 ps, skew at code 8 12.1917 ps, delay
+  247.475 ps), 0.44 against 0.57 CPU min (build/m/x.predrv.tt against build/m/s.predrv.tt).
+- **The split bench with KLU, saved nodes and `alter` for its 1010 run: no saving.** The same
+  figures at tt (tc_skew 2.778 ps, mux_dcd_abs 2.357 ps), 0.77 against 0.73 CPU min
+  (build/m/x.split.tt, build/m/s.split.tt). Not adopted.
+
 ## Clocking and the 8:4 stage (clkdiv, ser8to4, phase_dly, clkbuf)
 - **XSPICE defaults of 1 ns.** adc_bridge and d_dff default their own rise and fall delays to
   1 ns even when the gates' delays are set. Fix: every bridge and flop gets its delays in ps.
@@ -298,6 +316,19 @@ of each block's section.
   ps at tt / ss_hot / ff_cold, ser_errors 0, capture slack 471.8 / 238.8 / 624.1 ps
   (`signoff sim signoff/gigdq.toml clk`, build/clkt/a2_tt, build/clkt/a2, build/clkt/a2_ff_cold,
   2026-12-21).
+
+- **The clk bench with KLU and only the 17 nodes its figures read: no saving.** Every figure the
+  same at the three corners (clkdiv_ld_delay 102.985 ps at tt, ser_errors 0, capture slack
+  471.8 ps), 0.61 / 0.62 / 0.95 CPU min at tt / ss_hot / ff_cold against 0.75 / 0.70 / 0.74
+  (build/m/x.clk.tt, build/m/a.clk.ss_hot, build/m/a2.clk.ff_cold against build/m/s.clk.*,
+  build/m/o.clk.ff_cold); the saved nodes alone 0.76 / 0.68 at tt / ff_cold (build/m/s2.clk.*).
+  Not adopted.
+- **The dly bench, 1.9 to 2.2 CPU min a corner** (131 ns at a 5 ps ceiling, 26,000 points or
+  more; build/m/s.dly.tt, ss_hot, ff_cold). KLU with only the read nodes saved: the same figures,
+  1.93 CPU min at tt (build/m/x.dly.tt), no saving. A 10 ps ceiling: 1.17 CPU min, but range
+  230.303 -> 229.89 ps, largest step 9.9935 -> 9.9495 ps, smallest 6.05 -> 5.90 ps
+  (build/m/x.dly10.tt); the largest step at ss_hot has 0.265 ps of margin (11.735 ps against
+  12), so a 0.04 ps shift towards it is not small. Not adopted: 5 ps kept.
 
 ## DRAM-side receiver (odt60, dqs_rx, sa_slicer)
 - **Floating substrate net.** No operating point ("singular matrix at xodt.sub!"): the rppd
@@ -404,6 +435,12 @@ of each block's section.
   1 ps over 101 ns of mostly idle staircase. Fix: a 10 ps maximum step; the four first mismatch
   samples at tt decide on the same staircase step as with 1 ps (0.8, 1.6, -5.6, -2.4 mV both
   ways; signoff sim build/lead/offset.toml, 2026-12-21), 16 s a sample against 140 s.
+
+- **rx_offset ran its staircase to the end** (101 ns) though the offset is read from q's first
+  rise after 1.2 ns, about half-way up. Fix: `stop when v(q) gt 0.9 when time gt 1.2e-9` ends
+  the run there: the 30 samples' offsets at tt all the same as before, sigma 4.0561 mV, 1.98
+  against 3.66 CPU min for the 30 (build/m/x.rx_offset against build/m/s.rx_offset,
+  2026-12-22).
 
 ## Lane bench
 - **A lane run grew to 1.2 GB and slowed to a crawl.** ngspice kept every node of two 1848-element
@@ -747,6 +784,11 @@ of each block's section.
   and the nominal mismatch grows with the longest delay (phase 3 read near the bench's next code
   change, not confirmed). Kept: the drawn phase_dly as it was. Next: the delay over several
   shorter RC stages with large-area devices after each.
+
+- **dly_mm re-parsed its deck for each code** (`alterparam` and `reset` for codes 18 and 31).
+  Fix: the code's bit sources set by `alter`, with KLU: the 15 samples' dly_mm_18, dly_mm_31 and
+  dly_mm figures at tt all the same as before (3 sigma 45.31 ps), 2.20 against 2.43 CPU min
+  (build/m/x.dly_mm against build/m/s.dly_mm, 2026-12-22).
 
 ## Crossed corners (doc/crossed_corners.md)
 - **phase_dly misses range and step at the crossings** (benches/crossed.py dly, 2026-12-21):
