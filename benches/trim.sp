@@ -11,12 +11,13 @@
 * figures move by less than 0.01 ps at tt, and sst_drv would cost this bench about 30 minutes.
 .include $ROOT/spice/ddrv.spice
 .include $ROOT/benches/trim_fixture.inc
-* codes set by alter, not alterparam and reset (no re-parse); KLU; three nodes saved: the same
-* 64 delays within 0.001 ps at tt and ss_hot, 2.9 against 3.8 CPU min a corner
+* codes set by alter, not alterparam and reset (no re-parse); KLU; three nodes saved; each run
+* stopped once out is high: the same 64 delays within 0.001 ps at tt, 2.4 against 3.8 CPU min
 .option klu
 .save v(vdd) v(c1) v(out)
 .control
 let vs = @vhi[dc]
+stop when v(out) gt 0.9 when time gt 0.5e-9
 let d = vector(64)
 let k = 0
 while k < 64

@@ -254,16 +254,19 @@ of each block's section.
   bank's wiring on x shifts the bit weights. Open: the caps refitted on the extraction, or the
   bank's x wiring equalised per bit.
 
-- **The trim bench cost 3.8 CPU minutes a corner on the extracted mux4** (tt, `signoff sim`
-  of the deck as it was, build/m/t.trim.orig.tt; about 11 CPU min of mux4's configuration,
-  build/signoff/mux4, 2026-12-22). Each of the 64 codes went through `alterparam` and `reset`,
-  which re-parse the deck, and every node was saved. Fix: the code's six bit sources set by
-  `alter`, KLU, and only vdd, c1 and out saved: 2.93 CPU min at tt, 2.96 at ss_hot
-  (build/m/t.trim.klu.tt, build/m/t.trim.klu.ss_hot); the 64 delays within 0.001 ps of the old
-  deck's at both corners, range 48.4183 / 67.7227 ps, largest step 0.9062 -> 0.9064 /
-  1.2772 -> 1.2772 ps (0.023 ps of margin at ss_hot), smallest 0.4983 -> 0.4984 /
-  0.7572 -> 0.7573 ps, monotonic. `alter` and saved nodes alone, Sparse: 3.20 CPU min
-  (build/m/t.trim.new.tt).
+- **The trim bench cost 3.8 CPU minutes a corner on the extracted mux4** (tt, the deck as it
+  was, build/m/t.trim.orig.tt; mux4's configuration 11.1 CPU min, build/m/mux4_cfg.out,
+  2026-12-22). Each of the 64 codes went through `alterparam` and `reset`, which re-parse the
+  deck, every node was saved, and each run went on to 1.15 ns after out had risen. Fix: the
+  code's six bit sources set by `alter`, KLU, only vdd, c1 and out saved, and `stop when v(out)
+  gt 0.9 when time gt 0.5e-9` (out starts at 0.41 V and first rises at the measured edge):
+  2.44 CPU min at tt (build/m/t.trim.stop.tt), mux4's configuration 7.8 CPU min
+  (build/signoff/mux4). The 64 delays within 0.001 ps of the old deck's at tt; range, largest
+  and smallest step 48.4183 / 0.9062 -> 0.9064 / 0.4983 -> 0.4984 ps at tt, 67.7227 / 1.2772 ->
+  1.2772 / 0.7572 -> 0.7573 ps at ss_hot (0.023 ps of margin), 37.1488 -> 37.1486 / 0.7019 ->
+  0.7018 / 0.3881 -> 0.3885 ps at ff_cold, monotonic at all three. Steps on the way: `alter`
+  and saved nodes alone 3.20 CPU min at tt (build/m/t.trim.new.tt); with KLU 2.93 at tt, 2.96 at
+  ss_hot (build/m/t.trim.klu.tt, build/m/t.trim.klu.ss_hot).
 - **The predrv bench re-parsed its deck 18 times** (`alterparam` and `reset` for each DCD code,
   code 8 and enable 0). Fix: the DCD bit sources and en set by `alter`: every figure the same at
   tt (dcd_span 22.4775 ps, largest step 1.7858 ps, skew at code 8 12.1917 ps, delay
