@@ -2,7 +2,9 @@ Design review table
 ===================
 
 One line a finding of the design review: the first round (F1 to F7), the second round's cases
-(R1 to R4) and the third round (F8 to F13). Severity: high, a lane row fails or the loop cannot
+(R1 to R4), the third round (F8 to F13) and, of the fourth, F16 and F21 (the others of that
+round, F14, F15, F17 to F20, F22 and F23, come with the issues on trims in periodic operation
+and on DCD at the pad). Severity: high, a lane row fails or the loop cannot
 converge; medium, a row's margin or a check's power is spent; low, a figure is mis-stated.
 "CI" is `bash .ci/run` on a clean clone (`make test`, `signoff run signoff/gigdq.toml`),
 2026-12-21; "blocks" is `signoff sim signoff/gigdq.toml BENCH --corner C` on the same netlists,
@@ -119,3 +121,21 @@ the drawn mux4 (layout/mux4.tcl at 72653ac), named in the line; CI has not yet r
        the smaller difference
      - logic bench case with the zero between two codes
      - logic: the zero between codes 9 and 10, both signs: the walk stops at the sign change and keeps the smaller |D| (passed)
+   * - F16 CI's cost leaves no room on a smaller machine
+     - high
+     - one lane bench a corner: the chain once, then the lane deck, the spread deck (30 ps on c1)
+       and the model's eye at the lane's codes at once; the qec and model_check benches gone; the
+       rows qec_ui_spread, its stretch row and the model rows read the lane bench
+     - lane bench at every corner; CI's own time and the README's cost table
+     - @F16@
+   * - F21 CI's line undercounted
+     - high
+     - the model bench keeps to ZQ and pulses; redges.sp sweeps dcd codes 0, 5, 10 and 15 in one
+       transient a pattern (the record's 16 codes on the cubic through them), psdl.sp stops its
+       first run after the last coarse tap, pulses.sp is shorter with the ffe-0 driver as one
+       slice of weight 24; the lane deck's idle replicas as their load on the phases, reltol
+       2e-3; lane_cost a count of transient iterations (doc/failures.md, Command benches and
+       Lane bench)
+     - CI's own time and the README's cost table; the model's figures before and after each cut
+       (doc/failures.md)
+     - @F21@
