@@ -20,6 +20,7 @@ Reads lane.dat in $SIGNOFF_DIR and prints, as `name = number`:
   lane_traniter       the deck's Newton iterations in the transient (ngspice `rusage traniter`,
                       from run.log): the lane's cost as a count, whatever the machine's load
   lane_tranpoints     its transient time points (`rusage tranpoints`)
+  lane_traniter_per_bit  lane_traniter over bits_checked
 It also writes lane_eye.npz beside lane.dat for the eye plot (benches/plot_eye.py).
 lane_eye(path) returns the eye of a lane.dat for other scripts (the model check).
 Any missing or unreadable input exits non-zero: a check that can't run fails.
@@ -267,6 +268,7 @@ def main():
 
     print(f"lane_traniter = {traniter}")
     print(f"lane_tranpoints = {tranpoints}")
+    print(f"lane_traniter_per_bit = {traniter / max(chk.checked, 1):.1f}")
 
     np.savez_compressed(os.path.join(run, "lane_eye.npz"), tau=eye["tau"], V=eye["V"],
                         labels=eye["labels"], vref=vref, t0=t0, centre=centre,

@@ -478,8 +478,21 @@ of each block's section.
   the qec_rep_in deck (build/h/lane_pair_rt against lane_pair): 34,641 iterations against 36,517,
   8,745 points, 422 CPU s against 446; errors, bits and eye the same, apertures -1.1 / +0.4 ps,
   offsets -1.2 / +0.4 ps, energies within 0.06 %. Adopted (benches/lane.sp).
+- **Lane deck, rshunt 1e12** on top (build/h/lane_pair_rt_rsh): 34,634 iterations against
+  34,641, every figure the same. Not adopted. Iterations a point: 2.0 before the phases start
+  (0.9 ns run, build/h/s09), 4.0 over the run: the switching, not the Newton settings, sets them.
+- **Aperture probes' cost** (0 to 18 ns with and without them, build/h/s18_lane_pair,
+  s18_lane_pair_noprobe): 7,868 against 7,846 iterations, 2,020 against 2,018 points; they cost
+  their 64 devices' load only. Kept: the aperture and offsets need them.
 - **qec_spread without KLU** (Sparse; build/h/spread_base_sparse): the same figures to the fs,
   438 CPU s against 401. KLU kept.
+- **lane_cost moved with the machine's load** (4.8 CPU s a bit idle, 9.8 three times
+  oversubscribed). Fix: lane_post.py prints lane_traniter and lane_tranpoints from the run's
+  run.log (ngspice `rusage traniter tranpoints`) and fails without them. The unchanged deck at tt,
+  fixed codes: 36,533 iterations for 137 checked bits (build/h/lane_base); with the idle CI run's
+  685 CPU s that is 18.75 ms an iteration, so 3 CPU s a bit (411 s) is 21,920 iterations, 160 a
+  checked bit. An iteration of the qec_rep_in deck costs 0.73 of one of the old deck side by side
+  (12.17 against 16.59 ms, build/h/lane_pair_rt, lane_base), so for it 3 CPU s a bit is 218.
 
 ## Logic (rtl/)
 - **Every output X after reset.** The asynchronous reset held low from time 0 gave no reset edge
