@@ -469,7 +469,8 @@ of each block's section.
   (137), eye (361.7 mV, 0.912 UI), apertures and offsets (-58.4 / -42.1 ps), energies within
   0.005 %; 446 CPU s against 606 side by side, 36,517 iterations, 9,009 equations. qec_spread
   (trims 32 0 37 35, dcd 10, sk1 30; build/h/spread_pair against spread_base): every printed
-  ui_* figure within 0.064 ps, 152 CPU s against 401.
+  ui_* figure within 0.064 ps, 152 CPU s against 401; at ss_hot (ZQ 26/25, the same trims,
+  build/h/spread_new_ss against spread_base_ss) within 0.038 ps, 156 CPU s against 407.
 - **Lane deck, time-step ceiling 20 ps** (build/h/lane_pair_t20): 8,555 points (1,695 rejected)
   against 9,180, 5 % fewer iterations, but the eye 5.3 mV lower and the r offset 4.5 ps off.
   Not adopted.
@@ -478,6 +479,24 @@ of each block's section.
   the qec_rep_in deck (build/h/lane_pair_rt against lane_pair): 34,641 iterations against 36,517,
   8,745 points, 422 CPU s against 446; errors, bits and eye the same, apertures -1.1 / +0.4 ps,
   offsets -1.2 / +0.4 ps, energies within 0.06 %. Adopted (benches/lane.sp).
+
+  | lane deck, trims 0 6 4 3, dcd 10, ffe 2 | tt | ss_hot | ff_cold |
+  |---|---|---|---|
+  | ZQ pu / pd | 16 / 17 | 26 / 25 | 9 / 11 |
+  | errors, bits checked | 0, 137 | 0, 137 | 0, 137 |
+  | eye (mV, UI) | 361.7, 0.912 | 372.3, 0.886 | 360.4, 0.882 |
+  | iterations (a checked bit) | 34,641 (252.9) | 33,434 (244.0) | 35,794 (261.3) |
+  | CPU s (a bit), machine loaded | 422 (3.08) | 447 (3.26) | 457 (3.34) |
+  | run | build/h/lane_pair_rt | build/h/lane_fin_ss | build/h/lane_fin_ff |
+
+  Before reltol 2e-3 (build/h/lane_new_ss, lane_new_ff): eyes within 0.1 mV, offsets within
+  1.3 ps. As the energy bench runs it (ffe 0, trims 0, dcd 8, ZQ 16/17; build/h/en_new against
+  en_base): energy 9.3758 pJ a bit against 9.3763, each domain within 0.06 %, the eye +0.1 mV,
+  offsets within 0.2 ps, 34,601 iterations against 36,441. The unchanged deck at tt: 36,533 iterations (266.7 a bit), 606 CPU s (4.42) beside
+  the same load (build/h/lane_base); the idle CI run's 685 CPU s scale to about 477 (3.48 a bit)
+  for the new deck. Open: 3 CPU s a bit; what is left is the design's own devices (ser8to4 590,
+  sst_drv 256, tx_dqs 264, mux4 224 of about 1,730) at 4 iterations a point and 77 % of the points
+  at the 10 ps ceiling.
 - **Lane deck, rshunt 1e12** on top (build/h/lane_pair_rt_rsh): 34,634 iterations against
   34,641, every figure the same. Not adopted. Iterations a point: 2.0 before the phases start
   (0.9 ns run, build/h/s09), 4.0 over the run: the switching, not the Newton settings, sets them.
