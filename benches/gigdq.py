@@ -684,7 +684,6 @@ def bench_lane(c):
     if bits <= 0:
         raise BenchError("the lane checked no bits")
     print(f"lane_cpu_s_per_bit = {c.cpu.get('lane', 0.0) / bits:.2f}")
-    print(f"lane_traniter_per_bit = {figs['lane_traniter'] / bits:.1f}")
     e = sum(energy_parts(figs).values())
     print(f"lane_energy_pj_per_bit = {e:.4f}")
     print(f"lane_power_mw = {e * BIT_RATE_GBPS:.3f}")
