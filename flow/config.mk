@@ -17,7 +17,7 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 export CORE_UTILIZATION = 45
-export PLACE_DENSITY    = 0.65
+export PLACE_DENSITY    = 0.55
 
 export SETUP_SLACK_MARGIN = 0.20
 export HOLD_SLACK_MARGIN  = 0.10

@@ -19,7 +19,7 @@ setup_slack_ns, hold_slack_ns and drc_violations.
 | rst_n | a false path into the two synchronisers (u_rs_clk on clk125, u_rs_ld on ld); their outputs reach the registers' resets as timed data (recovery, removal) | flow/constraint.sdc, rtl/gigdq_rst_sync.sv |
 | zq_cmp, therm | into two-flop synchronisers: max delay 8 ns without clock latency, no hold | flow/constraint.sdc |
 | multicycle paths | none: every path is one cycle (the QEC's pass result is registered in five stages) | |
-| floorplan | CORE_UTILIZATION 45 %, PLACE_DENSITY 0.65, platform margins and grid (Metal1 rails, TopMetal1/2 ring and stripes) | flow/config.mk |
+| floorplan | CORE_UTILIZATION 45 %, PLACE_DENSITY 0.55, platform margins and grid (Metal1 rails, TopMetal1/2 ring and stripes) | flow/config.mk |
 | clock tree | CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100 um; SKIP_CTS_REPAIR_TIMING = 1, then POST_CTS_TCL: ::clock_tree_built 1, the SDC again, repair_timing (-max_iterations 600), detailed_placement | flow/config.mk, flow/cts.tcl |
 | repair margins | SETUP_SLACK_MARGIN 0.20 ns, HOLD_SLACK_MARGIN 0.10 ns | flow/config.mk |
 | routing | Metal2 to Metal5; MAKE_TRACKS 0.48 um in x, 0.42 um in y on Metal1 to Metal5; layer adjustment 0.6 on Metal2, 0.5 on Metal3, 0.2 on Metal4 and Metal5; SKIP_INCREMENTAL_REPAIR = 1; the detailed router takes the access points that global routing saved (DETAILED_ROUTE_ARGS with -no_pin_access, otherwise ORFS's arguments) | flow/make_tracks.tcl, flow/fastroute.tcl, flow/config.mk |
@@ -75,7 +75,11 @@ png FLOW_WORK=build/s_flow/spec/flow/tt/flow`).
 | commit f6c6a2e, the bench, build/s_flow_u55 (stopped) | CORE_UTILIZATION 55 (die 438.4 um against 481.0) | passes 0 to 3 1400, as before; then two Metal3 spacing markers kept through pass 19 (about 250 CPU s a pass), stopped | | 1445, 381, 363 |
 
 PLACE_DENSITY 0.55 met all three figures too (setup 0.617 ns, hold 0.057 ns, 0 DRC) and cut
-the run by 13 %; it is not in flow/config.mk, for want of a bench run of it (next). The aim,
+the run by 13 %; the bench on it (`signoff sim signoff/gigdq.toml flow --corner tt` in the
+worktree of wt_blocks, build/signoff/gigdq.sim.flow, 2026-12-22, the machine shared with other
+runs) read setup 0.617 / 1.181 ns and hold 0.231 / 0.057 ns at slow / fast, 0 DRC violations,
+6333 cells at 52 % of the core, 866 CPU s and 583 s wall on two threads (its `# flow:` line;
+detailed routing's first pass 1209 markers), and flow/config.mk takes it. The aim,
 1200 CPU s for the bench, is not met. What is left is the detailed router's first four
 passes (Metal2 spacing and shorts; Metal2's minimum area of 0.144 um2 makes every Via1 landing
 a patch, a likely cause not yet shown), pin access
