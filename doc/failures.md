@@ -757,6 +757,12 @@ of each block's section.
   2026-12-21): 6,820 accepted and 1,919 rejected steps against 8,888 and 307 at 10 ps, 5 % fewer
   steps tried, the domains' energies within 0.2 %. Not adopted: the rejected steps cost what the
   longer ones save.
+- **pulses.sp and latency.sp carried both idle replicas whole** (benches/tx_fixture.inc), as the
+  lane deck did. Fix: their load on the phases alone (qec_rep_in, as in the lane deck). By hand on
+  the reference netlists at tt (build/ref, worktrees /work/fx/a before and /work/fx/b after,
+  2026-12-22): pulses.sp 287 -> 170 CPU s, the model's eye at ffe 2 374.32 -> 374.34 mV, 0.8400
+  UI and 0.7018 UI at 1e-12 both; latency.sp 180 -> 111 CPU s, latency 2.7862 -> 2.7863 ns
+  (rise), 2.7759 -> 2.7760 ns (fall).
 
 ## Mismatch runs (zq_cmp_mc, rep_mm, dly_mm; tt, fixed seeds)
 - **zq_cmp offset before swap: 3 sigma of -8.8 / +9.2 mV against +-4.8 mV** (one code step at
