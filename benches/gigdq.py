@@ -229,14 +229,14 @@ def measure_edges(c, zq):
                         "source": f"bit weights {', '.join(f'{x:.3f}' for x in w)} ps scaled by "
                                   f"{scale:.4f} to code 63's {figs['trim_bit_c63']:.3f} ps"}
     # main and replica edges from one deck (benches/redges.sp: the main path as benches/edges.sp
-    # has it, with both replicas on the same phases), dcd codes 0 5 10 15, the rest by the cubic
+    # has it, with both replicas on the same phases), dcd codes DCD_MEASURED, the rest on the cubic
     need_cells(c, ("predrv_rep", "pform", "psdl"), "the replica path and the psdl")
     p = {"zq_pu": zq["zq_pu"], "zq_pd": zq["zq_pd"], "dly": RESET["dly"]}
     figs, run = c.deck("redges.sp", p, need=[pre + n for pre in ("", "main_", "pre_")
                                              for n in EDGE_FIGS])
     where = os.path.relpath(run, ROOT)
     fill = f"dcd codes {' '.join(map(str, DCD_MEASURED))} measured, the others on the cubic " \
-           f"through them"
+           f"fitted to them"
     main = edges_of(figs, "main_")
     main["source"] = f"benches/redges.sp in {where}: c'_K to dmain (main predrv into sst_drv); " \
                      + fill
@@ -269,19 +269,19 @@ def need_cells(c, names, what):
                          f"netlist ({c.netlist}): list them in the bench's cell")
 
 
-DCD_MEASURED = (0, 5, 10, 15)
+DCD_MEASURED = (0, 5, 8, 10, 15)     # 8: the QEC training's code (dcd at reset)
 EDGE_FIGS = [f"{e}_{k}_d{d}" for e in ("rise", "fall") for k in range(4) for d in DCD_MEASURED]
 
 
 def edges_of(figs, pre=""):
     """rise_ps[K][D] and fall_ps[K][D] for the 16 dcd codes: the measured codes (DCD_MEASURED)
-    as read, the others on the cubic through them (each edge a smooth curve of the code: the
+    as read, the others on the cubic fitted to them (each edge a smooth curve of the code: the
     DCD stage's conductance steps by one unit a code)."""
     x = np.array(DCD_MEASURED, float)
 
     def curve(e, k):
         y = np.array([figs[f"{pre}{e}_{k}_d{d}"] for d in DCD_MEASURED])
-        full = np.polyval(np.polyfit(x, y, len(x) - 1), np.arange(16))
+        full = np.polyval(np.polyfit(x, y, 3), np.arange(16))
         full[list(DCD_MEASURED)] = y
         return [float(v) for v in full]
     return {"rise_ps": [curve("rise", k) for k in range(4)],

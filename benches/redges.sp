@@ -1,15 +1,16 @@
-Gigdq redges: c'_k to the QEC replicas' psdl inputs, rising and falling data edge of each window, dcd 0 5 10 15
-* Figures (ps): rise_K_dD, fall_K_dD, K = phase 0..3, D = dcd code 0, 5, 10, 15: 50 % crossing of c'_K
-* (phase_dly output K) to the 50 % crossing of replica A's pulse-former output (psdl pa) for the
-* data edge that window W_K opens; main_rise_K_dD, main_fall_K_dD: the same edge at dmain (the
-* main predrv into sst_drv), as benches/edges.sp reads it; pre_rise_K_dD, pre_fall_K_dD: the same
-* edge at predrv_rep's output. benches/gigdq.py fills codes 1..14 with the cubic through the four
-* (each edge a smooth 1/conductance curve of the code: within 0.07 ps of the 16-code deck at tt)
-* and prints rep_dcd_track_ps (worst |(rise - fall) on the replica path - (rise - fall) on the main
-* path| over K and D) and rep_pre_track_ps (the same at predrv_rep's output).
+Gigdq redges: c'_k to the QEC replicas' psdl inputs, rising and falling data edge of each window, dcd 0 5 8 10 15
+* Figures (ps): rise_K_dD, fall_K_dD, K = phase 0..3, D = dcd code 0, 5, 8, 10, 15: 50 % crossing
+* of c'_K (phase_dly output K) to the 50 % crossing of replica A's pulse-former output (psdl pa)
+* for the data edge that window W_K opens; main_rise_K_dD, main_fall_K_dD: the same edge at dmain
+* (the main predrv into sst_drv), as benches/edges.sp reads it; pre_rise_K_dD, pre_fall_K_dD: the
+* same edge at predrv_rep's output. Code 8 is the QEC training's (dcd at reset).
+* benches/gigdq.py fills the other codes on the cubic fitted to the five (each edge a smooth
+* 1/conductance curve of the code: within 0.11 ps of the 16-code deck at each corner) and prints
+* rep_dcd_track_ps (worst |(rise - fall) on the replica path - (rise - fall) on the main path|
+* over K and D) and rep_pre_track_ps (the same at predrv_rep's output).
 * Static data as in edges.sp: q = 0101 (pat 0) and 1010 (pat 1) on the main mux4 and replica A,
 * one transient each. Window n opens at about 0.5n ns; windows 0..7 settle the start; the J-th
-* code (J = 0..3) is read on windows 8+5J .. 11+5J and steps 0.7 ns into window 7+5J, unread.
+* code (J = 0..4) is read on windows 8+5J .. 11+5J and steps 0.7 ns into window 7+5J, unread.
 * Replica B is the same netlist as A (schematic or the same extracted mux4), so a run of B shows
 * nothing a run of A does not; their mismatch is a mismatch-run matter. B stays as the phases'
 * third mux4 with its data low; its out is still, so its predrv_rep, slice input and pform are
@@ -120,12 +121,12 @@ Xmux q3 q2 q1 q0 p3 p2 p1 p0 cd0 cd1 cd2 cd3
 + t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
 + t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0 en out outp vdd vss mux4
 
-* DCD code dcd[3:0], both predrivers as in tx_dq: codes 0 5 10 15 (0000 0101 1010 1111), the J-th
-* from 4.2 + 2.5J ns
-Vd3 dcd3 0 PULSE(0 {vdd} 9.2n  {tr} {tr} {20n-tr} 40n)
-Vd2 dcd2 0 PULSE(0 {vdd} 6.7n  {tr} {tr} {2.5n-tr} 5n)
-Vd1 dcd1 0 PULSE(0 {vdd} 9.2n  {tr} {tr} {20n-tr} 40n)
-Vd0 dcd0 0 PULSE(0 {vdd} 6.7n  {tr} {tr} {2.5n-tr} 5n)
+* DCD code dcd[3:0], both predrivers as in tx_dq: codes 0 5 8 10 15 (0000 0101 1000 1010 1111),
+* the J-th from 4.2 + 2.5J ns, 50 ps edges
+Vd3 dcd3 0 PWL(0 0 9.2n 0 9.25n {vdd})
+Vd2 dcd2 0 PWL(0 0 6.7n 0 6.75n {vdd} 9.2n {vdd} 9.25n 0 14.2n 0 14.25n {vdd})
+Vd1 dcd1 0 PWL(0 0 11.7n 0 11.75n {vdd})
+Vd0 dcd0 0 PWL(0 0 6.7n 0 6.75n {vdd} 9.2n {vdd} 9.25n 0 14.2n 0 14.25n {vdd})
 Xpm out dcd3 dcd2 dcd1 dcd0 en dmain vdd vss predrv
 Xpp outp dcd3 dcd2 dcd1 dcd0 en dpost vdd vss predrv
 
@@ -162,8 +163,9 @@ Vpb pb 0 0
 Xin pa pb sel selb mb vdd vss psdl_sel
 
 .save v(vdd) v(cd0) v(cd1) v(cd2) v(cd3) v(dmain) v(xra.d) v(pa)
-.tran 5p 15n
+.tran 5p 17.5n
 .control
+compose dcl values 0 5 8 10 15
 let pt = 0
 while pt < 2
   alterparam pat = $&pt
@@ -177,8 +179,8 @@ while pt < 2
   meas tran vs{$pn} avg v(vdd) from=0 to=1n
   let h = vs{$pn}/2
   let jc = 0
-  while jc < 4
-    let dc = 5*jc
+  while jc < 5
+    let dc = dcl[jc]
     let m = 0
     while m < 4
       let n = 8 + 5*jc + m

@@ -114,7 +114,7 @@ qec and energy (signoff/gigdq.toml lists every leaf cell in its `cell`). At its 
 |---|---|---|
 | 1 | one slice's pull-up and pull-down chord at VDDQ/2 for codes 0..31; zq_cmp's threshold and decision polarity at swap 0 and 1 | `benches/zq_slice.sp`, `benches/zq_cmp.sp` |
 | 2 | ZQ training: the logic (rtl/) in Icarus through cocotb, the model answering zq_cmp | `tests/logic/train.py` |
-| 3 | at those ZQ codes: per-phase one-UI pulses at the RX pad, both polarities, ffe 0; aggressor crosstalk; the trim curve; each phase's rise and fall edge for every dcd code along the main path and through replica A; the psdl's tap losses, stage shrinks and count sweep | `benches/pulses.sp`, `xtalk.sp`, `trim_bits.sp`, `redges.sp`, `psdl.sp` |
+| 3 | at those ZQ codes: per-phase one-UI pulses at the RX pad, both polarities, ffe 0; aggressor crosstalk; the trim curve; each phase's rise and fall edge at dcd codes 0 5 8 10 15 (the others on the cubic fitted to them) along the main path and through replica A; the psdl's tap losses, stage shrinks and count sweep | `benches/pulses.sp`, `xtalk.sp`, `trim_bits.sp`, `redges.sp`, `psdl.sp` |
 | 4 | FFE pick: the model's pattern eye on the lane's bits, largest height x width | `model/gigdq_model.py` |
 | 5 | QEC and DCD training in Icarus against the model; the picked ffe written to the register block | `tests/logic/train.py` |
 | 6 | the bench's own deck at every code found | `zq_chord.sp`, `ffe.sp`, `latency.sp`, `lane.sp`, `qec_spread.sp` |

@@ -646,6 +646,105 @@ of each block's section.
   2026-12-21): 6,820 accepted and 1,919 rejected steps against 8,888 and 307 at 10 ps, 5 % fewer
   steps tried, the domains' energies within 0.2 %. Not adopted: the rejected steps cost what the
   longer ones save.
+- **The chain's decks at tt, profiled** (build/cmp/base, 2026-12-22, machine shared; ngspice's
+  data rows and `rusage traniter`). Time steps sit at each deck's TMAX, so a deck's cost follows
+  its simulated time.
+
+  | deck | CPU s | simulated | rows | read by a figure |
+  |---|---|---|---|---|
+  | redges.sp | 361 | 2 x 45 ns | 9,641 a run; 33,531 iterations | 16 dcd codes x 4 phases x 2 edges, 2.5 ns a code |
+  | psdl.sp pol 0 / pol 1 | 216 / 202 | 9.5 + 24.6 ns each | 2,043 + 5,515 (pol 0) | run 1 to 7.1 ns (last c[31] edge at tt); run 2 all |
+  | pulses.sp | 331 | 56 ns | 6,273 | from bit 13 (8 ns of static pad ahead) to 53.8 ns |
+  | trim_bits, zq_cmp, zq_slice, xtalk | 31, 12, 8, 1 | | | all |
+
+- **redges.sp: five dcd codes instead of 16.** Each edge is a smooth, convex curve of the code
+  (the DCD stage's conductance grows one unit a code); on the 16 codes of build/cmp/base the
+  cubic through codes 0, 5, 10, 15 lies within 0.073 ps of every edge and 0.056 ps of every
+  rise - fall (bit weights, as trim_bits does it: 2.6 ps and 0.70 ps; not used). First cut: the
+  deck read codes 0 5 10 15 (2.5 ns each, the same timing), benches/gigdq.py filled codes 1..14
+  on the cubic (the record keeps its 16-code form and says so in edges.replica_source and
+  edges.main.source) and now computes rep_dcd_track_ps and rep_pre_track_ps over the 16 filled
+  codes (the deck prints pre_rise/pre_fall for it). Measured codes agree with the 16-code deck
+  within 0.014 ps.
+
+  | tt, base record with the edges re-measured | before (build/cmp/base) | 0 5 10 15 (build/cmp/cut_edges) | 0 5 8 10 15 (build/cmp/e5_tt) |
+  |---|---|---|---|
+  | redges CPU s / iterations | 361 / 33,531 | 113 / 10,724 | 148 / 12,951 (3 runs beside it) |
+  | QEC + DCD, 30 ps on c1: t0 t1 t2 t3 / dcd / tap | 32 0 37 35 / 10 / 7 | the same | the same |
+  | QEC + DCD, no skew (ffe 2) | 0 6 4 3 / 10 / 7 | the same | the same |
+  | model 1010 UIs at the skewed codes (ps) | 491.43 507.43 490.95 510.19 | 491.43 507.43 490.96 510.19 | 491.43 507.43 490.95 510.19 |
+  | model_ui_spread_1010_ps | 19.238 | 19.228 | 19.238 |
+  | rep_dcd_track_ps / rep_pre_track_ps | 8.210 / 4.644 | 8.214 / 4.644 | 8.214 / 4.644 |
+
+  At ss_hot the 16-code deck (build/cmp/old_ss_hot/redges16, 360 CPU s) and the five-code deck
+  (build/cmp/e5_ss, 139 CPU s) give the same codes on the new chain's record (19 0 23 22, dcd 10,
+  tap 5 with 30 ps on c1; 0 5 4 2, dcd 10 without skew), model_ui_spread_1010_ps 23.933 against
+  23.913, rep_dcd_track_ps 12.69 against 12.70. At ff_cold the skewed case is a tie: the 16-code
+  deck (build/cmp/old_ff_cold/redges16, 385 CPU s) trains to 43 0 45 45 (spread 8.88 ps), the
+  four-code fill to 43 0 46 46 (8.33 ps; build/cmp/swap_ff_cold, build/cmp/fill_ff_*); the
+  16-code figures filled from 0 5 10 15 but exact at 8, the QEC training's code (dcd at reset),
+  give 45 45 again, so the deck now reads code 8 too (17.5 ns a pattern). On its own run
+  (build/cmp/e5_ff, 148 CPU s) it reads 43 0 46 46 (8.33 ps) with its measured codes within
+  0.010 ps of the 16-code deck's: that 0.01 ps, not the fill, tips the tie; no-skew codes (0 5 2
+  2, dcd 10), tap 8 and rep_dcd_track (4.40 against 4.38 ps) as before. Adopted; the tie at
+  ff_cold stays open (one trim code, about 0.8 ps, on c2 and c3 for 0.01 ps of edge).
+- **psdl.sp: the sweep period's tail from 0.3 ns to 0.05 ns, not adopted.** The margin for a
+  pulse to die before the next clear is the pulse's own width plus nine stage delays beyond
+  the predicted count, so the tail looked spare (run 2: 5,036 rows against 5,515, pol 0 197 CPU s
+  against 216). But the line remembers the period: pol 0's second sweep point (511.6 ps) read 36
+  against 34, psdl_missing 6 against 5, the fitted gains 1.52 / 1.49 against 1.57 / 1.34, and
+  with 30 ps on c1 the trims moved to 30 0 35 33 (dcd 10, tap 7; no-skew codes, FFE and eyes
+  unchanged; model_ui_spread_1010_ps 19.53 against 19.24; build/cmp/cut_psdl against
+  build/cmp/base). The tail stays 0.3 ns. Open: the slow node behind this memory (with the
+  first-pulse effect in "Pulse-shrinking line").
+- **psdl.sp: run 1 ran 2.3 ns past its last edge.** Its last read edge is c[31]'s trailing
+  one (7.13 ns at tt), and the run went on to 9.5 ns. Fix: `stop when` c[31] rises, then when it
+  falls again, and `resume` to 50 ps after (9.5 ns at most); every later edge of the run is
+  unread. All 146 figures of each polarity equal build/cmp/base's (build/cmp/stop_p0 for pol 0;
+  build/cmp/final/psdl_p1 for pol 1); run 1 ends at 7.18 ns at tt. Adopted. psdl.sp stays the
+  chain's largest cost (run 2 is about 70 % of it; its period is not cut, above).
+- **pulses.sp: the first lone 1 at bit 8 instead of 16.** The RX pad stands at 0.49981 V, flat
+  to 0.01 mV, from 0 to 13 ns in build/cmp/base: the two leading words of zeros were read only
+  for v_lo over bits 13..15. Fix: one word of zeros (the first 1 leaves at 9 ns, the clocks
+  running from 1 ns, ld from 3 ns), lone 1s at 8 17 26 35, ones from 44, lone 0s at 52 61 70
+  79, 11 words, transient 52 ns (the same 2.2 ns after the last cut window at tt). Pulses within
+  0.30 mV (hot, of 491 mV), 0.05 mV (cold), t_flight 1310 ps and v_lo as before, v_hi 0.05 mV
+  lower (build/cmp/cut_pulses). Adopted.
+- **pulses.sp: the ffe-0 driver as one slice of m = 24.** At ffe 0 sst_drv's four segments (17,
+  1, 2, 4 slices) see the same inputs and sel at 0 V: one sst_slice of m = 24 is the same
+  circuit, as benches/latency.sp already has it (its note that the pulse deck keeps the four
+  segments is corrected), with 192 of about 1,900 transistors fewer. Pulses within 0.002 mV of
+  the four-segment deck (build/cmp/cut_pulses2 against build/cmp/cut_pulses). Adopted. Open: the
+  two idle replicas and psdl_sel in tx_fixture.inc (about a third of the deck's transistors;
+  they load the phases as in the lane, so they stay) and the 4.5 ns pulse spacing, which the
+  channel's tail sets.
+
+  | tt, base record with the pulses re-measured | before (build/cmp/base) | bit 8 (build/cmp/cut_pulses) | and m = 24 (build/cmp/cut_pulses2) |
+  |---|---|---|---|
+  | pulses CPU s / rows | 331 / 6,273 | 298 / 5,825 | 258 / 5,825 |
+  | codes (30 ps on c1; no skew) and FFE pick | 32 0 37 35 / 10; 0 6 4 3 / 10; ffe 2 | the same | the same |
+  | model_ui_spread_1010_ps | 19.238 | 19.238 | 19.238 |
+  | model pattern eye (mV, UI) | 374.41, 0.840 | 374.32, 0.840 | 374.32, 0.840 |
+  | statistical eye at 1e-12 (UI) | 0.7020 | 0.7018 | 0.7018 |
+
+- **The chain at tt after the adopted cuts** (the machine shared by other workers: CPU seconds
+  are loose, so the counts stand beside them; the unchanged decks zq_slice, zq_cmp, trim_bits and
+  xtalk read 52 / 46 / 66 CPU s in the three runs):
+
+  | deck | before (build/cmp/base) | four codes (build/cmp/final2) | five codes (build/cmp/final3) |
+  |---|---|---|---|
+  | redges.sp CPU s (rows a pattern) | 361 (9,641) | 125 (3,209) | 161 (3,739) |
+  | psdl.sp pol 0 + pol 1 CPU s (run 1 end) | 216 + 202 (9.5 ns) | 209 + 196 (7.18 ns) | 230 + 217 (7.18 ns) |
+  | pulses.sp CPU s (rows) | 331 (6,273) | 260 (5,825) | 295 (5,825) |
+  | the four unchanged decks CPU s | 52 | 46 | 66 |
+  | chain CPU s | 1,160 (19.3 min) | 837 (14.0 min) | 970 (16.2 min) |
+
+  In all three: trims 32 0 37 35, dcd 10, tap 7 with 30 ps on c1; 0 6 4 3, dcd 10 without skew;
+  ffe 2; eye 374.32 mV (374.41 before), 0.840 UI, statistical 0.7018 UI (0.7020 before);
+  model_ui_spread_1010_ps 19.238 (19.228 in final2); rep_dcd_track_ps 8.214 (8.210 before);
+  the psdl rows unchanged (stage 2.300 / 1.940 ps, tap step 45.361 ps, span margin 29.482 ps,
+  monotonic 1, missing 5). After the cuts at ss_hot (build/cmp/new_ss, four codes): 882 CPU s;
+  at ff_cold (build/cmp/new_ff, four codes): 861 CPU s.
 
 ## Mismatch runs (zq_cmp_mc, rep_mm, dly_mm; tt, fixed seeds)
 - **zq_cmp offset before swap: 3 sigma of -8.8 / +9.2 mV against +-4.8 mV** (one code step at
