@@ -52,8 +52,8 @@ lane-mix: netlist
 benches/lane_stim.inc: benches/lane_stim.py benches/prbs.py
 	$(PYTHON) benches/lane_stim.py
 
-# ---- outside CI: the qec bench's other phases and signs (30 ps on c0, c2, c3 either way, and
-# -30 ps on c1) at the three corners, one corner after another, then build/qec/sweep.md
+# ---- outside CI: the spread deck's other phases and signs (30 ps on c0, c2, c3 either way, and
+# -30 ps on c1; the lane bench runs +30 ps on c1) at the three corners, one corner after another, then build/qec/sweep.md
 .PHONY: qec-sweep
 qec-sweep: netlist
 	for c in tt ss_hot ff_cold; do $(PYTHON) benches/gigdq.py qec_sweep --corner $$c || exit 1; done
