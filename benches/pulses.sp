@@ -17,7 +17,7 @@ xall din pin vss pu4 pu3 pu2 pu1 pu0 pd4 pd3 pd2 pd1 pd0 en pad vdd vddq vss sst
 .ends sst_drv
 
 .save v(dq_rx) v(dq_tx) v(ld)
-.tran 10p 52n
+.tran 10p 56n
 .control
 run
 set wr_singlescale

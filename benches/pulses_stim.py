@@ -2,8 +2,7 @@
 (committed; generated, do not edit). benches/gigdq.py imports the bit positions below to cut the
 pulses out of the RX pad waveform and to find the latency's word.
 
-Pulse stream (bits in send order; bit n leaves in UI phase n mod 4): one word of zeros (the
-first 1 leaves 3 ns after the first ld rise, the clocks running from 1 ns), a lone 1 at HOT[k]
+Pulse stream (bits in send order; bit n leaves in UI phase n mod 4): zeros, a lone 1 at HOT[k]
 for k = 0..3, ones from ONES_FROM, a lone 0 at COLD[k]. Pulses are SPACING bits apart: the
 channel's pulse falls below 1.4 % of its peak 2 ns after it, and SPACING = 9 (1 mod 4) steps the
 phase by one from pulse to pulse.
@@ -18,10 +17,10 @@ from lane_stim import T_LD0, T_WORD, UI, pwl, step_points  # noqa: E402
 from prbs import words_lsb_first  # noqa: E402
 
 SPACING = 9
-HOT = [8 + SPACING * k for k in range(4)]           # 8, 17, 26, 35: phases 0, 1, 2, 3
-ONES_FROM = 44
-COLD = [52 + SPACING * k for k in range(4)]         # 52, 61, 70, 79: phases 0, 1, 2, 3
-NBITS = 88                                          # 11 words
+HOT = [16 + SPACING * k for k in range(4)]          # 16, 25, 34, 43: phases 0, 1, 2, 3
+ONES_FROM = 52
+COLD = [60 + SPACING * k for k in range(4)]         # 60, 69, 78, 87: phases 0, 1, 2, 3
+NBITS = 96                                          # 12 words
 POST_UI = 8                                         # UIs of pulse kept from its arrival
 
 LAT_WORDS = [0x00, 0x00, 0x00, 0xFF, 0xFF, 0xFF, 0x00, 0x00]

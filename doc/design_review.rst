@@ -132,10 +132,10 @@ the drawn mux4 (layout/mux4.tcl at 72653ac), named in the line; CI has not yet r
      - high
      - the model bench keeps to ZQ and pulses; redges.sp sweeps dcd codes 0, 5, 10 and 15 in one
        transient a pattern (the record's 16 codes on the cubic through them), psdl.sp stops its
-       first run after the last coarse tap, pulses.sp is shorter with the ffe-0 driver as one
-       slice of weight 24; the lane deck's idle replicas as their load on the phases, reltol
-       2e-3; lane_cost a count of transient iterations (doc/failures.md, Command benches and
-       Lane bench)
+       first run after the last coarse tap, pulses.sp takes the ffe-0 driver as one slice of
+       weight 24; the idle replicas as their load on the phases in the lane, pulses, latency and
+       spread decks; the lane deck at reltol 2e-3; lane_cost a count of transient iterations
+       (doc/failures.md, Command benches and Lane bench)
      - CI's own time and the README's cost table; the model's figures before and after each cut
        (doc/failures.md)
      - @F21@

@@ -826,7 +826,14 @@ of each block's section.
   running from 1 ns, ld from 3 ns), lone 1s at 8 17 26 35, ones from 44, lone 0s at 52 61 70
   79, 11 words, transient 52 ns (the same 2.2 ns after the last cut window at tt). Pulses within
   0.30 mV (hot, of 491 mV), 0.05 mV (cold), t_flight 1310 ps and v_lo as before, v_hi 0.05 mV
-  lower (build/cmp/cut_pulses). Adopted.
+  lower (build/cmp/cut_pulses). Adopted, then taken back: at ss_hot the lead-in is not settled
+  by bit 8, and the model's eye there fell from 354.79 to 341.09 mV (0.854 to 0.860 UI, 0.7306
+  to 0.7272 UI at 1e-12; the model bench by hand on the reference netlists, /work/fx/o before,
+  /work/fx/n after, 2026-12-22); in the CI run of 7db61a6 the model rows at ss_hot read 7.67 %
+  height error against 4.50 before. With the old stream (first 1 at bit 16, 56 ns) and one slice
+  of m = 24: 354.83 mV, 0.854 UI, 0.7299 UI at 1e-12 (/work/fx/p1), with the stream of bit 8
+  and the four segments 341.09 mV (/work/fx/p2): the stream alone moved it. The stream is back
+  at bit 16 and 56 ns.
 - **pulses.sp: the ffe-0 driver as one slice of m = 24.** At ffe 0 sst_drv's four segments (17,
   1, 2, 4 slices) see the same inputs and sel at 0 V: one sst_slice of m = 24 is the same
   circuit, as benches/latency.sp already has it (its note that the pulse deck keeps the four
