@@ -48,10 +48,11 @@ of the logic's tests.
 ## Results
 
 Every figure names the run that made it. "CI" is `bash .ci/run` on a clean clone of commit
-695a44d on this machine, 2026-12-21 from 19:35 UTC (`make test`; `signoff run
-signoff/gigdq.toml` and `signoff run signoff/mux4.toml` at once), mux4 extracted from its drawn
-layout and instanced three times (the mux and both replicas) in every lane-type deck, the other
-blocks on their xschem schematics. `doc/corners.md` holds every row's figure at each corner, the
+ea407d2 on this machine with an empty HOME, 2026-12-22 from 02:58 UTC, nothing else running
+(`make test`; `signoff run signoff/gigdq.toml` and `signoff run signoff/mux4.toml` at once),
+mux4 extracted from its drawn layout (in the lane and spread decks the main mux4 whole and the
+two idle replicas as their extracted load on the phases), the other blocks on their xschem
+schematics. `doc/corners.md` holds every row's figure at each corner, the
 codes the logic trained, the energy and power and the benches' CPU, written by
 `python3 doc/corners.py` from that run's folder; `doc/datasheet.md` is the reference.
 
@@ -59,26 +60,27 @@ codes the logic trained, the energy and power and the benches' CPU, written by
 |---|---|---|---|---|
 | PRBS7 errors (lane, trained codes) | 0 | 0 | 0 | 0 |
 | bits checked | >= 127 | 137 | 137 | 137 |
-| eye height at the RX pad (mV) | >= 150 | 361.7 | 372.1 | 360.4 |
+| eye height at the RX pad (mV) | >= 150 | 361.7 | 372.0 | 360.3 |
 | eye width (UI) | >= 0.55 | 0.912 | 0.886 | 0.882 |
 | ZQ pull-up chord (ohm) | 36..44 | 39.82 | 39.51 | 39.55 |
 | ZQ pull-down chord (ohm) | 36..44 | 39.16 | 39.08 | 38.95 |
 | de-emphasis at ffe 7 (dB) | >= 6 | 7.60 | 7.59 | 7.60 |
 | latency, ld rise to the pad (ns) | <= 3.5 | 2.786 | 3.050 | 2.592 |
 | energy (pJ/bit, ffe 0) | <= 16 | 9.376 |  |  |
-| model against the lane, height error (%) | <= 20 | 3.34 | 4.50 | 4.10 |
-| model against the lane, width error (%) | <= 20 | 7.69 | 3.83 | 3.86 |
-| model eye width at 1e-12, an estimate (UI, stretch) | >= 0.4 | 0.702 | 0.731 | 0.751 |
-| UI spread after QEC and DCD, 30 ps on c1 (ps) | <= 12 | **24.79** | **32.47** | **20.59** |
+| model against the lane at its codes, height error (%) | <= 20 | 3.79 | 4.01 | 2.91 |
+| model against the lane at its codes, width error (%) | <= 20 | 8.55 | 4.51 | 4.31 |
+| model eye width at 1e-12, an estimate (UI, stretch) | >= 0.4 | 0.702 | 0.730 | 0.751 |
+| UI spread after QEC and DCD, 30 ps on c1 (ps) | <= 12 | **24.82** | **32.46** | **20.57** |
 | QEC and DCD training ends without qec_fail | 0 | 0 | 0 | 0 |
 | logic cases failing (of logic_tests) | 0 | 0 |  |  |
-| logic flow: setup slack, worse of slow and fast (ns) | >= 0 | 0.483 |  |  |
-| logic flow: hold slack (ns) | >= 0 | 0.066 |  |  |
+| logic flow: setup slack, worse of slow and fast (ns) | >= 0 | 0.617 |  |  |
+| logic flow: hold slack (ns) | >= 0 | 0.057 |  |  |
 | logic flow: DRC violations | 0 | 0 |  |  |
-| lane deck CPU s a checked bit | <= 3 | **9.81** | **8.96** | **9.85** |
+| lane deck transient iterations a checked bit (3 CPU s a bit idle) | <= 218 | **252.9** | **244.0** | **261.4** |
+| lane deck CPU s a checked bit, under CI's load (printed) | | 3.33 | 3.17 | 3.40 |
 
-Bold figures miss; each is a row in `signoff/pending` with its cause, and `doc/unmet.md` lists
-the attempts `doc/failures.md` records for it. At the crossed corners (plain runs outside CI,
+Bold figures miss; each is a row in `signoff/pending` with its cause and next step, and
+`doc/failures.md` records the attempts at it. At the crossed corners (plain runs outside CI,
 `doc/crossed_corners.md`) phase_dly, dqs_rx and mux4's rise/fall difference miss as well.
 
 The width at 1e-12 is an estimate: the statistical eye of the ffe pulses with ISI and crosstalk
@@ -88,21 +90,26 @@ linear.
 ![eye at tt](doc/plots/eye_tt.png) ![channel loss](doc/plots/channel_loss.png)
 
 The eye: the CI run's lane at tt on trained codes (ffe 2; spec/lane/tt/lane of that run's
-folder), drawn by `benches/plot_eye.py`; 0 errors in 137 bits, 361.7 mV and 0.912 UI.
+folder), drawn by `benches/plot_eye.py`; 0 errors in 137 bits, 361.7 mV and 0.912 UI. The
+slicers sample -59.6 (r) and -41.7 ps (f) from the eye centre at tt, -51.2 / -73.8 ps at ss_hot
+and -50.9 / +4.7 ps at ff_cold, beyond the architecture's +-50 ps at each corner on one slicer
+(sampling_offset in `signoff/pending`).
 
 ### The verdict (CI)
 
-`bash .ci/run` closed with `gigdq: 6 passed, 0 failed` (exit 0) after 98.5 minutes on 8 cores
-(659 minutes of CPU), nothing else on the machine. `signoff run signoff/gigdq.toml` gave SIGNOFF
-OPEN: spec OPEN, 50 of 62 items passed in 5,486 s, every failing item on `signoff/pending`
-(qec_ui_spread, lane_cost, split_skew, dqsrx_delay, dqsrx_duty, slicer_resolve, slice_dcd,
-rep_dcd_track, psdl_monotonic, psdl_missing, rep_ab, dly_mm); faults PASS, 3 of 3 (330 s).
-`signoff run signoff/mux4.toml` gave SIGNOFF PASS (spec 5 of 5, DRC, LVS, pex, faults).
+`bash .ci/run` closed with `gigdq: 6 passed, 0 failed` (exit 0) after 24.3 minutes on 8 cores
+and 158.5 minutes of CPU (user 9,435 s, system 72 s, of the run and all its children). `signoff
+run signoff/gigdq.toml` gave SIGNOFF OPEN: spec OPEN, 50 of 62 items passed in 1,280 s, every
+failing item on `signoff/pending` (qec_ui_spread, lane_cost, split_skew, dqsrx_delay,
+dqsrx_duty, slicer_resolve, slice_dcd, rep_dcd_track, psdl_monotonic, psdl_missing, rep_ab,
+dly_mm); faults PASS, 3 of 3 (141 s). `signoff run signoff/mux4.toml` gave SIGNOFF PASS (spec 5
+of 5, DRC, LVS, pex, faults). The lock was not compared there (the clone had no ../shared);
+`signoff lock` on the working tree: LOCK PASS.
 
 `signoff run signoff/mux4.toml --release` (the drawn mux4 alone, 2026-12-21) gave SIGNOFF PASS
 with nothing refused. `signoff run signoff/gigdq.toml --release` was started on a clean clone of
-bdbf6f9 (17:53 UTC) and stopped after 2 h 20 min, unfinished, to give the CI run the machine;
-gigdq's release refusals are not listed yet.
+bdbf6f9 (2026-12-21, 17:53 UTC) and stopped after 2 h 20 min, unfinished; gigdq's release
+refusals are not listed yet.
 
 
 ## The one script: codes from the logic
@@ -163,14 +170,37 @@ checker with the zero-run guard and an aligned compare against the sent bits, me
 the RX pad (bits 16 on, four UIs folded with the ideal bit clock) and each slicer's sampling
 offset from the eye centre, the slicers' aperture measured in the same run by two probe slicers.
 
-### Cost of the benches (F11)
+### Cost of CI (F11, F16, F21)
 
-The command benches' ngspice CPU at each corner is in `doc/corners.md` (the CI run above): a
-lane chain costs about 66 minutes of a core a corner (its lane deck 20 to 22 of them, 8.96 to
-9.85 CPU s a checked bit against 3: lane_cost, pending), model_check 32 to 34, qec 47, model 11,
-latency 7, energy 23 at tt; the flow bench 2,064 CPU s (1,490 s wall on two threads). gigdq's
-spec stage took 5,486 s on this machine's 8 cores. Every lane-type bench repeats its block
-measurements (no shared results).
+CPU minutes of one core. "CI" is the clean-clone run above: its total is the run's own
+(`os.wait4` over `bash .ci/run`), the command benches' figures are the ngspice CPU each prints
+(`CPU s by deck`, doc/corners.md), the flow's its `# flow:` line; the other items were not timed
+inside CI and carry their figures from runs of each alone on the same commits' decks
+(doc/ci_cost.md, 2026-12-22, a shared machine), so they read high. The rest is what no item
+names: Icarus and Python in the chains, signoff itself, the netlists and the pip check.
+
+| item | corners or samples | CPU min | source |
+|---|---|---|---|
+| lane (chain, lane deck and spread deck) | 3 | 75.0 (25.1 / 25.1 / 24.8) | CI |
+| model | 3 | 10.1 | CI |
+| energy | tt | 8.0 | CI |
+| latency | 3 | 7.0 | CI |
+| zq, ffe | 3 each | 4.1, 1.2 | CI |
+| flow (OpenROAD, two threads) | 1 | 13.2 (651 s wall) | CI |
+| logic (cocotb) | 1 | 0.5 | CI |
+| block benches (rx, slice, clk, rx_aperture, split, predrv, drv_tran, dly) | 3 each | 13.6 | doc/ci_cost.md |
+| mismatch (rx_offset 30, zq_cmp_mc 20, rep_mm 12, dly_mm 15 samples) | tt | 8.2 | doc/ci_cost.md |
+| faults (zq_cmp_pair_swapped, logic_qec_step_sign, model_post_select) | | 4.9 | doc/ci_cost.md |
+| mux4's configuration | 3 | 7.8 | doc/ci_cost.md |
+| channel, pytest, stimulus, layout | | 0.6 | doc/ci_cost.md |
+| rest | | 4.3 | CI total less the above |
+| **total** | | **158.5** | CI |
+
+On 8 cores CI took 24.3 minutes. On 2 cores the work packed would take about 79 minutes (158.5
+/ 2), under CI's 120; the longest single bench is the lane at one corner, 25 CPU minutes whose
+decks run three at once. Against the earlier clean-clone run of 99cf15c (324 CPU minutes,
+47.5 minutes): the qec and model_check benches are gone into the lane bench (the chain once a
+corner), and the cuts of doc/failures.md (Command benches, Lane bench) hold every figure.
 
 ## Layout of the project
 
@@ -212,7 +242,7 @@ build/NAME.svg cells/NAME.sch` with `PDK=ihp-sg13g2`, then `rsvg-convert -b whit
 
 ## Parts to come
 
-Listed in `signoff/pending` with their rules (doc/design_review.rst) and, with the attempts made,
-in `doc/unmet.md`: the misses of the drawn mux4, the psdl, the qec bench, the receiver and the
-mismatch runs, and the crossed corners. `doc/corners.py` writes `doc/corners.md` (codes, every
+Listed in `signoff/pending` with their rules (doc/design_review.rst), the attempts made in
+`doc/failures.md`: the misses of the drawn mux4, the psdl, the spread deck, the receiver and the
+mismatch runs, the crossed corners and the trim bench's first edge. `doc/corners.py` writes `doc/corners.md` (codes, every
 row's figure at each corner, mismatch rows, energy and power, CPU) from a `signoff run` folder.
