@@ -26,7 +26,7 @@ the drawn mux4 (layout/mux4.tcl at 72653ac), named in the line; CI has not yet r
      - DQS on its own copy of the channel (quiet aggressors); launch delay phase_dly ahead of the
        trims; the lane prints each slicer's sampling offset from the eye centre
      - lane bench (`sample_offset_r_ps`, `sample_offset_f_ps`); row prbs_errors at every corner
-     - CI, lane: slicer r -35.8 / -5.9 / -37.6 ps, f -9.7 / -18.6 / +21.7 ps from the eye centre at tt / ss_hot / ff_cold (aperture measured in the run), inside +-50 ps; prbs_errors 0 at every corner
+     - CI of ea407d2, lane: slicer r -59.6 / -51.2 / -50.9 ps, f -41.7 / -73.8 / +4.7 ps from the eye centre at tt / ss_hot / ff_cold (aperture measured in the run): beyond +-50 ps on one slicer at each corner (pending sampling_offset; the lane deck before this issue's cuts read -58.4 / -42.1 ps at tt, build/h/lane_base in the worktree wt_lanecost); prbs_errors 0 at every corner
    * - F2 psdl range and span
      - high
      - 32 coarse taps, 64 fine stages, ranging on the mean of the four counts, a clipped count
@@ -127,7 +127,7 @@ the drawn mux4 (layout/mux4.tcl at 72653ac), named in the line; CI has not yet r
        and the model's eye at the lane's codes at once; the qec and model_check benches gone; the
        rows qec_ui_spread, its stretch row and the model rows read the lane bench
      - lane bench at every corner; CI's own time and the README's cost table
-     - @F16@
+     - CI of ea407d2 (2026-12-22, clean clone, nothing else running): the lane bench at each corner ran the chain once, then the lane deck and the spread deck at once and printed every lane, spread and model figure: 0 errors in 137 bits, 361.7 / 372.0 / 360.3 mV; UI spread 24.82 / 32.46 / 20.57 ps (pending qec_ui_spread), qec_fail 0; model height error 3.79 / 4.01 / 2.91 %, width error 8.55 / 4.51 / 4.31 % at the lane's own codes (met); CI 158.5 CPU minutes and 24.3 minutes on 8 cores (324 and 47.5 for 99cf15c), about 79 minutes on 2 cores
    * - F21 CI's line undercounted
      - high
      - the model bench keeps to ZQ and pulses; redges.sp sweeps dcd codes 0, 5, 10 and 15 in one
@@ -138,4 +138,4 @@ the drawn mux4 (layout/mux4.tcl at 72653ac), named in the line; CI has not yet r
        (doc/failures.md, Command benches and Lane bench)
      - CI's own time and the README's cost table; the model's figures before and after each cut
        (doc/failures.md)
-     - @F21@
+     - CI of ea407d2: the chain 14.9 / 15.3 / 14.4 CPU minutes a corner (about 23 before; the lane deck 456 / 434 / 466 CPU s, the spread deck 154 / 150 / 157 CPU s); the model bench 3.5 / 3.2 / 3.4; codes as before at tt and ss_hot, one trim code on c2 and c3 at ff_cold with 30 ps on c1 (43 0 46 46 against 43 0 45 45: a tie, doc/failures.md); lane_cost 252.9 / 244.0 / 261.4 iterations a bit against 218 (pending); the whole of CI 158.5 CPU minutes against 200 (README, Cost of CI)

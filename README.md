@@ -23,19 +23,23 @@ it finds.
 ## Set-up: the two commands
 
 ```
-make lane    # the lane at tt through signoff, on codes the logic trains at tt, then doc/plots/eye_tt.png
+make lane    # the lane bench at tt through signoff, its steps shown as they run, then its rows, figures and doc/plots/eye_tt.png
 make test    # what CI runs: netlists, channel check, unit tests, mux4's layout, signoff run on both configurations, pending list
 ```
 
 Both need the machine's tools: ngspice 45, xschem, Icarus Verilog and Yosys, the SG13G2 kit
 under `$PDK_ROOT` (default /opt/pdk), Python 3 with numpy, scipy, scikit-rf, matplotlib, pytest
-and cocotb (`.ci/run` installs these), and **`signoff`**, the project's sign-off tool, which
+and cocotb (both commands install any that is missing from PyPI, `make deps`), and **`signoff`**, the project's sign-off tool, which
 judges every row of the specification over the three corners, Magic, Netgen and KLayout for
 the drawn mux4, and OpenROAD with its flow scripts ($FLOW_HOME, default /opt/orfs/flow) for the
 logic's flow bench (`flow/`, doc/flow.md). The last line of `signoff run signoff/gigdq.toml` (and of `signoff run
 signoff/mux4.toml`, the drawn mux4 alone) is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF
 OPEN means every miss is on the pending list `signoff/pending` (printed by `make test`), which
-also lists every row, cell and fault of the specification not built yet.
+also lists every row, cell and fault of the specification not built yet. `make lane` makes the
+netlists and mux4's layout itself, prints each step of the bench as it runs (deck, folder, codes,
+CPU), then signoff's rows, the lane's figures and the eye plot, missed rows or not; its exit
+status is signoff's (0 only when every row of the bench is met at tt; today several are not,
+as `signoff/pending` lists, so it exits 1).
 
 Other targets: `make netlist` (xschem leaf cells to build/netlist), `make channel` (check the
 channel view against its scikit-rf reference), `make channel-fit` (regenerate it), `make logic`

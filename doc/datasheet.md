@@ -2,15 +2,16 @@
 
 Write-data slice of a DDR4-style controller PHY: one DQ bit and its DQS strobe at 2.0 Gb/s,
 SG13G2 thin-oxide CMOS, VDD = VDDQ = 1.2 V +- 5 %, -40 to 125 C. "CI" is `bash .ci/run` on a
-clean clone of commit 695a44d on this machine, 2026-12-21 from 19:35 UTC (`signoff run
+clean clone of commit ea407d2 on this machine, 2026-12-22 from 02:58 UTC (`signoff run
 signoff/gigdq.toml`, build/signoff/gigdq); `doc/corners.md` holds every figure of that run at
 each corner, written from its folder by `doc/corners.py`.
 
 Where each figure comes from: "model" marks the Python model built from the run's own transistor
-measurements; the lane, qec, latency, energy, model_check and mismatch decks take mux4 as
-extracted from its drawn layout (three instances in the lane and qec decks) and every other
-block from its xschem schematic; the logic's figures come from its RTL in Icarus (training)
-and from its routed layout (flow). `signoff/pending` holds what is not met or not built.
+measurements; the lane, spread, pulse, latency, energy and mismatch decks take mux4 as extracted
+from its drawn layout (in the lane, spread, pulse and latency decks the main mux4 whole and the
+two idle replicas as their extracted load on the phases) and every other block from its xschem
+schematic; the logic's figures come from its RTL in Icarus (training) and from its routed layout
+(flow). `signoff/pending` holds what is not met or not built.
 
 ## Pins (lane level)
 
@@ -75,8 +76,8 @@ count spent. While training runs the bus writes no code and no mode, and a comma
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
 | latency, ld rise to the DQ pad crossing (ns; ZQ trained, QEC codes at reset) | <= 3.5 | 2.786 | 3.050 | 2.592 | latency |
-| energy, lane at its trained codes and FFE (pJ/bit) | | 9.773 | 8.495 | 11.210 | lane |
-| power at 2.0 Gb/s (mW) | | 19.55 | 16.99 | 22.42 | lane |
+| energy, lane at its trained codes and FFE (pJ/bit) | | 9.772 | 8.495 | 11.212 | lane |
+| power at 2.0 Gb/s (mW) | | 19.54 | 16.99 | 22.42 | lane |
 
 The codes the logic trained (in Icarus, against the model at the corner):
 
@@ -87,23 +88,24 @@ The codes the logic trained (in Icarus, against the model at the corner):
 | DCD, no added skew | 10 | 10 | 10 | lane |
 | FFE (the model's pattern eye) | 2 | 2 | 2 | lane |
 | launch delay (register reset value) | 18 | 18 | 18 | lane |
-| QEC trims t0 t1 t2 t3 with 30 ps on c1 | 32 0 37 35 | 19 0 23 22 | 43 0 45 45 | qec |
-| DCD, psdl tap with 30 ps on c1 | 10, 7 | 10, 5 | 10, 8 | qec |
-| qec_fail (30 ps on c1) | 0 | 0 | 0 | qec |
+| QEC trims t0 t1 t2 t3 with 30 ps on c1 | 32 0 37 35 | 19 0 23 22 | 43 0 46 46 | lane |
+| DCD, psdl tap with 30 ps on c1 | 10, 7 | 10, 5 | 10, 8 | lane |
+| qec_fail (30 ps on c1) | 0 | 0 | 0 | lane |
 
 ## Figures over corners (CI)
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | PRBS7 errors / bits checked (lane) | 0 / >= 127 | 0 / 137 | 0 / 137 | 0 / 137 |
-| eye at the RX pad, height (mV) / width (UI) | >= 150 / >= 0.55 | 361.7 / 0.912 | 372.1 / 0.886 | 360.4 / 0.882 |
+| eye at the RX pad, height (mV) / width (UI) | >= 150 / >= 0.55 | 361.7 / 0.912 | 372.0 / 0.886 | 360.3 / 0.882 |
 | pull-up / pull-down chord after ZQ (ohm) | 36..44 | 39.82 / 39.16 | 39.51 / 39.08 | 39.55 / 38.95 |
 | slope at ffe 7, pull-up / pull-down (ohm) | 36..44 | 39.79 / 39.46 | 39.75 / 39.43 | 39.46 / 39.18 |
 | de-emphasis at ffe 7 / ffe 0 (dB) | >= 6 / <= 0.2 | 7.60 / 0 | 7.59 / 0 | 7.60 / 0 |
-| UI spread after QEC and DCD, 30 ps on c1 (ps) | <= 12 | **24.79** | **32.47** | **20.59** |
-| model against the lane, height / width error (%) | <= 20 | 3.34 / 7.69 | 4.50 / 3.83 | 4.10 / 3.86 |
-| model: eye width at 1e-12, 5 ps rms RJ (UI), model estimate | >= 0.4 (stretch) | 0.702 | 0.731 | 0.751 |
+| UI spread after QEC and DCD, 30 ps on c1 (ps) | <= 12 | **24.82** | **32.46** | **20.57** |
+| model against the lane at the lane's codes, height / width error (%) | <= 20 | 3.79 / 8.55 | 4.01 / 4.51 | 2.91 / 4.31 |
+| model: eye width at 1e-12, 5 ps rms RJ (UI), model estimate | >= 0.4 (stretch) | 0.702 | 0.730 | 0.751 |
 | model: pattern-eye height at its FFE pick (mV) | >= 300 | 374.4 | 354.8 | 375.6 |
+| slicer sampling offset from the eye centre, r / f (ps) | +-50 (architecture) | **-59.6** / -41.7 | **-51.2** / **-73.8** | **-50.9** / +4.7 |
 
 Bold: missed, in `signoff/pending`. The leaf blocks' own rows are in `doc/corners.md`.
 
@@ -112,12 +114,14 @@ Bold: missed, in `signoff/pending`. The leaf blocks' own rows are in `doc/corner
 The energy bench: the lane deck with PRBS7, ffe 0 (0 dB), trained ZQ codes 16 / 17 and the QEC
 codes at reset, each supply domain's source integrated over the 127 checked bits as they leave
 the TX; the DQ's domains and one eighth of the strobe's (architecture, measurement definitions).
-CI, energy bench; its lane at ffe 0: 0 errors in 137 bits, eye 339.9 mV / 0.860 UI. The psdl's line and zq_cmp are not in the lane
-deck: their disabled leakage is not counted.
+CI, energy bench; its lane at ffe 0: 0 errors in 137 bits, eye 340.0 mV / 0.860 UI. The psdl's line and zq_cmp are not in
+the lane deck, and the two idle replicas are there as their load on the phases (qec_rep_in): their
+disabled leakage is not counted (the whole replicas read within 0.1 % of it, doc/failures.md,
+Lane bench).
 
 | domain | pJ/bit | sources |
 |---|---|---|
-| ODT | 4.036 | DQ ODT + DQS ODT / 8 |
+| ODT | 4.035 | DQ ODT + DQS ODT / 8 |
 | drivers | 0.686 | DQ and DQS VDDQ of sst_drv (DQS / 8) |
 | predrivers and mux | 2.829 | DQ TX core (ser8to4, phase_dly, mux4 x3, predrv) + DQS TX core / 8 |
 | clocks | 1.098 | clock buffers of both the data and strobe phases, clkdiv |
@@ -140,19 +144,20 @@ rtl/ through OpenROAD-flow-scripts on ihp-sg13g2 (flow/, doc/flow.md), the flow 
 
 | figure | limit | value |
 |---|---|---|
-| setup slack, worse of slow (1.08 V, 125 C) and fast, 5 % derate (ns) | >= 0 | 0.483 |
-| hold slack (ns) | >= 0 | 0.066 |
+| setup slack, worse of slow (1.08 V, 125 C) and fast, 5 % derate (ns) | >= 0 | 0.617 |
+| hold slack (ns) | >= 0 | 0.057 |
 | DRC violations, the kit's main rules | 0 | 0 |
-| CPU, wall (two threads) | | 2,064 s, 1,490 s |
+| CPU, wall (two threads) | | 790 s, 651 s |
+| cells, area, core utilisation | | 6333, 101877 um2, 52 % |
 
-Cell count, area and utilisation: doc/flow.md (its bench run, build/s_flow).
+PLACE_DENSITY 0.55 since 2026-12-22 (doc/flow.md).
 
 ## The drawn mux4
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
 | layout | 44.97 x 130 um, 5846 um2, 224 extracted devices | | | layout/mux4.tcl at cd93774; signoff run signoff/mux4.toml, build/trimfit/full (DRC, LVS, pex, layout fault pass) |
-| trim range (ps; > 30.1, >= 36) | 48.42 | 67.72 | 37.15 | same run |
+| trim range (ps; > 30.1, >= 36), first c1 edge after the operating point | 48.42 | 67.72 | 37.15 | same run; the lock now asks a running clock's edge (trim_periodic in `signoff/pending`) |
 | trim largest step (ps; <= 1.3), monotonic | 0.906, yes | 1.277, yes | 0.702, yes | same run |
 | true/complement skew (ps; <= 2) | **2.78** | **5.37** | 1.78 | CI, split bench (build/lead/split4 read the same) |
 | rise/fall difference, worse pattern (ps; <= 5) | 2.36 | 4.27 | 1.69 | CI, split bench |
