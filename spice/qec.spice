@@ -50,7 +50,8 @@ xl pa pb sel pol clr tap4 tap3 tap2 tap1 tap0
 
 * one replica as the phases see it in mission mode (en 0): each trimph input pair of the drawn
 * mux4 as extracted (its NAND held high by en, so x is taken as VDD; the foot off), and its c0..c3
-* wires; the rest of mux4, predrv_rep, the slice input, pform and psdl_sel sit on static nodes
+* wires; the rest of mux4, predrv_rep, the slice input, pform and psdl_sel sit on static nodes;
+* taken from layout/mux4.tcl's extraction: redone with any redraw of mux4's trimph inputs
 .subckt qec_rep_in c0 c1 c2 c3 en vdd vss
 * c0: mux4 X147 X187, foot X123 X53
 xp0 vdd c0 vdd vdd sg13_lv_pmos w=6u l=0.13u ad=2.04p pd=12.68u as=2.04p ps=12.68u pre_layout=0
