@@ -8,7 +8,7 @@ PYTHON=${PYTHON:-python3}
 run=build/signoff/gigdq.sim.lane/spec/lane/tt
 out=build/lane_tt.out
 mkdir -p build
-echo "lane at tt: signoff sim signoff/gigdq.toml lane --corner tt (about 25 minutes on 4 cores; the steps follow)"
+echo "lane at tt: signoff sim signoff/gigdq.toml lane --corner tt (about 20 minutes, three decks at once at most; the steps follow)"
 signoff sim signoff/gigdq.toml lane --corner tt > "$out" 2>&1 &
 pid=$!
 while kill -0 "$pid" 2>/dev/null && [ ! -f "$run/command.log" ]; do sleep 2; done

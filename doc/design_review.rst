@@ -138,4 +138,4 @@ the drawn mux4 (layout/mux4.tcl at 72653ac), named in the line; CI has not yet r
        (doc/failures.md, Command benches and Lane bench)
      - CI's own time and the README's cost table; the model's figures before and after each cut
        (doc/failures.md)
-     - CI of ea407d2: the chain 14.9 / 15.3 / 14.4 CPU minutes a corner (about 23 before; the lane deck 456 / 434 / 466 CPU s, the spread deck 154 / 150 / 157 CPU s); the model bench 3.5 / 3.2 / 3.4; codes as before at tt and ss_hot, one trim code on c2 and c3 at ff_cold with 30 ps on c1 (43 0 46 46 against 43 0 45 45: a tie, doc/failures.md); lane_cost 252.9 / 244.0 / 261.4 iterations a bit against 218 (pending); the whole of CI 158.5 CPU minutes against 200 (README, Cost of CI)
+     - CI of ea407d2: the chain 14.9 / 15.3 / 14.4 CPU minutes a corner (about 23 before; the lane deck 456 / 434 / 466 CPU s, the spread deck 154 / 150 / 157 CPU s); the model bench 3.5 / 3.2 / 3.4; codes as before at tt and ss_hot, one trim code on c2 and c3 at ff_cold with 30 ps on c1 (43 0 46 46 against 43 0 45 45: a tie, doc/failures.md); lane_cost 252.9 / 244.0 / 261.4 iterations a bit against 218 there, 215 since (pending); the whole of CI 158.5 CPU minutes against 200 (README, Cost of CI)

@@ -80,8 +80,8 @@ codes the logic trained, the energy and power and the benches' CPU, written by
 | logic flow: setup slack, worse of slow and fast (ns) | >= 0 | 0.617 |  |  |
 | logic flow: hold slack (ns) | >= 0 | 0.057 |  |  |
 | logic flow: DRC violations | 0 | 0 |  |  |
-| lane deck transient iterations a checked bit (3 CPU s a bit idle) | <= 218 | **252.9** | **244.0** | **261.4** |
-| lane deck CPU s a checked bit, under CI's load (printed) | | 3.33 | 3.17 | 3.40 |
+| lane deck transient iterations a checked bit (3 CPU s a bit idle) | <= 215 | **252.9** | **244.0** | **261.4** |
+| lane deck CPU s a checked bit, under CI's load (printed; 3.52 at tt alone, make lane) | | 3.33 | 3.17 | 3.40 |
 
 Bold figures miss; each is a row in `signoff/pending` with its cause and next step, and
 `doc/failures.md` records the attempts at it. At the crossed corners (plain runs outside CI,

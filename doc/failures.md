@@ -552,11 +552,12 @@ of each block's section.
   685 CPU s that is 18.75 ms an iteration, so 3 CPU s a bit (411 s) is 21,920 iterations, 160 a
   checked bit. An iteration of the qec_rep_in deck costs 0.73 of one of the old deck side by side
   (12.17 against 16.59 ms, build/h/lane_pair_rt, lane_base), so for it 3 CPU s a bit is 218.
-  The row lane_cost reads lane_traniter_per_bit against 218. In the clean-clone CI run of
-  ea407d2 (load up to 16 on 8 cores) the deck at tt took 456 CPU s for 34,641 iterations, 13.2
-  ms an iteration: idle it costs less, so 218 is no looser than 3 CPU s a bit there. Figures
-  252.9 / 244.0 / 261.4 a bit at tt / ss_hot / ff_cold: pending, with the attempts above and in
-  "The lane cost 12 to 14 CPU s a bit (F11)".
+  In the clean-clone CI run of ea407d2 (load up to 16 on 8 cores) the deck at tt took 456 CPU s
+  for 34,641 iterations, 13.2 ms an iteration; alone on the machine (`make lane` on a clean
+  clone of dfcf413, 2026-12-22, build/signoff/gigdq.sim.lane) 482 CPU s, 13.91 ms, so 3 CPU s a
+  bit is 215.6 iterations there, and the row lane_cost reads lane_traniter_per_bit against 215
+  (218 in the CI run, now the smaller). Figures 252.9 / 244.0 / 261.4 a bit at tt / ss_hot /
+  ff_cold: pending, with the attempts above and in "The lane cost 12 to 14 CPU s a bit (F11)".
 
 ## Logic (rtl/)
 - **Every output X after reset.** The asynchronous reset held low from time 0 gave no reset edge
