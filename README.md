@@ -108,7 +108,10 @@ failing item on `signoff/pending` (qec_ui_spread, lane_cost, split_skew, dqsrx_d
 dqsrx_duty, slicer_resolve, slice_dcd, rep_dcd_track, psdl_monotonic, psdl_missing, rep_ab,
 dly_mm); faults PASS, 3 of 3 (141 s). `signoff run signoff/mux4.toml` gave SIGNOFF PASS (spec 5
 of 5, DRC, LVS, pex, faults). The lock was not compared there (the clone had no ../shared);
-`signoff lock` on the working tree: LOCK PASS.
+`signoff lock` on the working tree: LOCK PASS. A clean-clone run of 84d74cc (lane_cost's limit
+tightened to 215, docs; 03:43 UTC) gave the same verdicts and rows after 27.4 minutes and 175.8
+CPU minutes: on this machine the CPU figure of the same work moves by about 10 % from run to
+run.
 
 `signoff run signoff/mux4.toml --release` (the drawn mux4 alone, 2026-12-21) gave SIGNOFF PASS
 with nothing refused. `signoff run signoff/gigdq.toml --release` was started on a clean clone of
