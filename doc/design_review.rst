@@ -32,7 +32,7 @@ the drawn mux4 (layout/mux4.tcl at 72653ac), named in the line; CI has not yet r
      - 32 coarse taps, 64 fine stages, ranging on the mean of the four counts, a clipped count
        re-ranges; psdl drawn (cells/psdl.sch): 31 coarse rppd units and a NAND2 tap tree, 64
        fine rppd stages with set latches, pol input
-     - logic bench: ranging and clipped-count cases; benches/psdl.sp in the qec bench (psdl_mid_tap for 470 and 530 ps)
+     - logic bench: ranging and clipped-count cases; benches/psdl.sp in the lane bench's chain (the qec bench's until 2026-12-22; psdl_mid_tap for 470 and 530 ps)
      - logic: the ranging cases and a skew beyond the psdl span end as the rule says (passed); psdl plain runs (build/psdl/proto, build/psdl2, 2026-12-21): coarse taps 45.4..47.6 / 47.8..50.4 / 40.8..42.6 ps (>= 32), 470 ps at tap 7 and 530 ps at tap 9 at ff_cold; the count sweep misses counts (pending psdl_monotonic, psdl_missing)
    * - F3 QEC convergence
      - high
@@ -82,9 +82,9 @@ the drawn mux4 (layout/mux4.tcl at 72653ac), named in the line; CI has not yet r
      - logic: every QEC case stops by the rule (equal counts, or one apart with every cumulative error within half a count); residual replica-path spread 0.98 to 4.13 ps on the model
    * - R4 UI-spread bench polarity
      - medium
-     - rule: the qec bench runs 1010 and 0101 from the same codes and reports the larger spread
-     - qec bench (benches/qec_spread.sp: 1010 and 0101 from the same codes, the larger reported)
-     - qec (signoff sim signoff/gigdq.toml qec, build/lead/qec3, extracted window-decoded mux4, 2026-12-21): spread 1010 / 0101 12.58 / 27.13, 20.08 / 33.94 and 14.25 / 18.10 ps at tt / ss_hot / ff_cold, the larger reported (27.13 / 33.94 / 18.10; against 12: pending qec_ui_spread)
+     - rule: the spread deck runs 1010 and 0101 from the same codes and reports the larger spread
+     - lane bench's spread deck (benches/qec_spread.sp: 1010 and 0101 from the same codes, the larger reported; the qec bench's until 2026-12-22)
+     - CI of ea407d2 (2026-12-22): spread 1010 / 0101 12.84 / 24.82, 16.83 / 32.46 and 15.08 / 20.57 ps at tt / ss_hot / ff_cold, the larger reported (pending qec_ui_spread); before, qec (signoff sim signoff/gigdq.toml qec, build/lead/qec3, extracted window-decoded mux4, 2026-12-21): spread 1010 / 0101 12.58 / 27.13, 20.08 / 33.94 and 14.25 / 18.10 ps at tt / ss_hot / ff_cold, the larger reported (27.13 / 33.94 / 18.10; against 12: pending qec_ui_spread)
    * - F8 the model cannot see DCD
      - high
      - the model builds UI widths from each phase's measured rise and fall delays, main and
@@ -108,13 +108,13 @@ the drawn mux4 (layout/mux4.tcl at 72653ac), named in the line; CI has not yet r
      - the lane at most 3 CPU s a bit, 18 words; each bench measures only what its figures need;
        a measured table of CPU minutes per bench (README)
      - lane bench (`lane_cpu_s_per_bit`); CI's time
-     - CI of 695a44d (2026-12-21, this machine): lane deck 9.81 / 8.96 / 9.85 CPU s a bit at tt / ss_hot / ff_cold against 3 (pending lane_cost); gigdq's spec stage 5,486 s on 8 cores; the landing CI of stop 11 passed in 5,994 s. The benches' CPU by corner: doc/corners.md; cuts: doc/failures.md, Command benches
+     - CI of ea407d2 (2026-12-22, clean clone, idle machine): lane deck 252.9 / 244.0 / 261.4 transient iterations a checked bit at tt / ss_hot / ff_cold against 215, 3 CPU s a bit idle (3.33 / 3.17 / 3.40 CPU s a bit under CI's load; pending lane_cost); CI 158.5 CPU minutes, 24.3 minutes on 8 cores (README, Cost of CI; 659 CPU minutes in the CI of 695a44d on a loaded machine). The benches' CPU by corner: doc/corners.md; cuts: doc/failures.md, Command benches and Lane bench
    * - F12 pulses at stale ZQ codes
      - medium
      - each run measures slice curves and comparator, trains ZQ, then takes pulses and edges at
        those codes, then QEC, DCD and the FFE pick, then the deck
-     - model_check at every corner (the run prints each step with its codes)
-     - CI, model_check: height error 1.60 / 9.91 / 1.95 %, width error 2.31 / 1.86 / 0.24 % at tt / ss_hot / ff_cold, pulses and eyes at the trained ZQ codes (met)
+     - lane bench at every corner (the run prints each step with its codes; model_check until 2026-12-22)
+     - CI of ea407d2, lane bench: model height error 3.79 / 4.01 / 2.91 %, width error 8.55 / 4.51 / 4.31 % at tt / ss_hot / ff_cold, pulses and eyes at the trained ZQ codes, the model at the lane's own trained codes (met)
    * - F13 DCD stop rule can cycle
      - medium
      - stop where the sign of the one-hot minus one-cold difference changes; keep the code with
