@@ -1,15 +1,19 @@
 * predrv: predriver delay, edge and DCD trim, loaded by sst_drv (ZQ 16/16, ffe 0)
-* din from a two-inverter data driver whose weak output stage gives mux4 out's slow edge (mux4
-* out into one predrv: about 177 ps rise and 154 ps fall, 20-80 %, at tt, in the chain of
-* benches/edges.sp; the driver's rise is printed as predrv_din_edge_ps); the post predriver on
-* sst_drv's pin takes the same data, as outp moves with out. dcd code stepped 0..15. Delays are
-* din 50 % to dout 50 %; skew = rise delay - fall delay. Prints predrv_delay_ps (mean of rise and fall at code 8), predrv_edge_ps (worse 20-80 % edge at
-* code 8), predrv_skew8_ps, dcd_span_ps (skew at code 15 - skew at code 0), dcd_step_max_ps and
-* dcd_step_min_ps (per code), predrv_cin_ff (charge into din over its rising edge / vdd) and,
-* with en = 0 and din toggling, predrv_off_mv (highest dout).
-* Limits (architecture, predrv row): edge <= 60 ps at ss_hot, span +-8 ps, about 1 ps a step;
-* din <= 15 fF; en = 0 holds dout low.
-.param code=8
+* din from a two-inverter data driver whose weak output stage gives mux4 out's slow edge (mux4 out
+* into one predrv: about 177 ps rise and 154 ps fall, 20-80 %, at tt; the driver's rise is printed
+* as predrv_din_edge_ps); the post predriver on sst_drv's pin takes the same data, as outp moves
+* with out. din toggles at 1 GHz (1010 at 2 Gb/s) through the whole run and the dcd code counts
+* 0..15, one code every 2 ns: code k is set at 2k + 1.23 ns, while the trimmed stage rests at
+* every corner (between the fall's and the next rise's transitions), and read on the second rise
+* and fall after the change, at 2k + 2.1 and 2k + 2.6 ns (code 0 on the third period after the
+* operating point). Delays are din 50 % to dout 50 %; skew =
+* rise delay - fall delay. Prints predrv_delay_ps (mean of rise and fall at code 8),
+* predrv_edge_ps (worse 20-80 % edge at code 8), predrv_skew8_ps, dcd_span_ps (skew at code 15 -
+* skew at code 0), dcd_step_max_ps and dcd_step_min_ps (per code), predrv_cin_ff (charge into din
+* over its rising edge at code 8 / vdd) and, with en = 0 and din toggling, predrv_off_mv (highest
+* dout).
+* Limits (architecture, predrv row): edge <= 60 ps at ss_hot, span +-8 ps, about 1 ps a step; din
+* <= 15 fF; en = 0 holds dout low.
 .param enable=1
 .param zq_pu=16
 .param zq_pd=16
@@ -33,10 +37,11 @@ xdd ain dd vdd vss datadrv
 vmi dd din 0
 xdp ain ddp vdd vss datadrv
 ven en 0 {vdd*enable}
-vd3 dcd3 0 {vdd*floor(code/8)}
-vd2 dcd2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vd1 dcd1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vd0 dcd0 0 {vdd*(code-2*floor(code/2))}
+* dcd code, bit i: high for codes with bit i set
+vd3 dcd3 0 pulse(0 {vdd} 17.23n 40p 40p {16n-40p} 32n)
+vd2 dcd2 0 pulse(0 {vdd} 9.23n 40p 40p {8n-40p} 16n)
+vd1 dcd1 0 pulse(0 {vdd} 5.23n 40p 40p {4n-40p} 8n)
+vd0 dcd0 0 pulse(0 {vdd} 3.23n 40p 40p {2n-40p} 4n)
 xdut din dcd3 dcd2 dcd1 dcd0 en dout vdd vss predrv
 xpost ddp dcd3 dcd2 dcd1 dcd0 en dpost vdd vss predrv
 
@@ -60,29 +65,21 @@ rt pad vddq 60
 
 .option klu
 .save v(vdd) v(din) v(dout) i(vmi)
-.tran 5p 1.2n
+.tran 5p 33.3n
 .control
-* codes and enable by alter, not alterparam and reset: the same figures at tt, 0.44 against 0.57 CPU min
-let vs = @vdd[dc]
+run
+meas tran vsup avg v(vdd) from=0 to=100p
+let half = vsup/2
+let lo = 0.2*vsup
+let hi = 0.8*vsup
 let sk = vector(16)
 let k = 0
 while k < 16
-  let b3 = vs*floor(k/8)
-  let b2 = vs*(floor(k/4) - 2*floor(k/8))
-  let b1 = vs*(floor(k/2) - 2*floor(k/4))
-  let b0 = vs*(k - 2*floor(k/2))
-  alter vd3 dc = $&b3
-  alter vd2 dc = $&b2
-  alter vd1 dc = $&b1
-  alter vd0 dc = $&b0
-  tran 5p 1.2n
-  meas tran vsup avg v(vdd) from=0 to=100p
-  let half = vsup/2
-  meas tran tir when v(din)=$&half rise=1
-  meas tran tor when v(dout)=$&half rise=1
-  meas tran tif when v(din)=$&half fall=1
-  meas tran tof when v(dout)=$&half fall=1
-  let sk[k] = ((tor-tir) - (tof-tif))*1e12
+  let tr = 2e-9*k + 2.05e-9
+  let tf = tr + 0.5e-9
+  meas tran dlr trig v(din) val=$&half rise=1 td=$&tr targ v(dout) val=$&half rise=1 td=$&tr
+  meas tran dlf trig v(din) val=$&half fall=1 td=$&tf targ v(dout) val=$&half fall=1 td=$&tf
+  let sk[k] = (dlr - dlf)*1e12
   let k = k + 1
 end
 let st = vector(15)
@@ -100,33 +97,19 @@ echo "dcd_span_ps = $&span"
 echo "dcd_step_max_ps = $&smax"
 echo "dcd_step_min_ps = $&smin"
 echo "dcd_skew_ps: $&sk"
-* code 8 once more for delay and edges
-alter vd3 dc = $&vs
-alter vd2 dc = 0
-alter vd1 dc = 0
-alter vd0 dc = 0
-tran 5p 1.2n
-meas tran vsup8 avg v(vdd) from=0 to=100p
-let half8 = vsup8/2
-let lo8 = 0.2*vsup8
-let hi8 = 0.8*vsup8
-meas tran tir8 when v(din)=$&half8 rise=1
-meas tran tor8 when v(dout)=$&half8 rise=1
-meas tran tif8 when v(din)=$&half8 fall=1
-meas tran tof8 when v(dout)=$&half8 fall=1
-meas tran r20 when v(dout)=$&lo8 rise=1
-meas tran r80 when v(dout)=$&hi8 rise=1
-meas tran f80 when v(dout)=$&hi8 fall=1
-meas tran f20 when v(dout)=$&lo8 fall=1
-meas tran i20 when v(din)=$&lo8 rise=1
-meas tran i80 when v(din)=$&hi8 rise=1
-let dr = (tor8-tir8)*1e12
-let df = (tof8-tif8)*1e12
+* code 8: delay and edges on its read period (rise at 18.1 ns, fall at 18.6 ns)
+meas tran dr8 trig v(din) val=$&half rise=1 td=18.05n targ v(dout) val=$&half rise=1 td=18.05n
+meas tran df8 trig v(din) val=$&half fall=1 td=18.55n targ v(dout) val=$&half fall=1 td=18.55n
+meas tran er8 trig v(dout) val=$&lo rise=1 td=18.05n targ v(dout) val=$&hi rise=1 td=18.05n
+meas tran ef8 trig v(dout) val=$&hi fall=1 td=18.55n targ v(dout) val=$&lo fall=1 td=18.55n
+meas tran ei8 trig v(din) val=$&lo rise=1 td=18.05n targ v(din) val=$&hi rise=1 td=18.05n
+let dr = dr8*1e12
+let df = df8*1e12
 let dly = (dr + df)/2
-let er = (r80-r20)*1e12
-let ef = (f20-f80)*1e12
+let er = er8*1e12
+let ef = ef8*1e12
 let edge = max(er, ef)
-let ein = (i80-i20)*1e12
+let ein = ei8*1e12
 echo "predrv_delay_ps = $&dly"
 echo "predrv_rise_delay_ps = $&dr"
 echo "predrv_fall_delay_ps = $&df"
@@ -134,9 +117,9 @@ echo "predrv_edge_ps = $&edge"
 echo "predrv_rise_edge_ps = $&er"
 echo "predrv_fall_edge_ps = $&ef"
 echo "predrv_din_edge_ps = $&ein"
-* the whole rising edge of din lies between the source's rise at 100 ps and its fall at 600 ps
-meas tran qin integ i(vmi) from=50p to=600p
-let cin = qin/vsup8*1e15
+* the whole rising edge of din lies between the source's rise at 18.1 ns and its fall at 18.6 ns
+meas tran qin integ i(vmi) from=18.05n to=18.6n
+let cin = qin/vsup*1e15
 echo "predrv_cin_ff = $&cin"
 * en = 0: dout held low while din toggles
 alter ven dc = 0
