@@ -3,11 +3,13 @@ drv_tran: sst_drv delays, main against post path, DCD, pad edge and transient de
 * ESD and the far end's 60 ohm to VDDQ (an ideal resistor: the bench judges the driver). Codes
 * zq_pu = zq_pd = 16 (mid-scale, near 960 ohm a slice at tt). Every sst_drv input comes as in
 * the lane: a kit-device data driver with mux4 out's edge (mdrv) into a predrv at dcd code 8.
-*   A: sst_drv at ffe = 0: din rises once and falls once (main path)
+* Every source runs two periods of 1010 (500 ps bits) from 0.3 ns, then the timed pattern from
+* 2.8 ns, so that each timed edge comes on the third period of the stimulus:
+*   A: sst_drv at ffe = 0: din low for 1 ns, then high for 1 ns (main path)
 *   B: one sst_slice of weight 24 with sel = 1 (every unit on the post path): pin likewise.
 *      sst_drv cannot put all 24 units on pin, so B is the same 24 units with the other input.
-*   C: sst_drv at ffe = 7 (P = 7) on 0 1 1 0 0, UI = 500 ps, pin = NOT (previous bit), as the
-*      mux delivers it.
+*   C: sst_drv at ffe = 7 (P = 7) on 0 0 | 1 1 0 0, UI = 500 ps, pin = NOT (previous bit), as
+*      the mux delivers it.
 * Figures (delays from the driver's own input, so the predriver's skew is not in them):
 *   drv_delay_main_ps  din at VDD/2 to pad A at its mid level (mean of its settled 0 and 1),
 *                      the slower of the rising and falling edge
@@ -52,7 +54,8 @@ xd s m vdd vss mdrv
 xp m vdd vss vss vss en y vdd vss predrv
 .ends lanein
 * ---- A: main path, ffe = 0 (vma, vmb: 0 V, the current into din and pin)
-vsa  sa  0 pwl(0 0 0.30n 0 0.34n {vdd} 1.30n {vdd} 1.34n 0)
+vsa  sa  0 pwl(0 0 0.30n 0 0.34n {vdd} 0.80n {vdd} 0.84n 0 1.30n 0 1.34n {vdd} 1.80n {vdd} 1.84n 0
++ 2.80n 0 2.84n {vdd} 3.80n {vdd} 3.84n 0)
 xia  sa  da0 en vdd vss lanein
 vma  da0 da 0
 vsqa sqa 0 0
@@ -63,41 +66,44 @@ ra   pada vddq 60
 * ---- B: post path, 24 units with sel = 1
 vsdb sdb 0 0
 xidb sdb db en vdd vss lanein
-vspb spb 0 pwl(0 0 0.30n 0 0.34n {vdd} 1.30n {vdd} 1.34n 0)
+vspb spb 0 pwl(0 0 0.30n 0 0.34n {vdd} 0.80n {vdd} 0.84n 0 1.30n 0 1.34n {vdd} 1.80n {vdd} 1.84n 0
++ 2.80n 0 2.84n {vdd} 3.80n {vdd} 3.84n 0)
 xipb spb pb0 en vdd vss lanein
 vmb  pb0 pb 0
 xb   db pb vdd pu4 pu3 pu2 pu1 pu0 pd4 pd3 pd2 pd1 pd0 en padb vdd vddq vss sst_slice m=24
 cb   padb 0 250f
 rb   padb vddq 60
-* ---- C: ffe = 7 on 0 | 1 1 0 0, 500 ps bits
-vsdc sdc 0 pwl(0 0 0.30n 0 0.34n {vdd} 1.30n {vdd} 1.34n 0)
+* ---- C: ffe = 7 on 0 0 | 1 1 0 0, 500 ps bits
+vsdc sdc 0 pwl(0 0 0.30n 0 0.34n {vdd} 0.80n {vdd} 0.84n 0 1.30n 0 1.34n {vdd} 1.80n {vdd} 1.84n 0
++ 2.80n 0 2.84n {vdd} 3.80n {vdd} 3.84n 0)
 xidc sdc dc en vdd vss lanein
-vspc spc 0 pwl(0 {vdd} 0.80n {vdd} 0.84n 0 1.80n 0 1.84n {vdd})
+vspc spc 0 pwl(0 {vdd} 0.80n {vdd} 0.84n 0 1.30n 0 1.34n {vdd} 1.80n {vdd} 1.84n 0
++ 2.30n 0 2.34n {vdd} 3.30n {vdd} 3.34n 0 4.30n 0 4.34n {vdd})
 xipc spc pc en vdd vss lanein
 xc   dc pc vdd vdd vdd pu4 pu3 pu2 pu1 pu0 pd4 pd3 pd2 pd1 pd0 en padc vdd vddq vss sst_drv
 cc   padc 0 250f
 rc   padc vddq 60
 .option klu
 .control
-tran 5p 3.4n
+tran 5p 5.9n
 meas tran vsup find v(vdd) at=0.1n
 let vh = vsup/2
-* pad levels, settled
-meas tran alo find v(pada) at=0.29n
-meas tran ahi find v(pada) at=1.29n
-meas tran blo find v(padb) at=0.29n
-meas tran bhi find v(padb) at=1.29n
+* pad levels, settled: 1 ns low before the timed rise, 1 ns high before the timed fall
+meas tran alo find v(pada) at=2.79n
+meas tran ahi find v(pada) at=3.79n
+meas tran blo find v(padb) at=2.79n
+meas tran bhi find v(padb) at=3.79n
 let amid = (alo + ahi)/2
 let bmid = (blo + bhi)/2
 let a20 = alo + 0.2*(ahi - alo)
 let a80 = alo + 0.8*(ahi - alo)
-* delays
-meas tran tmr trig v(da) val=$&vh rise=1 targ v(pada) val=$&amid rise=1
-meas tran tmf trig v(da) val=$&vh fall=1 targ v(pada) val=$&amid fall=1
-meas tran tpr trig v(pb) val=$&vh rise=1 targ v(padb) val=$&bmid rise=1
-meas tran tpf trig v(pb) val=$&vh fall=1 targ v(padb) val=$&bmid fall=1
-meas tran ter trig v(pada) val=$&a20 rise=1 targ v(pada) val=$&a80 rise=1
-meas tran tef trig v(pada) val=$&a80 fall=1 targ v(pada) val=$&a20 fall=1
+* delays, on the third period
+meas tran tmr trig v(da) val=$&vh rise=1 td=2.75n targ v(pada) val=$&amid rise=1 td=2.75n
+meas tran tmf trig v(da) val=$&vh fall=1 td=3.75n targ v(pada) val=$&amid fall=1 td=3.75n
+meas tran tpr trig v(pb) val=$&vh rise=1 td=2.75n targ v(padb) val=$&bmid rise=1 td=2.75n
+meas tran tpf trig v(pb) val=$&vh fall=1 td=3.75n targ v(padb) val=$&bmid fall=1 td=3.75n
+meas tran ter trig v(pada) val=$&a20 rise=1 td=2.75n targ v(pada) val=$&a80 rise=1 td=2.75n
+meas tran tef trig v(pada) val=$&a80 fall=1 td=3.75n targ v(pada) val=$&a20 fall=1 td=3.75n
 let d_mr = tmr*1e12
 let d_mf = tmf*1e12
 let d_pr = tpr*1e12
@@ -121,7 +127,7 @@ echo "drv_edge_ps = $&edg"
 let sw = 1000*(ahi - alo)
 echo "drv_swing_mv = $&sw"
 * transient de-emphasis at ffe = 7
-meas tran tdc when v(dc)=$&vh rise=1
+meas tran tdc when v(dc)=$&vh rise=1 td=2.75n
 let rt1 = tdc + tmr + 0.40e-9
 let rh1 = tdc + tmr + 0.90e-9
 let rt0 = tdc + tmr + 1.40e-9
@@ -133,8 +139,8 @@ meas tran vh0 find v(padc) at=$&rh0
 let de = 20*log10((vt1 - vt0)/(vh1 - vh0))
 echo "drv_deemph_tran_db = $&de"
 * input loads: charge drawn over the rising edge, per unit of weight
-meas tran qda integ i(vma) from=0.28n to=1.20n
-meas tran qpb integ i(vmb) from=0.28n to=1.20n
+meas tran qda integ i(vma) from=2.78n to=3.70n
+meas tran qpb integ i(vmb) from=2.78n to=3.70n
 let cdin = abs(qda)/vsup/24*1e15
 let cpin = abs(qpb)/vsup/24*1e15
 echo "drv_cin_din_ff = $&cdin"
