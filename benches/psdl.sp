@@ -3,15 +3,20 @@
 * into pform (replica A) and psdl's pa; replica B's pform idles at the background level; sel = 0,
 * en = 1; each therm output loads the logic's synchroniser input (2 fF). P = 0: one-hot (1-in-0)
 * pulses, pol 0; P = 1: one-cold (0-in-1) pulses, pol 1. Widths at 50 % of vdd.
-* Run 1 a polarity, tap 0: one 2.2 ns pulse (ww, also in the control section); widths at pa, at
-* every coarse tap c[K] and at every fine node give psdl_tap_pP_K_ps = width(pa) - width(c[K])
+* Run 1 a polarity, tap 0: three 2.2 ns pulses (ww, also in the control section) p1 apart, each
+* after a clear that ends 20 ps before it leaves the source; the third is read, after two periods
+* of the stimulus (psdl_run1_clear_gap_pP_ps: that clear's end less the second pulse's trailing
+* edge at f[32], > 0 when the read pulse meets cleared latches). Its widths at pa, at every
+* coarse tap c[K] and at every fine node give psdl_tap_pP_K_ps = width(pa) - width(c[K])
 * + tree loss (width(c[0]) - width(f[0]); the tree's paths are alike for every tap) and
 * psdl_stage_pP_N_ps (stage N's shrink, of a pulse far wider than the line's span).
 * Run 2, at tap psdl_ref_tap_pP (P = 0: the tap that would put 500 ps at mid-scale by run 1's
 * losses; P = 1 takes P = 0's, from tapsw or from the same call, so both sweeps share a tap):
-* a warm-up pulse as wide as the first point (the first pulse after the operating point reads
-* low), read and printed as psdl_warm_width_pP_ps and psdl_warm_count_pP, kept out of the
-* sweep; then nine pulses 1 ps apart whose widths run 1's losses would put at count ctgt +
+* two warm-up pulses as wide as the first point (the first pulse after the operating point reads
+* low, F23), read and printed as psdl_warm_width_pP_ps and psdl_warm_count_pP (the first) and
+* psdl_warm2_width_pP_ps and psdl_warm2_count_pP (the second), kept out of the sweep, so that
+* the sweep starts on the third period; then nine pulses 1 ps apart whose widths run 1's losses
+* would put at count ctgt +
 * wallow ps (narrow pulses lose more in the last coarse units), each cleared before it reaches
 * f[0] and read before the next clear (times from run 1's delays): psdl_width_pP_I_ps (at pa),
 * psdl_count_pP_I, psdl_f0_width_pP_I_ps (at f[0], pulses with a count),
@@ -26,7 +31,7 @@
 * the measured tap losses, stage shrinks and the sweep's dead width, is at least 32;
 * psdl_mid_count_pP_W_lo and _hi are the predicted counts there and one tap higher, so a
 * mid-scale tap exists while both lie inside 1..63 (psdl_mid_scale_ok_pP = 1).
-.param pol=0 tap=0 sweep=0 per=2n tclr=0.6n
+.param pol=0 tap=0 sweep=0 per=2n tclr=0.6n p1=6.3n
 * polarities pfirst .. plast-1 (benches/gigdq.py runs each in its own folder, at once)
 .param pfirst=0 plast=2
 .csparam npf={pfirst}
@@ -35,27 +40,32 @@
 .param tapsw=-1
 .csparam ntsw={tapsw}
 .csparam hv={vdd/2}
+.csparam p1v={p1}
 .param ww=2.2n ws0=495p wst=1p
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 vb s0 0 {vdd*pol}
-vw s1 s0 pulse(0 {vdd*(1-2*pol)*(1-sweep)} 0.3n 30p 30p {ww-30p} 1)
-* vpw: the warm-up pulse, as wide as the sweep's first (vp0)
+* run 1: three pulses of ww, p1 apart
+vw0 s1a s0 pulse(0 {vdd*(1-2*pol)*(1-sweep)} 0.3n 30p 30p {ww-30p} 1)
+vw1 s1b s1a pulse(0 {vdd*(1-2*pol)*(1-sweep)} {0.3n+p1} 30p 30p {ww-30p} 1)
+vw s1 s1b pulse(0 {vdd*(1-2*pol)*(1-sweep)} {0.3n+2*p1} 30p 30p {ww-30p} 1)
+* vpw, vpw2: the warm-up pulses, as wide as the sweep's first (vp0)
 vpw s2 s1 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+0*per} 30p 30p {ws0-30p} 1)
-vp0 s3 s2 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+1*per} 30p 30p {ws0+0*wst-30p} 1)
-vp1 s4 s3 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+2*per} 30p 30p {ws0+1*wst-30p} 1)
-vp2 s5 s4 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+3*per} 30p 30p {ws0+2*wst-30p} 1)
-vp3 s6 s5 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+4*per} 30p 30p {ws0+3*wst-30p} 1)
-vp4 s7 s6 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+5*per} 30p 30p {ws0+4*wst-30p} 1)
-vp5 s8 s7 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+6*per} 30p 30p {ws0+5*wst-30p} 1)
-vp6 s9 s8 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+7*per} 30p 30p {ws0+6*wst-30p} 1)
-vp7 s10 s9 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+8*per} 30p 30p {ws0+7*wst-30p} 1)
-vp8 s11 s10 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+9*per} 30p 30p {ws0+8*wst-30p} 1)
+vpw2 s3 s2 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+1*per} 30p 30p {ws0-30p} 1)
+vp0 s4 s3 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+2*per} 30p 30p {ws0+0*wst-30p} 1)
+vp1 s5 s4 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+3*per} 30p 30p {ws0+1*wst-30p} 1)
+vp2 s6 s5 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+4*per} 30p 30p {ws0+2*wst-30p} 1)
+vp3 s7 s6 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+5*per} 30p 30p {ws0+3*wst-30p} 1)
+vp4 s8 s7 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+6*per} 30p 30p {ws0+4*wst-30p} 1)
+vp5 s9 s8 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+7*per} 30p 30p {ws0+5*wst-30p} 1)
+vp6 s10 s9 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+8*per} 30p 30p {ws0+6*wst-30p} 1)
+vp7 s11 s10 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+9*per} 30p 30p {ws0+7*wst-30p} 1)
+vp8 s12 s11 pulse(0 {vdd*(1-2*pol)*sweep} {0.3n+10*per} 30p 30p {ws0+8*wst-30p} 1)
 
 * driver: the predriver copy's last two stages
-xd1n d1 s11 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xd1p d1 s11 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xd1n d1 s12 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xd1p d1 s12 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xd2n rin d1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 xd2p rin d1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1
 
@@ -67,9 +77,11 @@ vt3 tap3 0 {vdd*(floor(tap/8)-2*floor(tap/16))}
 vt2 tap2 0 {vdd*(floor(tap/4)-2*floor(tap/8))}
 vt1 tap1 0 {vdd*(floor(tap/2)-2*floor(tap/4))}
 vt0 tap0 0 {vdd*(tap-2*floor(tap/2))}
-* clr: one clear at the start, then (run 2) one a period, ending before the next pulse reaches f[0]
+* clr: one clear at the start, then one a period: run 1's end 20 ps before its next pulse leaves
+* the source, run 2's before the next pulse reaches f[0]
 vclr0 clr c1 pulse(0 {vdd} 0 20p 20p 200p 1)
-vclr1 c1 0 pulse(0 {vdd*sweep} {0.3n+tclr} 20p 20p 200p {per})
+vclr1 c1 cl2 pulse(0 {vdd*sweep} {0.3n+tclr} 20p 20p 200p {per})
+vclr2 cl2 0 pulse(0 {vdd*(1-sweep)} {0.3n+p1-260p} 20p 20p 200p {p1})
 
 xfa rin en pa vdd vss pform
 xfb s0 en pb vdd vss pform
@@ -150,13 +162,25 @@ while np < npl
   alterparam sweep = 0
   alterparam tap = 0
   reset
-  * run 1 ends 50 ps after c[31]'s trailing edge, the last edge it reads (9.5 ns at most)
+  * run 1 ends 50 ps after the third pulse's trailing edge at c[31], the last edge it reads
+  * (9.5 ns after its start at most)
+  let t1p = 9.5n + 2*p1v
   stop when v(xdut.c[31]) gt $&hv
-  tran $tst 9.5n
-  let tstp = time[length(time)-1] + 10p
-  delete all
-  stop when v(xdut.c[31]) lt $&hv when time gt $&tstp
-  resume
+  tran $tst $&t1p
+  let ie = 0
+  while ie < 3
+    if ie > 0
+      let tstp = time[length(time)-1] + 10p
+      delete all
+      stop when v(xdut.c[31]) gt $&hv when time gt $&tstp
+      resume
+    end
+    let tstp = time[length(time)-1] + 10p
+    delete all
+    stop when v(xdut.c[31]) lt $&hv when time gt $&tstp
+    resume
+    let ie = ie + 1
+  end
   let tstp = time[length(time)-1] + 50p
   delete all
   stop when time gt $&tstp
@@ -164,22 +188,20 @@ while np < npl
   delete all
   meas tran vs avg v(vdd) from=0 to=100p
   let half = vs/2
-  let tsrc = 0.3n + 15p
+  let tsrc = 0.3n + 2*p1v + 15p
   if np = 0
-    meas tran pl when v(pa)=$&half rise=1
-    meas tran pt when v(pa)=$&half fall=1
+    meas tran wpm trig v(pa) val=$&half rise=3 targ v(pa) val=$&half fall=3
   else
-    meas tran pl when v(pa)=$&half fall=1
-    meas tran pt when v(pa)=$&half rise=1
+    meas tran wpm trig v(pa) val=$&half fall=3 targ v(pa) val=$&half rise=3
   end
-  let wpa = pt - pl
+  let wpa = wpm
   let wc = vector(32)
   let tc = vector(32)
   let k = 0
   while k < 32
-    meas tran cr when v(xdut.c[$&k])=$&half rise=1
-    meas tran cf when v(xdut.c[$&k])=$&half fall=1
-    let wc[k] = cf - cr
+    meas tran cr when v(xdut.c[$&k])=$&half rise=3
+    meas tran cw trig v(xdut.c[$&k]) val=$&half rise=3 targ v(xdut.c[$&k]) val=$&half fall=3
+    let wc[k] = cw
     let tc[k] = cr
     let k = k + 1
   end
@@ -187,18 +209,22 @@ while np < npl
   let tf = vector(33)
   let k = 0
   while k < 33
-    meas tran fr when v(xdut.f[$&k])=$&half rise=1
-    meas tran ff when v(xdut.f[$&k])=$&half fall=1
-    let wf[k] = ff - fr
+    meas tran fr when v(xdut.f[$&k])=$&half rise=3
+    meas tran fw trig v(xdut.f[$&k]) val=$&half rise=3 targ v(xdut.f[$&k]) val=$&half fall=3
+    let wf[k] = fw
     let tf[k] = fr
     let k = k + 1
   end
+  * run 1's clear before the read pulse outlasts the pulse before it in the fine line
+  meas tran fl2 when v(xdut.f[32])=$&half fall=2
+  let cgap = (0.3n + 2*p1v - 20p - fl2)*1e12
+  echo "psdl_run1_clear_gap_p{$&np}_ps = $&cgap"
   let wm = vector(32)
+  let h = half
   let k = 0
   while k < 32
-    meas tran mf when v(xdut.xf[$&k].mid)=$&half fall=1
-    meas tran mr when v(xdut.xf[$&k].mid)=$&half rise=1
-    let wm[k] = mr - mf
+    meas tran mw trig v(xdut.xf[$&k].mid) val=$&h fall=3 targ v(xdut.xf[$&k].mid) val=$&h rise=3
+    let wm[k] = mw
     let k = k + 1
   end
   * stage shrinks (ps) and their running sum sc[n] = shrink of stages 0..n-1
@@ -293,7 +319,7 @@ while np < npl
   alterparam tclr = $&tcl
   alterparam ws0 = $&w0s
   reset
-  let tend = 0.3n + 10*pd + tcl
+  let tend = 0.3n + 11*pd + tcl
   tran $tst $&tend
   meas tran vs2 avg v(vdd) from=0 to=100p
   let half = vs2/2
@@ -302,9 +328,9 @@ while np < npl
   let ldir = 0
   let nreach = 0
   let ip = 0
-  while ip < 10
+  while ip < 11
     let jp = ip + 1
-    let isw = ip - 1
+    let isw = ip - 2
     if np = 0
       meas tran sl when v(pa)=$&half rise=$&jp
       meas tran stl when v(pa)=$&half fall=$&jp
@@ -334,7 +360,12 @@ while np < npl
     if ip = 0
       echo "psdl_warm_width_p{$&np}_ps = $&wp"
       echo "psdl_warm_count_p{$&np} = $&c"
-    else
+    end
+    if ip = 1
+      echo "psdl_warm2_width_p{$&np}_ps = $&wp"
+      echo "psdl_warm2_count_p{$&np} = $&c"
+    end
+    if ip > 1
       let bubb = bubb + nb
       let wsw[isw] = wp
       let cnt[isw] = c
