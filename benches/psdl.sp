@@ -10,14 +10,15 @@
 * coarse tap c[K] and at every fine node give psdl_tap_pP_K_ps = width(pa) - width(c[K])
 * + tree loss (width(c[0]) - width(f[0]); the tree's paths are alike for every tap) and
 * psdl_stage_pP_N_ps (stage N's shrink, of a pulse far wider than the line's span).
-* Run 2, at tap psdl_ref_tap_pP (P = 0: the tap that would put 500 ps at mid-scale by run 1's
-* losses; P = 1 takes P = 0's, from tapsw or from the same call, so both sweeps share a tap):
+* Run 2, at tap psdl_ref_tap_pP (P = 0: the tap that would put 500 ps at mid-scale by the losses
+* of run 1's first pulse; P = 1 takes P = 0's, from tapsw or from the same call, so both sweeps
+* share a tap):
 * two warm-up pulses as wide as the first point (the first pulse after the operating point reads
 * low, F23), read and printed as psdl_warm_width_pP_ps and psdl_warm_count_pP (the first) and
 * psdl_warm2_width_pP_ps and psdl_warm2_count_pP (the second), kept out of the sweep, so that
-* the sweep starts on the third period; then nine pulses 1 ps apart whose widths run 1's losses
-* would put at count ctgt +
-* wallow ps (narrow pulses lose more in the last coarse units), each cleared before it reaches
+* the sweep starts on the third period; then nine pulses 1 ps apart whose widths the first
+* pulse's losses would put at count ctgt + wallow ps (narrow pulses lose more in the last coarse
+* units), each cleared before it reaches
 * f[0] and read before the next clear (times from run 1's delays): psdl_width_pP_I_ps (at pa),
 * psdl_count_pP_I, psdl_f0_width_pP_I_ps (at f[0], pulses with a count),
 * psdl_dead_width_pP_ps (width at f[0] that ends at count 0, from the sweep),
@@ -31,7 +32,7 @@
 * the measured tap losses, stage shrinks and the sweep's dead width, is at least 32;
 * psdl_mid_count_pP_W_lo and _hi are the predicted counts there and one tap higher, so a
 * mid-scale tap exists while both lie inside 1..63 (psdl_mid_scale_ok_pP = 1).
-.param pol=0 tap=0 sweep=0 per=2n tclr=0.6n p1=6.3n
+.param pol=0 tap=0 sweep=0 per=2n tclr=0.6n p1=6.8n
 * polarities pfirst .. plast-1 (benches/gigdq.py runs each in its own folder, at once)
 .param pfirst=0 plast=2
 .csparam npf={pfirst}
@@ -195,16 +196,25 @@ while np < npl
     meas tran wpm trig v(pa) val=$&half fall=3 targ v(pa) val=$&half rise=3
   end
   let wpa = wpm
+  if np = 0
+    meas tran wpa0 trig v(pa) val=$&half rise=1 targ v(pa) val=$&half fall=1
+  else
+    meas tran wpa0 trig v(pa) val=$&half fall=1 targ v(pa) val=$&half rise=1
+  end
   let wc = vector(32)
   let tc = vector(32)
+  let wa = vector(32)
   let k = 0
   while k < 32
     meas tran cr when v(xdut.c[$&k])=$&half rise=3
     meas tran cw trig v(xdut.c[$&k]) val=$&half rise=3 targ v(xdut.c[$&k]) val=$&half fall=3
+    meas tran ca trig v(xdut.c[$&k]) val=$&half rise=1 targ v(xdut.c[$&k]) val=$&half fall=1
     let wc[k] = cw
     let tc[k] = cr
+    let wa[k] = ca
     let k = k + 1
   end
+  meas tran fa0 trig v(xdut.f[0]) val=$&half rise=1 targ v(xdut.f[0]) val=$&half fall=1
   let wf = vector(33)
   let tf = vector(33)
   let k = 0
@@ -278,13 +288,21 @@ while np < npl
   echo "psdl_tap_step_max_p{$&np}_ps = $&tsmax"
   let marg = span - 60 - tsmax
   echo "psdl_span_margin_p{$&np}_ps = $&marg"
-  * the sweep's tap, each polarity its own: the tap that would put 500 ps at mid-scale by run 1's
+  * the sweep is aimed by the first pulse's tap losses (tla), as before run 1 read the third: they
+  * lie 10 to 20 ps above the steady ones, about what narrow pulses lose beyond a wide one
+  let tla = vector(32)
+  let k = 0
+  while k < 32
+    let tla[k] = (wpa0 - wa[k] + wa[0] - fa0)*1e12
+    let k = k + 1
+  end
+  * the sweep's tap, each polarity its own: the tap that would put 500 ps at mid-scale by those
   * losses (dead width taken as two stage delays for the choice only)
   let wcen = 500 + (wpa - 2.2n)*1e12
   let best = 1e6
   let k = 0
   while k < 32
-    let e = mag(wcen - tl[k] - 2*dps - sc[32])
+    let e = mag(wcen - tla[k] - 2*dps - sc[32])
     if e < best
       let best = e
       let tref = k
@@ -303,10 +321,10 @@ while np < npl
     end
   end
   echo "psdl_ref_tap_p{$&np} = $&tref"
-  * the sweep's widths: run 1's losses would put them at count ctgt plus an allowance for the
+  * the sweep's widths: those losses would put them at count ctgt plus an allowance for the
   * extra loss of narrow pulses in the last coarse units (wallow ps); so the counts land below
   let wfp = 2*dps + sc[ctgt] + wallow
-  let w0s = (wfp + tl[tref] - (wpa - 2.2n)*1e12 - 4.5)*1e-12
+  let w0s = (wfp + tla[tref] - (wpa - 2.2n)*1e12 - 4.5)*1e-12
   * run 2: clears end 80 ps before a pulse reaches f[0]; a pulse has the stage delays of the
   * count run 1 predicts for it, plus four, to die before the next clear
   let df0 = tc[tref] - tsrc + dtree
