@@ -1218,3 +1218,157 @@ its figures before the clean-clone CI run of 695a44d; each line as it stood ther
 - **gigdq:spec:lane_cost.** the lane deck costs 10.1 CPU s a checked bit at tt with both replicas and the extracted mux4 three times (1380 CPU s for 137 bits, energy bench at ffe 0, signoff sim, build/prof/energy_tt, 2026-12-21; 7.85 / 7.96 / 8.00 in the CI of e83fda6, before the replicas) against 3; ser8to4 (590 MOS) holds about a third of the device load; a larger time-step ceiling (40 ps) saved 5 % of the steps tried and was dropped (doc/failures.md)
 - **gigdq:spec:rep_ab.** QEC replica A less B UI width at psdl's input, 3 sigma 18.15 ps against 1 (12 mismatch samples at tt, rep_mm at trims 37 0 43 41 and dcd 11, build/mc/final_rep, 2026-12-21; the deck now runs at the reset codes, no code from another bench): MOS mismatch of each replica's own mux4 (7.3 ps mean already at the mux4 outputs), the kit's L draw among it; the replicas' windows from the main mux4's ct / cb and long-L devices in what stays separate are next
 - **gigdq:spec:dly_mm.** phase_dly: largest less smallest delay of the four cells, 3 sigma 45.31 ps against 3 (15 mismatch samples at tt, dly_mm, build/mc/final_dly, 2026-12-21): MOS mismatch of the restore and output stages on a 250 ps ramp after the rhigh resistor's; four redesigns tried (doc/failures.md, Mismatch runs: rppd, 0.5 um restores, a buffer chain, rhigh 30 x 16.2 um at 9.39 ps but launch_mismatch and duty broken), none adopted; several shorter RC stages are next
+
+## Timing on a running clock (F14, F22)
+Issue 15, item 1 (2026-12-22): each block bench that times an edge, which edge, how many clock or
+stimulus periods run before it, and what in the timed path keeps state from the operating point.
+Runs on the worktree wt_audit with its build/ref netlists (mux4 extracted): `signoff sim
+signoff/gigdq.toml BENCH --corner C`, each kept as build/audit/before/BENCH.C (the decks of
+a0e1a8b) and build/audit/after/BENCH.C; psdl.sp by hand through benches/gigdq.py's psdl_runs
+(both polarities, pol 1 at pol 0's tap), build/audit/{before,after}/psdl.C. CPU s: each run's
+user + sys (os.wait4) on a machine loaded 5 to 8 of 8, so they scatter by about 20 %; ngspice's
+counts at tt are in the table below.
+
+| bench | timed before (period) | timed after (period) | changed | figures tt / ss_hot / ff_cold, before -> after | CPU s tt / ss_hot / ff_cold, before -> after |
+|---|---|---|---|---|---|
+| predrv.sp | din's first rise and fall after the operating point (1), each code from its own operating point | codes stepped on a running 1010 din, each read on the second rise and fall after its change; code 0 in period 3 | yes: first edge; the trimmed stage's rails (vp, vn) and din's 186 to 247 ps edge carry the bit before | dcd_span_ps 22.48 / 30.24 / 17.50 -> 22.48 / 30.59 / 17.50; predrv_skew8_ps 12.19 / 9.90 / 6.79 -> 12.17 / 9.31 / 6.78 | 34.6 / 35.0 / 34.1 -> 45.0 / 46.6 / 41.1 |
+| drv_tran.sp | din's first rise (0.3 ns) and fall; C's 0 1 1 0 0 from the operating point (1) | 3: two periods of 1010 (0.3 to 2.3 ns), then the same patterns | yes: first edge | drv_dcd_abs_ps (row slice_dcd) 1.08 / 2.73 / 2.24 -> 1.00 / 1.38 / 2.04; drv_edge_ps 84.1 / 94.6 / 78.7 -> 83.1 / 90.7 / 78.3 | 19.6 / 11.4 / 14.5 -> 23.4 / 16.5 / 17.8 |
+| clk.sp | ld's first rise, out of reset (c0 2, ld 1); clkbuf 2; ser8to4's paths on ld 2 and 3 | ld 3 (c0 6); clkbuf 3; the paths on ld 3 and 4 (a word W0 = 0x55 ahead of W1) | yes: ld's first edge after reset | clkdiv_ld_delay_ps 103.0 / 145.3 / 77.2 -> 103.3 / 145.6 / 77.3; ser_setup_slack_ps 471.8 / 238.8 / 624.1 unchanged | 67.8 / 61.7 / 58.6 -> 55.3 / 51.8 / 53.9 |
+| rx_aperture.sp | clock rise 2 | clock rise 3 | yes: period 2 | slicer_aperture_ps -14.43 / -28.58 / -17.16 unchanged (at ss_hot outside the steps both times, in_window 0) | 21.4 / 18.9 / 16.3 -> 15.2 / 14.1 / 13.7 |
+| psdl.sp | run 1: the first pulse after the operating point; sweep: a warm-up pulse, points from pulse 2 | run 1: pulse 3 of three 2.2 ns pulses 6.8 ns apart, each after a clear; sweep: two warm-ups, points from pulse 3 | yes: first pulse, which loses 9 to 38 ps more (tap 0 to tap 31; notes below) | tap 0 loss, pol 0: 33.35 / 33.81 / 37.51 -> 20.08 / 15.21 / 28.44; tap 31: 1475.7 / 1557.3 / 1331.8 -> 1444.8 / 1519.1 / 1309.1; psdl_stage_max_ps 2.300 / 2.350 / 2.361 -> 2.303 / 2.358 / 2.399; psdl_stage_min_ps 1.940 / 2.141 / 1.694 -> 1.937 / 2.116 / 1.689; psdl_tap_min_ps 45.36 / 47.77 / 40.86 -> 44.70 / 46.95 / 40.37; psdl_span_margin_ps 29.48 / 33.94 / 27.73 -> 29.73 / 34.45 / 28.01; psdl_monotonic 1 / 1 / 0 -> 1 / 1 / 0; psdl_missing 5 / 18 / 3 -> 7 / 18 / 3; sweep tap 7 / 7 / 9 -> 8 / 7 / 9 | 444 / 490 / 454 -> 740 / 804 / 683 |
+| edges.sp | - | - | removed: run by nothing (gigdq.toml, benches/*.py, Makefile, tests, .ci); redges.sp holds the main path's edges | - | - |
+| dly.sp | code 0 on each phase's third rise; code n on the second rise after its change, set a whole period before with c0 low | - | no: two periods after the operating point; a switched-off cap's bottom plate (floating behind its NMOS) is clamped by the fall between change and read | - | - |
+| rx.sp | the DQS pad's third rise and fall (fourth for the duty); the slicer's third and fourth clock rises | - | no | - | - |
+| latency.sp, latency_stim.inc | the pad crossing after ld's fourth rise (word 3, about 15 ns: seven c0 periods, three words of 0x00 ahead) | - | no | - | - |
+
+Every figure the four signoff benches print, before / after (run folders as above):
+
+| predrv figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| predrv_skew8_ps | 12.19 / 12.17 | 9.898 / 9.307 | 6.786 / 6.784 |
+| dcd_span_ps | 22.48 / 22.48 | 30.24 / 30.59 | 17.5 / 17.5 |
+| dcd_step_max_ps | 1.786 / 1.784 | 2.471 / 2.479 | 1.366 / 1.366 |
+| dcd_step_min_ps | 1.356 / 1.356 | 1.832 / 1.851 | 1.068 / 1.067 |
+| predrv_delay_ps | 247.5 / 247.5 | 344.4 / 344.1 | 180.5 / 180.5 |
+| predrv_rise_delay_ps | 253.6 / 253.6 | 349.3 / 348.8 | 183.9 / 183.9 |
+| predrv_fall_delay_ps | 241.4 / 241.4 | 339.4 / 339.5 | 177.1 / 177.1 |
+| predrv_edge_ps | 26.44 / 26.42 | 36.05 / 35.95 | 20.08 / 20.07 |
+| predrv_rise_edge_ps | 26.44 / 26.42 | 36.05 / 35.95 | 20.08 / 20.07 |
+| predrv_fall_edge_ps | 24.4 / 24.4 | 33.83 / 33.85 | 18.75 / 18.75 |
+| predrv_din_edge_ps | 185.9 / 185.9 | 246.8 / 246.4 | 130.9 / 130.9 |
+| predrv_cin_ff | 13.67 / 13.62 | 12.62 / 11.83 | 14.4 / 14.4 |
+| predrv_off_mv | 0.005814 / 0.006083 | 0.00545 / 0.005823 | 0.007614 / 0.008041 |
+
+| drv_tran figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| drv_delay_main_rise_ps | 174.6 / 174.2 | 234.9 / 235.1 | 132 / 131.6 |
+| drv_delay_main_fall_ps | 173.6 / 173.2 | 237.6 / 236.4 | 129.7 / 129.6 |
+| drv_delay_post_rise_ps | 174.8 / 174.4 | 235.3 / 235.4 | 132 / 131.6 |
+| drv_delay_post_fall_ps | 173.5 / 173.2 | 237.5 / 236.3 | 129.7 / 129.5 |
+| drv_delay_main_ps | 174.6 / 174.2 | 237.6 / 236.4 | 132 / 131.6 |
+| drv_delay_post_ps | 174.8 / 174.4 | 237.5 / 236.3 | 132 / 131.6 |
+| drv_post_skew_ps | 0.1433 / 0.135 | 0.3891 / 0.3849 | 0.0207 / 0.0202 |
+| drv_dcd_ps | 1.079 / 1.004 | -2.732 / -1.383 | 2.243 / 2.038 |
+| drv_dcd_abs_ps | 1.079 / 1.004 | 2.732 / 1.383 | 2.243 / 2.038 |
+| drv_edge_ps | 84.1 / 83.08 | 94.59 / 90.7 | 78.7 / 78.28 |
+| drv_swing_mv | 715.4 / 711.8 | 629.7 / 618.9 | 788 / 786.1 |
+| drv_deemph_tran_db | 7.264 / 7.243 | 8.482 / 8.493 | 7.107 / 7.113 |
+| drv_cin_din_ff | 24.96 / 24.96 | 24 / 23.93 | 25.75 / 25.75 |
+| drv_cin_pin_ff | 24.96 / 24.96 | 24 / 23.93 | 25.75 / 25.75 |
+
+| clk figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| clkdiv_ld_delay_ps | 103 / 103.3 | 145.3 / 145.6 | 77.17 / 77.32 |
+| clkdiv_ld_fall_delay_ps | 154.7 / 154.7 | 219.6 / 219.5 | 110.8 / 110.8 |
+| clkdiv_clk125_delay_ps | 302.3 / 303 | 429.8 / 430.7 | 221 / 221.4 |
+| ser_errors | 0 / 0 | 0 / 0 | 0 / 0 |
+| ser_slack_r_path_ps | 639.6 / 639.6 | 488.7 / 488.6 | 736.8 / 736.8 |
+| ser_slack_h_path_ps | 471.8 / 471.8 | 238.8 / 238.8 | 624.1 / 624.1 |
+| ser_slack_lr_path_ps | 688.7 / 688.7 | 553.5 / 553.5 | 777.1 / 777.1 |
+| ser_setup_slack_ps | 471.8 / 471.8 | 238.8 / 238.8 | 624.1 / 624.1 |
+| clkbuf_rise_ps | 34.52 / 34.52 | 47.77 / 47.77 | 25.68 / 25.68 |
+| clkbuf_fall_ps | 33.69 / 33.69 | 47.13 / 47.13 | 25.5 / 25.51 |
+| clkbuf_delay_ps | 88.9 / 88.9 | 121.2 / 121.2 | 69.19 / 69.19 |
+
+| rx_aperture figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| slicer_aperture_ones | 15 / 15 | 25 / 25 | 6 / 6 |
+| slicer_aperture_in_window | 1 / 1 | 0 / 0 | 1 / 1 |
+| slicer_aperture_clk_ps | 1594 / 2244 | 1658 / 2308 | 1552 / 2202 |
+| slicer_aperture_pad_delay_ps | 4.88 / 4.88 | 4.88 / 4.88 | 4.88 / 4.88 |
+| slicer_aperture_ps | -14.43 / -14.43 | -28.58 / -28.58 | -17.16 / -17.16 |
+
+
+The other benches (read only here):
+
+| bench | timed (period) | state in the timed path | to do |
+|---|---|---|---|
+| split.sp | tc skew: each phase's second rise and fall (2); mux_delay_ps: c3's first rise after the operating point (1) to out; mux_fall_delay_ps and the 1010 run (mux_dcd_1010_ps): the second c2, c0, c1 rises (2) | mux4's window stacks; its trim caps at code 0, switched off with floating bottoms | mux_dcd_abs_ps (row mux4_dcd) comes from periods 1 and 2: time period 3 |
+| redges.sp | dcd 0 from window 8 (two periods); dcd 5, 8, 10, 15 step 0.7 ns into window 7+5J and are read from window 8+5J, the first data edge after each step, about 0.2 ns after it | predrv's trimmed stage: at ss_hot it switches 0.33 to 0.59 ns after its source edge (predrv note), so a step can fall inside a read edge | step the code where the trimmed stage rests, read the second period after |
+| trim.sp, trim_bits.sp | c1's first rise after the operating point (1), each code from its own operating point | mux4's switched trim caps (F14, F22) | signoff/pending trim_periodic |
+| pulses.sp | lone bits from bit 16, after two words and 8 ns of clocks | - | none |
+| qec_spread.sp | UI widths over 16.5 ns from 1.5 ns after each segment's switch of codes and pattern: the first averaged period starts before a whole period has run on the new trims | mux4's switched trim caps after a code change | start the window a period later, or compare period 2 with 3 to 9 |
+| lane.sp | bits and eye from bit 16, energy from 13 ns | - | none |
+
+ngspice counts, tt, the same decks run alone (build/audit/count/TAG.BENCH, `rusage traniter
+tranpoints` appended; CPU s of that run):
+
+| bench | iterations before / after | time points before / after | CPU s before / after |
+|---|---|---|---|
+| predrv.sp | 14,558 / 23,532 | 4,788 / 7,432 | 33.3 / 42.5 |
+| drv_tran.sp | 2,071 / 3,759 | 712 / 1,242 | 23.3 / 24.7 |
+| clk.sp | 7,122 / 8,870 | 1,873 / 2,329 | 50.0 / 63.5 |
+| rx_aperture.sp | 1,607 / 2,091 | 561 / 707 | 15.1 / 16.6 |
+| psdl.sp (both polarities) | - | - | 444 / 740 (run folders above) |
+
+- **predrv's codes first stepped inside the trimmed stage's edge.** On a running 1010 din the
+  code was set 0.85 ns and then 1.45 ns after a rising source edge: at ss_hot the trimmed stage
+  (n2) switches 0.33 to 0.59 ns and 0.82 to 1.10 ns after the rising source edge (dout crosses
+  at 0.52 ns), so the change landed in a read edge, and the step from code 15 to 0 at the run's
+  end fell inside code 15's read fall ("measure tof found nothing", then dcd_step_max 3.48
+  against 2.47 ps at ss_hot). n2 switches 0.25 to 0.44 / 0.74 to 0.94 ns after it at tt and
+  0.19 to 0.33 / 0.68 to 0.83 ns at ff_cold. Fix: each code is set 0.13 ns after a rising
+  source edge, where n2 rests at every corner, and read on the second rise and fall after.
+  Runs: build/audit/after/predrv_first_try.C, predrv_second_try.C; build/audit/scratch/n2*.
+- **drv_tran's DCD at ss_hot halves on a running input.** drv_dcd_abs_ps 2.73 -> 1.38 ps at
+  ss_hot (row slice_dcd, at most 2, now missed at ff_cold alone: 2.04); the pad's levels, read
+  1 ns after the edge before instead of at the operating point, lie 1 to 11 mV nearer each other
+  (drv_swing_mv 715.4 / 629.7 / 788.0 -> 711.8 / 618.9 / 786.1). Run: build/audit/after/drv_tran.C.
+- **meas keeps about seven digits.** Two `when` results 20 to 33 ns into a run come to 0.01 ps
+  (predrv_second_try: rise delay 348.77 against 349.30 ps). Fix: trig/targ measures, whose
+  difference is taken inside meas, for the delays, edges and widths read late (predrv, psdl
+  run 1).
+- **psdl: the first pulse after the operating point loses more at every tap.** Run 1 on the
+  first pulse against the third (2.2 ns pulses 6.8 ns apart), pol 0: tap 0 33.35 / 33.81 /
+  37.51 -> 20.08 / 15.21 / 28.44 ps, tap 31 1475.7 / 1557.3 / 1331.8 -> 1444.8 / 1519.1 / 1309.1 ps
+  at tt / ss_hot / ff_cold; single stage shrinks move by 0.16 ps at most, either way. Likely
+  F23's node (a first read 8 to 20 counts low): 9 to 19 ps of the loss lie ahead of c[0] and
+  the rest grows along the coarse line (tap 31: 23 to 38 ps). Fix: run 1 reads the third
+  pulse; the sweep has two warm-up pulses (the second reads as the points that follow: 30 at
+  tt, 0 at ss_hot, 40 at ff_cold). Runs: build/audit/before/psdl.C, build/audit/after/psdl.C.
+- **psdl: a pulse's loss depends on the time since the one before.** At tt, tap 0 / tap 31:
+  33.35 / 1475.7 ps after the operating point, 20.08 / 1444.8 at 6.8 ns, 19.39 / 1443.8 at
+  6.3 ns, 18.62 / 1442.5 at 5.5 ns (run 1, pol 0; build/audit/after/psdl.tt,
+  psdl_p1_6.3ns.tt, psdl_p1_5.5ns.tt). The replicas send a pulse every 2 ns while the logic
+  reads, so run 1's wide pulses, which need 6.6 ns or more between them for the clear, still
+  overstate the loss a little. Open: the node (F23), and run 1 at the replicas' period.
+- **psdl run 1's clear came before the second pulse had left the fine line at ss_hot.** With
+  6.3 ns between pulses the clear ended 257 ps ahead of the second pulse's trailing edge at f[32]
+  (64 stages of 44 ps at ss_hot), so the last latches could start the read pulse set. Fix: 6.8 ns
+  (psdl_run1_clear_gap_pP_ps 1486 / 245 / 2337 ps at tt / ss_hot / ff_cold, printed). Run:
+  build/audit/after/psdl_p1_6.3ns.ss_hot.
+- **psdl: the steady losses aimed the ss_hot sweep below count 0.** Aimed by the third pulse's
+  losses, the sweep's widths fell 23 ps at ss_hot (534 against 556 ps at tap 7) and every point
+  read 0; at tt the tap moved to 8 (counts 8 to 20, psdl_missing 14). The first pulse's extra
+  loss had stood in for part of what narrow pulses lose beyond a wide one (the sweep's direct
+  loss at its tap less run 1's, psdl_tap_check: 14.2 / 68.8 / 0.05 ps now). Fix: the sweep's
+  tap and widths are aimed by the first pulse's losses, as before; the printed losses and
+  shrinks, the dead width and psdl_tap_check are the third pulse's. Open: aim by the narrow
+  pulses' own loss. Run: build/audit/after/psdl_p1_6.3ns.C.
+- **psdl.sp costs 67 % more** (444 -> 740 CPU s at tt, 490 -> 804 at ss_hot, both polarities):
+  run 1 simulates three pulses (about 21 ns against 7), the sweep one more period. In the lane
+  bench it runs beside redges.sp and now takes the longer of the two. Open: run 1's pulses at
+  the replicas' period (above) with fewer taps a run.
+- **edges.sp removed.** Nothing ran it (signoff/gigdq.toml, benches/*.py, the Makefile, tests/,
+  .ci): redges.sp has held the main path's edges since the replica edges' cost (Command
+  benches). benches/gigdq.py's comment and redges.sp's header still name it.
