@@ -8,7 +8,13 @@
 * falling, mux_dcd_ps their difference (the predriver's DCD trim spans only +-8 ps); a second
 * run on 1010 prints mux_dcd_1010_ps (fall delay in W_1 less rise delay in W_0), and
 * mux_dcd_abs_ps is the larger size of the two.
-* Limits: tc_skew <= 2 ps (architecture, mux4 row; F5), |mux_dcd| <= 5 ps (F9), every corner.
+* The two replicas run beside it on the same phases, as spice/qec.spice wires them (qec_rep:
+* mux4 into predrv_rep, a slice input and pform; post data low), replica A on q, B on NOT q.
+* mux_out_rise_ps and mux_out_fall_ps are the worst 20-80 % of out over the three mux4s,
+* mux_outp_rise_ps and mux_outp_fall_ps of the main outp (the replicas' outp is static, p = 0),
+* mux_out_edge_ps the largest of the four, each edge taken in the second period or later.
+* Limits: tc_skew <= 2 ps (architecture, mux4 row; F5), |mux_dcd| <= 5 ps (F9), out and outp
+* 20-80 % <= 100 ps (F18), every corner.
 * Drivers and loads as in the lane: the bench's phases (50 ps edges) through clkbuf; each data
 * bit through a minimum inverter and a flop's output stage (dffr: 0.6 / 1.2 um); out and outp
 * each into a predrv (DCD code 8) and the predrivers into sst_drv (ZQ 16/16, ffe 4) with the
@@ -17,6 +23,7 @@
 .param zq_pd = 16
 .include $ROOT/spice/sst_drv.spice
 .include $ROOT/spice/ddrv.spice
+.include $ROOT/spice/qec.spice
 vdd vdd 0 {vdd}
 vq vddq 0 {vddq}
 vss vss 0 0
@@ -54,6 +61,21 @@ xdp0 sp0 p0 vdd vss ddrv
 xdut q3 q2 q1 q0 p3 p2 p1 p0 c0 c1 c2 c3
 + vss vss vss vss vss vss  vss vss vss vss vss vss
 + vss vss vss vss vss vss  vss vss vss vss vss vss  en out outp vdd vss mux4
+* the replicas (trims 0, DCD code 8), their data through ddrv
+xdra3 sq3 ra3 vdd vss ddrv
+xdra2 sq2 ra2 vdd vss ddrv
+xdra1 sq1 ra1 vdd vss ddrv
+xdra0 sq0 ra0 vdd vss ddrv
+xdrb3 sp3 rb3 vdd vss ddrv
+xdrb2 sp2 rb2 vdd vss ddrv
+xdrb1 sp1 rb1 vdd vss ddrv
+xdrb0 sp0 rb0 vdd vss ddrv
+xra ra3 ra2 ra1 ra0 c0 c1 c2 c3
++ vss vss vss vss vss vss  vss vss vss vss vss vss
++ vss vss vss vss vss vss  vss vss vss vss vss vss  hi vss vss vss en pfa vdd vss qec_rep
+xrb rb3 rb2 rb1 rb0 c0 c1 c2 c3
++ vss vss vss vss vss vss  vss vss vss vss vss vss
++ vss vss vss vss vss vss  vss vss vss vss vss vss  hi vss vss vss en pfb vdd vss qec_rep
 * next stages: the main and post predrivers, then the driver with its pad load
 xpm out  hi vss vss vss en dmain vdd vss predrv
 xpp outp hi vss vss vss en dpost vdd vss predrv
@@ -132,6 +154,43 @@ let sg[5] = (a2f-b2r)*1e12
 let sg[6] = (a3r-b3f)*1e12
 let sg[7] = (a3f-b3r)*1e12
 echo "tc_skews_ps (true - complement; rise, fall per phase): $&sg"
+* out and outp edges (20-80 %), second period on
+let lo = vsup*0.2
+let hi = vsup*0.8
+meas tran eor1 when v(out)=$&lo rise=1 from=2n
+meas tran eor2 when v(out)=$&hi rise=1 from=2n
+meas tran eof1 when v(out)=$&hi fall=1 from=2n
+meas tran eof2 when v(out)=$&lo fall=1 from=2n
+meas tran epr1 when v(outp)=$&lo rise=1 from=2n
+meas tran epr2 when v(outp)=$&hi rise=1 from=2n
+meas tran epf1 when v(outp)=$&hi fall=1 from=2n
+meas tran epf2 when v(outp)=$&lo fall=1 from=2n
+meas tran ear1 when v(xra.o)=$&lo rise=1 from=2n
+meas tran ear2 when v(xra.o)=$&hi rise=1 from=2n
+meas tran eaf1 when v(xra.o)=$&hi fall=1 from=2n
+meas tran eaf2 when v(xra.o)=$&lo fall=1 from=2n
+meas tran ebr1 when v(xrb.o)=$&lo rise=1 from=2n
+meas tran ebr2 when v(xrb.o)=$&hi rise=1 from=2n
+meas tran ebf1 when v(xrb.o)=$&hi fall=1 from=2n
+meas tran ebf2 when v(xrb.o)=$&lo fall=1 from=2n
+let eor = max(max(eor2-eor1, ear2-ear1), ebr2-ebr1)*1e12
+let eof = max(max(eof2-eof1, eaf2-eaf1), ebf2-ebf1)*1e12
+let epr = (epr2-epr1)*1e12
+let epf = (epf2-epf1)*1e12
+let eall = max(max(eor, eof), max(epr, epf))
+echo "mux_out_rise_ps = $&eor"
+echo "mux_out_fall_ps = $&eof"
+echo "mux_outp_rise_ps = $&epr"
+echo "mux_outp_fall_ps = $&epf"
+echo "mux_out_edge_ps = $&eall"
+let ed = vector(6)
+let ed[0] = (eor2-eor1)*1e12
+let ed[1] = (eof2-eof1)*1e12
+let ed[2] = (ear2-ear1)*1e12
+let ed[3] = (eaf2-eaf1)*1e12
+let ed[4] = (ebr2-ebr1)*1e12
+let ed[5] = (ebf2-ebf1)*1e12
+echo "mux_out_edges_ps (main, replica A, replica B; rise, fall): $&ed"
 set mdcdA = $&mdcd
 * 1010: rise as W_0 opens (c0), fall as W_1 opens (c1), second period
 alterparam b3 = 0

@@ -52,70 +52,6 @@ N 140 1370 220 1370 {lab=ct3}
 N 140 1390 220 1390 {lab=cb3}
 N 140 1410 220 1410 {lab=vdd}
 N 140 1430 220 1430 {lab=vss}
-N 900 -640 2120 -640 {lab=vdd}
-N 900 -240 2120 -240 {lab=vss}
-N 1060 -550 1060 -640 {lab=vdd}
-N 1060 -520 1120 -520 {lab=vdd}
-N 1120 -520 1120 -640 {lab=vdd}
-N 1060 -330 1060 -240 {lab=vss}
-N 1060 -360 1120 -360 {lab=vss}
-N 1120 -360 1120 -240 {lab=vss}
-N 1060 -490 1060 -390 {lab=enb}
-N 1000 -520 1000 -360 {lab=en}
-N 1000 -520 1020 -520 {lab=en}
-N 1000 -360 1020 -360 {lab=en}
-N 960 -440 1000 -440 {lab=en}
-N 1060 -440 1100 -440 {lab=enb}
-N 1300 -550 1300 -640 {lab=vdd}
-N 1300 -520 1360 -520 {lab=vdd}
-N 1360 -520 1360 -640 {lab=vdd}
-N 1300 -330 1300 -240 {lab=vss}
-N 1300 -360 1360 -360 {lab=vss}
-N 1360 -360 1360 -240 {lab=vss}
-N 1300 -490 1300 -390 {lab=qb0}
-N 1240 -520 1240 -360 {lab=q0}
-N 1240 -520 1260 -520 {lab=q0}
-N 1240 -360 1260 -360 {lab=q0}
-N 1200 -440 1240 -440 {lab=q0}
-N 1300 -440 1340 -440 {lab=qb0}
-N 1540 -550 1540 -640 {lab=vdd}
-N 1540 -520 1600 -520 {lab=vdd}
-N 1600 -520 1600 -640 {lab=vdd}
-N 1540 -330 1540 -240 {lab=vss}
-N 1540 -360 1600 -360 {lab=vss}
-N 1600 -360 1600 -240 {lab=vss}
-N 1540 -490 1540 -390 {lab=qb1}
-N 1480 -520 1480 -360 {lab=q1}
-N 1480 -520 1500 -520 {lab=q1}
-N 1480 -360 1500 -360 {lab=q1}
-N 1440 -440 1480 -440 {lab=q1}
-N 1540 -440 1580 -440 {lab=qb1}
-N 1780 -550 1780 -640 {lab=vdd}
-N 1780 -520 1840 -520 {lab=vdd}
-N 1840 -520 1840 -640 {lab=vdd}
-N 1780 -330 1780 -240 {lab=vss}
-N 1780 -360 1840 -360 {lab=vss}
-N 1840 -360 1840 -240 {lab=vss}
-N 1780 -490 1780 -390 {lab=qb2}
-N 1720 -520 1720 -360 {lab=q2}
-N 1720 -520 1740 -520 {lab=q2}
-N 1720 -360 1740 -360 {lab=q2}
-N 1680 -440 1720 -440 {lab=q2}
-N 1780 -440 1820 -440 {lab=qb2}
-N 2020 -550 2020 -640 {lab=vdd}
-N 2020 -520 2080 -520 {lab=vdd}
-N 2080 -520 2080 -640 {lab=vdd}
-N 2020 -330 2020 -240 {lab=vss}
-N 2020 -360 2080 -360 {lab=vss}
-N 2080 -360 2080 -240 {lab=vss}
-N 2020 -490 2020 -390 {lab=qb3}
-N 1960 -520 1960 -360 {lab=q3}
-N 1960 -520 1980 -520 {lab=q3}
-N 1960 -360 1980 -360 {lab=q3}
-N 1920 -440 1960 -440 {lab=q3}
-N 2020 -440 2060 -440 {lab=qb3}
-N 2120 -640 5800 -640 {lab=vdd}
-N 2120 -240 5800 -240 {lab=vss}
 N 2180 -560 2220 -560 {lab=p0}
 N 2180 -520 2220 -520 {lab=p1}
 N 2180 -480 2220 -480 {lab=p2}
@@ -264,156 +200,233 @@ N 5440 -580 5460 -580 {lab=ct0}
 N 5440 -500 5460 -500 {lab=cb3}
 N 5440 -340 5460 -340 {lab=cb3}
 N 5680 -340 5700 -340 {lab=ct0}
-N 940 0 2160 0 {lab=vdd}
-N 940 760 2160 760 {lab=vss}
-N 1020 170 1020 0 {lab=vdd}
-N 1020 230 1020 270 {lab=mqd0}
-N 1020 330 1020 430 {lab=out}
-N 1020 490 1020 530 {lab=nqd0}
-N 1020 590 1020 760 {lab=vss}
-N 1020 200 1080 200 {lab=vdd}
-N 1020 300 1080 300 {lab=vdd}
-N 1080 300 1080 0 {lab=vdd}
-N 1020 460 1080 460 {lab=vss}
-N 1020 560 1080 560 {lab=vss}
-N 1080 460 1080 760 {lab=vss}
-N 960 200 980 200 {lab=qb0}
+N 900 -640 2120 -640 {lab=vdd}
+N 900 -240 2120 -240 {lab=vss}
+N 1080 -550 1080 -640 {lab=vdd}
+N 1080 -330 1080 -240 {lab=vss}
+N 1080 -520 1120 -520 {lab=vdd}
+N 1120 -520 1120 -640 {lab=vdd}
+N 1080 -360 1120 -360 {lab=vss}
+N 1120 -360 1120 -240 {lab=vss}
+N 1080 -490 1080 -440 {lab=pb0}
+N 1080 -440 1080 -390 {lab=pb0}
+N 1040 -520 1020 -520 {lab=p0}
+N 1020 -520 1020 -440 {lab=p0}
+N 1020 -440 1020 -360 {lab=p0}
+N 1020 -360 1040 -360 {lab=p0}
+N 980 -440 1020 -440 {lab=p0}
+N 1080 -440 1120 -440 {lab=pb0}
+N 1320 -550 1320 -640 {lab=vdd}
+N 1320 -330 1320 -240 {lab=vss}
+N 1320 -520 1360 -520 {lab=vdd}
+N 1360 -520 1360 -640 {lab=vdd}
+N 1320 -360 1360 -360 {lab=vss}
+N 1360 -360 1360 -240 {lab=vss}
+N 1320 -490 1320 -440 {lab=pb1}
+N 1320 -440 1320 -390 {lab=pb1}
+N 1280 -520 1260 -520 {lab=p1}
+N 1260 -520 1260 -440 {lab=p1}
+N 1260 -440 1260 -360 {lab=p1}
+N 1260 -360 1280 -360 {lab=p1}
+N 1220 -440 1260 -440 {lab=p1}
+N 1320 -440 1360 -440 {lab=pb1}
+N 1560 -550 1560 -640 {lab=vdd}
+N 1560 -330 1560 -240 {lab=vss}
+N 1560 -520 1600 -520 {lab=vdd}
+N 1600 -520 1600 -640 {lab=vdd}
+N 1560 -360 1600 -360 {lab=vss}
+N 1600 -360 1600 -240 {lab=vss}
+N 1560 -490 1560 -440 {lab=pb2}
+N 1560 -440 1560 -390 {lab=pb2}
+N 1520 -520 1500 -520 {lab=p2}
+N 1500 -520 1500 -440 {lab=p2}
+N 1500 -440 1500 -360 {lab=p2}
+N 1500 -360 1520 -360 {lab=p2}
+N 1460 -440 1500 -440 {lab=p2}
+N 1560 -440 1600 -440 {lab=pb2}
+N 1800 -550 1800 -640 {lab=vdd}
+N 1800 -330 1800 -240 {lab=vss}
+N 1800 -520 1840 -520 {lab=vdd}
+N 1840 -520 1840 -640 {lab=vdd}
+N 1800 -360 1840 -360 {lab=vss}
+N 1840 -360 1840 -240 {lab=vss}
+N 1800 -490 1800 -440 {lab=pb3}
+N 1800 -440 1800 -390 {lab=pb3}
+N 1760 -520 1740 -520 {lab=p3}
+N 1740 -520 1740 -440 {lab=p3}
+N 1740 -440 1740 -360 {lab=p3}
+N 1740 -360 1760 -360 {lab=p3}
+N 1700 -440 1740 -440 {lab=p3}
+N 1800 -440 1840 -440 {lab=pb3}
+N 940 0 2300 0 {lab=vdd}
+N 940 760 2300 760 {lab=vss}
+N 960 200 980 200 {lab=q0}
+N 1020 200 1040 200 {lab=vdd}
 N 960 300 980 300 {lab=wpb0}
+N 1020 300 1040 300 {lab=vdd}
 N 960 460 980 460 {lab=wn0}
-N 960 560 980 560 {lab=qb0}
-N 1220 170 1220 0 {lab=vdd}
-N 1220 230 1220 270 {lab=mqd1}
-N 1220 330 1220 430 {lab=out}
-N 1220 490 1220 530 {lab=nqd1}
-N 1220 590 1220 760 {lab=vss}
-N 1220 200 1280 200 {lab=vdd}
-N 1220 300 1280 300 {lab=vdd}
-N 1280 300 1280 0 {lab=vdd}
-N 1220 460 1280 460 {lab=vss}
-N 1220 560 1280 560 {lab=vss}
-N 1280 460 1280 760 {lab=vss}
-N 1160 200 1180 200 {lab=qb1}
+N 1020 460 1040 460 {lab=vss}
+N 960 560 980 560 {lab=q0}
+N 1020 560 1040 560 {lab=vss}
+N 1020 170 1020 0 {lab=vdd}
+N 1020 590 1020 760 {lab=vss}
+N 1020 230 1020 270 {lab=spq0}
+N 1020 490 1020 530 {lab=snq0}
+N 1020 330 1020 380 {lab=mq}
+N 1020 380 1020 430 {lab=mq}
+N 1160 200 1180 200 {lab=q1}
+N 1220 200 1240 200 {lab=vdd}
 N 1160 300 1180 300 {lab=wpb1}
+N 1220 300 1240 300 {lab=vdd}
 N 1160 460 1180 460 {lab=wn1}
-N 1160 560 1180 560 {lab=qb1}
-N 1420 170 1420 0 {lab=vdd}
-N 1420 230 1420 270 {lab=mqd2}
-N 1420 330 1420 430 {lab=out}
-N 1420 490 1420 530 {lab=nqd2}
-N 1420 590 1420 760 {lab=vss}
-N 1420 200 1480 200 {lab=vdd}
-N 1420 300 1480 300 {lab=vdd}
-N 1480 300 1480 0 {lab=vdd}
-N 1420 460 1480 460 {lab=vss}
-N 1420 560 1480 560 {lab=vss}
-N 1480 460 1480 760 {lab=vss}
-N 1360 200 1380 200 {lab=qb2}
+N 1220 460 1240 460 {lab=vss}
+N 1160 560 1180 560 {lab=q1}
+N 1220 560 1240 560 {lab=vss}
+N 1220 170 1220 0 {lab=vdd}
+N 1220 590 1220 760 {lab=vss}
+N 1220 230 1220 270 {lab=spq1}
+N 1220 490 1220 530 {lab=snq1}
+N 1220 330 1220 380 {lab=mq}
+N 1220 380 1220 430 {lab=mq}
+N 1360 200 1380 200 {lab=q2}
+N 1420 200 1440 200 {lab=vdd}
 N 1360 300 1380 300 {lab=wpb2}
+N 1420 300 1440 300 {lab=vdd}
 N 1360 460 1380 460 {lab=wn2}
-N 1360 560 1380 560 {lab=qb2}
-N 1620 170 1620 0 {lab=vdd}
-N 1620 230 1620 270 {lab=mqd3}
-N 1620 330 1620 430 {lab=out}
-N 1620 490 1620 530 {lab=nqd3}
-N 1620 590 1620 760 {lab=vss}
-N 1620 200 1680 200 {lab=vdd}
-N 1620 300 1680 300 {lab=vdd}
-N 1680 300 1680 0 {lab=vdd}
-N 1620 460 1680 460 {lab=vss}
-N 1620 560 1680 560 {lab=vss}
-N 1680 460 1680 760 {lab=vss}
-N 1560 200 1580 200 {lab=qb3}
+N 1420 460 1440 460 {lab=vss}
+N 1360 560 1380 560 {lab=q2}
+N 1420 560 1440 560 {lab=vss}
+N 1420 170 1420 0 {lab=vdd}
+N 1420 590 1420 760 {lab=vss}
+N 1420 230 1420 270 {lab=spq2}
+N 1420 490 1420 530 {lab=snq2}
+N 1420 330 1420 380 {lab=mq}
+N 1420 380 1420 430 {lab=mq}
+N 1560 200 1580 200 {lab=q3}
+N 1620 200 1640 200 {lab=vdd}
 N 1560 300 1580 300 {lab=wpb3}
+N 1620 300 1640 300 {lab=vdd}
 N 1560 460 1580 460 {lab=wn3}
-N 1560 560 1580 560 {lab=qb3}
-N 1020 380 1220 380 {lab=out}
-N 1220 380 1420 380 {lab=out}
-N 1420 380 1620 380 {lab=out}
-N 1620 380 1820 380 {lab=out}
-N 1820 380 1960 380 {lab=out}
+N 1620 460 1640 460 {lab=vss}
+N 1560 560 1580 560 {lab=q3}
+N 1620 560 1640 560 {lab=vss}
+N 1620 170 1620 0 {lab=vdd}
+N 1620 590 1620 760 {lab=vss}
+N 1620 230 1620 270 {lab=spq3}
+N 1620 490 1620 530 {lab=snq3}
+N 1620 330 1620 380 {lab=mq}
+N 1620 380 1620 430 {lab=mq}
+N 1020 380 1220 380 {lab=mq}
+N 1220 380 1420 380 {lab=mq}
+N 1420 380 1620 380 {lab=mq}
+N 1620 380 1760 380 {lab=mq}
+N 1760 380 1860 380 {lab=mq}
+N 1700 200 1720 200 {lab=en}
+N 1760 200 1780 200 {lab=vdd}
+N 1760 170 1760 0 {lab=vdd}
+N 1760 230 1760 380 {lab=mq}
+N 1860 300 1920 300 {lab=mq}
+N 1860 300 1860 380 {lab=mq}
+N 1860 380 1860 460 {lab=mq}
+N 1860 460 1920 460 {lab=mq}
+N 1960 270 1960 0 {lab=vdd}
+N 1960 490 1960 760 {lab=vss}
+N 1960 300 2000 300 {lab=vdd}
+N 1960 460 2000 460 {lab=vss}
+N 1960 330 1960 380 {lab=out}
+N 1960 380 1960 430 {lab=out}
 N 1960 380 2100 380 {lab=out}
-N 1820 430 1820 380 {lab=out}
-N 1820 490 1820 760 {lab=vss}
-N 1820 460 1880 460 {lab=vss}
-N 1880 460 1880 760 {lab=vss}
-N 1760 460 1780 460 {lab=enb}
-N 940 1000 2160 1000 {lab=vdd}
-N 940 1760 2160 1760 {lab=vss}
-N 1020 1170 1020 1000 {lab=vdd}
-N 1020 1230 1020 1270 {lab=mpd0}
-N 1020 1330 1020 1430 {lab=outp}
-N 1020 1490 1020 1530 {lab=npd0}
-N 1020 1590 1020 1760 {lab=vss}
-N 1020 1200 1080 1200 {lab=vdd}
-N 1020 1300 1080 1300 {lab=vdd}
-N 1080 1300 1080 1000 {lab=vdd}
-N 1020 1460 1080 1460 {lab=vss}
-N 1020 1560 1080 1560 {lab=vss}
-N 1080 1460 1080 1760 {lab=vss}
-N 960 1200 980 1200 {lab=p0}
+N 940 1000 2300 1000 {lab=vdd}
+N 940 1760 2300 1760 {lab=vss}
+N 960 1200 980 1200 {lab=pb0}
+N 1020 1200 1040 1200 {lab=vdd}
 N 960 1300 980 1300 {lab=wpb0}
+N 1020 1300 1040 1300 {lab=vdd}
 N 960 1460 980 1460 {lab=wn0}
-N 960 1560 980 1560 {lab=p0}
-N 1220 1170 1220 1000 {lab=vdd}
-N 1220 1230 1220 1270 {lab=mpd1}
-N 1220 1330 1220 1430 {lab=outp}
-N 1220 1490 1220 1530 {lab=npd1}
-N 1220 1590 1220 1760 {lab=vss}
-N 1220 1200 1280 1200 {lab=vdd}
-N 1220 1300 1280 1300 {lab=vdd}
-N 1280 1300 1280 1000 {lab=vdd}
-N 1220 1460 1280 1460 {lab=vss}
-N 1220 1560 1280 1560 {lab=vss}
-N 1280 1460 1280 1760 {lab=vss}
-N 1160 1200 1180 1200 {lab=p1}
+N 1020 1460 1040 1460 {lab=vss}
+N 960 1560 980 1560 {lab=pb0}
+N 1020 1560 1040 1560 {lab=vss}
+N 1020 1170 1020 1000 {lab=vdd}
+N 1020 1590 1020 1760 {lab=vss}
+N 1020 1230 1020 1270 {lab=spp0}
+N 1020 1490 1020 1530 {lab=snp0}
+N 1020 1330 1020 1380 {lab=mp}
+N 1020 1380 1020 1430 {lab=mp}
+N 1160 1200 1180 1200 {lab=pb1}
+N 1220 1200 1240 1200 {lab=vdd}
 N 1160 1300 1180 1300 {lab=wpb1}
+N 1220 1300 1240 1300 {lab=vdd}
 N 1160 1460 1180 1460 {lab=wn1}
-N 1160 1560 1180 1560 {lab=p1}
-N 1420 1170 1420 1000 {lab=vdd}
-N 1420 1230 1420 1270 {lab=mpd2}
-N 1420 1330 1420 1430 {lab=outp}
-N 1420 1490 1420 1530 {lab=npd2}
-N 1420 1590 1420 1760 {lab=vss}
-N 1420 1200 1480 1200 {lab=vdd}
-N 1420 1300 1480 1300 {lab=vdd}
-N 1480 1300 1480 1000 {lab=vdd}
-N 1420 1460 1480 1460 {lab=vss}
-N 1420 1560 1480 1560 {lab=vss}
-N 1480 1460 1480 1760 {lab=vss}
-N 1360 1200 1380 1200 {lab=p2}
+N 1220 1460 1240 1460 {lab=vss}
+N 1160 1560 1180 1560 {lab=pb1}
+N 1220 1560 1240 1560 {lab=vss}
+N 1220 1170 1220 1000 {lab=vdd}
+N 1220 1590 1220 1760 {lab=vss}
+N 1220 1230 1220 1270 {lab=spp1}
+N 1220 1490 1220 1530 {lab=snp1}
+N 1220 1330 1220 1380 {lab=mp}
+N 1220 1380 1220 1430 {lab=mp}
+N 1360 1200 1380 1200 {lab=pb2}
+N 1420 1200 1440 1200 {lab=vdd}
 N 1360 1300 1380 1300 {lab=wpb2}
+N 1420 1300 1440 1300 {lab=vdd}
 N 1360 1460 1380 1460 {lab=wn2}
-N 1360 1560 1380 1560 {lab=p2}
-N 1620 1170 1620 1000 {lab=vdd}
-N 1620 1230 1620 1270 {lab=mpd3}
-N 1620 1330 1620 1430 {lab=outp}
-N 1620 1490 1620 1530 {lab=npd3}
-N 1620 1590 1620 1760 {lab=vss}
-N 1620 1200 1680 1200 {lab=vdd}
-N 1620 1300 1680 1300 {lab=vdd}
-N 1680 1300 1680 1000 {lab=vdd}
-N 1620 1460 1680 1460 {lab=vss}
-N 1620 1560 1680 1560 {lab=vss}
-N 1680 1460 1680 1760 {lab=vss}
-N 1560 1200 1580 1200 {lab=p3}
+N 1420 1460 1440 1460 {lab=vss}
+N 1360 1560 1380 1560 {lab=pb2}
+N 1420 1560 1440 1560 {lab=vss}
+N 1420 1170 1420 1000 {lab=vdd}
+N 1420 1590 1420 1760 {lab=vss}
+N 1420 1230 1420 1270 {lab=spp2}
+N 1420 1490 1420 1530 {lab=snp2}
+N 1420 1330 1420 1380 {lab=mp}
+N 1420 1380 1420 1430 {lab=mp}
+N 1560 1200 1580 1200 {lab=pb3}
+N 1620 1200 1640 1200 {lab=vdd}
 N 1560 1300 1580 1300 {lab=wpb3}
+N 1620 1300 1640 1300 {lab=vdd}
 N 1560 1460 1580 1460 {lab=wn3}
-N 1560 1560 1580 1560 {lab=p3}
-N 1020 1380 1220 1380 {lab=outp}
-N 1220 1380 1420 1380 {lab=outp}
-N 1420 1380 1620 1380 {lab=outp}
-N 1620 1380 1820 1380 {lab=outp}
-N 1820 1380 1960 1380 {lab=outp}
+N 1620 1460 1640 1460 {lab=vss}
+N 1560 1560 1580 1560 {lab=pb3}
+N 1620 1560 1640 1560 {lab=vss}
+N 1620 1170 1620 1000 {lab=vdd}
+N 1620 1590 1620 1760 {lab=vss}
+N 1620 1230 1620 1270 {lab=spp3}
+N 1620 1490 1620 1530 {lab=snp3}
+N 1620 1330 1620 1380 {lab=mp}
+N 1620 1380 1620 1430 {lab=mp}
+N 1020 1380 1220 1380 {lab=mp}
+N 1220 1380 1420 1380 {lab=mp}
+N 1420 1380 1620 1380 {lab=mp}
+N 1620 1380 1760 1380 {lab=mp}
+N 1760 1380 1860 1380 {lab=mp}
+N 1700 1200 1720 1200 {lab=en}
+N 1760 1200 1780 1200 {lab=vdd}
+N 1760 1170 1760 1000 {lab=vdd}
+N 1760 1230 1760 1380 {lab=mp}
+N 1860 1300 1920 1300 {lab=mp}
+N 1860 1300 1860 1380 {lab=mp}
+N 1860 1380 1860 1460 {lab=mp}
+N 1860 1460 1920 1460 {lab=mp}
+N 1960 1270 1960 1000 {lab=vdd}
+N 1960 1490 1960 1760 {lab=vss}
+N 1960 1300 2000 1300 {lab=vdd}
+N 1960 1460 2000 1460 {lab=vss}
+N 1960 1330 1960 1380 {lab=outp}
+N 1960 1380 1960 1430 {lab=outp}
 N 1960 1380 2100 1380 {lab=outp}
-N 1820 1430 1820 1380 {lab=outp}
-N 1820 1490 1820 1760 {lab=vss}
-N 1820 1460 1880 1460 {lab=vss}
-N 1880 1460 1880 1760 {lab=vss}
-N 1760 1460 1780 1460 {lab=enb}
-C {devices/ipin.sym} 1920 -440 0 0 {name=p1 lab=q3}
-C {devices/ipin.sym} 1680 -440 0 0 {name=p2 lab=q2}
-C {devices/ipin.sym} 1440 -440 0 0 {name=p3 lab=q1}
-C {devices/ipin.sym} 1200 -440 0 0 {name=p4 lab=q0}
+N 2120 -640 5800 -640 {lab=vdd}
+N 2120 -240 5800 -240 {lab=vss}
+N 560 -300 640 -300 {lab=q3}
+N 560 -270 640 -270 {lab=q2}
+N 560 -240 640 -240 {lab=q1}
+N 560 -210 640 -210 {lab=q0}
+N 560 -180 640 -180 {lab=en}
+N 560 -150 640 -150 {lab=vdd}
+N 560 -120 640 -120 {lab=vss}
+C {devices/ipin.sym} 560 -300 0 0 {name=p591 lab=q3}
+C {devices/ipin.sym} 560 -270 0 0 {name=p593 lab=q2}
+C {devices/ipin.sym} 560 -240 0 0 {name=p595 lab=q1}
+C {devices/ipin.sym} 560 -210 0 0 {name=p597 lab=q0}
 C {devices/ipin.sym} 2180 -440 0 0 {name=p5 lab=p3}
 C {devices/ipin.sym} 2180 -480 0 0 {name=p6 lab=p2}
 C {devices/ipin.sym} 2180 -520 0 0 {name=p7 lab=p1}
@@ -446,11 +459,11 @@ C {devices/ipin.sym} 100 1290 0 0 {name=p33 lab=t3_3}
 C {devices/ipin.sym} 100 1310 0 0 {name=p34 lab=t3_2}
 C {devices/ipin.sym} 100 1330 0 0 {name=p35 lab=t3_1}
 C {devices/ipin.sym} 100 1350 0 0 {name=p36 lab=t3_0}
-C {devices/ipin.sym} 960 -440 0 0 {name=p37 lab=en}
-C {devices/opin.sym} 2100 380 0 0 {name=p38 lab=out}
-C {devices/opin.sym} 2100 1380 0 0 {name=p39 lab=outp}
-C {devices/iopin.sym} 940 0 2 0 {name=p40 lab=vdd}
-C {devices/iopin.sym} 940 760 2 0 {name=p41 lab=vss}
+C {devices/ipin.sym} 560 -180 0 0 {name=p599 lab=en}
+C {devices/opin.sym} 2100 380 0 0 {name=p550 lab=out}
+C {devices/opin.sym} 2100 1380 0 0 {name=p590 lab=outp}
+C {devices/iopin.sym} 560 -150 2 0 {name=p601 lab=vdd}
+C {devices/iopin.sym} 560 -120 2 0 {name=p603 lab=vss}
 C {trimph.sym} 300 0 0 0 {name=x0}
 C {devices/lab_pin.sym} 140 30 0 0 {name=l1 lab=en}
 C {devices/lab_pin.sym} 140 170 0 0 {name=l2 lab=ct0}
@@ -475,93 +488,6 @@ C {devices/lab_pin.sym} 140 1370 0 0 {name=l17 lab=ct3}
 C {devices/lab_pin.sym} 140 1390 0 0 {name=l18 lab=cb3}
 C {devices/lab_pin.sym} 140 1410 0 0 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 140 1430 0 0 {name=l20 lab=vss}
-C {devices/lab_pin.sym} 900 -640 0 0 {name=l21 lab=vdd}
-C {devices/lab_pin.sym} 900 -240 0 0 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -520 0 0 {name=MPe l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -360 0 0 {name=MNe l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1100 -440 2 0 {name=l23 lab=enb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -520 0 0 {name=MPi0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -360 0 0 {name=MNi0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1340 -440 2 0 {name=l24 lab=qb0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -520 0 0 {name=MPi1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 -360 0 0 {name=MNi1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1580 -440 2 0 {name=l25 lab=qb1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -520 0 0 {name=MPi2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -360 0 0 {name=MNi2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -440 2 0 {name=l26 lab=qb2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -520 0 0 {name=MPi3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -360 0 0 {name=MNi3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2060 -440 2 0 {name=l27 lab=qb3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MPqd0 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=MPqw0 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 460 0 0 {name=MNqw0 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 560 0 0 {name=MNqd0 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 960 200 0 0 {name=l29 lab=qb0}
-C {devices/lab_pin.sym} 960 300 0 0 {name=l30 lab=wpb0}
-C {devices/lab_pin.sym} 960 460 0 0 {name=l31 lab=wn0}
-C {devices/lab_pin.sym} 960 560 0 0 {name=l32 lab=qb0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MPqd1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MPqw1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 460 0 0 {name=MNqw1 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 560 0 0 {name=MNqd1 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1160 200 0 0 {name=l35 lab=qb1}
-C {devices/lab_pin.sym} 1160 300 0 0 {name=l36 lab=wpb1}
-C {devices/lab_pin.sym} 1160 460 0 0 {name=l37 lab=wn1}
-C {devices/lab_pin.sym} 1160 560 0 0 {name=l38 lab=qb1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=MPqd2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 300 0 0 {name=MPqw2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 460 0 0 {name=MNqw2 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 560 0 0 {name=MNqd2 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1360 200 0 0 {name=l41 lab=qb2}
-C {devices/lab_pin.sym} 1360 300 0 0 {name=l42 lab=wpb2}
-C {devices/lab_pin.sym} 1360 460 0 0 {name=l43 lab=wn2}
-C {devices/lab_pin.sym} 1360 560 0 0 {name=l44 lab=qb2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=MPqd3 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 300 0 0 {name=MPqw3 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 460 0 0 {name=MNqw3 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 560 0 0 {name=MNqd3 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1560 200 0 0 {name=l47 lab=qb3}
-C {devices/lab_pin.sym} 1560 300 0 0 {name=l48 lab=wpb3}
-C {devices/lab_pin.sym} 1560 460 0 0 {name=l49 lab=wn3}
-C {devices/lab_pin.sym} 1560 560 0 0 {name=l50 lab=qb3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 460 0 0 {name=MNqk l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1760 460 0 0 {name=l52 lab=enb}
-C {devices/lab_pin.sym} 940 1000 0 0 {name=l53 lab=vdd}
-C {devices/lab_pin.sym} 940 1760 0 0 {name=l54 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=MPpd0 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1300 0 0 {name=MPpw0 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1460 0 0 {name=MNpw0 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1560 0 0 {name=MNpd0 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 960 1200 0 0 {name=l55 lab=p0}
-C {devices/lab_pin.sym} 960 1300 0 0 {name=l56 lab=wpb0}
-C {devices/lab_pin.sym} 960 1460 0 0 {name=l57 lab=wn0}
-C {devices/lab_pin.sym} 960 1560 0 0 {name=l58 lab=p0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MPpd1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1300 0 0 {name=MPpw1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1460 0 0 {name=MNpw1 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1560 0 0 {name=MNpd1 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1160 1200 0 0 {name=l60 lab=p1}
-C {devices/lab_pin.sym} 1160 1300 0 0 {name=l61 lab=wpb1}
-C {devices/lab_pin.sym} 1160 1460 0 0 {name=l62 lab=wn1}
-C {devices/lab_pin.sym} 1160 1560 0 0 {name=l63 lab=p1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=MPpd2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1300 0 0 {name=MPpw2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1460 0 0 {name=MNpw2 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1560 0 0 {name=MNpd2 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1360 1200 0 0 {name=l65 lab=p2}
-C {devices/lab_pin.sym} 1360 1300 0 0 {name=l66 lab=wpb2}
-C {devices/lab_pin.sym} 1360 1460 0 0 {name=l67 lab=wn2}
-C {devices/lab_pin.sym} 1360 1560 0 0 {name=l68 lab=p2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1200 0 0 {name=MPpd3 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1300 0 0 {name=MPpw3 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1460 0 0 {name=MNpw3 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1560 0 0 {name=MNpd3 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1560 1200 0 0 {name=l70 lab=p3}
-C {devices/lab_pin.sym} 1560 1300 0 0 {name=l71 lab=wpb3}
-C {devices/lab_pin.sym} 1560 1460 0 0 {name=l72 lab=wn3}
-C {devices/lab_pin.sym} 1560 1560 0 0 {name=l73 lab=p3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1460 0 0 {name=MNpk l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1760 1460 0 0 {name=l75 lab=enb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -560 0 0 {name=MPa0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -560 0 0 {name=MPb0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -420 0 0 {name=MNa0 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -634,12 +560,150 @@ C {devices/lab_pin.sym} 5440 -500 0 0 {name=l136 lab=cb3}
 C {devices/lab_pin.sym} 5440 -340 0 0 {name=l137 lab=cb3}
 C {devices/lab_pin.sym} 5680 -340 0 0 {name=l138 lab=ct0}
 C {devices/lab_pin.sym} 5740 -420 2 0 {name=l139 lab=wn3}
+C {devices/lab_pin.sym} 2120 -640 2 0 {name=l501 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2120 -240 2 0 {name=l502 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -520 0 0 {name=MPi0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -360 0 0 {name=MNi0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 -440 0 0 {name=l503 sig_type=std_logic lab=p0}
+C {devices/lab_pin.sym} 1120 -440 2 0 {name=l504 sig_type=std_logic lab=pb0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -520 0 0 {name=MPi1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -360 0 0 {name=MNi1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -440 0 0 {name=l505 sig_type=std_logic lab=p1}
+C {devices/lab_pin.sym} 1360 -440 2 0 {name=l506 sig_type=std_logic lab=pb1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -520 0 0 {name=MPi2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -360 0 0 {name=MNi2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 -440 0 0 {name=l507 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 1600 -440 2 0 {name=l508 sig_type=std_logic lab=pb2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -520 0 0 {name=MPi3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -360 0 0 {name=MNi3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -440 0 0 {name=l509 sig_type=std_logic lab=p3}
+C {devices/lab_pin.sym} 1840 -440 2 0 {name=l510 sig_type=std_logic lab=pb3}
+C {devices/lab_pin.sym} 940 0 0 0 {name=l511 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 940 760 0 0 {name=l512 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MPqd0 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 960 200 0 0 {name=l513 sig_type=std_logic lab=q0}
+C {devices/lab_pin.sym} 1040 200 2 0 {name=l514 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=MPqw0 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 960 300 0 0 {name=l515 sig_type=std_logic lab=wpb0}
+C {devices/lab_pin.sym} 1040 300 2 0 {name=l516 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 460 0 0 {name=MNqw0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 960 460 0 0 {name=l517 sig_type=std_logic lab=wn0}
+C {devices/lab_pin.sym} 1040 460 2 0 {name=l518 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 560 0 0 {name=MNqd0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 960 560 0 0 {name=l519 sig_type=std_logic lab=q0}
+C {devices/lab_pin.sym} 1040 560 2 0 {name=l520 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MPqd1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1160 200 0 0 {name=l521 sig_type=std_logic lab=q1}
+C {devices/lab_pin.sym} 1240 200 2 0 {name=l522 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MPqw1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1160 300 0 0 {name=l523 sig_type=std_logic lab=wpb1}
+C {devices/lab_pin.sym} 1240 300 2 0 {name=l524 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 460 0 0 {name=MNqw1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1160 460 0 0 {name=l525 sig_type=std_logic lab=wn1}
+C {devices/lab_pin.sym} 1240 460 2 0 {name=l526 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 560 0 0 {name=MNqd1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1160 560 0 0 {name=l527 sig_type=std_logic lab=q1}
+C {devices/lab_pin.sym} 1240 560 2 0 {name=l528 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=MPqd2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1360 200 0 0 {name=l529 sig_type=std_logic lab=q2}
+C {devices/lab_pin.sym} 1440 200 2 0 {name=l530 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 300 0 0 {name=MPqw2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1360 300 0 0 {name=l531 sig_type=std_logic lab=wpb2}
+C {devices/lab_pin.sym} 1440 300 2 0 {name=l532 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 460 0 0 {name=MNqw2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1360 460 0 0 {name=l533 sig_type=std_logic lab=wn2}
+C {devices/lab_pin.sym} 1440 460 2 0 {name=l534 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 560 0 0 {name=MNqd2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1360 560 0 0 {name=l535 sig_type=std_logic lab=q2}
+C {devices/lab_pin.sym} 1440 560 2 0 {name=l536 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=MPqd3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1560 200 0 0 {name=l537 sig_type=std_logic lab=q3}
+C {devices/lab_pin.sym} 1640 200 2 0 {name=l538 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 300 0 0 {name=MPqw3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1560 300 0 0 {name=l539 sig_type=std_logic lab=wpb3}
+C {devices/lab_pin.sym} 1640 300 2 0 {name=l540 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 460 0 0 {name=MNqw3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1560 460 0 0 {name=l541 sig_type=std_logic lab=wn3}
+C {devices/lab_pin.sym} 1640 460 2 0 {name=l542 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 560 0 0 {name=MNqd3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1560 560 0 0 {name=l543 sig_type=std_logic lab=q3}
+C {devices/lab_pin.sym} 1640 560 2 0 {name=l544 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1860 380 2 0 {name=l545 sig_type=std_logic lab=mq}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1740 200 0 0 {name=MPqk l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 200 0 0 {name=l546 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1780 200 2 0 {name=l547 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 300 0 0 {name=MPqo l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 460 0 0 {name=MNqo l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2000 300 2 0 {name=l548 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2000 460 2 0 {name=l549 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 940 1000 0 0 {name=l551 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 940 1760 0 0 {name=l552 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=MPpd0 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 960 1200 0 0 {name=l553 sig_type=std_logic lab=pb0}
+C {devices/lab_pin.sym} 1040 1200 2 0 {name=l554 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1300 0 0 {name=MPpw0 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 960 1300 0 0 {name=l555 sig_type=std_logic lab=wpb0}
+C {devices/lab_pin.sym} 1040 1300 2 0 {name=l556 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1460 0 0 {name=MNpw0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 960 1460 0 0 {name=l557 sig_type=std_logic lab=wn0}
+C {devices/lab_pin.sym} 1040 1460 2 0 {name=l558 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1560 0 0 {name=MNpd0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 960 1560 0 0 {name=l559 sig_type=std_logic lab=pb0}
+C {devices/lab_pin.sym} 1040 1560 2 0 {name=l560 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MPpd1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1160 1200 0 0 {name=l561 sig_type=std_logic lab=pb1}
+C {devices/lab_pin.sym} 1240 1200 2 0 {name=l562 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1300 0 0 {name=MPpw1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1160 1300 0 0 {name=l563 sig_type=std_logic lab=wpb1}
+C {devices/lab_pin.sym} 1240 1300 2 0 {name=l564 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1460 0 0 {name=MNpw1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1160 1460 0 0 {name=l565 sig_type=std_logic lab=wn1}
+C {devices/lab_pin.sym} 1240 1460 2 0 {name=l566 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1560 0 0 {name=MNpd1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1160 1560 0 0 {name=l567 sig_type=std_logic lab=pb1}
+C {devices/lab_pin.sym} 1240 1560 2 0 {name=l568 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=MPpd2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1360 1200 0 0 {name=l569 sig_type=std_logic lab=pb2}
+C {devices/lab_pin.sym} 1440 1200 2 0 {name=l570 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1300 0 0 {name=MPpw2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1360 1300 0 0 {name=l571 sig_type=std_logic lab=wpb2}
+C {devices/lab_pin.sym} 1440 1300 2 0 {name=l572 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1460 0 0 {name=MNpw2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1360 1460 0 0 {name=l573 sig_type=std_logic lab=wn2}
+C {devices/lab_pin.sym} 1440 1460 2 0 {name=l574 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1560 0 0 {name=MNpd2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1360 1560 0 0 {name=l575 sig_type=std_logic lab=pb2}
+C {devices/lab_pin.sym} 1440 1560 2 0 {name=l576 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1200 0 0 {name=MPpd3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1560 1200 0 0 {name=l577 sig_type=std_logic lab=pb3}
+C {devices/lab_pin.sym} 1640 1200 2 0 {name=l578 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1300 0 0 {name=MPpw3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1560 1300 0 0 {name=l579 sig_type=std_logic lab=wpb3}
+C {devices/lab_pin.sym} 1640 1300 2 0 {name=l580 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1460 0 0 {name=MNpw3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1560 1460 0 0 {name=l581 sig_type=std_logic lab=wn3}
+C {devices/lab_pin.sym} 1640 1460 2 0 {name=l582 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1560 0 0 {name=MNpd3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1560 1560 0 0 {name=l583 sig_type=std_logic lab=pb3}
+C {devices/lab_pin.sym} 1640 1560 2 0 {name=l584 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1860 1380 2 0 {name=l585 sig_type=std_logic lab=mp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1740 1200 0 0 {name=MPpk l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 1200 0 0 {name=l586 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1780 1200 2 0 {name=l587 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 1300 0 0 {name=MPpo l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 1460 0 0 {name=MNpo l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2000 1300 2 0 {name=l588 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2000 1460 2 0 {name=l589 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 640 -300 2 0 {name=l592 sig_type=std_logic lab=q3}
+C {devices/lab_pin.sym} 640 -270 2 0 {name=l594 sig_type=std_logic lab=q2}
+C {devices/lab_pin.sym} 640 -240 2 0 {name=l596 sig_type=std_logic lab=q1}
+C {devices/lab_pin.sym} 640 -210 2 0 {name=l598 sig_type=std_logic lab=q0}
+C {devices/lab_pin.sym} 640 -180 2 0 {name=l600 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 640 -150 2 0 {name=l602 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 640 -120 2 0 {name=l604 sig_type=std_logic lab=vss}
 T {x0..x3: trimmed phase buffers with the matched split
 (cells/trimph.sch): c_k in, trim code t_k_5..t_k_0,
 ct_k and cb_k the true and complement of c'_k} 0 -160 0 0 0.2 0.2 {}
-T {data buffers: MNi 0.3 / MPi 0.6 um (q_k to qb_k); p_k drives its rail gates directly: the data gates sit
-at the rails, away from out's Miller kick, and settle a UI ahead of their window
-out takes NOT qb_k = q_k, outp takes NOT p_k (outp = OR (NOT p_k AND W_k))} 900 -800 0 0 0.2 0.2 {}
 T {window decoders, shared by out and outp: W_k = c'_k AND NOT c'_(k+1)
 wpb_k = NAND (ct_k, cb_(k+1)), low through window k; wn_k = NOR (cb_k, ct_(k+1)), high through window k
 ct and cb load gate inputs only: no closed window's stack node reaches out} 2300 -800 0 0 0.2 0.2 {}
@@ -651,20 +715,20 @@ wn_k rises at c'_k's rise; MNc, MNd 3 um:
 NOR pull-downs; the four edges into out
 sized so that the opening rise and fall
 of wpb and wn cross together (split, F5)} 2840 -200 0 0 0.2 0.2 {}
-T {main windows onto out: window k is open while c'_k is high and c'_(k+1) low} 940 -90 0 0 0.3 0.3 {}
-T {MPqd 16 um (4 x 4) / MNqd 7 um (2 x 3.5):
-data at the rail, gate static through its window} 480 180 0 0 0.2 0.2 {}
-T {MPqw 16 um / MNqw 7 um: the window device at out,
-driven by wpb_k / wn_k; a closed window's middle
-node is cut from out, so no stack charge hangs on
-out (rise/fall difference, mux_dcd_ps)} 480 280 0 0 0.2 0.2 {}
-T {every out edge is a window opening:
-wpb_k falling (MPqw) or wn_k rising (MNqw)} 480 480 0 0 0.2 0.2 {}
-T {MNqk 0.3 um: en = 0 parks ct low
-and cb high, every branch is off;
-this holds out low} 1990 600 0 0 0.2 0.2 {}
-T {post windows onto outp: the same devices and sizes on the same wpb_k, wn_k nets, so outp moves in lock with out (F6)} 940 910 0 0 0.3 0.3 {}
-T {MPpd..MNpw: as MPqd..MNqw;
-data p_k at the rail gates} 480 1100 0 0 0.2 0.2 {}
-T {MNpk 0.3 um: holds outp
-low with en = 0} 1990 1600 0 0 0.2 0.2 {}
+T {data buffers: MNi 0.3 / MPi 0.6 um (p_k to pb_k); q_k drives its rail gates directly
+(mq = NOT q_k, out = q_k; mp = p_k, outp = NOT p_k = OR (NOT p_k AND W_k))} 900 -820 0 0 0.2 0.2 {}
+T {main windows onto mq: window k is open while c'_k is high and c'_(k+1) low} 940 -90 0 0 0.3 0.3 {}
+T {MPqd 8 / MNqd 4 um: data q_k at the rail,
+gate static through its window
+MPqw 8 / MNqw 4 um: the window device at mq,
+driven by wpb_k / wn_k} 420 180 0 0 0.2 0.2 {}
+T {MPqo 6 (2 x 3) / MNqo 3 um (2 x 1.5): output inverter;
+out sees its drains and predrv only, not the
+windows' self-load: out and outp 20-80 % within
+100 ps at ss_hot (F18); shared-drain fingers} 2020 120 0 0 0.2 0.2 {}
+T {MPqk 0.3 um: en = 0 parks ct low
+and cb high, every window is off;
+this holds mq high, out low} 1580 20 0 0 0.2 0.2 {}
+T {post windows onto mp, then outp: the same devices and sizes on the same wpb_k, wn_k nets, so outp moves in lock with out (F6)} 940 910 0 0 0.3 0.3 {}
+T {MPpd..MNpo: as MPqd..MNqo;
+data pb_k at the rail gates} 420 1180 0 0 0.2 0.2 {}

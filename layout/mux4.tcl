@@ -3,7 +3,7 @@
 # nMOS zone, gate channel, pMOS zone in its nwell, VDD rail and ntap. Devices in single
 # fingers where the row allows. Wires: M1 source/drain strips and gate bars, M2 tracks, M3
 # jumpers inside a row, M4 columns for the windows wpb and wn, M5 columns for ct and cb, M3
-# columns for en and enb, M3 supply straps at the sides.
+# column for en, M3 supply straps at the sides.
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #        layout/mux4.tcl   (writes $MUX4_OUT/mux4.mag and mux4.gds, default build/layout)
 
@@ -257,28 +257,37 @@ proc drop {net x r tr} {
     R m5 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
 }
 
-# ---- trim row k: x = the phase through the gated inverter, loaded by the switched caps; tm and
-# cb by two inverters, cm by the always-on pass gate, ct by one inverter; cross inverters on ct, cb
+# trim bank, bit i: fingers and finger width of the x half's cap and switch, the y half's switch
+# and cap (bits 3 to 5); switches half their cap's width (one RC), caps fitted in periodic
+# operation (benches/trim.sp) on this extraction
+array set TRIMX {c0 {1 0.76} s0 {1 0.38} c1 {1 1.15} s1 {1 0.58} c2 {1 2.74} s2 {1 1.37}
+                 c3 {1 1.98} s3 {1 0.99} c4 {2 3.34} s4 {1 3.34} c5 {2 5.53} s5 {1 5.53}}
+array set TRIMY {s3 {1 1.26} c3 {1 2.51} s4 {1 2.18} c4 {1 4.37} s5 {1 5.77} c5 {2 5.77}}
+
+# ---- trim row k: x = the phase through the gated inverter, loaded by the switched caps; y by
+# the buffer, loaded by the second half of bits 3 to 5; tm and ct by two inverters from y, cm by
+# the always-on pass gate, cb by one inverter; cross inverters on ct, cb
 proc trimrow {r k y0 x0 mct mcb} {
-    global P
+    global P TRIMX TRIMY
     set ct ct$k; set cb cb$k; set c c$k
-    row $r $y0 3 7 3 7.0 9.0
-    foreach n [list ne tm cm] { trk $r n 0 $n }
-    trk $r n 1 x
-    foreach n [list k0 k1 k2 k3 k4 k5] { trk $r nt 0 $n }
-    trk $r nt 1 x
-    foreach n [list $cb $ct] { trk $r n 2 $n }
-    foreach i {0 1 2 3 4 5} { trk $r c 0 t${k}_$i }
+    row $r $y0 4 7 4 7.0 9.0
+    foreach n {ne tm cm} { trk $r n 0 $n }
+    trk $r n 1 x; trk $r p 0 x; trk $r c 5 x
+    trk $r n 3 y; trk $r p 3 y; trk $r c 6 y
+    foreach n [list $cb $ct] { trk $r n 2 $n; trk $r p 2 $n }
+    foreach i {0 1 2 3 4 5} {
+        trk $r c 0 t${k}_$i
+        trk $r n 0 tb$i; trk $r p 1 tb$i; trk $r c 3 tb$i
+        trk $r p 2 k$i; trk $r c 2 k$i
+    }
+    foreach i {3 4 5} { trk $r n 0 ky$i; trk $r c 4 ky$i }
     trk $r c 0 vdd
     trk $r c 1 en
-    foreach n [list $c x] { trk $r c 2 $n }
-    foreach n {tm cm} { trk $r c 3 $n }
+    trk $r c 2 $c
+    foreach n {tm cm} { trk $r c 3 $n; trk $r p 1 $n }
     trk $r c 4 $ct; trk $r mt $mct $ct
     trk $r c 5 $cb; trk $r mt $mcb $cb
-    foreach n {k0 k1 k2 k3 k4 k5 vss} { trk $r c 6 $n }
-    trk $r p 0 x
-    foreach n {tm cm} { trk $r p 1 $n }
-    foreach n [list $cb $ct] { trk $r p 2 $n }
+    trk $r c 6 vss
 
     at n $r $x0; at p $r $x0
     nmos $r 1 3.5 ne $c x             ;# MN4 3.5u: the gated inverter's nMOS
@@ -287,82 +296,102 @@ proc trimrow {r k y0 x0 mct mcb} {
     nmos $r 2 7.0 ne en vss           ;# MN1 14u: the enable foot, wide so x falls fast
     at p $r $x
     pmos $r 1 0.3 vdd en x            ;# MP1 0.3u: holds x high when disabled
-    # trim bank: bit i = switch 0.3u x 2^i (two fingers from bit 1, k_i on the middle strip)
-    # to a pMOS gate cap over it, both against the channel so that k_i's poly and M3 stay
-    # short; caps as the schematic sets them, fitted on this extraction. Bit 0 last, beside
-    # bit 5: its k neighbour 4 pitches off, not 2 (a floating k beside k_0 adds to the LSB)
-    foreach i {1 2 3 4 5 0} nfs {2 2 2 2 2 1} wfs {0.3 0.6 1.2 2.4 4.8 0.3} \
-            nfc {1 1 1 2 3 1} wfc {1.045 2.715 5.7 5.82 7.835 0.635} {
+    # bit i: t_i's inverter, a pMOS switch from x to k_i (on from VDD down to about |Vtp|: no
+    # memory) over an nMOS gate cap; bits 3 to 5 also an nMOS switch from y to ky_i over a pMOS
+    # gate cap, whose rise/fall error is the opposite of the x half's
+    foreach i {1 2 3 4 5 0} {
         set x [al $r]
-        nmos $r $nfs $wfs x t${k}_$i k$i c chan
-        pmos $r $nfc $wfc vdd k$i vdd c chan
+        nmos $r 1 0.3 vss t${k}_$i tb$i   ;# inverter 0.3u / 0.3u
+        pmos $r 1 0.3 vdd t${k}_$i tb$i
+        jump $r tb$i [expr {$x + $P}]
+        set x [al $r]
+        nmos $r {*}$TRIMX(c$i) vss k$i vss
+        pmos $r {*}$TRIMX(s$i) x tb$i k$i
         jump $r k$i [expr {$x + $P}]
+        if {$i >= 3} {
+            set x [al $r]
+            nmos $r {*}$TRIMY(s$i) y t${k}_$i ky$i
+            pmos $r {*}$TRIMY(c$i) vdd ky$i vdd
+            jump $r ky$i [expr {$x + $P}]
+        }
     }
     set x [al $r]
-    nmos $r 1 1.5 vss x tm            ;# MN6 1.5u
-    pmos $r 1 3.0 vdd x tm            ;# MP6 3u
+    nmos $r 1 3.0 vss x y             ;# MNB 3u: the buffer
+    pmos $r 1 6.0 vdd x y             ;# MPB 6u
     jump $r x [expr {$x + $P / 2.0}]
     set x [al $r]
-    nmos $r 1 3.0 vss tm $cb          ;# MN8 3u: cb driver
-    pmos $r 1 6.0 vdd tm $cb          ;# MP8 6u
-    jump $r tm [expr {$x + $P / 2.0}]
+    nmos $r 1 1.5 vss y tm            ;# MN6 1.5u
+    pmos $r 1 3.0 vdd y tm            ;# MP6 3u
+    jump $r y [expr {$x + $P / 2.0}]
     set x [al $r]
-    nmos $r 1 0.6 vss $ct $cb         ;# MN12 0.6u: cross inverter ct -> cb
-    pmos $r 1 1.2 vdd $ct $cb         ;# MP12 1.2u
-    jump $r $cb [expr {$x + $P}]
-    set x [expr {[al $r] + $P}]
-    at n $r $x; at p $r [expr {$x + $P}]
-    nmos $r 1 1.15 x vdd cm           ;# MN7 1.15u: pass gate, always on (matches the cb path's delay)
-    pmos $r 1 2.3 x vss cm            ;# MP7 2.3u
-    jump $r vdd [expr {$x + 0.5 * $P}]
-    jump $r vss [expr {$x + 1.5 * $P}]
-    set x [expr {[al $r] + $P}]
-    at n $r $x; at p $r $x
-    nmos $r 1 3.2 vss cm $ct          ;# MN9 3.2u: ct driver
-    pmos $r 1 5.85 vdd cm $ct         ;# MP9 5.85u
-    jump $r cm [expr {$x + $P / 2.0}]
+    nmos $r 1 3.0 vss tm $ct          ;# MN8 3u: ct driver
+    pmos $r 1 6.0 vdd tm $ct          ;# MP8 6u
+    jump $r tm [expr {$x + $P / 2.0}]
     set x [al $r]
     nmos $r 1 0.6 vss $cb $ct         ;# MN13 0.6u: cross inverter cb -> ct
     pmos $r 1 1.2 vdd $cb $ct         ;# MP13 1.2u
     jump $r $ct [expr {$x + $P}]
+    set x [expr {[al $r] + $P}]
+    at n $r $x; at p $r [expr {$x + $P}]
+    nmos $r 1 1.15 y vdd cm           ;# MN7 1.15u: pass gate, always on (matches the ct path's delay)
+    pmos $r 1 2.3 y vss cm            ;# MP7 2.3u
+    jump $r vdd [expr {$x + 0.5 * $P}]
+    jump $r vss [expr {$x + 1.5 * $P}]
+    set x [expr {[al $r] + $P}]
+    at n $r $x; at p $r $x
+    nmos $r 1 3.2 vss cm $cb          ;# MN9 3.2u: cb driver
+    pmos $r 1 5.85 vdd cm $cb         ;# MP9 5.85u
+    jump $r cm [expr {$x + $P / 2.0}]
+    set x [al $r]
+    nmos $r 1 0.6 vss $ct $cb         ;# MN12 0.6u: cross inverter ct -> cb
+    pmos $r 1 1.2 vdd $ct $cb         ;# MP12 1.2u
+    jump $r $cb [expr {$x + $P}]
     return [al $r]
 }
 
-# ---- window k of the out (o = q) and outp (o = p) rows, from xs: q's data inverter (q row only),
-# then the two-high stacks: data at the rail, the window device at the output, one finger each.
+# ---- window k of the out (o = q) and outp (o = p) rows, from xs: p's data inverter (p row only),
+# then the two-high stacks onto the row's mid node m: data at the rail, the window device at m,
+# one finger each; at the row's end the output inverter m -> out and m's keeper.
 # wn and wpb come up on M4 columns at xs + 7P and 9P from the decode row.
 set W 12                              ;# window pitch, in strip pitches
 proc winrow {r o y0} {
     global P W
     set out [expr {$o eq "q" ? "out" : "outp"}]
-    row $r $y0 2 5 2 7.0 16.0
-    trk $r n 0 $out; trk $r p 0 $out
-    trk $r c 4 enb
+    set m m$o
+    row $r $y0 2 5 2 4.0 8.0
+    trk $r n 0 $m; trk $r p 0 $m; trk $r c 4 $m
+    trk $r n 1 $out; trk $r p 1 $out
+    trk $r c 1 en
     foreach k {0 1 2 3} {
         set xs [expr {$k * $W * $P}]
-        set g [expr {$o eq "q" ? "qb$k" : "p$k"}]
+        set g [expr {$o eq "q" ? "q$k" : "pb$k"}]
         trk $r c 0 wn$k; trk $r c 3 wpb$k
-        if {$o eq "q"} {
-            trk $r c 1 q$k; trk $r c 2 qb$k; trk $r n 1 qb$k; trk $r p 1 qb$k
+        if {$o eq "p"} {
+            trk $r c 1 p$k; trk $r c 2 pb$k; trk $r n 1 pb$k; trk $r p 1 pb$k
             at n $r $xs; at p $r $xs
-            nmos $r 1 0.3 qb$k q$k vss    ;# data inverter 0.3u / 0.6u
-            pmos $r 1 0.6 qb$k q$k vdd
-            jump $r qb$k $xs
+            nmos $r 1 0.3 pb$k p$k vss    ;# data inverter 0.3u / 0.6u
+            pmos $r 1 0.6 pb$k p$k vdd
+            jump $r pb$k $xs
         } else {
-            trk $r c 1 p$k
+            trk $r c 2 q$k
         }
         set x [expr {$xs + 3 * $P}]
         at n $r $x; at p $r $x
-        nmos $r 1 7.0 vss $g ~n$o$k       ;# data nMOS 7u, at the rail
-        nmos $r 1 7.0 ~n$o$k wn$k $out    ;# window nMOS 7u, at the output
-        pmos $r 1 16.0 vdd $g ~p$o$k      ;# data pMOS 16u, at the rail
-        pmos $r 1 16.0 ~p$o$k wpb$k $out  ;# window pMOS 16u, at the output
+        nmos $r 1 4.0 vss $g ~n$o$k       ;# data nMOS 4u, at the rail
+        nmos $r 1 4.0 ~n$o$k wn$k $m      ;# window nMOS 4u, at m
+        pmos $r 1 8.0 vdd $g ~p$o$k       ;# data pMOS 8u, at the rail
+        pmos $r 1 8.0 ~p$o$k wpb$k $m     ;# window pMOS 8u, at m
     }
     set x [expr {4 * $W * $P}]
     at n $r $x; at p $r $x
-    nmos $r 1 0.3 vss enb $out        ;# keeper 0.3u: holds the output low when disabled
-    jump $r $out [expr {$x + 3 * $P}]
-    return [expr {$x + 4 * $P}]
+    nmos $r 2 1.5 vss $m $out         ;# output inverter 3u / 6u: out's edges into predrv
+    pmos $r 2 3.0 vdd $m $out         ;#   within 100 ps at ss_hot, m's self-load kept off out
+    jump $r $m [expr {$x - $P}]
+    jump $r $out [expr {$x + $P}]
+    set x [expr {[al $r] + $P}]
+    at p $r $x
+    pmos $r 1 0.3 vdd en $m           ;# keeper 0.3u: holds m high (out low) when disabled
+    return [expr {$x + 3 * $P}]
 }
 
 # ---- decode row: window k's wpb = NAND(ct_k, cb_k+1) and wn = NOR(cb_k, ct_k+1), gates
@@ -373,7 +402,6 @@ proc decrow {r y0} {
     # ct1..3 on c0, ct0 on c1 (it spans the row), cb1 and cb3 on c2, cb2 on c3, cb0 on c4
     trk $r c 0 ct1; trk $r c 0 ct2; trk $r c 0 ct3; trk $r c 1 ct0
     trk $r c 2 cb1; trk $r c 2 cb3; trk $r c 3 cb2; trk $r c 4 cb0
-    trk $r c 5 en; trk $r c 6 enb; trk $r n 0 enb; trk $r p 0 enb
     foreach k {0 1 2 3} {
         set k1 [expr {($k + 1) % 4}]
         set xs [expr {$k * $W * $P}]
@@ -393,16 +421,11 @@ proc decrow {r y0} {
         jump $r wpb$k [expr {$xs + 7 * $P}]
         jump $r wn$k [expr {$xs + 9 * $P}]
     }
-    set x [expr {4 * $W * $P}]
-    at n $r $x; at p $r $x
-    nmos $r 1 0.3 enb en vss          ;# enable inverter 0.3u / 0.6u
-    pmos $r 1 0.6 enb en vdd
-    jump $r enb $x
-    return [expr {$x + 3 * $P}]
+    return [expr {4 * $W * $P}]
 }
 
-# ---- the cell: out, decode and outp rows at the bottom, trim rows above two abreast; en and
-# enb on M3 bus columns right of the rows, VSS strap left, VDD strap right
+# ---- the cell: out, decode and outp rows at the bottom, trim rows above two abreast; en on an
+# M3 bus column right of the rows, VSS strap left, VDD strap right
 set rows {wq wd wp t1 t0 t2 t3}
 set y 0
 set w [winrow wq q $y]; set y [expr {[rv wq top] + 0.8}]
@@ -425,8 +448,7 @@ foreach k {0 1 2 3} {
     drop cb$k $b wd t$k
 }
 set xb [expr {$w + 1.0}]
-bus enb $xb {wq wd wp}; set xb [expr {$xb + 0.6}]
-set pen [bus en $xb {wd t0 t1 t2 t3}]; set xb [expr {$xb + 0.6}]
+set pen [bus en $xb {wq wp t0 t1 t2 t3}]; set xb [expr {$xb + 0.6}]
 set xv [expr {$xb + 0.6}]
 foreach r $rows { rails $r -0.6 [expr {$w + 0.2}] [expr {$xv + 0.3}] }
 tracks
