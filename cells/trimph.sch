@@ -283,9 +283,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 420 190 0 0 {name=MI0 l=0.13u w=0.3u ng=1 m=1 mod
 C {devices/lab_pin.sym} 380 190 0 0 {name=l31 sig_type=std_logic lab=t0}
 C {devices/lab_pin.sym} 460 190 2 0 {name=l32 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 500 -100 0 0 {name=w33 sig_type=std_logic lab=tb0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 590 -100 0 0 {name=MS0 l=0.13u w=0.38u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 590 -100 0 0 {name=MS0 l=0.13u w=0.36u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 630 -100 2 0 {name=l34 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 590 60 0 0 {name=MC0 l=0.13u w=0.76u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 590 60 0 0 {name=MC0 l=0.13u w=0.72u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 630 60 2 0 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 610 10 2 0 {name=l36 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 610 110 2 0 {name=l37 sig_type=std_logic lab=vss}
@@ -297,9 +297,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 750 190 0 0 {name=MI1 l=0.13u w=0.3u ng=1 m=1 mod
 C {devices/lab_pin.sym} 710 190 0 0 {name=l41 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 790 190 2 0 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 830 -100 0 0 {name=w43 sig_type=std_logic lab=tb1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 -100 0 0 {name=MS1 l=0.13u w=0.58u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 -100 0 0 {name=MS1 l=0.13u w=0.52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 960 -100 2 0 {name=l44 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 60 0 0 {name=MC1 l=0.13u w=1.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 60 0 0 {name=MC1 l=0.13u w=1.03u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 960 60 2 0 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 940 10 2 0 {name=l46 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 940 110 2 0 {name=l47 sig_type=std_logic lab=vss}
@@ -311,9 +311,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1080 190 0 0 {name=MI2 l=0.13u w=0.3u ng=1 m=1 mo
 C {devices/lab_pin.sym} 1040 190 0 0 {name=l51 sig_type=std_logic lab=t2}
 C {devices/lab_pin.sym} 1120 190 2 0 {name=l52 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 1160 -100 0 0 {name=w53 sig_type=std_logic lab=tb2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -100 0 0 {name=MS2 l=0.13u w=1.37u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -100 0 0 {name=MS2 l=0.13u w=1.32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1290 -100 2 0 {name=l54 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 60 0 0 {name=MC2 l=0.13u w=2.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 60 0 0 {name=MC2 l=0.13u w=2.63u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1290 60 2 0 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1270 10 2 0 {name=l56 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1270 110 2 0 {name=l57 sig_type=std_logic lab=vss}
@@ -325,9 +325,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1410 190 0 0 {name=MI3 l=0.13u w=0.3u ng=1 m=1 mo
 C {devices/lab_pin.sym} 1370 190 0 0 {name=l61 sig_type=std_logic lab=t3}
 C {devices/lab_pin.sym} 1450 190 2 0 {name=l62 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 1490 -100 0 0 {name=w63 sig_type=std_logic lab=tb3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -100 0 0 {name=MS3 l=0.13u w=0.99u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -100 0 0 {name=MS3 l=0.13u w=0.94u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -100 2 0 {name=l64 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 60 0 0 {name=MC3 l=0.13u w=1.98u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 60 0 0 {name=MC3 l=0.13u w=1.88u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 60 2 0 {name=l65 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1600 10 2 0 {name=l66 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1600 110 2 0 {name=l67 sig_type=std_logic lab=vss}
@@ -339,9 +339,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1740 190 0 0 {name=MI4 l=0.13u w=0.3u ng=1 m=1 mo
 C {devices/lab_pin.sym} 1700 190 0 0 {name=l71 sig_type=std_logic lab=t4}
 C {devices/lab_pin.sym} 1780 190 2 0 {name=l72 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 1820 -100 0 0 {name=w73 sig_type=std_logic lab=tb4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1910 -100 0 0 {name=MS4 l=0.13u w=3.34u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1910 -100 0 0 {name=MS4 l=0.13u w=3.93u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1950 -100 2 0 {name=l74 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1910 60 0 0 {name=MC4 l=0.13u w=6.68u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1910 60 0 0 {name=MC4 l=0.13u w=7.86u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1950 60 2 0 {name=l75 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1930 10 2 0 {name=l76 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1930 110 2 0 {name=l77 sig_type=std_logic lab=vss}
@@ -353,9 +353,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2070 190 0 0 {name=MI5 l=0.13u w=0.3u ng=1 m=1 mo
 C {devices/lab_pin.sym} 2030 190 0 0 {name=l81 sig_type=std_logic lab=t5}
 C {devices/lab_pin.sym} 2110 190 2 0 {name=l82 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 2150 -100 0 0 {name=w83 sig_type=std_logic lab=tb5}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -100 0 0 {name=MS5 l=0.13u w=5.53u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -100 0 0 {name=MS5 l=0.13u w=7.54u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2280 -100 2 0 {name=l84 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 60 0 0 {name=MC5 l=0.13u w=11.06u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 60 0 0 {name=MC5 l=0.13u w=15.06u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2280 60 2 0 {name=l85 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2260 10 2 0 {name=l86 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2260 110 2 0 {name=l87 sig_type=std_logic lab=vss}
@@ -365,26 +365,26 @@ C {devices/lab_pin.sym} 2540 -250 2 0 {name=l89 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 190 0 0 {name=MNB l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2540 190 2 0 {name=l90 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2440 -170 0 0 {name=l91 sig_type=std_logic lab=x}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2750 -100 0 0 {name=MSY3 l=0.13u w=1.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2750 -100 0 0 {name=MSY3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2710 -100 0 0 {name=l92 sig_type=std_logic lab=t3}
 C {devices/lab_pin.sym} 2790 -100 2 0 {name=l93 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2750 60 0 0 {name=MCY3 l=0.13u w=2.51u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2750 60 0 0 {name=MCY3 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2790 60 2 0 {name=l94 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2770 110 2 0 {name=l95 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2770 10 2 0 {name=l96 sig_type=std_logic lab=vdd}
 C {devices/lab_wire.sym} 2740 -20 0 0 {name=w97 sig_type=std_logic lab=ky3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3010 -100 0 0 {name=MSY4 l=0.13u w=2.18u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3010 -100 0 0 {name=MSY4 l=0.13u w=1.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2970 -100 0 0 {name=l98 sig_type=std_logic lab=t4}
 C {devices/lab_pin.sym} 3050 -100 2 0 {name=l99 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3010 60 0 0 {name=MCY4 l=0.13u w=4.37u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3010 60 0 0 {name=MCY4 l=0.13u w=2.57u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3050 60 2 0 {name=l100 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3030 110 2 0 {name=l101 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3030 10 2 0 {name=l102 sig_type=std_logic lab=vdd}
 C {devices/lab_wire.sym} 3000 -20 0 0 {name=w103 sig_type=std_logic lab=ky4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3270 -100 0 0 {name=MSY5 l=0.13u w=5.77u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3270 -100 0 0 {name=MSY5 l=0.13u w=3.93u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3230 -100 0 0 {name=l104 sig_type=std_logic lab=t5}
 C {devices/lab_pin.sym} 3310 -100 2 0 {name=l105 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3270 60 0 0 {name=MCY5 l=0.13u w=11.54u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3270 60 0 0 {name=MCY5 l=0.13u w=7.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3310 60 2 0 {name=l106 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3290 110 2 0 {name=l107 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3290 10 2 0 {name=l108 sig_type=std_logic lab=vdd}
@@ -454,8 +454,8 @@ the foot wide, x falls fast} 60 90 0 0 0.25 0.25 {}
 T {trim bank on x, bit i: inverter MJi/MIi 0.3 um gives tb_i; pMOS switch MSi from x to k_i, on from VDD down to about |Vtp|,
 so k_i starts every edge at VDD (no memory of the last one); nMOS gate cap MCi on k_i, large while k_i > Vtn;
 switch half its cap's width (one RC per bit); caps fitted in periodic operation on the extraction (benches/trim.sp)} 400 -560 0 0 0.25 0.25 {}
-T {MC: 0.76 1.15 2.74 1.98 6.68 11.06 um
-MS: 0.38 0.58 1.37 0.99 3.34 5.53 um
+T {MC: 0.72 1.03 2.63 1.88 7.86 15.06 um
+MS: 0.36 0.52 1.32 0.94 3.93 7.54 um
 (bits 3 to 5 split with the y half)} 400 240 0 0 0.25 0.25 {}
 T {buffer y = NOT x:
 MPB 6 / MNB 3 um,
@@ -464,7 +464,7 @@ T {y half of bits 3 to 5: nMOS switch MSYi from y
 to ky_i, pMOS gate cap MCYi: its rise/fall error
 is the opposite of the x half's, so each split
 bit moves both out edges alike (F14)
-MCY 2.51 4.37 11.54 / MSY 1.26 2.18 5.77 um} 2730 -400 0 0 0.25 0.25 {}
+MCY 2.4 2.57 7.85 / MSY 1.2 1.28 3.93 um} 2730 -400 0 0 0.25 0.25 {}
 T {matched split (F5): ct = two inverters, cb = pass gate + inverter} 3360 -520 0 0 0.3 0.3 {}
 T {MN6 1.5 / MP6 3 um
 MN8 3 / MP8 6 um: ct

@@ -260,9 +260,9 @@ proc drop {net x r tr} {
 # trim bank, bit i: fingers and finger width of the x half's cap and switch, the y half's switch
 # and cap (bits 3 to 5); switches half their cap's width (one RC), caps fitted in periodic
 # operation (benches/trim.sp) on this extraction
-array set TRIMX {c0 {1 0.76} s0 {1 0.38} c1 {1 1.15} s1 {1 0.58} c2 {1 2.74} s2 {1 1.37}
-                 c3 {1 1.98} s3 {1 0.99} c4 {2 3.34} s4 {1 3.34} c5 {2 5.53} s5 {1 5.53}}
-array set TRIMY {s3 {1 1.26} c3 {1 2.51} s4 {1 2.18} c4 {1 4.37} s5 {1 5.77} c5 {2 5.77}}
+array set TRIMX {c0 {1 0.72} s0 {1 0.36} c1 {1 1.03} s1 {1 0.52} c2 {1 2.63} s2 {1 1.32}
+                 c3 {1 1.88} s3 {1 0.94} c4 {2 3.93} s4 {1 3.93} c5 {2 7.53} s5 {2 3.77}}
+array set TRIMY {s3 {1 1.2} c3 {1 2.4} s4 {1 1.28} c4 {1 2.57} s5 {1 3.93} c5 {1 7.85}}
 
 # ---- trim row k: x = the phase through the gated inverter, loaded by the switched caps; y by
 # the buffer, loaded by the second half of bits 3 to 5; tm and ct by two inverters from y, cm by
@@ -270,7 +270,7 @@ array set TRIMY {s3 {1 1.26} c3 {1 2.51} s4 {1 2.18} c4 {1 4.37} s5 {1 5.77} c5 
 proc trimrow {r k y0 x0 mct mcb} {
     global P TRIMX TRIMY
     set ct ct$k; set cb cb$k; set c c$k
-    row $r $y0 4 7 4 7.0 9.0
+    row $r $y0 4 7 4 8.0 9.0
     foreach n {ne tm cm} { trk $r n 0 $n }
     trk $r n 1 x; trk $r p 0 x; trk $r c 5 x
     trk $r n 3 y; trk $r p 3 y; trk $r c 6 y
