@@ -53,29 +53,29 @@ xl pa pb sel pol clr tap4 tap3 tap2 tap1 tap0
 * wires; the rest of mux4, predrv_rep, the slice input, pform and psdl_sel sit on static nodes;
 * taken from layout/mux4.tcl's extraction: redone with any redraw of mux4's trimph inputs
 .subckt qec_rep_in c0 c1 c2 c3 en vdd vss
-* c0: mux4 X41 X73, foot X281 X181
+* c0: mux4 X149 X82, foot X286 X195
 xp0 vdd c0 vdd vdd sg13_lv_pmos w=6u l=0.13u ad=2.04p pd=12.68u as=2.04p ps=12.68u pre_layout=0
 xn0 vdd c0 ne0 vss sg13_lv_nmos w=3.5u l=0.13u ad=1.19p pd=7.68u as=1.19p ps=7.68u pre_layout=0
 xf0 ne0 en vss vss sg13_lv_nmos w=7u l=0.13u ad=2.38p pd=14.68u as=1.33p ps=7.38u pre_layout=0
 xg0 vss en ne0 vss sg13_lv_nmos w=7u l=0.13u ad=1.33p pd=7.38u as=2.38p ps=14.68u pre_layout=0
-* c1: mux4 X125 X168, foot X272 X169
+* c1: mux4 X254 X185, foot X282 X186
 xp1 vdd c1 vdd vdd sg13_lv_pmos w=6u l=0.13u ad=2.04p pd=12.68u as=2.04p ps=12.68u pre_layout=0
 xn1 vdd c1 ne1 vss sg13_lv_nmos w=3.5u l=0.13u ad=1.19p pd=7.68u as=1.19p ps=7.68u pre_layout=0
 xf1 ne1 en vss vss sg13_lv_nmos w=7u l=0.13u ad=2.38p pd=14.68u as=1.33p ps=7.38u pre_layout=0
 xg1 vss en ne1 vss sg13_lv_nmos w=7u l=0.13u ad=1.33p pd=7.38u as=2.38p ps=14.68u pre_layout=0
-* c2: mux4 X195 X77, foot X164 X79
+* c2: mux4 X125 X204, foot X4 X208
 xp2 vdd c2 vdd vdd sg13_lv_pmos w=6u l=0.13u ad=2.04p pd=12.68u as=2.04p ps=12.68u pre_layout=0
 xn2 vdd c2 ne2 vss sg13_lv_nmos w=3.5u l=0.13u ad=1.19p pd=7.68u as=1.19p ps=7.68u pre_layout=0
 xf2 ne2 en vss vss sg13_lv_nmos w=7u l=0.13u ad=2.38p pd=14.68u as=1.33p ps=7.38u pre_layout=0
 xg2 vss en ne2 vss sg13_lv_nmos w=7u l=0.13u ad=1.33p pd=7.38u as=2.38p ps=14.68u pre_layout=0
-* c3: mux4 X89 X274, foot X172 X85
+* c3: mux4 X31 X95, foot X9 X216
 xp3 vdd c3 vdd vdd sg13_lv_pmos w=6u l=0.13u ad=2.04p pd=12.68u as=2.04p ps=12.68u pre_layout=0
 xn3 vdd c3 ne3 vss sg13_lv_nmos w=3.5u l=0.13u ad=1.19p pd=7.68u as=1.19p ps=7.68u pre_layout=0
 xf3 ne3 en vss vss sg13_lv_nmos w=7u l=0.13u ad=2.38p pd=14.68u as=1.33p ps=7.38u pre_layout=0
 xg3 vss en ne3 vss sg13_lv_nmos w=7u l=0.13u ad=1.33p pd=7.38u as=2.38p ps=14.68u pre_layout=0
-* wires (extraction: 1.55 1.49 1.45 1.55 fF)
-cw0 c0 vss 1.55f
-cw1 c1 vss 1.49f
-cw2 c2 vss 1.45f
-cw3 c3 vss 1.55f
+* wires (extraction: 1.65 1.59 1.55 1.65 fF)
+cw0 c0 vss 1.65f
+cw1 c1 vss 1.59f
+cw2 c2 vss 1.55f
+cw3 c3 vss 1.65f
 .ends qec_rep_in
