@@ -274,6 +274,62 @@ of each block's section.
 - **The split bench with KLU, saved nodes and `alter` for its 1010 run: no saving.** The same
   figures at tt (tc_skew 2.778 ps, mux_dcd_abs 2.357 ps), 0.77 against 0.73 CPU min
   (build/m/x.split.tt, build/m/s.split.tt). Not adopted.
+- **The trim bench timed the first c1 edge after the operating point (F22).** Its 64 codes, each
+  from the operating point, read 48.4 / 67.7 / 37.1 ps of range at tt / ss_hot / ff_cold. The
+  bench in periodic operation (benches/trim.sp: clocks running, data alternating period by
+  period, one transient, both out edges) on that layout, each code held four periods
+  (build/h/trim_old_h4_C): range 26.43 / 37.02 / 20.47 ps (the falling edge; rising 32.41 / 45.16 / 25.55), largest step
+  1.28 / 1.99 / 0.93 ps, rising and falling edges up to 5.98 / 8.14 / 5.08 ps apart. Cause: each switch was an nMOS to a pMOS gate cap; through the
+  nMOS the switched node k_i recovers only to about VDD - Vtn while x is high (to VDD at the
+  operating point), and the cap then loads only x's lower half, below the split's thresholds,
+  where the pass-gate path (ct) and the inverter path (cb) take x's slow tail unequally. Held two
+  periods, the first period after a bit turns on reads up to 8 ps more (bit 5; build/h/trim_old_C).
+- **Rise/fall match of the trim, schematic fixture at tt (build/dev/r_V, periodic, the old output
+  stage).** nMOS switch and pMOS cap as drawn: 45.2 / 37.1 ps, 8.1 ps apart at code 63 (r_old).
+  A transmission gate on x: 3.7 ps apart at code 31 (r_c2). A pMOS switch on x (the bit's
+  complement from a local inverter) over an nMOS gate cap, on from VDD down to about |Vtp|, so
+  k_i starts every edge at VDD: 0.90 ps apart at code 63, 52.4 ps range (r_b2). The same behind a
+  buffer between x and the split: 0.62 ps (r_a2), the buffer's output slope still following the
+  code. MN6 1.5 to 3 um (the cb path's threshold): 0.91 to 0.82 ps (r_d1 to r_d3). A bank on the
+  buffered node y (an nMOS switch from y, a pMOS gate cap) errs the other way, -0.79 ps at code 63
+  (r_f3); bits 0 to 4 on x and bit 5 on y: within 0.32 ps, but 0.48 ps apart at the 31 to 32
+  step, a step the two edges then see unequally (r_f1, r_g1). Fix: bits 3 to 5 split into an x
+  half and a y half, bits 0 to 2 on x: within 0.10 / 0.20 / 0.08 ps at tt / ss_hot / ff_cold with
+  the output inverter (r_h1_C).
+- **out and outp 20-80 % of 172 / 112 ps at ss_hot (F18).** Cause: out carried the drains of four
+  16 / 7 um window stacks, the active stack's drive and out's self-load growing together. Fix:
+  the stacks (8 / 4 um) onto an inner node m, one inverter (6 / 3 um, shared-drain fingers) from
+  m onto out; q drives its stack gates directly and p gets the local inverters (out = q, outp =
+  NOT p as before); m's keeper is a 0.3 um pMOS on en (out low when disabled), so enb and its
+  inverter are gone. Schematic fixture at ss_hot: 35 / 37 ps (build/dev/r_o1); extracted, in the
+  split bench with both replicas: 28.9 / 41.5 / 21.0 ps at tt / ss_hot / ff_cold, the worst
+  of out and outp over the three mux4s (build/s_split/spec/split/C).
+- **Trim caps refitted on the extraction (build/h/trim_newN_C, N = 1 to 8, 2026-12-22).** On the
+  extraction the x and y halves are worth other amounts per um than on the schematic, and the
+  sign of each half's rise/fall error changes with the corner; the error grows faster than the
+  delay (0.21 ps at code 24, 0.51 at 48, 0.71 at 56 at ss_hot with bits 4 and 5 one third on x,
+  trim_new3). Bits 4 and 5 with about 0.6 of their delay on x (trim_new5 on): within 0.36 ps.
+  The delay per code also grows about 15 % from code 0 to 63, so the x-only bits 0 to 2 weigh
+  more beside bits 4 and 5 than bit 3 does (step 55 to 56 of -0.05 ps at ff_cold, trim_new6);
+  bit 3 2.8 % heavier: monotonic (trim_new8). MN6/MP6 then 1.67 / 3.35 um for the split (next
+  note): edge match 0.27 / 0.30 / 0.39 to 0.24 / 0.47 / 0.43 ps (build/signoff/mux4). Tried: a y half on bits 0 to 2 as well, at the
+  kit's least widths: each of those bits 3 to 4 ps too heavy (bit 0 5.1 ps at ss_hot,
+  trim_new7), not adopted.
+- **meas keeps 7 digits.** An edge near 250 ns is then known to 0.1 ps (steps of exactly 1.3 or
+  -3.5 ps in trim_new1). Fix: each delay a trig/targ difference.
+
+Trim bench in periodic operation (c1's codes 0 to 63; range = the smaller of the two out edges;
+step and match over both edges):
+
+| | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|
+| first edge, old layout: range / step max / step min | 48.42 / 0.91 / 0.50 | 67.72 / 1.28 / 0.76 | 37.15 / 0.70 / 0.39 | build/trimfit/full (CI of ea407d2: 48.4 / 67.7 / 37.1) |
+| periodic bench, old layout (hold 4 periods): range (rise / fall) | 26.43 (32.41 / 26.43) | 37.02 (45.16 / 37.02) | 20.47 (25.55 / 20.47) | build/h/trim_old_h4_C |
+| periodic bench, old layout: step max / min, edge match | 1.28 / 0.25, 5.98 | 1.99 / 0.32, 8.14 | 0.93 / 0.20, 5.08 | build/h/trim_old_h4_C |
+| new design: range (rise / fall) | 47.78 (48.01 / 47.78) | 67.24 (67.63 / 67.24) | 37.06 (37.06 / 37.06) | build/signoff/mux4/spec/trim/C |
+| new design: step max / min | 0.93 / 0.24 | 1.26 / 0.24 | 0.75 / 0.03 | build/signoff/mux4/spec/trim/C |
+| new design: monotonic, edge match | 1, 0.24 | 1, 0.47 | 1, 0.43 | build/signoff/mux4/spec/trim/C |
+| new design: CPU s a corner (rusage, the same deck on trim_new8) | 223 | 218 | 233 | build/h/trim_new8_C |
 
 ## Clocking and the 8:4 stage (clkdiv, ser8to4, phase_dly, clkbuf)
 - **XSPICE defaults of 1 ns.** adc_bridge and d_dff default their own rise and fall delays to
