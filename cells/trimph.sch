@@ -390,10 +390,10 @@ C {devices/lab_pin.sym} 3290 110 2 0 {name=l107 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3290 10 2 0 {name=l108 sig_type=std_logic lab=vdd}
 C {devices/lab_wire.sym} 3260 -20 0 0 {name=w109 sig_type=std_logic lab=ky5}
 C {devices/lab_pin.sym} 3340 -170 2 0 {name=l110 sig_type=std_logic lab=y}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -250 0 0 {name=MP6 l=0.13u w=3.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -250 0 0 {name=MP6 l=0.13u w=3.39u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3440 -250 2 0 {name=l111 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3420 -200 2 0 {name=l112 sig_type=std_logic lab=tm}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 190 0 0 {name=MN6 l=0.13u w=1.67u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 190 0 0 {name=MN6 l=0.13u w=1.69u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3440 190 2 0 {name=l113 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3420 140 2 0 {name=l114 sig_type=std_logic lab=tm}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3650 -250 0 0 {name=MP8 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -466,7 +466,7 @@ is the opposite of the x half's, so each split
 bit moves both out edges alike (F14)
 MCY 2.4 2.57 7.85 / MSY 1.2 1.28 3.93 um} 2730 -400 0 0 0.25 0.25 {}
 T {matched split (F5): ct = two inverters, cb = pass gate + inverter} 3360 -520 0 0 0.3 0.3 {}
-T {MN6 1.67 / MP6 3.35 um: sized on the
+T {MN6 1.69 / MP6 3.39 um: sized on the
 extracted ct/cb loads (skew <= 2 ps, F5)
 MN8 3 / MP8 6 um: ct
 MN13 0.6 / MP13 1.2 um:

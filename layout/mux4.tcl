@@ -320,8 +320,8 @@ proc trimrow {r k y0 x0 mct mcb} {
     pmos $r 1 6.0 vdd x y             ;# MPB 6u
     jump $r x [expr {$x + $P / 2.0}]
     set x [al $r]
-    nmos $r 1 1.67 vss y tm           ;# MN6 1.67u: sized on the extracted ct/cb loads (F5)
-    pmos $r 1 3.35 vdd y tm           ;# MP6 3.35u
+    nmos $r 1 1.69 vss y tm           ;# MN6 1.69u: sized on the extracted ct/cb loads (F5)
+    pmos $r 1 3.39 vdd y tm           ;# MP6 3.39u
     jump $r y [expr {$x + $P / 2.0}]
     set x [al $r]
     nmos $r 1 3.0 vss tm $ct          ;# MN8 3u: ct driver

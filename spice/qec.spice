@@ -63,7 +63,7 @@ xp1 vdd c1 vdd vdd sg13_lv_pmos w=6u l=0.13u ad=2.04p pd=12.68u as=2.04p ps=12.6
 xn1 vdd c1 ne1 vss sg13_lv_nmos w=3.5u l=0.13u ad=1.19p pd=7.68u as=1.19p ps=7.68u pre_layout=0
 xf1 ne1 en vss vss sg13_lv_nmos w=7u l=0.13u ad=2.38p pd=14.68u as=1.33p ps=7.38u pre_layout=0
 xg1 vss en ne1 vss sg13_lv_nmos w=7u l=0.13u ad=1.33p pd=7.38u as=2.38p ps=14.68u pre_layout=0
-* c2: mux4 X125 X204, foot X5 X209
+* c2: mux4 X125 X205, foot X5 X209
 xp2 vdd c2 vdd vdd sg13_lv_pmos w=6u l=0.13u ad=2.04p pd=12.68u as=2.04p ps=12.68u pre_layout=0
 xn2 vdd c2 ne2 vss sg13_lv_nmos w=3.5u l=0.13u ad=1.19p pd=7.68u as=1.19p ps=7.68u pre_layout=0
 xf2 ne2 en vss vss sg13_lv_nmos w=7u l=0.13u ad=2.38p pd=14.68u as=1.33p ps=7.38u pre_layout=0

@@ -251,5 +251,5 @@ build/NAME.svg cells/NAME.sch` with `PDK=ihp-sg13g2`, then `rsvg-convert -b whit
 
 Listed in `signoff/pending` with their rules (doc/design_review.rst), the attempts made in
 `doc/failures.md`: the misses of the drawn mux4, the psdl, the spread deck, the receiver and the
-mismatch runs, the crossed corners and the trim bench's first edge. `doc/corners.py` writes `doc/corners.md` (codes, every
+mismatch runs and the crossed corners. `doc/corners.py` writes `doc/corners.md` (codes, every
 row's figure at each corner, mismatch rows, energy and power, CPU) from a `signoff run` folder.

@@ -156,10 +156,12 @@ PLACE_DENSITY 0.55 since 2026-12-22 (doc/flow.md).
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| layout | 44.97 x 130 um, 5846 um2, 224 extracted devices | | | layout/mux4.tcl at cd93774; signoff run signoff/mux4.toml, build/trimfit/full (DRC, LVS, pex, layout fault pass) |
-| trim range (ps; > 30.1, >= 36), first c1 edge after the operating point | 48.42 | 67.72 | 37.15 | same run; the lock now asks a running clock's edge (trim_periodic in `signoff/pending`) |
-| trim largest step (ps; <= 1.3), monotonic | 0.906, yes | 1.277, yes | 0.702, yes | same run |
-| true/complement skew (ps; <= 2) | **2.78** | **5.37** | 1.78 | CI, split bench (build/lead/split4 read the same) |
-| rise/fall difference, worse pattern (ps; <= 5) | 2.36 | 4.27 | 1.69 | CI, split bench |
-| c to out at code 0 (ps) | 236.8 | 339.0 | 172.0 | same run |
+| layout | 60.69 x 110 um, 6676 um2, 290 extracted devices | | | layout/mux4.tcl; signoff run signoff/mux4.toml, build/signoff/mux4 (DRC, LVS, pex, trim rows, layout fault: SIGNOFF PASS) |
+| trim range (ps; > 30.1, >= 36), the smaller out edge on a running clock | 47.78 | 67.22 | 36.87 | same run (benches/trim.sp) |
+| trim largest step (ps; <= 1.3), monotonic | 0.93, yes | 1.25, yes | 0.75, yes | same run |
+| trim rise/fall edge match (ps; <= 0.5) | 0.25 | 0.48 | 0.20 | same run |
+| true/complement skew (ps; <= 2) | 1.60 | 1.53 | 1.24 | split bench, build/s_split3 (tt, ss_hot), build/s_split4 (ff_cold) |
+| rise/fall difference, worse pattern (ps; <= 5) | 2.35 | 3.88 | 3.06 | same runs |
+| out and outp 20-80 %, worst of the three mux4s (ps; <= 100) | 28.86 | 41.43 | 21.01 | same runs |
+| c to out at code 0 (ps) | 306.6 | 439.7 | 220.1 | same runs |
 

@@ -302,8 +302,9 @@ of each block's section.
   m onto out; q drives its stack gates directly and p gets the local inverters (out = q, outp =
   NOT p as before); m's keeper is a 0.3 um pMOS on en (out low when disabled), so enb and its
   inverter are gone. Schematic fixture at ss_hot: 35 / 37 ps (build/dev/r_o1); extracted, in the
-  split bench with both replicas: 28.9 / 41.5 / 21.0 ps at tt / ss_hot / ff_cold, the worst
-  of out and outp over the three mux4s (build/s_split/spec/split/C).
+  split bench with both replicas: 28.86 / 41.43 / 21.01 ps at tt / ss_hot / ff_cold, the
+  worst of out and outp over the three mux4s (the replicas within 0.4 ps of the main one;
+  build/s_split3/spec/split/tt, ss_hot, build/s_split4/spec/split/ff_cold).
 - **Trim caps refitted on the extraction (build/h/trim_newN_C, N = 1 to 8, 2026-12-22).** On the
   extraction the x and y halves are worth other amounts per um than on the schematic, and the
   sign of each half's rise/fall error changes with the corner; the error grows faster than the
@@ -311,10 +312,20 @@ of each block's section.
   trim_new3). Bits 4 and 5 with about 0.6 of their delay on x (trim_new5 on): within 0.36 ps.
   The delay per code also grows about 15 % from code 0 to 63, so the x-only bits 0 to 2 weigh
   more beside bits 4 and 5 than bit 3 does (step 55 to 56 of -0.05 ps at ff_cold, trim_new6);
-  bit 3 2.8 % heavier: monotonic (trim_new8). MN6/MP6 then 1.67 / 3.35 um for the split (next
-  note): edge match 0.27 / 0.30 / 0.39 to 0.24 / 0.47 / 0.43 ps (build/signoff/mux4). Tried: a y half on bits 0 to 2 as well, at the
+  bit 3 2.8 % heavier: monotonic (trim_new8). Tried: a y half on bits 0 to 2 as well, at the
   kit's least widths: each of those bits 3 to 4 ps too heavy (bit 0 5.1 ps at ss_hot,
   trim_new7), not adopted.
+- **ct/cb split skew 3.78 / 6.82 / 2.48 ps at tt / ss_hot / ff_cold once the split hung behind
+  the buffer y** (F5; the split bench with both replicas, build/s_split/spec/split/C): ct (two
+  inverters) later than cb (pass gate and inverter) on both edges, phase 0 the latest. The
+  pass gate at 0.6 x moved it by -28 ps and MN6/MP6 at 1.5 x by -19 ps at ss_hot (first run only,
+  build/sk/v1, v2), MP8/MN8 at 1.3 x by -3 ps (v3). Fix: MN6/MP6 1.69 / 3.39 um (from 1.5 / 3):
+  1.60 / 1.53 / 1.24 ps, mux_dcd_abs 2.35 / 3.88 / 3.06 ps (build/s_split3, build/s_split4). That
+  first stage loads y: edge match at ss_hot 0.30 to 0.48 ps (build/h/trim_new9_ss_hot).
+- **The split bench with both replicas costs 2.55 CPU min at tt** (rusage, build/sk/cpu_tt, the
+  deck of build/s_split3), against 0.77 CPU min without them: two more extracted mux4s, their
+  predriver copies, slice inputs and pulse formers. Open: a deck of its own for the replicas'
+  edges, if CI's budget needs the minutes.
 - **meas keeps 7 digits.** An edge near 250 ns is then known to 0.1 ps (steps of exactly 1.3 or
   -3.5 ps in trim_new1). Fix: each delay a trig/targ difference.
 
@@ -326,10 +337,10 @@ step and match over both edges):
 | first edge, old layout: range / step max / step min | 48.42 / 0.91 / 0.50 | 67.72 / 1.28 / 0.76 | 37.15 / 0.70 / 0.39 | build/trimfit/full (CI of ea407d2: 48.4 / 67.7 / 37.1) |
 | periodic bench, old layout (hold 4 periods): range (rise / fall) | 26.43 (32.41 / 26.43) | 37.02 (45.16 / 37.02) | 20.47 (25.55 / 20.47) | build/h/trim_old_h4_C |
 | periodic bench, old layout: step max / min, edge match | 1.28 / 0.25, 5.98 | 1.99 / 0.32, 8.14 | 0.93 / 0.20, 5.08 | build/h/trim_old_h4_C |
-| new design: range (rise / fall) | 47.78 (48.01 / 47.78) | 67.24 (67.63 / 67.24) | 37.06 (37.06 / 37.06) | build/signoff/mux4/spec/trim/C |
-| new design: step max / min | 0.93 / 0.24 | 1.26 / 0.24 | 0.75 / 0.03 | build/signoff/mux4/spec/trim/C |
-| new design: monotonic, edge match | 1, 0.24 | 1, 0.47 | 1, 0.43 | build/signoff/mux4/spec/trim/C |
-| new design: CPU s a corner (rusage, the same deck on trim_new8) | 223 | 218 | 233 | build/h/trim_new8_C |
+| new design: range (rise / fall) | 47.78 (48.01 / 47.78) | 67.22 (67.63 / 67.22) | 36.87 (37.06 / 36.87) | build/signoff/mux4/spec/trim/C |
+| new design: step max / min | 0.93 / 0.24 | 1.25 / 0.24 | 0.75 / 0.02 | build/signoff/mux4/spec/trim/C |
+| new design: monotonic, edge match | 1, 0.25 | 1, 0.48 | 1, 0.20 | build/signoff/mux4/spec/trim/C |
+| new design: CPU s a corner (rusage; 31,000 points, 106,000 to 114,000 iterations) | 223 | 209 | 233 | build/h/trim_new8_C, build/h/trim_new9_ss_hot |
 
 ## Clocking and the 8:4 stage (clkdiv, ser8to4, phase_dly, clkbuf)
 - **XSPICE defaults of 1 ns.** adc_bridge and d_dff default their own rise and fall delays to
