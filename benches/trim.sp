@@ -9,7 +9,7 @@
 * out rises at c1 in one period and falls at c1 in the next. Phase c1's code counts up once every
 * two periods, its bits from pulse sources (50 ps edges) switching while c1 is low; each code's
 * rising edge is timed in its first period, its falling edge in the second, the clocks running two
-* periods before code 0. Holding each code four periods moves no delay by more than 0.05 ps.
+* periods before code 0. Holding each code four periods moves no delay by more than 0.003 ps (tt).
 * Drivers and loads as in the lane: the phases (50 ps edges) through clkbuf; each data bit
 * through ddrv; out and outp each into a predrv (DCD code 8) loaded by 700 fF, sst_drv's input
 * (24 x 24.7 fF) and wire.
@@ -51,7 +51,8 @@ cdm dmain 0 700f
 cdp dpost 0 700f
 .option klu
 .save v(c1) v(out)
-* each delay a trig/targ difference: a time near 250 ns keeps 0.1 ps in meas's 7 digits
+* each delay a trig/targ difference: a time near 250 ns keeps 0.1 ps in meas's 7 digits; oa
+* and ob cleared before each code, so a failed meas shows as a step, never as the last code's
 * 10 ps steps at most: the steps within 0.01 ps of 2 ps steps' at tt
 .tran 10p {ts+64*tc+0.2n}
 .control
@@ -65,6 +66,8 @@ let k = 0
 while k < 64
   let n = (k + 1)*h + 1
   let m = n + 1
+  let oa = 0
+  let ob = 0
   meas tran ta when v(c1)=$&half rise=$&n
   meas tran tb when v(c1)=$&half rise=$&m
   meas tran oa trig v(c1) val=$&half rise=$&n targ v(out) val=$&half td=$&ta rise=1

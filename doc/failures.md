@@ -284,6 +284,9 @@ of each block's section.
   operating point), and the cap then loads only x's lower half, below the split's thresholds,
   where the pass-gate path (ct) and the inverter path (cb) take x's slow tail unequally. Held two
   periods, the first period after a bit turns on reads up to 8 ps more (bit 5; build/h/trim_old_C).
+  The new bank has no such memory: four periods a code against two move no delay by more than
+  0.002 ps at tt (build/h/trim_final_h4_tt against build/signoff/mux4/spec/trim/tt), so the bench
+  holds each code two periods.
 - **Rise/fall match of the trim, schematic fixture at tt (build/dev/r_V, periodic, the old output
   stage).** nMOS switch and pMOS cap as drawn: 45.2 / 37.1 ps, 8.1 ps apart at code 63 (r_old).
   A transmission gate on x: 3.7 ps apart at code 31 (r_c2). A pMOS switch on x (the bit's
