@@ -224,42 +224,98 @@ def measure_pulses(c, zq):
 
 
 def measure_edges(c, zq):
-    bits = [1, 2, 4, 8, 16, 32]
-    figs, _ = c.deck("trim_bits.sp", need=[f"trim_bit_c{n}" for n in bits + [63]])
-    # the curve from the bit weights, scaled so that code 63 lands on its own measurement
-    w = np.array([figs[f"trim_bit_c{n}"] for n in bits])
-    scale = figs["trim_bit_c63"] / w.sum()
-    curve = [float(scale * sum(w[i] for i in range(6) if (n >> i) & 1)) for n in range(64)]
-    c.record["trim"] = {"delay_ps": curve,
-                        "source": f"bit weights {', '.join(f'{x:.3f}' for x in w)} ps scaled by "
-                                  f"{scale:.4f} to code 63's {figs['trim_bit_c63']:.3f} ps"}
-    # main and replica edges from one deck (benches/redges.sp: the main path as benches/edges.sp
-    # has it, with both replicas on the same phases), dcd codes DCD_MEASURED, the rest on the cubic
+    """One deck (benches/redges.sp) in the lane's own clock path on a running clock: each
+    phase's rising and falling edge at dcd codes DCD_MEASURED along the main path (the pad and
+    dmain) and through replica A (psdl's input), and the trims' effect on each of those edges at
+    the deck's trim codes, dcd 8 (F14)."""
     need_cells(c, ("predrv_rep", "pform", "psdl"), "the replica path and the psdl")
     p = {"zq_pu": zq["zq_pu"], "zq_pd": zq["zq_pd"], "dly": RESET["dly"]}
-    figs, run = c.deck("redges.sp", p, need=[pre + n for pre in ("", "main_", "pre_")
-                                             for n in EDGE_FIGS])
+    figs, run = c.deck("redges.sp", p, need=[pre + n for pre in ("", "main_", "pre_", "pad_")
+                                             for n in EDGE_FIGS]
+                         + ["trim_code_j0"] + [f"skew_{p}_{k}" for p in ("pad", "rep")
+                                               for k in range(4)])
     where = os.path.relpath(run, ROOT)
     fill = f"dcd codes {' '.join(map(str, DCD_MEASURED))} measured, the others on the cubic " \
            f"fitted to them"
-    main = edges_of(figs, "main_")
-    main["source"] = f"benches/redges.sp in {where}: c'_K to dmain (main predrv into sst_drv); " \
-                     + fill
+    pad, dmain = edges_of(figs, "pad_"), edges_of(figs, "main_")
+    pad["source"] = f"benches/redges.sp in {where}: bench phase K to the pad's mid-level " \
+                    f"crossing (sst_drv at ffe 0, 250 fF, 60 ohm to VDDQ); " + fill
+    dmain["source"] = f"benches/redges.sp in {where}: bench phase K to dmain; " + fill
     rep, pre = edges_of(figs), edges_of(figs, "pre_")
-    c.record["edges"] = {"main": main, "replica": rep,
-                         "replica_source": f"benches/redges.sp in {where}: c'_K to the pulse "
-                                           f"former's output (psdl input) through replica A; "
-                                           + fill}
-    # worst |(rise - fall) on the replica path - (rise - fall) on the main path| over K and D
-    dm = np.array(main["rise_ps"]) - np.array(main["fall_ps"])
+    c.record["edges"] = {"main": pad, "dmain": dmain, "replica": rep,
+                         "replica_source": f"benches/redges.sp in {where}: bench phase K to "
+                                           f"the pulse former's output (psdl input) through "
+                                           f"replica A; " + fill}
+    c.record["trim"] = trims_of(figs, where)
+    c.record["skew"] = skew_of(figs, where)
+    # worst |(rise - fall) on the replica path - (rise - fall) on the main path at dmain| over
+    # K and D
+    dm = np.array(dmain["rise_ps"]) - np.array(dmain["fall_ps"])
     print(f"rep_dcd_track_ps = "
           f"{np.abs(np.array(rep['rise_ps']) - np.array(rep['fall_ps']) - dm).max():.3f}")
     print(f"rep_pre_track_ps = "
           f"{np.abs(np.array(pre['rise_ps']) - np.array(pre['fall_ps']) - dm).max():.3f}")
 
 
+TRIM_PATHS = {"main": "pad", "replica": "rep", "dmain": "dmain"}   # record path: deck's name
+EDGE_PREFIX = {"pad": "pad_", "rep": "", "dmain": "main_"}
+SKEW_PS = 30.0                         # redges.sp's skew part: bench phase 1 this late
+
+
+def skew_of(figs, where):
+    """skew.PATH.dev_ps[K]: how far phase K's edge moves beyond the skew on its own bench phase
+    when bench phase 1 is SKEW_PS late (1010, dcd 0, trims 0): the skewed run's edge less the
+    same edge without the skew, both from their own bench phase."""
+    out = {"phase": 1, "skew_ps": SKEW_PS}
+    for path, name in TRIM_PATHS.items():
+        dev = []
+        for k in range(4):
+            e = "rise" if k % 2 == 0 else "fall"
+            base = f"{EDGE_PREFIX[name]}{e}_{k}_d0"
+            if f"skew_{name}_{k}" not in figs or base not in figs:
+                raise BenchError(f"redges.sp printed no skew_{name}_{k} or {base}")
+            dev.append(round(float(figs[f"skew_{name}_{k}"] - figs[base]), 3))
+        out[path] = {"dev_ps": dev}
+    out["source"] = (f"benches/redges.sp in {where}: 1010 with bench phase 1 {SKEW_PS:g} ps late "
+                     f"against the same windows without it (dcd 0, trims 0)")
+    return out
+
+
+def trims_of(figs, where):
+    """trim.PATH.rise_ps[K][code] and fall_ps[K][code] for the 64 codes: the delay each code
+    adds to phase K's rising and falling data edge, less code 0's, at the deck's codes as read,
+    the others on the monotone cubic (PCHIP) through them."""
+    from scipy.interpolate import PchipInterpolator
+    codes = []
+    while f"trim_code_j{len(codes)}" in figs:
+        codes.append(int(round(figs[f"trim_code_j{len(codes)}"])))
+    if len(codes) < 3 or codes[0] != 0 or codes[-1] != 63 or sorted(set(codes)) != codes:
+        raise BenchError(f"redges.sp read trim codes {codes}: want 0 first, 63 last, rising")
+    out = {"codes": codes}
+    for path, name in TRIM_PATHS.items():
+        out[path] = {}
+        for e in ("rise", "fall"):
+            rows = []
+            for k in range(4):
+                try:
+                    y = np.array([figs[f"trim_{name}_{e}_{k}_j{j}"] for j in range(len(codes))])
+                except KeyError as err:
+                    raise BenchError(f"redges.sp printed no {err.args[0]}") from None
+                y = y - y[0]
+                full = PchipInterpolator(codes, y)(np.arange(64))
+                full[codes] = y
+                rows.append([float(v) for v in full])
+            out[path][f"{e}_ps"] = rows
+    out["source"] = (f"benches/redges.sp in {where}: bench phase K to the pad (main), dmain "
+                     f"and psdl's input (replica), dcd 8, all four trims stepped together on a "
+                     f"running clock, each edge read the third of its phase at its code, over "
+                     f"two periods after the step; codes {' '.join(map(str, codes))} read, the "
+                     f"others by PCHIP")
+    return out
+
+
 def measure_qec_blocks(c, zq, *more):
-    """What the model's QEC needs, at once: trim bits and edges, and the psdl at each polarity
+    """What the model's QEC needs, at once: edges and trims, and the psdl at each polarity
     (with any other independent steps in `more`)."""
     out = c.parallel(lambda: measure_edges(c, zq), lambda: psdl_runs(c), *more)
     measure_psdl(c, *out[1])
@@ -437,15 +493,17 @@ def bench_latency(c):
 # definitions: UI spread); the lane bench runs the case of 30 ps on c1, make qec-sweep the rest
 QEC_SKEW = (0.0, 30.0, 0.0, 0.0)       # 30 ps on c1, the measurement definition's
 SEGMENTS = {  # benches/qec_spread.sp: name, start (ps), W0..W3 bits
-    "P": (0.0, (1, 0, 0, 0)), "A": (6000.0, (1, 0, 1, 0)), "B": (24000.0, (0, 1, 0, 1)),
-    "C": (42000.0, (1, 0, 1, 0)), "D": (60000.0, (1, 0, 1, 0)), "E": (78000.0, (0, 1, 0, 1))}
-SEG_PS, SETTLE_PS, PERIOD_PS, UI = 18000.0, 1500.0, 2000.0, 500.0
+    "P": (0.0, (1, 0, 0, 0)), "A": (6000.0, (1, 0, 1, 0)), "B": (26500.0, (0, 1, 0, 1)),
+    "C": (47000.0, (1, 0, 1, 0)), "D": (67500.0, (1, 0, 1, 0)), "E": (88000.0, (0, 1, 0, 1))}
+# each segment read from two periods after its switch (F14: the first edges after a switch read
+# up to 4 ps off), 8 periods and a half
+SEG_PS, SETTLE_PS, PERIOD_PS, UI = 20500.0, 4000.0, 2000.0, 500.0
 
 
 def spread_segments(run, vdd):
     """UI widths of each segment of qec_spread.dat: UI_k = mean interval from the pad's
     mid-level crossing that opens W_k to the one that opens W_k+1, over the segment's last 8
-    periods. Segment P (1000) labels the windows: its W0 crossing's delay after c'_0's rise."""
+    periods, two periods or more after its switch. Segment P (1000) labels the windows: its W0 crossing's delay after c'_0's rise."""
     d = np.loadtxt(os.path.join(run, "qec_spread.dat"), skiprows=1)
     t, pad, cd0, dmain = d[:, 0] * 1e12, d[:, 1], d[:, 2], d[:, 3]
     r0 = crossings(t, cd0 - vdd / 2, True)
@@ -460,7 +518,7 @@ def spread_segments(run, vdd):
         dn = crossings(t[m], pad[m] - mid, False)
         return lo, hi, mid, up, dn, float(np.mean(pad[m] > mid))
 
-    lo, hi, mid, up, dn, frac = window(SETTLE_PS, 6000.0)
+    lo, hi, mid, up, dn, frac = window(1500.0, 6000.0)
     invert = frac > 0.5          # 1000 high a quarter of the time unless the path inverts
     open0 = dn if invert else up
     if not len(open0):
@@ -508,8 +566,8 @@ def spread_segments(run, vdd):
 
 
 def qec_train(c, skew):
-    """Steps 1 and 3 for make qec-sweep: ZQ, then the blocks the model's QEC needs (trim bits,
-    main and replica edges, psdl)."""
+    """Steps 1 and 3 for make qec-sweep: ZQ, then the blocks the model's QEC needs (edges and
+    trims of the main and replica paths, psdl)."""
     zq, _ = zq_codes(c)
     measure_qec_blocks(c, zq)
     return zq
@@ -523,7 +581,7 @@ def qec_case(c, zq, skew, tag="qec_spread"):
 
 def spread_deck(c, zq, codes, skew, tag="qec_spread"):
     """benches/qec_spread.sp at the codes the logic found with `skew` on the phases; the pad's
-    segments and the model's 1010 UIs at the same codes."""
+    segments and the model's 1010 and 0101 UIs at the same codes."""
     fail = int(codes.get("qec_fail", 0))
     c.say(f"QEC and DCD with skew {list(skew)} ps on c0..c3: cause {codes.get('cause')}, "
           f"{codes.get('passes')} passes")
@@ -536,7 +594,8 @@ def spread_deck(c, zq, codes, skew, tag="qec_spread"):
     from model import gigdq_model as gm
     mc = gm.Corner.load(c.record, need=("qec",))
     trims = [p[f"t{k}"] for k in range(4)]
-    model = gm.ui_widths_1010_ps(mc, trims, codes["dcd"], skew)
+    model = (gm.ui_widths_1010_ps(mc, trims, codes["dcd"], skew),
+             gm.ui_widths_0101_ps(mc, trims, codes["dcd"], skew))
     return fail, seg, model
 
 
@@ -571,9 +630,25 @@ def print_spread(c, codes, fail, seg, model):
     print(f"ui_spread_1010_ps = {seg['D']['spread']:.3f}")
     print(f"ui_spread_0101_ps = {seg['E']['spread']:.3f}")
     print(f"ui_spread_ps = {max(seg['D']['spread'], seg['E']['spread']):.3f}")
-    c.say("the model's 1010 UIs at the same codes (main path edges): "
-          + " ".join(f"{x:.2f}" for x in model) + f" ps, spread {max(model) - min(model):.2f} ps")
-    print(f"model_ui_spread_1010_ps = {max(model) - min(model):.3f}")
+    # the phase and DCD parts of the trained UIs (architecture, measurement definitions): phase
+    # part of UI_k the mean of its 1010 and 0101 widths, DCD part half their difference, signed
+    # so that it is positive where a 1 is wider (a 1 sits in the even UIs of 1010)
+    u10, u01 = np.array(seg["D"]["ui"]), np.array(seg["E"]["ui"])
+    phase = 0.5 * (u10 + u01)
+    dcd = 0.5 * (u10 - u01) * np.array([1, -1, 1, -1])
+    print(f"ui_phase_part_ps = {phase.max() - phase.min():.3f}")
+    print(f"ui_dcd_part_ps = {dcd[int(np.argmax(np.abs(dcd)))]:.3f}")
+    m10, m01 = model
+    c.say("the model's UIs at the same codes (main path to the pad): 1010 "
+          + " ".join(f"{x:.2f}" for x in m10) + ", 0101 " + " ".join(f"{x:.2f}" for x in m01)
+          + " ps")
+    for k in range(4):
+        print(f"model_ui_{k}_ps = {m10[k]:.3f}")
+    for k in range(4):
+        print(f"model_ui_0101_{k}_ps = {m01[k]:.3f}")
+    err = np.abs(np.concatenate([np.array(m10) - u10, np.array(m01) - u01]))
+    print(f"model_ui_error_ps = {err.max():.3f}")
+    print(f"model_ui_spread_1010_ps = {max(m10) - min(m10):.3f}")
 
 
 def bench_qec_sweep(c):
@@ -602,7 +677,7 @@ def bench_qec_sweep(c):
                    "spread_ps": max(seg["D"]["spread"], seg["E"]["spread"]),
                    "dcd_before_ps": seg["C"]["dcd"], "dcd_after_ps": seg["D"]["dcd"],
                    "ui_1010_ps": seg["D"]["ui"], "ui_0101_ps": seg["E"]["ui"],
-                   "model_spread_1010_ps": max(model) - min(model),
+                   "model_spread_1010_ps": max(model[0]) - min(model[0]),
                    "run": c.record["runs"].get(tag), "cpu_s": c.cpu.get(tag)}
             rows.append(row)
             c.say(f"c{phase} {30 * sign:+d} ps: codes {row['codes']}, qec_fail {fail}, spread "
@@ -688,7 +763,7 @@ def bench_lane(c):
     print(f"lane_energy_pj_per_bit = {e:.4f}")
     print(f"lane_power_mw = {e * BIT_RATE_GBPS:.3f}")
     # the model against this lane deck: the same bits, fold and codes (the pulses moved to the
-    # lane's trims and dcd by the measured trim curve and main-path edges)
+    # lane's trims and dcd by the main path's measured trims and edges at the pad)
     trims = [codes[f"t{k}"] for k in range(4)]
     mc = gm.at_codes(gm.Corner.load(c.record, need=("eye", "qec")), trims, codes["dcd"])
     m = gm.pattern_eye(mc, lane_bits(), codes["ffe"])
