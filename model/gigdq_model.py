@@ -19,6 +19,7 @@ N_SLICES = 24           # sst_drv: 24 x 960 ohm slices, P of them on the post cu
 R_SLICE = 960.0         # one slice's target chord at VDDQ/2
 ZQ_SLICES = 4           # ZQ replica: 4 slices against RZQ (240 ohm)
 N_ZQ, N_TRIM, N_DCD, N_FFE = 32, 64, 16, 8
+TRIM_PATHS = ("main", "replica")   # the pad, and replica A's psdl input
 UI_PS = 500.0           # 2.0 Gb/s
 PSDL_STAGES = 64
 PSDL_GAIN = (0.5, 8.0, 0.01)  # the count law's gain: searched from, to, step
@@ -250,10 +251,36 @@ class Corner:
         self.zq_polarity = (_sign(rec, "zq_cmp.polarity", +1), _sign(rec, "zq_cmp.polarity_s1", -1))
 
     def _load_qec(self, rec):
-        self.trim_ps = _arr(rec, "trim.delay_ps", (N_TRIM,))
-        if abs(self.trim_ps[0]) > 1e-9:
-            raise ModelInputError(f"'trim.delay_ps[0]' must be 0, is {self.trim_ps[0]}")
+        # trim.PATH.rise_ps[K][code], fall_ps[K][code]: the delay that phase K's trim code adds
+        # to the rising and to the falling data edge of the windows it opens, code 0 = 0
+        self.trim = {}
+        for path in TRIM_PATHS:
+            rise = _arr(rec, f"trim.{path}.rise_ps", (4, N_TRIM))
+            fall = _arr(rec, f"trim.{path}.fall_ps", (4, N_TRIM))
+            for name, a in (("rise_ps", rise), ("fall_ps", fall)):
+                if np.abs(a[:, 0]).max() > 1e-9:
+                    raise ModelInputError(f"'trim.{path}.{name}[K][0]' must be 0, is "
+                                          f"{a[:, 0].tolist()}")
+            self.trim[path] = {+1: (rise, fall), -1: (fall, rise)}
+        self.trim_source = _get(rec, "trim.source")
+        if not isinstance(self.trim_source, str):
+            raise ModelInputError("'trim.source' is not text")
+        # the largest step of any code on the replicas, either edge (the QEC's resolution)
+        self.trim_step_ps = float(max(np.abs(np.diff(a, axis=1)).max()
+                                      for a in self.trim["replica"][+1]))
 
+        # skew.PATH.dev_ps[K]: how far phase K's edge moves beyond its own bench phase's skew
+        # when bench phase skew.phase is skew.skew_ps late (the clock path passes part of a
+        # skew on to the other phases); none in the record: each skew moves its own phase only
+        self.skew_dev = {}
+        if "skew" in rec:
+            ref = _code(rec, "skew.phase", 4)
+            size = _num(rec, "skew.skew_ps", positive=True)
+            for path in TRIM_PATHS:
+                dev = _arr(rec, f"skew.{path}.dev_ps", (4,))
+                self.skew_dev[path] = np.roll(dev, -ref) / size  # [K - J] for a skew on J
+        # edges.PATH.rise_ps[K][d], fall_ps[K][d]: bench phase K to the edge window K opens, at
+        # trims 0 and dcd code d; main at the pad, replica at psdl's input
         self.edges = {}
         for path in ("main", "replica"):
             self.edges[path] = {
@@ -316,7 +343,8 @@ class Corner:
     @classmethod
     def load(cls, path_or_dict, replica_offset_ps=(0.0, 0.0), need=("zq", "qec", "eye")):
         """need: the parts that must be in the record (zq: slice curves and comparator; qec:
-        trim curve, edges and psdl; eye: pulses); a part present is always checked."""
+        trims per path, phase and edge, edges and psdl; eye: pulses); a part present is always
+        checked."""
         if isinstance(path_or_dict, dict):
             return cls(path_or_dict, replica_offset_ps, need)
         try:
@@ -371,12 +399,41 @@ def zq_cmp(c, side, pu, pd, swap):
 
 
 # ---------------------------------------------------------------- QEC and DCD
+def trim_ps(c, path, edge, k, code):
+    """The delay phase k's trim code adds to a rising (edge +1) or falling (edge -1) data edge
+    that window k opens, along `path` (main: the pad; replica: psdl's input), as the chain deck
+    measured it on a running clock (trim.source)."""
+    c.needs("qec")
+    if path not in c.trim or edge not in (1, -1):
+        raise ValueError(f"path 'main' or 'replica' and edge +1 or -1, not {path!r}, {edge!r}")
+    rise, fall = c.trim[path][+1]
+    return float((rise if edge == 1 else fall)[_check_code("k", k, 4)][
+        _check_code("code", code, N_TRIM)])
+
+
+def skew_at_phases(c, path, skew_ps):
+    """Each phase's edge shift along `path` for skews s_J on the bench phases, from the record's
+    skew part (a skew of S on phase r moved phase K's edge by S delta_Kr + dev[K]):
+        s'_K = s_K + sum_J g[K - J mod 4] s_J,     g[i] = dev[i + r mod 4] / S
+    with g = 0 where the record has no skew part."""
+    s = np.array([float(x) for x in skew_ps])
+    g = c.skew_dev.get(path)
+    if g is None:
+        return s
+    return s + np.array([sum(g[(k - j) % 4] * s[j] for j in range(4)) for k in range(4)])
+
+
 def ui_widths_ps(c, trims, dcd, skew_ps, path="replica", pol=+1):
     """Width of a one-hot (pol +1) or one-cold (pol -1) pulse in each UI k through a path at
-    dcd code d, from the measured edges, never from superposition (F8):
-      width_hot(k)  = UI + [s_k+1 + trim(t_k+1) + fall[k+1][d]] - [s_k + trim(t_k) + rise[k][d]]
-      width_cold(k) = UI + [s_k+1 + trim(t_k+1) + rise[k+1][d]] - [s_k + trim(t_k) + fall[k][d]]
-    indices mod 4; trims 0..63 per phase, skew_ps added to each phase c'_k."""
+    dcd code d, from the measured edges, never from superposition (F8). Each boundary's edge
+    is made by its own phase's buffer and moved by that phase's trim for that edge:
+      width_hot(k)  = UI + [s_k+1 + tfall_k+1(t_k+1) + fall[k+1][d]]
+                         - [s_k   + trise_k(t_k)     + rise[k][d]]
+      width_cold(k) = UI + [s_k+1 + trise_k+1(t_k+1) + rise[k+1][d]]
+                         - [s_k   + tfall_k(t_k)     + fall[k][d]]
+    indices mod 4; trims 0..63 per phase; s_k phase k's shift for skew_ps on the bench phases
+    (skew_at_phases); rise, fall and trise, tfall of the path (main: at the pad; replica: at
+    psdl's input)."""
     c.needs("qec")
     if path not in c.edges:
         raise ValueError(f"path must be 'main' or 'replica', is {path!r}")
@@ -386,21 +443,32 @@ def ui_widths_ps(c, trims, dcd, skew_ps, path="replica", pol=+1):
         raise ValueError("trims and skew_ps hold one value a phase (4)")
     t = [_check_code(f"trims[{k}]", trims[k], N_TRIM) for k in range(4)]
     d = _check_code("dcd", dcd, N_DCD)
-    s = [float(x) for x in skew_ps]
-    if not all(math.isfinite(x) for x in s):
+    if not all(math.isfinite(float(x)) for x in skew_ps):
         raise ValueError(f"skew_ps must be finite: {skew_ps!r}")
+    s = skew_at_phases(c, path, skew_ps)
     opens, closes = c.edges[path][pol]
-    launch = [s[k] + c.trim_ps[t[k]] for k in range(4)]
-    return [float(c.ui + launch[(k + 1) % 4] + closes[(k + 1) % 4][d] - launch[k] - opens[k][d])
-            for k in range(4)]
+    t_open, t_close = c.trim[path][pol]
+    w = []
+    for k in range(4):
+        j = (k + 1) % 4
+        w.append(float(c.ui + s[j] + t_close[j][t[j]] + closes[j][d]
+                       - s[k] - t_open[k][t[k]] - opens[k][d]))
+    return w
 
 
 def ui_widths_1010_ps(c, trims, dcd, skew_ps):
-    """The four UIs of a repeating 1010 at the pad (main path): bits 0 and 2 are one-hot
-    windows, bits 1 and 3 one-cold."""
+    """The four UIs of a repeating 1010 (a 1 in UI 0) at the pad (main path): UIs 0 and 2 are
+    one-hot windows, 1 and 3 one-cold."""
     hot = ui_widths_ps(c, trims, dcd, skew_ps, path="main", pol=+1)
     cold = ui_widths_ps(c, trims, dcd, skew_ps, path="main", pol=-1)
     return [hot[0], cold[1], hot[2], cold[3]]
+
+
+def ui_widths_0101_ps(c, trims, dcd, skew_ps):
+    """The four UIs of a repeating 0101 at the pad: UIs 1 and 3 one-hot, 0 and 2 one-cold."""
+    hot = ui_widths_ps(c, trims, dcd, skew_ps, path="main", pol=+1)
+    cold = ui_widths_ps(c, trims, dcd, skew_ps, path="main", pol=-1)
+    return [cold[0], hot[1], cold[2], hot[3]]
 
 
 def psdl_count(c, width_ps, tap, pol=+1, replica="A"):
@@ -482,10 +550,10 @@ def _moved(p, a, b, dt, ui):
 
 def at_codes(c, trims, dcd):
     """The corner with its pulses moved from the codes they were measured at (record: codes) to
-    QEC trims t_k and DCD code d, by the trim curve and the main path's measured edges: a 1 in
+    QEC trims t_k and DCD code d, by the main path's measured trims and edges at the pad: a 1 in
     UI k opens on a rise at boundary k and closes on a fall at boundary k+1, a 0 the other way
-    round, and each edge moves by
-        trim(t_k) - trim(m_k) + edge_k[d] - edge_k[m_d]       (m: the measured codes)
+    round, and each edge e (rise or fall) at boundary k moves by
+        trim_e,k(t_k) - trim_e,k(m_k) + edge_e,k[d] - edge_e,k[m_d]       (m: the measured codes)
     Nothing else of the pulse changes (the driver and channel as measured)."""
     c.needs("eye")
     c.needs("qec")
@@ -495,16 +563,17 @@ def at_codes(c, trims, dcd):
     d = _check_code("dcd", dcd, N_DCD)
     m = [_code(c.record, f"codes.t{k}", N_TRIM) for k in range(4)]
     md = _code(c.record, "codes.dcd", N_DCD)
-    rise, fall = c.edges["main"][+1]
+    edge = {+1: c.edges["main"][+1][0], -1: c.edges["main"][+1][1]}
+    trim = {+1: c.trim["main"][+1][0], -1: c.trim["main"][+1][1]}
 
-    def move(k, edge):
+    def move(k, e):
         k %= 4
-        return float(c.trim_ps[t[k]] - c.trim_ps[m[k]] + edge[k][d] - edge[k][md])
+        return float(trim[e][k][t[k]] - trim[e][k][m[k]] + edge[e][k][d] - edge[e][k][md])
 
     out = copy.copy(c)
-    out.hot = np.array([_moved(c.hot[k], move(k, rise), move(k + 1, fall), c.dt, c.ui)
+    out.hot = np.array([_moved(c.hot[k], move(k, +1), move(k + 1, -1), c.dt, c.ui)
                         for k in range(4)])
-    out.cold = np.array([_moved(c.cold[k], move(k, fall), move(k + 1, rise), c.dt, c.ui)
+    out.cold = np.array([_moved(c.cold[k], move(k, -1), move(k + 1, +1), c.dt, c.ui)
                          for k in range(4)])
     return out
 

@@ -112,19 +112,67 @@ def test_zq_bad_arguments(c):
 # ---------------------------------------------------------------- UI widths and the psdl
 def test_ui_widths_reproduce_the_equations(c, rec):
     trims, d, skew = [3, 0, 17, 60], 5, [0.0, 30.0, -4.0, 2.5]
-    trim = rec["trim"]["delay_ps"]
     for path in ("main", "replica"):
         rise, fall = rec["edges"][path]["rise_ps"], rec["edges"][path]["fall_ps"]
+        tr, tf = rec["trim"][path]["rise_ps"], rec["trim"][path]["fall_ps"]
         hot = gm.ui_widths_ps(c, trims, d, skew, path=path, pol=+1)
         cold = gm.ui_widths_ps(c, trims, d, skew, path=path, pol=-1)
         for k in range(4):
             j = (k + 1) % 4
-            lk, lj = skew[k] + trim[trims[k]], skew[j] + trim[trims[j]]
-            want_hot = 500 + (lj + fall[j][d]) - (lk + rise[k][d])
-            want_cold = 500 + (lj + rise[j][d]) - (lk + fall[k][d])
+            want_hot = 500 + (skew[j] + tf[j][trims[j]] + fall[j][d]) \
+                - (skew[k] + tr[k][trims[k]] + rise[k][d])
+            want_cold = 500 + (skew[j] + tr[j][trims[j]] + rise[j][d]) \
+                - (skew[k] + tf[k][trims[k]] + fall[k][d])
             assert hot[k] == pytest.approx(want_hot, abs=1e-9)
             assert cold[k] == pytest.approx(want_cold, abs=1e-9)
-        assert sum(hot) == pytest.approx(2000.0 + sum(np.array(fall)[:, d] - np.array(rise)[:, d]))
+    w10 = gm.ui_widths_1010_ps(c, trims, d, skew)
+    w01 = gm.ui_widths_0101_ps(c, trims, d, skew)
+    assert sum(w10) == pytest.approx(2000.0) and sum(w01) == pytest.approx(2000.0)
+
+
+def test_per_edge_trim_moves_each_edge_by_its_own_curve(rec):
+    """A code on phase 1 moves boundary 1's rising edge by its rise curve and its falling edge
+    by its fall curve: one-hot UI 0 (closed by a fall at boundary 1) and one-cold UI 0 (closed
+    by a rise) grow by different amounts, UI 1 shrinks by the same ones."""
+    r = copy.deepcopy(rec)
+    for path in ("main", "replica"):
+        r["trim"][path]["rise_ps"] = [[0.5 * n for n in range(64)] for _ in range(4)]
+        r["trim"][path]["fall_ps"] = [[0.3 * n for n in range(64)] for _ in range(4)]
+    cc = gm.Corner.load(r)
+    for path in ("main", "replica"):
+        base_h = gm.ui_widths_ps(cc, [0] * 4, 8, [0] * 4, path, +1)
+        base_c = gm.ui_widths_ps(cc, [0] * 4, 8, [0] * 4, path, -1)
+        hot = gm.ui_widths_ps(cc, [0, 40, 0, 0], 8, [0] * 4, path, +1)
+        cold = gm.ui_widths_ps(cc, [0, 40, 0, 0], 8, [0] * 4, path, -1)
+        assert hot[0] - base_h[0] == pytest.approx(12.0)        # fall at boundary 1
+        assert cold[0] - base_c[0] == pytest.approx(20.0)       # rise at boundary 1
+        assert hot[1] - base_h[1] == pytest.approx(-20.0)       # opens on a rise
+        assert cold[1] - base_c[1] == pytest.approx(-12.0)      # opens on a fall
+        assert gm.trim_ps(cc, path, +1, 1, 40) == pytest.approx(20.0)
+        assert gm.trim_ps(cc, path, -1, 1, 40) == pytest.approx(12.0)
+    b10 = gm.ui_widths_1010_ps(cc, [0] * 4, 8, [0] * 4)
+    w10 = gm.ui_widths_1010_ps(cc, [0, 40, 0, 0], 8, [0] * 4)
+    assert [w10[k] - b10[k] for k in range(4)] == pytest.approx([12.0, -12.0, 0.0, 0.0])
+    b01 = gm.ui_widths_0101_ps(cc, [0] * 4, 8, [0] * 4)
+    w01 = gm.ui_widths_0101_ps(cc, [0, 40, 0, 0], 8, [0] * 4)
+    assert [w01[k] - b01[k] for k in range(4)] == pytest.approx([20.0, -20.0, 0.0, 0.0])
+
+
+def test_skew_passed_on_to_other_phases(rec):
+    """A record whose 30 ps on phase 1 moved phase 1's edge 1.7 ps less and phase 3's 1.6 ps
+    more: 30 ps on phase 1 moves the boundaries so, and 30 ps on phase 2 the same way turned by
+    one phase; without a skew part each skew moves its own phase only."""
+    r = copy.deepcopy(rec)
+    r["skew"] = {"phase": 1, "skew_ps": 30.0, "source": "test",
+                 "main": {"dev_ps": [0.0, -1.7, 0.0, 1.6]},
+                 "replica": {"dev_ps": [0.0, -1.7, 0.0, 1.6]}}
+    cc, c0 = gm.Corner.load(r), gm.Corner.load(rec)
+    assert gm.skew_at_phases(cc, "main", [0, 30, 0, 0]) == pytest.approx([0, 28.3, 0, 1.6])
+    assert gm.skew_at_phases(cc, "replica", [0, 0, 30, 0]) == pytest.approx([1.6, 0, 28.3, 0])
+    assert gm.skew_at_phases(c0, "main", [0, 30, 0, 0]) == pytest.approx([0, 30, 0, 0])
+    base = gm.ui_widths_ps(cc, [0] * 4, 8, [0] * 4, "main", +1)
+    late = gm.ui_widths_ps(cc, [0] * 4, 8, [0, 30, 0, 0], "main", +1)
+    assert [late[k] - base[k] for k in range(4)] == pytest.approx([28.3, -28.3, 1.6, -1.6])
 
 
 def test_dcd_shows_as_twice_the_rise_fall_difference(rec):
@@ -155,8 +203,8 @@ def test_skew_and_trim_move_neighbouring_uis(c):
     late1 = gm.ui_widths_ps(c, [0] * 4, 8, [0, 30.0, 0, 0])
     assert late1[0] - base[0] == pytest.approx(30.0) and late1[1] - base[1] == pytest.approx(-30.0)
     trim1 = gm.ui_widths_ps(c, [0, 10, 0, 0], 8, [0] * 4)
-    step = c.trim_ps[10]
-    assert trim1[0] - base[0] == pytest.approx(step) and trim1[1] - base[1] == pytest.approx(-step)
+    fall, rise = gm.trim_ps(c, "replica", -1, 1, 10), gm.trim_ps(c, "replica", +1, 1, 10)
+    assert trim1[0] - base[0] == pytest.approx(fall) and trim1[1] - base[1] == pytest.approx(-rise)
 
 
 def test_psdl_count(c):
@@ -301,8 +349,11 @@ def broken(rec, path, value=KeyError):
     ("slice.pd_chord_ohm", [960.0] * 31, "shape"),
     ("zq_cmp.offset_mv", float("nan"), "nan"),
     ("zq_cmp.offset_mv", "3.5", "not a number"),
-    ("trim.delay_ps.5", float("nan"), "non-finite"),
-    ("trim.delay_ps.0", 1.0, "must be 0"),
+    ("trim.main.rise_ps.2.5", float("nan"), "non-finite"),
+    ("trim.replica.fall_ps.3.0", 1.0, "must be 0"),
+    ("trim.main.fall_ps.1", [0.0] * 63, "shape"),
+    ("trim.replica", KeyError, "trim.replica"),
+    ("trim.source", KeyError, "trim.source"),
     ("edges.main.rise_ps.2", [1.0] * 15, "shape"),
     ("edges.replica", KeyError, "edges.replica"),
     ("psdl.stage_ps", 0.0, "above 0"),
@@ -393,11 +444,12 @@ def test_at_codes_moves_each_edge_by_its_trim_and_dcd_edge(rec):
         i = np.where(np.diff(np.sign(a)) != 0)[0]
         return [t[j] + (t[j + 1] - t[j]) * a[j] / (a[j] - a[j + 1]) for j in i]
 
-    tr = cc.trim_ps[t1]
-    for k, (o, cl) in enumerate(((rise[0][d] - rise[0][8], tr + fall[1][d] - fall[1][8]),
+    tr, tf = gm.trim_ps(cc, "main", +1, 1, t1), gm.trim_ps(cc, "main", -1, 1, t1)
+    assert tr != pytest.approx(tf)
+    for k, (o, cl) in enumerate(((rise[0][d] - rise[0][8], tf + fall[1][d] - fall[1][8]),
                                  (tr + rise[1][d] - rise[1][8], fall[2][d] - fall[2][8]))):
         assert edges(m.hot[k]) == pytest.approx([500 + o, 1000 + cl], abs=0.05)
-    o, cl = tr + fall[1][d] - fall[1][8], rise[2][d] - rise[2][8]
+    o, cl = tf + fall[1][d] - fall[1][8], rise[2][d] - rise[2][8]
     assert edges(m.cold[1]) == pytest.approx([500 + o, 1000 + cl], abs=0.05)
 
 
