@@ -4,7 +4,8 @@ ZQ      at each record's slice chords (model/fixtures/synthetic.json, its chords
         ss_hot and ff_cold slice figures, and every tests/logic/records/*.json), and with a
         comparator that never toggles
 QEC     30 ps on each phase in turn, both signs; a 2-count replica offset (F3); 30 ps on c1 with
-        the trim curve and psdl stage of ss_hot and ff_cold; a skew beyond the trim range
+        the trim curve and psdl stage of ss_hot and ff_cold; 30 ps on c1 with the falling-edge
+        trim at 0.75 of the rising one (F14); a skew beyond the trim range
 DCD     12.5 ps of rise/fall difference that must move dcd (F8), with either sign of the code's
         effect; the zero of the difference between two codes a count apart (F13); a difference
         beyond the dcd range (F9)
@@ -58,9 +59,24 @@ def like(corner, zq=True, trims=True):
             a = np.array(rec["slice"][f"{side}_chord_ohm"]) * fig[corner] / fig["tt"]
             rec["slice"][f"{side}_chord_ohm"] = a.tolist()
     if trims:
-        a = np.array(rec["trim"]["delay_ps"])
-        rec["trim"]["delay_ps"] = (a * TRIM_RANGE[corner] / a[-1]).tolist()
+        # every path, phase and edge by the same factor: the replica's mean rising code 63 to
+        # the corner's trim range
+        g = TRIM_RANGE[corner] / np.mean(np.array(rec["trim"]["replica"]["rise_ps"])[:, -1])
+        for path in ("main", "replica"):
+            for e in ("rise_ps", "fall_ps"):
+                rec["trim"][path][e] = (g * np.array(rec["trim"][path][e])).tolist()
         rec["psdl"]["stage_ps"] = PSDL_STAGE[corner]
+    return rec
+
+
+def with_fall_trim(rec, factor):
+    """The record with every phase's falling-edge trim at `factor` of its rising-edge trim, on
+    both paths."""
+    rec = copy.deepcopy(rec)
+    rec["corner"] = f"{rec['corner']}_fall_trim_{factor}"
+    for path in ("main", "replica"):
+        t = rec["trim"][path]
+        t["fall_ps"] = (factor * np.array(t["rise_ps"])).tolist()
     return rec
 
 
@@ -163,7 +179,7 @@ async def zq_comparator_never_toggles(dut, stuck):
 # ---------------------------------------------------------------- QEC
 def qec_check(c, out, skew, name):
     spread, w = replica_spread(c, out, skew)
-    bound = 2 * c.stage_ps + float(np.max(np.diff(c.trim_ps)))
+    bound = 2 * c.stage_ps + c.trim_step_ps
     main = gm.ui_widths_ps(c, [out[f"t{k}"] for k in range(4)], out["dcd"], skew, "main", +1)
     cocotb.log.info("%s: trims %s tap %d, %d passes, replica UIs %s ps, spread %.2f ps "
                     "(bound %.2f), main-path spread %.2f ps", name,
@@ -215,6 +231,19 @@ async def qec_record(dut, case):
     c = gm.Corner.load(RECORDS[case], need=("zq", "qec"))
     _, out = await lane_run(dut, c, skew)
     qec_check(c, out, skew, os.path.basename(RECORDS[case]))
+
+
+@cocotb.test()
+async def qec_fall_trim_three_quarters(dut):
+    """Issue 15 (F14): the falling-edge trim at 0.75 of the rising-edge trim on every phase of
+    the tt record, 30 ps on c1: QEC still converges and the replica UIs end within one count
+    (the other QEC cases' bound: two psdl stages and a trim step)."""
+    skew = [0.0, 30.0, 0.0, 0.0]
+    tt = [p for p in RECORDS if os.path.basename(p) == "tt.json"]
+    assert tt, "no tests/logic/records/tt.json"
+    c = gm.Corner.load(with_fall_trim(load(tt[0]), 0.75), need=("zq", "qec"))
+    _, out = await lane_run(dut, c, skew)
+    qec_check(c, out, skew, "tt record, fall trim 0.75 of rise")
 
 
 @cocotb.test()

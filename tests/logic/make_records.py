@@ -1,10 +1,9 @@
 """`python3 tests/logic/make_records.py [--from DIR] [CORNER ...]` writes
 tests/logic/records/CORNER.json: the corner's measurement record on transistors (slice chords,
-comparator, ZQ training, trim curve, main and replica edges, psdl), for the logic's cocotb cases.
-By default it runs `benches/gigdq.py record --corner CORNER`; with --from DIR it takes
-DIR/CORNER/record.json, written by a lane bench run (benches/gigdq.py lane, by hand in
-build/gigdq/lane or under signoff), which measures the same blocks in the same order before its
-training. Generated, committed with this generator; rerun after a change to a block the record
+comparator, ZQ training, trims per path, phase and edge, main and replica edges, psdl), for the
+logic's cocotb cases. By default it runs `benches/gigdq.py record --corner CORNER`; with --from DIR
+it takes DIR/CORNER/record.json, written by a record or lane bench run (benches/gigdq.py, by hand
+or under signoff), which measures the same blocks in the same order before its training. Generated, committed with this generator; rerun after a change to a block the record
 measures."""
 import argparse
 import json
@@ -14,19 +13,23 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 OUT = os.path.join(ROOT, "tests", "logic", "records")
-PARTS = ("corner", "vdd", "vddq", "temp", "runs", "slice", "zq_cmp", "trim", "edges", "psdl")
+PARTS = ("corner", "vdd", "vddq", "temp", "runs", "slice", "zq_cmp", "trim", "skew", "edges",
+         "psdl")
 
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("--from", dest="src", help="take DIR/CORNER/record.json of a lane run")
+    ap.add_argument("--from", dest="src", help="take DIR/CORNER/record.json of a record or "
+                                                "lane run")
     ap.add_argument("corners", nargs="*", default=["tt", "ss_hot", "ff_cold"])
     a = ap.parse_args()
     os.makedirs(OUT, exist_ok=True)
     for corner in a.corners:
         if a.src:
             path = os.path.join(a.src, corner, "record.json")
-            how = f"the record of the lane bench run in {os.path.relpath(path, ROOT)}"
+            with open(path) as f:
+                runs = sorted(set(v.split(" in ")[-1] for v in json.load(f)["runs"].values()))
+            how = f"{os.path.relpath(path, ROOT)}, its decks run in {', '.join(runs)}"
         else:
             subprocess.run([sys.executable, os.path.join(ROOT, "benches", "gigdq.py"), "record",
                             "--corner", corner], cwd=ROOT, check=True)

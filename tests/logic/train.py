@@ -30,7 +30,7 @@ STEPS = ("zq", "qec", "dcd")
 
 def need_of(steps):
     """The record's parts a training needs (model.Corner.load): ZQ the slice curves and the
-    comparator, QEC and DCD the trim curve, edges and psdl."""
+    comparator, QEC and DCD the per-edge trims, edges and psdl."""
     need = []
     if "zq" in steps:
         need.append("zq")
