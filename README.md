@@ -128,13 +128,13 @@ refusals are not listed yet.
 |---|---|---|
 | 1 | one slice's pull-up and pull-down chord at VDDQ/2 for codes 0..31; zq_cmp's threshold and decision polarity at swap 0 and 1 | `benches/zq_slice.sp`, `benches/zq_cmp.sp` |
 | 2 | ZQ training: the logic (rtl/) in Icarus through cocotb, the model answering zq_cmp | `tests/logic/train.py` |
-| 3 | at those ZQ codes: per-phase one-UI pulses at the RX pad, both polarities, ffe 0; aggressor crosstalk; the trim curve; each phase's rise and fall edge at dcd codes 0 5 8 10 15 (the others on the cubic fitted to them) along the main path and through replica A; the psdl's tap losses, stage shrinks and count sweep | `benches/pulses.sp`, `xtalk.sp`, `trim_bits.sp`, `redges.sp`, `psdl.sp` |
+| 3 | at those ZQ codes: per-phase one-UI pulses at the RX pad, both polarities, ffe 0; aggressor crosstalk; in the lane's own clock path on a running clock, each phase's rise and fall edge at dcd codes 0 5 8 10 15 (the others on the cubic fitted to them) at the pad, at dmain and through replica A, and each trim's effect on each phase's rising and falling edge at trim codes 0 16 32 63 (the others by PCHIP), and how 30 ps on bench phase 1 moves each phase's edge; the psdl's tap losses, stage shrinks and count sweep | `benches/pulses.sp`, `xtalk.sp`, `redges.sp`, `psdl.sp` |
 | 4 | FFE pick: the model's pattern eye on the lane's bits, largest height x width | `model/gigdq_model.py` |
 | 5 | QEC and DCD training in Icarus against the model, at once: with no skew (the picked ffe written to the register block) and with 30 ps on c1 | `tests/logic/train.py` |
 | 6 | the bench's own decks at the codes found | `zq_chord.sp`, `ffe.sp`, `latency.sp`, `lane.sp` with `qec_spread.sp` |
 
-Step 3's decks are independent of each other: the pulses (with crosstalk), the trim bits with the
-edges, and the psdl at each polarity run at once, each in its own folder with one ngspice thread,
+Step 3's decks are independent of each other: the pulses (with crosstalk), the edges and trims,
+and the psdl at each polarity run at once, each in its own folder with one ngspice thread,
 so a chain's length is its longest deck.
 
 Each bench runs only the steps its figures need: zq, ffe and latency 1, 2 and the deck (latency
@@ -148,12 +148,13 @@ rep_dcd_track from its own chain. Every step prints the deck, folder, codes and 
 used, so each figure traces to its simulation. Benches share no results: each run measures again.
 
 The record that the model reads (`record.json` in the run folder) holds the slice chords, the
-comparator thresholds and polarities, the trim curve (from the bit weights of codes 1 to 32,
-scaled to the measured code 63), the edges of the main path and of replica A (benches/redges.sp), the psdl's per-tap losses,
-per-stage shrinks and count sweep for each polarity (benches/psdl.sp), and the
-pulses (t = 0 one UI ahead of the first 1's arrival at the RX pad).
+comparator thresholds and polarities, the trims per path (pad, replica A's psdl input), phase and
+edge, the edges of the main path at the pad and at dmain and of replica A, and how a skew on one
+bench phase moves the others' edges (benches/redges.sp), the psdl's per-tap losses, per-stage
+shrinks and count sweep for each polarity (benches/psdl.sp), and the pulses (t = 0 one UI ahead
+of the first 1's arrival at the RX pad).
 
-The model (`model/`) builds UI widths from the measured edges and trim curve (never from
+The model (`model/`) builds UI widths from the measured edges and per-edge trims (never from
 superposition, F8), the psdl count, the ZQ comparator's decision from the measured chords,
 thresholds and polarities, the pattern eye by superposition over the lane's bits with the lane's
 fold, and the statistical eye at 1e-12 from ISI and crosstalk PDFs with 5 ps rms Gaussian random

@@ -27,8 +27,8 @@ edges within 0.17 ps and energy within 0.1 % of the whole replica (doc/failures.
 | split | benches/split.sp | true/complement skew, rise/fall difference on 1011 and 1010, c to out |
 | trim (mux4.toml) | benches/trim.sp | range, largest step, monotonic over 64 codes, on the extracted layout |
 | psdl | benches/psdl.sp | per-tap loss and per-stage shrink from one 2.2 ns pulse; count against width at one tap, both polarities (pol 0 picks the tap, pol 1 runs after it at the same tap), a warm-up pulse, then nine points 1 ps apart; span margin (span - 60 - largest tap), mid-scale taps for 470 and 530 ps (F2) |
-| redges (in the chains) | benches/redges.sp | c'_k to the replica's psdl input and to the main predriver, rise and fall, dcd codes 0 5 8 10 15 (benches/gigdq.py fills the other codes on the cubic fitted to them); rep_dcd_track_ps |
-| lane (its spread deck) | python3 benches/gigdq.py lane | the lane chain (ZQ, pulses, trim bits, redges, psdl), QEC and DCD in Icarus with 30 ps on c1, then benches/qec_spread.sp beside the lane deck: the UI widths at the DQ pad (250 fF, 60 ohm to VDDQ) on 1010 and 0101, untrained and trained; until 2026-12-22 the qec bench (`benches/gigdq.py qec`), which the runs below name |
+| redges (in the chains) | benches/redges.sp | bench phase K to the pad, dmain and replica A's psdl input, rise and fall, dcd codes 0 5 8 10 15 (benches/gigdq.py fills the other codes on the cubic fitted to them); each trim's effect on each phase's rising and falling edge on those paths at trim codes 0 16 32 63, dcd 8, on a running clock (the others by PCHIP); each phase's edge with 30 ps on bench phase 1; rep_dcd_track_ps |
+| lane (its spread deck) | python3 benches/gigdq.py lane | the lane chain (ZQ, pulses, redges, psdl), QEC and DCD in Icarus with 30 ps on c1, then benches/qec_spread.sp beside the lane deck: the UI widths at the DQ pad (250 fF, 60 ohm to VDDQ) on 1010 and 0101, untrained and trained; until 2026-12-22 the qec bench (`benches/gigdq.py qec`), which the runs below name |
 | qec-sweep (outside CI) | make qec-sweep | the other phases and both signs (by hand: schematic netlists, build/netlist); four cases run at tt, below |
 
 ## Figures
