@@ -16,14 +16,14 @@ Gigdq redges: bench phase K to the pad, dmain and the replicas' psdl input, rise
 * Two transients, static data q = 1010 (pat 0) and 0101 (pat 1) on the main mux4 and replica A.
 * Window n opens at about 0.5n ns. Dcd part: windows 0..7 settle; the J-th dcd code steps 0.7 ns
 * into window 7+5J and is read on windows 8+5J .. 11+5J. Trim part (pat 1 only, dcd 8 from
-* 17.2 ns), block J = 0..3 at code 0, tc1..tc3: windows 36+20J .. 39+20J read 0101; every q
-* and p flips to 1010 for windows 40+20J .. 47+20J (no edge at 40+20J) and windows 43+20J ..
-* 46+20J read it, once every q has flipped (the first windows after a flip read up to 5 ps off,
-* doc/failures.md, so every block reads the same windows); then back to 0101. So each phase's
-* rising and falling edge is read at each code. Code J >= 1 steps at 13.75 + 10J ns, 0.75 ns
-* after the last read window's bench phase (its trimmed phase edge comes 0.55 ns after it at
-* ss_hot), so that each edge read is the third or later of its phase at its code, over two
-* periods after the step.
+* 17.2 ns), block J = 0..3 at code 0, tc1..tc3: windows 36+24J .. 39+24J read 0101; every q
+* and p flips to 1010 for windows 40+24J .. 51+24J (no edge at 40+24J) and windows 44+24J ..
+* 47+24J read it, a period after every q has flipped (the first windows after a flip read up to
+* 5 ps off, and a trim moves them differently, doc/failures.md, so every block reads the same
+* windows); then back to 0101. So each phase's rising and falling edge is read at each code.
+* Code J >= 1 steps at 12.75 + 12J ns, 1.25 ns after the last read window's bench phase (its
+* trimmed phase edge comes 0.55 ns after it at ss_hot), so that each edge read is the third of
+* its phase at its code, over two periods after the step.
 * Stepping all four phases together holds while each window's edges come from its own phase's
 * buffer: mK = 0 holds phase K's trims at 0 (the check run, doc/failures.md).
 * Skew part: a third transient, 1010 with bench phase 1 (c1) 30 ps late, read on windows 8..11
@@ -79,70 +79,70 @@ Vk1 dly1 0 {vdd*bit(dly,1)}
 Vk0 dly0 0 {vdd*bit(dly,0)}
 Xdly c0 c1 c2 c3 dly4 dly3 dly2 dly1 dly0 cd0 cd1 cd2 cd3 vdd vss phase_dly
 
-* trim codes: 0, then tc1..tc3 from 13.75 + 10J ns, on phase K where mK = 1
+* trim codes: 0, then tc1..tc3 from 12.75 + 12J ns, on phase K where mK = 1
 .func tv(m, c, i) {vdd*m*bit(c, i)}
-Vt05 t0_5 0 PWL(0 0 23.75n 0 {23.75n+ts} {tv(m0,tc1,5)} 33.75n {tv(m0,tc1,5)} {33.75n+ts} {tv(m0,tc2,5)}
-+ 43.75n {tv(m0,tc2,5)} {43.75n+ts} {tv(m0,tc3,5)})
-Vt04 t0_4 0 PWL(0 0 23.75n 0 {23.75n+ts} {tv(m0,tc1,4)} 33.75n {tv(m0,tc1,4)} {33.75n+ts} {tv(m0,tc2,4)}
-+ 43.75n {tv(m0,tc2,4)} {43.75n+ts} {tv(m0,tc3,4)})
-Vt03 t0_3 0 PWL(0 0 23.75n 0 {23.75n+ts} {tv(m0,tc1,3)} 33.75n {tv(m0,tc1,3)} {33.75n+ts} {tv(m0,tc2,3)}
-+ 43.75n {tv(m0,tc2,3)} {43.75n+ts} {tv(m0,tc3,3)})
-Vt02 t0_2 0 PWL(0 0 23.75n 0 {23.75n+ts} {tv(m0,tc1,2)} 33.75n {tv(m0,tc1,2)} {33.75n+ts} {tv(m0,tc2,2)}
-+ 43.75n {tv(m0,tc2,2)} {43.75n+ts} {tv(m0,tc3,2)})
-Vt01 t0_1 0 PWL(0 0 23.75n 0 {23.75n+ts} {tv(m0,tc1,1)} 33.75n {tv(m0,tc1,1)} {33.75n+ts} {tv(m0,tc2,1)}
-+ 43.75n {tv(m0,tc2,1)} {43.75n+ts} {tv(m0,tc3,1)})
-Vt00 t0_0 0 PWL(0 0 23.75n 0 {23.75n+ts} {tv(m0,tc1,0)} 33.75n {tv(m0,tc1,0)} {33.75n+ts} {tv(m0,tc2,0)}
-+ 43.75n {tv(m0,tc2,0)} {43.75n+ts} {tv(m0,tc3,0)})
-Vt15 t1_5 0 PWL(0 0 23.75n 0 {23.75n+ts} {tv(m1,tc1,5)} 33.75n {tv(m1,tc1,5)} {33.75n+ts} {tv(m1,tc2,5)}
-+ 43.75n {tv(m1,tc2,5)} {43.75n+ts} {tv(m1,tc3,5)})
-Vt14 t1_4 0 PWL(0 0 23.75n 0 {23.75n+ts} {tv(m1,tc1,4)} 33.75n {tv(m1,tc1,4)} {33.75n+ts} {tv(m1,tc2,4)}
-+ 43.75n {tv(m1,tc2,4)} {43.75n+ts} {tv(m1,tc3,4)})
-Vt13 t1_3 0 PWL(0 0 23.75n 0 {23.75n+ts} {tv(m1,tc1,3)} 33.75n {tv(m1,tc1,3)} {33.75n+ts} {tv(m1,tc2,3)}
-+ 43.75n {tv(m1,tc2,3)} {43.75n+ts} {tv(m1,tc3,3)})
-Vt12 t1_2 0 PWL(0 0 23.75n 0 {23.75n+ts} {tv(m1,tc1,2)} 33.75n {tv(m1,tc1,2)} {33.75n+ts} {tv(m1,tc2,2)}
-+ 43.75n {tv(m1,tc2,2)} {43.75n+ts} {tv(m1,tc3,2)})
-Vt11 t1_1 0 PWL(0 0 23.75n 0 {23.75n+ts} {tv(m1,tc1,1)} 33.75n {tv(m1,tc1,1)} {33.75n+ts} {tv(m1,tc2,1)}
-+ 43.75n {tv(m1,tc2,1)} {43.75n+ts} {tv(m1,tc3,1)})
-Vt10 t1_0 0 PWL(0 0 23.75n 0 {23.75n+ts} {tv(m1,tc1,0)} 33.75n {tv(m1,tc1,0)} {33.75n+ts} {tv(m1,tc2,0)}
-+ 43.75n {tv(m1,tc2,0)} {43.75n+ts} {tv(m1,tc3,0)})
-Vt25 t2_5 0 PWL(0 0 23.75n 0 {23.75n+ts} {tv(m2,tc1,5)} 33.75n {tv(m2,tc1,5)} {33.75n+ts} {tv(m2,tc2,5)}
-+ 43.75n {tv(m2,tc2,5)} {43.75n+ts} {tv(m2,tc3,5)})
-Vt24 t2_4 0 PWL(0 0 23.75n 0 {23.75n+ts} {tv(m2,tc1,4)} 33.75n {tv(m2,tc1,4)} {33.75n+ts} {tv(m2,tc2,4)}
-+ 43.75n {tv(m2,tc2,4)} {43.75n+ts} {tv(m2,tc3,4)})
-Vt23 t2_3 0 PWL(0 0 23.75n 0 {23.75n+ts} {tv(m2,tc1,3)} 33.75n {tv(m2,tc1,3)} {33.75n+ts} {tv(m2,tc2,3)}
-+ 43.75n {tv(m2,tc2,3)} {43.75n+ts} {tv(m2,tc3,3)})
-Vt22 t2_2 0 PWL(0 0 23.75n 0 {23.75n+ts} {tv(m2,tc1,2)} 33.75n {tv(m2,tc1,2)} {33.75n+ts} {tv(m2,tc2,2)}
-+ 43.75n {tv(m2,tc2,2)} {43.75n+ts} {tv(m2,tc3,2)})
-Vt21 t2_1 0 PWL(0 0 23.75n 0 {23.75n+ts} {tv(m2,tc1,1)} 33.75n {tv(m2,tc1,1)} {33.75n+ts} {tv(m2,tc2,1)}
-+ 43.75n {tv(m2,tc2,1)} {43.75n+ts} {tv(m2,tc3,1)})
-Vt20 t2_0 0 PWL(0 0 23.75n 0 {23.75n+ts} {tv(m2,tc1,0)} 33.75n {tv(m2,tc1,0)} {33.75n+ts} {tv(m2,tc2,0)}
-+ 43.75n {tv(m2,tc2,0)} {43.75n+ts} {tv(m2,tc3,0)})
-Vt35 t3_5 0 PWL(0 0 23.75n 0 {23.75n+ts} {tv(m3,tc1,5)} 33.75n {tv(m3,tc1,5)} {33.75n+ts} {tv(m3,tc2,5)}
-+ 43.75n {tv(m3,tc2,5)} {43.75n+ts} {tv(m3,tc3,5)})
-Vt34 t3_4 0 PWL(0 0 23.75n 0 {23.75n+ts} {tv(m3,tc1,4)} 33.75n {tv(m3,tc1,4)} {33.75n+ts} {tv(m3,tc2,4)}
-+ 43.75n {tv(m3,tc2,4)} {43.75n+ts} {tv(m3,tc3,4)})
-Vt33 t3_3 0 PWL(0 0 23.75n 0 {23.75n+ts} {tv(m3,tc1,3)} 33.75n {tv(m3,tc1,3)} {33.75n+ts} {tv(m3,tc2,3)}
-+ 43.75n {tv(m3,tc2,3)} {43.75n+ts} {tv(m3,tc3,3)})
-Vt32 t3_2 0 PWL(0 0 23.75n 0 {23.75n+ts} {tv(m3,tc1,2)} 33.75n {tv(m3,tc1,2)} {33.75n+ts} {tv(m3,tc2,2)}
-+ 43.75n {tv(m3,tc2,2)} {43.75n+ts} {tv(m3,tc3,2)})
-Vt31 t3_1 0 PWL(0 0 23.75n 0 {23.75n+ts} {tv(m3,tc1,1)} 33.75n {tv(m3,tc1,1)} {33.75n+ts} {tv(m3,tc2,1)}
-+ 43.75n {tv(m3,tc2,1)} {43.75n+ts} {tv(m3,tc3,1)})
-Vt30 t3_0 0 PWL(0 0 23.75n 0 {23.75n+ts} {tv(m3,tc1,0)} 33.75n {tv(m3,tc1,0)} {33.75n+ts} {tv(m3,tc2,0)}
-+ 43.75n {tv(m3,tc2,0)} {43.75n+ts} {tv(m3,tc3,0)})
+Vt05 t0_5 0 PWL(0 0 24.75n 0 {24.75n+ts} {tv(m0,tc1,5)} 36.75n {tv(m0,tc1,5)} {36.75n+ts} {tv(m0,tc2,5)}
++ 48.75n {tv(m0,tc2,5)} {48.75n+ts} {tv(m0,tc3,5)})
+Vt04 t0_4 0 PWL(0 0 24.75n 0 {24.75n+ts} {tv(m0,tc1,4)} 36.75n {tv(m0,tc1,4)} {36.75n+ts} {tv(m0,tc2,4)}
++ 48.75n {tv(m0,tc2,4)} {48.75n+ts} {tv(m0,tc3,4)})
+Vt03 t0_3 0 PWL(0 0 24.75n 0 {24.75n+ts} {tv(m0,tc1,3)} 36.75n {tv(m0,tc1,3)} {36.75n+ts} {tv(m0,tc2,3)}
++ 48.75n {tv(m0,tc2,3)} {48.75n+ts} {tv(m0,tc3,3)})
+Vt02 t0_2 0 PWL(0 0 24.75n 0 {24.75n+ts} {tv(m0,tc1,2)} 36.75n {tv(m0,tc1,2)} {36.75n+ts} {tv(m0,tc2,2)}
++ 48.75n {tv(m0,tc2,2)} {48.75n+ts} {tv(m0,tc3,2)})
+Vt01 t0_1 0 PWL(0 0 24.75n 0 {24.75n+ts} {tv(m0,tc1,1)} 36.75n {tv(m0,tc1,1)} {36.75n+ts} {tv(m0,tc2,1)}
++ 48.75n {tv(m0,tc2,1)} {48.75n+ts} {tv(m0,tc3,1)})
+Vt00 t0_0 0 PWL(0 0 24.75n 0 {24.75n+ts} {tv(m0,tc1,0)} 36.75n {tv(m0,tc1,0)} {36.75n+ts} {tv(m0,tc2,0)}
++ 48.75n {tv(m0,tc2,0)} {48.75n+ts} {tv(m0,tc3,0)})
+Vt15 t1_5 0 PWL(0 0 24.75n 0 {24.75n+ts} {tv(m1,tc1,5)} 36.75n {tv(m1,tc1,5)} {36.75n+ts} {tv(m1,tc2,5)}
++ 48.75n {tv(m1,tc2,5)} {48.75n+ts} {tv(m1,tc3,5)})
+Vt14 t1_4 0 PWL(0 0 24.75n 0 {24.75n+ts} {tv(m1,tc1,4)} 36.75n {tv(m1,tc1,4)} {36.75n+ts} {tv(m1,tc2,4)}
++ 48.75n {tv(m1,tc2,4)} {48.75n+ts} {tv(m1,tc3,4)})
+Vt13 t1_3 0 PWL(0 0 24.75n 0 {24.75n+ts} {tv(m1,tc1,3)} 36.75n {tv(m1,tc1,3)} {36.75n+ts} {tv(m1,tc2,3)}
++ 48.75n {tv(m1,tc2,3)} {48.75n+ts} {tv(m1,tc3,3)})
+Vt12 t1_2 0 PWL(0 0 24.75n 0 {24.75n+ts} {tv(m1,tc1,2)} 36.75n {tv(m1,tc1,2)} {36.75n+ts} {tv(m1,tc2,2)}
++ 48.75n {tv(m1,tc2,2)} {48.75n+ts} {tv(m1,tc3,2)})
+Vt11 t1_1 0 PWL(0 0 24.75n 0 {24.75n+ts} {tv(m1,tc1,1)} 36.75n {tv(m1,tc1,1)} {36.75n+ts} {tv(m1,tc2,1)}
++ 48.75n {tv(m1,tc2,1)} {48.75n+ts} {tv(m1,tc3,1)})
+Vt10 t1_0 0 PWL(0 0 24.75n 0 {24.75n+ts} {tv(m1,tc1,0)} 36.75n {tv(m1,tc1,0)} {36.75n+ts} {tv(m1,tc2,0)}
++ 48.75n {tv(m1,tc2,0)} {48.75n+ts} {tv(m1,tc3,0)})
+Vt25 t2_5 0 PWL(0 0 24.75n 0 {24.75n+ts} {tv(m2,tc1,5)} 36.75n {tv(m2,tc1,5)} {36.75n+ts} {tv(m2,tc2,5)}
++ 48.75n {tv(m2,tc2,5)} {48.75n+ts} {tv(m2,tc3,5)})
+Vt24 t2_4 0 PWL(0 0 24.75n 0 {24.75n+ts} {tv(m2,tc1,4)} 36.75n {tv(m2,tc1,4)} {36.75n+ts} {tv(m2,tc2,4)}
++ 48.75n {tv(m2,tc2,4)} {48.75n+ts} {tv(m2,tc3,4)})
+Vt23 t2_3 0 PWL(0 0 24.75n 0 {24.75n+ts} {tv(m2,tc1,3)} 36.75n {tv(m2,tc1,3)} {36.75n+ts} {tv(m2,tc2,3)}
++ 48.75n {tv(m2,tc2,3)} {48.75n+ts} {tv(m2,tc3,3)})
+Vt22 t2_2 0 PWL(0 0 24.75n 0 {24.75n+ts} {tv(m2,tc1,2)} 36.75n {tv(m2,tc1,2)} {36.75n+ts} {tv(m2,tc2,2)}
++ 48.75n {tv(m2,tc2,2)} {48.75n+ts} {tv(m2,tc3,2)})
+Vt21 t2_1 0 PWL(0 0 24.75n 0 {24.75n+ts} {tv(m2,tc1,1)} 36.75n {tv(m2,tc1,1)} {36.75n+ts} {tv(m2,tc2,1)}
++ 48.75n {tv(m2,tc2,1)} {48.75n+ts} {tv(m2,tc3,1)})
+Vt20 t2_0 0 PWL(0 0 24.75n 0 {24.75n+ts} {tv(m2,tc1,0)} 36.75n {tv(m2,tc1,0)} {36.75n+ts} {tv(m2,tc2,0)}
++ 48.75n {tv(m2,tc2,0)} {48.75n+ts} {tv(m2,tc3,0)})
+Vt35 t3_5 0 PWL(0 0 24.75n 0 {24.75n+ts} {tv(m3,tc1,5)} 36.75n {tv(m3,tc1,5)} {36.75n+ts} {tv(m3,tc2,5)}
++ 48.75n {tv(m3,tc2,5)} {48.75n+ts} {tv(m3,tc3,5)})
+Vt34 t3_4 0 PWL(0 0 24.75n 0 {24.75n+ts} {tv(m3,tc1,4)} 36.75n {tv(m3,tc1,4)} {36.75n+ts} {tv(m3,tc2,4)}
++ 48.75n {tv(m3,tc2,4)} {48.75n+ts} {tv(m3,tc3,4)})
+Vt33 t3_3 0 PWL(0 0 24.75n 0 {24.75n+ts} {tv(m3,tc1,3)} 36.75n {tv(m3,tc1,3)} {36.75n+ts} {tv(m3,tc2,3)}
++ 48.75n {tv(m3,tc2,3)} {48.75n+ts} {tv(m3,tc3,3)})
+Vt32 t3_2 0 PWL(0 0 24.75n 0 {24.75n+ts} {tv(m3,tc1,2)} 36.75n {tv(m3,tc1,2)} {36.75n+ts} {tv(m3,tc2,2)}
++ 48.75n {tv(m3,tc2,2)} {48.75n+ts} {tv(m3,tc3,2)})
+Vt31 t3_1 0 PWL(0 0 24.75n 0 {24.75n+ts} {tv(m3,tc1,1)} 36.75n {tv(m3,tc1,1)} {36.75n+ts} {tv(m3,tc2,1)}
++ 48.75n {tv(m3,tc2,1)} {48.75n+ts} {tv(m3,tc3,1)})
+Vt30 t3_0 0 PWL(0 0 24.75n 0 {24.75n+ts} {tv(m3,tc1,0)} 36.75n {tv(m3,tc1,0)} {36.75n+ts} {tv(m3,tc2,0)}
++ 48.75n {tv(m3,tc2,0)} {48.75n+ts} {tv(m3,tc3,0)})
 
 * data: q = 1010 (pat 0) or 0101 (pat 1), p_k = q_(k-1 mod 4) on the main mux4, replica A on the
-* same q; from window 40 every bit flips for 8 windows in each 20 (4 ns in 10), the value for
+* same q; from window 40 every bit flips for 12 windows in each 24 (6 ns in 12), the value for
 * window n set at 0.5n - 0.5 ns, 1 ns after window n-4 has closed: q_k from the first window
 * k mod 4 at or after 40, p_k from the first at or after 41
 .param pat = 0
-Vq0 aq0 0 PULSE({vdd*(1-pat)} {vdd*pat} 19.5n {ts} {ts} {4n-ts} 10n)
-Vq1 aq1 0 PULSE({vdd*pat} {vdd*(1-pat)} 20.0n {ts} {ts} {4n-ts} 10n)
-Vq2 aq2 0 PULSE({vdd*(1-pat)} {vdd*pat} 20.5n {ts} {ts} {4n-ts} 10n)
-Vq3 aq3 0 PULSE({vdd*pat} {vdd*(1-pat)} 21.0n {ts} {ts} {4n-ts} 10n)
-Vp0 ap0 0 PULSE({vdd*pat} {vdd*(1-pat)} 21.5n {ts} {ts} {4n-ts} 10n)
-Vp1 ap1 0 PULSE({vdd*(1-pat)} {vdd*pat} 20.0n {ts} {ts} {4n-ts} 10n)
-Vp2 ap2 0 PULSE({vdd*pat} {vdd*(1-pat)} 20.5n {ts} {ts} {4n-ts} 10n)
-Vp3 ap3 0 PULSE({vdd*(1-pat)} {vdd*pat} 21.0n {ts} {ts} {4n-ts} 10n)
+Vq0 aq0 0 PULSE({vdd*(1-pat)} {vdd*pat} 19.5n {ts} {ts} {6n-ts} 12n)
+Vq1 aq1 0 PULSE({vdd*pat} {vdd*(1-pat)} 20.0n {ts} {ts} {6n-ts} 12n)
+Vq2 aq2 0 PULSE({vdd*(1-pat)} {vdd*pat} 20.5n {ts} {ts} {6n-ts} 12n)
+Vq3 aq3 0 PULSE({vdd*pat} {vdd*(1-pat)} 21.0n {ts} {ts} {6n-ts} 12n)
+Vp0 ap0 0 PULSE({vdd*pat} {vdd*(1-pat)} 21.5n {ts} {ts} {6n-ts} 12n)
+Vp1 ap1 0 PULSE({vdd*(1-pat)} {vdd*pat} 20.0n {ts} {ts} {6n-ts} 12n)
+Vp2 ap2 0 PULSE({vdd*pat} {vdd*(1-pat)} 20.5n {ts} {ts} {6n-ts} 12n)
+Vp3 ap3 0 PULSE({vdd*(1-pat)} {vdd*pat} 21.0n {ts} {ts} {6n-ts} 12n)
 Xdq0 aq0 q0 vdd vss ddrv
 Xdq1 aq1 q1 vdd vss ddrv
 Xdq2 aq2 q2 vdd vss ddrv
@@ -222,7 +222,7 @@ while pt < 2
   if pt eq 0
     tran 5p 17.5n
   else
-    let tend = (0.5*(46 + 20*(ntc - 1)) + 1.6)*1e-9
+    let tend = (0.5*(47 + 24*(ntc - 1)) + 1.6)*1e-9
     tran 5p $&tend
   end
   rusage time
@@ -275,7 +275,7 @@ while pt < 2
       while gp < 2
         let m = 0
         while m < 4
-          let n = 36 + 20*jt + 7*gp + m
+          let n = 36 + 24*jt + 8*gp + m
           let kk = n - 4*floor(n/4)
           let kp = 2*kk
           set ed = fall
