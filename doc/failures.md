@@ -1205,6 +1205,102 @@ of each block's section.
   150 ps ahead of its own arrival (tclr + 0.3 ns after its start), averaged over those
   (psdl_reached_pP printed).
 
+## Trims per phase and edge in the chain (benches/redges.sp, model; issue 15, F14, F20)
+- **One trim curve for every phase and edge.** The model took phase 1's rising out edge on the
+  first c1 edge after the operating point in a fixture (benches/trim_bits.sp): 24.42 / 48.42 ps
+  at codes 32 / 63 at tt (tests/logic/records/tt.json from the CI run of 695a44d). In the lane's
+  own clock path with the clocks running the pad's edges move 17.8 to 18.0 / 33.6 to 34.0 ps
+  rising and 13.9 to 14.0 / 25.3 to 25.6 ps falling (build/h/new1): the first edge reads about
+  1.4 x, and the falling edge gets 0.75 of the rising. Fix: redges.sp's trim part reads every
+  phase's rising and falling edge at the pad, at dmain and at psdl's input at a few codes, dcd
+  8; the record holds trim.main (pad) and trim.replica (pa) as rise_ps and fall_ps [4][64], PCHIP
+  between the codes read; trim_bits.sp is gone.
+- **Trim inputs through controlled sources.** Six shared PWL nodes copied onto the 24 trim
+  inputs by E sources (gain mK), and by B sources: the operating point failed (gmin and source
+  stepping failed, transient op "timestep too small" at c0; build/h/new1, first attempt, the
+  folder reused by the later ones). The same deck with the 24 inputs on plain sources converges;
+  cause not found. Fix: one PWL source a trim input, mK in its values.
+- **Reads past the stop time.** The trim transient stopped 0.8 ns after the last read window's
+  bench phase, and its dmain and pa edges come 0.75 and 0.83 ns after it at tt (bench phase to
+  dmain 757 ps, to the pad 930 ps). Fix: 1.6 ns.
+- **Reads right after a pattern flip.** With one flip a block (0101 read, flip, 1010 read in the
+  next four windows, the next block reading in the other order), the codes of odd blocks were
+  read in other windows than code 0: code 16 moved phase 2's rise by 4.6 ps against 8.8 to 15.1
+  on the others, and dmain to pad took 173.5 ps after a two-UI run against 178.6 ps in steady
+  1010 (build/h/new1, second attempt, the folder reused by the third). Cause: the edges after a
+  flip carry its history (the run at the pad, the data-dependent load on the phase buffers) for
+  a few windows. Fix: every block flips to 1010 and back and reads the same windows, 1010 once
+  every q has flipped: codes 16 / 32 / 48 then move every phase's rise by 8.8 to 9.0 / 17.8 to
+  18.0 / 26.4 to 26.6 ps (build/h/new1).
+- **Which codes.** A run at tt read 0 8 16 21 32 37 42 48 63 (build/h/study). PCHIP through a
+  set, worst error over phases, edges and both paths at the codes read outside it:
+
+  | set | 8 | 16 | 21 | 32 | 37 | 42 | 48 |
+  |---|---|---|---|---|---|---|---|
+  | 0 16 32 48 63 | 0.08 | | 0.29 | | 0.28 | 0.22 | |
+  | 0 16 32 63 | 0.08 | | 0.31 | | 0.24 | 0.13 | 0.18 |
+  | 0 21 42 63 | 0.05 | 0.19 | | 0.34 | 0.16 | | 0.19 |
+  | 0 32 63 | 0.33 | 0.37 | 0.59 | | 0.21 | 0.15 | 0.26 |
+
+  What is left is the bank's own DNL (21 = 16 + 4 + 1), which no smooth curve through fewer codes
+  follows. Adopted: 0 16 32 63, 0.24 ps at 37.
+- **All four phases stepped together.** A check run with phase 1's trims alone (m0 = m2 = m3 =
+  0, build/h/check1) against all four stepped (build/h/new1): phase 1's edges within 0.07 ps
+  rising and 0.27 ps falling (code 63) at the pad; the other phases' edges move 0.25 ps at most.
+- **Code steps too close to the last read edge.** With the step 0.8 ns after the last read
+  window's bench phase (24-window blocks) phase 0's next edge came with the step, so its read was
+  the second at its code; in 20-window blocks stepping 0.55 ns after it (1010 read on windows
+  44..47) met phase 3's own trimmed edge at ss_hot (bench phase to c'3 380 ps, the buffer and the
+  trim after it): code 32 moved phase 3's fall by 21.05 ps against 19.49 to 19.60 on the others
+  (build/h/record/ss_hot, first run, the folder reused). Reading 1010 a window earlier (43..46)
+  with the step 0.75 ns after window 46 read phase 3's fall in the third window after the flip,
+  and code 63 moved it by 25.90 ps against 25.44 read later after a flip (tt, a lane run in
+  build/h/lane/tt, reused). Fix: back to 24-window blocks, 1010 read on windows 44..47, the step
+  1.25 ns after window 47's bench phase: each edge read is the third of its phase at its code.
+- **Cost.** Five codes in 24-window blocks took 404 CPU s against 168 + 29 for redges and
+  trim_bits before (build/h/new1; build/h/redges_base, build/h/trimbits_base), past the 3-minute
+  growth; four codes read 46,550 transient iterations in the second transient against 55,487
+  with five (403 CPU s beside the chain's other decks on a loaded machine). Then replica B idle
+  (next note): the deck as it stands took 318 CPU s at tt beside the chain's other decks
+  (build/h/lane/tt/redges: 71 + 216 s of analysis and the skew part) and 289 at ss_hot
+  (build/h/record/ss_hot/redges), 121 s above redges and trim_bits before at tt.
+- **Replica B active or idle.** B as the spread deck has it (qec_rep_in, en 0) moves every edge
+  0.69 ps earlier, within 0.09 ps of each other on all three paths, and saves a fifth of the deck
+  (the first transient 63 against 79 s): a run of the dcd part with B idle (build/h/v2) against
+  the full deck's run in build/h/lane/tt (the 24-window deck; that folder was reused by the
+  final run). Adopted.
+- **The model's UIs 2.5 ps off the pad's.** With 30 ps on c1 (trims 52 0 53 53, dcd 6 at tt)
+  the model read 1010 499.33 495.60 498.02 507.05 ps against the pad's 498.13 496.69 500.48
+  504.71, 0101 500.77 497.55 503.20 498.47 against 498.38 499.86 503.89 497.15:
+  model_ui_error_ps 2.456 (the 24-window deck's lane run in build/h/lane/tt, reused since);
+  untrained (trims 0) it was off by as much. Tried: both replicas idle (build/h/v1: the UIs
+  within 0.09 ps of the full deck) and a 5 ps step ceiling as the spread deck has (build/h/v3:
+  within 0.01 ps). Cause: the clock path passes part of a skew on to the complementary phase:
+  30 ps on bench phase 1 moved c'1 by 28.3 ps and c'3 by +1.6 ps (build/h/v4 against build/h/v1;
+  c1's rise meets c3's fall), and that run's dmain edge of phase 1 (747.12 ps) is the spread
+  deck's. The model added the skew to its own phase alone. Fix: redges.sp's skew part (1010 with
+  30 ps on bench phase 1, four windows) and the model's skew_at_phases, each phase's shift from
+  the measured one turned round the phases: 1.67 ps (trims 48 0 51 46, dcd 6; a lane run in
+  build/h/lane/tt, since reused).
+- **The spread deck's first edges.** Each segment was read from 1.5 ns after its codes and
+  pattern switched: its first edges are up to 4.3 ps off the steady ones (segment A's first W2
+  rise 1956.07 ps into the period against 1951.81 after), and the four UIs of a 0101 segment
+  summed to 1999.28 ps. Fix: segments 2.5 ns longer, read from 4 ns (two periods) after the
+  switch, 8 periods as before; the sums are then 2000.00 and the model's error 1.29 ps at the
+  same codes (benches/qec_spread.sp by hand in build/h/spread1; 210 against 179 CPU s).
+- **The rest of the model's error is the mid-level.** At those codes the model's 1s are 0.6 to
+  1.2 ps narrower than the pad's, untrained as trained (1010 -0.71 +0.64 -0.56 +0.64 ps at trims
+  0, dcd 8). Cause: redges.sp crosses the pad at half its largest and smallest value, the spread
+  deck at half its 2nd and 98th percentile, 1.3 to 2.8 mV lower; the pad's 1010 edges pass mid
+  slowly (it settles over most of a UI), so the spread deck's 1s read 0.38 to 0.85 ps wider
+  (build/h/spread1 recomputed with the largest and smallest values). Open: the chain deck's pad
+  crossings taken as the spread deck takes them (its waveform written and crossed in Python).
+- **Where it stands at tt** (lane bench by hand on build/ref, build/h/lane/tt, the deck as it
+  stands): with 30 ps on c1 the logic trains 48 0 51 46, dcd 6 (32 0 37 35, dcd 10 on the one
+  first-edge curve); ui_spread_ps 9.78 (1010; 0101 1.60) against 24.82 in the CI of ea407d2,
+  phase part 5.10 ps against 16.8, DCD part -2.60 ps; model_ui_error_ps 1.29; without skew
+  0 11 7 4, dcd 9, ffe 2; eye 361.1 mV, 0.908 UI, the model's 374.5 mV, 0.834 UI.
+
 ## Earlier figures of the pending rows
 Moved from signoff/pending (working tree over commit 99cf15c, 2026-12-22), where each row carried
 its figures before the clean-clone CI run of 695a44d; each line as it stood there.
