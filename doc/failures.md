@@ -1295,6 +1295,11 @@ of each block's section.
   slowly (it settles over most of a UI), so the spread deck's 1s read 0.38 to 0.85 ps wider
   (build/h/spread1 recomputed with the largest and smallest values). Open: the chain deck's pad
   crossings taken as the spread deck takes them (its waveform written and crossed in Python).
+- **QEC at ff_cold on the running-clock trims.** The logic with 30 ps on c1 at the ff_cold
+  record ends in qec_fail, trim at 63 (trims 60 0 61 56; cocotb in build/logic/cocotb on the
+  record from build/h/record/ff_cold): code 63 moves the edges by 26.7 to 26.9 ps rising and
+  19.7 to 19.8 ps falling, under the skew (F22; the first-edge curve read 37.1). Open in mux4's
+  trim bank; the case stays in, listed in signoff/pending.
 - **Where it stands at tt** (lane bench by hand on build/ref, build/h/lane/tt, the deck as it
   stands): with 30 ps on c1 the logic trains 48 0 51 46, dcd 6 (32 0 37 35, dcd 10 on the one
   first-edge curve); ui_spread_ps 9.78 (1010; 0101 1.60) against 24.82 in the CI of ea407d2,
