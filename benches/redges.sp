@@ -228,8 +228,46 @@ while pt < 2
   rusage time
   meas tran vs{$pn} avg v(vdd) from=0 to=1n
   let h = vs{$pn}/2
-  meas tran padhi{$pn} max v(pad) from=5n to=7n
-  meas tran padlo{$pn} min v(pad) from=5n to=7n
+  * the pad's levels as the spread deck takes them: its 2nd and 98th percentile on a 5 ps grid
+  set tp = $curplot
+  linearize v(pad)
+  set lp = $curplot
+  let tl = time
+  let vp = v(pad)
+  let w = (tl ge 5e-9) and (tl lt 7e-9)
+  let nw = mean(w)*length(w)
+  let a = vecmin(vp)
+  let b = vecmax(vp)
+  let i = 0
+  while i < 30
+    let x = (a + b)/2
+    let f = mean(w*(vp gt x))*length(w)/nw
+    if f gt 0.02
+      let a = x
+    else
+      let b = x
+    end
+    let i = i + 1
+  end
+  set lvhi = "$&b"
+  let a = vecmin(vp)
+  let b = vecmax(vp)
+  let i = 0
+  while i < 30
+    let x = (a + b)/2
+    let f = mean(w*(vp lt x))*length(w)/nw
+    if f lt 0.02
+      let a = x
+    else
+      let b = x
+    end
+    let i = i + 1
+  end
+  set lvlo = "$&a"
+  setplot $tp
+  destroy $lp
+  let padhi{$pn} = $lvhi
+  let padlo{$pn} = $lvlo
   let pm = (padhi{$pn} + padlo{$pn})/2
   let jc = 0
   while jc < 5
@@ -316,8 +354,46 @@ reset
 tran 5p 7.2n
 meas tran vss avg v(vdd) from=0 to=1n
 let h = vss/2
-meas tran padhis max v(pad) from=5n to=7n
-meas tran padlos min v(pad) from=5n to=7n
+* levels as above
+set tp = $curplot
+linearize v(pad)
+set lp = $curplot
+let tl = time
+let vp = v(pad)
+let w = (tl ge 5e-9) and (tl lt 7e-9)
+let nw = mean(w)*length(w)
+let a = vecmin(vp)
+let b = vecmax(vp)
+let i = 0
+while i < 30
+  let x = (a + b)/2
+  let f = mean(w*(vp gt x))*length(w)/nw
+  if f gt 0.02
+    let a = x
+  else
+    let b = x
+  end
+  let i = i + 1
+end
+set lvhi = "$&b"
+let a = vecmin(vp)
+let b = vecmax(vp)
+let i = 0
+while i < 30
+  let x = (a + b)/2
+  let f = mean(w*(vp lt x))*length(w)/nw
+  if f lt 0.02
+    let a = x
+  else
+    let b = x
+  end
+  let i = i + 1
+end
+set lvlo = "$&a"
+setplot $tp
+destroy $lp
+let padhis = $lvhi
+let padlos = $lvlo
 let pm = (padhis + padlos)/2
 let m = 0
 while m < 4

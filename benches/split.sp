@@ -92,7 +92,7 @@ vd0 pd0 0 {vdd*(floor(zq_pd/1) - 2*floor(zq_pd/2))}
 xdrv dmain dpost hi vss vss pu4 pu3 pu2 pu1 pu0 pd4 pd3 pd2 pd1 pd0 en pad vdd vddq vss sst_drv
 cpad pad 0 250f
 rpad pad vddq 60
-.tran 2p 4.2n
+.tran 2p 4.6n
 .control
 run
 meas tran vsup avg v(vdd) from=0 to=1n
@@ -131,9 +131,9 @@ let ps = abs(vector(2))
 let ps[0] = abs(p1-o1)*1e12
 let ps[1] = abs(p2-o2)*1e12
 let pss = vecmax(ps)
-* c3 to out through W_3 in the first period (out low in W_2 before it)
-meas tran tc3 when v(c3)=$&half rise=1
-meas tran o0 when v(out)=$&half rise=1 from=1.6n
+* c3 to out through W_3 in the second period (out low in W_2 before it)
+meas tran tc3 when v(c3)=$&half rise=2
+meas tran o0 when v(out)=$&half rise=1 from=$&tc3
 let dmux = (o0 - tc3)*1e12
 echo "tc_skew_ps = $&tcs"
 echo "post_skew_ps = $&pss"

@@ -35,10 +35,11 @@ SYNTHETIC = os.path.join(ROOT, "model", "fixtures", "synthetic.json")
 RECORDS = sorted(glob.glob(os.path.join(ROOT, "tests", "logic", "records", "*.json")))
 
 # block figures, tt / ss_hot / ff_cold: chords from zq_slice.sp on the redrawn sst_slice (runs of
-# 2026-12-21), trim range from the trim bench and dcd span from the predrv bench (2026-12-21)
+# 2026-12-21), trim range from the trim bench in periodic operation on the redrawn mux4, the smaller
+# edge (signoff run signoff/mux4.toml, 2026-12-22) and dcd span from the predrv bench (2026-12-21)
 CHORD_PU = {"tt": 955.7, "ss_hot": 1111.0, "ff_cold": 835.3}      # sst_slice pu chord, code 16
 CHORD_PD = {"tt": 956.1, "ss_hot": 1083.0, "ff_cold": 855.0}      # sst_slice pd chord, code 16
-TRIM_RANGE = {"tt": 51.44, "ss_hot": 71.23, "ff_cold": 39.73}     # mux4 trim range
+TRIM_RANGE = {"tt": 47.78, "ss_hot": 67.22, "ff_cold": 36.87}     # mux4 trim range
 DCD_SPAN = {"tt": 22.48, "ss_hot": 30.24, "ff_cold": 17.50}       # predrv dcd span
 MUX_RF = {"ss_hot": 12.5, "ff_cold": 16.4}                        # mux4 rise/fall difference
 PSDL_STAGE = {"tt": 2.25, "ss_hot": 2.5, "ff_cold": 2.0}          # architecture: 2.0 to 2.5 ps
@@ -248,7 +249,7 @@ async def qec_fall_trim_three_quarters(dut):
 
 @cocotb.test()
 async def qec_skew_beyond_trim_range(dut):
-    """42 ps on c1 against a 39.6 ps trim range (ff_cold-like): qec_fail within the time-out,
+    """42 ps on c1 against a 36.9 ps trim range (ff_cold-like): qec_fail within the time-out,
     the codes of the smallest spread kept (narrower than with the trims at 0)."""
     skew = [0.0, 42.0, 0.0, 0.0]
     c = gm.Corner.load(like("ff_cold", zq=False))
