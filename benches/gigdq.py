@@ -493,17 +493,18 @@ def bench_latency(c):
 # definitions: UI spread); the lane bench runs the case of 30 ps on c1, make qec-sweep the rest
 QEC_SKEW = (0.0, 30.0, 0.0, 0.0)       # 30 ps on c1, the measurement definition's
 SEGMENTS = {  # benches/qec_spread.sp: name, start (ps), W0..W3 bits
-    "P": (0.0, (1, 0, 0, 0)), "A": (6000.0, (1, 0, 1, 0)), "B": (26500.0, (0, 1, 0, 1)),
-    "C": (47000.0, (1, 0, 1, 0)), "D": (67500.0, (1, 0, 1, 0)), "E": (88000.0, (0, 1, 0, 1))}
-# each segment read from two periods after its switch (F14: the first edges after a switch read
-# up to 4 ps off), 8 periods and a half
-SEG_PS, SETTLE_PS, PERIOD_PS, UI = 20500.0, 4000.0, 2000.0, 500.0
+    "P": (0.0, (1, 0, 0, 0)), "A": (6000.0, (1, 0, 1, 0)), "B": (27000.0, (0, 1, 0, 1)),
+    "C": (48000.0, (1, 0, 1, 0)), "D": (69000.0, (1, 0, 1, 0)), "E": (90000.0, (0, 1, 0, 1))}
+# each segment read over 8 periods (33 pad edges) from its first pad edge two periods after its
+# switch (F14: the first edges after a switch read up to 4 ps off); 21 ns a segment leaves half
+# a UI for where that edge falls
+SEG_PS, SETTLE_PS, PERIOD_PS, UI, EDGES = 21000.0, 4000.0, 2000.0, 500.0, 33
 
 
 def spread_segments(run, vdd):
     """UI widths of each segment of qec_spread.dat: UI_k = mean interval from the pad's
-    mid-level crossing that opens W_k to the one that opens W_k+1, over the segment's last 8
-    periods, two periods or more after its switch. Segment P (1000) labels the windows: its W0 crossing's delay after c'_0's rise."""
+    mid-level crossing that opens W_k to the one that opens W_k+1, over 8 periods from the
+    segment's first pad edge two periods or more after its switch. Segment P (1000) labels the windows: its W0 crossing's delay after c'_0's rise."""
     d = np.loadtxt(os.path.join(run, "qec_spread.dat"), skiprows=1)
     t, pad, cd0, dmain = d[:, 0] * 1e12, d[:, 1], d[:, 2], d[:, 3]
     r0 = crossings(t, cd0 - vdd / 2, True)
@@ -532,6 +533,10 @@ def spread_segments(run, vdd):
             continue
         lo, hi, mid, up, dn, _ = window(start + SETTLE_PS, start + SEG_PS)
         ev = sorted([(x, 1) for x in up] + [(x, 0) for x in dn])
+        if len(ev) < EDGES:
+            raise BenchError(f"qec_spread: segment {name}: {len(ev)} pad edges, fewer than "
+                             f"{EDGES}")
+        ev = ev[:EDGES]
         lab = [(x, int(round(((x - ref - d0) % PERIOD_PS) / UI)) % 4, r) for x, r in ev]
         for x, k, r in lab:
             want = bits[k] ^ bits[(k - 1) % 4]

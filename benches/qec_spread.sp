@@ -7,19 +7,19 @@ qec_spread: UI widths at the DQ pad, phase_dly + mux4 + predrv + sst_drv, skew o
 *   segment  from    pattern (W0..W3)  trims          dcd
 *   P        0       1000              tu0..tu3       dcdu    W0's crossing: labels the windows
 *   A        6 ns    1010              tu0..tu3       dcdu    untrained
-*   B        26.5 ns 0101              tu0..tu3       dcdu    untrained
-*   C        47 ns   1010              t0..t3         dcdu    trims trained, dcd not yet
-*   D        67.5 ns 1010              t0..t3         dcd     trained
-*   E        88 ns   0101              t0..t3         dcd     trained
-* Each segment is measured over its last 16.5 ns, from two periods after its codes and pattern
-* switch (the first edges after a switch read up to 4 ps off; benches/gigdq.py, from
+*   B        27 ns   0101              tu0..tu3       dcdu    untrained
+*   C        48 ns   1010              t0..t3         dcdu    trims trained, dcd not yet
+*   D        69 ns   1010              t0..t3         dcd     trained
+*   E        90 ns   0101              t0..t3         dcd     trained
+* Each segment is read over 8 periods from its first pad edge two periods after its codes and
+* pattern switch (the first edges after a switch read up to 4 ps off; benches/gigdq.py, from
 * qec_spread.dat).
 .param zq_pu=16 zq_pd=16 dly=18
 .param t0=0 t1=0 t2=0 t3=0 dcd=8
 .param tu0=0 tu1=0 tu2=0 tu3=0 dcdu=8
 .param sk0=0 sk1=0 sk2=0 sk3=0
 .param tr=50p ts=30p
-.param ta=6n tb=26.5n tc=47n td=67.5n te=88n tend=108.5n
+.param ta=6n tb=27n tc=48n td=69n te=90n tend=111n
 .func bit(n,k) {floor(n/pow(2,k)) - 2*floor(n/pow(2,k+1))}
 .option klu
 .include $ROOT/spice/ddrv.spice

@@ -2,15 +2,15 @@ Design review table
 ===================
 
 One line a finding of the design review: the first round (F1 to F7), the second round's cases
-(R1 to R4), the third round (F8 to F13) and, of the fourth, F16 and F21 (the others of that
-round, F14, F15, F17 to F20, F22 and F23, come with the issues on trims in periodic operation
-and on DCD at the pad). Severity: high, a lane row fails or the loop cannot
-converge; medium, a row's margin or a check's power is spent; low, a figure is mis-stated.
-"CI" is `bash .ci/run` on a clean clone (`make test`, `signoff run signoff/gigdq.toml`),
-2026-12-21; "blocks" is `signoff sim signoff/gigdq.toml BENCH --corner C` on the same netlists,
-2026-12-20/21; "logic" is `python3 benches/logic.py`, 2026-12-21 (38 cases). "Layout" is a run on
-the drawn mux4 (layout/mux4.tcl at 72653ac), named in the line; CI has not yet run on it
-(doc/qec.md).
+(R1 to R4), the third round (F8 to F13) and the fourth (F14 to F23). Severity: high, a lane row
+fails or the loop cannot converge; medium, a row's margin or a check's power is spent; low, a
+figure is mis-stated. "CI" is `bash .ci/run` on a clean clone (`make test`, `signoff run
+signoff/gigdq.toml`), named by its commit; "blocks" is `signoff sim signoff/gigdq.toml BENCH
+--corner C` on the same netlists, 2026-12-20/21; "logic" is `python3 benches/logic.py` (39 cases
+since 2026-12-22). "Lane runs" are `signoff sim signoff/gigdq.toml lane --corner C` on the
+redrawn mux4's extraction, build/signoff/lane_C, 2026-12-22; "layout" is a run on the drawn mux4,
+named in the line. F15, F17, F19 and part of F18, F20 and F23 are open (issue 16 and
+signoff/pending); their lines say what stands today.
 
 .. list-table::
    :header-rows: 1
@@ -121,6 +121,25 @@ the drawn mux4 (layout/mux4.tcl at 72653ac), named in the line; CI has not yet r
        the smaller difference
      - logic bench case with the zero between two codes
      - logic: the zero between codes 9 and 10, both signs: the walk stops at the sign change and keeps the smaller |D| (passed)
+   * - F14 the trims move the pad's edges by less than the model says
+     - high
+     - every trim figure on a running clock; mux4's trim bank redrawn so that a code moves the
+       rising and falling out edges alike (F22); the model's trim per phase, edge and path read
+       in the lane's own clock path by redges.sp (codes 0 16 32 63, PCHIP between), the pad's
+       mid-level taken as the spread deck takes it, a skew passed on between phases as measured
+     - lane bench at every corner: the spread deck's `ui_phase_part_ps`, the model's four UIs on
+       1010 and 0101 and row model_ui_error (at most 1 ps); the trim bench (F22)
+     - lane runs: phase part 2.11 / 3.71 / 3.07 ps at tt / ss_hot / ff_cold (16.7 / 20.6 / 18.0 in
+       the CI of 99cf15c); model_ui_error 0.547 / 1.643 / 0.638 ps, missed at ss_hot (pending
+       model_ui_error); trims 31 0 37 34, 21 0 26 25, 41 0 43 41 with 30 ps on c1, qec_fail 0
+   * - F15 the DCD loop trains a path that does not reach the pad
+     - high
+     - open (issue 16): pad_mon, a DQ receiver against Vref with an input swap, read by the DCD
+       step with the main path driving
+     - planned: the spread deck's DCD part within 1.1 ps; a pad_mon bench; a fault with the swap
+       wired through
+     - lane runs: `ui_dcd_part_ps` -5.76 / -10.44 / -2.52 ps; rep_dcd_track 11.69 / 17.14 / 6.93 ps
+       against 2 (pending rep_dcd_track, qec_ui_spread)
    * - F16 CI's cost leaves no room on a smaller machine
      - high
      - one lane bench a corner: the chain once, then the lane deck, the spread deck (30 ps on c1)
@@ -128,6 +147,40 @@ the drawn mux4 (layout/mux4.tcl at 72653ac), named in the line; CI has not yet r
        rows qec_ui_spread, its stretch row and the model rows read the lane bench
      - lane bench at every corner; CI's own time and the README's cost table
      - CI of ea407d2 (2026-12-22, clean clone, nothing else running): the lane bench at each corner ran the chain once, then the lane deck and the spread deck at once and printed every lane, spread and model figure: 0 errors in 137 bits, 361.7 / 372.0 / 360.3 mV; UI spread 24.82 / 32.46 / 20.57 ps (pending qec_ui_spread), qec_fail 0; model height error 3.79 / 4.01 / 2.91 %, width error 8.55 / 4.51 / 4.31 % at the lane's own codes (met); CI 158.5 CPU minutes and 24.3 minutes on 8 cores (324 and 47.5 for 99cf15c), about 79 minutes on 2 cores
+   * - F17 the phase loop never closes at the pad
+     - high
+     - open (issue 16): replica calibration at the pad, o_k from the pad counts after DCD, and a
+       second QEC pass on rep_k + o_k
+     - planned: the spread deck's phase part; a cocotb case with replicas 3 counts off the pad
+     - lane runs, without the calibration: phase part 2.11 / 3.71 / 3.07 ps, within this issue's
+       7 ps and above the 2 ps the budget books
+   * - F18 DCD trained on isolated bits, judged on 1010 and at the picked FFE
+     - medium
+     - built: mux4's out and outp 20-80 % within 100 ps (output inverter, split first stage);
+       open (issue 16): the model's pad edges on 1010 and 0101 per dcd code, DCD after the FFE
+       pick at the FFE in use, a write to ffe marking dcd stale
+     - split bench at every corner (`mux_out_edge_ps`, row mux_out_edge); the spread deck's DCD
+       part
+     - split bench: out and outp 28.86 / 41.43 / 21.01 ps worst of the three instances at tt /
+       ss_hot / ff_cold (111d22e; 28.86 at tt again in build/signoff/split_tt, 2026-12-22; 172 /
+       112 ps in F18's case); DCD part as F15
+   * - F19 pad_mon's level and range
+     - medium
+     - open (issue 16): Vref at 0.70 x VDDQ in every bench, pad_mon's own rise/fall and offset,
+       psdl ranged on the pad readings, a clipped reading re-ranging
+     - planned: a pad_mon bench at every corner and a mismatch run; a cocotb case with a clipped
+       pad reading
+     - not built
+   * - F20 the UI-spread budget did not add up
+     - high
+     - built: the model within 1 ps a UI (row model_ui_error), the trims' rise/fall difference
+       within 0.5 ps (row trim_edge_match); open (issue 16): replicas calibrated at the pad
+       (F17), a 5-bit dcd at half the step
+     - the spread deck's phase and DCD parts at every corner; rows model_ui_error and
+       trim_edge_match
+     - lane runs: spread 12.09 / 21.52 / 8.02 ps against 12 (met at ff_cold; pending
+       qec_ui_spread), phase part 2.11 / 3.71 / 3.07, DCD part -5.76 / -10.44 / -2.52;
+       trim_edge_match 0.25 / 0.48 / 0.20 ps (mux4's trim bench, below)
    * - F21 CI's line undercounted
      - high
      - the model bench keeps to ZQ and pulses; redges.sp sweeps dcd codes 0, 5, 10 and 15 in one
@@ -139,3 +192,28 @@ the drawn mux4 (layout/mux4.tcl at 72653ac), named in the line; CI has not yet r
      - CI's own time and the README's cost table; the model's figures before and after each cut
        (doc/failures.md)
      - CI of ea407d2: the chain 14.9 / 15.3 / 14.4 CPU minutes a corner (about 23 before; the lane deck 456 / 434 / 466 CPU s, the spread deck 154 / 150 / 157 CPU s); the model bench 3.5 / 3.2 / 3.4; codes as before at tt and ss_hot, one trim code on c2 and c3 at ff_cold with 30 ps on c1 (43 0 46 46 against 43 0 45 45: a tie, doc/failures.md); lane_cost 252.9 / 244.0 / 261.4 iterations a bit against 218 there, 215 since (pending); the whole of CI 158.5 CPU minutes against 200 (README, Cost of CI)
+   * - F22 the trim bench's first edge hides a missed locked row
+     - high
+     - trim.sp steps all 64 codes inside one transient on running clocks and data and times both
+       out edges of a boundary; the lock's trim_range takes the smaller edge; the trim bank
+       redrawn (pMOS switches on x, a buffered half of bits 3 to 5 on y, an output inverter),
+       extracted and refitted for 36 ps at ff_cold
+     - the trim bench on the extraction at every corner (`signoff run signoff/mux4.toml`: rows
+       trim_range, trim_step, trim_monotonic, trim_edge_match); the layout fault
+       mux4_k5_on_x_track
+     - CI of f11abc6 (2026-12-22): mux4 SIGNOFF PASS, spec 6 of 6, fault 1 of 1; range 47.78 /
+       67.22 / 36.87 ps on the smaller edge at tt / ss_hot / ff_cold (third rising edge of the
+       earlier bank 32.8 / 45.6 / 25.9), step at most 0.93 / 1.25 / 0.75 ps, edge match 0.25 /
+       0.48 / 0.20 ps, monotonic (figures of the helper's run in the worktree wt_mux4,
+       build/signoff/mux4, 111d22e); logic: the ff_cold case with 30 ps on c1 now trains (41 0 43
+       41, qec_fail 0)
+   * - F23 the first psdl read after an enable is never seen by the logic
+     - medium
+     - built in the bench: psdl.sp's run 1 reads the third of three pulses and its sweep follows
+       two warm-up pulses, the first read printed (`psdl_warm_count_pP`); open: the RTL's
+       discarded warm-up read after qec_en and the model's low first read (signoff/pending
+       psdl_first_read)
+     - planned: a cocotb case whose first read after enable is low
+     - lane runs: the first warm-up pulse reads 12 / 0 / 32 (pol 0) where the sweep's first
+       point reads 30 / 0 / 40 at tt / ss_hot / ff_cold (tests/logic/records); RTL and model not
+       built

@@ -1363,18 +1363,44 @@ step and match over both edges):
   0, dcd 8). Cause: redges.sp crosses the pad at half its largest and smallest value, the spread
   deck at half its 2nd and 98th percentile, 1.3 to 2.8 mV lower; the pad's 1010 edges pass mid
   slowly (it settles over most of a UI), so the spread deck's 1s read 0.38 to 0.85 ps wider
-  (build/h/spread1 recomputed with the largest and smallest values). Open: the chain deck's pad
-  crossings taken as the spread deck takes them (its waveform written and crossed in Python).
+  (build/h/spread1 recomputed with the largest and smallest values). Fix (72e4352): redges.sp
+  takes the pad's mid-level as half its 2nd and 98th percentile over the read windows (the
+  waveform linearized, the percentiles found by bisection in ngspice), as the spread deck does;
+  model_ui_error_ps 0.547 / 1.643 / 0.638 at tt / ss_hot / ff_cold on the redrawn mux4 (`signoff
+  sim signoff/gigdq.toml lane --corner C`, build/signoff/lane_C, 2026-12-22); ss_hot stays open
+  (signoff/pending).
 - **QEC at ff_cold on the running-clock trims.** The logic with 30 ps on c1 at the ff_cold
   record ends in qec_fail, trim at 63 (trims 60 0 61 56; cocotb in build/logic/cocotb on the
   record from build/h/record/ff_cold): code 63 moves the edges by 26.7 to 26.9 ps rising and
-  19.7 to 19.8 ps falling, under the skew (F22; the first-edge curve read 37.1). Open in mux4's
-  trim bank; the case stays in, listed in signoff/pending.
+  19.7 to 19.8 ps falling, under the skew (F22; the first-edge curve read 37.1). Fixed by the
+  redrawn trim bank (range 36.87 ps at ff_cold on the smaller edge, trim bench): with the records
+  from the lane runs on it (tests/logic/records from build/signoff/lane_C, 2026-12-22) all 39
+  cases pass, this one with trims 41 0 43 41 (`python3 benches/logic.py`, 2026-12-22).
+- **The spread deck's segment A read 32 pad edges at tt.** On the redrawn mux4 the pad's edges
+  land a whole number of UIs after the segment switches (segment A's at 3,999 and 20,507 ps after
+  its start), so the read window, 4,000 to 20,500 ps, held 32 edges and UI 2 seven periods; the
+  lane bench stopped ("fewer than 8 periods of each UI"; build/signoff/lane1_tt). Fix: segments
+  21 ns apart, each read over 33 pad edges from its first edge 4 ns or more after its switch, so
+  each UI has 8 periods wherever the edges fall (build/signoff/lane_C, 2026-12-22).
 - **Where it stands at tt** (lane bench by hand on build/ref, build/h/lane/tt, the deck as it
   stands): with 30 ps on c1 the logic trains 48 0 51 46, dcd 6 (32 0 37 35, dcd 10 on the one
   first-edge curve); ui_spread_ps 9.78 (1010; 0101 1.60) against 24.82 in the CI of ea407d2,
   phase part 5.10 ps against 16.8, DCD part -2.60 ps; model_ui_error_ps 1.29; without skew
   0 11 7 4, dcd 9, ffe 2; eye 361.1 mV, 0.908 UI, the model's 374.5 mV, 0.834 UI.
+- **Where it stands on the redrawn mux4** (`signoff sim signoff/gigdq.toml lane --corner C`,
+  build/signoff/lane_C, 2026-12-22), with 30 ps on c1, tt / ss_hot / ff_cold:
+
+  | figure | tt | ss_hot | ff_cold |
+  |---|---|---|---|
+  | trims, dcd | 31 0 37 34, 14 | 21 0 26 25, 14 | 41 0 43 41, 12 |
+  | ui_spread_ps (against 12) | 12.09 | 21.52 | 8.02 |
+  | ui_phase_part_ps | 2.11 | 3.71 | 3.07 |
+  | ui_dcd_part_ps | -5.76 | -10.44 | -2.52 |
+  | model_ui_error_ps (against 1) | 0.547 | 1.643 | 0.638 |
+  | eye, no skew | 361.5 mV, 0.912 UI | 369.2 mV, 0.856 UI | 360.0 mV, 0.894 UI |
+
+  The phase part is within the 7 ps this issue aimed at; what is left of the spread is the DCD
+  part, trained on the replica path (F15, issue 16).
 
 ## Earlier figures of the pending rows
 Moved from signoff/pending (working tree over commit 99cf15c, 2026-12-22), where each row carried
@@ -1474,7 +1500,7 @@ The other benches (read only here):
 
 | bench | timed (period) | state in the timed path | to do |
 |---|---|---|---|
-| split.sp | tc skew: each phase's second rise and fall (2); mux_delay_ps: c3's first rise after the operating point (1) to out; mux_fall_delay_ps and the 1010 run (mux_dcd_1010_ps): the second c2, c0, c1 rises (2) | mux4's window stacks; its trim caps at code 0, switched off with floating bottoms | mux_dcd_abs_ps (row mux4_dcd) comes from periods 1 and 2: time period 3 |
+| split.sp | tc skew: each phase's second rise and fall (2); mux_delay_ps: c3's first rise after the operating point (1) to out, the second since 72e4352 (2); mux_fall_delay_ps and the 1010 run (mux_dcd_1010_ps): the second c2, c0, c1 rises (2) | mux4's window stacks; its trim caps at code 0, switched off with floating bottoms | mux_dcd_abs_ps (row mux4_dcd) comes from periods 1 and 2: time period 3 |
 | redges.sp | dcd 0 from window 8 (two periods); dcd 5, 8, 10, 15 step 0.7 ns into window 7+5J and are read from window 8+5J, the first data edge after each step, about 0.2 ns after it | predrv's trimmed stage: at ss_hot it switches 0.33 to 0.59 ns after its source edge (predrv note), so a step can fall inside a read edge | step the code where the trimmed stage rests, read the second period after |
 | trim.sp, trim_bits.sp | c1's first rise after the operating point (1), each code from its own operating point | mux4's switched trim caps (F14, F22) | signoff/pending trim_periodic |
 | pulses.sp | lone bits from bit 16, after two words and 8 ns of clocks | - | none |
@@ -1542,4 +1568,10 @@ tranpoints` appended; CPU s of that run):
   the replicas' period (above) with fewer taps a run.
 - **edges.sp removed.** Nothing ran it (signoff/gigdq.toml, benches/*.py, the Makefile, tests/,
   .ci): redges.sp has held the main path's edges since the replica edges' cost (Command
-  benches). benches/gigdq.py's comment and redges.sp's header still name it.
+  benches).
+- **split.sp's mux_delay on the first c3 edge.** mux_delay_ps timed c3's first rise after the
+  operating point: 306.62 ps, mux_dcd_ps -2.25 at tt on the redrawn mux4 (the deck of
+  72e4352's parent; `signoff sim signoff/gigdq.toml split --corner tt`, build/signoff/
+  split_before_tt in the worktree wt_split, 2026-12-22). Fix (72e4352): the second c3 rise, the
+  transient 4.6 ns: 304.00 ps, mux_dcd_ps 0.37 (build/signoff/split_tt, 2026-12-22);
+  mux_dcd_abs_ps (row mux4_dcd, from the 1010 run) 2.35 ps in both.
