@@ -52,8 +52,8 @@ of the logic's tests.
 ## Results
 
 Every figure names the run that made it. "CI" is `bash .ci/run` on a clean clone of commit
-ea407d2 on this machine with an empty HOME, 2026-12-22 from 02:58 UTC, nothing else running
-(`make test`; `signoff run signoff/gigdq.toml` and `signoff run signoff/mux4.toml` at once),
+b6d983e on this machine with an empty HOME, 2026-12-22 from 14:34 UTC, one helper's small runs
+beside it (`make test`; `signoff run signoff/gigdq.toml` and `signoff run signoff/mux4.toml` at once),
 mux4 extracted from its drawn layout (in the lane and spread decks the main mux4 whole and the
 two idle replicas as their extracted load on the phases), the other blocks on their xschem
 schematics. `doc/corners.md` holds every row's figure at each corner, the
@@ -64,24 +64,26 @@ codes the logic trained, the energy and power and the benches' CPU, written by
 |---|---|---|---|---|
 | PRBS7 errors (lane, trained codes) | 0 | 0 | 0 | 0 |
 | bits checked | >= 127 | 137 | 137 | 137 |
-| eye height at the RX pad (mV) | >= 150 | 361.7 | 372.0 | 360.3 |
-| eye width (UI) | >= 0.55 | 0.912 | 0.886 | 0.882 |
+| eye height at the RX pad (mV) | >= 150 | 361.5 | 369.2 | 360.0 |
+| eye width (UI) | >= 0.55 | 0.912 | 0.856 | 0.894 |
 | ZQ pull-up chord (ohm) | 36..44 | 39.82 | 39.51 | 39.55 |
 | ZQ pull-down chord (ohm) | 36..44 | 39.16 | 39.08 | 38.95 |
 | de-emphasis at ffe 7 (dB) | >= 6 | 7.60 | 7.59 | 7.60 |
-| latency, ld rise to the pad (ns) | <= 3.5 | 2.786 | 3.050 | 2.592 |
-| energy (pJ/bit, ffe 0) | <= 16 | 9.376 |  |  |
-| model against the lane at its codes, height error (%) | <= 20 | 3.79 | 4.01 | 2.91 |
-| model against the lane at its codes, width error (%) | <= 20 | 8.55 | 4.51 | 4.31 |
-| model eye width at 1e-12, an estimate (UI, stretch) | >= 0.4 | 0.702 | 0.730 | 0.751 |
-| UI spread after QEC and DCD, 30 ps on c1 (ps) | <= 12 | **24.82** | **32.46** | **20.57** |
+| latency, ld rise to the pad (ns) | <= 3.5 | 2.831 | 3.113 | 2.623 |
+| energy (pJ/bit, ffe 0) | <= 16 | 9.353 |  |  |
+| model against the lane at its codes, height error (%) | <= 20 | 4.57 | 1.46 | 5.21 |
+| model against the lane at its codes, width error (%) | <= 20 | 8.99 | 4.44 | 6.04 |
+| model eye width at 1e-12, an estimate (UI, stretch) | >= 0.4 | 0.699 | 0.674 | 0.753 |
+| UI spread after QEC and DCD, 30 ps on c1 (ps) | <= 12 | **12.09** | **21.52** | 8.02 |
+| its phase part, its DCD part (ps; printed) | | 2.11, -5.76 | 3.71, -10.44 | 3.07, -2.52 |
+| the model's UIs against the pad's at those codes (ps) | <= 1 | 0.547 | **1.643** | 0.638 |
 | QEC and DCD training ends without qec_fail | 0 | 0 | 0 | 0 |
 | logic cases failing (of logic_tests) | 0 | 0 |  |  |
 | logic flow: setup slack, worse of slow and fast (ns) | >= 0 | 0.617 |  |  |
 | logic flow: hold slack (ns) | >= 0 | 0.057 |  |  |
 | logic flow: DRC violations | 0 | 0 |  |  |
-| lane deck transient iterations a checked bit (3 CPU s a bit idle) | <= 215 | **252.9** | **244.0** | **261.4** |
-| lane deck CPU s a checked bit, under CI's load (printed; 3.52 at tt alone, make lane) | | 3.33 | 3.17 | 3.40 |
+| lane deck transient iterations a checked bit (3 CPU s a bit idle) | <= 215 | **254.1** | **246.4** | **260.7** |
+| lane deck CPU s a checked bit, under CI's load (printed; 3.52 at tt alone, make lane) | | 3.40 | 3.19 | 3.43 |
 
 Bold figures miss; each is a row in `signoff/pending` with its cause and next step, and
 `doc/failures.md` records the attempts at it. At the crossed corners (plain runs outside CI,
@@ -94,24 +96,23 @@ linear.
 ![eye at tt](doc/plots/eye_tt.png) ![channel loss](doc/plots/channel_loss.png)
 
 The eye: the CI run's lane at tt on trained codes (ffe 2; spec/lane/tt/lane of that run's
-folder), drawn by `benches/plot_eye.py`; 0 errors in 137 bits, 361.7 mV and 0.912 UI. The
-slicers sample -59.6 (r) and -41.7 ps (f) from the eye centre at tt, -51.2 / -73.8 ps at ss_hot
-and -50.9 / +4.7 ps at ff_cold, beyond the architecture's +-50 ps at each corner on one slicer
-(sampling_offset in `signoff/pending`).
+folder), drawn by `benches/plot_eye.py`; 0 errors in 137 bits, 361.5 mV and 0.912 UI. The
+slicers sample -81.9 (r) and -63.5 ps (f) from the eye centre at tt, -76.4 / -102.3 ps at ss_hot
+and -62.7 / -7.1 ps at ff_cold, beyond the architecture's +-50 ps at each corner on one slicer
+or both (sampling_offset in `signoff/pending`).
 
 ### The verdict (CI)
 
-`bash .ci/run` closed with `gigdq: 6 passed, 0 failed` (exit 0) after 24.3 minutes on 8 cores
-and 158.5 minutes of CPU (user 9,435 s, system 72 s, of the run and all its children). `signoff
-run signoff/gigdq.toml` gave SIGNOFF OPEN: spec OPEN, 50 of 62 items passed in 1,280 s, every
-failing item on `signoff/pending` (qec_ui_spread, lane_cost, split_skew, dqsrx_delay,
-dqsrx_duty, slicer_resolve, slice_dcd, rep_dcd_track, psdl_monotonic, psdl_missing, rep_ab,
-dly_mm); faults PASS, 3 of 3 (141 s). `signoff run signoff/mux4.toml` gave SIGNOFF PASS (spec 5
-of 5, DRC, LVS, pex, faults). The lock was not compared there (the clone had no ../shared);
-`signoff lock` on the working tree: LOCK PASS. A clean-clone run of 84d74cc (lane_cost's limit
-tightened to 215, docs; 03:43 UTC) gave the same verdicts and rows after 27.4 minutes and 175.8
-CPU minutes: on this machine the CPU figure of the same work moves by about 10 % from run to
-run.
+`bash .ci/run` closed with `gigdq: 6 passed, 0 failed` (exit 0) after 28.4 minutes on 8 cores
+and 188.2 minutes of CPU (user 11,223 s, system 70 s, of the run and all its children). `signoff
+run signoff/gigdq.toml` gave SIGNOFF OPEN: spec OPEN, 52 of 64 items passed in 1,537 s, every
+failing item on `signoff/pending` (qec_ui_spread, lane_cost, dqsrx_delay, dqsrx_duty,
+slicer_resolve, rep_ab, dly_mm, slice_dcd, psdl_monotonic, psdl_missing, rep_dcd_track,
+model_ui_error); faults PASS, 3 of 3 (130 s). `signoff run signoff/mux4.toml` gave SIGNOFF PASS
+(spec 6 of 6, DRC, LVS, pex, faults). The lock was not compared there (the clone had no
+../shared); `signoff lock` on the working tree of b6d983e: LOCK PASS. The clean-clone run of f11abc6 before it failed on the fault logic_qec_step_sign,
+whose row logic_qec then failed without the fault too (the logic's records came from the earlier
+mux4; doc/failures.md, Trims per phase and edge in the chain).
 
 `signoff run signoff/mux4.toml --release` (the drawn mux4 alone, 2026-12-21) gave SIGNOFF PASS
 with nothing refused. `signoff run signoff/gigdq.toml --release` was started on a clean clone of
@@ -189,26 +190,28 @@ names: Icarus and Python in the chains, signoff itself, the netlists and the pip
 
 | item | corners or samples | CPU min | source |
 |---|---|---|---|
-| lane (chain, lane deck and spread deck) | 3 | 75.0 (25.1 / 25.1 / 24.8) | CI |
-| model | 3 | 10.1 | CI |
-| energy | tt | 8.0 | CI |
-| latency | 3 | 7.0 | CI |
-| zq, ffe | 3 each | 4.1, 1.2 | CI |
-| flow (OpenROAD, two threads) | 1 | 13.2 (651 s wall) | CI |
+| lane (chain, lane deck and spread deck) | 3 | 94.0 (31.6 / 31.0 / 31.4) | CI |
+| model | 3 | 10.9 | CI |
+| energy | tt | 8.7 | CI |
+| latency | 3 | 7.3 | CI |
+| zq, ffe | 3 each | 3.5, 1.0 | CI |
+| flow (OpenROAD, two threads) | 1 | 12.9 (701 s wall) | CI |
 | logic (cocotb) | 1 | 0.5 | CI |
-| block benches (rx, slice, clk, rx_aperture, split, predrv, drv_tran, dly) | 3 each | 13.6 | doc/ci_cost.md |
+| block benches (rx, slice, clk, split, predrv, drv_tran, dly) | 3 each | 19.9 | doc/ci_cost.md |
 | mismatch (rx_offset 30, zq_cmp_mc 20, rep_mm 12, dly_mm 15 samples) | tt | 8.2 | doc/ci_cost.md |
 | faults (zq_cmp_pair_swapped, logic_qec_step_sign, model_post_select) | | 4.9 | doc/ci_cost.md |
-| mux4's configuration | 3 | 7.8 | doc/ci_cost.md |
+| mux4's configuration | 3 | 9.4 | doc/ci_cost.md |
 | channel, pytest, stimulus, layout | | 0.6 | doc/ci_cost.md |
-| rest | | 4.3 | CI total less the above |
-| **total** | | **158.5** | CI |
+| rest | | 6.4 | CI total less the above |
+| **total** | | **188.2** | CI |
 
-On 8 cores CI took 24.3 minutes. On 2 cores the work packed would take about 79 minutes (158.5
-/ 2), under CI's 120; the longest single bench is the lane at one corner, 25 CPU minutes whose
-decks run three at once. Against the earlier clean-clone run of 99cf15c (324 CPU minutes,
-47.5 minutes): the qec and model_check benches are gone into the lane bench (the chain once a
-corner), and the cuts of doc/failures.md (Command benches, Lane bench) hold every figure.
+On 8 cores CI took 28.4 minutes. On 2 cores the work packed would take about 94 minutes (188.2
+/ 2), under CI's 120; the longest single bench is the lane at one corner, 31.6 CPU minutes
+whose decks run three at once. Against the clean-clone run of ea407d2 (158.5 CPU minutes, 24.3
+minutes): the lane's chain grew by psdl.sp's run 1 on its third pulse and redges.sp's trim part
+(doc/failures.md, Timing on a running clock; Trims per phase and edge in the chain), the split
+bench by both replicas and its out edges, the trim bench by all 64 codes on a running clock;
+12 CPU minutes are left under the 200 of the plan (F21), whose aim was 180.
 
 ## Layout of the project
 

@@ -39,3 +39,21 @@ deck`, `CPU s in Icarus and cocotb`) and the wall of their spec step, taken from
 wall but about 12 CPU s (klayout.bin, polled from /proc).
 
 Without the flow: 41.2 CPU min before, 35.6 after.
+
+## After the periodic trim benches (issue 15)
+
+The benches whose decks changed, run again alone at b6d983e (`signoff sim signoff/gigdq.toml
+BENCH -j 1 --corner tt,ss_hot,ff_cold`, four at once beside one helper's runs; `signoff run
+signoff/mux4.toml` alone), children's user + sys CPU by os.wait4, 2026-12-22; run folders
+build/m/s.BENCH and build/signoff/mux4. rx_aperture is left out: no row uses it, so CI does not
+run it.
+
+| item | CPU min, three corners | before | change |
+|---|---|---|---|
+| split | 7.58 | 2.28 | both replicas on the phases, out edges, tran 4.6 ns |
+| clk | 3.01 | 2.16 | edges on a running clock |
+| predrv | 1.80 | 1.27 | codes stepped on a running 1010 din, read on the second period |
+| drv_tran | 0.90 | 0.64 | a running input, the third period timed |
+| rx, slice, dly | 0.63, 0.12, 5.88 | same | not run again |
+| block benches, total | 19.9 | 13.6 (with rx_aperture) | |
+| mux4's configuration | 9.36 | 7.82 | trim.sp: 64 codes in one transient on a running clock, both out edges |

@@ -2,7 +2,7 @@
 
 Write-data slice of a DDR4-style controller PHY: one DQ bit and its DQS strobe at 2.0 Gb/s,
 SG13G2 thin-oxide CMOS, VDD = VDDQ = 1.2 V +- 5 %, -40 to 125 C. "CI" is `bash .ci/run` on a
-clean clone of commit ea407d2 on this machine, 2026-12-22 from 02:58 UTC (`signoff run
+clean clone of commit b6d983e on this machine, 2026-12-22 from 14:34 UTC (`signoff run
 signoff/gigdq.toml`, build/signoff/gigdq); `doc/corners.md` holds every figure of that run at
 each corner, written from its folder by `doc/corners.py`.
 
@@ -75,21 +75,21 @@ count spent. While training runs the bus writes no code and no mode, and a comma
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| latency, ld rise to the DQ pad crossing (ns; ZQ trained, QEC codes at reset) | <= 3.5 | 2.786 | 3.050 | 2.592 | latency |
-| energy, lane at its trained codes and FFE (pJ/bit) | | 9.772 | 8.495 | 11.212 | lane |
-| power at 2.0 Gb/s (mW) | | 19.54 | 16.99 | 22.42 | lane |
+| latency, ld rise to the DQ pad crossing (ns; ZQ trained, QEC codes at reset) | <= 3.5 | 2.831 | 3.113 | 2.623 | latency |
+| energy, lane at its trained codes and FFE (pJ/bit) | | 9.780 | 8.568 | 11.228 | lane |
+| power at 2.0 Gb/s (mW) | | 19.56 | 17.14 | 22.46 | lane |
 
 The codes the logic trained (in Icarus, against the model at the corner):
 
 | code | tt | ss_hot | ff_cold | bench (folder spec/BENCH/CORNER) |
 |---|---|---|---|---|
 | ZQ pull-up / pull-down | 16 / 17 | 26 / 25 | 9 / 11 | zq |
-| QEC trims t0 t1 t2 t3, no added skew | 0 6 4 3 | 0 5 4 2 | 0 5 2 2 | lane |
-| DCD, no added skew | 10 | 10 | 10 | lane |
+| QEC trims t0 t1 t2 t3, no added skew | 0 6 5 5 | 0 5 5 4 | 0 4 3 3 | lane |
+| DCD, no added skew | 14 | 14 | 12 | lane |
 | FFE (the model's pattern eye) | 2 | 2 | 2 | lane |
 | launch delay (register reset value) | 18 | 18 | 18 | lane |
-| QEC trims t0 t1 t2 t3 with 30 ps on c1 | 32 0 37 35 | 19 0 23 22 | 43 0 46 46 | lane |
-| DCD, psdl tap with 30 ps on c1 | 10, 7 | 10, 5 | 10, 8 | lane |
+| QEC trims t0 t1 t2 t3 with 30 ps on c1 | 31 0 37 34 | 21 0 26 25 | 41 0 43 41 | lane |
+| DCD, psdl tap with 30 ps on c1 | 14, 7 | 14, 5 | 12, 8 | lane |
 | qec_fail (30 ps on c1) | 0 | 0 | 0 | lane |
 
 ## Figures over corners (CI)
@@ -97,15 +97,17 @@ The codes the logic trained (in Icarus, against the model at the corner):
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | PRBS7 errors / bits checked (lane) | 0 / >= 127 | 0 / 137 | 0 / 137 | 0 / 137 |
-| eye at the RX pad, height (mV) / width (UI) | >= 150 / >= 0.55 | 361.7 / 0.912 | 372.0 / 0.886 | 360.3 / 0.882 |
+| eye at the RX pad, height (mV) / width (UI) | >= 150 / >= 0.55 | 361.5 / 0.912 | 369.2 / 0.856 | 360.0 / 0.894 |
 | pull-up / pull-down chord after ZQ (ohm) | 36..44 | 39.82 / 39.16 | 39.51 / 39.08 | 39.55 / 38.95 |
 | slope at ffe 7, pull-up / pull-down (ohm) | 36..44 | 39.79 / 39.46 | 39.75 / 39.43 | 39.46 / 39.18 |
 | de-emphasis at ffe 7 / ffe 0 (dB) | >= 6 / <= 0.2 | 7.60 / 0 | 7.59 / 0 | 7.60 / 0 |
-| UI spread after QEC and DCD, 30 ps on c1 (ps) | <= 12 | **24.82** | **32.46** | **20.57** |
-| model against the lane at the lane's codes, height / width error (%) | <= 20 | 3.79 / 8.55 | 4.01 / 4.51 | 2.91 / 4.31 |
-| model: eye width at 1e-12, 5 ps rms RJ (UI), model estimate | >= 0.4 (stretch) | 0.702 | 0.730 | 0.751 |
-| model: pattern-eye height at its FFE pick (mV) | >= 300 | 374.4 | 354.8 | 375.6 |
-| slicer sampling offset from the eye centre, r / f (ps) | +-50 (architecture) | **-59.6** / -41.7 | **-51.2** / **-73.8** | **-50.9** / +4.7 |
+| UI spread after QEC and DCD, 30 ps on c1 (ps) | <= 12 | **12.09** | **21.52** | 8.02 |
+| its phase part / DCD part (ps; printed) | | 2.11 / -5.76 | 3.71 / -10.44 | 3.07 / -2.52 |
+| the model's UIs against the pad's at those codes (ps) | <= 1 | 0.547 | **1.643** | 0.638 |
+| model against the lane at the lane's codes, height / width error (%) | <= 20 | 4.57 / 8.99 | 1.46 / 4.44 | 5.21 / 6.04 |
+| model: eye width at 1e-12, 5 ps rms RJ (UI), model estimate | >= 0.4 (stretch) | 0.699 | 0.674 | 0.753 |
+| model: pattern-eye height at its FFE pick (mV) | >= 300 | 382.2 | 369.7 | 377.0 |
+| slicer sampling offset from the eye centre, r / f (ps) | +-50 (architecture) | **-81.9** / **-63.5** | **-76.4** / **-102.3** | **-62.7** / -7.1 |
 
 Bold: missed, in `signoff/pending`. The leaf blocks' own rows are in `doc/corners.md`.
 
@@ -114,19 +116,19 @@ Bold: missed, in `signoff/pending`. The leaf blocks' own rows are in `doc/corner
 The energy bench: the lane deck with PRBS7, ffe 0 (0 dB), trained ZQ codes 16 / 17 and the QEC
 codes at reset, each supply domain's source integrated over the 127 checked bits as they leave
 the TX; the DQ's domains and one eighth of the strobe's (architecture, measurement definitions).
-CI, energy bench; its lane at ffe 0: 0 errors in 137 bits, eye 340.0 mV / 0.860 UI. The psdl's line and zq_cmp are not in
+CI, energy bench; its lane at ffe 0: 0 errors in 137 bits, eye 340.0 mV / 0.852 UI. The psdl's line and zq_cmp are not in
 the lane deck, and the two idle replicas are there as their load on the phases (qec_rep_in): their
 disabled leakage is not counted (the whole replicas read within 0.1 % of it, doc/failures.md,
 Lane bench).
 
 | domain | pJ/bit | sources |
 |---|---|---|
-| ODT | 4.035 | DQ ODT + DQS ODT / 8 |
+| ODT | 4.012 | DQ ODT + DQS ODT / 8 |
 | drivers | 0.686 | DQ and DQS VDDQ of sst_drv (DQS / 8) |
 | predrivers and mux | 2.829 | DQ TX core (ser8to4, phase_dly, mux4 x3, predrv) + DQS TX core / 8 |
 | clocks | 1.098 | clock buffers of both the data and strobe phases, clkdiv |
 | receiver | 0.728 | slicers + dqs_rx / 8 |
-| total (row energy, <= 16) | 9.376 | |
+| total (row energy, <= 16) | 9.353 | |
 
 ## Mismatch (tt, fixed seeds, CI)
 
@@ -135,8 +137,8 @@ Lane bench).
 | sa_slicer offset | 30, sigma | 4.06 mV | 5 |
 | zq_cmp threshold at swap 0 | 20, 3 sigma | -4.38 / +4.45 mV | +-4.8 |
 | zq_cmp swap mean | 20, 3 sigma | -1.57 / +1.39 mV | +-4.5 |
-| replica A less B UI width at psdl's input | 12, 3 sigma | 0.56 / **17.07** ps | 1 |
-| phase_dly, largest less smallest delay of four cells | 15, 3 sigma | -9.93 / **45.31** ps | 3 |
+| replica A less B UI width at psdl's input | 12, 3 sigma | -1.34 / **20.73** ps | 1 |
+| phase_dly, largest less smallest delay of four cells | 15, 3 sigma | -9.95 / **45.30** ps | 3 |
 
 ## Logic flow (CI)
 
@@ -147,7 +149,7 @@ rtl/ through OpenROAD-flow-scripts on ihp-sg13g2 (flow/, doc/flow.md), the flow 
 | setup slack, worse of slow (1.08 V, 125 C) and fast, 5 % derate (ns) | >= 0 | 0.617 |
 | hold slack (ns) | >= 0 | 0.057 |
 | DRC violations, the kit's main rules | 0 | 0 |
-| CPU, wall (two threads) | | 790 s, 651 s |
+| CPU, wall (two threads) | | 771 s, 701 s |
 | cells, area, core utilisation | | 6333, 101877 um2, 52 % |
 
 PLACE_DENSITY 0.55 since 2026-12-22 (doc/flow.md).
@@ -156,12 +158,12 @@ PLACE_DENSITY 0.55 since 2026-12-22 (doc/flow.md).
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| layout | 60.69 x 110 um, 6676 um2, 290 extracted devices | | | layout/mux4.tcl; signoff run signoff/mux4.toml, build/signoff/mux4 (DRC, LVS, pex, trim rows, layout fault: SIGNOFF PASS) |
+| layout | 60.69 x 110 um, 6676 um2, 290 extracted devices | | | layout/mux4.tcl; CI, `signoff run signoff/mux4.toml`, build/signoff/mux4 (DRC, LVS, pex, trim rows, layout fault: SIGNOFF PASS) |
 | trim range (ps; > 30.1, >= 36), the smaller out edge on a running clock | 47.78 | 67.22 | 36.87 | same run (benches/trim.sp) |
 | trim largest step (ps; <= 1.3), monotonic | 0.93, yes | 1.25, yes | 0.75, yes | same run |
 | trim rise/fall edge match (ps; <= 0.5) | 0.25 | 0.48 | 0.20 | same run |
-| true/complement skew (ps; <= 2) | 1.60 | 1.53 | 1.24 | split bench, build/s_split3 (tt, ss_hot), build/s_split4 (ff_cold) |
-| rise/fall difference, worse pattern (ps; <= 5) | 2.35 | 3.88 | 3.06 | same runs |
+| true/complement skew (ps; <= 2) | 1.60 | 1.53 | 1.24 | CI, split bench |
+| rise/fall difference, worse pattern (ps; <= 5) | 2.35 | 3.69 | 3.03 | same runs |
 | out and outp 20-80 %, worst of the three mux4s (ps; <= 100) | 28.86 | 41.43 | 21.01 | same runs |
-| c to out at code 0 (ps) | 306.6 | 439.7 | 220.1 | same runs |
+| c to out at code 0, second period (ps) | 304.0 | 435.5 | 218.1 | same runs |
 
