@@ -8,7 +8,8 @@ figure is mis-stated. "CI" is `bash .ci/run` on a clean clone (`make test`, `sig
 signoff/gigdq.toml`), named by its commit; "blocks" is `signoff sim signoff/gigdq.toml BENCH
 --corner C` on the same netlists, 2026-12-20/21; "logic" is `python3 benches/logic.py` (39 cases
 since 2026-12-22). "Lane runs" are `signoff sim signoff/gigdq.toml lane --corner C` on the
-redrawn mux4's extraction, build/signoff/lane_C, 2026-12-22; "layout" is a run on the drawn mux4,
+redrawn mux4's extraction, build/signoff/lane_C, 2026-12-22, whose figures the CI of b6d983e
+repeated to the last digit printed; "layout" is a run on the drawn mux4,
 named in the line. F15, F17, F19 and part of F18, F20 and F23 are open (issue 16 and
 signoff/pending); their lines say what stands today.
 
@@ -201,7 +202,7 @@ signoff/pending); their lines say what stands today.
      - the trim bench on the extraction at every corner (`signoff run signoff/mux4.toml`: rows
        trim_range, trim_step, trim_monotonic, trim_edge_match); the layout fault
        mux4_k5_on_x_track
-     - CI of f11abc6 (2026-12-22): mux4 SIGNOFF PASS, spec 6 of 6, fault 1 of 1; range 47.78 /
+     - CI of b6d983e (2026-12-22): mux4 SIGNOFF PASS, spec 6 of 6, fault 1 of 1; range 47.78 /
        67.22 / 36.87 ps on the smaller edge at tt / ss_hot / ff_cold (third rising edge of the
        earlier bank 32.8 / 45.6 / 25.9), step at most 0.93 / 1.25 / 0.75 ps, edge match 0.25 /
        0.48 / 0.20 ps, monotonic (figures of the helper's run in the worktree wt_mux4,
