@@ -15,39 +15,6 @@ xs d vss vss vdd vss vss vss vss vdd vss vss vss vss en sp vdd vdd vss sst_slice
 xf d en pf vdd vss pform
 .ends qec_rep
 
-.subckt qec qa3 qa2 qa1 qa0 qb3 qb2 qb1 qb0 c0 c1 c2 c3
-+ t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
-+ t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0
-+ dcd3 dcd2 dcd1 dcd0 sel pol clr tap4 tap3 tap2 tap1 tap0
-+ therm63 therm62 therm61 therm60 therm59 therm58 therm57 therm56
-+ therm55 therm54 therm53 therm52 therm51 therm50 therm49 therm48
-+ therm47 therm46 therm45 therm44 therm43 therm42 therm41 therm40
-+ therm39 therm38 therm37 therm36 therm35 therm34 therm33 therm32
-+ therm31 therm30 therm29 therm28 therm27 therm26 therm25 therm24
-+ therm23 therm22 therm21 therm20 therm19 therm18 therm17 therm16
-+ therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8
-+ therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 en vdd vss
-* replica A
-xa qa3 qa2 qa1 qa0 c0 c1 c2 c3
-+ t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
-+ t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0
-+ dcd3 dcd2 dcd1 dcd0 en pa vdd vss qec_rep
-* replica B
-xb qb3 qb2 qb1 qb0 c0 c1 c2 c3
-+ t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
-+ t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0
-+ dcd3 dcd2 dcd1 dcd0 en pb vdd vss qec_rep
-xl pa pb sel pol clr tap4 tap3 tap2 tap1 tap0
-+ therm63 therm62 therm61 therm60 therm59 therm58 therm57 therm56
-+ therm55 therm54 therm53 therm52 therm51 therm50 therm49 therm48
-+ therm47 therm46 therm45 therm44 therm43 therm42 therm41 therm40
-+ therm39 therm38 therm37 therm36 therm35 therm34 therm33 therm32
-+ therm31 therm30 therm29 therm28 therm27 therm26 therm25 therm24
-+ therm23 therm22 therm21 therm20 therm19 therm18 therm17 therm16
-+ therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8
-+ therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 en vdd vss psdl
-.ends qec
-
 * one replica as the phases see it in mission mode (en 0): each trimph input pair of the drawn
 * mux4 as extracted (its NAND held high by en, so x is taken as VDD; the foot off), and its c0..c3
 * wires; the rest of mux4, predrv_rep, the slice input, pform and psdl_sel sit on static nodes;

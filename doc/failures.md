@@ -1168,6 +1168,11 @@ step and match over both edges):
   step between two read edges, which sit 300 (ff_cold) to 580 ps (ss_hot) after c'_K, a spread
   wider than the quiet time between two windows' predriver edges.
 
+- **The `qec` level no deck could use.** spice/qec.spice's `qec` subcircuit (both replicas and
+  psdl) read replica A's nodes near 0 V in a scratch check while qec_rep alone worked, and
+  nothing instanced it: the lane, spread, pulse and latency decks instance qec_rep, qec_rep_in
+  and psdl themselves. Removed (issue 16, item 2); the pending line qec_level with it.
+
 ## Pulse-shrinking line (psdl, pform)
 - **Fine stages shrank 3.7 ps at tt, not 2.** The stage node carries about 11 fF (next stage's
   gates, drains, the latch's set device), not the 3.5 fF first assumed, and the shrink grew

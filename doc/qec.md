@@ -7,13 +7,12 @@ their command and folder; none of these is a CI run (the last CI run, README, pr
 
 | block | file | what it is |
 |---|---|---|
-| mux4 | cells/mux4.sch, cells/trimph.sch; layout/mux4.tcl | window-decoded 4:1: per window a NAND2 (wpb_k from ct_k, cb_k+1) and a NOR2 (wn_k from cb_k, ct_k+1) shared by out and outp, two-high stacks with the data device at the rail and the window device at out; trims as one switch and one capacitor a bit; drawn in Magic, 224 extracted devices, 5846 um2 |
+| mux4 | cells/mux4.sch, cells/trimph.sch; layout/mux4.tcl | window-decoded 4:1: per window a NAND2 (wpb_k from ct_k, cb_k+1) and a NOR2 (wn_k from cb_k, ct_k+1) shared by out and outp, two-high stacks with the data device at the rail and the window device at out; trims in trimph: pMOS switches on x over nMOS gate caps, bits 3 to 5 split half onto the buffered y (nMOS switches, pMOS caps), an output inverter (F22); drawn in Magic, 290 extracted devices, 6676 um2 |
 | qec_rep | spice/qec.spice | one replica: mux4 (post data low), predrv_rep, one sst_slice input, pform |
 | predrv_rep | cells/predrv_rep.sch | predrv device for device up to stage 3 (same input load, same DCD trim), one of its 16 output fingers and 15 dummy fingers |
 | pform | cells/pform.sch | out = in AND en, from predrv_rep to psdl's pa or pb |
 | psdl | cells/psdl.sch, psdl_sel, psdl_crs, psdl_fine | sel and pol input muxes, a lead-in and 31 coarse rppd units (taps 0..31, NAND2 tap tree), 64 fine rppd stages each with a set latch (therm0..63), a clear buffer |
 | qec_rep_in | spice/qec.spice | a replica's load on the phases at en 0: mux4's four input pairs and feet as extracted (pre_layout=0), the c0..c3 wires |
-| qec | spice/qec.spice | two qec_rep and psdl (not yet instanced: see qec_level in signoff/pending) |
 
 The latency and pulse decks carry both replicas on phase_dly's outputs, idle (en 0) and
 loaded by psdl's input mux, so that the phases carry all three mux4s as in the product. The lane
