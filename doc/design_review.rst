@@ -10,7 +10,7 @@ signoff/gigdq.toml`), named by its commit; "blocks" is `signoff sim signoff/gigd
 since 2026-12-22). "Lane runs" are `signoff sim signoff/gigdq.toml lane --corner C` on the
 redrawn mux4's extraction, build/signoff/lane_C, 2026-12-22, whose figures the CI of b6d983e
 repeated to the last digit printed; "layout" is a run on the drawn mux4,
-named in the line. F15, F17, F19 and part of F18, F20 and F23 are open (issue 16 and
+named in the line. F15, F17, F19 and part of F18 and F20 are open (issue 16 and
 signoff/pending); their lines say what stands today.
 
 .. list-table::
@@ -210,11 +210,15 @@ signoff/pending); their lines say what stands today.
        41, qec_fail 0)
    * - F23 the first psdl read after an enable is never seen by the logic
      - medium
-     - built in the bench: psdl.sp's run 1 reads the third of three pulses and its sweep follows
-       two warm-up pulses, the first read printed (`psdl_warm_count_pP`); open: the RTL's
-       discarded warm-up read after qec_en and the model's low first read (signoff/pending
-       psdl_first_read)
-     - planned: a cocotb case whose first read after enable is low
-     - lane runs: the first warm-up pulse reads 12 / 0 / 32 (pol 0) where the sweep's first
-       point reads 30 / 0 / 40 at tt / ss_hot / ff_cold (tests/logic/records); RTL and model not
-       built
+     - psdl.sp's run 1 reads the third of three pulses and its sweep follows two warm-up
+       pulses, the first read printed (`psdl_warm_count_pP`); the logic's first read after
+       qec_en rises is a warm-up, taken and discarded (rtl/gigdq_qec.sv); the model's first read
+       after an enable loses what the bench's warm-up read lost (gm.psdl_first_count), and the
+       cocotb harness answers it so
+     - logic bench case qec_first_read_low (the first read 30 counts low, on a line whose
+       ranging answer a low first read would move from tap 17 to 16); tests/test_model.py
+     - logic (2026-12-22, 40 cases): passed, tap 17 and trims 43 0 43 41 as with no low read;
+       with the warm-up read taken out of the RTL (the previous gigdq_qec.sv, by hand) the case
+       fails (tap 16, trims 45 0 44 42); records: the first warm-up pulse reads 12 / 0 / 32
+       (pol 0) where the sweep's first point reads 30 / 0 / 40 at tt / ss_hot / ff_cold (lane
+       runs), 18 / 0 / 8 counts low

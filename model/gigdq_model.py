@@ -155,11 +155,18 @@ def _psdl_line(rec, key, ref_tap):
                          for u in w - tap[ref_tap]])
 
     err = np.abs(counts(sw) - sn)
+    # F23: the first pulse after an enable, as wide as the sweep's first point, read warm_count
+    drop = 0
+    if "warm_count" in _get(rec, path):
+        warm = _num(rec, f"{path}.warm_count")
+        if warm != round(warm) or not 0 <= warm <= PSDL_STAGES:
+            raise ModelInputError(f"'{path}.warm_count' must be a count 0..{PSDL_STAGES}")
+        drop = max(0, int(sn[0]) - int(warm))
     fit = (f"gain {gain:.2f} under {knee:.1f} ps, offset {off:+.2f} ps from {len(sw)} sweep points at tap {ref_tap}: "
            f"{int(np.sum(err == 0))} reproduced, largest count error {int(err.max())}")
     return {"tap_loss_ps": tap, "stage_ps": stage, "cum_ps": cum, "offset_ps": off,
             "gain": gain, "knee_ps": knee, "fit": fit, "fit_max_err": int(err.max()),
-            "fit_reproduced": int(np.sum(err == 0)), "sweep": (sw, sn)}
+            "fit_reproduced": int(np.sum(err == 0)), "sweep": (sw, sn), "first_drop": drop}
 
 
 def _psdl_x(u, gain, offset, knee):
@@ -490,6 +497,17 @@ def psdl_count(c, width_ps, tap, pol=+1, replica="A"):
     u = width_ps + c.replica_offset_ps[replica] - line["tap_loss_ps"][tap]
     x = _psdl_x(u, line["gain"], line["offset_ps"], line["knee_ps"])
     return int(np.sum(line["cum_ps"][1:] < x - 1e-9))
+
+
+def psdl_first_count(c, count, pol=+1):
+    """The first read after psdl's enable (F23): that polarity's count less first_drop, the
+    sweep's first count less the warm-up pulse's (benches/psdl.sp: the first pulse after the
+    operating point, as wide as the sweep's first point); 0 where the record has no warm-up read
+    or both read 0 (the drop is then not measured)."""
+    if pol not in (1, -1):
+        raise ValueError(f"pol must be +1 or -1, is {pol!r}")
+    c.needs("qec")
+    return max(0, int(count) - int(c.psdl["lines"][pol].get("first_drop", 0)))
 
 
 def psdl_note(c):

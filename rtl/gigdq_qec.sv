@@ -4,7 +4,8 @@
 // A read: the replicas send rep_q (one-hot: a 1 in UI k; one-cold: a 0 in UI k, psdl pol = 1)
 // through replica sel (0 A, 1 B); clr is held for CLR cycles, released, and after SETTLE cycles
 // therm is taken through two flops; the count is its number of ones (0..64). A count of 0 or 64
-// is clipped: it marks the job, which then never compares.
+// is clipped: it marks the job, which then never compares. The first read after en rises is a
+// warm-up, taken and discarded: psdl's first pulse after an enable reads low (F23).
 //
 // Ranging: with the trims as they are, the tap (0..31) whose four one-hot counts through A have
 // a sum nearest 4 x 32 (a successive approximation for the largest tap with sum >= 128, then
@@ -94,6 +95,7 @@ module gigdq_qec #(
   logic          last;
   logic [PIPE-1:0] jd;
   logic          rdone;
+  logic          warm;             // the next read is the warm-up after en rose
 
   always @* begin
     count = '0;
@@ -126,9 +128,10 @@ module gigdq_qec #(
     if (!rst_n) begin
       rs <= R_IDLE; rcnt <= '0; jdone <= 1'b0;
       it_k <= '0; it_r <= 1'b0; it_p <= 1'b0; it_m <= '0;
-      acc <= '0; accd <= '0; clipped <= 1'b0;
+      acc <= '0; accd <= '0; clipped <= 1'b0; warm <= 1'b1;
     end else begin
       jdone <= 1'b0;
+      if (!en) warm <= 1'b1;
       case (rs)
         R_IDLE:
           if (jgo) begin
@@ -142,7 +145,9 @@ module gigdq_qec #(
         R_WAIT:
           if (rcnt == CW'(SETTLE + 2)) rs <= R_TAKE;
           else rcnt <= rcnt + 1'b1;
-        default: begin                                   // R_TAKE
+        default: if (warm) begin                         // R_TAKE, warm-up: discarded
+          warm <= 1'b0; rcnt <= '0; rs <= R_CLR;
+        end else begin                                   // R_TAKE
           acc[NW*it_k +: NW] <= acc[NW*it_k +: NW] + NW'(count_q);
           accd    <= it_p ? accd - 13'(count_q) : accd + 13'(count_q);
           clipped <= clipped | (count_q == 7'd0) | (count_q == 7'd64);

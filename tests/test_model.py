@@ -268,6 +268,28 @@ def test_psdl_measured_count_is_its_equation(rec):
     assert c.stage_ps == pytest.approx(2.5) and "psdl.sp" in gm.psdl_note(c)
 
 
+def test_psdl_first_read_after_enable(rec):
+    """F23: the first read after an enable loses what the warm-up pulse lost against the sweep's
+    first point; none where the record has no warm-up read."""
+    r = measured_psdl(rec)
+    c = gm.Corner.load(r)
+    assert gm.psdl_first_count(c, 40, +1) == 40
+    line = r["psdl"]["p0"]
+    i = next(k for k, n in enumerate(line["sweep_count"]) if n >= 12)
+    line["sweep_width_ps"] = line["sweep_width_ps"][i:]
+    line["sweep_count"] = line["sweep_count"][i:]
+    first = line["sweep_count"][0]
+    line["warm_count"] = first - 12
+    c = gm.Corner.load(r)
+    drop = 12
+    assert gm.psdl_first_count(c, 40, +1) == 40 - drop
+    assert gm.psdl_first_count(c, 5, +1) == max(0, 5 - drop)
+    assert gm.psdl_first_count(c, 40, -1) == 40
+    line["warm_count"] = 70
+    with pytest.raises(gm.ModelInputError):
+        gm.Corner.load(r)
+
+
 def test_psdl_measured_count_is_monotonic_in_width_and_tap(rec):
     c = gm.Corner.load(measured_psdl(rec))
     for pol in (1, -1):

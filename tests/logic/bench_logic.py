@@ -5,7 +5,8 @@ ZQ      at each record's slice chords (model/fixtures/synthetic.json, its chords
         comparator that never toggles
 QEC     30 ps on each phase in turn, both signs; a 2-count replica offset (F3); 30 ps on c1 with
         the trim curve and psdl stage of ss_hot and ff_cold; 30 ps on c1 with the falling-edge
-        trim at 0.75 of the rising one (F14); a skew beyond the trim range
+        trim at 0.75 of the rising one (F14); the first read after an enable 30 counts low (F23); a
+        skew beyond the trim range
 DCD     12.5 ps of rise/fall difference that must move dcd (F8), with either sign of the code's
         effect; the zero of the difference between two codes a count apart (F13); a difference
         beyond the dcd range (F9)
@@ -245,6 +246,44 @@ async def qec_fall_trim_three_quarters(dut):
     c = gm.Corner.load(with_fall_trim(load(tt[0]), 0.75), need=("zq", "qec"))
     _, out = await lane_run(dut, c, skew)
     qec_check(c, out, skew, "tt record, fall trim 0.75 of rise")
+
+
+def first_trial_sum(c, skew, tap=16):
+    """The ranging's first read set: the four one-hot counts through replica A at tap 16, trims
+    0, dcd at reset, summed (the successive approximation's first trial against 128)."""
+    w = gm.ui_widths_ps(c, [0, 0, 0, 0], RESET_CODES["dcd"], skew, "replica", +1)
+    return sum(gm.psdl_count(c, w[k], tap, +1, "A") for k in range(4))
+
+
+@cocotb.test()
+async def qec_first_read_low(dut):
+    """F23: the first psdl read after qec_en rises reads 30 counts low. The synthetic line's tap
+    step is set so that the ranging's first trial (tap 16) sums 128 to 157 and tap 17 lies
+    nearer 128 below it: the ranging's answer is 17, and a low first read not discarded would
+    clear the tap's top bit and end at 16. 30 ps on c1: the logic ranges and trains as with no
+    low read (the same tap and codes)."""
+    skew = [0.0, 30.0, 0.0, 0.0]
+    rec = copy.deepcopy(load(SYNTHETIC))
+    rec["corner"] = "synthetic_first_read"
+    for tap_ps in np.arange(20.0, 35.0, 0.05):
+        rec["psdl"]["tap_ps"] = round(float(tap_ps), 2)
+        c = gm.Corner.load(rec, need=("zq", "qec"))
+        s16, s17 = first_trial_sum(c, skew, 16), first_trial_sum(c, skew, 17)
+        if 128 <= s16 < 128 + 30 and s17 < 128 and 128 - s17 < s16 - 128:
+            break
+    else:
+        raise AssertionError("no tap step puts the ranging's answer at tap 17 with the first "
+                             "trial's sum at 128 to 157")
+    lane, want = await lane_run(dut, c, skew, first_drop=0)
+    lane.first_drop, lane.first_reads = 30, []
+    out = await lane.run(("qec",))             # QEC starts again from trims 0 and ranges afresh
+    assert len(lane.first_reads) == 1 and lane.first_reads[0][0] - lane.first_reads[0][1] == \
+        min(lane.first_reads[0][0], 30), f"no low first read was answered: {lane.first_reads}"
+    qec_check(c, out, skew,
+              f"synthetic line, tap step {rec['psdl']['tap_ps']} ps, first read 30 counts low")
+    keys = ["tap"] + [f"t{k}" for k in range(4)]
+    assert [out[k] for k in keys] == [want[k] for k in keys], \
+        f"codes {[out[k] for k in keys]} against {[want[k] for k in keys]} with no low read"
 
 
 @cocotb.test()

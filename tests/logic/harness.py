@@ -3,7 +3,9 @@ analog blocks the training reads, answered by the model (model/gigdq_model.py):
   zq_cmp  on each rise of zq_strobe: gm.zq_cmp at the side, codes and swap the logic drives
   psdl    on each fall of psdl_clr: therm = 2^count - 1, count = gm.psdl_count of the pulse
           the replicas send (rep_q one-hot with pol 0, one-cold with pol 1, replica psdl_sel)
-          at the trims, dcd and tap the logic drives, widths from gm.ui_widths_ps (path replica)
+          at the trims, dcd and tap the logic drives, widths from gm.ui_widths_ps (path replica);
+          the first read after qec_en rises reads low, as gm.psdl_first_count (F23), or by
+          first_drop counts where a case sets it
 A drive the logic gets wrong (a pattern that is neither one-hot nor one-cold for its pol) is
 kept in Lane.errors and fails the test that made it."""
 import os
@@ -39,9 +41,10 @@ CAUSES = {0: "none", 1: "clipped count", 2: "pass count spent", 3: "trim at 63",
 READ_CYCLES = 2 + 9 + 1                         # clr, settle, two flops and count, take
 JOB_CYCLES = 5 + 1                              # the pass result's stages, the sequencer's wait
 RANGE_READS = 7 * 4                             # 5 approximations and 2 comparisons, 4 UIs
+# and one warm-up read a training, discarded (F23)
 ZQ_LIMIT = 2 * 64 * 16 + 64                     # both sides at their step limit
-QEC_LIMIT = (4 * RANGE_READS + 127 * 16) * READ_CYCLES + (4 * 7 + 127) * JOB_CYCLES + 256
-DCD_LIMIT = (RANGE_READS + 18 * 32) * READ_CYCLES + (7 + 18) * JOB_CYCLES + 256
+QEC_LIMIT = (1 + 4 * RANGE_READS + 127 * 16) * READ_CYCLES + (4 * 7 + 127) * JOB_CYCLES + 256
+DCD_LIMIT = (1 + RANGE_READS + 18 * 32) * READ_CYCLES + (7 + 18) * JOB_CYCLES + 256
 LIMITS = {"zq": ZQ_LIMIT, "qec": QEC_LIMIT, "dcd": DCD_LIMIT}
 CLK125_NS = 8
 
@@ -55,8 +58,12 @@ def onehot_index(q, pol):
 class Lane:
     """The logic with its clocks, register port and model-answered analog blocks."""
 
-    def __init__(self, dut, corner, skew_ps=(0.0, 0.0, 0.0, 0.0), cmp_stuck=None):
+    def __init__(self, dut, corner, skew_ps=(0.0, 0.0, 0.0, 0.0), cmp_stuck=None,
+                 first_drop=None):
         self.dut = dut
+        self.first_drop = first_drop
+        self.first = True
+        self.first_reads = []
         self.c = corner
         self.skew = [float(s) for s in skew_ps]
         self.cmp_stuck = cmp_stuck
@@ -85,6 +92,7 @@ class Lane:
         d.rst_n.value = 1
         cocotb.start_soon(self._zq())
         cocotb.start_soon(self._psdl())
+        cocotb.start_soon(self._psdl_enable())
         for _ in range(4):
             await RisingEdge(d.clk125)
 
@@ -102,6 +110,11 @@ class Lane:
             side = "pd" if int(d.zq_side.value) else "pu"
             d.zq_cmp.value = gm.zq_cmp(self.c, side, int(d.zq_pu.value), int(d.zq_pd.value),
                                        int(d.zq_swap.value))
+
+    async def _psdl_enable(self):
+        while True:
+            await FallingEdge(self.dut.qec_en)
+            self.first = True
 
     async def _psdl(self):
         d = self.dut
@@ -121,6 +134,11 @@ class Lane:
             w = gm.ui_widths_ps(self.c, trims, int(d.dcd.value), self.skew, "replica", sign)[k]
             n = gm.psdl_count(self.c, w, int(d.tap.value), sign,
                               "B" if int(d.psdl_sel.value) else "A")
+            if self.first:
+                low = (gm.psdl_first_count(self.c, n, sign) if self.first_drop is None
+                       else max(0, n - self.first_drop))
+                self.first_reads.append((n, low))
+                n, self.first = low, False
             d.therm.value = (1 << n) - 1
             await RisingEdge(d.psdl_clr)
             d.therm.value = 0

@@ -638,6 +638,15 @@ step and match over both edges):
 - **cocotb's runner replaced PYTHONPATH** with the caller's `sys.path`, so the model was not
   found inside the simulation. Fix: the project root and tests/logic go on this process's
   `sys.path`, which the runner hands on (tests/logic/sim.py).
+- **The first psdl read after an enable (F23).** The logic took the first read after qec_en
+  rose like any other, and the model read it as the steady line: the bench's first pulse after
+  the operating point reads 18 / 0 / 8 counts low at tt / ss_hot / ff_cold (tests/logic/records
+  from the lane runs). At the records' lines the ranging's first trial (tap 16) reads near 0, so
+  a low first read moved nothing there; on a line whose answer is tap 17 with tap 16 within 30
+  counts of the threshold, a first read 30 counts low ended at tap 16 (trims 45 0 44 42 against
+  43 0 43 41; logic bench case qec_first_read_low with the warm-up taken out of the RTL, by hand,
+  2026-12-22). Fix: every training's first read after qec_en rises is a warm-up, discarded; the
+  model's first read after an enable reads as the bench measured it (gm.psdl_first_count).
 
 ## Logic flow (flow/, benches/flow.py; bench `flow`)
 - **Setup at the slow corner, 5.0 ns short, QEC pass.** First routed-placement timing (clock tree

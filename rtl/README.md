@@ -77,8 +77,9 @@ the sequencer loads its codes into the registers as it goes.
 | DCD | range, D = sum over UIs, replicas and 2 reads of one-hot minus one-cold counts. The first step goes up (down from 15); if abs(D) did not shrink and its sign held, the walk turns back. Stops where D changes sign (or is 0), keeping the code with the smaller abs(D) | 18 measurements; the kept code at 0 or 15, or the walk at 0 or 15 with no sign change, fails |
 
 A read: rep_q and pol set, clr for 2 cycles, 6 cycles of settle, therm through two flops, count
-= number of ones, registered before it is added. The direction of a dcd code's effect is
-measured, not assumed.
+= number of ones, registered before it is added. The first read after qec_en rises (the start
+of a QEC or DCD training) is a warm-up, taken and discarded: psdl's first pulse after an enable
+reads 8 to 20 counts low (F23). The direction of a dcd code's effect is measured, not assumed.
 
 ## Tests
 
