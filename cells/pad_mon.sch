@@ -1,0 +1,382 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {pad_mon: the DQ pad against Vref with an input swap, the DCD loop's eye on the pad (F15, F19)} -2500 -1040 0 0 0.5 0.5 {}
+T {out follows the pad at swap = 0 and is its inverse at swap = 1: the swap exchanges pad and vref ahead of the pair, so the
+pair's offset and the amplifier's rise/fall difference change sign and cancel over the two readings. Vref = 0.70 VDDQ.
+en = 0: switches open (the pad sees their junctions only), bias and tail off, o1 = o2 = vdd, y high, out = 0: no current.} -2500 -980 0 0 0.28 0.28 {}
+C {devices/ipin.sym} -480 -560 0 0 {name=p1 lab=pad}
+C {devices/ipin.sym} -480 -240 0 0 {name=p2 lab=vref}
+C {devices/ipin.sym} -2500 -330 0 0 {name=p3 lab=en}
+C {devices/ipin.sym} -2500 100 0 0 {name=p4 lab=swap}
+C {devices/opin.sym} 2300 -230 0 0 {name=p5 lab=out}
+C {devices/iopin.sym} -2500 -800 2 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -2500 500 2 0 {name=p7 lab=vss}
+N -2500 -800 2300 -800 {lab=vdd}
+N -2500 500 2300 500 {lab=vss}
+T {controls} -2500 -760 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2400 -400 0 0 {name=MPE l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -2420 -400 -2420 -400 {lab=en}
+C {devices/lab_pin.sym} -2420 -400 0 0 {name=l1 sig_type=std_logic lab=en}
+N -2380 -400 -2380 -430 {lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2400 -260 0 0 {name=MNE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -2420 -260 -2420 -260 {lab=en}
+C {devices/lab_pin.sym} -2420 -260 0 0 {name=l2 sig_type=std_logic lab=en}
+N -2380 -260 -2380 -230 {lab=vss}
+N -2380 -370 -2380 -290 {lab=enb}
+N -2380 -330 -2320 -330 {lab=enb}
+C {devices/lab_pin.sym} -2320 -330 0 1 {name=l3 sig_type=std_logic lab=enb}
+N -2420 -400 -2420 -260 {lab=en}
+N -2500 -330 -2420 -330 {lab=en}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2400 40 0 0 {name=MPS l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -2420 40 -2420 40 {lab=swap}
+C {devices/lab_pin.sym} -2420 40 0 0 {name=l4 sig_type=std_logic lab=swap}
+N -2380 40 -2380 10 {lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2400 180 0 0 {name=MNS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -2420 180 -2420 180 {lab=swap}
+C {devices/lab_pin.sym} -2420 180 0 0 {name=l5 sig_type=std_logic lab=swap}
+N -2380 180 -2380 210 {lab=vss}
+N -2380 70 -2380 150 {lab=swb}
+N -2380 110 -2320 110 {lab=swb}
+C {devices/lab_pin.sym} -2320 110 0 1 {name=l6 sig_type=std_logic lab=swb}
+N -2420 40 -2420 180 {lab=swap}
+N -2500 100 -2420 100 {lab=swap}
+T {MPE, MNE: enb = NOT en
+MPS, MNS: swb = NOT swap
+minimum} -2500 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2250 -560 0 0 {name=MPA1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -2270 -560 -2310 -560 {lab=en}
+C {devices/lab_pin.sym} -2310 -560 0 0 {name=l7 sig_type=std_logic lab=en}
+N -2230 -560 -2230 -590 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2050 -560 0 0 {name=MPA2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -2070 -560 -2110 -560 {lab=swb}
+C {devices/lab_pin.sym} -2110 -560 0 0 {name=l8 sig_type=std_logic lab=swb}
+N -2030 -560 -2030 -590 {lab=vdd}
+N -2230 -530 -2230 -480 {lab=g0b}
+N -2030 -530 -2030 -480 {lab=g0b}
+N -2230 -480 -2030 -480 {lab=g0b}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2250 -380 0 0 {name=MNA1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -2270 -380 -2310 -380 {lab=en}
+C {devices/lab_pin.sym} -2310 -380 0 0 {name=l9 sig_type=std_logic lab=en}
+N -2230 -380 -2200 -380 {lab=vss}
+C {devices/lab_pin.sym} -2200 -380 0 1 {name=l10 sig_type=std_logic lab=vss}
+N -2230 -480 -2230 -410 {lab=g0b}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2250 -260 0 0 {name=MNA2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -2270 -260 -2310 -260 {lab=swb}
+C {devices/lab_pin.sym} -2310 -260 0 0 {name=l11 sig_type=std_logic lab=swb}
+N -2230 -260 -2230 -230 {lab=vss}
+N -2230 -350 -2230 -290 {lab=na}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1890 -560 0 0 {name=MPA3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -1910 -560 -1910 -560 {lab=g0b}
+C {devices/lab_pin.sym} -1910 -560 0 0 {name=l12 sig_type=std_logic lab=g0b}
+N -1870 -560 -1870 -590 {lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1890 -380 0 0 {name=MNA3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -1910 -380 -1910 -380 {lab=g0b}
+C {devices/lab_pin.sym} -1910 -380 0 0 {name=l13 sig_type=std_logic lab=g0b}
+N -1870 -380 -1870 -350 {lab=vss}
+N -1910 -560 -1910 -380 {lab=g0b}
+N -2030 -480 -1910 -480 {lab=g0b}
+N -1870 -530 -1870 -410 {lab=g0}
+N -1870 -470 -1820 -470 {lab=g0}
+C {devices/lab_pin.sym} -1820 -470 0 1 {name=l14 sig_type=std_logic lab=g0}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1760 -560 0 0 {name=MPB1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -1780 -560 -1820 -560 {lab=en}
+C {devices/lab_pin.sym} -1820 -560 0 0 {name=l15 sig_type=std_logic lab=en}
+N -1740 -560 -1740 -590 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1560 -560 0 0 {name=MPB2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -1580 -560 -1620 -560 {lab=swap}
+C {devices/lab_pin.sym} -1620 -560 0 0 {name=l16 sig_type=std_logic lab=swap}
+N -1540 -560 -1540 -590 {lab=vdd}
+N -1740 -530 -1740 -480 {lab=g1b}
+N -1540 -530 -1540 -480 {lab=g1b}
+N -1740 -480 -1540 -480 {lab=g1b}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1760 -380 0 0 {name=MNB1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -1780 -380 -1820 -380 {lab=en}
+C {devices/lab_pin.sym} -1820 -380 0 0 {name=l17 sig_type=std_logic lab=en}
+N -1740 -380 -1710 -380 {lab=vss}
+C {devices/lab_pin.sym} -1710 -380 0 1 {name=l18 sig_type=std_logic lab=vss}
+N -1740 -480 -1740 -410 {lab=g1b}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1760 -260 0 0 {name=MNB2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -1780 -260 -1820 -260 {lab=swap}
+C {devices/lab_pin.sym} -1820 -260 0 0 {name=l19 sig_type=std_logic lab=swap}
+N -1740 -260 -1740 -230 {lab=vss}
+N -1740 -350 -1740 -290 {lab=nb}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1400 -560 0 0 {name=MPB3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -1420 -560 -1420 -560 {lab=g1b}
+C {devices/lab_pin.sym} -1420 -560 0 0 {name=l20 sig_type=std_logic lab=g1b}
+N -1380 -560 -1380 -590 {lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1400 -380 0 0 {name=MNB3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -1420 -380 -1420 -380 {lab=g1b}
+C {devices/lab_pin.sym} -1420 -380 0 0 {name=l21 sig_type=std_logic lab=g1b}
+N -1380 -380 -1380 -350 {lab=vss}
+N -1420 -560 -1420 -380 {lab=g1b}
+N -1540 -480 -1420 -480 {lab=g1b}
+N -1380 -530 -1380 -410 {lab=g1}
+N -1380 -470 -1330 -470 {lab=g1}
+C {devices/lab_pin.sym} -1330 -470 0 1 {name=l22 sig_type=std_logic lab=g1}
+T {MPA1..MNA2: g0b = NAND(en, swb)
+MPB1..MNB2: g1b = NAND(en, swap)
+MPA3, MNA3, MPB3, MNB3: g0, g1
+0.6 / 0.3 um: static during a read} -2250 -180 0 0 0.2 0.2 {}
+T {bias} -800 -760 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -740 -620 0 0 {name=MPB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -760 -620 -800 -620 {lab=enb}
+C {devices/lab_pin.sym} -800 -620 0 0 {name=l23 sig_type=std_logic lab=enb}
+N -720 -620 -720 -650 {lab=vdd}
+C {sg13g2_pr/rppd.sym} -720 -520 0 0 {name=RB w=0.5e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=31k}
+N -720 -590 -720 -550 {lab=rt}
+N -720 -490 -720 -430 {lab=bn}
+C {sg13g2_pr/sg13_lv_nmos.sym} -740 -400 0 0 {name=MB l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -720 -400 -720 -370 {lab=vss}
+N -760 -400 -760 -450 {lab=bn}
+N -760 -450 -720 -450 {lab=bn}
+N -720 -450 -620 -450 {lab=bn}
+C {devices/lab_pin.sym} -620 -450 0 1 {name=l24 sig_type=std_logic lab=bn}
+C {sg13g2_pr/sg13_lv_nmos.sym} -640 -300 0 0 {name=MBD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -660 -300 -700 -300 {lab=enb}
+C {devices/lab_pin.sym} -700 -300 0 0 {name=l25 sig_type=std_logic lab=enb}
+N -620 -300 -620 -270 {lab=vss}
+N -620 -330 -620 -350 {lab=bn}
+C {devices/lab_pin.sym} -620 -350 0 1 {name=l26 sig_type=std_logic lab=bn}
+T {MPB, RB, MB: about 20 uA
+while en (RB 31 kohm from
+vdd less a Vgs); MBD: bn = 0
+while en = 0} -760 -200 0 0 0.2 0.2 {}
+T {swap switches} -480 -760 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -380 -620 0 0 {name=MPS1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -400 -620 -440 -620 {lab=g0b}
+C {devices/lab_pin.sym} -440 -620 0 0 {name=l27 sig_type=std_logic lab=g0b}
+N -360 -620 -330 -620 {lab=vdd}
+C {devices/lab_pin.sym} -330 -620 0 1 {name=l28 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -380 -480 0 0 {name=MNS1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -400 -480 -440 -480 {lab=g0}
+C {devices/lab_pin.sym} -440 -480 0 0 {name=l29 sig_type=std_logic lab=g0}
+N -360 -480 -330 -480 {lab=vss}
+C {devices/lab_pin.sym} -330 -480 0 1 {name=l30 sig_type=std_logic lab=vss}
+N -360 -650 -360 -670 {lab=pad}
+N -360 -670 -290 -670 {lab=pad}
+N -360 -590 -360 -550 {lab=a}
+N -360 -550 -360 -510 {lab=a}
+N -360 -450 -360 -430 {lab=pad}
+N -360 -430 -290 -430 {lab=pad}
+N -290 -670 -290 -430 {lab=pad}
+N -360 -550 -240 -550 {lab=a}
+C {devices/lab_pin.sym} -240 -550 0 1 {name=l31 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} -290 -670 0 1 {name=l32 sig_type=std_logic lab=pad}
+C {sg13g2_pr/sg13_lv_pmos.sym} -380 -300 0 0 {name=MPS2 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -400 -300 -440 -300 {lab=g0b}
+C {devices/lab_pin.sym} -440 -300 0 0 {name=l33 sig_type=std_logic lab=g0b}
+N -360 -300 -330 -300 {lab=vdd}
+C {devices/lab_pin.sym} -330 -300 0 1 {name=l34 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -380 -160 0 0 {name=MNS2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -400 -160 -440 -160 {lab=g0}
+C {devices/lab_pin.sym} -440 -160 0 0 {name=l35 sig_type=std_logic lab=g0}
+N -360 -160 -330 -160 {lab=vss}
+C {devices/lab_pin.sym} -330 -160 0 1 {name=l36 sig_type=std_logic lab=vss}
+N -360 -330 -360 -350 {lab=vref}
+N -360 -350 -290 -350 {lab=vref}
+N -360 -270 -360 -230 {lab=b}
+N -360 -230 -360 -190 {lab=b}
+N -360 -130 -360 -110 {lab=vref}
+N -360 -110 -290 -110 {lab=vref}
+N -290 -350 -290 -110 {lab=vref}
+N -360 -230 -240 -230 {lab=b}
+C {devices/lab_pin.sym} -240 -230 0 1 {name=l37 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} -290 -350 0 1 {name=l38 sig_type=std_logic lab=vref}
+C {sg13g2_pr/sg13_lv_pmos.sym} -60 -620 0 0 {name=MPS3 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -80 -620 -120 -620 {lab=g1b}
+C {devices/lab_pin.sym} -120 -620 0 0 {name=l39 sig_type=std_logic lab=g1b}
+N -40 -620 -10 -620 {lab=vdd}
+C {devices/lab_pin.sym} -10 -620 0 1 {name=l40 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -60 -480 0 0 {name=MNS3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -80 -480 -120 -480 {lab=g1}
+C {devices/lab_pin.sym} -120 -480 0 0 {name=l41 sig_type=std_logic lab=g1}
+N -40 -480 -10 -480 {lab=vss}
+C {devices/lab_pin.sym} -10 -480 0 1 {name=l42 sig_type=std_logic lab=vss}
+N -40 -650 -40 -670 {lab=vref}
+N -40 -670 30 -670 {lab=vref}
+N -40 -590 -40 -550 {lab=a}
+N -40 -550 -40 -510 {lab=a}
+N -40 -450 -40 -430 {lab=vref}
+N -40 -430 30 -430 {lab=vref}
+N 30 -670 30 -430 {lab=vref}
+N -40 -550 80 -550 {lab=a}
+C {devices/lab_pin.sym} 80 -550 0 1 {name=l43 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 30 -670 0 1 {name=l44 sig_type=std_logic lab=vref}
+C {sg13g2_pr/sg13_lv_pmos.sym} -60 -300 0 0 {name=MPS4 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -80 -300 -120 -300 {lab=g1b}
+C {devices/lab_pin.sym} -120 -300 0 0 {name=l45 sig_type=std_logic lab=g1b}
+N -40 -300 -10 -300 {lab=vdd}
+C {devices/lab_pin.sym} -10 -300 0 1 {name=l46 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -60 -160 0 0 {name=MNS4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -80 -160 -120 -160 {lab=g1}
+C {devices/lab_pin.sym} -120 -160 0 0 {name=l47 sig_type=std_logic lab=g1}
+N -40 -160 -10 -160 {lab=vss}
+C {devices/lab_pin.sym} -10 -160 0 1 {name=l48 sig_type=std_logic lab=vss}
+N -40 -330 -40 -350 {lab=pad}
+N -40 -350 30 -350 {lab=pad}
+N -40 -270 -40 -230 {lab=b}
+N -40 -230 -40 -190 {lab=b}
+N -40 -130 -40 -110 {lab=pad}
+N -40 -110 30 -110 {lab=pad}
+N 30 -350 30 -110 {lab=pad}
+N -40 -230 80 -230 {lab=b}
+C {devices/lab_pin.sym} 80 -230 0 1 {name=l49 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 30 -350 0 1 {name=l50 sig_type=std_logic lab=pad}
+N -480 -560 -440 -560 {lab=pad}
+C {devices/lab_pin.sym} -440 -560 0 1 {name=l51 sig_type=std_logic lab=pad}
+N -480 -240 -440 -240 {lab=vref}
+C {devices/lab_pin.sym} -440 -240 0 1 {name=l52 sig_type=std_logic lab=vref}
+T {MPS1/MNS1 pad to a and MPS2/MNS2 vref to b on g0 (swap 0);
+MPS3/MNS3 vref to a and MPS4/MNS4 pad to b on g1 (swap 1).
+PMOS 2 / 0.13 um in 2 fingers carries the pad near Vref
+(NMOS is off there); NMOS 0.5 um holds the low level.
+Larger switches buy RC with pad capacitance: 2 um
+keeps the pad's load near 25 fF (doc/failures.md)} -480 50 0 0 0.2 0.2 {}
+T {stage 1: pair into PMOS diodes} 300 -760 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -620 0 0 {name=MD1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 300 -620 300 -620 {lab=o1}
+C {devices/lab_pin.sym} 300 -620 0 0 {name=l53 sig_type=std_logic lab=o1}
+N 340 -620 340 -650 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -620 0 0 {name=MD2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 560 -620 560 -620 {lab=o2}
+C {devices/lab_pin.sym} 560 -620 0 0 {name=l54 sig_type=std_logic lab=o2}
+N 600 -620 600 -650 {lab=vdd}
+N 300 -620 300 -560 {lab=o1}
+N 300 -560 340 -560 {lab=o1}
+N 560 -620 560 -560 {lab=o2}
+N 560 -560 600 -560 {lab=o2}
+N 340 -590 340 -430 {lab=o1}
+N 600 -590 600 -430 {lab=o2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -620 0 0 {name=MPU1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 420 -620 380 -620 {lab=en}
+C {devices/lab_pin.sym} 380 -620 0 0 {name=l55 sig_type=std_logic lab=en}
+N 460 -620 460 -650 {lab=vdd}
+N 460 -590 460 -560 {lab=o1}
+N 460 -560 340 -560 {lab=o1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -620 0 0 {name=MPU2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 680 -620 640 -620 {lab=en}
+C {devices/lab_pin.sym} 640 -620 0 0 {name=l56 sig_type=std_logic lab=en}
+N 720 -620 720 -650 {lab=vdd}
+N 720 -590 720 -560 {lab=o2}
+N 720 -560 600 -560 {lab=o2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -400 0 0 {name=M1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 300 -400 260 -400 {lab=a}
+C {devices/lab_pin.sym} 260 -400 0 0 {name=l57 sig_type=std_logic lab=a}
+N 340 -400 370 -400 {lab=vss}
+C {devices/lab_pin.sym} 370 -400 0 1 {name=l58 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -400 0 0 {name=M2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 560 -400 520 -400 {lab=b}
+C {devices/lab_pin.sym} 520 -400 0 0 {name=l59 sig_type=std_logic lab=b}
+N 600 -400 630 -400 {lab=vss}
+C {devices/lab_pin.sym} 630 -400 0 1 {name=l60 sig_type=std_logic lab=vss}
+N 340 -370 340 -330 {lab=t1}
+N 600 -370 600 -330 {lab=t1}
+N 340 -330 600 -330 {lab=t1}
+N 460 -330 460 -230 {lab=t1}
+C {devices/lab_wire.sym} 540 -330 0 0 {name=lw1 sig_type=std_logic lab=t1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -200 0 0 {name=MT1 l=1u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 420 -200 380 -200 {lab=bn}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l61 sig_type=std_logic lab=bn}
+N 460 -200 460 -170 {lab=vss}
+C {devices/lab_pin.sym} 340 -500 0 0 {name=l62 sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 600 -500 0 1 {name=l63 sig_type=std_logic lab=o2}
+T {M1, M2: 4 / 0.5 um in 2 fingers, 2 um2 a device:
+Vt mismatch 3.9 mV over the pair (the kit's 3.9 mV um)
+MD1, MD2: 6 um diodes, low-impedance o1, o2
+MT1: tail, 15 x MB (about 300 uA)
+MPU1, MPU2: o1 = o2 = vdd while en = 0} 300 -80 0 0 0.2 0.2 {}
+T {converter: y = I(MD2 copy) - I(MD1 copy)} 1000 -760 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -620 0 0 {name=M7 l=0.16u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1000 -620 960 -620 {lab=o1}
+C {devices/lab_pin.sym} 960 -620 0 0 {name=l64 sig_type=std_logic lab=o1}
+N 1040 -620 1040 -650 {lab=vdd}
+N 1040 -590 1040 -570 {lab=n1}
+C {devices/lab_pin.sym} 1040 -570 0 1 {name=l65 sig_type=std_logic lab=n1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -620 0 0 {name=M6 l=0.16u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1300 -620 1260 -620 {lab=o2}
+C {devices/lab_pin.sym} 1260 -620 0 0 {name=l66 sig_type=std_logic lab=o2}
+N 1340 -620 1340 -650 {lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -300 0 0 {name=M8 l=0.16u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1040 -300 1040 -270 {lab=vss}
+N 1040 -590 1040 -330 {lab=n1}
+N 1000 -300 1000 -360 {lab=n1}
+N 1000 -360 1040 -360 {lab=n1}
+N 1040 -360 1260 -360 {lab=n1}
+N 1260 -360 1260 -300 {lab=n1}
+N 1260 -300 1300 -300 {lab=n1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -160 0 0 {name=MND l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1100 -160 1060 -160 {lab=enb}
+C {devices/lab_pin.sym} 1060 -160 0 0 {name=l67 sig_type=std_logic lab=enb}
+N 1140 -160 1140 -130 {lab=vss}
+N 1140 -190 1140 -360 {lab=n1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -300 0 0 {name=M9 l=0.16u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1340 -300 1340 -270 {lab=vss}
+N 1340 -590 1340 -330 {lab=y}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -620 0 0 {name=MYU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1460 -620 1420 -620 {lab=en}
+C {devices/lab_pin.sym} 1420 -620 0 0 {name=l68 sig_type=std_logic lab=en}
+N 1500 -620 1500 -650 {lab=vdd}
+N 1500 -590 1500 -460 {lab=y}
+N 1340 -460 1500 -460 {lab=y}
+N 1500 -460 1700 -460 {lab=y}
+N 1700 -460 1700 -230 {lab=y}
+T {M6, M7: 12 / 0.16 um, twice the diodes: the pair current x 2
+into y; M8, M9: NMOS mirror 6 / 0.16 um; L 0.16 um balances
+y at the inverter threshold (offset without mismatch -1.8 mV)
+a up -> o1 down -> M7 up -> M9 pulls y down; o2 up -> M6 off
+MYU, MND: y = vdd, n1 = 0 while en = 0} 1000 60 0 0 0.2 0.2 {}
+T {output} 1800 -760 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -320 0 0 {name=MOP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1820 -320 1820 -320 {lab=y}
+C {devices/lab_pin.sym} 1820 -320 0 0 {name=l69 sig_type=std_logic lab=y}
+N 1860 -320 1860 -350 {lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 -140 0 0 {name=MON l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1820 -140 1820 -140 {lab=y}
+C {devices/lab_pin.sym} 1820 -140 0 0 {name=l70 sig_type=std_logic lab=y}
+N 1860 -140 1860 -110 {lab=vss}
+N 1820 -320 1820 -140 {lab=y}
+N 1700 -230 1820 -230 {lab=y}
+N 1860 -290 1860 -170 {lab=out}
+N 1860 -230 2300 -230 {lab=out}
+C {devices/capa.sym} 2200 -200 0 0 {name=CWo value=2f m=1}
+N 2200 -230 2200 -230 {lab=out}
+C {devices/lab_pin.sym} 2200 -170 0 1 {name=l71 sig_type=std_logic lab=vss}
+T {MOP, MON: 4 / 2 um into psdl's pm input
+(one psdl_sel input and its route)
+CWo: wire estimate} 1800 -60 0 0 0.2 0.2 {}
+N -2380 -430 -2380 -800 {lab=vdd}
+N -2380 -230 -2380 -210 {lab=vss}
+C {devices/lab_pin.sym} -2380 -210 0 1 {name=l72 sig_type=std_logic lab=vss}
+N -2380 10 -2380 -10 {lab=vdd}
+C {devices/lab_pin.sym} -2380 -10 0 1 {name=l73 sig_type=std_logic lab=vdd}
+N -2380 210 -2380 500 {lab=vss}
+N -2230 -590 -2230 -800 {lab=vdd}
+N -2030 -590 -2030 -800 {lab=vdd}
+N -2230 -230 -2230 500 {lab=vss}
+N -1870 -590 -1870 -800 {lab=vdd}
+N -1870 -350 -1870 500 {lab=vss}
+N -1740 -590 -1740 -800 {lab=vdd}
+N -1540 -590 -1540 -800 {lab=vdd}
+N -1740 -230 -1740 500 {lab=vss}
+N -1380 -590 -1380 -800 {lab=vdd}
+N -1380 -350 -1380 500 {lab=vss}
+N -720 -650 -720 -800 {lab=vdd}
+N -720 -370 -720 500 {lab=vss}
+N -620 -270 -620 500 {lab=vss}
+N 340 -650 340 -800 {lab=vdd}
+N 600 -650 600 -800 {lab=vdd}
+N 460 -650 460 -800 {lab=vdd}
+N 720 -650 720 -800 {lab=vdd}
+N 460 -170 460 500 {lab=vss}
+N 1040 -650 1040 -800 {lab=vdd}
+N 1340 -650 1340 -800 {lab=vdd}
+N 1040 -270 1040 500 {lab=vss}
+N 1140 -130 1140 500 {lab=vss}
+N 1340 -270 1340 500 {lab=vss}
+N 1500 -650 1500 -800 {lab=vdd}
+N 1860 -350 1860 -800 {lab=vdd}
+N 1860 -110 1860 500 {lab=vss}

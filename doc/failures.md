@@ -1575,3 +1575,52 @@ tranpoints` appended; CPU s of that run):
   split_before_tt in the worktree wt_split, 2026-12-22). Fix (72e4352): the second c3 rise, the
   transient 4.6 ns: 304.00 ps, mux_dcd_ps 0.37 (build/signoff/split_tt, 2026-12-22);
   mux_dcd_abs_ps (row mux4_dcd, from the 1010 run) 2.35 ps in both.
+
+## pad_mon (cells/pad_mon.sch, benches/padmon.sp, benches/padmon_mm.sp; issue 16, F15, F19)
+
+Figures from `signoff sim signoff/gigdq.toml padmon --corner C --out build/signoff/padmon_C`
+and `padmon_mm --samples 20` (wt_padmon, 2026-12-22); sizing trials by plain runs
+(benches/plain_run.py) of the same deck on candidate netlists.
+- **The swap switches' RC cannot reach 2 ps in this kit within 20 fF on the pad.** At Vref
+  (0.84 V) the NMOS of a transmission gate is off and the PMOS at 0.84 V of overdrive gives about
+  3.5 kohm um (442 at ss_hot, 10 um); with its own channel and junction charge the switch alone
+  reads 7 ps at 16 um, with a minimum input device, and 14 fF on the pad at 2 um (AC, pad to
+  the input node). Kept: 2 um PMOS, 0.5 um NMOS: 47.7 / 61.0 / 36.4 ps. Open: a bootstrapped
+  switch, or a front end whose input swing the switches do not carry.
+- **Everything before the chopper that depends on the pad's direction stays in the reading.**
+  The swap cancels what depends on the sign of (a - b) only; the pair's tail node follows the
+  higher input, so on a falling pad it slews down on the tail current before the crossing and
+  on a rising pad it is pulled up after it, and the Vref side's switch lets that kick its input.
+  The first pair (resistor loads, 5-transistor second stage, NAND and inverter out) read a
+  residual of 24.7 ps at tt and 61.9 at ss_hot, delays 250 to 470 ps. Tried: larger tail
+  currents (worse: 24 to 91 ps), source degeneration with two tails (12.0 ps at tt but 73.1 at
+  ss_hot: the pad's 0.48 V low level leaves the pad side's tail in triode), coupling capacitors
+  from the inputs to the tail (worse), a PMOS common-source converter (no switching at the
+  stage-1 levels). Kept: PMOS diode loads and a mirror converter into one node: 22.7 / 62.3 /
+  0.23 ps, rise/fall 23.5 / 69.6 / 7.8 ps. Open: the residual needs a front end whose tail does
+  not slew with the pad (fast tail against the pad's 12 mV/ps), a first stage with gain at
+  1.14 V, and the pad's 0.48 V low level in range.
+- **Offset: the diode-loaded first stage has a gain below 1.** 4 / 0.5 um input devices give
+  3.9 mV over the pair, but 6 / 0.13 um PMOS diodes at 150 uA leave the first stage a gain of
+  about 0.7, so the converter's mirrors add unattenuated: sigma 19.4 mV (3 sigma 58.6 against
+  15). Longer, larger converter devices (24 / 0.32, 12 / 0.32 um, diodes 12 / 0.26) read
+  sigma 11.1 mV but lost the ramp's symmetry (some samples did not switch within 50 mV); not
+  kept. Converter length 0.16 um (against 0.13 / 0.2 um: +8.6 / -7.9 mV) sets the systematic
+  offset to -1.8 mV. The swap mean's sigma is 0.32 mV. Open: a resistor-loaded first stage with
+  gain 3 or more and a level-shifted second stage.
+- **en = 0 current.** Weak (0.3 um) pull-ups on o1, o2 and y left 11 to 36 uA flowing 1 ns
+  after en fell (M7 into M8 while o1 crept to vdd, the output inverter while y rose). Fix: 1 um
+  pull-ups and an n1 pull-down. The window is now 3 to 4 ns after en falls: 0.34 / 0.85 / 0.23
+  uA against 0.1 (an operating point at en = 0 reads 15 nA at tt on the first netlist, 58 nA at
+  ss_hot); open: what still flows there (floating a and b behind the open switches, the
+  converter's 36 um of off devices at 125 C).
+- **Bench: out's edges are timed in the direction the swap sets.** Crossings in either
+  direction would let a swap wired through read a small residual (out's own rise/fall at swap 0
+  taken twice). With rise/fall directions the fault padmon_swap_through reads 166.6 ps at tt and
+  157.0 ps at ff_cold, where the design reads 22.7 and 0.23 (patch applied to a copy in
+  /tmp/pmfault, `make netlist`, `signoff sim ... padmon --corner C`).
+- **psdl_sel is not a listed cell.** signoff supplies only the cells a deck names, and
+  psdl_sel lives inside psdl's netlist; the benches carry psdl_sel's first level (1 um PMOS,
+  1.25 um NMOS on out) as their own subcircuit.
+- **Settling at ss_hot exceeds a UI**: 560 ps from the pad's mid-level to out within 10 % of its
+  rail (delay 490 ps), so an isolated bit's delay differs from 1010's by 16 ps there.
