@@ -220,7 +220,7 @@ bench by both replicas and its out edges, the trim bench by all 64 codes on a ru
 | `cells/` | leaf blocks as xschem schematics drawn by hand, one block a file, with their sub-cells (sst_finger, trimph, dqs_mux_leg, psdl_sel, psdl_crs, psdl_fine) |
 | `layout/` | `mux4.tcl`, the Magic script that draws mux4 alone (`make layout` writes build/layout/mux4.gds); `signoff/mux4.toml` judges it |
 | `behav/` | a behavioural view of each leaf, same ports |
-| `spice/` | levels above: `sst_drv`, `tx_dq`, `tx_dqs`, `rx_dram`, `zq`, `qec` (qec_rep, qec), `lane`; `ddrv`, the benches' kit-device data driver |
+| `spice/` | levels above: `sst_drv`, `tx_dq`, `tx_dqs`, `rx_dram`, `zq`, `qec` (qec_rep, qec_rep_in), `lane`; `ddrv`, the benches' kit-device data driver |
 | `channel/` | the channel's scikit-rf reference and fit (`fit_channel.py`), the generated SPICE view `chan3.spice`, its check |
 | `benches/` | ngspice decks, `gigdq.py` (the lane's command benches), `logic.py` (the logic's), stimulus generators, PRBS7 checker, post-processing |
 | `rtl/` | the logic in SystemVerilog (`rtl/README.md`: ports, registers, modes, training) |
@@ -235,9 +235,10 @@ own, so every device inside a multiplied cell keeps m = 1 (doc/failures.md). xsc
 sub-cell into every netlist that uses it; the benches take each subcircuit once
 (`benches/plain_run.py`, `subckts`).
 
-Drawings: `xschem -q -x --rcfile xschemrc --tcl 'set dark_colorscheme 0' --svg --plotfile
-build/NAME.svg cells/NAME.sch` with `PDK=ihp-sg13g2`, then `rsvg-convert -b white -w 1800`
-(ImageMagick's own SVG reader drops xschem's wires and text).
+Drawings: from `cells/`, `xschem -q -x --rcfile ../xschemrc --tcl 'set dark_colorscheme 0'
+--svg --plotfile ../build/NAME.svg NAME.sch` with `PDK=ihp-sg13g2` (run from elsewhere, the
+project's own symbols show as missing), then an SVG renderer that keeps xschem's CSS classes
+(`rsvg-convert -b white -w 1800`; ImageMagick's own SVG reader drops xschem's wires and text).
 
 ## Interfaces changed from the plan
 
