@@ -4,19 +4,19 @@ K {}
 V {}
 S {}
 E {}
-T {pad_mon: the DQ pad against Vref with an input swap, the DCD loop's eye on the pad (F15, F19)} -2500 -1040 0 0 0.5 0.5 {}
-T {out follows the pad at swap = 0 and is its inverse at swap = 1: the swap exchanges pad and vref ahead of the pair, so the
-pair's offset and the amplifier's rise/fall difference change sign and cancel over the two readings. Vref = 0.70 VDDQ.
-en = 0: switches open (the pad sees their junctions only), bias and tail off, o1 = o2 = vdd, y high, out = 0: no current.} -2500 -980 0 0 0.28 0.28 {}
+T {pad_mon: the DQ pad against Vref, swapped after a first gain stage, the DCD loop's eye on the pad (F15, F19)} -2500 -1040 0 0 0.5 0.5 {}
+T {out follows the pad at swap = 0 and is its inverse at swap = 1: the swap exchanges stage 1's outputs ahead of stage 2, so
+stage 2's and the converter's offset and rise/fall difference change sign and cancel over the two readings; stage 1's do not.
+Vref = 0.70 VDDQ. en = 0: bias and tails off, o1 = o2 = o3 = o4 = vdd, y high, out = 0: leakage only.} -2500 -980 0 0 0.28 0.28 {}
 C {devices/ipin.sym} -480 -560 0 0 {name=p1 lab=pad}
 C {devices/ipin.sym} -480 -240 0 0 {name=p2 lab=vref}
 C {devices/ipin.sym} -2500 -330 0 0 {name=p3 lab=en}
 C {devices/ipin.sym} -2500 100 0 0 {name=p4 lab=swap}
-C {devices/opin.sym} 2300 -230 0 0 {name=p5 lab=out}
+C {devices/opin.sym} 2500 -230 0 0 {name=p5 lab=out}
 C {devices/iopin.sym} -2500 -800 2 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -2500 500 2 0 {name=p7 lab=vss}
-N -2500 -800 2300 -800 {lab=vdd}
-N -2500 500 2300 500 {lab=vss}
+N -2500 -800 2500 -800 {lab=vdd}
+N -2500 500 2500 500 {lab=vss}
 T {controls} -2500 -760 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -2400 -400 0 0 {name=MPE l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -2420 -400 -2420 -400 {lab=en}
@@ -129,13 +129,13 @@ N -720 -620 -720 -650 {lab=vdd}
 C {sg13g2_pr/rppd.sym} -720 -520 0 0 {name=RB w=0.5e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=31k}
 N -720 -590 -720 -550 {lab=rt}
 N -720 -490 -720 -430 {lab=bn}
-C {sg13g2_pr/sg13_lv_nmos.sym} -740 -400 0 0 {name=MB l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -740 -400 0 0 {name=MB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -720 -400 -720 -370 {lab=vss}
 N -760 -400 -760 -450 {lab=bn}
 N -760 -450 -720 -450 {lab=bn}
 N -720 -450 -620 -450 {lab=bn}
 C {devices/lab_pin.sym} -620 -450 0 1 {name=l24 sig_type=std_logic lab=bn}
-C {sg13g2_pr/sg13_lv_nmos.sym} -640 -300 0 0 {name=MBD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -640 -300 0 0 {name=MBD l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -660 -300 -700 -300 {lab=enb}
 C {devices/lab_pin.sym} -700 -300 0 0 {name=l25 sig_type=std_logic lab=enb}
 N -620 -300 -620 -270 {lab=vss}
@@ -143,208 +143,204 @@ N -620 -330 -620 -350 {lab=bn}
 C {devices/lab_pin.sym} -620 -350 0 1 {name=l26 sig_type=std_logic lab=bn}
 T {MPB, RB, MB: about 20 uA
 while en (RB 31 kohm from
-vdd less a Vgs); MBD: bn = 0
-while en = 0} -760 -200 0 0 0.2 0.2 {}
-T {swap switches} -480 -760 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -380 -620 0 0 {name=MPS1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -400 -620 -440 -620 {lab=g0b}
-C {devices/lab_pin.sym} -440 -620 0 0 {name=l27 sig_type=std_logic lab=g0b}
-N -360 -620 -330 -620 {lab=vdd}
-C {devices/lab_pin.sym} -330 -620 0 1 {name=l28 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -380 -480 0 0 {name=MNS1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -400 -480 -440 -480 {lab=g0}
-C {devices/lab_pin.sym} -440 -480 0 0 {name=l29 sig_type=std_logic lab=g0}
-N -360 -480 -330 -480 {lab=vss}
-C {devices/lab_pin.sym} -330 -480 0 1 {name=l30 sig_type=std_logic lab=vss}
-N -360 -650 -360 -670 {lab=pad}
-N -360 -670 -290 -670 {lab=pad}
-N -360 -590 -360 -550 {lab=a}
-N -360 -550 -360 -510 {lab=a}
-N -360 -450 -360 -430 {lab=pad}
-N -360 -430 -290 -430 {lab=pad}
-N -290 -670 -290 -430 {lab=pad}
-N -360 -550 -240 -550 {lab=a}
-C {devices/lab_pin.sym} -240 -550 0 1 {name=l31 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} -290 -670 0 1 {name=l32 sig_type=std_logic lab=pad}
-C {sg13g2_pr/sg13_lv_pmos.sym} -380 -300 0 0 {name=MPS2 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -400 -300 -440 -300 {lab=g0b}
-C {devices/lab_pin.sym} -440 -300 0 0 {name=l33 sig_type=std_logic lab=g0b}
-N -360 -300 -330 -300 {lab=vdd}
-C {devices/lab_pin.sym} -330 -300 0 1 {name=l34 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -380 -160 0 0 {name=MNS2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -400 -160 -440 -160 {lab=g0}
-C {devices/lab_pin.sym} -440 -160 0 0 {name=l35 sig_type=std_logic lab=g0}
-N -360 -160 -330 -160 {lab=vss}
-C {devices/lab_pin.sym} -330 -160 0 1 {name=l36 sig_type=std_logic lab=vss}
-N -360 -330 -360 -350 {lab=vref}
-N -360 -350 -290 -350 {lab=vref}
-N -360 -270 -360 -230 {lab=b}
-N -360 -230 -360 -190 {lab=b}
-N -360 -130 -360 -110 {lab=vref}
-N -360 -110 -290 -110 {lab=vref}
-N -290 -350 -290 -110 {lab=vref}
-N -360 -230 -240 -230 {lab=b}
-C {devices/lab_pin.sym} -240 -230 0 1 {name=l37 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} -290 -350 0 1 {name=l38 sig_type=std_logic lab=vref}
-C {sg13g2_pr/sg13_lv_pmos.sym} -60 -620 0 0 {name=MPS3 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -80 -620 -120 -620 {lab=g1b}
-C {devices/lab_pin.sym} -120 -620 0 0 {name=l39 sig_type=std_logic lab=g1b}
-N -40 -620 -10 -620 {lab=vdd}
-C {devices/lab_pin.sym} -10 -620 0 1 {name=l40 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -60 -480 0 0 {name=MNS3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -80 -480 -120 -480 {lab=g1}
-C {devices/lab_pin.sym} -120 -480 0 0 {name=l41 sig_type=std_logic lab=g1}
-N -40 -480 -10 -480 {lab=vss}
-C {devices/lab_pin.sym} -10 -480 0 1 {name=l42 sig_type=std_logic lab=vss}
-N -40 -650 -40 -670 {lab=vref}
-N -40 -670 30 -670 {lab=vref}
-N -40 -590 -40 -550 {lab=a}
-N -40 -550 -40 -510 {lab=a}
-N -40 -450 -40 -430 {lab=vref}
-N -40 -430 30 -430 {lab=vref}
-N 30 -670 30 -430 {lab=vref}
-N -40 -550 80 -550 {lab=a}
-C {devices/lab_pin.sym} 80 -550 0 1 {name=l43 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 30 -670 0 1 {name=l44 sig_type=std_logic lab=vref}
-C {sg13g2_pr/sg13_lv_pmos.sym} -60 -300 0 0 {name=MPS4 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -80 -300 -120 -300 {lab=g1b}
-C {devices/lab_pin.sym} -120 -300 0 0 {name=l45 sig_type=std_logic lab=g1b}
-N -40 -300 -10 -300 {lab=vdd}
-C {devices/lab_pin.sym} -10 -300 0 1 {name=l46 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -60 -160 0 0 {name=MNS4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -80 -160 -120 -160 {lab=g1}
-C {devices/lab_pin.sym} -120 -160 0 0 {name=l47 sig_type=std_logic lab=g1}
-N -40 -160 -10 -160 {lab=vss}
-C {devices/lab_pin.sym} -10 -160 0 1 {name=l48 sig_type=std_logic lab=vss}
-N -40 -330 -40 -350 {lab=pad}
-N -40 -350 30 -350 {lab=pad}
-N -40 -270 -40 -230 {lab=b}
-N -40 -230 -40 -190 {lab=b}
-N -40 -130 -40 -110 {lab=pad}
-N -40 -110 30 -110 {lab=pad}
-N 30 -350 30 -110 {lab=pad}
-N -40 -230 80 -230 {lab=b}
-C {devices/lab_pin.sym} 80 -230 0 1 {name=l49 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 30 -350 0 1 {name=l50 sig_type=std_logic lab=pad}
+vdd less a Vgs), MB 2 / 1 um;
+MBD 2 um: bn = 0 within a ns
+of en falling (the tails'
+40 um2 of gate)} -760 -200 0 0 0.2 0.2 {}
 N -480 -560 -440 -560 {lab=pad}
 C {devices/lab_pin.sym} -440 -560 0 1 {name=l51 sig_type=std_logic lab=pad}
 N -480 -240 -440 -240 {lab=vref}
 C {devices/lab_pin.sym} -440 -240 0 1 {name=l52 sig_type=std_logic lab=vref}
-T {MPS1/MNS1 pad to a and MPS2/MNS2 vref to b on g0 (swap 0);
-MPS3/MNS3 vref to a and MPS4/MNS4 pad to b on g1 (swap 1).
-PMOS 2 / 0.13 um in 2 fingers carries the pad near Vref
-(NMOS is off there); NMOS 0.5 um holds the low level.
-Larger switches buy RC with pad capacitance: 2 um
-keeps the pad's load near 25 fF (doc/failures.md)} -480 50 0 0 0.2 0.2 {}
-T {stage 1: pair into PMOS diodes} 300 -760 0 0 0.35 0.35 {}
+T {stage 1: pad and vref on the gates, rppd loads} -480 -760 0 0 0.35 0.35 {}
+C {sg13g2_pr/rppd.sym} -360 -660 0 0 {name=R1 w=1e-6 l=14e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=3.6k}
+N -360 -690 -360 -800 {lab=vdd}
+N -360 -630 -360 -430 {lab=o1}
+N -360 -540 -300 -540 {lab=o1}
+C {devices/lab_pin.sym} -300 -540 0 1 {name=l81 sig_type=std_logic lab=o1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -380 -400 0 0 {name=M1 l=0.2u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -400 -400 -440 -400 {lab=pad}
+C {devices/lab_pin.sym} -440 -400 0 0 {name=l82 sig_type=std_logic lab=pad}
+N -360 -400 -330 -400 {lab=vss}
+C {devices/lab_pin.sym} -330 -400 0 1 {name=l83 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} -100 -660 0 0 {name=R2 w=1e-6 l=14e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=3.6k}
+N -100 -690 -100 -800 {lab=vdd}
+N -100 -630 -100 -430 {lab=o2}
+N -100 -540 -40 -540 {lab=o2}
+C {devices/lab_pin.sym} -40 -540 0 1 {name=l85 sig_type=std_logic lab=o2}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 -400 0 0 {name=M2 l=0.2u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -140 -400 -180 -400 {lab=vref}
+C {devices/lab_pin.sym} -180 -400 0 0 {name=l86 sig_type=std_logic lab=vref}
+N -100 -400 -70 -400 {lab=vss}
+C {devices/lab_pin.sym} -70 -400 0 1 {name=l87 sig_type=std_logic lab=vss}
+N -360 -370 -360 -330 {lab=t1}
+N -100 -370 -100 -330 {lab=t1}
+N -360 -330 -100 -330 {lab=t1}
+N -230 -330 -230 -230 {lab=t1}
+C {devices/lab_wire.sym} -290 -330 0 0 {name=lw1 sig_type=std_logic lab=t1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -250 -200 0 0 {name=MT1 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -270 -200 -310 -200 {lab=bn}
+C {devices/lab_pin.sym} -310 -200 0 0 {name=l88 sig_type=std_logic lab=bn}
+N -230 -200 -200 -200 {lab=vss}
+N -230 -170 -230 -140 {lab=vss}
+C {devices/lab_pin.sym} -230 -140 0 1 {name=l90 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -200 -200 0 1 {name=l89 sig_type=std_logic lab=vss}
+T {The swap follows this stage: a swap at the inputs put
+the pad's full swing (0.48 to 1.2 V) through switches that
+read 36 to 61 ps of RC and 25 fF on the pad (doc/failures.md).
+M1, M2: 6 / 0.2 um in 2 fingers: the pad sees one gate, about
+10 fF; 1.2 um2 a device, Vt mismatch about 5 mV over the pair.
+R1, R2: rppd 14 / 1 um, about 3.6 kohm: 0.36 V a side at
+100 uA, gain near 3 at the crossing (gm near 1 mS a side).
+MT1: tail, 10 / 1 um, 5 x MB (about 100 uA): more current
+read a larger edge asymmetry (160 to 480 uA, doc/failures.md).
+en = 0: bn = 0, no tail; o1 = o2 = vdd through R1, R2.
+Nothing odd in the pad's direction cancels in the swap:
+the pad's rise and fall through stage 1 stay in the reading} -480 -80 0 0 0.2 0.2 {}
+T {stage 2: the swap steers one tail between two pairs} 300 -760 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -620 0 0 {name=MD1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 300 -620 300 -620 {lab=o1}
-C {devices/lab_pin.sym} 300 -620 0 0 {name=l53 sig_type=std_logic lab=o1}
+N 300 -620 300 -560 {lab=o3}
+N 300 -560 340 -560 {lab=o3}
 N 340 -620 340 -650 {lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 -620 0 0 {name=MD2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 560 -620 560 -620 {lab=o2}
-C {devices/lab_pin.sym} 560 -620 0 0 {name=l54 sig_type=std_logic lab=o2}
+N 560 -620 560 -560 {lab=o4}
+N 560 -560 600 -560 {lab=o4}
 N 600 -620 600 -650 {lab=vdd}
-N 300 -620 300 -560 {lab=o1}
-N 300 -560 340 -560 {lab=o1}
-N 560 -620 560 -560 {lab=o2}
-N 560 -560 600 -560 {lab=o2}
-N 340 -590 340 -430 {lab=o1}
-N 600 -590 600 -430 {lab=o2}
+N 340 -590 340 -430 {lab=o3}
+N 600 -590 600 -430 {lab=o4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 -620 0 0 {name=MPU1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 420 -620 380 -620 {lab=en}
 C {devices/lab_pin.sym} 380 -620 0 0 {name=l55 sig_type=std_logic lab=en}
 N 460 -620 460 -650 {lab=vdd}
-N 460 -590 460 -560 {lab=o1}
-N 460 -560 340 -560 {lab=o1}
+N 460 -590 460 -560 {lab=o3}
+N 460 -560 340 -560 {lab=o3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -620 0 0 {name=MPU2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 680 -620 640 -620 {lab=en}
 C {devices/lab_pin.sym} 640 -620 0 0 {name=l56 sig_type=std_logic lab=en}
 N 720 -620 720 -650 {lab=vdd}
-N 720 -590 720 -560 {lab=o2}
-N 720 -560 600 -560 {lab=o2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -400 0 0 {name=M1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 300 -400 260 -400 {lab=a}
-C {devices/lab_pin.sym} 260 -400 0 0 {name=l57 sig_type=std_logic lab=a}
+N 720 -590 720 -560 {lab=o4}
+N 720 -560 600 -560 {lab=o4}
+C {devices/lab_pin.sym} 340 -500 0 0 {name=l62 sig_type=std_logic lab=o3}
+C {devices/lab_pin.sym} 600 -500 0 1 {name=l63 sig_type=std_logic lab=o4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -400 0 0 {name=M3A l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 300 -400 260 -400 {lab=o2}
+C {devices/lab_pin.sym} 260 -400 0 0 {name=l57 sig_type=std_logic lab=o2}
 N 340 -400 370 -400 {lab=vss}
 C {devices/lab_pin.sym} 370 -400 0 1 {name=l58 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -400 0 0 {name=M2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 560 -400 520 -400 {lab=b}
-C {devices/lab_pin.sym} 520 -400 0 0 {name=l59 sig_type=std_logic lab=b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -400 0 0 {name=M4A l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 560 -400 520 -400 {lab=o1}
+C {devices/lab_pin.sym} 520 -400 0 0 {name=l59 sig_type=std_logic lab=o1}
 N 600 -400 630 -400 {lab=vss}
 C {devices/lab_pin.sym} 630 -400 0 1 {name=l60 sig_type=std_logic lab=vss}
-N 340 -370 340 -330 {lab=t1}
-N 600 -370 600 -330 {lab=t1}
-N 340 -330 600 -330 {lab=t1}
-N 460 -330 460 -230 {lab=t1}
-C {devices/lab_wire.sym} 540 -330 0 0 {name=lw1 sig_type=std_logic lab=t1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -200 0 0 {name=MT1 l=1u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 420 -200 380 -200 {lab=bn}
-C {devices/lab_pin.sym} 380 -200 0 0 {name=l61 sig_type=std_logic lab=bn}
-N 460 -200 460 -170 {lab=vss}
-C {devices/lab_pin.sym} 340 -500 0 0 {name=l62 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 600 -500 0 1 {name=l63 sig_type=std_logic lab=o2}
-T {M1, M2: 4 / 0.5 um in 2 fingers, 2 um2 a device:
-Vt mismatch 3.9 mV over the pair (the kit's 3.9 mV um)
-MD1, MD2: 6 um diodes, low-impedance o1, o2
-MT1: tail, 15 x MB (about 300 uA)
-MPU1, MPU2: o1 = o2 = vdd while en = 0} 300 -80 0 0 0.2 0.2 {}
-T {converter: y = I(MD2 copy) - I(MD1 copy)} 1000 -760 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -620 0 0 {name=M7 l=0.16u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1000 -620 960 -620 {lab=o1}
-C {devices/lab_pin.sym} 960 -620 0 0 {name=l64 sig_type=std_logic lab=o1}
-N 1040 -620 1040 -650 {lab=vdd}
-N 1040 -590 1040 -570 {lab=n1}
-C {devices/lab_pin.sym} 1040 -570 0 1 {name=l65 sig_type=std_logic lab=n1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -620 0 0 {name=M6 l=0.16u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1300 -620 1260 -620 {lab=o2}
-C {devices/lab_pin.sym} 1260 -620 0 0 {name=l66 sig_type=std_logic lab=o2}
-N 1340 -620 1340 -650 {lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -300 0 0 {name=M8 l=0.16u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1040 -300 1040 -270 {lab=vss}
-N 1040 -590 1040 -330 {lab=n1}
-N 1000 -300 1000 -360 {lab=n1}
-N 1000 -360 1040 -360 {lab=n1}
-N 1040 -360 1260 -360 {lab=n1}
-N 1260 -360 1260 -300 {lab=n1}
-N 1260 -300 1300 -300 {lab=n1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -160 0 0 {name=MND l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1100 -160 1060 -160 {lab=enb}
-C {devices/lab_pin.sym} 1060 -160 0 0 {name=l67 sig_type=std_logic lab=enb}
-N 1140 -160 1140 -130 {lab=vss}
-N 1140 -190 1140 -360 {lab=n1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -300 0 0 {name=M9 l=0.16u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1340 -300 1340 -270 {lab=vss}
-N 1340 -590 1340 -330 {lab=y}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -620 0 0 {name=MYU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1460 -620 1420 -620 {lab=en}
-C {devices/lab_pin.sym} 1420 -620 0 0 {name=l68 sig_type=std_logic lab=en}
-N 1500 -620 1500 -650 {lab=vdd}
-N 1500 -590 1500 -460 {lab=y}
-N 1340 -460 1500 -460 {lab=y}
-N 1500 -460 1700 -460 {lab=y}
-N 1700 -460 1700 -230 {lab=y}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -400 0 0 {name=M3B l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 800 -400 760 -400 {lab=o1}
+C {devices/lab_pin.sym} 760 -400 0 0 {name=l95 sig_type=std_logic lab=o1}
+N 840 -400 870 -400 {lab=vss}
+C {devices/lab_pin.sym} 870 -400 0 1 {name=l96 sig_type=std_logic lab=vss}
+N 840 -430 840 -480 {lab=o3}
+C {devices/lab_pin.sym} 840 -480 0 1 {name=l97 sig_type=std_logic lab=o3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -400 0 0 {name=M4B l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 940 -400 900 -400 {lab=o2}
+C {devices/lab_pin.sym} 900 -400 0 0 {name=l98 sig_type=std_logic lab=o2}
+N 980 -400 1010 -400 {lab=vss}
+C {devices/lab_pin.sym} 1010 -400 0 1 {name=l99 sig_type=std_logic lab=vss}
+N 980 -430 980 -480 {lab=o4}
+C {devices/lab_pin.sym} 980 -480 0 1 {name=l100 sig_type=std_logic lab=o4}
+N 340 -370 340 -330 {lab=t2a}
+N 600 -370 600 -330 {lab=t2a}
+N 340 -330 600 -330 {lab=t2a}
+N 470 -330 470 -290 {lab=t2a}
+C {devices/lab_wire.sym} 420 -330 0 0 {name=lw2 sig_type=std_logic lab=t2a}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -260 0 0 {name=MSA l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 430 -260 390 -260 {lab=g0}
+C {devices/lab_pin.sym} 390 -260 0 0 {name=l101 sig_type=std_logic lab=g0}
+N 470 -260 500 -260 {lab=vss}
+C {devices/lab_pin.sym} 500 -260 0 1 {name=l102 sig_type=std_logic lab=vss}
+N 840 -370 840 -330 {lab=t2b}
+N 980 -370 980 -330 {lab=t2b}
+N 840 -330 980 -330 {lab=t2b}
+N 910 -330 910 -290 {lab=t2b}
+C {devices/lab_wire.sym} 890 -330 0 0 {name=lw3 sig_type=std_logic lab=t2b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 890 -260 0 0 {name=MSB l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 870 -260 830 -260 {lab=g1}
+C {devices/lab_pin.sym} 830 -260 0 0 {name=l103 sig_type=std_logic lab=g1}
+N 910 -260 940 -260 {lab=vss}
+C {devices/lab_pin.sym} 940 -260 0 1 {name=l104 sig_type=std_logic lab=vss}
+N 470 -230 470 -200 {lab=t2}
+N 910 -230 910 -200 {lab=t2}
+N 470 -200 910 -200 {lab=t2}
+N 640 -200 640 -130 {lab=t2}
+C {devices/lab_wire.sym} 560 -200 0 0 {name=lw4 sig_type=std_logic lab=t2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -100 0 0 {name=MT2 l=1u w=30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 600 -100 560 -100 {lab=bn}
+C {devices/lab_pin.sym} 560 -100 0 0 {name=l61 sig_type=std_logic lab=bn}
+N 640 -100 670 -100 {lab=vss}
+C {devices/lab_pin.sym} 670 -100 0 1 {name=l105 sig_type=std_logic lab=vss}
+N 640 -70 640 -40 {lab=vss}
+C {devices/lab_pin.sym} 640 -40 0 1 {name=l106 sig_type=std_logic lab=vss}
+T {swap 0 (g0): M3A on o2, M4A on o1; swap 1 (g1): M3B on o1,
+M4B on o2: the tail switch picks the pair, so stage 1's
+outputs are exchanged with no switch in the signal path.
+M3A..M4B: 2 / 0.25 um, their mismatch divided by stage 1.
+MSA, MSB: 4 / 0.13 um tail switches, static during a read.
+MD1, MD2: 6 um diodes; MT2 30 / 1 um, 15 x MB.
+MPU1, MPU2: o3 = o4 = vdd while en = 0} 300 20 0 0 0.2 0.2 {}
+T {converter: y = I(MD2 copy) - I(MD1 copy)} 1200 -760 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -620 0 0 {name=M7 l=0.16u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1200 -620 1160 -620 {lab=o3}
+C {devices/lab_pin.sym} 1160 -620 0 0 {name=l64 sig_type=std_logic lab=o3}
+N 1240 -620 1240 -650 {lab=vdd}
+N 1240 -590 1240 -570 {lab=n1}
+C {devices/lab_pin.sym} 1240 -570 0 1 {name=l65 sig_type=std_logic lab=n1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -620 0 0 {name=M6 l=0.16u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1500 -620 1460 -620 {lab=o4}
+C {devices/lab_pin.sym} 1460 -620 0 0 {name=l66 sig_type=std_logic lab=o4}
+N 1540 -620 1540 -650 {lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -300 0 0 {name=M8 l=0.16u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1240 -300 1240 -270 {lab=vss}
+N 1240 -590 1240 -330 {lab=n1}
+N 1200 -300 1200 -360 {lab=n1}
+N 1200 -360 1240 -360 {lab=n1}
+N 1240 -360 1460 -360 {lab=n1}
+N 1460 -360 1460 -300 {lab=n1}
+N 1460 -300 1500 -300 {lab=n1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -160 0 0 {name=MND l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1300 -160 1260 -160 {lab=enb}
+C {devices/lab_pin.sym} 1260 -160 0 0 {name=l67 sig_type=std_logic lab=enb}
+N 1340 -160 1340 -130 {lab=vss}
+N 1340 -190 1340 -360 {lab=n1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 -300 0 0 {name=M9 l=0.16u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1540 -300 1540 -270 {lab=vss}
+N 1540 -590 1540 -330 {lab=y}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -620 0 0 {name=MYU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1660 -620 1620 -620 {lab=en}
+C {devices/lab_pin.sym} 1620 -620 0 0 {name=l68 sig_type=std_logic lab=en}
+N 1700 -620 1700 -650 {lab=vdd}
+N 1700 -590 1700 -460 {lab=y}
+N 1540 -460 1700 -460 {lab=y}
+N 1700 -460 1900 -460 {lab=y}
+N 1900 -460 1900 -230 {lab=y}
 T {M6, M7: 12 / 0.16 um, twice the diodes: the pair current x 2
 into y; M8, M9: NMOS mirror 6 / 0.16 um; L 0.16 um balances
 y at the inverter threshold (offset without mismatch -1.8 mV)
-a up -> o1 down -> M7 up -> M9 pulls y down; o2 up -> M6 off
+pad up -> o1 down -> (swap 0) o4 up, o3 down -> M7 up,
+M9 pulls y down, out up
 MYU, MND: y = vdd, n1 = 0 while en = 0} 1000 60 0 0 0.2 0.2 {}
-T {output} 1800 -760 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -320 0 0 {name=MOP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1820 -320 1820 -320 {lab=y}
-C {devices/lab_pin.sym} 1820 -320 0 0 {name=l69 sig_type=std_logic lab=y}
-N 1860 -320 1860 -350 {lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 -140 0 0 {name=MON l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1820 -140 1820 -140 {lab=y}
-C {devices/lab_pin.sym} 1820 -140 0 0 {name=l70 sig_type=std_logic lab=y}
-N 1860 -140 1860 -110 {lab=vss}
-N 1820 -320 1820 -140 {lab=y}
-N 1700 -230 1820 -230 {lab=y}
-N 1860 -290 1860 -170 {lab=out}
-N 1860 -230 2300 -230 {lab=out}
-C {devices/capa.sym} 2200 -200 0 0 {name=CWo value=2f m=1}
-N 2200 -230 2200 -230 {lab=out}
-C {devices/lab_pin.sym} 2200 -170 0 1 {name=l71 sig_type=std_logic lab=vss}
+T {output} 2000 -760 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -320 0 0 {name=MOP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2020 -320 2020 -320 {lab=y}
+C {devices/lab_pin.sym} 2020 -320 0 0 {name=l69 sig_type=std_logic lab=y}
+N 2060 -320 2060 -350 {lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 -140 0 0 {name=MON l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2020 -140 2020 -140 {lab=y}
+C {devices/lab_pin.sym} 2020 -140 0 0 {name=l70 sig_type=std_logic lab=y}
+N 2060 -140 2060 -110 {lab=vss}
+N 2020 -320 2020 -140 {lab=y}
+N 1900 -230 2020 -230 {lab=y}
+N 2060 -290 2060 -170 {lab=out}
+N 2060 -230 2500 -230 {lab=out}
+C {devices/capa.sym} 2400 -200 0 0 {name=CWo value=2f m=1}
+N 2400 -230 2400 -230 {lab=out}
+C {devices/lab_pin.sym} 2400 -170 0 1 {name=l71 sig_type=std_logic lab=vss}
 T {MOP, MON: 4 / 2 um into psdl's pm input
 (one psdl_sel input and its route)
 CWo: wire estimate} 1800 -60 0 0 0.2 0.2 {}
@@ -371,12 +367,11 @@ N 340 -650 340 -800 {lab=vdd}
 N 600 -650 600 -800 {lab=vdd}
 N 460 -650 460 -800 {lab=vdd}
 N 720 -650 720 -800 {lab=vdd}
-N 460 -170 460 500 {lab=vss}
-N 1040 -650 1040 -800 {lab=vdd}
-N 1340 -650 1340 -800 {lab=vdd}
-N 1040 -270 1040 500 {lab=vss}
-N 1140 -130 1140 500 {lab=vss}
-N 1340 -270 1340 500 {lab=vss}
-N 1500 -650 1500 -800 {lab=vdd}
-N 1860 -350 1860 -800 {lab=vdd}
-N 1860 -110 1860 500 {lab=vss}
+N 1240 -650 1240 -800 {lab=vdd}
+N 1540 -650 1540 -800 {lab=vdd}
+N 1240 -270 1240 500 {lab=vss}
+N 1340 -130 1340 500 {lab=vss}
+N 1540 -270 1540 500 {lab=vss}
+N 1700 -650 1700 -800 {lab=vdd}
+N 2060 -350 2060 -800 {lab=vdd}
+N 2060 -110 2060 500 {lab=vss}

@@ -171,31 +171,31 @@ PLACE_DENSITY 0.55 since 2026-12-22 (doc/flow.md).
 ## pad_mon (cells/pad_mon.sch)
 
 Ports: pad, vref (0.70 x VDDQ), swap, en, out (full swing, to psdl's pm), vdd, vss. out follows
-the pad at swap 0 and is its inverse at swap 1; en = 0 opens the swap switches, turns bias and
-tail off and parks out low. Swap switches (PMOS 2 um, NMOS 0.5 um a switch) into an NMOS pair
-(4 / 0.5 um) on PMOS diodes, a mirror converter to one node y, one inverter. Bench
-`padmon` (benches/padmon.sp): the pad from mdrv, predrv and sst_drv at ffe 0 into 250 fF and
-60 ohm to VDDQ, out into psdl_sel's first level and 20 fF, both swaps in one transient.
-Runs: `signoff sim signoff/gigdq.toml padmon --corner C --out build/signoff/padmon_C` and
-`signoff sim signoff/gigdq.toml padmon_mm --corner tt --samples 20 --out build/signoff/padmon_mm_tt`
-(worktree wt_padmon, 2026-12-22).
+the pad at swap 0 and is its inverse at swap 1; en = 0 turns bias and tails off and parks out
+low. Stage 1: pad and vref on an NMOS pair (6 / 0.2 um) with rppd loads (14 / 1 um), 100 uA tail.
+Stage 2: two identical pairs (2 / 0.25 um) on stage 1's outputs, crossed; the swap switches
+their tails, so stage 1's outputs are exchanged with no switch in the signal path. PMOS diodes,
+a mirror converter to one node y, one inverter. Bench `padmon` (benches/padmon.sp): the pad
+from mdrv, predrv and sst_drv at ffe 0 into 250 fF and 60 ohm to VDDQ, out into psdl_sel's
+first level and 20 fF, both swaps in one transient. Runs: `signoff sim signoff/gigdq.toml
+padmon --corner C --out build/signoff/padmon2_C` and `signoff sim signoff/gigdq.toml padmon_mm
+--corner tt --samples 20 --out build/signoff/padmon2_mm_tt` (worktree wt_padmon, 2026-12-22).
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| residual after the swap, DCD part (ps) | <= 0.5 | **22.72** | **62.26** | 0.23 |
-| rise less fall delay, swap 0 / swap 1 (ps) | <= 10 | -21.43 / **23.52** | **-66.45** / **69.63** | 2.23 / -7.84 |
-| delay, pad mid-level to out 50 %, slowest edge (ps) | | 327.7 | 490.0 | 227.5 |
-| settling, pad mid-level to out within 10 % of rail (ps) | < 500 (one UI) | 371.7 | **560.0** | 264.4 |
-| isolated bit against 1010, delay (ps) | | 4.12 | 16.04 | 1.70 |
-| swap switches' delay into the inputs (ps) | <= 2 | **47.66** | **61.01** | **36.39** |
-| capacitance on the pad, en = 1 (fF) | <= 20 | **25.61** | **24.58** | **26.66** |
-| current at en = 0, 3 to 4 ns after en falls (uA) | <= 0.1 | **0.339** | **0.845** | **0.228** |
+| residual after the swap, DCD part (ps) | <= 0.5 | **17.00** | **34.76** | **12.36** |
+| rise less fall delay, swap 0 / swap 1 (ps) | <= 10 | -11.79 / **21.74** | **-31.79** / **48.94** | -6.47 / 7.75 |
+| delay, pad mid-level to out 50 %, slowest edge (ps) | | 257.2 | 375.5 | 190.3 |
+| settling, pad mid-level to out within 10 % of rail (ps) | < 500 (one UI) | 303.0 | 446.8 | 221.6 |
+| isolated bit against 1010, delay (ps) | | 0.30 | 1.23 | 0.15 |
+| switches into the inputs (ps; none in the pad's path) | <= 2 | 0 | 0 | 0 |
+| capacitance on the pad, en = 1 (fF) | <= 20 | 9.45 | 9.01 | 10.30 |
+| current at en = 0, 3 to 4 ns after en falls (uA) | <= 0.1 | **0.328** | **0.495** | **0.240** |
 | out at en = 0 (V) | 0 | 0.000 | 0.000 | 0.000 |
-| current at en = 1 (uA) | | 632 | 431 | 906 |
+| current at en = 1 (uA) | | 894 | 649 | 1212 |
 | pad levels low / high, Vref (V) | | 0.479 / 1.199, 0.840 | 0.490 / 1.138, 0.798 | 0.470 / 1.260, 0.882 |
 
-Offset at tt (padmon_mm, 20 samples): sigma 19.4 mV at swap 0 (3 sigma **58.6** mV against 15),
-18.9 mV at swap 1; the swap mean's sigma 0.32 mV. Without mismatch: -1.8 / +1.8 mV.
-CPU (ngspice analysis time, loaded machine): padmon 32.6 / 32.4 / 45.0 s at tt / ss_hot /
-ff_cold; padmon_mm 43.6 s for 20 samples. Bold: missed, in `signoff/pending`; attempts in
-doc/failures.md (pad_mon).
+Offset at tt (padmon_mm, 20 samples): sigma 13.1 mV at swap 0 (3 sigma **42.9** mV against 15),
+9.1 mV at swap 1; the swap mean's sigma 8.0 mV: stage 1's mismatch is not cancelled by a swap
+that follows it. CPU (ngspice analysis time): padmon 11.7 / 11.4 / 14.0 s at tt / ss_hot /
+ff_cold. Bold: missed, in `signoff/pending`; attempts in doc/failures.md (pad_mon).
