@@ -1687,6 +1687,12 @@ attempt's diodes, mirror converter and inverter follow.
   copy (/tmp/pmfault2, `make netlist`): residual 166.6 ps at tt and 157.1 ps at ff_cold against
   17.0 and 12.4 without it; there is no corner where the design meets the residual, so signoff's
   check still fails it.
+- **Not tried, by estimate: a linear stage 1 has little gain.** A pseudo-differential pair of
+  degenerated common-source stages (pad on one, Vref on the other, no shared tail) would give
+  both edges the same drive, but its pad-side drain must stay above the pad's 1.2 V high less a
+  Vt (about 0.8 V) to stay linear, so it swings at most 0.34 to 0.4 V for the pad's 0.72 V:
+  gain near 0.5, and the converter's mismatch would again reach the pad undivided. Gain and
+  symmetry pull apart in any stage that sees the pad's full single-ended swing.
 - Open: a stage 1 whose two edges look alike (the Vref device driven as hard as the pad device,
   e.g. a fully differential first stage from a single-ended-to-differential splitter, or a
   pseudo-differential pair of identical stages on pad and Vref), a converter that reads o3 - o4
