@@ -1638,3 +1638,68 @@ and `padmon_mm --samples 20` (wt_padmon, 2026-12-22); sizing trials by plain run
   1.25 um NMOS on out) as their own subcircuit.
 - **Settling at ss_hot exceeds a UI**: 560 ps from the pad's mid-level to out within 10 % of its
   rail (delay 490 ps), so an isolated bit's delay differs from 1010's by 16 ps there.
+
+### pad_mon attempt 2: the swap after a first gain stage (issue 16 item 1), not adopted
+
+Kept in the history as commit 35199cf (branch wt_padmon, merged without its content): the
+drawing in cells/pad_mon.sch stays attempt 1's, whose input swap sits ahead of every stage as
+the architecture asks (pad_mon row: its own offset and rise/fall difference cancel over the two
+swaps). Attempt 2 met the pad capacitance, switch delay and settling rows but gave up that
+cancellation (the swap mean's offset sigma 8.0 against 0.32 mV) and the residual at ff_cold.
+
+Runs: `signoff sim signoff/gigdq.toml padmon --corner C --out build/signoff/padmon2_C` and
+`padmon_mm --corner tt --samples 20 --out build/signoff/padmon2_mm_tt` (wt_padmon, 2026-12-22);
+trials by plain runs (build/plain/padmon/CORNER-TAG) of the same deck on candidate netlists.
+Drawn: pad and vref straight onto an NMOS pair (6 / 0.2 um) with rppd loads (14 / 1 um), tail
+10 / 1 um; the swap picks one of two identical stage-2 pairs (2 / 0.25 um) by switching their
+tails (g0, g1), so stage 1's outputs are exchanged with no switch in the signal path; the first
+attempt's diodes, mirror converter and inverter follow.
+
+| figure (limit) | tt | ss_hot | ff_cold | attempt 1 (tt / ss_hot / ff_cold) |
+|---|---|---|---|---|
+| residual (<= 0.5 ps) | **17.00** | **34.76** | **12.36** | 22.72 / 62.26 / 0.23 |
+| rise less fall, worse swap (<= 10 ps) | **21.74** | **48.94** | 7.75 | 23.52 / 69.63 / 7.84 |
+| pad capacitance (<= 20 fF) | 9.45 | 9.01 | 10.30 | 25.6 / 24.6 / 26.7 |
+| switches into the inputs (<= 2 ps) | 0 | 0 | 0 | 47.7 / 61.0 / 36.4 |
+| current at en = 0 (<= 0.1 uA) | **0.328** | **0.495** | **0.240** | 0.339 / 0.845 / 0.228 |
+| settling (< 500 ps, one UI) | 303.0 | 446.8 | 221.6 | 371.7 / 560.0 / 264.4 |
+
+- **Stage 1 still depends on the pad's direction, and now nothing after it cancels that.**
+  Read at the stage-1 outputs (o1 - o2 crossing less the pad's Vref crossing, plain runs with
+  waveforms): rise 40, fall 65 ps at ss_hot (a 23 to 26 ps difference), 35 / 39 ps at tt. The
+  rising pad turns its own device on by the gate; the falling pad turns the Vref device on only as
+  the shared source comes down, so the falling edge waits on the tail node. It did not go with
+  the devices: 4 / 0.13, 6 / 0.2, 8 / 0.2, 6 / 0.4 um pairs all read 22 to 26 ps at ss_hot. More
+  tail current made it worse (160 to 480 uA: residual 37.5 to 85 ps at ss_hot); 100 uA (kept)
+  reads 34.8. A 1 um tail under a 6 / 0.4 um pair helped at tt (22.5 to 13 ps). Beyond stage 1, the
+  converter reads o3 and o4 one at a time, so the stage-2 waveforms that differ between a rising
+  and a falling pad add another 10 to 35 ps that the swap does not take out. ff_cold got worse
+  than attempt 1 (12.4 against 0.23 ps): there the old input swap cancelled what this one cannot.
+- **The swap no longer cancels stage 1's mismatch.** padmon_mm: sigma 13.1 mV at swap 0 (3 sigma
+  **42.9** mV against 15), 9.1 mV at swap 1, and the swap mean's sigma 8.0 mV (attempt 1: 0.32).
+  On the pad's 5 to 6.5 mV/ps (ss_hot) that is near 3 ps of DCD reading, one sigma, that the residual
+  row (run without mismatch) does not see. Stage 1's gain (estimated near 3) divides stage 2 and
+  the converter too little: the part that cancels in the swap is still near 10 mV at the pad.
+- **en = 0 current is settling, not leakage.** An operating point at en = 0 on trial netlists
+  reads 3 nA at tt and 0.16 uA at ss_hot (MT1's leakage through M2); the transient 3 to 4 ns after en falls reads
+  0.33 / 0.49 / 0.24 uA. Tried: source switches under MB, MT1, MT2 and pull-ups on t1, t2: worse
+  (1.8 / 8.4 / 0.7 uA): en's fall kicks the switched sources below ground and the 0.3 um pull-ups
+  charge the tails' 40 um2 of drain for nanoseconds. Kept: MBD 2 um, so bn falls within a ns.
+- **Bench: padmon_swap_rc reads the pad to the gate it drives.** With the swap after stage 1
+  there is no switch between the pad and M1's gate; the bench's a and b (switch outputs) no longer
+  exist, so it reads the pad pin (pmi), 0 by construction. The row then says only that no switch
+  sits in the pad's path.
+- **Fault padmon_swap_through, for that drawing:** pair B wired as pair A (not in tests/faults, which keeps attempt 1's). Applied to a
+  copy (/tmp/pmfault2, `make netlist`): residual 166.6 ps at tt and 157.1 ps at ff_cold against
+  17.0 and 12.4 without it; there is no corner where the design meets the residual, so signoff's
+  check still fails it.
+- **Not tried, by estimate: a linear stage 1 has little gain.** A pseudo-differential pair of
+  degenerated common-source stages (pad on one, Vref on the other, no shared tail) would give
+  both edges the same drive, but its pad-side drain must stay above the pad's 1.2 V high less a
+  Vt (about 0.8 V) to stay linear, so it swings at most 0.34 to 0.4 V for the pad's 0.72 V:
+  gain near 0.5, and the converter's mismatch would again reach the pad undivided. Gain and
+  symmetry pull apart in any stage that sees the pad's full single-ended swing.
+- Open: a stage 1 whose two edges look alike (the Vref device driven as hard as the pad device,
+  e.g. a fully differential first stage from a single-ended-to-differential splitter, or a
+  pseudo-differential pair of identical stages on pad and Vref), a converter that reads o3 - o4
+  only, and a way to keep the swap ahead of the mismatch without switches carrying the pad.
