@@ -28,7 +28,7 @@ edges within 0.17 ps and energy within 0.1 % of the whole replica (doc/failures.
 | psdl | benches/psdl.sp | per-tap loss and per-stage shrink from one 2.2 ns pulse; count against width at one tap, both polarities (pol 0 picks the tap, pol 1 runs after it at the same tap), a warm-up pulse, then nine points 1 ps apart; span margin (span - 60 - largest tap), mid-scale taps for 470 and 530 ps (F2) |
 | redges (in the chains) | benches/redges.sp | bench phase K to the pad, dmain and replica A's psdl input, rise and fall, dcd codes 0 5 8 10 15 (benches/gigdq.py fills the other codes on the cubic fitted to them); each trim's effect on each phase's rising and falling edge on those paths at trim codes 0 16 32 63, dcd 8, on a running clock (the others by PCHIP); each phase's edge with 30 ps on bench phase 1; rep_dcd_track_ps |
 | lane (its spread deck) | python3 benches/gigdq.py lane | the lane chain (ZQ, pulses, redges, psdl), QEC and DCD in Icarus with 30 ps on c1, then benches/qec_spread.sp beside the lane deck: the UI widths at the DQ pad (250 fF, 60 ohm to VDDQ) on 1010 and 0101, untrained and trained; until 2026-12-22 the qec bench (`benches/gigdq.py qec`), which the runs below name |
-| qec-sweep (outside CI) | make qec-sweep | the other phases and both signs (by hand: schematic netlists, build/netlist); four cases run at tt, below |
+| qec-sweep (outside CI) | make qec-sweep | the other phases and both signs; run at tt and ss_hot on the redrawn mux4's extraction, below |
 
 ## Figures
 
@@ -148,3 +148,38 @@ part of the spread that the qec bench leaves with 30 ps on c1 (the driver's own 
 replica path's DCD against the main path's, rep_dcd_track). Each case's transistor deck took
 about 15 CPU minutes (qec_spread.sp, 883 CPU s for c0 +30 ps).
 
+
+## The other phases and signs on the redrawn mux4 (qec-sweep, tt and ss_hot)
+
+`python3 benches/gigdq.py qec_sweep` by hand at tt and ss_hot on the cells and header of the
+clean-clone CI run of b6d983e (spec/lane/C/cells.spice: mux4 as extracted from its redrawn
+layout), build/sweep/tt and build/sweep/ss_hot (sweep.json, logs build/sweep/C.log), 2026-12-22;
+the table by benches/gigdq.py's sweep_table. 30 ps on one phase ahead of its clock buffer, QEC and
+DCD on the model, then benches/qec_spread.sp at the codes found; the seventh case, +30 ps on c1,
+is the lane bench's (CI: 12.09 / 21.52 ps). ff_cold was not run.
+
+| corner | phase | skew (ps) | t0 t1 t2 t3 / dcd | qec_fail | untrained (ps) | 1010 (ps) | 0101 (ps) | DCD part before / after (ps) | model 1010 (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | c0 | +30 | 0 44 41 43 / 14 | 0 | 78.22 | 11.66 | 11.83 | +11.28 / -9.08 | 11.05 |
+| tt | c0 | -30 | 32 1 3 0 / 14 | 0 | 61.73 | 11.94 | 10.48 | +10.84 / -9.25 | 11.51 |
+| tt | c1 | -30 | 0 44 6 8 / 14 | 0 | 74.34 | 11.27 | 11.53 | +10.80 / -8.76 | 11.27 |
+| tt | c2 | +30 | 30 38 0 38 / 14 | 0 | 66.40 | 11.21 | 11.87 | +11.10 / -8.31 | 11.44 |
+| tt | c2 | -30 | 0 4 40 3 / 14 | 0 | 65.22 | 10.81 | 12.22 | +11.27 / -8.62 | 10.52 |
+| tt | c3 | +30 | 32 36 38 0 / 14 | 0 | 66.06 | 11.83 | 10.96 | +10.76 / -8.94 | 11.53 |
+| tt | c3 | -30 | 0 9 6 43 / 14 | 0 | 69.87 | 11.32 | 11.40 | +10.71 / -8.80 | 11.00 |
+| tt | | | CPU 39 min (ngspice, blocks once and 7 cases) | | | | | | |
+| ss_hot | c0 | +30 | 0 32 31 32 / 14 | 0 | 83.68 | 24.16 | 18.30 | +6.75 / -20.02 | 26.97 |
+| ss_hot | c0 | -30 | 20 0 1 0 / 14 | 0 | 59.43 | 20.07 | 22.33 | +10.89 / -15.83 | 19.30 |
+| ss_hot | c1 | -30 | 0 32 6 8 / 14 | 0 | 79.22 | 23.75 | 21.58 | +8.88 / -17.90 | 26.79 |
+| ss_hot | c2 | +30 | 18 26 0 26 / 14 | 0 | 66.11 | 23.29 | 20.24 | +8.87 / -18.03 | 26.16 |
+| ss_hot | c2 | -30 | 0 4 30 4 / 14 | 0 | 65.16 | 21.39 | 21.03 | +9.55 / -17.13 | 21.41 |
+| ss_hot | c3 | +30 | 20 24 26 0 / 14 | 0 | 65.69 | 23.01 | 22.92 | +9.83 / -17.05 | 22.41 |
+| ss_hot | c3 | -30 | 0 7 6 32 / 14 | 0 | 71.82 | 22.55 | 17.99 | +7.79 / -18.99 | 24.66 |
+| ss_hot | | | CPU 39 min (ngspice, blocks once and 7 cases) | | | | | | |
+
+Every case trains without its fail flag. At tt every phase and sign leaves 10.5 to 12.2 ps
+(0101 on c2 -30 ps the worst, 12.22 against 12); at ss_hot 18.0 to 24.2 ps. The DCD part swings
+from about +11 ps before the dcd step to -8 to -9 ps after it at tt and -16 to -20 ps at ss_hot:
+the step, trained on the replica path (dcd 8 to 14 at every case), overcorrects the pad by the
+replica path's own rise/fall difference (F15; rep_dcd_track 11.69 / 17.14 ps). That is what
+issue 16's DCD read at the pad through pad_mon is for.
