@@ -52,8 +52,8 @@ of the logic's tests.
 ## Results
 
 Every figure names the run that made it. "CI" is `bash .ci/run` on a clean clone of commit
-b6d983e on this machine with an empty HOME, 2026-12-22 from 14:34 UTC, one helper's small runs
-beside it (`make test`; `signoff run signoff/gigdq.toml` and `signoff run signoff/mux4.toml` at once),
+d0b4a68 on this machine with an empty HOME, 2026-12-22 from 16:23 UTC, nothing else running
+(`make test`; `signoff run signoff/gigdq.toml` and `signoff run signoff/mux4.toml` at once),
 mux4 extracted from its drawn layout (in the lane and spread decks the main mux4 whole and the
 two idle replicas as their extracted load on the phases), the other blocks on their xschem
 schematics. `doc/corners.md` holds every row's figure at each corner, the
@@ -79,8 +79,8 @@ codes the logic trained, the energy and power and the benches' CPU, written by
 | the model's UIs against the pad's at those codes (ps) | <= 1 | 0.547 | **1.643** | 0.638 |
 | QEC and DCD training ends without qec_fail | 0 | 0 | 0 | 0 |
 | logic cases failing (of logic_tests) | 0 | 0 |  |  |
-| logic flow: setup slack, worse of slow and fast (ns) | >= 0 | 0.617 |  |  |
-| logic flow: hold slack (ns) | >= 0 | 0.057 |  |  |
+| logic flow: setup slack, worse of slow and fast (ns) | >= 0 | 0.443 |  |  |
+| logic flow: hold slack (ns) | >= 0 | 0.082 |  |  |
 | logic flow: DRC violations | 0 | 0 |  |  |
 | lane deck transient iterations a checked bit (3 CPU s a bit idle) | <= 215 | **254.1** | **246.4** | **260.7** |
 | lane deck CPU s a checked bit, under CI's load (printed; 3.52 at tt alone, make lane) | | 3.40 | 3.19 | 3.43 |
@@ -103,15 +103,20 @@ or both (sampling_offset in `signoff/pending`).
 
 ### The verdict (CI)
 
-`bash .ci/run` closed with `gigdq: 6 passed, 0 failed` (exit 0) after 28.4 minutes on 8 cores
-and 188.2 minutes of CPU (user 11,223 s, system 70 s, of the run and all its children). `signoff
-run signoff/gigdq.toml` gave SIGNOFF OPEN: spec OPEN, 52 of 64 items passed in 1,537 s, every
-failing item on `signoff/pending` (qec_ui_spread, lane_cost, dqsrx_delay, dqsrx_duty,
-slicer_resolve, rep_ab, dly_mm, slice_dcd, psdl_monotonic, psdl_missing, rep_dcd_track,
-model_ui_error); faults PASS, 3 of 3 (130 s). `signoff run signoff/mux4.toml` gave SIGNOFF PASS
-(spec 6 of 6, DRC, LVS, pex, faults). The lock was not compared there (the clone had no
-../shared); `signoff lock` on the working tree of b6d983e: LOCK PASS. The clean-clone run of f11abc6 before it failed on the fault logic_qec_step_sign,
-whose row logic_qec then failed without the fault too (the logic's records came from the earlier
+`bash .ci/run` closed with `gigdq: 6 passed, 0 failed` (exit 0) after 30.6 minutes on 8 cores
+and 207.7 minutes of CPU (user 12,388 s, system 75 s, of the run and all its children), over the
+200 of the plan (below, and `signoff/pending`, ci_cpu). `signoff run signoff/gigdq.toml` gave
+SIGNOFF OPEN: spec OPEN, 52 of 70 items passed in 1,676 s, every failing item on
+`signoff/pending` (qec_ui_spread, lane_cost, dqsrx_delay, dqsrx_duty, slicer_resolve, rep_ab,
+dly_mm, slice_dcd, psdl_monotonic, psdl_missing, rep_dcd_track, model_ui_error and pad_mon's
+padmon_residual, padmon_rf, padmon_cpad, padmon_swap_rc, padmon_off_current, padmon_offset);
+faults OPEN, 3 of 4 (padmon_swap_through listed: its row fails without the fault at tt and
+ss_hot). `signoff run signoff/mux4.toml` gave SIGNOFF PASS (spec 6 of 6, DRC, LVS, pex, faults).
+The lock was not compared there (the clone had no ../shared); `signoff lock` on the working
+tree of b6d983e: LOCK PASS. The clean-clone run of b6d983e, before pad_mon and the logic's
+warm-up read, closed the same way after 28.4 minutes and 188.2 CPU minutes with the same
+figures elsewhere; the run of f11abc6 before it failed on the fault logic_qec_step_sign, whose
+row logic_qec then failed without the fault too (the logic's records came from the earlier
 mux4; doc/failures.md, Trims per phase and edge in the chain).
 
 `signoff run signoff/mux4.toml --release` (the drawn mux4 alone, 2026-12-21) gave SIGNOFF PASS
@@ -190,28 +195,33 @@ names: Icarus and Python in the chains, signoff itself, the netlists and the pip
 
 | item | corners or samples | CPU min | source |
 |---|---|---|---|
-| lane (chain, lane deck and spread deck) | 3 | 94.0 (31.6 / 31.0 / 31.4) | CI |
-| model | 3 | 10.9 | CI |
-| energy | tt | 8.7 | CI |
-| latency | 3 | 7.3 | CI |
-| zq, ffe | 3 each | 3.5, 1.0 | CI |
-| flow (OpenROAD, two threads) | 1 | 12.9 (701 s wall) | CI |
-| logic (cocotb) | 1 | 0.5 | CI |
+| lane (chain, lane deck and spread deck) | 3 | 100.8 (34.0 / 33.5 / 33.3) | CI |
+| model | 3 | 12.0 | CI |
+| energy | tt | 9.4 | CI |
+| latency | 3 | 7.5 | CI |
+| zq, ffe | 3 each | 3.7, 1.2 | CI |
+| flow (OpenROAD, two threads) | 1 | 17.5 (878 s wall) | CI |
+| logic (cocotb) | 1 | 0.7 | CI |
+| padmon (ngspice analysis), padmon_mm (20 samples) | 3, tt | 1.8, 0.7 | CI's run logs; padmon_mm from the helper's run (datasheet) |
 | block benches (rx, slice, clk, split, predrv, drv_tran, dly) | 3 each | 19.9 | doc/ci_cost.md |
 | mismatch (rx_offset 30, zq_cmp_mc 20, rep_mm 12, dly_mm 15 samples) | tt | 8.2 | doc/ci_cost.md |
 | faults (zq_cmp_pair_swapped, logic_qec_step_sign, model_post_select) | | 4.9 | doc/ci_cost.md |
 | mux4's configuration | 3 | 9.4 | doc/ci_cost.md |
 | channel, pytest, stimulus, layout | | 0.6 | doc/ci_cost.md |
-| rest | | 6.4 | CI total less the above |
-| **total** | | **188.2** | CI |
+| rest | | 9.4 | CI total less the above |
+| **total** | | **207.7** | CI |
 
-On 8 cores CI took 28.4 minutes. On 2 cores the work packed would take about 94 minutes (188.2
-/ 2), under CI's 120; the longest single bench is the lane at one corner, 31.6 CPU minutes
-whose decks run three at once. Against the clean-clone run of ea407d2 (158.5 CPU minutes, 24.3
-minutes): the lane's chain grew by psdl.sp's run 1 on its third pulse and redges.sp's trim part
+On 8 cores CI took 30.6 minutes. On 2 cores the work packed would take about 104 minutes (207.7
+/ 2), under CI's 120; the longest single bench is the lane at one corner, 34 CPU minutes whose
+decks run three at once. Against the run of b6d983e (188.2 CPU minutes, 28.4 minutes), on the
+same decks but pad_mon's: the lane's ngspice CPU read 7 % more (6,046 against 5,641 s), the
+flow 1,048 against 771 CPU s on a logic one flop larger (6,340 cells), pad_mon's benches about 3
+minutes; the rest, 9.4 against 6.4, is what no item names and what the items timed alone read
+differently in this run.
+The plan's 200 is missed by 7.7 minutes (pending ci_cpu); against ea407d2 (158.5 CPU minutes):
+the lane's chain grew by psdl.sp's run 1 on its third pulse and redges.sp's trim part
 (doc/failures.md, Timing on a running clock; Trims per phase and edge in the chain), the split
-bench by both replicas and its out edges, the trim bench by all 64 codes on a running clock;
-12 CPU minutes are left under the 200 of the plan (F21), whose aim was 180.
+bench by both replicas and its out edges, the trim bench by all 64 codes on a running clock.
 
 ## Layout of the project
 

@@ -2,7 +2,7 @@
 
 Write-data slice of a DDR4-style controller PHY: one DQ bit and its DQS strobe at 2.0 Gb/s,
 SG13G2 thin-oxide CMOS, VDD = VDDQ = 1.2 V +- 5 %, -40 to 125 C. "CI" is `bash .ci/run` on a
-clean clone of commit b6d983e on this machine, 2026-12-22 from 14:34 UTC (`signoff run
+clean clone of commit d0b4a68 on this machine, 2026-12-22 from 16:23 UTC (`signoff run
 signoff/gigdq.toml`, build/signoff/gigdq); `doc/corners.md` holds every figure of that run at
 each corner, written from its folder by `doc/corners.py`.
 
@@ -146,11 +146,11 @@ rtl/ through OpenROAD-flow-scripts on ihp-sg13g2 (flow/, doc/flow.md), the flow 
 
 | figure | limit | value |
 |---|---|---|
-| setup slack, worse of slow (1.08 V, 125 C) and fast, 5 % derate (ns) | >= 0 | 0.617 |
-| hold slack (ns) | >= 0 | 0.057 |
+| setup slack, worse of slow (1.08 V, 125 C) and fast, 5 % derate (ns) | >= 0 | 0.443 |
+| hold slack (ns) | >= 0 | 0.082 |
 | DRC violations, the kit's main rules | 0 | 0 |
-| CPU, wall (two threads) | | 771 s, 701 s |
-| cells, area, core utilisation | | 6333, 101877 um2, 52 % |
+| CPU, wall (two threads) | | 1048 s, 878 s |
+| cells, area, core utilisation | | 6340, 102325 um2, 51 % |
 
 PLACE_DENSITY 0.55 since 2026-12-22 (doc/flow.md).
 
