@@ -10,7 +10,7 @@ signoff/gigdq.toml`), named by its commit; "blocks" is `signoff sim signoff/gigd
 since 2026-12-22). "Lane runs" are `signoff sim signoff/gigdq.toml lane --corner C` on the
 redrawn mux4's extraction, build/signoff/lane_C, 2026-12-22, whose figures the CI of b6d983e
 repeated to the last digit printed; "layout" is a run on the drawn mux4,
-named in the line. F15, F17, F19 and part of F18 and F20 are open (issue 16 and
+named in the line. F17 and parts of F15, F18, F19 and F20 are open (issue 16 and
 signoff/pending); their lines say what stands today.
 
 .. list-table::
@@ -135,12 +135,17 @@ signoff/pending); their lines say what stands today.
        model_ui_error); trims 31 0 37 34, 21 0 26 25, 41 0 43 41 with 30 ps on c1, qec_fail 0
    * - F15 the DCD loop trains a path that does not reach the pad
      - high
-     - open (issue 16): pad_mon, a DQ receiver against Vref with an input swap, read by the DCD
-       step with the main path driving
-     - planned: the spread deck's DCD part within 1.1 ps; a pad_mon bench; a fault with the swap
-       wired through
-     - lane runs: `ui_dcd_part_ps` -5.76 / -10.44 / -2.52 ps; rep_dcd_track 11.69 / 17.14 / 6.93 ps
-       against 2 (pending rep_dcd_track, qec_ui_spread)
+     - in part: pad_mon drawn (cells/pad_mon.sch: input swap, NMOS pair, converter, inverter)
+       with its bench, mismatch run and swap-through fault; open (issue 16): psdl's pm input,
+       the DCD step reading the pad through pad_mon with the main path driving
+     - padmon bench (`padmon_residual_ps` and the other padmon rows); fault padmon_swap_through;
+       planned: the spread deck's DCD part within 1.1 ps
+     - CI of d0b4a68: pad_mon's residual after the swap 22.72 / 62.26 / 0.23 ps against 0.5
+       (pending; a second front end, not adopted, read 17.00 / 34.76 / 12.36, doc/failures.md);
+       the fault reads 166.6 / 157.0 ps at tt / ff_cold (by hand) and stays listed while the row
+       misses without it; lane runs: `ui_dcd_part_ps` -5.76 / -10.44 / -2.52 ps, rep_dcd_track
+       11.69 / 17.14 / 6.93 ps against 2; qec-sweep: the dcd step turns the DCD part from about
+       +11 to -9 ps at tt and -16 to -20 ps at ss_hot (doc/qec.md)
    * - F16 CI's cost leaves no room on a smaller machine
      - high
      - one lane bench a corner: the chain once, then the lane deck, the spread deck (30 ps on c1)
@@ -167,11 +172,14 @@ signoff/pending); their lines say what stands today.
        112 ps in F18's case); DCD part as F15
    * - F19 pad_mon's level and range
      - medium
-     - open (issue 16): Vref at 0.70 x VDDQ in every bench, pad_mon's own rise/fall and offset,
-       psdl ranged on the pad readings, a clipped reading re-ranging
-     - planned: a pad_mon bench at every corner and a mismatch run; a cocotb case with a clipped
-       pad reading
-     - not built
+     - in part: pad_mon's bench at Vref = 0.70 x the corner's VDDQ, rows for its own rise/fall
+       (<= 10 ps), offset (<= 15 mV, 3 sigma), swap RC (<= 2 ps), pad capacitance (<= 20 fF);
+       open (issue 16): psdl ranged on the pad readings, a clipped reading re-ranging
+     - padmon bench at every corner and padmon_mm (20 samples at tt); planned: a cocotb case with
+       a clipped pad reading
+     - CI of d0b4a68: rise/fall 23.52 / 69.63 / 7.84 ps, offset 3 sigma 58.6 mV, swap RC 47.7 /
+       61.0 / 36.4 ps, pad capacitance 25.6 / 24.6 / 26.7 fF (all pending but rise/fall at
+       ff_cold)
    * - F20 the UI-spread budget did not add up
      - high
      - built: the model within 1 ps a UI (row model_ui_error), the trims' rise/fall difference
