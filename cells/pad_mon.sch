@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {pad_mon: the DQ pad against Vref with an input swap, the DCD loop's eye on the pad (F15, F19)} -2500 -1040 0 0 0.5 0.5 {}
 T {out follows the pad at swap = 0 and is its inverse at swap = 1: the swap exchanges pad and vref ahead of the pair, so the
 pair's offset and the amplifier's rise/fall difference change sign and cancel over the two readings. Vref = 0.70 VDDQ.
 en = 0: switches open (the pad sees their junctions only), bias and tail off, o1 = o2 = vdd, y high, out = 0: no current.} -2500 -980 0 0 0.28 0.28 {}
