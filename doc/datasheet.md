@@ -178,7 +178,7 @@ tail off and parks out low. Swap switches (PMOS 2 um, NMOS 0.5 um a switch) into
 60 ohm to VDDQ, out into psdl_sel's first level and 20 fF, both swaps in one transient.
 Runs: `signoff sim signoff/gigdq.toml padmon --corner C --out build/signoff/padmon_C` and
 `signoff sim signoff/gigdq.toml padmon_mm --corner tt --samples 20 --out build/signoff/padmon_mm_tt`
-(worktree wt_padmon, 2026-12-22).
+(worktree wt_padmon, 2026-12-22); the CI run of d0b4a68 read the same row figures.
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
