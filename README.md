@@ -120,9 +120,15 @@ row logic_qec then failed without the fault too (the logic's records came from t
 mux4; doc/failures.md, Trims per phase and edge in the chain).
 
 `signoff run signoff/mux4.toml --release` (the drawn mux4 alone, 2026-12-21) gave SIGNOFF PASS
-with nothing refused. `signoff run signoff/gigdq.toml --release` was started on a clean clone of
-bdbf6f9 (2026-12-21, 17:53 UTC) and stopped after 2 h 20 min, unfinished; gigdq's release
-refusals are not listed yet.
+with nothing refused. `signoff run signoff/gigdq.toml --release` on a clone of 72411c4
+(2026-12-22, niced beside other runs, 31.7 minutes, 198.9 CPU minutes; no ../shared, so the lock
+was not compared) gave SIGNOFF FAIL: spec 52 of 71 passed, faults 3 of 4. It refused the rows
+qec_ui_spread, lane_cost, dqsrx_delay, dqsrx_duty, slicer_resolve, rep_ab, dly_mm, slice_dcd,
+psdl_monotonic, psdl_missing, rep_dcd_track, model_ui_error, ui_dcd_part, padmon_residual,
+padmon_rf, padmon_cpad, padmon_swap_rc, padmon_off_current and padmon_offset, and the fault
+padmon_swap_through (its row fails without the fault): the rows `signoff/pending` lists as
+judged, each with its figures and attempts in doc/failures.md. The stretch rows were noted, not
+refused (qec_ui_spread_stretch missed, 21.5 ps at ss_hot; model_eye_width_1e12 met).
 
 
 ## The one script: codes from the logic
