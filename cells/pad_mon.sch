@@ -4,18 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {out follows the pad at swap = 0 and is its inverse at swap = 1: the swap exchanges pad and vref ahead of the pair, so the
-pair's offset and the amplifier's rise/fall difference change sign and cancel over the two readings. Vref = 0.70 VDDQ.
-en = 0: switches open (the pad sees their junctions only), bias and tail off, o1 = o2 = vdd, y high, out = 0: no current.} -2500 -980 0 0 0.28 0.28 {}
+T {out follows the pad at swap = 0 and is its inverse at swap = 1: the swap exchanges pad and vref ahead of every stage, so
+offsets and rise/fall differences change sign and cancel over the two readings. Vref = 0.70 VDDQ.
+en = 0: switches open, a = b = 0, bias and tails off, o1..o4 = vdd, n1 = y = vdd, out = 0.} -2500 -980 0 0 0.28 0.28 {}
 C {devices/ipin.sym} -480 -560 0 0 {name=p1 lab=pad}
 C {devices/ipin.sym} -480 -240 0 0 {name=p2 lab=vref}
 C {devices/ipin.sym} -2500 -330 0 0 {name=p3 lab=en}
 C {devices/ipin.sym} -2500 100 0 0 {name=p4 lab=swap}
-C {devices/opin.sym} 2300 -230 0 0 {name=p5 lab=out}
+C {devices/opin.sym} 2500 -230 0 0 {name=p5 lab=out}
 C {devices/iopin.sym} -2500 -800 2 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -2500 500 2 0 {name=p7 lab=vss}
-N -2500 -800 2300 -800 {lab=vdd}
-N -2500 500 2300 500 {lab=vss}
+N -2500 -800 2500 -800 {lab=vdd}
+N -2500 500 2500 500 {lab=vss}
 T {controls} -2500 -760 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -2400 -400 0 0 {name=MPE l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -2420 -400 -2420 -400 {lab=en}
@@ -128,22 +128,23 @@ N -720 -620 -720 -650 {lab=vdd}
 C {sg13g2_pr/rppd.sym} -720 -520 0 0 {name=RB w=0.5e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=31k}
 N -720 -590 -720 -550 {lab=rt}
 N -720 -490 -720 -430 {lab=bn}
-C {sg13g2_pr/sg13_lv_nmos.sym} -740 -400 0 0 {name=MB l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -740 -400 0 0 {name=MB l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -720 -400 -720 -370 {lab=vss}
 N -760 -400 -760 -450 {lab=bn}
 N -760 -450 -720 -450 {lab=bn}
 N -720 -450 -620 -450 {lab=bn}
 C {devices/lab_pin.sym} -620 -450 0 1 {name=l24 sig_type=std_logic lab=bn}
-C {sg13g2_pr/sg13_lv_nmos.sym} -640 -300 0 0 {name=MBD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -640 -300 0 0 {name=MBD l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -660 -300 -700 -300 {lab=enb}
 C {devices/lab_pin.sym} -700 -300 0 0 {name=l25 sig_type=std_logic lab=enb}
 N -620 -300 -620 -270 {lab=vss}
 N -620 -330 -620 -350 {lab=bn}
 C {devices/lab_pin.sym} -620 -350 0 1 {name=l26 sig_type=std_logic lab=bn}
-T {MPB, RB, MB: about 20 uA
-while en (RB 31 kohm from
-vdd less a Vgs); MBD: bn = 0
-while en = 0} -760 -200 0 0 0.2 0.2 {}
+T {MPB, RB, MB: about 20 uA while en
+(RB 31 kohm from vdd less a Vgs);
+MB 2 / 0.5 um: tails at 16 x, 0.5 um
+keeps their gates (48 um2) small
+MBD 4 um: bn = 0 within 0.2 ns of en = 0} -760 -200 0 0 0.2 0.2 {}
 T {swap switches} -480 -760 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -380 -620 0 0 {name=MPS1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -400 -620 -440 -620 {lab=g0b}
@@ -233,41 +234,38 @@ T {MPS1/MNS1 pad to a and MPS2/MNS2 vref to b on g0 (swap 0);
 MPS3/MNS3 vref to a and MPS4/MNS4 pad to b on g1 (swap 1).
 PMOS 2 / 0.13 um in 2 fingers carries the pad near Vref
 (NMOS is off there); NMOS 0.5 um holds the low level.
-Larger switches buy RC with pad capacitance: 2 um
-keeps the pad's load near 25 fF (doc/failures.md)} -480 50 0 0 0.2 0.2 {}
-T {stage 1: pair into PMOS diodes} 300 -760 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -620 0 0 {name=MD1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 300 -620 300 -620 {lab=o1}
-C {devices/lab_pin.sym} 300 -620 0 0 {name=l53 sig_type=std_logic lab=o1}
-N 340 -620 340 -650 {lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -620 0 0 {name=MD2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 560 -620 560 -620 {lab=o2}
-C {devices/lab_pin.sym} 560 -620 0 0 {name=l54 sig_type=std_logic lab=o2}
-N 600 -620 600 -650 {lab=vdd}
-N 300 -620 300 -560 {lab=o1}
-N 300 -560 340 -560 {lab=o1}
-N 560 -620 560 -560 {lab=o2}
-N 560 -560 600 -560 {lab=o2}
-N 340 -590 340 -430 {lab=o1}
-N 600 -590 600 -430 {lab=o2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 -620 0 0 {name=MPU1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 420 -620 380 -620 {lab=en}
-C {devices/lab_pin.sym} 380 -620 0 0 {name=l55 sig_type=std_logic lab=en}
-N 460 -620 460 -650 {lab=vdd}
-N 460 -590 460 -560 {lab=o1}
-N 460 -560 340 -560 {lab=o1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -620 0 0 {name=MPU2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 680 -620 640 -620 {lab=en}
-C {devices/lab_pin.sym} 640 -620 0 0 {name=l56 sig_type=std_logic lab=en}
-N 720 -620 720 -650 {lab=vdd}
-N 720 -590 720 -560 {lab=o2}
-N 720 -560 600 -560 {lab=o2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -400 0 0 {name=M1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+2 um with the 4 / 0.13 um pair: 15 fF on the pad
+MAD, MBN: a = b = 0 while en = 0 (nothing floats)} -480 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 -20 0 0 {name=MAD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 120 -20 80 -20 {lab=enb}
+C {devices/lab_pin.sym} 80 -20 0 0 {name=l80 sig_type=std_logic lab=enb}
+N 160 -20 160 10 {lab=vss}
+N 160 -50 160 -70 {lab=a}
+C {devices/lab_pin.sym} 160 -70 0 1 {name=l81 sig_type=std_logic lab=a}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 120 0 0 {name=MBN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 120 120 80 120 {lab=enb}
+C {devices/lab_pin.sym} 80 120 0 0 {name=l82 sig_type=std_logic lab=enb}
+N 160 120 160 150 {lab=vss}
+N 160 90 160 70 {lab=b}
+C {devices/lab_pin.sym} 160 70 0 1 {name=l83 sig_type=std_logic lab=b}
+N 160 10 160 40 {lab=vss}
+C {devices/lab_pin.sym} 160 40 0 1 {name=l84 sig_type=std_logic lab=vss}
+N 160 150 160 500 {lab=vss}
+T {stage 1: pair into rppd loads} 300 -760 0 0 0.35 0.35 {}
+C {sg13g2_pr/rppd.sym} 340 -560 0 0 {name=R1 w=1e-6 l=3.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.1k}
+C {sg13g2_pr/rppd.sym} 600 -560 0 0 {name=R2 w=1e-6 l=3.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.1k}
+N 340 -590 340 -800 {lab=vdd}
+N 600 -590 600 -800 {lab=vdd}
+N 340 -530 340 -430 {lab=o1}
+N 600 -530 600 -430 {lab=o2}
+C {devices/lab_pin.sym} 340 -480 0 0 {name=l62 sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 600 -480 0 1 {name=l63 sig_type=std_logic lab=o2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -400 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 300 -400 260 -400 {lab=a}
 C {devices/lab_pin.sym} 260 -400 0 0 {name=l57 sig_type=std_logic lab=a}
 N 340 -400 370 -400 {lab=vss}
 C {devices/lab_pin.sym} 370 -400 0 1 {name=l58 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -400 0 0 {name=M2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -400 0 0 {name=M2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 560 -400 520 -400 {lab=b}
 C {devices/lab_pin.sym} 520 -400 0 0 {name=l59 sig_type=std_logic lab=b}
 N 600 -400 630 -400 {lab=vss}
@@ -277,76 +275,125 @@ N 600 -370 600 -330 {lab=t1}
 N 340 -330 600 -330 {lab=t1}
 N 460 -330 460 -230 {lab=t1}
 C {devices/lab_wire.sym} 540 -330 0 0 {name=lw1 sig_type=std_logic lab=t1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -200 0 0 {name=MT1 l=1u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -200 0 0 {name=MT1 l=0.5u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 420 -200 380 -200 {lab=bn}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l61 sig_type=std_logic lab=bn}
 N 460 -200 460 -170 {lab=vss}
-C {devices/lab_pin.sym} 340 -500 0 0 {name=l62 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 600 -500 0 1 {name=l63 sig_type=std_logic lab=o2}
-T {M1, M2: 4 / 0.5 um in 2 fingers, 2 um2 a device:
-Vt mismatch 3.9 mV over the pair (the kit's 3.9 mV um)
-MD1, MD2: 6 um diodes, low-impedance o1, o2
-MT1: tail, 15 x MB (about 300 uA)
-MPU1, MPU2: o1 = o2 = vdd while en = 0} 300 -80 0 0 0.2 0.2 {}
-T {converter: y = I(MD2 copy) - I(MD1 copy)} 1000 -760 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -620 0 0 {name=M7 l=0.16u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1000 -620 960 -620 {lab=o1}
-C {devices/lab_pin.sym} 960 -620 0 0 {name=l64 sig_type=std_logic lab=o1}
-N 1040 -620 1040 -650 {lab=vdd}
-N 1040 -590 1040 -570 {lab=n1}
-C {devices/lab_pin.sym} 1040 -570 0 1 {name=l65 sig_type=std_logic lab=n1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -620 0 0 {name=M6 l=0.16u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1300 -620 1260 -620 {lab=o2}
-C {devices/lab_pin.sym} 1260 -620 0 0 {name=l66 sig_type=std_logic lab=o2}
-N 1340 -620 1340 -650 {lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -300 0 0 {name=M8 l=0.16u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1040 -300 1040 -270 {lab=vss}
-N 1040 -590 1040 -330 {lab=n1}
-N 1000 -300 1000 -360 {lab=n1}
-N 1000 -360 1040 -360 {lab=n1}
-N 1040 -360 1260 -360 {lab=n1}
-N 1260 -360 1260 -300 {lab=n1}
-N 1260 -300 1300 -300 {lab=n1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -160 0 0 {name=MND l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1100 -160 1060 -160 {lab=enb}
-C {devices/lab_pin.sym} 1060 -160 0 0 {name=l67 sig_type=std_logic lab=enb}
-N 1140 -160 1140 -130 {lab=vss}
-N 1140 -190 1140 -360 {lab=n1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -300 0 0 {name=M9 l=0.16u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1340 -300 1340 -270 {lab=vss}
-N 1340 -590 1340 -330 {lab=y}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -620 0 0 {name=MYU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1460 -620 1420 -620 {lab=en}
-C {devices/lab_pin.sym} 1420 -620 0 0 {name=l68 sig_type=std_logic lab=en}
-N 1500 -620 1500 -650 {lab=vdd}
-N 1500 -590 1500 -460 {lab=y}
-N 1340 -460 1500 -460 {lab=y}
-N 1500 -460 1700 -460 {lab=y}
-N 1700 -460 1700 -230 {lab=y}
-T {M6, M7: 12 / 0.16 um, twice the diodes: the pair current x 2
-into y; M8, M9: NMOS mirror 6 / 0.16 um; L 0.16 um balances
-y at the inverter threshold (offset without mismatch -1.8 mV)
-a up -> o1 down -> M7 up -> M9 pulls y down; o2 up -> M6 off
-MYU, MND: y = vdd, n1 = 0 while en = 0} 1000 60 0 0 0.2 0.2 {}
-T {output} 1800 -760 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -320 0 0 {name=MOP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1820 -320 1820 -320 {lab=y}
-C {devices/lab_pin.sym} 1820 -320 0 0 {name=l69 sig_type=std_logic lab=y}
-N 1860 -320 1860 -350 {lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 -140 0 0 {name=MON l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1820 -140 1820 -140 {lab=y}
-C {devices/lab_pin.sym} 1820 -140 0 0 {name=l70 sig_type=std_logic lab=y}
-N 1860 -140 1860 -110 {lab=vss}
-N 1820 -320 1820 -140 {lab=y}
-N 1700 -230 1820 -230 {lab=y}
-N 1860 -290 1860 -170 {lab=out}
-N 1860 -230 2300 -230 {lab=out}
-C {devices/capa.sym} 2200 -200 0 0 {name=CWo value=2f m=1}
-N 2200 -230 2200 -230 {lab=out}
-C {devices/lab_pin.sym} 2200 -170 0 1 {name=l71 sig_type=std_logic lab=vss}
+N 460 -170 460 500 {lab=vss}
+T {M1, M2: 4 / 0.13 um in 2 fingers: small, so the
+tail node (t1) follows the pad's 12 mV/ps and the
+pad sees 15 fF; offset 5.4 mV a sigma,
+cancelled over the two swaps (padmon_mm)
+R1, R2: rppd 1 / 3.2 um, 1.1 kohm: o1, o2 >= 0.8 V
+(M1 near saturation at a 1.2 V pad)
+MT1: 16 x MB, 0.38 V swing at a high pad, 0.25 V at
+a low pad (t1 0.09 V: MT1 in triode); gain 1.2 (tt)} 480 -80 0 0 0.2 0.2 {}
+T {stage 2: o1, o2 into rppd loads} 900 -760 0 0 0.35 0.35 {}
+C {sg13g2_pr/rppd.sym} 940 -560 0 0 {name=R3 w=1e-6 l=3.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.2k}
+C {sg13g2_pr/rppd.sym} 1200 -560 0 0 {name=R4 w=1e-6 l=3.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=1.2k}
+N 940 -590 940 -800 {lab=vdd}
+N 1200 -590 1200 -800 {lab=vdd}
+N 940 -530 940 -430 {lab=o3}
+N 1200 -530 1200 -430 {lab=o4}
+C {devices/lab_pin.sym} 940 -480 0 0 {name=l85 sig_type=std_logic lab=o3}
+C {devices/lab_pin.sym} 1200 -480 0 1 {name=l86 sig_type=std_logic lab=o4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 -400 0 0 {name=M3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 900 -400 860 -400 {lab=o1}
+C {devices/lab_pin.sym} 860 -400 0 0 {name=l87 sig_type=std_logic lab=o1}
+N 940 -400 970 -400 {lab=vss}
+C {devices/lab_pin.sym} 970 -400 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -400 0 0 {name=M4 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1160 -400 1120 -400 {lab=o2}
+C {devices/lab_pin.sym} 1120 -400 0 0 {name=l89 sig_type=std_logic lab=o2}
+N 1200 -400 1230 -400 {lab=vss}
+C {devices/lab_pin.sym} 1230 -400 0 1 {name=l90 sig_type=std_logic lab=vss}
+N 940 -370 940 -330 {lab=t2}
+N 1200 -370 1200 -330 {lab=t2}
+N 940 -330 1200 -330 {lab=t2}
+N 1060 -330 1060 -230 {lab=t2}
+C {devices/lab_wire.sym} 1140 -330 0 0 {name=lw2 sig_type=std_logic lab=t2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -200 0 0 {name=MT2 l=0.5u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1020 -200 980 -200 {lab=bn}
+C {devices/lab_pin.sym} 980 -200 0 0 {name=l91 sig_type=std_logic lab=bn}
+N 1060 -200 1060 -170 {lab=vss}
+N 1060 -170 1060 500 {lab=vss}
+T {M3, M4: 8 / 0.13 um: gain 2 (tt) on stage 1's
+common mode (o1, o2 near vdd - 0.2 V)
+R3, R4: rppd 1 / 3.4 um, 1.2 kohm: o3, o4 swing
+0.4 V, common mode for the converter's pair
+MT2: 16 x MB, about 320 uA} 1080 -80 0 0 0.2 0.2 {}
+T {converter: y = I(M6) - I(M5 mirrored)} 1460 -760 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -620 0 0 {name=M7 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1500 -620 1500 -560 {lab=n1}
+N 1500 -560 1540 -560 {lab=n1}
+N 1540 -620 1540 -650 {lab=vdd}
+N 1540 -650 1540 -800 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -620 0 0 {name=M8 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1760 -620 1720 -620 {lab=n1}
+C {devices/lab_pin.sym} 1720 -620 0 0 {name=l92 sig_type=std_logic lab=n1}
+N 1800 -620 1800 -650 {lab=vdd}
+N 1800 -650 1800 -800 {lab=vdd}
+N 1540 -590 1540 -430 {lab=n1}
+N 1800 -590 1800 -430 {lab=y}
+C {devices/lab_pin.sym} 1540 -500 0 1 {name=l93 sig_type=std_logic lab=n1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 -400 0 0 {name=M5 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1500 -400 1460 -400 {lab=o4}
+C {devices/lab_pin.sym} 1460 -400 0 0 {name=l94 sig_type=std_logic lab=o4}
+N 1540 -400 1570 -400 {lab=vss}
+C {devices/lab_pin.sym} 1570 -400 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -400 0 0 {name=M6 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1760 -400 1720 -400 {lab=o3}
+C {devices/lab_pin.sym} 1720 -400 0 0 {name=l96 sig_type=std_logic lab=o3}
+N 1800 -400 1830 -400 {lab=vss}
+C {devices/lab_pin.sym} 1830 -400 0 1 {name=l97 sig_type=std_logic lab=vss}
+N 1540 -370 1540 -330 {lab=t3}
+N 1800 -370 1800 -330 {lab=t3}
+N 1540 -330 1800 -330 {lab=t3}
+N 1660 -330 1660 -230 {lab=t3}
+C {devices/lab_wire.sym} 1740 -330 0 0 {name=lw3 sig_type=std_logic lab=t3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -200 0 0 {name=MT3 l=0.5u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1620 -200 1580 -200 {lab=bn}
+C {devices/lab_pin.sym} 1580 -200 0 0 {name=l98 sig_type=std_logic lab=bn}
+N 1660 -200 1660 -170 {lab=vss}
+N 1660 -170 1660 500 {lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -620 0 0 {name=MNU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1360 -620 1320 -620 {lab=en}
+C {devices/lab_pin.sym} 1320 -620 0 0 {name=l99 sig_type=std_logic lab=en}
+N 1400 -620 1400 -650 {lab=vdd}
+N 1400 -650 1400 -800 {lab=vdd}
+N 1400 -590 1400 -560 {lab=n1}
+C {devices/lab_pin.sym} 1400 -560 0 1 {name=l100 sig_type=std_logic lab=n1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 -620 0 0 {name=MYU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1940 -620 1900 -620 {lab=en}
+C {devices/lab_pin.sym} 1900 -620 0 0 {name=l68 sig_type=std_logic lab=en}
+N 1980 -620 1980 -650 {lab=vdd}
+N 1980 -650 1980 -800 {lab=vdd}
+N 1980 -590 1980 -500 {lab=y}
+N 1800 -500 1980 -500 {lab=y}
+N 1980 -500 2060 -500 {lab=y}
+N 2060 -500 2060 -230 {lab=y}
+T {M5, M6: 8 / 0.13 um on o4, o3 (pad up at swap 0: y down)
+M7, M8: PMOS mirror 8 / 0.13 um; y swings rail to rail
+MT3: 16 x MB: y's slew against 20 fF and the inverter
+MNU, MYU: n1 = y = vdd while en = 0} 1680 -80 0 0 0.2 0.2 {}
+T {output} 2100 -760 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2140 -320 0 0 {name=MOP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -320 0 0 {name=l69 sig_type=std_logic lab=y}
+N 2160 -320 2160 -350 {lab=vdd}
+N 2160 -350 2160 -800 {lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2140 -140 0 0 {name=MON l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -140 0 0 {name=l70 sig_type=std_logic lab=y}
+N 2160 -140 2160 -110 {lab=vss}
+N 2160 -110 2160 500 {lab=vss}
+N 2120 -320 2120 -140 {lab=y}
+N 2060 -230 2120 -230 {lab=y}
+N 2160 -290 2160 -170 {lab=out}
+N 2160 -230 2500 -230 {lab=out}
+C {devices/capa.sym} 2400 -200 0 0 {name=CWo value=2f m=1}
+C {devices/lab_pin.sym} 2400 -170 0 1 {name=l71 sig_type=std_logic lab=vss}
 T {MOP, MON: 4 / 2 um into psdl's pm input
 (one psdl_sel input and its route)
-CWo: wire estimate} 1800 -60 0 0 0.2 0.2 {}
+CWo: wire estimate} 2200 -60 0 0 0.2 0.2 {}
 N -2380 -430 -2380 -800 {lab=vdd}
 N -2380 -230 -2380 -210 {lab=vss}
 C {devices/lab_pin.sym} -2380 -210 0 1 {name=l72 sig_type=std_logic lab=vss}
@@ -366,16 +413,3 @@ N -1380 -350 -1380 500 {lab=vss}
 N -720 -650 -720 -800 {lab=vdd}
 N -720 -370 -720 500 {lab=vss}
 N -620 -270 -620 500 {lab=vss}
-N 340 -650 340 -800 {lab=vdd}
-N 600 -650 600 -800 {lab=vdd}
-N 460 -650 460 -800 {lab=vdd}
-N 720 -650 720 -800 {lab=vdd}
-N 460 -170 460 500 {lab=vss}
-N 1040 -650 1040 -800 {lab=vdd}
-N 1340 -650 1340 -800 {lab=vdd}
-N 1040 -270 1040 500 {lab=vss}
-N 1140 -130 1140 500 {lab=vss}
-N 1340 -270 1340 500 {lab=vss}
-N 1500 -650 1500 -800 {lab=vdd}
-N 1860 -350 1860 -800 {lab=vdd}
-N 1860 -110 1860 500 {lab=vss}

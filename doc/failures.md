@@ -1703,3 +1703,67 @@ attempt's diodes, mirror converter and inverter follow.
   e.g. a fully differential first stage from a single-ended-to-differential splitter, or a
   pseudo-differential pair of identical stages on pad and Vref), a converter that reads o3 - o4
   only, and a way to keep the swap ahead of the mismatch without switches carrying the pad.
+
+### pad_mon attempt 3: a fully differential front end behind the input swap (issue 16 item 1)
+
+Drawn in cells/pad_mon.sch (replaces attempt 1's drawing). The swap switches stay at the inputs
+(PMOS 2 um, NMOS 0.5 um, as attempt 1); behind them an NMOS pair 4 / 0.13 um on rppd loads
+(1.1 kohm, tail 32 / 0.5 um, about 320 uA), a second pair 8 / 0.13 um on rppd loads (1.2 kohm,
+same tail), a 5-transistor converter (8 / 0.13 um pair and PMOS mirror, same tail) into one node
+y, and attempt 1's output inverter. en = 0: a and b pulled to vss (0.3 um), bias node pulled down
+(4 um, so the 48 um2 of tail gates discharge within a ns), n1 and y pulled up.
+Runs: `signoff sim signoff/gigdq.toml padmon --corner C --out build/signoff/padmon3_C` and
+`padmon_mm --corner tt --samples 20 --out build/signoff/padmon3_mm_tt` (wt_padmon3, 2026-12-22);
+sizing trials by plain runs of the same deck on candidate netlists, and a copy of the deck that
+times each internal crossing (a = b, o1 = o2, o3 = o4, y, out) at both swaps.
+
+| figure (limit) | tt | ss_hot | ff_cold | attempt 1 (tt / ss_hot / ff_cold) |
+|---|---|---|---|---|
+| residual (<= 0.5 ps) | **18.03** | **41.36** | **9.12** | 22.72 / 62.26 / 0.23 |
+| rise less fall, worse swap (<= 10 ps) | **34.23** | **52.24** | **20.57** | 23.52 / 69.63 / 7.84 |
+| pad capacitance (<= 20 fF) | 14.27 | 14.27 | 14.49 | 25.6 / 24.6 / 26.7 |
+| switches into the inputs (<= 2 ps) | **29.25** | **36.82** | **21.37** | 47.7 / 61.0 / 36.4 |
+| current at en = 0 (<= 0.1 uA) | **0.483** | **0.846** | **0.374** | 0.339 / 0.845 / 0.228 |
+| settling (< 500 ps, one UI) | 248.2 | 356.8 | 182.3 | 371.7 / 560.0 / 264.4 |
+| offset, 3 sigma at tt (<= 15 mV) | **23.5** (sigma 7.83, mean -7.2) | | | 58.6 (sigma 19.4) |
+
+- **The tail node still carries the pad's direction, and every later stage reads it.** The
+  internal crossings, each as (pad-fall delay less pad-rise delay) averaged over the swaps, at
+  ss_hot on a trial netlist with the drawing's pair (tails 64 / 1 um): switches -9.3 ps (a falls
+  through the PMOS faster than it rises), stage 1 +7.9, stage 2 +12.3, converter +17.2, inverter
+  +17.9 (cumulative 46.0).
+  Stage 1's zero crossing is now nearly swap-symmetric (the small pair's 4 / 0.13 um lets t1
+  follow the pad), but its waveform around the crossing is not: on a falling pad the on device
+  loses the tail node's charging current (Ct x 12 mV/ps) before the crossing, on a rising pad
+  it gains it after, so o1 - o2 has a different slope and common mode on either side. The later
+  stages, each with 30 to 90 ps of delay, turn that shape into time; their own rise/fall
+  difference cancels in the swap, this part does not. By estimate the term scales with Ct / gm
+  of the input pair (a few ps at this kit's fT), so a simple tail pair alone will not reach 0.5 ps.
+- **Stage 1's tail is in triode at a low pad.** On the drawing at tt (DC, pad at its levels):
+  t1 is 0.09 V with the pad at 0.48 V and 0.33 V at 1.2 V, so stage 1 swings 0.25 V before a
+  rising pad and 0.38 V before a falling one (gain 1.2, stage 2 gain 2.0, systematic offset
+  -9 mV). The unequal start is one more pad-direction term. Next: t1 headroom at the pad's low
+  level (a wider pair at lower current density, or the tails' drain at 0.2 V or more at ss_hot).
+- **Sizes tried (ss_hot residual, plain runs):** pair 8 / 0.2 um at 160 uA 41 ps; tail 0.5 um
+  instead of 1 um 46; a converter twice as fast 40; pair 4 / 0.2 um 36; pair 4 / 0.13 um at
+  320 uA 40 (kept: the least pad capacitance); two inverters after y instead of one 46; one
+  switched source under all tails for en = 0 55 (the shared node couples the stages).
+- **Offset: 7.83 mV a sigma at swap 0** (attempt 1: 19.4): stage 1's gain of 1.2 divides
+  stage 2 and the converter a little, but the 4 / 0.13 um pair alone is about 5.4 mV, and the drawing has
+  a systematic -7.2 mV (mean of the 20 samples). The swap mean's sigma is 0.03 mV: the input swap
+  cancels every stage's offset.
+  Next: a 6 / 0.25 um pair once the residual allows its charge.
+- **en = 0 current: leakage of the wide tails, and their gates' discharge.** An operating point
+  at en = 0 reads 0.30 uA at tt with 1 um tails (the tails of stage 2 and the converter at 0.9 V
+  drain, their inputs high); a switched source under the tails brought it to 1.2 nA but the
+  transient read 6.0 / 8.8 uA (the floating source node and the tails' 2 pF of gate charge). Tail
+  gates cut to 48 um2 and MBD 4 um: 0.48 / 0.85 / 0.37 uA. Next: a source switch a tail, each
+  with its own node pulled down.
+- **Swap RC:** with the 4 / 0.13 um pair, 2 um switches read 29 / 37 / 21 ps (attempt 1: 48 / 61 /
+  36); the switches' own rise/fall difference is 11 ps, and enters the residual as the -9.3 ps above.
+- **Fault padmon_swap_through** (regenerated for this drawing, tests/faults): applied to a copy
+  (/tmp/pmfault3, `make netlist`), the residual reads 157.1 ps at ff_cold against 9.12 without it
+  (`signoff sim ... padmon --corner ff_cold --out build/signoff/pmfault_ff_cold` in the copy).
+  No corner meets the residual, so signoff's fault check still fails it.
+- **Tool:** a `signoff sim ... padmon --corner ss_hot` started together with the tt run printed
+  attempt 1's figures exactly and left no run folder; run again alone it read the figures above.
