@@ -6,6 +6,7 @@ vdl3 dly3 0 {vdd*bit(dly,3)}
 vdl2 dly2 0 {vdd*bit(dly,2)}
 vdl1 dly1 0 {vdd*bit(dly,1)}
 vdl0 dly0 0 {vdd*bit(dly,0)}
+vdc4 dcd4 0 {vdd*bit(dcd,4)}
 vdc3 dcd3 0 {vdd*bit(dcd,3)}
 vdc2 dcd2 0 {vdd*bit(dcd,2)}
 vdc1 dcd1 0 {vdd*bit(dcd,1)}

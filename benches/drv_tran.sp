@@ -2,7 +2,7 @@ drv_tran: sst_drv delays, main against post path, DCD, pad edge and transient de
 * Three drivers side by side, each pad loaded as at the channel's near end: 250 fF of pad and
 * ESD and the far end's 60 ohm to VDDQ (an ideal resistor: the bench judges the driver). Codes
 * zq_pu = zq_pd = 16 (mid-scale, near 960 ohm a slice at tt). Every sst_drv input comes as in
-* the lane: a kit-device data driver with mux4 out's edge (mdrv) into a predrv at dcd code 8.
+* the lane: a kit-device data driver with mux4 out's edge (mdrv) into a predrv at dcd code 16.
 * Every source runs two periods of 1010 (500 ps bits) from 0.3 ns, then the timed pattern from
 * 2.8 ns, so that each timed edge comes on the third period of the stimulus:
 *   A: sst_drv at ffe = 0: din low for 1 ns, then high for 1 ns (main path)
@@ -48,10 +48,10 @@ XMP1 m a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMN2 y m vss vss sg13_lv_nmos w=0.28u l=0.13u ng=1 m=1
 XMP2 y m vdd vdd sg13_lv_pmos w=0.43u l=0.13u ng=1 m=1
 .ends mdrv
-* one sst_drv input: a source (two inversions: same polarity), mdrv, predrv at dcd 8
+* one sst_drv input: a source (two inversions: same polarity), mdrv, predrv at dcd 16
 .subckt lanein s y en vdd vss
 xd s m vdd vss mdrv
-xp m vdd vss vss vss en y vdd vss predrv
+xp m vdd vss vss vss vss en y vdd vss predrv
 .ends lanein
 * ---- A: main path, ffe = 0 (vma, vmb: 0 V, the current into din and pin)
 vsa  sa  0 pwl(0 0 0.30n 0 0.34n {vdd} 0.80n {vdd} 0.84n 0 1.30n 0 1.34n {vdd} 1.80n {vdd} 1.84n 0

@@ -34,7 +34,7 @@ CORNERS = {  # by hand only; under signoff the header comes from $SIGNOFF_HEADER
     "ss_hot": ("mos_ss", "res_wcs", "cap_wcs", 1.14, 125),
     "ff_cold": ("mos_ff", "res_bcs", "cap_bcs", 1.26, -40),
 }
-RESET = {"zq_pu": 16, "zq_pd": 16, "dly": 18, "dcd": 8, "ffe": 0,
+RESET = {"zq_pu": 16, "zq_pd": 16, "dly": 18, "dcd": 16, "ffe": 0,
          "t0": 0, "t1": 0, "t2": 0, "t3": 0}
 
 
@@ -423,7 +423,7 @@ def measure_psdl(c, *runs):
 
 def zq_and_ffe(c, pulses=True):
     """Steps 1, 2 and (with pulses) 3's pulses and 4: the codes of a bench that runs at the QEC
-    reset codes (trims 0, dcd 8)."""
+    reset codes (trims 0, dcd 16)."""
     zq, _ = zq_codes(c)
     out = dict(RESET, **zq)
     if pulses:
@@ -462,11 +462,11 @@ def bench_ffe(c):
 
 def bench_latency(c):
     import pulses_stim as P
-    # ZQ trained (F10); the QEC and DCD codes at reset (trims 0, the least delay; dcd 8): with no
+    # ZQ trained (F10); the QEC and DCD codes at reset (trims 0, the least delay; dcd 16): with no
     # skew on the phases their training moves the first bit by a few ps, and it costs a replica
     # edge and psdl run a corner (F11)
     codes = zq_and_ffe(c, pulses=False)
-    c.say("latency at the QEC reset codes: trims 0, dcd 8")
+    c.say("latency at the QEC reset codes: trims 0, dcd 16")
     p = {k: codes[k] for k in ("zq_pu", "zq_pd", "dly", "dcd", "t0", "t1", "t2", "t3")}
     _, run = c.deck("latency.sp", p, need=["latency_sim_done"])
     d = np.loadtxt(os.path.join(run, "latency.dat"), skiprows=1)
@@ -609,9 +609,9 @@ def print_spread(c, codes, fail, seg, model):
     c.say(f"pad levels {seg['D']['levels'][0]:.3f} / {seg['D']['levels'][1]:.3f} V, W0 crossing "
           f"{seg['d0_ps']:.1f} ps after c'_0 ({'inverting' if seg['invert'] else 'non-inverting'}"
           f" path), {seg['D']['n']} periods a UI")
-    for name, what in (("A", "untrained 1010 (trims 0, dcd 8)"),
-                       ("B", "untrained 0101 (trims 0, dcd 8)"),
-                       ("C", "1010, trims trained, dcd 8"), ("D", "1010, trained"),
+    for name, what in (("A", "untrained 1010 (trims 0, dcd 16)"),
+                       ("B", "untrained 0101 (trims 0, dcd 16)"),
+                       ("C", "1010, trims trained, dcd 16"), ("D", "1010, trained"),
                        ("E", "0101, trained")):
         g = seg[name]
         c.say(f"{what}: UIs " + " ".join(f"{x:.2f}" for x in g["ui"])
@@ -625,7 +625,7 @@ def print_spread(c, codes, fail, seg, model):
     print(f"ui_spread_untrained_0101_ps = {seg['B']['spread']:.3f}")
     print(f"ui_spread_untrained_ps = {max(seg['A']['spread'], seg['B']['spread']):.3f}")
     # F5 / F9: the 1010 spread's DCD part (mean of even UIs minus odd UIs), trims trained,
-    # before the dcd code (dcd 8) and after it
+    # before the dcd code (dcd 16) and after it
     print(f"ui_dcd_1010_untrained_ps = {seg['A']['dcd']:.3f}")
     print(f"ui_dcd_1010_before_ps = {seg['C']['dcd']:.3f}")
     print(f"ui_dcd_1010_after_ps = {seg['D']['dcd']:.3f}")
@@ -789,7 +789,7 @@ def bench_energy(c):
     127 checked bits; the DQ's domains plus one eighth of the strobe's."""
     zq, _ = zq_codes(c)
     codes = dict(RESET, **zq)
-    c.say("energy at ffe 0 and the QEC reset codes (trims 0, dcd 8)")
+    c.say("energy at ffe 0 and the QEC reset codes (trims 0, dcd 16)")
     figs, _ = run_lane(c, codes, need=[f"e_{d}_pj" for d in E_DQ + E_DQS])
     if int(figs.get("errors", -1)) != 0:
         c.say(f"the energy run's lane reports {figs.get('errors')} errors")

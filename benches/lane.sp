@@ -7,9 +7,9 @@ Gigdq lane: PRBS7 at 2.0 Gb/s from the 8:4 stage through the channel into the sl
 *
 * Codes, as integers; benches/gigdq.py appends the trained ones as .param lines before .end:
 *   zq_pu, zq_pd  ZQ codes (reset 16 / 16)        ffe   FFE code, the model's pick
-*   dly           launch delay (reset 18)          dcd   predriver DCD trim (reset 8)
+*   dly           launch delay (reset 18)          dcd   predriver DCD trim (reset 16)
 *   t0 .. t3      QEC trims of c0 .. c3, 6 bits (reset 0)
-.param zq_pu=16 zq_pd=16 ffe=4 dly=18 dcd=8 t0=0 t1=0 t2=0 t3=0
+.param zq_pu=16 zq_pd=16 ffe=4 dly=18 dcd=16 t0=0 t1=0 t2=0 t3=0
 .func bit(n,k) {floor(n/pow(2,k)) - 2*floor(n/pow(2,k+1))}
 
 .include $ROOT/spice/ddrv.spice
@@ -87,6 +87,7 @@ vdl3 dly3 0 {vdd*bit(dly,3)}
 vdl2 dly2 0 {vdd*bit(dly,2)}
 vdl1 dly1 0 {vdd*bit(dly,1)}
 vdl0 dly0 0 {vdd*bit(dly,0)}
+vdc4 dcd4 0 {vdd*bit(dcd,4)}
 vdc3 dcd3 0 {vdd*bit(dcd,3)}
 vdc2 dcd2 0 {vdd*bit(dcd,2)}
 vdc1 dcd1 0 {vdd*bit(dcd,1)}
@@ -133,7 +134,7 @@ xl phi0 phi1 phi2 phi3 phi4 phi5 phi6 phi7 rst_n d7 d6 d5 d4 d3 d2 d1 d0
 + dly4 dly3 dly2 dly1 dly0
 + t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
 + t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0
-+ dcd3 dcd2 dcd1 dcd0 ffe2 ffe1 ffe0 pu4 pu3 pu2 pu1 pu0 pd4 pd3 pd2 pd1 pd0 en
++ dcd4 dcd3 dcd2 dcd1 dcd0 ffe2 ffe1 ffe0 pu4 pu3 pu2 pu1 pu0 pd4 pd3 pd2 pd1 pd0 en
 + vref iref agg1 agg2
 + ld qr qbr qf qbf dqs_t dqs_c dq_tx dq_rx dqs_tx dqs_rx
 + vdd_clk vdd_tx vddq_tx vdd_dqs vddq_dqs vddq_odt_dq vddq_odt_dqs vddq_rx vdd_rx vdd_slc

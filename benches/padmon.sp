@@ -1,6 +1,6 @@
 padmon: pad_mon on the DQ pad at both swaps, its delay, rise/fall difference and residual
 * The pad as the spread deck drives it: a kit-device data driver with mux4 out's edge (mdrv,
-* as benches/drv_tran.sp) into predrv at dcd 8, sst_drv at ffe 0 (24 equal slices, one
+* as benches/drv_tran.sp) into predrv at dcd 16, sst_drv at ffe 0 (24 equal slices, one
 * instance of m = 24) at ZQ codes 16, 250 fF and 60 ohm to VDDQ. Vref = 0.70 VDDQ. pad_mon's out
 * into psdl_sel's first level (psdl's input stage) behind 20 fF of route.
 * One transient, 500 ps bits; the same 26 bits at swap 0 from 0.3 ns and at swap 1 from 14.3 ns
@@ -66,7 +66,7 @@ vs  sd 0 pwl(0n 0 0.3n 0 0.33n {vdd} 0.8n {vdd} 0.83n 0 1.3n 0 1.33n {vdd} 1.8n 
 + 19.83n 0 21.8n 0 21.83n {vdd} 22.3n {vdd} 22.33n 0 23.8n 0 23.83n {vdd} 25.3n {vdd} 25.33n 0
 + 25.8n 0 25.83n {vdd} 26.8n {vdd} 26.83n 0)
 xmd sd md vdd vss mdrv
-xpd md vdd vss vss vss en din vdd vss predrv
+xpd md vdd vss vss vss vss en din vdd vss predrv
 xdrv din vss vss pu4 pu3 pu2 pu1 pu0 pd4 pd3 pd2 pd1 pd0 en pad vdd vddq vss sst_slice m=24
 cpad pad 0 250f
 rt   pad vddq 60

@@ -15,8 +15,8 @@ qec_spread: UI widths at the DQ pad, phase_dly + mux4 + predrv + sst_drv, skew o
 * pattern switch (the first edges after a switch read up to 4 ps off; benches/gigdq.py, from
 * qec_spread.dat).
 .param zq_pu=16 zq_pd=16 dly=18
-.param t0=0 t1=0 t2=0 t3=0 dcd=8
-.param tu0=0 tu1=0 tu2=0 tu3=0 dcdu=8
+.param t0=0 t1=0 t2=0 t3=0 dcd=16
+.param tu0=0 tu1=0 tu2=0 tu3=0 dcdu=16
 .param sk0=0 sk1=0 sk2=0 sk3=0
 .param tr=50p ts=30p
 .param ta=6n tb=27n tc=48n td=69n te=90n tend=111n
@@ -79,6 +79,7 @@ Vt31 t3_1 0 PWL(0 {vdd*bit(tu3,1)} {tc} {vdd*bit(tu3,1)} {tc+ts} {vdd*bit(t3,1)}
 Vt30 t3_0 0 PWL(0 {vdd*bit(tu3,0)} {tc} {vdd*bit(tu3,0)} {tc+ts} {vdd*bit(t3,0)})
 
 * dcd: dcdu until segment D, dcd from it
+Vd4 dcd4 0 PWL(0 {vdd*bit(dcdu,4)} {td} {vdd*bit(dcdu,4)} {td+ts} {vdd*bit(dcd,4)})
 Vd3 dcd3 0 PWL(0 {vdd*bit(dcdu,3)} {td} {vdd*bit(dcdu,3)} {td+ts} {vdd*bit(dcd,3)})
 Vd2 dcd2 0 PWL(0 {vdd*bit(dcdu,2)} {td} {vdd*bit(dcdu,2)} {td+ts} {vdd*bit(dcd,2)})
 Vd1 dcd1 0 PWL(0 {vdd*bit(dcdu,1)} {td} {vdd*bit(dcdu,1)} {td+ts} {vdd*bit(dcd,1)})
@@ -109,8 +110,8 @@ Xmux q3 q2 q1 q0 p3 p2 p1 p0 cd0 cd1 cd2 cd3
 Xqra cd0 cd1 cd2 cd3 vss vdd vss qec_rep_in
 Xqrb cd0 cd1 cd2 cd3 vss vdd vss qec_rep_in
 
-Xpm out dcd3 dcd2 dcd1 dcd0 en dmain vdd vss predrv
-Xpp outp dcd3 dcd2 dcd1 dcd0 en dpost vdd vss predrv
+Xpm out dcd4 dcd3 dcd2 dcd1 dcd0 en dmain vdd vss predrv
+Xpp outp dcd4 dcd3 dcd2 dcd1 dcd0 en dpost vdd vss predrv
 
 * the driver at the ZQ codes, ffe 0: sst_drv at ffe 0 is 24 equal slices (every sel low), one
 * instance of m = 24 (ngspice puts the m on every kit device inside)

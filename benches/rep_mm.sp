@@ -2,7 +2,7 @@ Gigdq rep_mm: QEC replica A against replica B, same phases, codes and data, one 
 * Both qec_rep instances (mux4, predrv_rep, slice input, pform) take the phase_dly outputs beside
 * the main mux4 and the same static data 0101 (q0 = 1), so every window opens with an edge at
 * pa and pb: rises in W0 and W2, falls in W1 and W3. The codes are the register block's reset
-* values (trims 0, dcd 8, dly 18): no code from another bench's run.
+* values (trims 0, dcd 16, dly 18): no code from another bench's run.
 * Period 1 (2 to 4 ns) is read: phase_dly's and mux4's edges move by up to 15 ps over period 0
 * and by less than 0.05 ps from period 1 to period 2 (tt, no mismatch), so W0's edge of period 1
 * closes W3's UI as period 2's would. The edge W_K opens leaves pa about 0.5 ns after c'_K, as
@@ -20,7 +20,7 @@ Gigdq rep_mm: QEC replica A against replica B, same phases, codes and data, one 
 .param t1 = 0
 .param t2 = 0
 .param t3 = 0
-.param dcd = 8
+.param dcd = 16
 .param tr = 50p
 .func bit(n,k) {floor(n/pow(2,k)) - 2*floor(n/pow(2,k+1))}
 .option klu
@@ -90,6 +90,7 @@ Vt33 t3_3 0 {vdd*bit(t3,3)}
 Vt32 t3_2 0 {vdd*bit(t3,2)}
 Vt31 t3_1 0 {vdd*bit(t3,1)}
 Vt30 t3_0 0 {vdd*bit(t3,0)}
+Vd4 dcd4 0 {vdd*bit(dcd,4)}
 Vd3 dcd3 0 {vdd*bit(dcd,3)}
 Vd2 dcd2 0 {vdd*bit(dcd,2)}
 Vd1 dcd1 0 {vdd*bit(dcd,1)}
@@ -117,11 +118,11 @@ Xdb3 aq3 qb3 vdd vss ddrv
 Xra qa3 qa2 qa1 qa0 cd0 cd1 cd2 cd3
 + t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
 + t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0
-+ dcd3 dcd2 dcd1 dcd0 en pa vdd vss qec_rep
++ dcd4 dcd3 dcd2 dcd1 dcd0 en pa vdd vss qec_rep
 Xrb qb3 qb2 qb1 qb0 cd0 cd1 cd2 cd3
 + t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
 + t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0
-+ dcd3 dcd2 dcd1 dcd0 en pb vdd vss qec_rep
++ dcd4 dcd3 dcd2 dcd1 dcd0 en pb vdd vss qec_rep
 
 * psdl's input as each replica meets it when read
 Xia pa ma vdd vss psdl_in

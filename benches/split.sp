@@ -17,7 +17,7 @@
 * 20-80 % <= 100 ps (F18), every corner.
 * Drivers and loads as in the lane: the bench's phases (50 ps edges) through clkbuf; each data
 * bit through a minimum inverter and a flop's output stage (dffr: 0.6 / 1.2 um); out and outp
-* each into a predrv (DCD code 8) and the predrivers into sst_drv (ZQ 16/16, ffe 4) with the
+* each into a predrv (DCD code 16) and the predrivers into sst_drv (ZQ 16/16, ffe 4) with the
 * pad's 250 fF and the far end's 60 ohm to VDDQ.
 .param zq_pu = 16
 .param zq_pd = 16
@@ -61,7 +61,7 @@ xdp0 sp0 p0 vdd vss ddrv
 xdut q3 q2 q1 q0 p3 p2 p1 p0 c0 c1 c2 c3
 + vss vss vss vss vss vss  vss vss vss vss vss vss
 + vss vss vss vss vss vss  vss vss vss vss vss vss  en out outp vdd vss mux4
-* the replicas (trims 0, DCD code 8), their data through ddrv
+* the replicas (trims 0, DCD code 16), their data through ddrv
 xdra3 sq3 ra3 vdd vss ddrv
 xdra2 sq2 ra2 vdd vss ddrv
 xdra1 sq1 ra1 vdd vss ddrv
@@ -72,13 +72,13 @@ xdrb1 sp1 rb1 vdd vss ddrv
 xdrb0 sp0 rb0 vdd vss ddrv
 xra ra3 ra2 ra1 ra0 c0 c1 c2 c3
 + vss vss vss vss vss vss  vss vss vss vss vss vss
-+ vss vss vss vss vss vss  vss vss vss vss vss vss  hi vss vss vss en pfa vdd vss qec_rep
++ vss vss vss vss vss vss  vss vss vss vss vss vss  hi vss vss vss vss en pfa vdd vss qec_rep
 xrb rb3 rb2 rb1 rb0 c0 c1 c2 c3
 + vss vss vss vss vss vss  vss vss vss vss vss vss
-+ vss vss vss vss vss vss  vss vss vss vss vss vss  hi vss vss vss en pfb vdd vss qec_rep
++ vss vss vss vss vss vss  vss vss vss vss vss vss  hi vss vss vss vss en pfb vdd vss qec_rep
 * next stages: the main and post predrivers, then the driver with its pad load
-xpm out  hi vss vss vss en dmain vdd vss predrv
-xpp outp hi vss vss vss en dpost vdd vss predrv
+xpm out  hi vss vss vss vss en dmain vdd vss predrv
+xpp outp hi vss vss vss vss en dpost vdd vss predrv
 vu4 pu4 0 {vdd*(floor(zq_pu/16))}
 vu3 pu3 0 {vdd*(floor(zq_pu/8) - 2*floor(zq_pu/16))}
 vu2 pu2 0 {vdd*(floor(zq_pu/4) - 2*floor(zq_pu/8))}

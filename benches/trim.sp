@@ -11,7 +11,7 @@
 * rising edge is timed in its first period, its falling edge in the second, the clocks running two
 * periods before code 0. Holding each code four periods moves no delay by more than 0.003 ps (tt).
 * Drivers and loads as in the lane: the phases (50 ps edges) through clkbuf; each data bit
-* through ddrv; out and outp each into a predrv (DCD code 8) loaded by 700 fF, sst_drv's input
+* through ddrv; out and outp each into a predrv (DCD code 16) loaded by 700 fF, sst_drv's input
 * (24 x 24.7 fF) and wire.
 .include $ROOT/spice/ddrv.spice
 .param tp=2n hold=2 tc={hold*tp} ts={2*tp-100p}
@@ -45,8 +45,8 @@ vb0 t0 0 pulse(0 {vdd} {ts+tc-25p}    50p 50p {tc-50p}    {2*tc})
 xdut vss vss q1 q0 vss vss p1 p0 c0 c1 c2 c3
 + vss vss vss vss vss vss  t5 t4 t3 t2 t1 t0
 + vss vss vss vss vss vss  vss vss vss vss vss vss  en out outp vdd vss mux4
-xpm out  hi vss vss vss en dmain vdd vss predrv
-xpp outp hi vss vss vss en dpost vdd vss predrv
+xpm out  hi vss vss vss vss en dmain vdd vss predrv
+xpp outp hi vss vss vss vss en dpost vdd vss predrv
 cdm dmain 0 700f
 cdp dpost 0 700f
 .option klu

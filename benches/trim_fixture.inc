@@ -1,5 +1,5 @@
 * Fixture of the trim decks: mux4 with its clocks through clkbuf and data through ddrv (q1 = p1 =
-* 1, the rest 0), out and outp into predrv at DCD code 8 loaded by 700 fF; phase c1's trim code
+* 1, the rest 0), out and outp into predrv at DCD code 16 loaded by 700 fF; phase c1's trim code
 * is the .param code.
 .param code=0
 vdd vdd 0 {vdd}
@@ -34,8 +34,8 @@ vb0 t1_0 0 {vdd*(code-2*floor(code/2))}
 xdut q3 q2 q1 q0 p3 p2 p1 p0 c0 c1 c2 c3
 + vss vss vss vss vss vss  t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
 + vss vss vss vss vss vss  vss vss vss vss vss vss  en out outp vdd vss mux4
-* next stages: the main and post predrivers (DCD code 8), each into sst_drv's input and wire
-xpm out  hi vss vss vss en dmain vdd vss predrv
-xpp outp hi vss vss vss en dpost vdd vss predrv
+* next stages: the main and post predrivers (DCD code 16), each into sst_drv's input and wire
+xpm out  hi vss vss vss vss en dmain vdd vss predrv
+xpp outp hi vss vss vss vss en dpost vdd vss predrv
 cdm dmain 0 700f
 cdp dpost 0 700f

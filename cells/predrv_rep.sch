@@ -6,13 +6,15 @@ S {}
 E {}
 T {stage 1: NAND2 (din, en)} -200 -560 0 0 0.3 0.3 {}
 T {stage 2: inverter with DCD header and footer} 330 -560 0 0 0.3 0.3 {}
-T {stage 3 as in predrv; stage 4: one slice's share} 1130 -560 0 0 0.3 0.3 {}
-T {MPB: base header, 18 switch units (1.1 um): rise-side sensitivity matched to the fall side
-(about 0.8 ps a unit at tt). MPS0..MPS3: 1, 2, 4, 8 units, on when dcd[k] = 0.} 330 -490 0 0 0.2 0.2 {}
-T {MNB: base footer, 17 switch units (0.36 um): sets the fall-side sensitivity (about 0.7 ps a
-unit at tt). MNS0..MNS3: 1, 2, 4, 8 units, on when dcd[k] = 1.} 330 410 0 0 0.2 0.2 {}
-N -300 -380 2000 -380 {lab=vdd}
-N -300 380 2000 380 {lab=vss}
+T {MPB: base header, 14 um: with MP3 it sets the rise side's sensitivity, about 0.34 ps a unit at tt. MPS0..MPS4: 1, 2, 4, 8, 16
+unit fingers (0.3 / 0.3 um), on when dcd[k] = 0. The 31 units switch about 0.3 of the base (W/L), so a step's 1/G
+curvature stays small: steps within 10 % at ss_hot. Units of 0.09 um2 for matching.} 330 -500 0 0 0.2 0.2 {}
+T {MNB: base footer, 4.2 um: sets the fall side's sensitivity to match the rise side's. MNS0..MNS4: 1, 2, 4, 8, 16 unit
+fingers (0.3 / 1.3 um), on when dcd[k] = 1: about 0.2 of the base (W/L), the long unit to keep it so. Units of
+0.39 um2 for matching.} 330 410 0 0 0.2 0.2 {}
+T {stage 3 as in predrv; stage 4: one slice's share} 1280 -560 0 0 0.3 0.3 {}
+N -300 -380 2150 -380 {lab=vdd}
+N -300 380 2150 380 {lab=vss}
 N -150 0 -20 0 {lab=din}
 N -20 -120 -20 120 {lab=din}
 N 20 -380 20 -150 {lab=vdd}
@@ -34,72 +36,79 @@ N 370 -120 430 -120 {lab=vdd}
 N 370 -90 370 90 {lab=n2}
 N 370 150 370 200 {lab=vn}
 N 370 120 430 120 {lab=vss}
-N 370 -200 970 -200 {lab=vp}
+N 370 -200 1120 -200 {lab=vp}
 N 370 -250 370 -200 {lab=vp}
-N 520 -250 520 -200 {lab=vp}
-N 670 -250 670 -200 {lab=vp}
-N 820 -250 820 -200 {lab=vp}
-N 970 -250 970 -200 {lab=vp}
 N 370 -380 370 -310 {lab=vdd}
 N 370 -280 370 -310 {lab=vdd}
+N 370 200 1120 200 {lab=vn}
+N 370 250 370 200 {lab=vn}
 N 520 -380 520 -310 {lab=vdd}
 N 520 -280 520 -310 {lab=vdd}
-N 670 -380 670 -310 {lab=vdd}
-N 670 -280 670 -310 {lab=vdd}
-N 820 -380 820 -310 {lab=vdd}
-N 820 -280 820 -310 {lab=vdd}
-N 970 -380 970 -310 {lab=vdd}
-N 970 -280 970 -310 {lab=vdd}
-N 370 200 970 200 {lab=vn}
-N 370 250 370 200 {lab=vn}
-N 520 250 520 200 {lab=vn}
-N 670 250 670 200 {lab=vn}
-N 820 250 820 200 {lab=vn}
-N 970 250 970 200 {lab=vn}
-N 370 380 370 310 {lab=vss}
-N 370 280 370 310 {lab=vss}
+N 520 -250 520 -200 {lab=vp}
 N 520 380 520 310 {lab=vss}
 N 520 280 520 310 {lab=vss}
+N 520 250 520 200 {lab=vn}
+N 670 -380 670 -310 {lab=vdd}
+N 670 -280 670 -310 {lab=vdd}
+N 670 -250 670 -200 {lab=vp}
 N 670 380 670 310 {lab=vss}
 N 670 280 670 310 {lab=vss}
+N 670 250 670 200 {lab=vn}
+N 820 -380 820 -310 {lab=vdd}
+N 820 -280 820 -310 {lab=vdd}
+N 820 -250 820 -200 {lab=vp}
 N 820 380 820 310 {lab=vss}
 N 820 280 820 310 {lab=vss}
+N 820 250 820 200 {lab=vn}
+N 970 -380 970 -310 {lab=vdd}
+N 970 -280 970 -310 {lab=vdd}
+N 970 -250 970 -200 {lab=vp}
 N 970 380 970 310 {lab=vss}
 N 970 280 970 310 {lab=vss}
+N 970 250 970 200 {lab=vn}
+N 1120 -380 1120 -310 {lab=vdd}
+N 1120 -280 1120 -310 {lab=vdd}
+N 1120 -250 1120 -200 {lab=vp}
+N 1120 380 1120 310 {lab=vss}
+N 1120 280 1120 310 {lab=vss}
+N 1120 250 1120 200 {lab=vn}
+N 370 380 370 310 {lab=vss}
+N 370 280 370 310 {lab=vss}
 N 370 0 700 0 {lab=n2}
-N 700 0 1130 0 {lab=n2}
-N 1130 -120 1130 120 {lab=n2}
-N 1170 -380 1170 -150 {lab=vdd}
-N 1170 -120 1170 -150 {lab=vdd}
-N 1170 -90 1170 90 {lab=n3}
-N 1170 150 1170 380 {lab=vss}
-N 1170 120 1170 150 {lab=vss}
-N 1170 0 1300 0 {lab=n3}
-N 1300 0 1430 0 {lab=n3}
-N 1300 0 1300 50 {lab=n3}
-N 1300 110 1300 380 {lab=vss}
-N 1430 -120 1430 120 {lab=n3}
-N 1470 -380 1470 -150 {lab=vdd}
-N 1470 -120 1470 -150 {lab=vdd}
-N 1470 -90 1470 -120 {lab=vdd}
-N 1470 150 1470 380 {lab=vss}
-N 1470 120 1470 150 {lab=vss}
-N 1470 90 1470 120 {lab=vss}
-N 1430 0 1730 0 {lab=n3}
-N 1730 -120 1730 120 {lab=n3}
-N 1770 -380 1770 -150 {lab=vdd}
-N 1770 -120 1770 -150 {lab=vdd}
-N 1770 -90 1770 90 {lab=dout}
-N 1770 150 1770 380 {lab=vss}
-N 1770 120 1770 150 {lab=vss}
-N 1770 0 1900 0 {lab=dout}
+N 700 0 1280 0 {lab=n2}
+N 1280 -120 1280 120 {lab=n2}
+N 1320 -380 1320 -150 {lab=vdd}
+N 1320 -120 1320 -150 {lab=vdd}
+N 1320 -90 1320 90 {lab=n3}
+N 1320 150 1320 380 {lab=vss}
+N 1320 120 1320 150 {lab=vss}
+N 1320 0 1450 0 {lab=n3}
+N 1450 0 1580 0 {lab=n3}
+N 1450 0 1450 50 {lab=n3}
+N 1450 110 1450 380 {lab=vss}
+N 1580 -120 1580 120 {lab=n3}
+N 1620 -380 1620 -150 {lab=vdd}
+N 1620 -120 1620 -150 {lab=vdd}
+N 1620 -90 1620 -120 {lab=vdd}
+N 1620 150 1620 380 {lab=vss}
+N 1620 120 1620 150 {lab=vss}
+N 1620 90 1620 120 {lab=vss}
+N 1580 0 1880 0 {lab=n3}
+N 1880 -120 1880 120 {lab=n3}
+N 1920 -380 1920 -150 {lab=vdd}
+N 1920 -120 1920 -150 {lab=vdd}
+N 1920 -90 1920 90 {lab=dout}
+N 1920 150 1920 380 {lab=vss}
+N 1920 120 1920 150 {lab=vss}
+N 1920 0 2050 0 {lab=dout}
 C {devices/ipin.sym} -150 0 0 0 {name=p1 lab=din}
+C {devices/ipin.sym} 150 -410 0 0 {name=p10 lab=dcd4}
 C {devices/ipin.sym} 150 -440 0 0 {name=p2 lab=dcd3}
 C {devices/ipin.sym} 150 -470 0 0 {name=p3 lab=dcd2}
 C {devices/ipin.sym} 150 -500 0 0 {name=p4 lab=dcd1}
 C {devices/ipin.sym} 150 -530 0 0 {name=p5 lab=dcd0}
 C {devices/ipin.sym} -300 -440 0 0 {name=p6 lab=en}
-C {devices/opin.sym} 1900 0 0 0 {name=p7 lab=dout}
+C {devices/opin.sym} 2050 0 0 0 {name=p7 lab=dout}
 C {devices/iopin.sym} -300 -380 2 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -300 380 2 0 {name=p9 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MP1 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -112,9 +121,8 @@ C {devices/lab_pin.sym} 80 120 2 0 {name=l3 lab=vss}
 C {devices/lab_wire.sym} 20 170 0 0 {name=l4 lab=m1}
 C {devices/lab_wire.sym} 200 0 0 0 {name=l5 lab=n1}
 T {MN1, MP1: din sees 13 to
-14 fF (limit 15 fF); their
-N:P sets code 8 to no skew
-at tt. The falling din edge
+14 fF (limit 15 fF).
+The falling din edge
 (MP1) sets the dout fall.
 MN2: en at the bottom,
 static; 4 x MN1 so the
@@ -132,54 +140,58 @@ T {MN3: fan-out 2.7 from n1;
 MP3, MN3 take their sources
 on the trimmed header vp
 and footer vn} 480 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 350 -280 0 0 {name=MPB l=0.13u w=19.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -280 0 0 {name=MPS0 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 650 -280 0 0 {name=MPS1 l=0.13u w=1.1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -280 0 0 {name=MPS2 l=0.13u w=1.1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 950 -280 0 0 {name=MPS3 l=0.13u w=1.1u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 350 -280 0 0 {name=MPB l=0.13u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 330 -280 0 0 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 480 -280 0 0 {name=l12 lab=dcd0}
-C {devices/lab_pin.sym} 630 -280 0 0 {name=l13 lab=dcd1}
-C {devices/lab_pin.sym} 780 -280 0 0 {name=l14 lab=dcd2}
-C {devices/lab_pin.sym} 930 -280 0 0 {name=l15 lab=dcd3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 350 280 0 0 {name=MNB l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 280 0 0 {name=MNS0 l=0.13u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 650 280 0 0 {name=MNS1 l=0.13u w=0.36u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 280 0 0 {name=MNS2 l=0.13u w=0.36u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 280 0 0 {name=MNS3 l=0.13u w=0.36u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 280 0 0 {name=MNB l=0.13u w=4.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -280 0 0 {name=MPS0 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 480 -280 0 0 {name=lp0 lab=dcd0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 280 0 0 {name=MNS0 l=1.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 480 280 0 0 {name=ln0 lab=dcd0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 -280 0 0 {name=MPS1 l=0.3u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 630 -280 0 0 {name=lp1 lab=dcd1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 280 0 0 {name=MNS1 l=1.3u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 630 280 0 0 {name=ln1 lab=dcd1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -280 0 0 {name=MPS2 l=0.3u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 780 -280 0 0 {name=lp2 lab=dcd2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 280 0 0 {name=MNS2 l=1.3u w=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 780 280 0 0 {name=ln2 lab=dcd2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 950 -280 0 0 {name=MPS3 l=0.3u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 930 -280 0 0 {name=lp3 lab=dcd3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 280 0 0 {name=MNS3 l=1.3u w=2.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 930 280 0 0 {name=ln3 lab=dcd3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -280 0 0 {name=MPS4 l=0.3u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1080 -280 0 0 {name=lp4 lab=dcd4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 280 0 0 {name=MNS4 l=1.3u w=4.8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1080 280 0 0 {name=ln4 lab=dcd4}
 C {devices/lab_pin.sym} 330 280 0 0 {name=l16 lab=vdd}
-C {devices/lab_pin.sym} 480 280 0 0 {name=l17 lab=dcd0}
-C {devices/lab_pin.sym} 630 280 0 0 {name=l18 lab=dcd1}
-C {devices/lab_pin.sym} 780 280 0 0 {name=l19 lab=dcd2}
-C {devices/lab_pin.sym} 930 280 0 0 {name=l20 lab=dcd3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -120 0 0 {name=MP5 l=0.13u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1150 120 0 0 {name=MN5 l=0.13u w=18u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -120 0 0 {name=MP5 l=0.13u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 120 0 0 {name=MN5 l=0.13u w=18u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MN5: fan-out about
 3.5 to the output
 stage; MP5: P/N 2
-for equal edges} 1190 180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 80 0 0 {name=C1 m=1 value=5f}
-C {devices/lab_wire.sym} 1240 0 0 0 {name=l21 lab=n3}
+for equal edges} 1340 180 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1450 80 0 0 {name=C1 m=1 value=5f}
+C {devices/lab_wire.sym} 1390 0 0 0 {name=l21 lab=n3}
 T {C1: wire to the
 output stage,
-until drawn} 1320 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -120 0 0 {name=MPD l=0.13u w=120u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1450 120 0 0 {name=MND l=0.13u w=60u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+until drawn} 1470 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -120 0 0 {name=MPD l=0.13u w=120u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 120 0 0 {name=MND l=0.13u w=60u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MND, MPD: dummy gates,
 the 15 of predrv's 16
 output fingers that
 stage 4 leaves out, so
 n3, and every edge up
-to it, is predrv's} 1490 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -120 0 0 {name=MP6 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1750 120 0 0 {name=MN6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+to it, is predrv's} 1640 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -120 0 0 {name=MP6 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 120 0 0 {name=MN6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MN6, MP6: one of
 predrv's 16 output
 fingers, for one slice
 input and the pulse
 former (about 1/16 of
-24 slice inputs)} 1790 180 0 0 0.2 0.2 {}
-C {devices/lab_wire.sym} 1600 0 0 0 {name=l22 lab=n3}
-T {Stages 1 to 3 and the DCD trim are predrv's, device for device, and n3 carries predrv's full output-stage gate load, so din loads
-mux4 as predrv does and the rise/fall skew tracks predrv's at every dcd code (within 0.19 / 0.52 / 0.18 ps at tt / ss_hot / ff_cold
-against predrv into sst_drv, with the 0.9 / 0.3 um switch units; with 1.1 / 0.36 um the qec bench read the replica path at predrv_rep's output, mux4 included, within 0.011 ps of before). A higher code: dout falls earlier and rises later. en = 0 holds n1 high and dout low.} -200 480 0 0 0.2 0.2 {}
+24 slice inputs)} 1940 180 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 1750 0 0 0 {name=l22 lab=n3}
+T {Stages 1 to 3 and the 5-bit DCD trim are predrv's, device for device, and n3 carries predrv's full output-stage gate load, so din loads
+mux4 as predrv does and the rise/fall skew tracks predrv's at every dcd code (the lane bench prints it as rep_pre_track_ps).
+A higher code: dout falls earlier and rises later; code 16 is the reset code. en = 0 holds n1 high and dout low.} -200 480 0 0 0.2 0.2 {}

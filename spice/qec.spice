@@ -2,14 +2,14 @@
 .subckt qec_rep q3 q2 q1 q0 c0 c1 c2 c3
 + t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
 + t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0
-+ dcd3 dcd2 dcd1 dcd0 en pf vdd vss
++ dcd4 dcd3 dcd2 dcd1 dcd0 en pf vdd vss
 xm q3 q2 q1 q0 vss vss vss vss c0 c1 c2 c3
 + t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
 + t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0 en o op vdd vss mux4
 * outp: predrv's din pair as dummy gates, as out sees it
 xp vdd op vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 m=1
 xn vss op vss vss sg13_lv_nmos w=2.35u l=0.13u ng=1 m=1
-xr o dcd3 dcd2 dcd1 dcd0 en d vdd vss predrv_rep
+xr o dcd4 dcd3 dcd2 dcd1 dcd0 en d vdd vss predrv_rep
 * one of sst_drv's 24 slice inputs (codes 16/16, pad local, VDDQ from vdd)
 xs d vss vss vdd vss vss vss vss vdd vss vss vss vss en sp vdd vdd vss sst_slice
 xf d en pf vdd vss pform
