@@ -23,7 +23,7 @@ schematic; the logic's figures come from its RTL in Icarus (training) and from i
 | rst_n | reset, active low, released while c0 is low |
 | dly4..dly0 | launch delay code (phase_dly), reset value 18 |
 | t0_5..t3_0 | QEC phase trims, 6 bits a phase, code 0 = least delay |
-| dcd3..dcd0 | predriver rise/fall trim, reset value 8 |
+| dcd4..dcd0 | predriver rise/fall trim, reset value 16 |
 | ffe2..ffe0 | post-cursor FFE code P: de-emphasis 20 log10(24/(24 - 2P)) dB |
 | pu4..pu0, pd4..pd0 | ZQ codes, pull-up and pull-down, all 24 slices and the replicas alike |
 | en | enable (drivers high-Z, phases parked, dqs_rx off when low) |
@@ -167,6 +167,40 @@ PLACE_DENSITY 0.55 since 2026-12-22 (doc/flow.md).
 | out and outp 20-80 %, worst of the three mux4s (ps; <= 100) | 28.86 | 41.43 | 21.01 | same runs |
 | c to out at code 0, second period (ps) | 304.0 | 435.5 | 218.1 | same runs |
 
+
+## predrv (cells/predrv.sch)
+
+Ports: din, dcd4..dcd0 (dcd4 the MSB), en, dout, vdd, vss; predrv_rep (the replicas' copy) has the
+same stages 1 to 3 and trim, device for device. Stage 2's header and footer carry the DCD trim:
+bases of 14 um (PMOS) and 4.2 um (NMOS) with binary bits of 1 to 16 unit fingers (PMOS 0.3 / 0.3
+um on at dcd[k] = 0, NMOS 0.3 / 1.3 um on at dcd[k] = 1); a higher code moves dout's rise later
+and its fall earlier. Code 16 is the reset code. Bench `predrv` (benches/predrv.sp): din from a
+data driver with mux4 out's slow edge, dout into sst_drv at ZQ 16/16, the code counted 0..31 on
+a running 1010 din, each code read on the second edges after it changes. Runs: `signoff sim
+signoff/gigdq.toml predrv --corner C --out build/signoff/predrv5_C` (worktree wt_predrv5,
+2026-12-22).
+
+| figure | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| DCD span, skew at code 31 less code 0 (ps) | >= 16 | 21.07 | 27.32 | 17.36 |
+| largest / smallest skew step a code (ps) | <= 1, > 0 | 0.755 / 0.643 | 0.938 / 0.853 | 0.699 / 0.503 |
+| a 1's width against a 0's, largest a code (ps) | <= 2 | 1.51 | 1.88 | 1.40 |
+| skew at code 16, rise less fall delay (ps) | | 11.12 | 6.60 | 5.65 |
+| delay at code 16, mean of rise and fall (ps) | | 260.6 | 361.7 | 190.2 |
+| dout 20-80 %, worse edge, into sst_drv (ps) | <= 60 at ss_hot | 27.41 | 37.14 | 20.67 |
+| din capacitance (fF) | <= 15 | 13.60 | 11.86 | 14.39 |
+| dout at en = 0, din toggling (mV) | 0 | 0.007 | 0.006 | 0.009 |
+
+Skew and step over the 32 codes, same runs: doc/plots/predrv_dcd.png.
+
+Against the 4-bit trim (CI of d0b4a68): span 22.48 / 30.59 / 17.50 ps with steps up to 1.78 /
+2.48 / 1.37 ps; delay 13 / 18 / 10 ps longer now (the smaller base header and footer). On the
+same netlists at tt: drv_tran's slice_dcd 0.946 ps (build/signoff/predrv5_drv_tran_tt), split's
+tc_skew 1.595 ps and mux4_dcd 2.345 ps (build/signoff/predrv5_split_tt), padmon's figures as in
+its section (build/signoff/predrv5_padmon_tt), mux4's trim range 47.74 ps and edge match 0.28 ps
+on the extracted mux4 (`signoff sim signoff/mux4.toml trim`, build/signoff/predrv5_trim_tt), and
+latency 2.846 ns against the CI's 2.831 (build/signoff/predrv5_lat_tt; the logic still sends its
+4-bit reset code 8, the deck runs dcd 16).
 
 ## pad_mon (cells/pad_mon.sch)
 

@@ -1416,6 +1416,31 @@ step and match over both edges):
   The phase part is within the 7 ps this issue aimed at; what is left of the spread is the DCD
   part, trained on the replica path (F15, issue 16).
 
+## predrv's 5-bit DCD (cells/predrv.sch, benches/predrv.sp; issue 16 item 2, F20)
+
+- **A half-size LSB on the 4-bit trim's header and footer missed the step at ss_hot.** Bases
+  19.8 / 6 um and bits of 0.5 to 8 of the old 1.1 / 0.36 um units (a trial deck in /tmp: predrv
+  alone into 700 fF, codes 0..31 on a running din): span 24.9 / 33.2 / 19.5 ps at tt / ss_hot /
+  ff_cold, but the largest step 1.32 ps at ss_hot against 1.0, and steps 0.96 to 1.32 ps there.
+  Cause: the switched units were 0.86 (PMOS) and 0.93 (NMOS) of the base's conductance, so each
+  side's 1/G step grows toward its weak end: the rise side's steps rise with the code, the fall
+  side's fall, and their sum is U-shaped (largest / mean 1.23 at ss_hot, 1.34 at ff_cold; a
+  sum of 1/(1+x(1-t))^2 and 1/(1+xt)^2 gives 1.19 at x = 0.83). With the span's corner ratio
+  of about 1.75 (ss_hot / ff_cold), 16 ps at ff_cold leaves 0.9 ps a step on average at ss_hot,
+  so the steps had to be within about 10 % of their mean.
+- **Fix: a small switched part on smaller bases.** Bases 14 / 4.2 um, units 0.3 / 0.3 um (PMOS)
+  and 0.3 / 1.3 um (NMOS), about 0.3 and 0.2 of the base: steps 0.85 to 0.94 ps at ss_hot,
+  span 17.36 ps at ff_cold, and the span's corner ratio fell to 1.57 (the long units vary less
+  with corner). Cost: 13 / 18 / 10 ps more delay at tt / ss_hot / ff_cold. The first units,
+  0.15 / 0.17 um and 0.15 / 0.7 um, read 16.97 ps at ff_cold and 0.909 ps at ss_hot in the bench
+  (an earlier run in the same folders); four times the area (0.09 and 0.39 um2 a unit) was kept
+  for matching. Mismatch of the trim was not run.
+- **Bits as unit fingers, not instance arrays.** Each bit is one device of 2^k identical unit
+  fingers (ng = 2^k), so the weights are exact (the same skews as 2^k separate units within
+  0.03 ps in the trial deck). 31 separate units a side would add 54 devices to each predrv and
+  predrv_rep, 270 in the lane deck's 1,730 MOS; in the trial deck they tripled the CPU (18.1
+  against 5.9 s), and CI is already over its CPU line.
+
 ## Earlier figures of the pending rows
 Moved from signoff/pending (working tree over commit 99cf15c, 2026-12-22), where each row carried
 its figures before the clean-clone CI run of 695a44d; each line as it stood there.
