@@ -8,7 +8,9 @@
 #   2 ZQ training                      logic in Icarus against the model
 #   3 pulses, crosstalk, trim, edges   transistors at the trained ZQ codes
 #   4 FFE pick                         model's pattern eye at the trained ZQ codes
-#   5 QEC and DCD training             logic in Icarus against the model; ffe written to its register
+#   5 QEC, DCD and CAL training        logic in Icarus against the model; ffe written to its register
+#                                      (QEC on the replicas, DCD at the pad at that ffe, the
+#                                      replica calibration at the pad: TRAIN_ORDER)
 #   6 the bench's own deck             transistors at every code found (lane: the lane deck, the
 #                                      spread deck and the model's eye against the lane's, at once)
 # No cache: every run simulates what its figures need.
@@ -159,6 +161,9 @@ def measure_zq_blocks(c):
 
 
 # ---- 2 and 4: the logic's training in Icarus against the model
+TRAIN_ORDER = ("qec", "dcd", "cal")
+
+
 def train(c, steps, regs=None, skew_ps=(0, 0, 0, 0), tag="", path=None):
     """The logic in Icarus on the record at `path` (default: the corner's record, saved now);
     codes printed as code_NAME, or TAG_code_NAME for a second training in the same run."""
@@ -170,8 +175,8 @@ def train(c, steps, regs=None, skew_ps=(0, 0, 0, 0), tag="", path=None):
     c.say("logic (" + ", ".join(steps or ("register write",))
           + (f", skew {list(skew_ps)} ps" if any(skew_ps) else "") + ") found "
           + " ".join(f"{k}={v}" for k, v in sorted(codes.items())))
-    for k in ("zq_pu", "zq_pd", "t0", "t1", "t2", "t3", "dcd", "tap", "ffe", "dly", "zq_fail",
-              "qec_fail"):
+    for k in ("zq_pu", "zq_pd", "t0", "t1", "t2", "t3", "dcd", "tap", "ptap", "o0", "o1", "o2",
+              "o3", "pad_spread", "ffe", "dly", "zq_fail", "qec_fail"):
         if k in codes:
             print(f"{tag + '_' if tag else ''}code_{k} = {int(codes[k])}")
     return codes
@@ -580,7 +585,7 @@ def qec_train(c, skew):
 
 def qec_case(c, zq, skew, tag="qec_spread"):
     """QEC and DCD on the model with `skew`, then the transistor deck at the codes found."""
-    codes = train(c, ("qec", "dcd"), regs=dict(zq), skew_ps=skew)
+    codes = train(c, TRAIN_ORDER, regs=dict(zq), skew_ps=skew)
     return (codes,) + spread_deck(c, zq, codes, skew, tag)
 
 
@@ -748,8 +753,8 @@ def bench_lane(c):
     c.say(f"the model's pattern eye picks ffe {codes['ffe']}")
     path = c.save()
     found, skewed = c.parallel(
-        lambda: train(c, ("qec", "dcd"), regs={"ffe": codes["ffe"], **zq}, path=path),
-        lambda: train(c, ("qec", "dcd"), regs=dict(zq), skew_ps=QEC_SKEW, tag="skew", path=path))
+        lambda: train(c, TRAIN_ORDER, regs={"ffe": codes["ffe"], **zq}, path=path),
+        lambda: train(c, TRAIN_ORDER, regs=dict(zq), skew_ps=QEC_SKEW, tag="skew", path=path))
     for k in ("t0", "t1", "t2", "t3", "dcd", "dly", "ffe"):
         codes[k] = int(found[k])
     print(f"qec_fail_noskew = {int(found.get('qec_fail', 0))}")

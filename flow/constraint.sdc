@@ -21,8 +21,8 @@ set async_in [get_ports {zq_cmp therm[*]}]
 set clk125_in [get_ports {reg_we reg_addr[*] reg_wdata[*] tx_word[*] rx_word[*] rx_valid}]
 set ld_out [get_ports {d[*]}]
 set clk125_out [get_ports {reg_rdata[*] vref[*] ffe[*] dly[*] zq_pu[*] zq_pd[*] t0[*] t1[*] t2[*]
-  t3[*] dcd[*] tap[*] tx_en clk_en zq_en zq_side zq_swap zq_strobe qec_en rep_q[*] psdl_sel
-  psdl_pol psdl_clr busy zq_fail qec_fail prbs_locked}]
+  t3[*] dcd[*] tap[*] tx_en clk_en zq_en zq_side zq_swap zq_strobe qec_en rep_q[*] pm_en pm_swap
+  psdl_sel[*] psdl_pol psdl_clr busy zq_fail qec_fail prbs_locked}]
 
 # 30 % of the period outside on each side: the register bus and the mission word come from
 # clk125 registers beside the block, the codes and d go to analog gates and to ser8to4's

@@ -18,8 +18,9 @@ from prbs import prbs7  # noqa: E402
 N_SLICES = 24           # sst_drv: 24 x 960 ohm slices, P of them on the post cursor at code P
 R_SLICE = 960.0         # one slice's target chord at VDDQ/2
 ZQ_SLICES = 4           # ZQ replica: 4 slices against RZQ (240 ohm)
-N_ZQ, N_TRIM, N_DCD, N_FFE = 32, 64, 16, 8
+N_ZQ, N_TRIM, N_DCD, N_FFE = 32, 64, 32, 8
 TRIM_PATHS = ("main", "replica")   # the pad, and replica A's psdl input
+EDGE_PATHS = ("main", "replica", "pm_s0", "pm_s1")   # pm_sS: pad_mon's out at swap S
 UI_PS = 500.0           # 2.0 Gb/s
 PSDL_STAGES = 64
 PSDL_GAIN = (0.5, 8.0, 0.01)  # the count law's gain: searched from, to, step
@@ -238,7 +239,7 @@ class Corner:
             self.parts.add(part)
             getattr(self, "_load_" + part)(rec)
         self.replica_offset_ps = {"A": float(replica_offset_ps[0]),
-                                  "B": float(replica_offset_ps[1])}
+                                  "B": float(replica_offset_ps[1]), "pm": 0.0}
 
     def needs(self, part):
         if part not in self.parts:
@@ -287,9 +288,11 @@ class Corner:
                 dev = _arr(rec, f"skew.{path}.dev_ps", (4,))
                 self.skew_dev[path] = np.roll(dev, -ref) / size  # [K - J] for a skew on J
         # edges.PATH.rise_ps[K][d], fall_ps[K][d]: bench phase K to the edge window K opens, at
-        # trims 0 and dcd code d; main at the pad, replica at psdl's input
+        # trims 0 and dcd code d; main at the pad's mid-level, replica at psdl's input; pm_sS
+        # at pad_mon out's 50 % crossing at swap S for the pad's rising (rise_ps) and falling
+        # (fall_ps) data edge, whichever way out turns
         self.edges = {}
-        for path in ("main", "replica"):
+        for path in EDGE_PATHS:
             self.edges[path] = {
                 +1: (_arr(rec, f"edges.{path}.rise_ps", (4, N_DCD)),
                      _arr(rec, f"edges.{path}.fall_ps", (4, N_DCD))),
@@ -439,11 +442,12 @@ def ui_widths_ps(c, trims, dcd, skew_ps, path="replica", pol=+1):
       width_cold(k) = UI + [s_k+1 + trise_k+1(t_k+1) + rise[k+1][d]]
                          - [s_k   + tfall_k(t_k)     + fall[k][d]]
     indices mod 4; trims 0..63 per phase; s_k phase k's shift for skew_ps on the bench phases
-    (skew_at_phases); rise, fall and trise, tfall of the path (main: at the pad; replica: at
-    psdl's input)."""
+    (skew_at_phases); rise, fall of the path (main: at the pad; replica: at psdl's input; pm_s0,
+    pm_s1: at pad_mon's out, indexed by the pad's edge) and trise, tfall, s_k of the path whose
+    edges it carries (pad_mon's: the main path's)."""
     c.needs("qec")
     if path not in c.edges:
-        raise ValueError(f"path must be 'main' or 'replica', is {path!r}")
+        raise ValueError(f"path must be one of {', '.join(EDGE_PATHS)}, is {path!r}")
     if pol not in (1, -1):
         raise ValueError(f"pol must be +1 or -1, is {pol!r}")
     if len(trims) != 4 or len(skew_ps) != 4:
@@ -452,15 +456,59 @@ def ui_widths_ps(c, trims, dcd, skew_ps, path="replica", pol=+1):
     d = _check_code("dcd", dcd, N_DCD)
     if not all(math.isfinite(float(x)) for x in skew_ps):
         raise ValueError(f"skew_ps must be finite: {skew_ps!r}")
-    s = skew_at_phases(c, path, skew_ps)
+    tpath = "replica" if path == "replica" else "main"
+    s = skew_at_phases(c, tpath, skew_ps)
     opens, closes = c.edges[path][pol]
-    t_open, t_close = c.trim[path][pol]
+    t_open, t_close = c.trim[tpath][pol]
     w = []
     for k in range(4):
         j = (k + 1) % 4
         w.append(float(c.ui + s[j] + t_close[j][t[j]] + closes[j][d]
                        - s[k] - t_open[k][t[k]] - opens[k][d]))
     return w
+
+
+def pm_widths_ps(c, trims, dcd, skew_ps, swap, word=+1):
+    """The pulse at pad_mon's out (psdl's pm) for a one-hot (word +1: a 1 in UI k of every
+    nibble) or one-cold (word -1) word at the pad, swap 0 or 1: from the pad's opening edge to
+    its closing edge as pad_mon passes them (edges.pm_sS), so that at swap 1, where out is
+    inverted, a one-hot word makes a negative pulse of this width."""
+    if swap not in (0, 1):
+        raise ValueError(f"swap must be 0 or 1, is {swap!r}")
+    return ui_widths_ps(c, trims, dcd, skew_ps, f"pm_s{swap}", word)
+
+
+def pm_count(c, trims, dcd, skew_ps, k, word, swap, tap):
+    """psdl's count of pad_mon's pulse for UI k, word +1 (one-hot) or -1 (one-cold), at swap
+    0 or 1, coarse tap `tap`: pol = one-cold XOR swap, so the psdl measures a positive pulse,
+    through that polarity's count law (psdl_count, input pm)."""
+    k = _check_code("k", k, 4)
+    if word not in (1, -1):
+        raise ValueError(f"word must be +1 or -1, is {word!r}")
+    pol = int(word == -1) ^ int(swap)
+    w = pm_widths_ps(c, trims, dcd, skew_ps, swap, word)[k]
+    return psdl_count(c, w, tap, -1 if pol else +1, "pm")
+
+
+def pad_readings(c, trims, dcd, skew_ps, tap):
+    """The sixteen pad readings {(k, word, swap): count} of one DCD or CAL measurement."""
+    return {(k, word, swap): pm_count(c, trims, dcd, skew_ps, k, word, swap, tap)
+            for k in range(4) for word in (1, -1) for swap in (0, 1)}
+
+
+def pad_dcd_sum(c, trims, dcd, skew_ps, tap):
+    """D = sum over UIs and both swaps of (one-hot - one-cold) counts: 4 x the pad's one-hot
+    less one-cold width in counts; pad_mon's own offset and rise/fall difference cancel between
+    the swaps, the pol stage's between the words."""
+    r = pad_readings(c, trims, dcd, skew_ps, tap)
+    return sum(word * n for (k, word, swap), n in r.items())
+
+
+def pad_counts(c, trims, dcd, skew_ps, tap):
+    """pad_k = UI k's one-hot and one-cold counts at both swaps, summed (4 x its phase part
+    plus a constant common to all UIs)."""
+    r = pad_readings(c, trims, dcd, skew_ps, tap)
+    return [sum(n for (j, _, _), n in r.items() if j == k) for k in range(4)]
 
 
 def ui_widths_1010_ps(c, trims, dcd, skew_ps):
@@ -483,12 +531,13 @@ def psdl_count(c, width_ps, tap, pol=+1, replica="A"):
     (one-hot, the psdl's pol 0) or -1 (one-cold, pol 1), from that polarity's measured line
     (_psdl_line): with u = width_ps + offset(replica) - tap_loss_ps[tap] and x from _psdl_x,
       count = #{N in 0..63 : S_(N+1) < x}      (S_n: the first n stages' shrink)
-    never an assumed stage delay where the record is measured (psdl.source says where)."""
+    never an assumed stage delay where the record is measured (psdl.source says where).
+    replica "A" or "B" (with its offset), or "pm" (pad_mon's out, no offset)."""
     if pol not in (1, -1):
         raise ValueError(f"pol must be +1 or -1, is {pol!r}")
     c.needs("qec")
     if replica not in c.replica_offset_ps:
-        raise ValueError(f"replica must be 'A' or 'B', is {replica!r}")
+        raise ValueError(f"replica must be 'A', 'B' or 'pm', is {replica!r}")
     tap = _check_code("tap", tap, N_TAPS)
     width_ps = float(width_ps)
     if not math.isfinite(width_ps):

@@ -179,8 +179,8 @@ def test_dcd_shows_as_twice_the_rise_fall_difference(rec):
     r = copy.deepcopy(rec)
     diff = 6.0
     for path in ("main", "replica"):
-        r["edges"][path]["rise_ps"] = [[100.0] * 16 for k in range(4)]
-        r["edges"][path]["fall_ps"] = [[100.0 + diff] * 16 for k in range(4)]
+        r["edges"][path]["rise_ps"] = [[100.0] * 32 for k in range(4)]
+        r["edges"][path]["fall_ps"] = [[100.0 + diff] * 32 for k in range(4)]
     cc = gm.Corner.load(r)
     hot = gm.ui_widths_ps(cc, [0] * 4, 8, [0] * 4, pol=+1)
     cold = gm.ui_widths_ps(cc, [0] * 4, 8, [0] * 4, pol=-1)
@@ -205,6 +205,79 @@ def test_skew_and_trim_move_neighbouring_uis(c):
     trim1 = gm.ui_widths_ps(c, [0, 10, 0, 0], 8, [0] * 4)
     fall, rise = gm.trim_ps(c, "replica", -1, 1, 10), gm.trim_ps(c, "replica", +1, 1, 10)
     assert trim1[0] - base[0] == pytest.approx(fall) and trim1[1] - base[1] == pytest.approx(-rise)
+
+
+def with_pad_mon(rec, out_rise, out_fall, offset):
+    """pad_mon's edges from the pad's: out's rising and falling delay, and its offset's time
+    shift (late on a rising pad at swap 0, the other sign at swap 1, where out is inverted)."""
+    r = copy.deepcopy(rec)
+    m = r["edges"]["main"]
+    rise, fall = np.array(m["rise_ps"]), np.array(m["fall_ps"])
+    r["edges"]["pm_s0"] = {"rise_ps": (rise + out_rise + offset).tolist(),
+                           "fall_ps": (fall + out_fall - offset).tolist()}
+    r["edges"]["pm_s1"] = {"rise_ps": (rise + out_fall - offset).tolist(),
+                           "fall_ps": (fall + out_rise + offset).tolist()}
+    return r
+
+
+def test_pm_widths_are_the_pad_widths_plus_pad_mon_at_each_swap(rec):
+    trims, d, skew = [3, 0, 17, 40], 21, [0.0, 30.0, 0.0, 0.0]
+    cc = gm.Corner.load(with_pad_mon(rec, 150.0, 170.0, 4.0))
+    for word in (+1, -1):
+        pad = gm.ui_widths_ps(cc, trims, d, skew, "main", word)
+        s0 = gm.pm_widths_ps(cc, trims, d, skew, 0, word)
+        s1 = gm.pm_widths_ps(cc, trims, d, skew, 1, word)
+        # one-hot: opens on the pad's rise, closes on its fall; one-cold the other way round
+        extra = (170.0 - 150.0 - 8.0) if word == 1 else (150.0 - 170.0 + 8.0)
+        assert s0 == pytest.approx([w + extra for w in pad])
+        assert s1 == pytest.approx([w - extra for w in pad])
+        assert [0.5 * (a + b) for a, b in zip(s0, s1)] == pytest.approx(pad)
+    with pytest.raises(ValueError):
+        gm.pm_widths_ps(cc, trims, d, skew, 2)
+
+
+def test_pm_count_takes_pol_one_cold_xor_swap(c):
+    """pol = one-cold XOR swap: the one-hot word at swap 1 and the one-cold word at swap 0
+    go through the psdl's pol 1 line, the others through pol 0."""
+    trims, d, tap = [0] * 4, 16, 3
+    for word in (1, -1):
+        for swap in (0, 1):
+            w = gm.pm_widths_ps(c, trims, d, [0] * 4, swap, word)[2]
+            sign = -1 if (word == -1) ^ swap else +1
+            assert gm.pm_count(c, trims, d, [0] * 4, 2, word, swap, tap) == \
+                gm.psdl_count(c, w, tap, sign, "pm")
+    with pytest.raises(ValueError):
+        gm.pm_count(c, trims, d, [0] * 4, 0, 0, 0, tap)
+
+
+def test_pad_dcd_sum_cancels_pad_mon_and_tracks_the_pad(rec):
+    """D over UIs and swaps: pad_mon's own rise/fall difference and offset cancel (a fine
+    stage of the synthetic line is 2.25 ps, so D = 2 sum_k (hot_k - cold_k) / 2.25 within the
+    counts' rounding), and D changes sign where the pad's one-hot less one-cold width does."""
+    plain = gm.Corner.load(with_pad_mon(rec, 150.0, 150.0, 0.0))
+    skewed = gm.Corner.load(with_pad_mon(rec, 150.0, 168.0, 5.0))
+    signs = []
+    for d in range(32):
+        a = gm.pad_dcd_sum(plain, [0] * 4, d, [0] * 4, 12)
+        b = gm.pad_dcd_sum(skewed, [0] * 4, d, [0] * 4, 12)
+        hot = gm.ui_widths_ps(plain, [0] * 4, d, [0] * 4, "main", +1)
+        cold = gm.ui_widths_ps(plain, [0] * 4, d, [0] * 4, "main", -1)
+        want = 2 * sum(hot[k] - cold[k] for k in range(4)) / 2.25
+        assert abs(a - want) <= 8 and abs(b - want) <= 8
+        signs.append(np.sign(sum(hot) - sum(cold)))
+    assert signs[0] != signs[-1]
+
+
+def test_pad_counts_hold_the_phase_part(c):
+    """pad_k: the UI's four readings summed; 30 ps on c1 moves UI 0 up and UI 1 down by
+    about 4 x 30 / 2.25 counts, the others not."""
+    base = gm.pad_counts(c, [0] * 4, 16, [0] * 4, 12)
+    late = gm.pad_counts(c, [0] * 4, 16, [0, 30.0, 0, 0], 12)
+    diff = [a - b for a, b in zip(late, base)]
+    assert abs(diff[0] - 4 * 30 / 2.25) <= 4 and abs(diff[1] + 4 * 30 / 2.25) <= 4
+    assert abs(diff[2]) <= 1 and abs(diff[3]) <= 1
+    r = gm.pad_readings(c, [0] * 4, 16, [0] * 4, 12)
+    assert len(r) == 16 and sum(r[(0, w, s)] for w in (1, -1) for s in (0, 1)) == base[0]
 
 
 def test_psdl_count(c):
@@ -377,7 +450,10 @@ def broken(rec, path, value=KeyError):
     ("trim.replica", KeyError, "trim.replica"),
     ("trim.source", KeyError, "trim.source"),
     ("edges.main.rise_ps.2", [1.0] * 15, "shape"),
+    ("edges.main.rise_ps.2", [1.0] * 16, "shape"),
     ("edges.replica", KeyError, "edges.replica"),
+    ("edges.pm_s0", KeyError, "edges.pm_s0"),
+    ("edges.pm_s1.fall_ps.3", [1.0] * 31, "shape"),
     ("psdl.stage_ps", 0.0, "above 0"),
     ("pulse.hot.1", [0.1] * 5, "shape"),
     ("pulse.xtalk", [[0.0] * 100], "shape"),
@@ -439,13 +515,13 @@ def test_pulse_ffe_is_its_equation(c):
 
 def measured_at(rec, **codes):
     r = copy.deepcopy(rec)
-    r["codes"].update(dict(t0=0, t1=0, t2=0, t3=0, dcd=8), **codes)
+    r["codes"].update(dict(t0=0, t1=0, t2=0, t3=0, dcd=16), **codes)
     return r
 
 
 def test_at_codes_keeps_the_pulses_at_their_own_codes(rec):
-    c0 = gm.Corner.load(measured_at(rec, t1=5, dcd=10))
-    m = gm.at_codes(c0, [0, 5, 0, 0], 10)
+    c0 = gm.Corner.load(measured_at(rec, t1=5, dcd=20))
+    m = gm.at_codes(c0, [0, 5, 0, 0], 20)
     assert np.allclose(m.hot, c0.hot) and np.allclose(m.cold, c0.cold)
 
 
@@ -456,7 +532,7 @@ def test_at_codes_moves_each_edge_by_its_trim_and_dcd_edge(rec):
     h = swing * np.clip(np.minimum((t - 480) / 40, (1020 - t) / 40), 0, 1)
     r["pulse"]["hot"], r["pulse"]["cold"] = [h.tolist()] * 4, [(-h).tolist()] * 4
     cc = gm.Corner.load(r)
-    t1, d = 20, 11
+    t1, d = 20, 23
     m = gm.at_codes(cc, [0, t1, 0, 0], d)
     rise, fall = cc.edges["main"][+1]
     t = np.arange(cc.hot.shape[1]) * cc.dt
@@ -468,10 +544,10 @@ def test_at_codes_moves_each_edge_by_its_trim_and_dcd_edge(rec):
 
     tr, tf = gm.trim_ps(cc, "main", +1, 1, t1), gm.trim_ps(cc, "main", -1, 1, t1)
     assert tr != pytest.approx(tf)
-    for k, (o, cl) in enumerate(((rise[0][d] - rise[0][8], tf + fall[1][d] - fall[1][8]),
-                                 (tr + rise[1][d] - rise[1][8], fall[2][d] - fall[2][8]))):
+    for k, (o, cl) in enumerate(((rise[0][d] - rise[0][16], tf + fall[1][d] - fall[1][16]),
+                                 (tr + rise[1][d] - rise[1][16], fall[2][d] - fall[2][16]))):
         assert edges(m.hot[k]) == pytest.approx([500 + o, 1000 + cl], abs=0.05)
-    o, cl = tf + fall[1][d] - fall[1][8], rise[2][d] - rise[2][8]
+    o, cl = tf + fall[1][d] - fall[1][16], rise[2][d] - rise[2][16]
     assert edges(m.cold[1]) == pytest.approx([500 + o, 1000 + cl], abs=0.05)
 
 

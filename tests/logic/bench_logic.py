@@ -7,15 +7,21 @@ QEC     30 ps on each phase in turn, both signs; a 2-count replica offset (F3); 
         the trim curve and psdl stage of ss_hot and ff_cold; 30 ps on c1 with the falling-edge
         trim at 0.75 of the rising one (F14); the first read after an enable 30 counts low (F23); a
         skew beyond the trim range
-DCD     12.5 ps of rise/fall difference that must move dcd (F8), with either sign of the code's
-        effect; the zero of the difference between two codes a count apart (F13); a difference
-        beyond the dcd range (F9)
-modes   power-down and back with written and with trained codes; commands outside training
+DCD     at the pad through pad_mon: 12.5 ps of rise/fall difference that must move dcd (F8),
+        with either sign of the code's effect; the zero of the difference between two codes a
+        count apart (F13); a difference beyond the dcd range (F9); pad_mon with a rise/fall
+        difference and offset of its own that the swap cancels (F15); a clipped pad reading,
+        which re-ranges and is never summed (F19); an ffe write marking dcd stale (F18)
+CAL     the replicas 3 counts off the pad in one UI: the replica calibration ends within one
+        count at the pad (F17)
+modes   power-down and back with written and with trained codes (o_k kept); commands outside
+        training
 PRBS    the generator's stream; the checker with a flipped bit, a receiver stuck at 0 or at 1
 
 Every case that cannot calibrate must end in its fail flag within the time-out, codes kept.
 Scaled records are marked as such in the case's name; their factors come from the block figures
-named beside each."""
+named beside each. $GIGDQ_LOGIC_RECORDS names another folder of records in place of
+tests/logic/records (a stand-in under build/ while the committed records are regenerated)."""
 import copy
 import glob
 import json
@@ -33,11 +39,14 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 from prbs import check as prbs_check, prbs7  # noqa: E402
 
 SYNTHETIC = os.path.join(ROOT, "model", "fixtures", "synthetic.json")
-RECORDS = sorted(glob.glob(os.path.join(ROOT, "tests", "logic", "records", "*.json")))
+RECORDS_DIR = os.path.join(ROOT, os.environ.get("GIGDQ_LOGIC_RECORDS") or
+                           os.path.join("tests", "logic", "records"))
+RECORDS = sorted(glob.glob(os.path.join(RECORDS_DIR, "*.json")))
 
 # block figures, tt / ss_hot / ff_cold: chords from zq_slice.sp on the redrawn sst_slice (runs of
 # 2026-12-21), trim range from the trim bench in periodic operation on the redrawn mux4, the smaller
-# edge (signoff run signoff/mux4.toml, 2026-12-22) and dcd span from the predrv bench (2026-12-21)
+# edge (signoff run signoff/mux4.toml, 2026-12-22) and dcd span from the predrv bench (2026-12-21,
+# the 4-bit predrv; here over the 5-bit dcd's 31 steps, 0.56 to 0.98 ps a code)
 CHORD_PU = {"tt": 955.7, "ss_hot": 1111.0, "ff_cold": 835.3}      # sst_slice pu chord, code 16
 CHORD_PD = {"tt": 956.1, "ss_hot": 1083.0, "ff_cold": 855.0}      # sst_slice pd chord, code 16
 TRIM_RANGE = {"tt": 47.78, "ss_hot": 67.22, "ff_cold": 36.87}     # mux4 trim range
@@ -83,18 +92,50 @@ def with_fall_trim(rec, factor):
 
 
 def with_dcd(rec, span_ps, diff_ps, sign=+1):
-    """Edges whose fall - rise moves by sign x span_ps from dcd code 0 to 15 (linear about code
-    8, the record's own shape scaled) and whose mean fall - rise at code 8 is diff_ps."""
+    """Edges whose fall - rise moves by sign x span_ps from dcd code 0 to 31 (linear about code
+    16, the record's own shape scaled) and whose mean fall - rise at code 16 is diff_ps; the
+    pad_mon edges move with the pad's."""
     rec = copy.deepcopy(rec)
     for path in ("main", "replica"):
         e = rec["edges"][path]
-        r, f = np.array(e["rise_ps"]), np.array(e["fall_ps"])
-        own = ((f - r)[:, 15] - (f - r)[:, 0]).mean()
+        r0, f0 = np.array(e["rise_ps"]), np.array(e["fall_ps"])
+        own = ((f0 - r0)[:, 31] - (f0 - r0)[:, 0]).mean()
         g = sign * span_ps / own
-        r = r[:, [8]] + g * (r - r[:, [8]])
-        f = f[:, [8]] + g * (f - f[:, [8]])
-        f = f + diff_ps - (f[:, 8] - r[:, 8]).mean()
+        r = r0[:, [16]] + g * (r0 - r0[:, [16]])
+        f = f0[:, [16]] + g * (f0 - f0[:, [16]])
+        f = f + diff_ps - (f[:, 16] - r[:, 16]).mean()
         e["rise_ps"], e["fall_ps"] = r.tolist(), f.tolist()
+        if path == "main":
+            for sw in (0, 1):
+                pm = rec["edges"][f"pm_s{sw}"]
+                pm["rise_ps"] = (np.array(pm["rise_ps"]) + r - r0).tolist()
+                pm["fall_ps"] = (np.array(pm["fall_ps"]) + f - f0).tolist()
+    return rec
+
+
+def with_pad_mon(rec, out_rise, out_fall, offset_ps):
+    """pad_mon's edges from the pad's: out's rising and falling delay and its offset's time shift
+    (late on a rising pad at swap 0; at swap 1 out is inverted and the offset changes sign)."""
+    rec = copy.deepcopy(rec)
+    rec["corner"] = f"{rec['corner']}_pad_mon_{out_fall - out_rise:+g}_{offset_ps:+g}"
+    r, f = np.array(rec["edges"]["main"]["rise_ps"]), np.array(rec["edges"]["main"]["fall_ps"])
+    rec["edges"]["pm_s0"] = {"rise_ps": (r + out_rise + offset_ps).tolist(),
+                             "fall_ps": (f + out_fall - offset_ps).tolist()}
+    rec["edges"]["pm_s1"] = {"rise_ps": (r + out_fall - offset_ps).tolist(),
+                             "fall_ps": (f + out_rise + offset_ps).tolist()}
+    return rec
+
+
+def with_replica_boundary(rec, k, shift_ps):
+    """Replica A and B's edges of phase k (both edges, every dcd code) shift_ps later than the
+    pad's relation to them: UI k-1 reads longer on the replicas than at the pad, UI k shorter."""
+    rec = copy.deepcopy(rec)
+    rec["corner"] = f"{rec['corner']}_replica_b{k}_{shift_ps:+.2f}"
+    e = rec["edges"]["replica"]
+    for name in ("rise_ps", "fall_ps"):
+        a = np.array(e[name])
+        a[k] += shift_ps
+        e[name] = a.tolist()
     return rec
 
 
@@ -117,16 +158,9 @@ def replica_spread(c, out, skew):
 
 
 def dcd_counts(c, out, skew, d):
-    """D at dcd code d, as the logic sums it: one-hot minus one-cold counts over UIs and
-    replicas, two reads each, at the trims and tap the logic ended with."""
-    trims = [out[f"t{k}"] for k in range(4)]
-    total = 0
-    for pol in (+1, -1):
-        w = gm.ui_widths_ps(c, trims, d, skew, "replica", pol)
-        for k in range(4):
-            for rep in "AB":
-                total += pol * 2 * gm.psdl_count(c, w[k], out["tap"], pol, rep)
-    return total
+    """D at dcd code d, as the logic sums it at the pad: one-hot minus one-cold counts of
+    pad_mon's pulses over UIs and both swaps, at the trims and pad tap the logic ended with."""
+    return gm.pad_dcd_sum(c, [out[f"t{k}"] for k in range(4)], d, skew, out["ptap"])
 
 
 async def lane_run(dut, c, skew=(0, 0, 0, 0), steps=("qec",), **kw):
@@ -242,7 +276,7 @@ async def qec_fall_trim_three_quarters(dut):
     (the other QEC cases' bound: two psdl stages and a trim step)."""
     skew = [0.0, 30.0, 0.0, 0.0]
     tt = [p for p in RECORDS if os.path.basename(p) == "tt.json"]
-    assert tt, "no tests/logic/records/tt.json"
+    assert tt, f"no tt.json in {RECORDS_DIR}"
     c = gm.Corner.load(with_fall_trim(load(tt[0]), 0.75), need=("zq", "qec"))
     _, out = await lane_run(dut, c, skew)
     qec_check(c, out, skew, "tt record, fall trim 0.75 of rise")
@@ -317,45 +351,52 @@ async def qec_skew_beyond_psdl_span(dut):
 
 # ---------------------------------------------------------------- DCD
 def dcd_report(c, out, skew):
-    hot = gm.ui_widths_ps(c, [out[f"t{k}"] for k in range(4)], out["dcd"], skew, "replica", 1)
-    cold = gm.ui_widths_ps(c, [out[f"t{k}"] for k in range(4)], out["dcd"], skew, "replica", -1)
+    """The pad's mean one-hot minus one-cold width at the codes kept (twice its DCD)."""
+    trims = [out[f"t{k}"] for k in range(4)]
+    hot = gm.ui_widths_ps(c, trims, out["dcd"], skew, "main", 1)
+    cold = gm.ui_widths_ps(c, trims, out["dcd"], skew, "main", -1)
     diff = float(np.mean(hot) - np.mean(cold))
-    cocotb.log.info("dcd %d, D %d, mean one-hot minus one-cold %.2f ps, cause %s", out["dcd"],
-                    out["dsum"], diff, out["cause"])
+    cocotb.log.info("dcd %d, D %d, pad's mean one-hot minus one-cold %.2f ps, cause %s",
+                    out["dcd"], out["dsum"], diff, out["cause"])
     return diff
+
+
+def dcd_step_ps(corner):
+    """One dcd code's move of the one-hot less one-cold width: twice the span's step."""
+    return 2 * DCD_SPAN[corner] / 31
 
 
 @cocotb.test()
 @cocotb.parametrize(sign=[+1, -1])
 async def dcd_moves(dut, sign):
     """F8: 12.5 ps of rise/fall difference (mux4 at ss_hot) with the ss_hot dcd span, either sign
-    of a code's effect: dcd moves off 8 and the difference left is under one code's worth."""
+    of a code's effect: dcd moves off 16 and the pad's difference left is under one code's
+    worth and a count."""
     rec = with_dcd(like("ss_hot", zq=False), DCD_SPAN["ss_hot"], MUX_RF["ss_hot"], sign)
     c = gm.Corner.load(rec)
     _, out = await lane_run(dut, c, steps=("qec", "dcd"))
     diff = dcd_report(c, out, [0.0] * 4)
-    step = 2 * DCD_SPAN["ss_hot"] / 15
     assert not out["qec_fail_qec"] and not out["dcd_fail"], f"fail ({out['cause']})"
-    assert out["dcd"] != 8
-    assert abs(diff) <= step / 2 + c.stage_ps, f"{diff:.2f} ps left"
+    assert out["dcd"] != RESET_CODES["dcd"]
+    assert abs(diff) <= dcd_step_ps("ss_hot") / 2 + c.stage_ps, f"{diff:.2f} ps left"
     assert out["cycles"]["dcd"] <= LIMITS["dcd"]
 
 
 @cocotb.test()
 @cocotb.parametrize(sign=[+1, -1])
 async def dcd_between_codes(dut, sign):
-    """F13: the zero of the one-hot minus one-cold difference midway between codes 9 and 10, one
-    code moving it by 3.9 ps, more than a psdl count, so a count's bin edge lies between them:
-    the walk stops at the sign change and keeps the code of the smaller |D| (no cycling, no
-    false fail), either sign of a code's effect."""
-    g = sign * DCD_SPAN["ss_hot"] / 15
+    """F13: the zero of the pad's one-hot minus one-cold difference midway between codes 17 and
+    18, one code moving it by 1.95 ps, about a psdl count, so a count's bin edge lies between
+    them: the walk stops at the sign change and keeps the code of the smaller |D| (no cycling,
+    no false fail), either sign of a code's effect."""
+    g = sign * DCD_SPAN["ss_hot"] / 31
     rec = with_dcd(like("ss_hot", zq=False), DCD_SPAN["ss_hot"], -1.5 * g, sign)
     c = gm.Corner.load(rec)
     _, out = await lane_run(dut, c, steps=("qec", "dcd"))
     dcd_report(c, out, [0.0] * 4)
     assert not out["dcd_fail"], f"dcd_fail ({out['cause']})"
     d = out["dcd"]
-    near = {e: dcd_counts(c, out, [0.0] * 4, e) for e in range(max(0, d - 1), min(15, d + 1) + 1)}
+    near = {e: dcd_counts(c, out, [0.0] * 4, e) for e in range(max(0, d - 1), min(31, d + 1) + 1)}
     cocotb.log.info("model D about the kept code: %s", near)
     assert near[d] == out["dsum"], "the logic's D is not the model's"
     pair = [e for e in near if e != d and (near[e] == 0 or (near[e] > 0) != (near[d] > 0))]
@@ -367,28 +408,180 @@ async def dcd_between_codes(dut, sign):
 @cocotb.test()
 async def dcd_beyond_range(dut):
     """F9: 16.4 ps of rise/fall difference (mux4 at ff_cold) against the ff_cold dcd span of
-    17.3 ps: the walk ends at code 0 with qec_fail, that code kept, within the time-out."""
+    17.5 ps (+-8.75 ps about code 16): the walk ends at code 0 with qec_fail and its cause, the
+    code of the smallest |D| (0) kept, within the time-out."""
     rec = with_dcd(like("ff_cold", zq=False), DCD_SPAN["ff_cold"], MUX_RF["ff_cold"], +1)
     c = gm.Corner.load(rec)
     _, out = await lane_run(dut, c, steps=("qec", "dcd"))
     dcd_report(c, out, [0.0] * 4)
     assert out["dcd_fail"] and int(dut.qec_fail.value)
+    assert out["cause"] == "dcd at 0 or 31", out["cause"]
     assert out["dcd"] == 0
+    every = {e: abs(dcd_counts(c, out, [0.0] * 4, e)) for e in range(32)}
+    assert every[0] == min(every.values()) and out["dsum"] == dcd_counts(c, out, [0.0] * 4, 0)
     assert out["cycles"]["dcd"] <= LIMITS["dcd"]
+
+
+@cocotb.test()
+async def dcd_pad_mon_offset(dut):
+    """F15, F19: pad_mon with 20 ps of rise/fall difference of its own (out falls 20 ps later
+    than it rises) and an offset worth 4 ps at the pad's edges, on the dcd_moves case (sign +1):
+    the swap cancels both, so dcd ends within one code of the same case with an ideal
+    pad_mon."""
+    base = with_dcd(like("ss_hot", zq=False), DCD_SPAN["ss_hot"], MUX_RF["ss_hot"], +1)
+    ideal = gm.Corner.load(with_pad_mon(base, 150.0, 150.0, 0.0))
+    own = gm.Corner.load(with_pad_mon(base, 150.0, 170.0, 4.0))
+    lane, want = await lane_run(dut, ideal, steps=("qec", "dcd"))
+    dcd_report(ideal, want, [0.0] * 4)
+    lane.c = own
+    await lane.write(A_CODES["dcd"], RESET_CODES["dcd"])
+    out = await lane.run(("dcd",))
+    diff = dcd_report(own, out, [0.0] * 4)
+    cocotb.log.info("dcd %d with pad_mon's own difference, %d with an ideal pad_mon",
+                    out["dcd"], want["dcd"])
+    assert not out["dcd_fail"] and not want["dcd_fail"], out["cause"]
+    assert abs(out["dcd"] - want["dcd"]) <= 1
+    assert abs(diff) <= dcd_step_ps("ss_hot") + own.stage_ps, f"{diff:.2f} ps left"
+
+
+@cocotb.test()
+async def dcd_clipped_pad_reading(dut):
+    """F19: one pad reading of the first D measurement reads 64 (clipped): the logic re-ranges
+    (seven more ranging measurements), never sums it, and ends on the code and D of the same
+    run without the clipped reading; that D is the model's at the code kept."""
+    rec = with_dcd(like("ss_hot", zq=False), DCD_SPAN["ss_hot"], MUX_RF["ss_hot"], +1)
+    c = gm.Corner.load(rec)
+    lane, _ = await lane_run(dut, c, steps=("qec",))
+    await lane.set_mode(TRAINING)
+    n0 = lane.pad_reads
+    await lane.train("dcd")
+    want = await lane.codes()
+    want.update(await lane.status())
+    plain = lane.pad_reads - n0
+    await lane.write(A_CODES["dcd"], RESET_CODES["dcd"])
+    first_d = 1 + 7 * 16 + 5                     # warm-up, ranging, the 5th of the first D
+    lane.pm_clip = {lane.pad_reads + first_d}
+    n1 = lane.pad_reads
+    await lane.train("dcd")
+    await lane.set_mode(MISSION)
+    out = await lane.codes()
+    out.update(await lane.status())
+    clipped = lane.pad_reads - n1
+    cocotb.log.info("pad reads %d without the clipped reading, %d with it; dcd %d / %d, D %d / "
+                    "%d", plain, clipped, want["dcd"], out["dcd"], want["dsum"], out["dsum"])
+    assert not lane.errors, lane.errors[:3]
+    assert not out["dcd_fail"], out["cause"]
+    assert clipped == plain + 16 + 7 * 16, "no re-range after the clipped reading"
+    assert (out["dcd"], out["dsum"]) == (want["dcd"], want["dsum"])
+    assert out["dsum"] == dcd_counts(c, out, [0.0] * 4, out["dcd"])
+
+
+@cocotb.test()
+async def dcd_stale_after_ffe_write(dut):
+    """F18: DCD trained, then a write to ffe sets dcd_stale in STATUS; DCD again at that ffe
+    clears it; an ffe write refused while training runs marks nothing."""
+    c = gm.Corner.load(SYNTHETIC)
+    lane, out = await lane_run(dut, c, steps=("qec", "dcd"))
+    assert not out["dcd_stale"]
+    await lane.write(A_CODES["ffe"], 3)
+    st = await lane.status()
+    assert st["dcd_stale"], "an ffe write left dcd fresh"
+    out = await lane.run(("dcd",))
+    assert not out["dcd_stale"] and out["ffe"] == 3
+    await lane.set_mode(TRAINING)
+    await lane.write(A_CMD, 0x04)
+    for _ in range(3):
+        await RisingEdge(dut.clk125)
+    assert int(dut.busy.value)
+    await lane.write(A_CODES["ffe"], 5)
+    await FallingEdge(dut.busy)
+    st = await lane.status()
+    assert not st["dcd_stale"] and (await lane.codes())["ffe"] == 3
+
+
+# ---------------------------------------------------------------- replica calibration
+def pad_phase_spread(c, out, skew):
+    """The pad's UI widths' phase part (mean of the one-hot and one-cold widths), max - min."""
+    trims = [out[f"t{k}"] for k in range(4)]
+    hot = gm.ui_widths_ps(c, trims, out["dcd"], skew, "main", 1)
+    cold = gm.ui_widths_ps(c, trims, out["dcd"], skew, "main", -1)
+    ph = [0.5 * (h + k) for h, k in zip(hot, cold)]
+    return max(ph) - min(ph), ph
+
+
+@cocotb.test()
+async def qec_cal_replicas_off_pad(dut):
+    """F17: the replicas read UI 1 three counts (3 x 2.25 ps) longer and UI 2 three shorter
+    than the pad does (boundary 2 late on both replicas), 30 ps on c1: QEC on the replicas and
+    DCD at the pad leave the pad's four counts more than one count apart (the synthetic
+    replicas' own trim response adds to it); CAL stores o_1 < 0 < o_2 and the pad's counts end
+    within one count (4 readings summed: spread <= 4), the pad's phase part within one psdl
+    stage and a trim step."""
+    skew = [0.0, 30.0, 0.0, 0.0]
+    c = gm.Corner.load(with_replica_boundary(load(SYNTHETIC), 2, 3 * 2.25))
+    lane, before = await lane_run(dut, c, skew, steps=("qec", "dcd"))
+    b_spread, b_ph = pad_phase_spread(c, before, skew)
+    b_pad = gm.pad_counts(c, [before[f"t{k}"] for k in range(4)], before["dcd"], skew,
+                          before["ptap"])
+    out = await lane.run(("cal",))
+    spread, ph = pad_phase_spread(c, out, skew)
+    pad = gm.pad_counts(c, [out[f"t{k}"] for k in range(4)], out["dcd"], skew, out["ptap"])
+    o = [out[f"o{k}"] for k in range(4)]
+    cocotb.log.info("before CAL: pad counts %s, phase part %s ps (spread %.2f); after: trims %s, "
+                    "o_k %s, pad counts %s (logic's spread %d), phase part %s ps (spread %.2f)",
+                    b_pad, [round(x, 2) for x in b_ph], b_spread,
+                    [out[f"t{k}"] for k in range(4)], o, pad, out["pad_spread"],
+                    [round(x, 2) for x in ph], spread)
+    assert not out["qec_fail_qec"] and not out["cal_fail"] and out["cal_done"], out["cause"]
+    assert max(b_pad) - min(b_pad) > 4, "the case puts no pad spread in front of CAL"
+    assert o[1] < 0 < o[2] and abs(sum(o)) <= 2, f"o_k {o}"
+    assert out["pad_spread"] == max(pad) - min(pad)
+    assert out["pad_spread"] <= 4, f"pad counts {pad}"
+    assert spread <= c.stage_ps + c.trim_step_ps, f"pad phase spread {spread:.2f} ps"
+    assert out["cycles"]["cal"] <= LIMITS["cal"]
+
+
+@cocotb.test()
+@cocotb.parametrize(case=list(range(len(RECORDS))))
+async def dcd_cal_record(dut, case):
+    """The lane's training order at a measured record, 30 ps on c1: QEC, DCD at the pad and CAL
+    end with no fail flag (F9), the pad's counts within one count (4 readings summed) and the
+    pad's one-hot less one-cold width within a dcd step and a psdl stage."""
+    skew = [0.0, 30.0, 0.0, 0.0]
+    c = gm.Corner.load(RECORDS[case], need=("zq", "qec"))
+    _, out = await lane_run(dut, c, skew, steps=("qec", "dcd", "cal"))
+    diff = dcd_report(c, out, skew)
+    spread, ph = pad_phase_spread(c, out, skew)
+    cocotb.log.info("%s: trims %s, dcd %d, o_k %s, pad spread %d counts, phase part %s ps "
+                    "(spread %.2f)", os.path.basename(RECORDS[case]),
+                    [out[f"t{k}"] for k in range(4)], out["dcd"],
+                    [out[f"o{k}"] for k in range(4)], out["pad_spread"],
+                    [round(x, 2) for x in ph], spread)
+    assert not (out["qec_fail_qec"] or out["dcd_fail"] or out["cal_fail"]), out["cause"]
+    assert out["pad_spread"] <= 4
+    step = float(np.abs(np.diff(c.edges["main"][+1][1] - c.edges["main"][+1][0])).max())
+    assert abs(diff) <= 2 * step + c.stage_ps, f"{diff:.2f} ps left"
+    for k in ("dcd", "cal"):
+        assert out["cycles"][k] <= LIMITS[k]
 
 
 # ---------------------------------------------------------------- modes
 CODES_WRITTEN = {"vref": 33, "ffe": 5, "dly": 7, "zq_pu": 21, "zq_pd": 11, "t0": 3, "t1": 17,
-                 "t2": 29, "t3": 62, "dcd": 13, "tap": 9}
+                 "t2": 29, "t3": 62, "dcd": 27, "tap": 9, "o0": -7, "o1": 12, "o2": -511,
+                 "o3": 300, "ptap": 22}
+
+
+PORT_CODES = [n for n in A_CODES if n not in ("o0", "o1", "o2", "o3", "ptap")]
 
 
 async def ports(dut):
-    return {n: int(getattr(dut, n).value) for n in A_CODES}
+    return {n: int(getattr(dut, n).value) for n in PORT_CODES}
 
 
 async def power_down_and_back(dut, lane, codes):
+    at_ports = {n: codes[n] for n in PORT_CODES}
     before = await ports(dut)
-    assert before == codes, f"ports {before} against registers {codes}"
+    assert before == at_ports, f"ports {before} against registers {codes}"
     await lane.set_mode(POWER_DOWN)
     for _ in range(4):
         await RisingEdge(dut.clk125)
@@ -402,12 +595,12 @@ async def power_down_and_back(dut, lane, codes):
     assert gated == 0, "a gated clock ran in power-down"
     await lane.write(A_CMD, 0x01)
     assert (await lane.status())["refused"], "a command was taken in power-down"
-    assert await lane.codes() == codes and await ports(dut) == codes
+    assert await lane.codes() == codes and await ports(dut) == at_ports
     await lane.set_mode(MISSION)
     for _ in range(4):
         await RisingEdge(dut.clk125)
     assert int(dut.tx_en.value) and int(dut.clk_en.value)
-    assert await lane.codes() == codes and await ports(dut) == codes
+    assert await lane.codes() == codes and await ports(dut) == at_ports
     bits = []
     for _ in range(48):
         await RisingEdge(dut.ld)
@@ -431,13 +624,16 @@ async def power_down_written_codes(dut):
 
 @cocotb.test()
 async def power_down_trained_codes(dut):
-    """ZQ, QEC (30 ps on c2) and DCD trained, power-down and back: every trained code kept."""
-    lane = Lane(dut, gm.Corner.load(SYNTHETIC), skew_ps=(0, 0, 30, 0))
+    """ZQ, QEC (30 ps on c2), DCD at the pad and CAL trained with the replicas off the pad at
+    boundary 2, power-down and back: every trained code kept, o_k with them."""
+    c = gm.Corner.load(with_replica_boundary(load(SYNTHETIC), 2, 3 * 2.25))
+    lane = Lane(dut, c, skew_ps=(0, 0, 30, 0))
     await lane.start()
-    out = await lane.run(("zq", "qec", "dcd"), regs={"ffe": 3})
-    assert not (out["zq_fail"] or out["qec_fail_qec"] or out["dcd_fail"]), out
+    out = await lane.run(("zq", "qec", "dcd", "cal"), regs={"ffe": 3})
+    assert not (out["zq_fail"] or out["qec_fail_qec"] or out["dcd_fail"] or out["cal_fail"]), out
     codes = {n: out[n] for n in A_CODES}
-    assert codes["ffe"] == 3 and codes["t2"] == 0 and codes["dcd"] != 8
+    assert codes["ffe"] == 3 and codes["t2"] == 0 and codes["dcd"] != RESET_CODES["dcd"]
+    assert any(codes[f"o{k}"] for k in range(4)), "CAL left every o_k at 0"
     await power_down_and_back(dut, lane, codes)
 
 

@@ -12,17 +12,18 @@ module tb_reset;
   logic [7:0]  d;
   logic [5:0]  vref, t0, t1, t2, t3;
   logic [2:0]  ffe;
-  logic [4:0]  dly, zq_pu, zq_pd, tap;
-  logic [3:0]  dcd, rep_q;
-  logic        tx_en, clk_en, zq_en, zq_side, zq_swap, zq_strobe, qec_en;
-  logic        psdl_sel, psdl_pol, psdl_clr, busy, zq_fail, qec_fail, prbs_locked;
+  logic [4:0]  dly, zq_pu, zq_pd, tap, dcd;
+  logic [3:0]  rep_q;
+  logic [1:0]  psdl_sel;
+  logic        tx_en, clk_en, zq_en, zq_side, zq_swap, zq_strobe, qec_en, pm_en, pm_swap;
+  logic        psdl_pol, psdl_clr, busy, zq_fail, qec_fail, prbs_locked;
   integer      bad = 0, checks = 0;
 
   tb_gigdq u_tb (.*);
 
-  wire [108:0] outs = {reg_rdata, d, vref, ffe, dly, zq_pu, zq_pd, t0, t1, t2, t3, dcd, tap,
+  wire [112:0] outs = {reg_rdata, d, vref, ffe, dly, zq_pu, zq_pd, t0, t1, t2, t3, dcd, tap,
                        tx_en, clk_en, zq_en, zq_side, zq_swap, zq_strobe, qec_en, rep_q,
-                       psdl_sel, psdl_pol, psdl_clr, busy, zq_fail, qec_fail, prbs_locked,
+                       pm_en, pm_swap, psdl_sel, psdl_pol, psdl_clr, busy, zq_fail, qec_fail, prbs_locked,
                        ld, clk125, 8'd0};
   logic check_on = 1'b0;
 

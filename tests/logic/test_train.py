@@ -26,3 +26,14 @@ def test_zq_training_returns_every_code(tmp_path):
 def test_a_bad_record_is_refused_before_simulation(tmp_path):
     with pytest.raises(gm.ModelInputError):
         run_training(str(tmp_path / "missing.json"), str(tmp_path))
+
+
+def test_training_order_returns_the_pad_codes(tmp_path):
+    """QEC, DCD at the pad and CAL on the synthetic record, 30 ps on c1: no fail flag, dcd and
+    its pad tap, the four o_k (summing to about 0) and the pad's count spread returned."""
+    codes = run_training(SYNTHETIC, str(tmp_path), steps=("qec", "dcd", "cal"),
+                         skew_ps=(0, 30, 0, 0))
+    assert codes["qec_fail"] == 0 and codes["dcd_fail"] == 0 and codes["cal_fail"] == 0
+    assert 0 <= codes["dcd"] <= 31 and 0 <= codes["ptap"] <= 31
+    assert abs(sum(codes[f"o{k}"] for k in range(4))) <= 2
+    assert codes["pad_spread"] <= 4 and codes["dcd_stale"] == 0

@@ -8,11 +8,12 @@ runs the RTL (rtl/) in Icarus through cocotb's runner, with the model (model/) a
 and the psdl's count for the record, in workdir (its own build, so runs can go side by side).
 regs are written before training (names as in the returned dict); steps run in order, each a
 command in training mode (none: the registers are only written and read back), then the logic
-returns to mission. Returns every code the register
-block holds (vref, ffe, dly, zq_pu, zq_pd, t0..t3, dcd, tap) with the status: zq_fail,
-qec_fail (QEC or DCD, as the architecture names it), dcd_fail, cause, passes, spread, dsum and
-the clk125 cycles each step took. A training that fails its calibration returns with its fail
-flag set and its codes kept; a simulation that fails, or a step that outruns its time-out,
+returns to mission. Steps: zq, qec, dcd (at the pad), cal (the replica calibration at the pad).
+Returns every code the register block holds (vref, ffe, dly, zq_pu, zq_pd, t0..t3, dcd, tap,
+ptap, o0..o3) with the status: zq_fail, qec_fail (QEC, DCD or CAL, as the architecture names
+it), dcd_fail, cal_fail, dcd_stale, cause, passes, spread, dsum, pad_spread and the clk125
+cycles each step took. A training that fails its calibration returns with its fail flag set and
+its codes kept; a simulation that fails, or a step that outruns its time-out,
 raises RuntimeError. A missing or garbled record raises the model's ModelInputError."""
 import json
 import os
@@ -24,17 +25,18 @@ if HERE not in sys.path:
 
 import sim  # noqa: E402
 
-CODE_NAMES = ("vref", "ffe", "dly", "zq_pu", "zq_pd", "t0", "t1", "t2", "t3", "dcd", "tap")
-STEPS = ("zq", "qec", "dcd")
+CODE_NAMES = ("vref", "ffe", "dly", "zq_pu", "zq_pd", "t0", "t1", "t2", "t3", "dcd", "tap",
+              "ptap", "o0", "o1", "o2", "o3")
+STEPS = ("zq", "qec", "dcd", "cal")
 
 
 def need_of(steps):
     """The record's parts a training needs (model.Corner.load): ZQ the slice curves and the
-    comparator, QEC and DCD the per-edge trims, edges and psdl."""
+    comparator, QEC, DCD and CAL the per-edge trims, edges (with pad_mon's) and psdl."""
     need = []
     if "zq" in steps:
         need.append("zq")
-    if "qec" in steps or "dcd" in steps:
+    if "qec" in steps or "dcd" in steps or "cal" in steps:
         need.append("qec")
     return tuple(need)
 
@@ -71,9 +73,11 @@ def run_training(record_path, workdir, steps=("zq",), skew_ps=(0, 0, 0, 0), regs
     with open(out_path) as f:
         out = json.load(f)
     codes = {n: out[n] for n in CODE_NAMES}
-    codes.update(zq_fail=out["zq_fail"], qec_fail=out["qec_fail_qec"] | out["dcd_fail"],
-                 dcd_fail=out["dcd_fail"], cause=out["cause"], passes=out["passes"],
-                 spread=out["spread"], dsum=out["dsum"], cycles=out["cycles"])
+    codes.update(zq_fail=out["zq_fail"],
+                 qec_fail=out["qec_fail_qec"] | out["dcd_fail"] | out["cal_fail"],
+                 dcd_fail=out["dcd_fail"], cal_fail=out["cal_fail"], dcd_stale=out["dcd_stale"],
+                 cause=out["cause"], passes=out["passes"], spread=out["spread"],
+                 dsum=out["dsum"], pad_spread=out["pad_spread"], cycles=out["cycles"])
     print(f"logic training {'+'.join(steps) or 'none (register write)'} on {record_path} (Icarus, {workdir}): "
           + ", ".join(f"{n} {codes[n]}" for n in CODE_NAMES)
           + f"; zq_fail {codes['zq_fail']}, qec_fail {codes['qec_fail']} ({codes['cause']})",
