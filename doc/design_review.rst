@@ -6,11 +6,11 @@ One line a finding of the design review: the first round (F1 to F7), the second 
 fails or the loop cannot converge; medium, a row's margin or a check's power is spent; low, a
 figure is mis-stated. "CI" is `bash .ci/run` on a clean clone (`make test`, `signoff run
 signoff/gigdq.toml`), named by its commit; "blocks" is `signoff sim signoff/gigdq.toml BENCH
---corner C` on the same netlists, 2026-12-20/21; "logic" is `python3 benches/logic.py` (39 cases
-since 2026-12-22). "Lane runs" are `signoff sim signoff/gigdq.toml lane --corner C` on the
+--corner C` on the same netlists, 2026-12-20/21; "logic" is `python3 benches/logic.py` (47 cases
+since issue 16's logic, run in wt_dcdlogic on stand-in records, build/logic_standin, 2026-12-22). "Lane runs" are `signoff sim signoff/gigdq.toml lane --corner C` on the
 redrawn mux4's extraction, build/signoff/lane_C, 2026-12-22, whose figures the CI of b6d983e
 repeated to the last digit printed; "layout" is a run on the drawn mux4,
-named in the line. F17 and parts of F15, F18, F19 and F20 are open (issue 16 and
+named in the line. Parts of F15, F17, F18, F19 and F20 are open (issue 16 and
 signoff/pending); their lines say what stands today.
 
 .. list-table::
@@ -95,10 +95,11 @@ signoff/pending); their lines say what stands today.
      - tests/test_model.py passed (CI unit step); logic: dcd moves off 8 with either sign (passed, 0 of 38 cases fail, signoff sim logic, build/lg/merged, 2026-12-21) since predrv's switch units widened its span to 22.48 / 30.24 / 17.50 ps (predrv bench, build/pd/a2_CORNER); before, with sign -1, 12.5 ps needed code 14.9 of the 27.3 ps span and code 15 failed by rule
    * - F9 DCD trim shorter than the DCD
      - high
-     - dcd at 0 or 15 sets qec_fail and keeps the best code; rows for mux4's rise/fall difference
-       (5 ps) and the slices' own DCD (2 ps) come with the mux4 rework
-     - logic bench case beyond the dcd range; lane benches print qec_fail at every corner
-     - logic: the case beyond the dcd range ends in qec_fail at code 0 (passed); CI of 695a44d (2026-12-21): the lane's training ends at dcd 10 at every corner and the qec bench's (30 ps on c1) at dcd 10, qec_fail 0 at every corner (predrv span 22.48 / 30.24 / 17.50 ps); layout, split (build/lead/split4): mux4 rise/fall difference 2.36 / 4.27 / 1.69 ps (the worse pattern) and -1.10 / -0.62 / -0.92 ps (1010) on the window-decoded layout (row mux4_dcd met; -24 to -38 ps on 1010 with the rail-first stack); drv_tran through predrv: the slices' own DCD 1.11 / 2.76 / 2.22 ps (row slice_dcd, pending)
+     - dcd at 0 or 31 (5 bits since issue 16) sets qec_fail and keeps the best code; rows for
+       mux4's rise/fall difference (5 ps) and the slices' own DCD (2 ps) come with the mux4 rework
+     - logic bench case dcd_beyond_range; lane benches print qec_fail at every corner
+     - logic: dcd_beyond_range ends in qec_fail, cause dcd at 0 or 31, at code 0, the code of the
+       smallest |D| (passed; fails with the end check taken out of the RTL, by hand); CI of 695a44d (2026-12-21): the lane's training ends at dcd 10 at every corner and the qec bench's (30 ps on c1) at dcd 10, qec_fail 0 at every corner (predrv span 22.48 / 30.24 / 17.50 ps); layout, split (build/lead/split4): mux4 rise/fall difference 2.36 / 4.27 / 1.69 ps (the worse pattern) and -1.10 / -0.62 / -0.92 ps (1010) on the window-decoded layout (row mux4_dcd met; -24 to -38 ps on 1010 with the rail-first stack); drv_tran through predrv: the slices' own DCD 1.11 / 2.76 / 2.22 ps (row slice_dcd, pending)
    * - F10 trained codes never reach ffe and latency
      - high
      - ffe and latency are command benches of the one script, ZQ trained on the model first
@@ -120,8 +121,8 @@ signoff/pending); their lines say what stands today.
      - medium
      - stop where the sign of the one-hot minus one-cold difference changes; keep the code with
        the smaller difference
-     - logic bench case with the zero between two codes
-     - logic: the zero between codes 9 and 10, both signs: the walk stops at the sign change and keeps the smaller |D| (passed)
+     - logic bench case dcd_between_codes
+     - logic: the pad's zero between codes 17 and 18 (5 bits, at the pad), both signs: the walk stops at the sign change and keeps the smaller |D|, the model's D at that code (passed)
    * - F14 the trims move the pad's edges by less than the model says
      - high
      - every trim figure on a running clock; mux4's trim bank redrawn so that a code moves the
@@ -136,16 +137,20 @@ signoff/pending); their lines say what stands today.
    * - F15 the DCD loop trains a path that does not reach the pad
      - high
      - in part: pad_mon drawn (cells/pad_mon.sch: input swap, NMOS pair, converter, inverter)
-       with its bench, mismatch run and swap-through fault; open (issue 16): psdl's pm input,
-       the DCD step reading the pad through pad_mon with the main path driving
+       with its bench, mismatch run and swap-through fault; the logic's DCD step reads the pad
+       through pad_mon (psdl_sel 2, pm_swap 0 and 1, pol = one-cold XOR swap) with the main path
+       driving one-hot and one-cold words, the model's counts from edges.pm_s0 and pm_s1; open
+       (issue 16): psdl's pm input and the records with pad_mon's edges
      - padmon bench (`padmon_residual_ps` and the other padmon rows); fault padmon_swap_through;
-       planned: the spread deck's DCD part within 1.1 ps
+       logic bench case dcd_pad_mon_offset; planned: the spread deck's DCD part within 1.1 ps
      - CI of d0b4a68: pad_mon's residual after the swap 22.72 / 62.26 / 0.23 ps against 0.5
        (pending; a second front end, not adopted, read 17.00 / 34.76 / 12.36, doc/failures.md);
        the fault reads 166.6 / 157.0 ps at tt / ff_cold (by hand) and stays listed while the row
        misses without it; lane runs: `ui_dcd_part_ps` -5.76 / -10.44 / -2.52 ps, rep_dcd_track
        11.69 / 17.14 / 6.93 ps against 2; qec-sweep: the dcd step turns the DCD part from about
-       +11 to -9 ps at tt and -16 to -20 ps at ss_hot (doc/qec.md)
+       +11 to -9 ps at tt and -16 to -20 ps at ss_hot (doc/qec.md); logic: pad_mon with 20 ps of
+       its own rise/fall difference and a 4 ps offset ends within one code of an ideal pad_mon
+       (passed; with the swap taken out of the RTL it ends at a range end, by hand)
    * - F16 CI's cost leaves no room on a smaller machine
      - high
      - one lane bench a corner: the chain once, then the lane deck, the spread deck (30 ps on c1)
@@ -155,31 +160,38 @@ signoff/pending); their lines say what stands today.
      - CI of ea407d2 (2026-12-22, clean clone, nothing else running): the lane bench at each corner ran the chain once, then the lane deck and the spread deck at once and printed every lane, spread and model figure: 0 errors in 137 bits, 361.7 / 372.0 / 360.3 mV; UI spread 24.82 / 32.46 / 20.57 ps (pending qec_ui_spread), qec_fail 0; model height error 3.79 / 4.01 / 2.91 %, width error 8.55 / 4.51 / 4.31 % at the lane's own codes (met); CI 158.5 CPU minutes and 24.3 minutes on 8 cores (324 and 47.5 for 99cf15c), about 79 minutes on 2 cores
    * - F17 the phase loop never closes at the pad
      - high
-     - open (issue 16): replica calibration at the pad, o_k from the pad counts after DCD, and a
-       second QEC pass on rep_k + o_k
-     - planned: the spread deck's phase part; a cocotb case with replicas 3 counts off the pad
-     - lane runs, without the calibration: phase part 2.11 / 3.71 / 3.07 ps, within this issue's
-       7 ps and above the 2 ps the budget books
+     - in the logic (issue 16): CAL after DCD stores o_k from the pad counts and runs QEC's
+       passes on rep_k + o_k, up to 4 rounds while the pad's spread is above one count; o_k kept
+       through power-down; open: the lane runs with it
+     - logic bench cases qec_cal_replicas_off_pad, dcd_cal_record, power_down_trained_codes;
+       planned: the spread deck's phase part
+     - logic: replicas 3 counts off the pad in UI 1 and 2: pad counts from 144 122 152 141 to
+       138 142 142 140, within one count (passed; with o_k held at 0 the case fails, by hand);
+       lane runs, without the calibration: phase part 2.11 / 3.71 / 3.07 ps
    * - F18 DCD trained on isolated bits, judged on 1010 and at the picked FFE
      - medium
      - built: mux4's out and outp 20-80 % within 100 ps (output inverter, split first stage);
-       open (issue 16): the model's pad edges on 1010 and 0101 per dcd code, DCD after the FFE
-       pick at the FFE in use, a write to ffe marking dcd stale
+       DCD at the pad after the FFE write, at the FFE in use, and a write to ffe setting
+       dcd_stale in STATUS until DCD runs (logic); open (issue 16): the model's pad edges on 1010
+       and 0101 per dcd code
      - split bench at every corner (`mux_out_edge_ps`, row mux_out_edge); the spread deck's DCD
-       part
+       part; logic bench case dcd_stale_after_ffe_write
      - split bench: out and outp 28.86 / 41.43 / 21.01 ps worst of the three instances at tt /
        ss_hot / ff_cold (111d22e; 28.86 at tt again in build/signoff/split_tt, 2026-12-22; 172 /
-       112 ps in F18's case); DCD part as F15
+       112 ps in F18's case); DCD part as F15; logic: dcd_stale_after_ffe_write passed (fails
+       with the mark taken out of the RTL, by hand)
    * - F19 pad_mon's level and range
      - medium
      - in part: pad_mon's bench at Vref = 0.70 x the corner's VDDQ, rows for its own rise/fall
        (<= 10 ps), offset (<= 15 mV, 3 sigma), swap RC (<= 2 ps), pad capacitance (<= 20 fF);
-       open (issue 16): psdl ranged on the pad readings, a clipped reading re-ranging
-     - padmon bench at every corner and padmon_mm (20 samples at tt); planned: a cocotb case with
-       a clipped pad reading
+       the logic ranges psdl on the sixteen pad readings (PTAP) before D, and a clipped pad
+       reading re-ranges and is never summed
+     - padmon bench at every corner and padmon_mm (20 samples at tt); logic bench case
+       dcd_clipped_pad_reading
      - CI of d0b4a68: rise/fall 23.52 / 69.63 / 7.84 ps, offset 3 sigma 58.6 mV, swap RC 47.7 /
        61.0 / 36.4 ps, pad capacitance 25.6 / 24.6 / 26.7 fF (all pending but rise/fall at
-       ff_cold)
+       ff_cold); logic: a clipped reading costs one re-range and the run ends on the code and D
+       of the run without it (passed; summed, the run ends at a range end, by hand)
    * - F20 the UI-spread budget did not add up
      - high
      - built: the model within 1 ps a UI (row model_ui_error), the trims' rise/fall difference

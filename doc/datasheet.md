@@ -39,37 +39,50 @@ both from clkdiv; rtl/README.md holds the training rules.
 |---|---|
 | clocks | clk125, ld, rst_n |
 | register port (clk125) | reg_we, reg_addr[4:0], reg_wdata[15:0], reg_rdata[15:0] (read is combinational) |
-| data | tx_word[15:0] in, d[7:0] out on ld (bit 0 first on the wire); rx_word[15:0], rx_valid into the checker |
-| codes to the lane | vref[5:0], ffe[2:0], dly[4:0], zq_pu[4:0], zq_pd[4:0], t0..t3[5:0], dcd[3:0], tap[4:0] |
-| enables | tx_en (DQ and DQS drivers, mux4), clk_en (phase buffers), zq_en, qec_en |
+| data | tx_word[15:0] in, d[7:0] out on ld (bit 0 first on the wire; the sequencer's words while DCD or CAL runs); rx_word[15:0], rx_valid into the checker |
+| codes to the lane | vref[5:0], ffe[2:0], dly[4:0], zq_pu[4:0], zq_pd[4:0], t0..t3[5:0], dcd[4:0], tap[4:0] |
+| enables | tx_en (DQ and DQS drivers, mux4; also while DCD or CAL runs), clk_en (phase buffers), zq_en, qec_en, pm_en (pad_mon, while DCD or CAL runs) |
 | ZQ | zq_side, zq_swap, zq_strobe out; zq_cmp in |
-| QEC | rep_q[3:0], psdl_sel, psdl_pol, psdl_clr out; therm[63:0] in |
-| status | busy, zq_fail, qec_fail, prbs_locked |
+| QEC, DCD, CAL | rep_q[3:0], pm_swap, psdl_sel[1:0] (0 A, 1 B, 2 pad_mon), psdl_pol, psdl_clr out; therm[63:0] in |
+| status | busy, zq_fail, qec_fail (QEC, DCD or CAL), prbs_locked |
 
 | addr | name | bits | reset |
 |---|---|---|---|
 | 0x00 | MODE | [1:0] 0 mission, 1 training, 2 or 3 power-down; [2] mission data from the PRBS7 generator | 0, 1 |
-| 0x01 | CMD (write) | [0] ZQ, [1] QEC, [2] DCD (training mode, one at a time), [3] clear the checker, [4] restart the generator | |
-| 0x02 | STATUS | [0] busy, [1] zq_done, [2] zq_fail, [3] failed side, [4] qec_done, [5] qec_fail, [6] dcd_done, [7] dcd_fail, [10:8] cause, [11] command refused, [12] checker locked | 0 |
+| 0x01 | CMD (write) | [0] ZQ, [1] QEC, [2] DCD, [5] CAL (training mode, one at a time), [3] clear the checker, [4] restart the generator | |
+| 0x02 | STATUS | [0] busy, [1] zq_done, [2] zq_fail, [3] failed side, [4] qec_done, [5] qec_fail, [6] dcd_done, [7] dcd_fail, [10:8] cause, [11] command refused, [12] checker locked, [13] cal_done, [14] cal_fail, [15] dcd_stale | 0 |
 | 0x03 | VREF | [5:0] | 45 |
 | 0x04 | FFE | [2:0] | 0 |
 | 0x05 | DLY | [4:0] launch delay | 18 |
 | 0x06, 0x07 | ZQ_PU, ZQ_PD | [4:0] | 16, 16 |
 | 0x08..0x0B | T0..T3 | [5:0] phase trims | 0 |
-| 0x0C | DCD | [3:0] | 8 |
-| 0x0D | TAP | [4:0] psdl coarse tap | 16 |
+| 0x0C | DCD | [4:0] | 16 |
+| 0x0D | TAP | [4:0] psdl coarse tap on the replicas | 16 |
 | 0x0E, 0x0F | PRBS_ERR, PRBS_CHK | errors, bits checked (saturating) | 0 |
 | 0x10 | QEC_INFO | [6:0] passes, [15:7] count spread of the codes kept | 0 |
 | 0x11 | DCD_INFO | D at the dcd code kept (signed) | 0 |
+| 0x12..0x15 | O0..O3 | [9:0] o_k from CAL (signed, 4-reading sums) | 0 |
+| 0x16 | PTAP | [4:0] psdl coarse tap on the pad | 16 |
+| 0x17 | PAD_INFO | [8:0] the pad's count spread at CAL's last pad read | 0 |
 
-Cause codes: 1 clipped count, 2 pass count spent, 3 trim at 63, 4 dcd at 0 or 15, 5 dcd step
+Cause codes: 1 clipped count, 2 pass count spent, 3 trim at 63, 4 dcd at 0 or 31, 5 dcd step
 count spent. While training runs the bus writes no code and no mode, and a command is refused.
+
+Training order, each a CMD in training mode:
+
+| step | after | what it trains | reads |
+|---|---|---|---|
+| ZQ | reset | zq_pu, zq_pd | zq_cmp at both swaps |
+| (FFE write) | ZQ and the FFE pick | ffe; sets dcd_stale | |
+| QEC | ZQ | t0..t3, tap, on the replicas (n_k + o_k) | replicas A and B through psdl |
+| DCD | the FFE write | dcd and ptap, at the pad, at the FFE in use; clears dcd_stale | pad_mon at swap 0 and 1 through psdl, the DQ driver sending one-hot and one-cold words |
+| CAL | DCD | o0..o3, then t0..t3 again on n_k + o_k; PAD_INFO | the pad as in DCD and the replicas |
 
 | mode | drivers, mux | phase buffers | ZQ, QEC | clocks in the logic | what it keeps |
 |---|---|---|---|---|---|
 | mission | on | on | off | running | every code as trained or written; the checker counts |
-| training | off | on | on while a step runs | running | the codes not being trained; the sequencer writes its own as it goes |
-| power-down | off | off | off | ld and the datapath's clk125 gated; the register block runs | every code and the status (logic bench: power_down_written_codes, power_down_trained_codes) |
+| training | on while DCD or CAL runs | on | on while a step runs (pad_mon: DCD and CAL) | running | the codes not being trained; the sequencer writes its own as it goes |
+| power-down | off | off | off | ld and the datapath's clk125 gated; the register block runs | every code, o_k, PTAP and the status (logic bench: power_down_written_codes, power_down_trained_codes) |
 
 ## Latency, power and codes over corners (CI)
 

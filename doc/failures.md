@@ -647,6 +647,16 @@ step and match over both edges):
   43 0 43 41; logic bench case qec_first_read_low with the warm-up taken out of the RTL, by hand,
   2026-12-22). Fix: every training's first read after qec_en rises is a warm-up, discarded; the
   model's first read after an enable reads as the bench measured it (gm.psdl_first_count).
+- **One replica calibration round left the pad over a count (F17, issue 16).** CAL read the
+  pad and the replicas once, stored o_k and ran QEC's passes on n_k + o_k: on the synthetic
+  record with both replicas' boundary 2 three counts late and 30 ps on c1 the pad's counts
+  ended at 143 137 142 140 (spread 6 in four readings summed, phase part 2.85 ps against the
+  case's 3.25 ps bound of a stage and a trim step; logic bench case qec_cal_replicas_off_pad,
+  build/c1 by hand in wt_dcdlogic, 2026-12-22). Cause: the passes moved the trims a few codes
+  after o_k was taken, and the synthetic trims move the pad's falling edge by 0.85 of the rise and the
+  replicas' by 0.92 (F14's unequal response), so each move leaves part of itself at the pad.
+  Fix: the pad read after the passes starts another round while its spread is above one count
+  a reading, at most 4 rounds: 138 142 142 140 (spread 4, phase part 2.00 ps).
 
 ## Logic flow (flow/, benches/flow.py; bench `flow`)
 - **Setup at the slow corner, 5.0 ns short, QEC pass.** First routed-placement timing (clock tree
