@@ -546,10 +546,12 @@ async def qec_cal_replicas_off_pad(dut):
 async def dcd_cal_record(dut, case):
     """The lane's training order at a measured record, 30 ps on c1: QEC, DCD at the pad and CAL
     end with no fail flag (F9), the pad's counts within one count (4 readings summed) and the
-    pad's one-hot less one-cold width within a dcd step and a psdl stage."""
+    pad's one-hot less one-cold width within a dcd step and a psdl stage; each command's first
+    read (the record's warm-up drop, F23) answered low and discarded."""
     skew = [0.0, 30.0, 0.0, 0.0]
     c = gm.Corner.load(RECORDS[case], need=("zq", "qec"))
-    _, out = await lane_run(dut, c, skew, steps=("qec", "dcd", "cal"))
+    lane, out = await lane_run(dut, c, skew, steps=("qec", "dcd", "cal"))
+    assert len(lane.first_reads) == 3, f"first reads {lane.first_reads}"
     diff = dcd_report(c, out, skew)
     spread, ph = pad_phase_spread(c, out, skew)
     cocotb.log.info("%s: trims %s, dcd %d, o_k %s, pad spread %d counts, phase part %s ps "
