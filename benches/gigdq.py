@@ -226,11 +226,13 @@ def measure_pulses(c, zq):
 def measure_edges(c, zq):
     """One deck (benches/redges.sp) in the lane's own clock path on a running clock: each
     phase's rising and falling edge at dcd codes DCD_MEASURED along the main path (the pad and
-    dmain) and through replica A (psdl's input), and the trims' effect on each of those edges at
-    the deck's trim codes, dcd 8 (F14)."""
-    need_cells(c, ("predrv_rep", "pform", "psdl"), "the replica path and the psdl")
+    dmain) and through replica A (psdl's input), through pad_mon at swap 0 and 1 (psdl's pm
+    input), and the trims' effect on each of those edges at the deck's trim codes, dcd 8 (F14)."""
+    need_cells(c, ("predrv_rep", "pform", "psdl", "pad_mon"),
+               "the replica path, pad_mon and the psdl")
     p = {"zq_pu": zq["zq_pu"], "zq_pd": zq["zq_pd"], "dly": RESET["dly"]}
-    figs, run = c.deck("redges.sp", p, need=[pre + n for pre in ("", "main_", "pre_", "pad_")
+    figs, run = c.deck("redges.sp", p, need=[pre + n for pre in ("", "main_", "pre_", "pad_",
+                                                                 "pm_s0_", "pm_s1_")
                                              for n in EDGE_FIGS]
                          + ["trim_code_j0"] + [f"skew_{p}_{k}" for p in ("pad", "rep")
                                                for k in range(4)])
@@ -239,10 +241,21 @@ def measure_edges(c, zq):
            f"fitted to them"
     pad, dmain = edges_of(figs, "pad_"), edges_of(figs, "main_")
     pad["source"] = f"benches/redges.sp in {where}: bench phase K to the pad's mid-level " \
-                    f"crossing (sst_drv at ffe 0, 250 fF, 60 ohm to VDDQ); " + fill
+                    f"crossing (sst_drv at ffe 0, 250 fF, 60 ohm to VDDQ, pad_mon enabled); " \
+                    + fill
     dmain["source"] = f"benches/redges.sp in {where}: bench phase K to dmain; " + fill
     rep, pre = edges_of(figs), edges_of(figs, "pre_")
+    pm = {}
+    for sw in (0, 1):
+        pm[sw] = edges_of(figs, f"pm_s{sw}_")
+        pm[sw]["source"] = (f"benches/redges.sp in {where}: bench phase K to pad_mon's out at "
+                            f"50 % of VDD, swap {sw}, for the pad's rising (rise_ps) and falling "
+                            f"(fall_ps) data edge of window K (out "
+                            + ("follows the pad" if sw == 0 else "moves against the pad")
+                            + f"), Vref 0.70 VDDQ, out into psdl_sel3's pm leg selected; 1010 "
+                              f"and 0101; " + fill)
     c.record["edges"] = {"main": pad, "dmain": dmain, "replica": rep,
+                         "pm_s0": pm[0], "pm_s1": pm[1],
                          "replica_source": f"benches/redges.sp in {where}: bench phase K to "
                                            f"the pulse former's output (psdl input) through "
                                            f"replica A; " + fill}
@@ -331,18 +344,19 @@ def need_cells(c, names, what):
 
 
 DCD_MEASURED = (0, 5, 8, 10, 15)     # 8: the QEC training's code (dcd at reset)
+DCD_CODES = 16
 EDGE_FIGS = [f"{e}_{k}_d{d}" for e in ("rise", "fall") for k in range(4) for d in DCD_MEASURED]
 
 
 def edges_of(figs, pre=""):
-    """rise_ps[K][D] and fall_ps[K][D] for the 16 dcd codes: the measured codes (DCD_MEASURED)
+    """rise_ps[K][D] and fall_ps[K][D] for the DCD_CODES dcd codes: the measured codes (DCD_MEASURED)
     as read, the others on the cubic fitted to them (each edge a smooth curve of the code: the
     DCD stage's conductance steps by one unit a code)."""
     x = np.array(DCD_MEASURED, float)
 
     def curve(e, k):
         y = np.array([figs[f"{pre}{e}_{k}_d{d}"] for d in DCD_MEASURED])
-        full = np.polyval(np.polyfit(x, y, 3), np.arange(16))
+        full = np.polyval(np.polyfit(x, y, 3), np.arange(DCD_CODES))
         full[list(DCD_MEASURED)] = y
         return [float(v) for v in full]
     return {"rise_ps": [curve("rise", k) for k in range(4)],
@@ -590,6 +604,7 @@ def spread_deck(c, zq, codes, skew, tag="qec_spread"):
     fail = int(codes.get("qec_fail", 0))
     c.say(f"QEC and DCD with skew {list(skew)} ps on c0..c3: cause {codes.get('cause')}, "
           f"{codes.get('passes')} passes")
+    need_cells(c, ("pad_mon", "psdl"), "the spread deck's pad_mon and its load")
     p = {"zq_pu": zq["zq_pu"], "zq_pd": zq["zq_pd"], "dly": RESET["dly"], "dcd": codes["dcd"]}
     for k in range(4):
         p[f"t{k}"] = int(codes[f"t{k}"])

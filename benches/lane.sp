@@ -38,6 +38,8 @@ vagg   vddq_agg     0 {vddq}
 vdat   vdd_dat      0 {vdd}
 vapt   vdd_apt      0 {vdd}
 vref   vref         0 {0.70*vddq}
+* pad_mon's Vref on the DQ TX side: 0.70 x the corner's VDDQ
+vreft  vref_tx      0 {0.70*vddq}
 iref   vddq_rx   iref 100u
 
 * ---- bench phases: 500 MHz, 250 ps apart, 50 % duty; c0 crosses 50 % at 1.0 ns. Each edge is
@@ -134,7 +136,7 @@ xl phi0 phi1 phi2 phi3 phi4 phi5 phi6 phi7 rst_n d7 d6 d5 d4 d3 d2 d1 d0
 + t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
 + t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0
 + dcd3 dcd2 dcd1 dcd0 ffe2 ffe1 ffe0 pu4 pu3 pu2 pu1 pu0 pd4 pd3 pd2 pd1 pd0 en
-+ vref iref agg1 agg2
++ vref vref_tx iref agg1 agg2
 + ld qr qbr qf qbf dqs_t dqs_c dq_tx dq_rx dqs_tx dqs_rx
 + vdd_clk vdd_tx vddq_tx vdd_dqs vddq_dqs vddq_odt_dq vddq_odt_dqs vddq_rx vdd_rx vdd_slc
 + vddq_agg lane

@@ -1,6 +1,6 @@
 * psdl: pulse-shrinking line behind its pulse former; tap loss, stage shrink, count against width
 * Pulses from an ideal 30 ps source through two kit inverters (the predriver copy's last stages)
-* into pform (replica A) and psdl's pa; replica B's pform idles at the background level; sel = 0,
+* into pform (replica A) and psdl's pa; replica B's pform idles at the background level; sel = 00 (pa),
 * en = 1; each therm output loads the logic's synchroniser input (2 fF). P = 0: one-hot (1-in-0)
 * pulses, pol 0; P = 1: one-cold (0-in-1) pulses, pol 1. Widths at 50 % of vdd.
 * Run 1 a polarity, tap 0: three 2.2 ns pulses (ww, also in the control section) p1 apart, each
@@ -71,7 +71,10 @@ xd2n rin d1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 xd2p rin d1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1
 
 ven en 0 {vdd}
-vsel sel 0 0
+* sel1 sel0 = 00 takes pa; pm (pad_mon's out in the lane) rests low
+vsel1 sel1 0 0
+vsel0 sel0 0 0
+vpm pm 0 0
 vpol polin 0 {vdd*pol}
 vt4 tap4 0 {vdd*floor(tap/16)}
 vt3 tap3 0 {vdd*(floor(tap/8)-2*floor(tap/16))}
@@ -86,7 +89,7 @@ vclr2 cl2 0 pulse(0 {vdd*(1-sweep)} {0.3n+p1-260p} 20p 20p 200p {p1})
 
 xfa rin en pa vdd vss pform
 xfb s0 en pb vdd vss pform
-xdut pa pb sel polin clr tap4 tap3 tap2 tap1 tap0 therm63 therm62 therm61 therm60 therm59 therm58
+xdut pa pb pm sel1 sel0 polin clr tap4 tap3 tap2 tap1 tap0 therm63 therm62 therm61 therm60 therm59 therm58
 + therm57 therm56 therm55 therm54 therm53 therm52 therm51 therm50 therm49 therm48 therm47 therm46
 + therm45 therm44 therm43 therm42 therm41 therm40 therm39 therm38 therm37 therm36 therm35 therm34
 + therm33 therm32 therm31 therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22

@@ -1,4 +1,4 @@
-qec_spread: UI widths at the DQ pad, phase_dly + mux4 + predrv + sst_drv, skew on one bench phase
+qec_spread: UI widths at the DQ pad, phase_dly + mux4 + predrv + sst_drv + pad_mon (idle), skew on one bench phase
 * Measurement definition (architecture, UI spread): the DQ pad loaded by 250 fF and 60 ohm to
 * VDDQ, a repeating pattern aligned to c0, UI_k = mean interval between the mid-level crossing
 * that opens W_k and the one that opens W_k+1, over 8 periods of 2 ns. The skew is a later edge
@@ -104,7 +104,7 @@ Xmux q3 q2 q1 q0 p3 p2 p1 p0 cd0 cd1 cd2 cd3
 + t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0 en out outp vdd vss mux4
 
 * the QEC replicas on the same phases, idle as in mission (en 0): their load on the phases, as
-* the phases see it (spice/qec.spice, qec_rep_in); the rest of each replica and psdl_sel sit
+* the phases see it (spice/qec.spice, qec_rep_in); the rest of each replica and psdl_sel3 sit
 * behind static nodes, as in the lane
 Xqra cd0 cd1 cd2 cd3 vss vdd vss qec_rep_in
 Xqrb cd0 cd1 cd2 cd3 vss vdd vss qec_rep_in
@@ -127,6 +127,11 @@ Vn0 pd0 0 {vdd*bit(zq_pd,0)}
 Xdrv dmain dpost vss pu4 pu3 pu2 pu1 pu0 pd4 pd3 pd2 pd1 pd0 en pad vdd vddq vss sst_slice m=24
 Cpad pad 0 250f
 Rt pad vddq 60
+* pad_mon on the pad, idle as in mission (swap, en 0), Vref 0.70 x VDDQ, its out into psdl's pm
+* input (spice/qec.spice)
+Vref vref 0 {0.70*vddq}
+Xmon pad vref vss vss pmon vdd vss pad_mon
+Xpmi pmon vss vdd vss psdl_pm
 
 .save v(pad) v(cd0) v(dmain)
 .param tmax=5p

@@ -6,7 +6,11 @@ Gigdq redges: bench phase K to the pad, dmain and the replicas' psdl input, rise
 *   main_rise_K_dD, main_fall_K_dD  dmain (the main predrv into sst_drv)
 *   pre_rise_K_dD, pre_fall_K_dD    predrv_rep's output
 *   pad_rise_K_dD, pad_fall_K_dD    the pad's mid-level crossing (sst_drv at ffe 0, 250 fF, 60 ohm
-*                                   to VDDQ, as benches/qec_spread.sp loads it)
+*                                   to VDDQ and pad_mon, as benches/qec_spread.sp loads it; pad_mon
+*                                   enabled here, idle there)
+*   pm_sS_rise_K_dD, pm_sS_fall_K_dD  pad_mon's out (into psdl's pm input) at 50 %, swap S, for the
+*                                   pad's rising / falling edge of window K (at swap 1 out moves
+*                                   the other way)
 *   trim_PATH_E_K_jJ              PATH pad, dmain or rep, E rise or fall, dcd 8, all four trims
 *                                 at the J-th code, trim_code_jJ = that code
 *   skew_PATH_K                   PATH pad, dmain or rep: the same edge as PATH_E_K_d0 (E rise
@@ -26,6 +30,8 @@ Gigdq redges: bench phase K to the pad, dmain and the replicas' psdl input, rise
 * its phase at its code, over two periods after the step.
 * Stepping all four phases together holds while each window's edges come from its own phase's
 * buffer: mK = 0 holds phase K's trims at 0 (the check run, doc/failures.md).
+* Swap 1: each pattern's dcd part again (windows 0..27, 14 ns) in a transient of its own with
+* pad_mon's swap at 1 from the start; only pm_s1 is read there.
 * Skew part: a third transient, 1010 with bench phase 1 (c1) 30 ps late, read on windows 8..11
 * (dcd 0, trims 0) as the first transient reads them without the skew (the clock path passes a
 * skew on to the other phases, doc/failures.md).
@@ -37,6 +43,8 @@ Gigdq redges: bench phase K to the pad, dmain and the replicas' psdl input, rise
 .param zq_pd = 16
 .param tr = 50p
 .param sk1 = 0
+* pad_mon's swap
+.param swp = 0
 .param ts = 30p
 * trim part: codes of blocks 1..3 (block 0 is code 0; PCHIP through these four is within 0.31 ps
 * of the codes 8 21 37 42 48 read at tt, doc/failures.md), and which phases step (1) or stay at 0
@@ -187,11 +195,17 @@ Vn0 pd0 0 {vdd*bit(zq_pd,0)}
 Xdrv dmain dpost vss pu4 pu3 pu2 pu1 pu0 pd4 pd3 pd2 pd1 pd0 en pad vdd vddq vss sst_slice m=24
 Cpad pad 0 250f
 Rt pad vddq 60
+* pad_mon on the pad, enabled, Vref 0.70 x VDDQ; swap and en from the logic's flops; its out
+* pmon into psdl's pm input selected (spice/qec.spice)
+Vref vref 0 {0.70*vddq}
+Vsw sws 0 {vdd*swp}
+Xsw sws swap vdd vss ddrv
+Xpen en pen vdd vss ddrv
+Xmon pad vref swap pen pmon vdd vss pad_mon
+Xpmi pmon vdd vdd vss psdl_pm
 
-* replica A loaded as inside the psdl: pa meets only its input mux psdl_sel (the line behind it,
-* 1148 devices, is left out: it would double the deck); A is selected
-Vsel sel 0 0
-Vselb selb 0 {vdd}
+* replica A loaded as inside the psdl: pa meets only its input mux psdl_sel3 (the line behind it,
+* 1148 devices, is left out: it would double the deck); A is selected (sel 00)
 Xra qa3 qa2 qa1 qa0 cd0 cd1 cd2 cd3
 + t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
 + t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0
@@ -200,10 +214,10 @@ Xra qa3 qa2 qa1 qa0 cd0 cd1 cd2 cd3
 * edge by 0.69 ps alike, within 0.09 ps, doc/failures.md)
 Xqrb cd0 cd1 cd2 cd3 vss vdd vss qec_rep_in
 Vpb pb 0 0
-Xin pa pb sel selb mb vdd vss psdl_sel
+Xin pa pb vss vss vss mb vdd vss psdl_sel3
 
 .save v(vdd) v(ph0) v(ph2) v(ph4) v(ph6) v(cd0) v(cd1) v(cd2) v(cd3) v(dmain) v(pad) v(xra.d)
-+ v(pa)
++ v(pa) v(pmon)
 .tran 5p 17.5n
 .control
 * the trim codes of the PWL above (tc1..tc3), block 0 at code 0
@@ -296,7 +310,10 @@ while pt < 2
       let dg = (g{$pn}{$&n} - o)*1e12
       let dp = (sr - o)*1e12
       let wa = (f{$pn}{$&n} - o)*1e12
+      meas tran q{$pn}{$&n} when v(pmon)=$&h cross=1 td=$&se
+      let dq = (q{$pn}{$&n} - o)*1e12
       echo "{$ed}_{$&kk}_d{$&dc} = $&wa"
+      echo "pm_s0_{$ed}_{$&kk}_d{$&dc} = $&dq"
       echo "main_{$ed}_{$&kk}_d{$&dc} = $&dm"
       echo "pad_{$ed}_{$&kk}_d{$&dc} = $&dg"
       echo "pre_{$ed}_{$&kk}_d{$&dc} = $&dp"
@@ -345,6 +362,40 @@ while pt < 2
       let jt = jt + 1
     end
   end
+  * swap 1: the dcd part again, pad_mon's out read
+  alterparam swp = 1
+  reset
+  tran 5p 15.2n
+  rusage time
+  meas tran vw{$pn} avg v(vdd) from=0 to=1n
+  let h = vw{$pn}/2
+  let jc = 0
+  while jc < 5
+    let dc = dcl[jc]
+    let m = 0
+    while m < 4
+      let n = 8 + 5*jc + m
+      let kk = n - 4*floor(n/4)
+      let kp = 2*kk
+      set ed = fall
+      if kk - 2*floor(kk/2) eq pt
+        set ed = rise
+      end
+      let ts = 0.5e-9*n - 0.1e-9
+      meas tran wo{$pn}{$&n} when v(ph{$&kp})=$&h rise=1 td=$&ts
+      let o = wo{$pn}{$&n}
+      meas tran wc{$pn}{$&n} when v(cd{$&kk})=$&h rise=1 td=$&o
+      let s = wc{$pn}{$&n}
+      meas tran we{$pn}{$&n} when v(dmain)=$&h {$ed}=1 td=$&s
+      let se = we{$pn}{$&n}
+      meas tran wq{$pn}{$&n} when v(pmon)=$&h cross=1 td=$&se
+      let dq = (wq{$pn}{$&n} - o)*1e12
+      echo "pm_s1_{$ed}_{$&kk}_d{$&dc} = $&dq"
+      let m = m + 1
+    end
+    let jc = jc + 1
+  end
+  alterparam swp = 0
   let pt = pt + 1
 end
 * the skew part: 1010, c1 30 ps late, windows 8..11 against the first transient's

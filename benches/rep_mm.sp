@@ -11,9 +11,9 @@ Gigdq rep_mm: QEC replica A against replica B, same phases, codes and data, one 
 * less pb's, from c'_K's); rep_ab_w_K = rep_ab_d_K+1 - rep_ab_d_K (K+1 mod 4), A less B width
 * of UI K as the psdl reads it; rep_ab_ps = the largest |rep_ab_w_K|; rep_ab_edge_ps = the
 * largest |rep_ab_d_K|; rep_ab_mux_ps = rep_ab_ps read at the two mux4 outputs.
-* pa and pb each drive psdl's input as the replica meets it while it is read: psdl_sel's selected
-* NAND and its output NAND (cells/psdl_sel.sch, the deselected side's output high) into psdl's
-* 2 / 1 um inverter; psdl_sel itself is a sub-cell of psdl, which a deck cannot take alone.
+* pa and pb each drive psdl's input as the replica meets it while it is read: psdl_sel3's selected
+* NAND and its output NAND3 (cells/psdl_sel3.sch, the deselected legs' outputs high) into psdl's
+* 2 / 1 um inverter; psdl_sel3 itself is a sub-cell of psdl, which a deck cannot take alone.
 
 .param dly = 18
 .param t0 = 0
@@ -31,10 +31,16 @@ xns  na vdd n1  vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1
 xna  n1 a   vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1
 xpy1 y  na  vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xpy2 y  vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xpy3 y  vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xny1 y  na  n3  vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1
-xny2 n3 vdd vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1
-xny3 y  vdd n4  vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1
-xny4 n4 na  vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1
+xny2 n3 vdd n4  vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1
+xny3 n4 vdd vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1
+xny4 y  vdd n5  vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1
+xny5 n5 vdd n6  vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1
+xny6 n6 na  vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1
+xny7 y  vdd n7  vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1
+xny8 n7 na  n8  vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1
+xny9 n8 vdd vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1
 xpm  mb y   vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xnm  mb y   vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 .ends psdl_in

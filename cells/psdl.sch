@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {psdl: shared pulse-shrinking line of the QEC replicas: input select and polarity, 31 coarse taps with a 32:1 tap tree, 64 fine stages with set latches} -640 -1160 0 0 0.35 0.35 {}
-T {sel 0 takes pa, 1 takes pb; pol 1 inverts, so a 0-in-1 pulse is measured as a 1-in-0 pulse; en = 0 holds c[0] low} -640 -1100 0 0 0.25 0.25 {}
-T {xs, xp: psdl_sel each; pol 0 takes mb, pol 1 takes m, and the NOR2 inverts again: c[0] carries a 1-in-0 pulse either way} -640 380 0 0 0.2 0.2 {}
+T {sel1 sel0: 00 takes pa, 01 pb, 10 (and 11) pm; pol 1 inverts, so a 0-in-1 pulse is measured as a 1-in-0 pulse; en = 0 holds c[0] low} -640 -1100 0 0 0.25 0.25 {}
+T {xs: psdl_sel3 (pa, pb, pm), xp: psdl_sel; pol 0 takes mb, pol 1 takes m, and the NOR2 inverts again: c[0] carries a 1-in-0 pulse either way} -640 380 0 0 0.2 0.2 {}
 T {coarse taps: c[K] after K psdl_crs units
 (at least 32 ps of shrink a unit at ff_cold);
 xcp: lead-in unit, so the first unit too is
@@ -90,14 +90,6 @@ N 3020 -260 3020 -130 {lab=vdd}
 N 3020 -70 3020 0 {lab=fdum}
 N 3020 0 3020 70 {lab=fdum}
 N 3020 130 3020 260 {lab=vss}
-N -500 -700 -420 -700 {lab=sel}
-N -420 -800 -420 -700 {lab=sel}
-N -420 -700 -420 -600 {lab=sel}
-N -380 -900 -380 -830 {lab=vdd}
-N -380 -770 -380 -700 {lab=selb}
-N -380 -700 -380 -630 {lab=selb}
-N -380 -570 -380 -500 {lab=vss}
-N -380 -700 -320 -700 {lab=selb}
 N -250 -700 -170 -700 {lab=pol}
 N -170 -800 -170 -700 {lab=pol}
 N -170 -700 -170 -600 {lab=pol}
@@ -139,7 +131,7 @@ N 1220 -570 1220 -500 {lab=vss}
 N 1220 -700 1300 -700 {lab=tapb4,tapb3,tapb2,tapb1,tapb0}
 C {devices/ipin.sym} -640 -40 0 0 {name=p1 lab=pa}
 C {devices/ipin.sym} -640 120 0 0 {name=p2 lab=pb}
-C {devices/ipin.sym} -500 -700 0 0 {name=p3 lab=sel}
+C {devices/ipin.sym} -500 -700 0 0 {name=p3 lab=sel1,sel0}
 C {devices/ipin.sym} -250 -700 0 0 {name=p4 lab=pol}
 C {devices/ipin.sym} 250 -700 0 0 {name=p5 lab=clr}
 C {devices/ipin.sym} 1100 -700 0 0 {name=p6 lab=tap4,tap3,tap2,tap1,tap0}
@@ -149,9 +141,11 @@ C {devices/iopin.sym} -640 -260 2 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -640 260 2 0 {name=p10 lab=vss}
 C {devices/lab_pin.sym} -640 -900 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -640 -500 0 0 {name=l2 lab=vss}
-C {psdl_sel.sym} -400 0 0 0 {name=xs}
-C {devices/lab_pin.sym} -460 20 0 0 {name=l3 lab=sel}
-C {devices/lab_pin.sym} -460 40 0 0 {name=l4 lab=selb}
+C {psdl_sel3.sym} -400 0 0 0 {name=xs}
+C {devices/lab_pin.sym} -460 20 0 0 {name=l3 lab=sel1}
+C {devices/lab_pin.sym} -460 40 0 0 {name=l4 lab=sel0}
+C {devices/ipin.sym} -640 200 0 0 {name=p11 lab=pm}
+C {devices/lab_pin.sym} -460 0 0 0 {name=l4b lab=pm}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -100 0 0 {name=MPM l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=MNM l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 -100 2 0 {name=l5 lab=vdd}
@@ -238,11 +232,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 3000 100 0 0 {name=MND l=0.13u w=1.27u ng=1 m=1 m
 C {devices/lab_pin.sym} 3020 -100 2 0 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 3020 100 2 0 {name=l64 lab=vss}
 C {devices/lab_wire.sym} 3020 30 0 0 {name=l65 lab=fdum}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -800 0 0 {name=MPS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -600 0 0 {name=MNS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -380 -800 2 0 {name=l66 lab=vdd}
-C {devices/lab_pin.sym} -380 -600 2 0 {name=l67 lab=vss}
-C {devices/lab_pin.sym} -320 -700 2 0 {name=l68 lab=selb}
 C {sg13g2_pr/sg13_lv_pmos.sym} -150 -800 0 0 {name=MPP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -150 -600 0 0 {name=MNP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -130 -800 2 0 {name=l69 lab=vdd}

@@ -20,8 +20,11 @@ L 7 -100 -80 -80 -80 {}
 B 5 -102.5 -82.5 -97.5 -77.5 {name=pb dir=in}
 T {pb} -76 -86 0 0 0.15 0.15 {}
 L 7 -100 -60 -80 -60 {}
-B 5 -102.5 -62.5 -97.5 -57.5 {name=sel dir=in}
-T {sel} -76 -66 0 0 0.15 0.15 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=pm dir=in}
+T {pm} -76 -66 0 0 0.15 0.15 {}
+L 7 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=sel1,sel0 dir=in}
+T {sel1..sel0} -76 54 0 0 0.15 0.15 {}
 L 7 -100 -40 -80 -40 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=pol dir=in}
 T {pol} -76 -46 0 0 0.15 0.15 {}

@@ -12,7 +12,7 @@
 + t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
 + t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0
 + dcd3 dcd2 dcd1 dcd0 ffe2 ffe1 ffe0 pu4 pu3 pu2 pu1 pu0 pd4 pd3 pd2 pd1 pd0 en
-+ vref iref agg1 agg2
++ vref vref_tx iref agg1 agg2
 + ld qr qbr qf qbf dqs_t dqs_c dq_tx dq_rx dqs_tx dqs_rx
 + vdd_clk vdd_tx vddq_tx vdd_dqs vddq_dqs vddq_odt_dq vddq_odt_dqs vddq_rx vdd_rx vdd_slc
 + vddq_agg
@@ -31,9 +31,11 @@ xtxq d7 d6 d5 d4 d3 d2 d1 d0 ld c0 c1 c2 c3 rst_n dly4 dly3 dly2 dly1 dly0
 + t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
 + t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0
 + dcd3 dcd2 dcd1 dcd0 ffe2 ffe1 ffe0 pu4 pu3 pu2 pu1 pu0 pd4 pd3 pd2 pd1 pd0 en dq_tx
-+ cd0 cd1 cd2 cd3 vdd_tx vddq_tx 0 tx_dq
++ vref_tx 0 0 pm cd0 cd1 cd2 cd3 vdd_tx vddq_tx 0 tx_dq
+* pad_mon idle (pm_swap, pm_en 0, mission), its out into psdl's pm input (sel 00)
+xpmi pm 0 vdd_tx 0 psdl_pm
 * the QEC replicas on the delayed phases, idle in mission mode (en 0): their load on the phases,
-* as the phases see it (qec_rep_in); the rest of each replica and psdl_sel sit behind static nodes
+* as the phases see it (qec_rep_in); the rest of each replica and psdl_sel3 sit behind static nodes
 xqra cd0 cd1 cd2 cd3 0 vdd_tx 0 qec_rep_in
 xqrb cd0 cd1 cd2 cd3 0 vdd_tx 0 qec_rep_in
 xtxs s0 s1 s2 s3 dcd3 dcd2 dcd1 dcd0 pu4 pu3 pu2 pu1 pu0 pd4 pd3 pd2 pd1 pd0 en dqs_tx

@@ -17,7 +17,7 @@ xf d en pf vdd vss pform
 
 * one replica as the phases see it in mission mode (en 0): each trimph input pair of the drawn
 * mux4 as extracted (its NAND held high by en, so x is taken as VDD; the foot off), and its c0..c3
-* wires; the rest of mux4, predrv_rep, the slice input, pform and psdl_sel sit on static nodes;
+* wires; the rest of mux4, predrv_rep, the slice input, pform and psdl_sel3 sit on static nodes;
 * taken from layout/mux4.tcl's extraction: redone with any redraw of mux4's trimph inputs
 .subckt qec_rep_in c0 c1 c2 c3 en vdd vss
 * c0: mux4 X149 X82, foot X286 X195
@@ -46,3 +46,13 @@ cw1 c1 vss 1.59f
 cw2 c2 vss 1.55f
 cw3 c3 vss 1.65f
 .ends qec_rep_in
+
+* psdl's pm input as pad_mon's out meets it: 20 fF of route into psdl_sel3 (pa and pb low; s1 = 1
+* selects pm, as when the DCD loop reads it; s1 = 0 in mission) and the 2 / 1 um inverter behind
+* it; the rest of psdl sits behind that static node
+.subckt psdl_pm pm s1 vdd vss
+cw pm vss 20f
+xs vss vss pm s1 vss y vdd vss psdl_sel3
+xp mb y vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xn mb y vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.ends psdl_pm

@@ -1,7 +1,7 @@
 """`python3 tests/logic/make_records.py [--from DIR] [CORNER ...]` writes
 tests/logic/records/CORNER.json: the corner's measurement record on transistors (slice chords,
-comparator, ZQ training, trims per path, phase and edge, main and replica edges, psdl), for the
-logic's cocotb cases. By default it runs `benches/gigdq.py record --corner CORNER`; with --from DIR
+comparator, ZQ training, trims per path, phase and edge, main, replica and pad_mon edges, psdl),
+for the logic's cocotb cases. By default it runs `benches/gigdq.py record --corner CORNER`; with --from DIR
 it takes DIR/CORNER/record.json, written by a record or lane bench run (benches/gigdq.py, by hand
 or under signoff), which measures the same blocks in the same order before its training. Generated, committed with this generator; rerun after a change to a block the record
 measures."""
@@ -15,6 +15,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 OUT = os.path.join(ROOT, "tests", "logic", "records")
 PARTS = ("corner", "vdd", "vddq", "temp", "runs", "slice", "zq_cmp", "trim", "skew", "edges",
          "psdl")
+# edges: the main path to the pad, dmain, the replica path, and pad_mon's out at swap 0 and 1
+EDGES = ("main", "dmain", "replica", "pm_s0", "pm_s1")
 
 
 def main():
@@ -40,6 +42,9 @@ def main():
         missing = [k for k in PARTS if k not in full]
         if missing:
             sys.exit(f"{path} has no {', '.join(missing)}")
+        missing = [k for k in EDGES if k not in full["edges"]]
+        if missing:
+            sys.exit(f"{path} has no edges.{', edges.'.join(missing)}")
         rec = {k: full[k] for k in PARTS}
         rec["generated"] = f"tests/logic/make_records.py from {how}"
         with open(os.path.join(OUT, f"{corner}.json"), "w") as f:
