@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {psdl: shared pulse-shrinking line of the QEC replicas: input select and polarity, 31 coarse taps with a 32:1 tap tree, 64 fine stages with set latches} -640 -1160 0 0 0.35 0.35 {}
-T {sel1 sel0: 00 takes pa, 01 pb, 10 (and 11) pm; pol 1 inverts, so a 0-in-1 pulse is measured as a 1-in-0 pulse; en = 0 holds c[0] low} -640 -1100 0 0 0.25 0.25 {}
+T {sel1 sel0: 00 takes pa, 01 pb, 10 pm, 11 none (line at rest); pol 1 inverts, so a 0-in-1 pulse is measured as a 1-in-0 pulse; en = 0 holds c[0] low} -640 -1100 0 0 0.25 0.25 {}
 T {xs: psdl_sel3 (pa, pb, pm), xp: psdl_sel; pol 0 takes mb, pol 1 takes m, and the NOR2 inverts again: c[0] carries a 1-in-0 pulse either way} -640 380 0 0 0.2 0.2 {}
 T {coarse taps: c[K] after K psdl_crs units
 (at least 32 ps of shrink a unit at ff_cold);
