@@ -44,7 +44,10 @@ xtxq d7 d6 d5 d4 d3 d2 d1 d0 ld c0 c1 c2 c3 rst_n dly4 dly3 dly2 dly1 dly0
 + t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
 + t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0
 + dcd4 dcd3 dcd2 dcd1 dcd0 ffe2 ffe1 ffe0 pu4 pu3 pu2 pu1 pu0 pd4 pd3 pd2 pd1 pd0 en dq_tx
-+ cd0 cd1 cd2 cd3 vdd_tx vddq_tx 0 tx_dq
++ vref_tx 0 0 pm cd0 cd1 cd2 cd3 vdd_tx vddq_tx 0 tx_dq
+* pad_mon idle (mission), Vref 0.70 x VDDQ, its out into psdl's pm input, as in the lane
+vreft vref_tx 0 {0.70*vddq}
+xpmi pm 0 vdd_tx 0 psdl_pm
 * the QEC replicas on the delayed phases, idle in mission mode (en 0): their load on the phases,
 * as the phases see it (qec_rep_in), as in the lane
 xqra cd0 cd1 cd2 cd3 0 vdd_tx 0 qec_rep_in

@@ -1289,6 +1289,26 @@ step and match over both edges):
   150 ps ahead of its own arrival (tclr + 0.3 ns after its start), averaged over those
   (psdl_reached_pP printed).
 
+## psdl's pm input and pad_mon in the lane's path (psdl_sel3, redges.sp; issue 16)
+- **The first three-input mux narrowed a pulse by 10 ps and its legs differed by 8 ps.** NAND3
+  stacks of 1.25 um (three stacks of three in place of two of two) slowed y's rise against its
+  fall: psdl_p0's 32 tap losses all rose 14.5 ps at tt against the two-input mux (tap steps,
+  span and stages unchanged; build/gigdq/psdlpm/tt/psdl_p0 against the CI run's lane_tt
+  psdl_p0), and leg c, enabled straight from s1, kept 8 ps more width than leg a, whose enable
+  came from a 1 / 0.5 um NOR2 that MNA1's gate charge kicked. Fix: all three enables from equal
+  NOR2s (2 um series PMOS, 1 um NMOS; 11 now selects none) and NAND3 stacks of 1.1 um: a 500 ps
+  pulse keeps its width within 0.6 ps (1-in-0) and 1.0 ps (0-in-1) on every leg, where the
+  two-input mux gave +5.3 / -6.2 ps (by hand, build/psdlpm/mux/mux4.sp, tt).
+- **redges read the previous edge's pad_mon out.** pad_mon's delay (300 ps at tt, 490 at
+  ss_hot) is longer than dmain to the pad, so the first out crossing after dmain's was the
+  last edge's: pm_s0_rise_0 read 786 ps against the pad's 938. Fix: the crossing in the
+  direction the swap sets (the pad's at swap 0, the other at swap 1).
+- **The swap-1 transients were first cut at 15.2 ns**, before windows 28..31 (dcd 31) reached
+  pad_mon's out. Fix: 17.5 ns, as the first transient.
+- `make netlist` stops on psdl.sch: xschem returns 10 for it (also for psdl.sch as committed
+  before this change), though the netlist it writes is whole; the other cells then need a second
+  `make netlist`. Not resolved here.
+
 ## Trims per phase and edge in the chain (benches/redges.sp, model; issue 15, F14, F20)
 - **One trim curve for every phase and edge.** The model took phase 1's rising out edge on the
   first c1 edge after the operating point in a fixture (benches/trim_bits.sp): 24.42 / 48.42 ps
