@@ -154,6 +154,45 @@ rtl/ through OpenROAD-flow-scripts on ihp-sg13g2 (flow/, doc/flow.md), the flow 
 
 PLACE_DENSITY 0.55 since 2026-12-22 (doc/flow.md).
 
+## psdl's inputs and pad_mon in the lane's path (cells/psdl_sel3.sch, spice/tx_dq.spice)
+
+psdl ports: pa pb pm sel1 sel0 pol clr tap4..tap0 therm63..therm0 en vdd vss. The input mux
+psdl_sel3 (three NAND2 legs alike, a symmetric NAND3, enables from three equal NOR2s):
+
+| sel1 sel0 | input |
+|---|---|
+| 00 | pa (replica A) |
+| 01 | pb (replica B) |
+| 10 | pm (pad_mon's out) |
+| 11 | none: y low, the line at rest |
+
+A 500 ps pulse through any leg keeps its width within 0.6 ps (1-in-0) and 1.0 ps (0-in-1) at tt
+(by hand, build/psdlpm/mux/mux4.sp). psdl's rows at tt with it (lane bench, run
+build/signoff/psdlpm_lane_tt): stage 1.979 to 2.312 ps, span 137.23 ps, tap step 44.68 to
+47.21 ps, span margin 30.03 ps, monotonic, 6 missing codes, mid-scale tap found; the CI run before
+it read 1.937 to 2.303, 136.92, 44.70 to 47.19, 29.73, monotonic, 7, found. A pm read against a pa
+read of the same pulse on the full psdl deck is not run.
+
+tx_dq ports gain vref pm_swap pm_en pm after pad: pad_mon sits on the DQ pad, Vref 0.70 x the
+corner's VDDQ from a bench source, out into psdl's pm input (spice/qec.spice, psdl_pm: 20 fF of
+route, psdl_sel3 and psdl's 2 / 1 um inverter). The lane, the spread deck and the lane's
+fixtures keep it idle (pm_swap, pm_en 0); benches/redges.sp enables it and reads its out at
+swap 0 and swap 1 for dcd 0 8 16 24 31 on 1010 and 0101 (record: edges.pm_s0, edges.pm_s1,
+[4][32], the other codes on the cubic). Run build/signoff/psdlpm_lane_tt (redges), tt:
+
+| dcd | pad rise less fall (ps), K = 0..3 | pad to out, swap 0 rise / fall (ps) | swap 1 rise / fall (ps) | a 1's width at out less the pad's, mean of both swaps (ps) |
+|---|---|---|---|---|
+| 0 | -21.97 -17.76 -17.78 -18.41 | 305.0 / 323.9 | 285.3 / 305.8 | 19.6 to 19.9 |
+| 16 | -9.64 -5.44 -5.56 -6.08 | 305.4 / 324.0 | 285.6 / 305.9 | 19.3 to 19.6 |
+| 31 | 1.15 5.46 5.36 4.77 | 305.7 / 323.8 | 285.8 / 305.8 | 18.9 to 19.1 |
+
+The last column is pad_mon's residual as the lane's path sees it (pad_mon's own row reads 22.72
+ps at tt; wt_padmon3 redraws it). Cost: redges read 540 CPU s at tt in that run against 287 s in
+the CI run before it, on a machine loaded by three other lane runs; the two swap-1 transients
+(17.5 ns each) add about a third of the deck's simulated time, near 100 to 130 CPU s a corner on
+an idle machine by that share (not measured idle). Isolated-bit reads through pad_mon are not
+built. The pad's edges with pad_mon enabled against idle are not read.
+
 ## The drawn mux4
 
 | figure | tt | ss_hot | ff_cold | run |
