@@ -169,7 +169,7 @@ psdl_sel3 (three NAND2 legs alike, a symmetric NAND3, enables from three equal N
 A 500 ps pulse through any leg keeps its width within 0.6 ps (1-in-0) and 1.0 ps (0-in-1) at tt
 (by hand, build/psdlpm/mux/mux4.sp). psdl's rows at tt with it (lane bench, run
 build/signoff/psdlpm_lane_tt): stage 1.979 to 2.312 ps, span 137.23 ps, tap step 44.68 to
-47.21 ps, span margin 30.03 ps, monotonic, 6 missing codes, mid-scale tap found; the CI run before
+47.21 ps, span margin 30.03 ps, monotonic, 6 missing codes, mid-scale tap found; main's run build/signoff/lane_tt before
 it read 1.937 to 2.303, 136.92, 44.70 to 47.19, 29.73, monotonic, 7, found. A pm read against a pa
 read of the same pulse on the full psdl deck is not run.
 
@@ -188,7 +188,7 @@ swap 0 and swap 1 for dcd 0 8 16 24 31 on 1010 and 0101 (record: edges.pm_s0, ed
 
 The last column is pad_mon's residual as the lane's path sees it (pad_mon's own row reads 22.72
 ps at tt; wt_padmon3 redraws it). Cost: redges read 540 CPU s at tt in that run against 287 s in
-the CI run before it, on a machine loaded by three other lane runs; the two swap-1 transients
+main's lane_tt run before it, on a machine loaded by three other lane runs; the two swap-1 transients
 (17.5 ns each) add about a third of the deck's simulated time, near 100 to 130 CPU s a corner on
 an idle machine by that share (not measured idle). Isolated-bit reads through pad_mon are not
 built. The pad's edges with pad_mon enabled against idle are not read.
