@@ -142,7 +142,7 @@ refused (qec_ui_spread_stretch missed, 21.5 ps at ss_hot; model_eye_width_1e12 m
 | 2 | ZQ training: the logic (rtl/) in Icarus through cocotb, the model answering zq_cmp | `tests/logic/train.py` |
 | 3 | at those ZQ codes: per-phase one-UI pulses at the RX pad, both polarities, ffe 0; aggressor crosstalk; in the lane's own clock path on a running clock, each phase's rise and fall edge at dcd codes 0 8 16 24 31 (the others on the cubic fitted to them) at the pad, at dmain, through replica A and through pad_mon at swap 0 and 1, and each trim's effect on each phase's rising and falling edge at trim codes 0 16 32 63 (the others by PCHIP), and how 30 ps on bench phase 1 moves each phase's edge; the psdl's tap losses, stage shrinks and count sweep | `benches/pulses.sp`, `xtalk.sp`, `redges.sp`, `psdl.sp` |
 | 4 | FFE pick: the model's pattern eye on the lane's bits, largest height x width | `model/gigdq_model.py` |
-| 5 | QEC, DCD at the pad (through pad_mon, at the picked ffe) and the replica calibration (o_k) in Icarus against the model, at once: with no skew (the picked ffe written to the register block) and with 30 ps on c1 | `tests/logic/train.py` |
+| 5 | QEC, DCD at the pad (through pad_mon; the model answers it at ffe 0, pending pm_ffe) and the replica calibration (o_k) in Icarus against the model, at once: with no skew (the picked ffe written to the register block) and with 30 ps on c1 | `tests/logic/train.py` |
 | 6 | the bench's own decks at the codes found | `zq_chord.sp`, `ffe.sp`, `latency.sp`, `lane.sp` with `qec_spread.sp` |
 
 Step 3's decks are independent of each other: the pulses (with crosstalk), the edges and trims,
