@@ -18,8 +18,9 @@ padmon: pad_mon on the DQ pad at both swaps, its delay, rise/fall difference and
 *   padmon_residual_ps    |e1 - e0| / 2, worse of the isolated bits and 1010; e1 (e0): the
 *                         width of a pad 1 (0) as out reads it, averaged over the two swaps,
 *                         less its width at Vref: the DCD part the loop keeps from pad_mon
-*   padmon_swap_rc_ps     pad at Vref to pad_mon's input node (a at swap 0, b at swap 1) at
-*                         Vref, the slowest edge: the swap switches' delay into the inputs
+*   padmon_swap_rc_ps     pad at Vref to the pair's inputs crossing (a = b), the slowest edge:
+*                         the delay into the inputs (dividers and swap switches); a and b sit
+*                         at the divided levels, so a alone never reaches Vref
 *   padmon_cpad_ff        charge into pad_mon's pad pin over a settled pad edge / the swing,
 *                         the largest of the four edges (rise, fall; swap 0, 1)
 *   padmon_off_current_ua current from vdd, pad and vref into pad_mon at en = 0, 3 to 4 ns after
@@ -103,7 +104,7 @@ let vrf = 0.7*vqs
 echo "padmon_vref_v = $&vrf"
 * swap 0: pad levels late in bits 17 (0) and 20 (1); each timed edge k (source at 0.3 ns
 * + k x 500 ps, the pad about 0.55 ns later): pad at mid level (pm) and at Vref (pv), the
-* input node at Vref (av, bv), out at 50 % (oc) and within 10 % of its rail (os), each in the direction the
+* inputs crossing, a = b (av, bv), out at 50 % (oc) and within 10 % of its rail (os), each in the direction the
 * swap sets (out rises with the pad at swap 0, falls with it at swap 1)
 meas tran lo0 find v(pad) at=9.775n
 meas tran hi0 find v(pad) at=11.275n
@@ -111,66 +112,66 @@ let md0 = (lo0 + hi0)/2
 meas tran pm0_6 when v(pad)=$&md0 cross=1 td=3.6n
 meas tran pv0_6 when v(pad)=$&vrf cross=1 td=3.6n
 let tq = pv0_6 - 20p
-meas tran av0_6 when v(xpm.a)=$&vrf cross=1 td=$&tq
+meas tran av0_6 when v(xpm.a)=v(xpm.b) cross=1 td=$&tq
 meas tran oc0_6 when v(out)=$&vh rise=1 td=$&tq
 meas tran os0_6 when v(out)=$&v90 rise=1 td=$&tq
 meas tran pm0_7 when v(pad)=$&md0 cross=1 td=4.1n
 meas tran pv0_7 when v(pad)=$&vrf cross=1 td=4.1n
 let tq = pv0_7 - 20p
-meas tran av0_7 when v(xpm.a)=$&vrf cross=1 td=$&tq
+meas tran av0_7 when v(xpm.a)=v(xpm.b) cross=1 td=$&tq
 meas tran oc0_7 when v(out)=$&vh fall=1 td=$&tq
 meas tran os0_7 when v(out)=$&v10 fall=1 td=$&tq
 meas tran pm0_8 when v(pad)=$&md0 cross=1 td=4.6n
 meas tran pv0_8 when v(pad)=$&vrf cross=1 td=4.6n
 let tq = pv0_8 - 20p
-meas tran av0_8 when v(xpm.a)=$&vrf cross=1 td=$&tq
+meas tran av0_8 when v(xpm.a)=v(xpm.b) cross=1 td=$&tq
 meas tran oc0_8 when v(out)=$&vh rise=1 td=$&tq
 meas tran os0_8 when v(out)=$&v90 rise=1 td=$&tq
 meas tran pm0_9 when v(pad)=$&md0 cross=1 td=5.1n
 meas tran pv0_9 when v(pad)=$&vrf cross=1 td=5.1n
 let tq = pv0_9 - 20p
-meas tran av0_9 when v(xpm.a)=$&vrf cross=1 td=$&tq
+meas tran av0_9 when v(xpm.a)=v(xpm.b) cross=1 td=$&tq
 meas tran oc0_9 when v(out)=$&vh fall=1 td=$&tq
 meas tran os0_9 when v(out)=$&v10 fall=1 td=$&tq
 meas tran pm0_10 when v(pad)=$&md0 cross=1 td=5.6n
 meas tran pv0_10 when v(pad)=$&vrf cross=1 td=5.6n
 let tq = pv0_10 - 20p
-meas tran av0_10 when v(xpm.a)=$&vrf cross=1 td=$&tq
+meas tran av0_10 when v(xpm.a)=v(xpm.b) cross=1 td=$&tq
 meas tran oc0_10 when v(out)=$&vh rise=1 td=$&tq
 meas tran os0_10 when v(out)=$&v90 rise=1 td=$&tq
 meas tran pm0_11 when v(pad)=$&md0 cross=1 td=6.1n
 meas tran pv0_11 when v(pad)=$&vrf cross=1 td=6.1n
 let tq = pv0_11 - 20p
-meas tran av0_11 when v(xpm.a)=$&vrf cross=1 td=$&tq
+meas tran av0_11 when v(xpm.a)=v(xpm.b) cross=1 td=$&tq
 meas tran oc0_11 when v(out)=$&vh fall=1 td=$&tq
 meas tran os0_11 when v(out)=$&v10 fall=1 td=$&tq
 meas tran pm0_15 when v(pad)=$&md0 cross=1 td=8.1n
 meas tran pv0_15 when v(pad)=$&vrf cross=1 td=8.1n
 let tq = pv0_15 - 20p
-meas tran av0_15 when v(xpm.a)=$&vrf cross=1 td=$&tq
+meas tran av0_15 when v(xpm.a)=v(xpm.b) cross=1 td=$&tq
 meas tran oc0_15 when v(out)=$&vh rise=1 td=$&tq
 meas tran os0_15 when v(out)=$&v90 rise=1 td=$&tq
 meas tran pm0_16 when v(pad)=$&md0 cross=1 td=8.6n
 meas tran pv0_16 when v(pad)=$&vrf cross=1 td=8.6n
 let tq = pv0_16 - 20p
-meas tran av0_16 when v(xpm.a)=$&vrf cross=1 td=$&tq
+meas tran av0_16 when v(xpm.a)=v(xpm.b) cross=1 td=$&tq
 meas tran oc0_16 when v(out)=$&vh fall=1 td=$&tq
 meas tran os0_16 when v(out)=$&v10 fall=1 td=$&tq
 meas tran pm0_22 when v(pad)=$&md0 cross=1 td=11.6n
 meas tran pv0_22 when v(pad)=$&vrf cross=1 td=11.6n
 let tq = pv0_22 - 20p
-meas tran av0_22 when v(xpm.a)=$&vrf cross=1 td=$&tq
+meas tran av0_22 when v(xpm.a)=v(xpm.b) cross=1 td=$&tq
 meas tran oc0_22 when v(out)=$&vh fall=1 td=$&tq
 meas tran os0_22 when v(out)=$&v10 fall=1 td=$&tq
 meas tran pm0_23 when v(pad)=$&md0 cross=1 td=12.1n
 meas tran pv0_23 when v(pad)=$&vrf cross=1 td=12.1n
 let tq = pv0_23 - 20p
-meas tran av0_23 when v(xpm.a)=$&vrf cross=1 td=$&tq
+meas tran av0_23 when v(xpm.a)=v(xpm.b) cross=1 td=$&tq
 meas tran oc0_23 when v(out)=$&vh rise=1 td=$&tq
 meas tran os0_23 when v(out)=$&v90 rise=1 td=$&tq
 * swap 1: pad levels late in bits 17 (0) and 20 (1); each timed edge k (source at 14.3 ns
 * + k x 500 ps, the pad about 0.55 ns later): pad at mid level (pm) and at Vref (pv), the
-* input node at Vref (av, bv), out at 50 % (oc) and within 10 % of its rail (os), each in the direction the
+* inputs crossing, a = b (av, bv), out at 50 % (oc) and within 10 % of its rail (os), each in the direction the
 * swap sets (out rises with the pad at swap 0, falls with it at swap 1)
 meas tran lo1 find v(pad) at=23.775n
 meas tran hi1 find v(pad) at=25.275n
@@ -178,61 +179,61 @@ let md1 = (lo1 + hi1)/2
 meas tran pm1_6 when v(pad)=$&md1 cross=1 td=17.6n
 meas tran pv1_6 when v(pad)=$&vrf cross=1 td=17.6n
 let tq = pv1_6 - 20p
-meas tran bv1_6 when v(xpm.b)=$&vrf cross=1 td=$&tq
+meas tran bv1_6 when v(xpm.a)=v(xpm.b) cross=1 td=$&tq
 meas tran oc1_6 when v(out)=$&vh fall=1 td=$&tq
 meas tran os1_6 when v(out)=$&v10 fall=1 td=$&tq
 meas tran pm1_7 when v(pad)=$&md1 cross=1 td=18.1n
 meas tran pv1_7 when v(pad)=$&vrf cross=1 td=18.1n
 let tq = pv1_7 - 20p
-meas tran bv1_7 when v(xpm.b)=$&vrf cross=1 td=$&tq
+meas tran bv1_7 when v(xpm.a)=v(xpm.b) cross=1 td=$&tq
 meas tran oc1_7 when v(out)=$&vh rise=1 td=$&tq
 meas tran os1_7 when v(out)=$&v90 rise=1 td=$&tq
 meas tran pm1_8 when v(pad)=$&md1 cross=1 td=18.6n
 meas tran pv1_8 when v(pad)=$&vrf cross=1 td=18.6n
 let tq = pv1_8 - 20p
-meas tran bv1_8 when v(xpm.b)=$&vrf cross=1 td=$&tq
+meas tran bv1_8 when v(xpm.a)=v(xpm.b) cross=1 td=$&tq
 meas tran oc1_8 when v(out)=$&vh fall=1 td=$&tq
 meas tran os1_8 when v(out)=$&v10 fall=1 td=$&tq
 meas tran pm1_9 when v(pad)=$&md1 cross=1 td=19.1n
 meas tran pv1_9 when v(pad)=$&vrf cross=1 td=19.1n
 let tq = pv1_9 - 20p
-meas tran bv1_9 when v(xpm.b)=$&vrf cross=1 td=$&tq
+meas tran bv1_9 when v(xpm.a)=v(xpm.b) cross=1 td=$&tq
 meas tran oc1_9 when v(out)=$&vh rise=1 td=$&tq
 meas tran os1_9 when v(out)=$&v90 rise=1 td=$&tq
 meas tran pm1_10 when v(pad)=$&md1 cross=1 td=19.6n
 meas tran pv1_10 when v(pad)=$&vrf cross=1 td=19.6n
 let tq = pv1_10 - 20p
-meas tran bv1_10 when v(xpm.b)=$&vrf cross=1 td=$&tq
+meas tran bv1_10 when v(xpm.a)=v(xpm.b) cross=1 td=$&tq
 meas tran oc1_10 when v(out)=$&vh fall=1 td=$&tq
 meas tran os1_10 when v(out)=$&v10 fall=1 td=$&tq
 meas tran pm1_11 when v(pad)=$&md1 cross=1 td=20.1n
 meas tran pv1_11 when v(pad)=$&vrf cross=1 td=20.1n
 let tq = pv1_11 - 20p
-meas tran bv1_11 when v(xpm.b)=$&vrf cross=1 td=$&tq
+meas tran bv1_11 when v(xpm.a)=v(xpm.b) cross=1 td=$&tq
 meas tran oc1_11 when v(out)=$&vh rise=1 td=$&tq
 meas tran os1_11 when v(out)=$&v90 rise=1 td=$&tq
 meas tran pm1_15 when v(pad)=$&md1 cross=1 td=22.1n
 meas tran pv1_15 when v(pad)=$&vrf cross=1 td=22.1n
 let tq = pv1_15 - 20p
-meas tran bv1_15 when v(xpm.b)=$&vrf cross=1 td=$&tq
+meas tran bv1_15 when v(xpm.a)=v(xpm.b) cross=1 td=$&tq
 meas tran oc1_15 when v(out)=$&vh fall=1 td=$&tq
 meas tran os1_15 when v(out)=$&v10 fall=1 td=$&tq
 meas tran pm1_16 when v(pad)=$&md1 cross=1 td=22.6n
 meas tran pv1_16 when v(pad)=$&vrf cross=1 td=22.6n
 let tq = pv1_16 - 20p
-meas tran bv1_16 when v(xpm.b)=$&vrf cross=1 td=$&tq
+meas tran bv1_16 when v(xpm.a)=v(xpm.b) cross=1 td=$&tq
 meas tran oc1_16 when v(out)=$&vh rise=1 td=$&tq
 meas tran os1_16 when v(out)=$&v90 rise=1 td=$&tq
 meas tran pm1_22 when v(pad)=$&md1 cross=1 td=25.6n
 meas tran pv1_22 when v(pad)=$&vrf cross=1 td=25.6n
 let tq = pv1_22 - 20p
-meas tran bv1_22 when v(xpm.b)=$&vrf cross=1 td=$&tq
+meas tran bv1_22 when v(xpm.a)=v(xpm.b) cross=1 td=$&tq
 meas tran oc1_22 when v(out)=$&vh rise=1 td=$&tq
 meas tran os1_22 when v(out)=$&v90 rise=1 td=$&tq
 meas tran pm1_23 when v(pad)=$&md1 cross=1 td=26.1n
 meas tran pv1_23 when v(pad)=$&vrf cross=1 td=26.1n
 let tq = pv1_23 - 20p
-meas tran bv1_23 when v(xpm.b)=$&vrf cross=1 td=$&tq
+meas tran bv1_23 when v(xpm.a)=v(xpm.b) cross=1 td=$&tq
 meas tran oc1_23 when v(out)=$&vh fall=1 td=$&tq
 meas tran os1_23 when v(out)=$&v10 fall=1 td=$&tq
 echo "padmon_pad_lo_v = $&lo0"

@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {out follows the pad at swap = 0 and is its inverse at swap = 1: the swap exchanges pad and vref ahead of every stage, so
+T {out follows the pad at swap = 0 and is its inverse at swap = 1: the swap exchanges the divided pad and vref ahead of every stage, so
 offsets and rise/fall differences change sign and cancel over the two readings. Vref = 0.70 VDDQ.
-en = 0: switches open, a = b = 0, bias and tails off, o1..o4 = vdd, n1 = y = vdd, out = 0.} -2500 -980 0 0 0.28 0.28 {}
-C {devices/ipin.sym} -480 -560 0 0 {name=p1 lab=pad}
-C {devices/ipin.sym} -480 -240 0 0 {name=p2 lab=vref}
+en = 0: dividers off (pd = pad, vd = vref), switches open, a = b = 0, bias and tails off, o1..o4 = vdd, n1 = y = vdd, out = 0.} -2500 -980 0 0 0.28 0.28 {}
+C {devices/ipin.sym} -1310 -430 0 0 {name=p1 lab=pad}
+C {devices/ipin.sym} -1310 -90 0 0 {name=p2 lab=vref}
 C {devices/ipin.sym} -2500 -330 0 0 {name=p3 lab=en}
 C {devices/ipin.sym} -2500 100 0 0 {name=p4 lab=swap}
 C {devices/opin.sym} 2500 -230 0 0 {name=p5 lab=out}
@@ -146,95 +146,54 @@ MB 2 / 0.5 um: tails at 16 x, 0.5 um
 keeps their gates (48 um2) small
 MBD 4 um: bn = 0 within 0.2 ns of en = 0} -760 -200 0 0 0.2 0.2 {}
 T {swap switches} -480 -760 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -380 -620 0 0 {name=MPS1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -380 -620 0 0 {name=MPS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -400 -620 -440 -620 {lab=g0b}
 C {devices/lab_pin.sym} -440 -620 0 0 {name=l27 sig_type=std_logic lab=g0b}
 N -360 -620 -330 -620 {lab=vdd}
 C {devices/lab_pin.sym} -330 -620 0 1 {name=l28 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -380 -480 0 0 {name=MNS1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -400 -480 -440 -480 {lab=g0}
-C {devices/lab_pin.sym} -440 -480 0 0 {name=l29 sig_type=std_logic lab=g0}
-N -360 -480 -330 -480 {lab=vss}
-C {devices/lab_pin.sym} -330 -480 0 1 {name=l30 sig_type=std_logic lab=vss}
-N -360 -650 -360 -670 {lab=pad}
-N -360 -670 -290 -670 {lab=pad}
+N -360 -650 -360 -670 {lab=pd}
+N -360 -670 -290 -670 {lab=pd}
 N -360 -590 -360 -550 {lab=a}
-N -360 -550 -360 -510 {lab=a}
-N -360 -450 -360 -430 {lab=pad}
-N -360 -430 -290 -430 {lab=pad}
-N -290 -670 -290 -430 {lab=pad}
 N -360 -550 -240 -550 {lab=a}
 C {devices/lab_pin.sym} -240 -550 0 1 {name=l31 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} -290 -670 0 1 {name=l32 sig_type=std_logic lab=pad}
-C {sg13g2_pr/sg13_lv_pmos.sym} -380 -300 0 0 {name=MPS2 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -290 -670 0 1 {name=l32 sig_type=std_logic lab=pd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -380 -300 0 0 {name=MPS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -400 -300 -440 -300 {lab=g0b}
 C {devices/lab_pin.sym} -440 -300 0 0 {name=l33 sig_type=std_logic lab=g0b}
 N -360 -300 -330 -300 {lab=vdd}
 C {devices/lab_pin.sym} -330 -300 0 1 {name=l34 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -380 -160 0 0 {name=MNS2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -400 -160 -440 -160 {lab=g0}
-C {devices/lab_pin.sym} -440 -160 0 0 {name=l35 sig_type=std_logic lab=g0}
-N -360 -160 -330 -160 {lab=vss}
-C {devices/lab_pin.sym} -330 -160 0 1 {name=l36 sig_type=std_logic lab=vss}
-N -360 -330 -360 -350 {lab=vref}
-N -360 -350 -290 -350 {lab=vref}
+N -360 -330 -360 -350 {lab=vd}
+N -360 -350 -290 -350 {lab=vd}
 N -360 -270 -360 -230 {lab=b}
-N -360 -230 -360 -190 {lab=b}
-N -360 -130 -360 -110 {lab=vref}
-N -360 -110 -290 -110 {lab=vref}
-N -290 -350 -290 -110 {lab=vref}
 N -360 -230 -240 -230 {lab=b}
 C {devices/lab_pin.sym} -240 -230 0 1 {name=l37 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} -290 -350 0 1 {name=l38 sig_type=std_logic lab=vref}
-C {sg13g2_pr/sg13_lv_pmos.sym} -60 -620 0 0 {name=MPS3 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -290 -350 0 1 {name=l38 sig_type=std_logic lab=vd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -60 -620 0 0 {name=MPS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -80 -620 -120 -620 {lab=g1b}
 C {devices/lab_pin.sym} -120 -620 0 0 {name=l39 sig_type=std_logic lab=g1b}
 N -40 -620 -10 -620 {lab=vdd}
 C {devices/lab_pin.sym} -10 -620 0 1 {name=l40 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -60 -480 0 0 {name=MNS3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -80 -480 -120 -480 {lab=g1}
-C {devices/lab_pin.sym} -120 -480 0 0 {name=l41 sig_type=std_logic lab=g1}
-N -40 -480 -10 -480 {lab=vss}
-C {devices/lab_pin.sym} -10 -480 0 1 {name=l42 sig_type=std_logic lab=vss}
-N -40 -650 -40 -670 {lab=vref}
-N -40 -670 30 -670 {lab=vref}
+N -40 -650 -40 -670 {lab=vd}
+N -40 -670 30 -670 {lab=vd}
 N -40 -590 -40 -550 {lab=a}
-N -40 -550 -40 -510 {lab=a}
-N -40 -450 -40 -430 {lab=vref}
-N -40 -430 30 -430 {lab=vref}
-N 30 -670 30 -430 {lab=vref}
 N -40 -550 80 -550 {lab=a}
 C {devices/lab_pin.sym} 80 -550 0 1 {name=l43 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 30 -670 0 1 {name=l44 sig_type=std_logic lab=vref}
-C {sg13g2_pr/sg13_lv_pmos.sym} -60 -300 0 0 {name=MPS4 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 30 -670 0 1 {name=l44 sig_type=std_logic lab=vd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -60 -300 0 0 {name=MPS4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -80 -300 -120 -300 {lab=g1b}
 C {devices/lab_pin.sym} -120 -300 0 0 {name=l45 sig_type=std_logic lab=g1b}
 N -40 -300 -10 -300 {lab=vdd}
 C {devices/lab_pin.sym} -10 -300 0 1 {name=l46 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -60 -160 0 0 {name=MNS4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -80 -160 -120 -160 {lab=g1}
-C {devices/lab_pin.sym} -120 -160 0 0 {name=l47 sig_type=std_logic lab=g1}
-N -40 -160 -10 -160 {lab=vss}
-C {devices/lab_pin.sym} -10 -160 0 1 {name=l48 sig_type=std_logic lab=vss}
-N -40 -330 -40 -350 {lab=pad}
-N -40 -350 30 -350 {lab=pad}
+N -40 -330 -40 -350 {lab=pd}
+N -40 -350 30 -350 {lab=pd}
 N -40 -270 -40 -230 {lab=b}
-N -40 -230 -40 -190 {lab=b}
-N -40 -130 -40 -110 {lab=pad}
-N -40 -110 30 -110 {lab=pad}
-N 30 -350 30 -110 {lab=pad}
 N -40 -230 80 -230 {lab=b}
 C {devices/lab_pin.sym} 80 -230 0 1 {name=l49 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 30 -350 0 1 {name=l50 sig_type=std_logic lab=pad}
-N -480 -560 -440 -560 {lab=pad}
-C {devices/lab_pin.sym} -440 -560 0 1 {name=l51 sig_type=std_logic lab=pad}
-N -480 -240 -440 -240 {lab=vref}
-C {devices/lab_pin.sym} -440 -240 0 1 {name=l52 sig_type=std_logic lab=vref}
-T {MPS1/MNS1 pad to a and MPS2/MNS2 vref to b on g0 (swap 0);
-MPS3/MNS3 vref to a and MPS4/MNS4 pad to b on g1 (swap 1).
-PMOS 2 / 0.13 um in 2 fingers carries the pad near Vref
-(NMOS is off there); NMOS 0.5 um holds the low level.
-2 um with the 4 / 0.13 um pair: 15 fF on the pad
+C {devices/lab_pin.sym} 30 -350 0 1 {name=l50 sig_type=std_logic lab=pd}
+T {MPS1 pd to a and MPS2 vd to b on g0 (swap 0);
+MPS3 vd to a and MPS4 pd to b on g1 (swap 1).
+PMOS 1 / 0.13 um: pd and vd sit 0.84 to 1.2 V,
+so each switch has 0.8 V of overdrive or more
 MAD, MBN: a = b = 0 while en = 0 (nothing floats)} -480 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 -20 0 0 {name=MAD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 120 -20 80 -20 {lab=enb}
@@ -413,3 +372,79 @@ N -1380 -350 -1380 500 {lab=vss}
 N -720 -650 -720 -800 {lab=vdd}
 N -720 -370 -720 500 {lab=vss}
 N -620 -270 -620 500 {lab=vss}
+T {input dividers} -1240 -760 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1250 -640 0 0 {name=MPDP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -1270 -640 -1300 -640 {lab=enb}
+C {devices/lab_pin.sym} -1300 -640 0 0 {name=l101 sig_type=std_logic lab=enb}
+N -1230 -640 -1210 -640 {lab=vdd}
+C {devices/lab_pin.sym} -1210 -640 0 1 {name=l102 sig_type=std_logic lab=vdd}
+N -1230 -670 -1230 -690 {lab=vdd}
+C {devices/lab_pin.sym} -1230 -690 0 1 {name=l103 sig_type=std_logic lab=vdd}
+N -1230 -610 -1230 -580 {lab=vrp}
+C {devices/lab_pin.sym} -1230 -595 0 0 {name=l104 sig_type=std_logic lab=vrp}
+C {sg13g2_pr/rhigh.sym} -1230 -550 0 0 {name=R2P w=0.5e-6 l=31e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=100k}
+N -1230 -520 -1230 -490 {lab=pd}
+C {sg13g2_pr/cap_cmim.sym} -1100 -550 0 0 {name=C2P model=cap_cmim w=2.4e-6 l=2.4e-6 spiceprefix=X m=1 value=9f}
+N -1100 -580 -1100 -600 {lab=vdd}
+C {devices/lab_pin.sym} -1100 -600 0 1 {name=l105 sig_type=std_logic lab=vdd}
+N -1100 -520 -1100 -490 {lab=pd}
+C {sg13g2_pr/rhigh.sym} -1230 -460 0 0 {name=R1P w=0.5e-6 l=31e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=100k}
+C {sg13g2_pr/cap_cmim.sym} -1100 -460 0 0 {name=C1P model=cap_cmim w=3.3e-6 l=3.3e-6 spiceprefix=X m=1 value=17f}
+C {sg13g2_pr/sg13_lv_pmos.sym} -950 -460 0 0 {name=MSP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -970 -460 -1000 -460 {lab=en}
+C {devices/lab_pin.sym} -1000 -460 0 0 {name=l106 sig_type=std_logic lab=en}
+N -930 -460 -910 -460 {lab=vdd}
+C {devices/lab_pin.sym} -910 -460 0 1 {name=l107 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -950 -350 0 0 {name=MSNP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -970 -350 -1000 -350 {lab=enb}
+C {devices/lab_pin.sym} -1000 -350 0 0 {name=l108 sig_type=std_logic lab=enb}
+N -930 -350 -910 -350 {lab=vss}
+C {devices/lab_pin.sym} -910 -350 0 1 {name=l109 sig_type=std_logic lab=vss}
+N -930 -380 -930 -390 {lab=pd}
+C {devices/lab_pin.sym} -930 -390 0 1 {name=l110 sig_type=std_logic lab=pd}
+N -930 -320 -930 -310 {lab=pad}
+C {devices/lab_pin.sym} -930 -310 0 1 {name=l111 sig_type=std_logic lab=pad}
+N -1230 -490 -1100 -490 {lab=pd}
+N -1230 -430 -1100 -430 {lab=pad}
+N -1100 -490 -930 -490 {lab=pd}
+N -1100 -430 -930 -430 {lab=pad}
+N -930 -490 -840 -490 {lab=pd}
+C {devices/lab_pin.sym} -840 -490 0 1 {name=l112 sig_type=std_logic lab=pd}
+N -1310 -430 -1230 -430 {lab=pad}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1250 -300 0 0 {name=MPDV l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -1270 -300 -1300 -300 {lab=enb}
+C {devices/lab_pin.sym} -1300 -300 0 0 {name=l113 sig_type=std_logic lab=enb}
+N -1230 -300 -1210 -300 {lab=vdd}
+C {devices/lab_pin.sym} -1210 -300 0 1 {name=l114 sig_type=std_logic lab=vdd}
+N -1230 -330 -1230 -350 {lab=vdd}
+C {devices/lab_pin.sym} -1230 -350 0 1 {name=l115 sig_type=std_logic lab=vdd}
+N -1230 -270 -1230 -240 {lab=vrv}
+C {devices/lab_pin.sym} -1230 -255 0 0 {name=l116 sig_type=std_logic lab=vrv}
+C {sg13g2_pr/rhigh.sym} -1230 -210 0 0 {name=R2V w=0.5e-6 l=31e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=100k}
+N -1230 -180 -1230 -150 {lab=vd}
+C {sg13g2_pr/cap_cmim.sym} -1100 -210 0 0 {name=C2V model=cap_cmim w=2.4e-6 l=2.4e-6 spiceprefix=X m=1 value=9f}
+N -1100 -240 -1100 -260 {lab=vdd}
+C {devices/lab_pin.sym} -1100 -260 0 1 {name=l117 sig_type=std_logic lab=vdd}
+N -1100 -180 -1100 -150 {lab=vd}
+C {sg13g2_pr/rhigh.sym} -1230 -120 0 0 {name=R1V w=0.5e-6 l=31e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=100k}
+C {sg13g2_pr/cap_cmim.sym} -1100 -120 0 0 {name=C1V model=cap_cmim w=3.3e-6 l=3.3e-6 spiceprefix=X m=1 value=17f}
+C {sg13g2_pr/sg13_lv_pmos.sym} -950 -120 0 0 {name=MSV l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -970 -120 -1000 -120 {lab=en}
+C {devices/lab_pin.sym} -1000 -120 0 0 {name=l118 sig_type=std_logic lab=en}
+N -930 -120 -910 -120 {lab=vdd}
+C {devices/lab_pin.sym} -910 -120 0 1 {name=l119 sig_type=std_logic lab=vdd}
+N -1230 -150 -1100 -150 {lab=vd}
+N -1230 -90 -1100 -90 {lab=vref}
+N -1100 -150 -930 -150 {lab=vd}
+N -1100 -90 -930 -90 {lab=vref}
+N -930 -150 -840 -150 {lab=vd}
+C {devices/lab_pin.sym} -840 -150 0 1 {name=l120 sig_type=std_logic lab=vd}
+N -1310 -90 -1230 -90 {lab=vref}
+T {R1, R2 100 kohm; C1 17 fF; C2 9 fF and the switch
+and pair gates: pd = (pad + vdd) / 2 at every
+frequency (R1 C1 = R2 C2 in total). pd swings 0.84
+to 1.2 V: the pair's tail keeps 0.2 V at the pad's
+low level, the PMOS switches 0.8 V of overdrive, and
+no switch carries the pad. C2 trims rise against fall
+MPDP, MPDV: dividers off at en = 0
+MSP, MSNP, MSV: pd = pad, vd = vref at en = 0} -1240 60 0 0 0.2 0.2 {}

@@ -171,31 +171,33 @@ PLACE_DENSITY 0.55 since 2026-12-22 (doc/flow.md).
 ## pad_mon (cells/pad_mon.sch)
 
 Ports: pad, vref (0.70 x VDDQ), swap, en, out (full swing, to psdl's pm), vdd, vss. out follows
-the pad at swap 0 and is its inverse at swap 1; en = 0 opens the swap switches, pulls a and b to
-vss, turns bias and tails off and parks out low. Swap switches (PMOS 2 um, NMOS 0.5 um a switch)
-into an NMOS pair (4 / 0.13 um) on rppd loads (1.1 kohm), a second pair (8 / 0.13 um) on rppd
-loads (1.2 kohm), a 5-transistor converter to one node y, one inverter; three tails of about
-320 uA. Bench `padmon` (benches/padmon.sp): the pad from mdrv, predrv and sst_drv at ffe 0 into
-250 fF and 60 ohm to VDDQ, out into psdl_sel's first level and 20 fF, both swaps in one transient.
-Runs: `signoff sim signoff/gigdq.toml padmon --corner C --out build/signoff/padmon3_C` and
-`signoff sim signoff/gigdq.toml padmon_mm --corner tt --samples 20 --out build/signoff/padmon3_mm_tt`
-(worktree wt_padmon3, 2026-12-22, attempt 3).
+the pad at swap 0 and is its inverse at swap 1; en = 0 turns the dividers off and ties pd to the
+pad and vd to vref, opens the swap switches, pulls a and b to vss, turns bias and tails off and
+parks out low. Pad and vref each pass a compensated divider to vdd (rhigh 100 kohm, cmim 17 and
+9 fF: pd = (pad + vdd) / 2 at every frequency), then the swap switches (PMOS 1 um), an NMOS pair
+(4 / 0.13 um) on rppd loads (1.1 kohm), a second pair (8 / 0.13 um) on rppd loads (1.2 kohm), a
+5-transistor converter to one node y and one inverter; three tails of about 320 uA. Bench
+`padmon` (benches/padmon.sp): the pad from mdrv, predrv and sst_drv at ffe 0 into 250 fF and 60
+ohm to VDDQ, out into psdl_sel's first level and 20 fF, both swaps in one transient.
+Runs: `signoff sim signoff/gigdq.toml padmon --corner C --out build/signoff/padmon4_C` and
+`signoff sim signoff/gigdq.toml padmon_mm --corner tt --samples 20 --out build/signoff/padmon4_mm_tt`
+(worktree wt_padmon3, 2026-12-22, attempt 4).
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| residual after the swap, DCD part (ps) | <= 0.5 | **18.03** | **41.36** | **9.12** |
-| rise less fall delay, swap 0 / swap 1 (ps) | <= 10 | -1.32 / **34.23** | **-42.00** / **52.24** | **12.84** / **20.57** |
-| delay, pad mid-level to out 50 %, slowest edge (ps) | | 190.4 | 261.8 | 144.7 |
-| settling, pad mid-level to out within 10 % of rail (ps) | < 500 (one UI) | 248.2 | 356.8 | 182.3 |
-| isolated bit against 1010, delay (ps) | | 2.60 | 3.10 | 2.13 |
-| swap switches' delay into the inputs (ps) | <= 2 | **29.25** | **36.82** | **21.37** |
-| capacitance on the pad, en = 1 (fF) | <= 20 | 14.27 | 14.27 | 14.49 |
-| current at en = 0, 3 to 4 ns after en falls (uA) | <= 0.1 | **0.483** | **0.846** | **0.374** |
+| residual after the swap, DCD part (ps) | <= 0.5 | **5.65** | **10.13** | **11.05** |
+| rise less fall delay, swap 0 / swap 1 (ps) | <= 10 | **16.18** / 8.38 | **-29.79** / 1.85 | **28.10** / 6.12 |
+| delay, pad mid-level to out 50 %, slowest edge (ps) | | 207.4 | 290.9 | 177.2 |
+| settling, pad mid-level to out within 10 % of rail (ps) | < 500 (one UI) | 271.2 | 376.3 | 221.3 |
+| isolated bit against 1010, delay (ps) | | 9.98 | 10.40 | 15.09 |
+| pad at Vref to the inputs crossing, a = b (ps) | <= 2 | **30.01** | **33.92** | **27.01** |
+| capacitance on the pad, en = 1 (fF) | <= 20 | 13.37 | 14.37 | 12.68 |
+| current at en = 0, 3 to 4 ns after en falls (uA) | <= 0.1 | **0.515** | **1.199** | **0.377** |
 | out at en = 0 (V) | 0 | 0.000 | 0.000 | 0.000 |
-| current at en = 1 (uA) | | 1237 | 944 | 1604 |
+| current at en = 1 (uA) | | 1320 | 1030 | 1676 |
 | pad levels low / high, Vref (V) | | 0.479 / 1.199, 0.840 | 0.490 / 1.138, 0.798 | 0.470 / 1.260, 0.882 |
 
-Offset at tt (padmon_mm, 20 samples): sigma 7.83 mV at swap 0, mean -7.2 mV (3 sigma about the
-mean **23.5** mV against 15), 7.79 mV at swap 1; the swap mean's sigma 0.03 mV.
-CPU (ngspice analysis time): padmon 14.6 / 13.3 / 13.5 s at tt / ss_hot / ff_cold. Bold:
-missed, in `signoff/pending`; attempts in doc/failures.md (pad_mon).
+Offset at tt (padmon_mm, 20 samples): 18 of 20 samples read; sigma 17.9 mV at swap 0, mean -14.0
+mV (3 sigma about the mean **53.8** mV against 15); samples 7 and 9 did not switch within the
+ramp's 50 mV; the swap mean's sigma 3.1 mV (the dividers sit ahead of the swap). Bold: missed,
+in `signoff/pending`; attempts in doc/failures.md (pad_mon).

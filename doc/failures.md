@@ -1767,3 +1767,60 @@ times each internal crossing (a = b, o1 = o2, o3 = o4, y, out) at both swaps.
   No corner meets the residual, so signoff's fault check still fails it.
 - **Tool:** a `signoff sim ... padmon --corner ss_hot` started together with the tt run printed
   attempt 1's figures exactly and left no run folder; run again alone it read the figures above.
+
+### pad_mon attempt 4: compensated dividers ahead of the swap (issue 16 item 1)
+
+Drawn in cells/pad_mon.sch (replaces attempt 3's drawing, whose worst-corner residual was 41.36
+against 11.05 ps). Pad and vref each pass a compensated divider to vdd (rhigh 100 kohm, cmim 17
+and 9 fF), so the pair sees pd = (pad + vdd) / 2, 0.84 to 1.2 V; the swap switches (PMOS 1 um)
+exchange pd and vd; attempt 3's pair, second pair, converter and inverter follow unchanged.
+Runs: `signoff sim signoff/gigdq.toml padmon --corner C --out build/signoff/padmon4_C` and
+`padmon_mm --corner tt --samples 20 --out build/signoff/padmon4_mm_tt` (wt_padmon3, 2026-12-22);
+trials by plain runs of the same deck on candidate netlists, and of a copy whose pad is an
+ideal mirror-symmetric edge (a filtered copy of the data source), timing each internal crossing.
+
+| figure (limit) | tt | ss_hot | ff_cold | attempt 3 (tt / ss_hot / ff_cold) |
+|---|---|---|---|---|
+| residual (<= 0.5 ps) | **5.65** | **10.13** | **11.05** | 18.03 / 41.36 / 9.12 |
+| rise less fall, worse swap (<= 10 ps) | **16.18** | **29.79** | **28.10** | 34.23 / 52.24 / 20.57 |
+| pad capacitance (<= 20 fF) | 13.37 | 14.37 | 12.68 | 14.27 / 14.27 / 14.49 |
+| pad at Vref to a = b (<= 2 ps) | **30.01** | **33.92** | **27.01** | 29.25 / 36.82 / 21.37 |
+| current at en = 0 (<= 0.1 uA) | **0.515** | **1.199** | **0.377** | 0.483 / 0.846 / 0.374 |
+| settling (< 500 ps, one UI) | 271.2 | 376.3 | 221.3 | 248.2 / 356.8 / 182.3 |
+| offset, 3 sigma at tt (<= 15 mV) | **53.8** (sigma 17.9, mean -14.0, 18 of 20) | | | 23.5 (sigma 7.83) |
+
+- **The bench's pad is not mirror-symmetric, so 0.5 ps needs a fast front end.** An ideal
+  comparator behind a first-order lag (a behavioural pad_mon, max step 1 ps) reads 0.03 / 0.49 /
+  1.24 ps of residual at 1 / 30 / 80 ps of lag on this pad, and about 0.1 ps on a mirror-symmetric
+  pad. With the deck's 5 ps max step the 1 ps case reads 1.24 ps (interpolation of a sharp out).
+- **Attempt 3's terms, on a mirror-symmetric pad at tt** (21.7 ps): switches -6.2, stage 1 +6.4,
+  stage 2 +4.0, converter +8.5, inverter +9.0. Stage 1 started from unequal levels: o1 - o2 sat
+  at 0.25 V with the pad low and 0.37 V with it high (t1 0.09 V, triode), and its common mode at
+  1.07 and 1.00 V, so every later stage saw a different history for a rising and a falling pad.
+  The PMOS switch carrying the pad added a slow tail at the pad's low level.
+- **Fix: divide before the swap.** At (pad + vdd) / 2 the pair's tail keeps 0.22 V at the low
+  level and the pair stays near its linear range (plus or minus 0.18 V); the switches work at
+  0.8 V of overdrive or more and no longer carry the pad. Mirror-symmetric pad at tt: 3.3 ps
+  (attempt 3: 21.7). C2 trims tt and ff_cold against ss_hot (2.3 um: 2.4 / 13.3 / 7.9 ps; 2.55
+  um: 5.8 / 10.2 / 11.2; kept 2.4 um: 5.65 / 10.13 / 11.05); ideal R and C read 1.85 ps at tt,
+  so the kit's parasitics cost about 4 ps there (isolated bits more than 1010).
+- **Not kept:** an inverter-based (Nauta) pseudo-differential stage 1 behind the dividers (22.5
+  ps at tt: the one-sided input inverter is not odd over its swing); a complementary pair (a PMOS
+  pair needs its tail 0.3 V above vdd at Vref 0.84 V); the dividers after the switches with a
+  balanced transmission gate (15.7 ps at tt, 26 fF on the pad); a converter twice as strong or an
+  extra inverter after it (no change: 9.2 / 9.5 and 5.8 / 10.5 ps at tt / ss_hot).
+- **Remaining term:** on the mirror-symmetric pad at ss_hot the converter and inverter add +10 ps
+  (o3 - o4 crosses within 1 ps for both pad directions, y's edge shape does not); out's own
+  rise/fall there is -16 ps and the term follows its sign. Next: a converter that reads only
+  o3 - o4 with equal rise and fall paths.
+- **en = 0:** each divider has its own PMOS switch to vdd (a shared one left vref feeding the pad
+  through four resistors, 2.7 uA) and pd, vd are tied to pad and vref (PMOS, plus an NMOS for the
+  pad's low level): 0.52 / 1.20 / 0.38 uA against 3.1 uA without the ties.
+- **Offset got worse:** the divider halves the pad's swing, so the pair's offset doubles at the
+  pad (sigma 17.9 mV), and the dividers' mismatch sits ahead of the swap (swap mean sigma 3.1 mV,
+  attempt 3: 0.03). Next: a larger pair (C2's 9 fF leaves room for its gate).
+- **Bench: padmon_swap_rc now reads the inputs crossing (a = b).** a and b sit at the divided
+  levels, so a never reached Vref (the old measure read 16 ns); the crossing of a and b is the
+  same instant in attempt 3's drawing, where b sat at Vref.
+- **Fault padmon_swap_through** (regenerated: pd and vd instead of pad and vref): on the patched
+  netlist the residual reads 164.9 ps at tt against 5.65 (plain run, /tmp/pm4/runs/fault-tt-padmon).
