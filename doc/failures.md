@@ -1879,3 +1879,27 @@ ideal mirror-symmetric edge (a filtered copy of the data source), timing each in
   same instant in attempt 3's drawing, where b sat at Vref.
 - **Fault padmon_swap_through** (regenerated: pd and vd instead of pad and vref): on the patched
   netlist the residual reads 164.9 ps at tt against 5.65 (plain run, /tmp/pm4/runs/fault-tt-padmon).
+
+## DCD at the pad and the replica calibration in the lane (issue 16, F15, F17, F19)
+
+Lane runs `signoff sim signoff/gigdq.toml lane --corner C --out build/signoff/m3_lane_C` (pad_mon
+attempt 3) and `build/signoff/m_lane_C` (attempt 4), both on the merge of the 5-bit predrv,
+psdl's pm input, pad_mon's edges in redges.sp and the logic's DCD at the pad and CAL, 2026-12-22.
+- **The pad readings did not fit psdl's range with attempt 3.** At tt and ss_hot DCD ended on a
+  clipped count (cause 1, qec_fail): at swap 1 pad_mon's own rise/fall difference (-33 ps at tt)
+  puts the one-hot width at 539 ps and the one-cold at 460 ps (model on the tt record, trims
+  31 0 37 34, dcd 16), and the sixteen readings span 79 ps of width, about 40 counts, where
+  a coarse tap step is about 20 counts and narrow pulses die in the last coarse units (counts
+  29 to 64 at tap 6, 0 to 48 at tap 7). ff_cold trained (dcd 30, UI spread 10.01 ps). Cause:
+  padmon_rf far beyond its 10 ps; fix: pad_mon attempt 4, whose worse swap reads 16 / 30 / 28 ps
+  with the other swap within 8.4 ps.
+- **Attempt 4: DCD trains at tt and ff_cold, and at ss_hot walks to dcd 31** (D 33, dcd_fail,
+  best code kept): the loop nulls the pad's 1-less-0 width plus pad_mon's residual (10.13 ps
+  at ss_hot), beyond the trim's reach there. Figures: UI spread 8.92 / 16.77 / 8.97 ps, phase
+  part 0.89 / 2.06 / 2.54 ps (2.11 / 3.71 / 3.07 before CAL), DCD part -4.17 / -8.03 / +3.25 ps,
+  model_ui_error 0.37 / 1.72 / 1.47 ps; CAL's o_k -2 4 0 -2 (tt, 30 ps on c1), pad spread
+  after CAL 1 / 3 / 3 counts. The DCD part follows pad_mon's residual (5.65 / 10.13 / 11.05 ps);
+  the row ui_dcd_part waits on padmon_residual.
+- **tx_fixture.inc kept tx_dq's old ports** after pad_mon went into tx_dq, so pulses.sp and
+  latency.sp did not netlist (`Too few parameters for subcircuit type "tx_dq"`); fix: pad_mon's
+  ports idle in the fixture, Vref 0.70 VDDQ and psdl's pm load, as in the lane.
