@@ -139,12 +139,17 @@ signoff/pending); their lines say what stands today.
      - in part: pad_mon drawn (cells/pad_mon.sch: input swap, NMOS pair, converter, inverter)
        with its bench, mismatch run and swap-through fault; the logic's DCD step reads the pad
        through pad_mon (psdl_sel 2, pm_swap 0 and 1, pol = one-cold XOR swap) with the main path
-       driving one-hot and one-cold words, the model's counts from edges.pm_s0 and pm_s1; open
-       (issue 16): psdl's pm input and the records with pad_mon's edges
+       driving one-hot and one-cold words, the model's counts from edges.pm_s0 and pm_s1;
+       psdl's third input pm (psdl_sel3, sel 10); redges.sp reads pad_mon's out at both swaps
+       at dcd 0 8 16 24 31; pad_mon redrawn twice more (attempt 4: compensated dividers ahead of
+       the swap); open: pad_mon's residual (pending padmon_residual, ui_dcd_part)
      - padmon bench (`padmon_residual_ps` and the other padmon rows); fault padmon_swap_through;
        logic bench case dcd_pad_mon_offset; planned: the spread deck's DCD part within 1.1 ps
-     - CI of d0b4a68: pad_mon's residual after the swap 22.72 / 62.26 / 0.23 ps against 0.5
-       (pending; a second front end, not adopted, read 17.00 / 34.76 / 12.36, doc/failures.md);
+     - lane runs of issue 16's merge (build/signoff/m_lane_C, pad_mon attempt 4): DCD at the
+       pad trains at tt and ff_cold (dcd 29, 19) and walks to 31 at ss_hot (dcd_fail, pending
+       qec_trained); `ui_dcd_part_ps` -4.17 / -8.03 / +3.25 ps against 1.1, following pad_mon's
+       residual 5.65 / 10.13 / 11.05 ps (attempt 4; attempts 1 to 3 in doc/failures.md);
+       before, CI of d0b4a68: pad_mon's residual 22.72 / 62.26 / 0.23 ps (attempt 1);
        the fault reads 166.6 / 157.0 ps at tt / ff_cold (by hand) and stays listed while the row
        misses without it; lane runs: `ui_dcd_part_ps` -5.76 / -10.44 / -2.52 ps, rep_dcd_track
        11.69 / 17.14 / 6.93 ps against 2; qec-sweep: the dcd step turns the DCD part from about
@@ -162,18 +167,22 @@ signoff/pending); their lines say what stands today.
      - high
      - in the logic (issue 16): CAL after DCD stores o_k from the pad counts and runs QEC's
        passes on rep_k + o_k, up to 4 rounds while the pad's spread is above one count; o_k kept
-       through power-down; open: the lane runs with it
+       through power-down; the lane bench trains with it (`("qec", "dcd", "cal")`)
      - logic bench cases qec_cal_replicas_off_pad, dcd_cal_record, power_down_trained_codes;
        planned: the spread deck's phase part
      - logic: replicas 3 counts off the pad in UI 1 and 2: pad counts from 144 122 152 141 to
        138 142 142 140, within one count (passed; with o_k held at 0 the case fails, by hand);
-       lane runs, without the calibration: phase part 2.11 / 3.71 / 3.07 ps
+       lane runs of issue 16's merge, with CAL: phase part 0.89 / 2.06 / 2.54 ps (2.11 / 3.71 /
+       3.07 without it), o_k -2 4 0 -2 at tt with 30 ps on c1; logic on their records:
+       dcd_cal_record misses at all three (DCD left 6.13 / -6.06 ps at ff_cold / tt, dcd_fail at
+       ss_hot; pending logic_failures), the other 44 cases pass (build/signoff/m_logic)
    * - F18 DCD trained on isolated bits, judged on 1010 and at the picked FFE
      - medium
      - built: mux4's out and outp 20-80 % within 100 ps (output inverter, split first stage);
        DCD at the pad after the FFE write, at the FFE in use, and a write to ffe setting
-       dcd_stale in STATUS until DCD runs (logic); open (issue 16): the model's pad edges on 1010
-       and 0101 per dcd code
+       dcd_stale in STATUS until DCD runs (logic); the model's pad and pad_mon edges on 1010
+       and 0101 at every dcd code (redges.sp); open: isolated bits and the FFE in the model's
+       pad_mon edges (pending pm_isolated_bits, pm_ffe)
      - split bench at every corner (`mux_out_edge_ps`, row mux_out_edge); the spread deck's DCD
        part; logic bench case dcd_stale_after_ffe_write
      - split bench: out and outp 28.86 / 41.43 / 21.01 ps worst of the three instances at tt /
@@ -188,19 +197,22 @@ signoff/pending); their lines say what stands today.
        reading re-ranges and is never summed
      - padmon bench at every corner and padmon_mm (20 samples at tt); logic bench case
        dcd_clipped_pad_reading
-     - CI of d0b4a68: rise/fall 23.52 / 69.63 / 7.84 ps, offset 3 sigma 58.6 mV, swap RC 47.7 /
-       61.0 / 36.4 ps, pad capacitance 25.6 / 24.6 / 26.7 fF (all pending but rise/fall at
-       ff_cold); logic: a clipped reading costs one re-range and the run ends on the code and D
+     - pad_mon attempt 4 (wt_padmon3, build/signoff/padmon4_C): rise/fall 16.18 / 29.79 /
+       28.10 ps, offset 3 sigma 53.8 mV, swap RC 30.0 / 33.9 / 27.0 ps, pad capacitance 13.4 /
+       14.4 / 12.7 fF (met), the rest pending; with attempt 3 the sixteen pad readings spanned
+       about 40 counts and DCD clipped at tt and ss_hot (doc/failures.md); logic: a clipped reading costs one re-range and the run ends on the code and D
        of the run without it (passed; summed, the run ends at a range end, by hand)
    * - F20 the UI-spread budget did not add up
      - high
      - built: the model within 1 ps a UI (row model_ui_error), the trims' rise/fall difference
-       within 0.5 ps (row trim_edge_match); open (issue 16): replicas calibrated at the pad
-       (F17), a 5-bit dcd at half the step
+       within 0.5 ps (row trim_edge_match); replicas calibrated at the pad (F17, CAL); a 5-bit
+       dcd (span 21.07 / 27.32 / 17.36 ps, a 1 against a 0 at most 1.51 / 1.88 / 1.40 ps a
+       code, row dcd_width_step)
      - the spread deck's phase and DCD parts at every corner; rows model_ui_error and
        trim_edge_match
-     - lane runs: spread 12.09 / 21.52 / 8.02 ps against 12 (met at ff_cold; pending
-       qec_ui_spread), phase part 2.11 / 3.71 / 3.07, DCD part -5.76 / -10.44 / -2.52;
+     - lane runs of issue 16's merge: spread 8.92 / 16.77 / 8.97 ps against 12 (met at tt and
+       ff_cold; pending qec_ui_spread), phase part 0.89 / 2.06 / 2.54, DCD part -4.17 / -8.03 /
+       +3.25; model_ui_error 0.37 / 1.72 / 1.47 ps (before: spread 12.09 / 21.52 / 8.02);
        trim_edge_match 0.25 / 0.48 / 0.20 ps (mux4's trim bench, below)
    * - F21 CI's line undercounted
      - high
