@@ -1903,3 +1903,6 @@ psdl's pm input, pad_mon's edges in redges.sp and the logic's DCD at the pad and
 - **tx_fixture.inc kept tx_dq's old ports** after pad_mon went into tx_dq, so pulses.sp and
   latency.sp did not netlist (`Too few parameters for subcircuit type "tx_dq"`); fix: pad_mon's
   ports idle in the fixture, Vref 0.70 VDDQ and psdl's pm load, as in the lane.
+- **slice_dcd met after the 5-bit predrv** (CI of d933c41): 0.95 / 1.70 / 1.96 ps against 2
+  (1.00 / 1.38 / 2.04 before, pending until then); the row left signoff/pending, which the
+  sign-off refuses to keep for a row that passes.
