@@ -52,7 +52,7 @@ of the logic's tests.
 ## Results
 
 Every figure names the run that made it. "CI" is `bash .ci/run` on a clean clone of commit
-d0b4a68 on this machine with an empty HOME, 2026-12-22 from 16:23 UTC, nothing else running
+d933c41 on this machine with an empty HOME, 2026-12-22 from 20:27 UTC, nothing else running
 (`make test`; `signoff run signoff/gigdq.toml` and `signoff run signoff/mux4.toml` at once),
 mux4 extracted from its drawn layout (in the lane and spread decks the main mux4 whole and the
 two idle replicas as their extracted load on the phases), the other blocks on their xschem
@@ -64,26 +64,28 @@ codes the logic trained, the energy and power and the benches' CPU, written by
 |---|---|---|---|---|
 | PRBS7 errors (lane, trained codes) | 0 | 0 | 0 | 0 |
 | bits checked | >= 127 | 137 | 137 | 137 |
-| eye height at the RX pad (mV) | >= 150 | 361.5 | 369.2 | 360.0 |
-| eye width (UI) | >= 0.55 | 0.912 | 0.856 | 0.894 |
+| eye height at the RX pad (mV) | >= 150 | 361.1 | 375.0 | 359.6 |
+| eye width (UI) | >= 0.55 | 0.912 | 0.870 | 0.880 |
 | ZQ pull-up chord (ohm) | 36..44 | 39.82 | 39.51 | 39.55 |
 | ZQ pull-down chord (ohm) | 36..44 | 39.16 | 39.08 | 38.95 |
 | de-emphasis at ffe 7 (dB) | >= 6 | 7.60 | 7.59 | 7.60 |
-| latency, ld rise to the pad (ns) | <= 3.5 | 2.831 | 3.113 | 2.623 |
-| energy (pJ/bit, ffe 0) | <= 16 | 9.353 |  |  |
-| model against the lane at its codes, height error (%) | <= 20 | 4.57 | 1.46 | 5.21 |
-| model against the lane at its codes, width error (%) | <= 20 | 8.99 | 4.44 | 6.04 |
-| model eye width at 1e-12, an estimate (UI, stretch) | >= 0.4 | 0.699 | 0.674 | 0.753 |
-| UI spread after QEC and DCD, 30 ps on c1 (ps) | <= 12 | **12.09** | **21.52** | 8.02 |
-| its phase part, its DCD part (ps; printed) | | 2.11, -5.76 | 3.71, -10.44 | 3.07, -2.52 |
-| the model's UIs against the pad's at those codes (ps) | <= 1 | 0.547 | **1.643** | 0.638 |
-| QEC and DCD training ends without qec_fail | 0 | 0 | 0 | 0 |
-| logic cases failing (of logic_tests) | 0 | 0 |  |  |
-| logic flow: setup slack, worse of slow and fast (ns) | >= 0 | 0.443 |  |  |
-| logic flow: hold slack (ns) | >= 0 | 0.082 |  |  |
+| latency, ld rise to the pad (ns) | <= 3.5 | 2.846 | 3.133 | 2.633 |
+| energy (pJ/bit, ffe 0) | <= 16 | 9.351 |  |  |
+| model against the lane at its codes, height error (%) | <= 20 | 5.31 | 2.02 | 4.58 |
+| model against the lane at its codes, width error (%) | <= 20 | 9.87 | 5.75 | 4.55 |
+| model eye width at 1e-12, an estimate (UI, stretch) | >= 0.4 | 0.699 | 0.693 | 0.751 |
+| UI spread after QEC, DCD at the pad and CAL, 30 ps on c1 (ps) | <= 12 | 8.92 | **16.77** | 8.97 |
+| its phase part (ps; printed) | | 0.89 | 2.06 | 2.54 |
+| its DCD part (ps) | +-1.1 | **-4.17** | **-8.03** | **+3.25** |
+| the model's UIs against the pad's at those codes (ps) | <= 1 | 0.37 | **1.72** | **1.47** |
+| QEC, DCD and CAL end without qec_fail | 0 | 0 | **1** | 0 |
+| pad_mon's residual after the swap (ps) | <= 0.5 | **5.62** | **10.62** | **10.98** |
+| logic cases failing (of logic_tests, 47) | 0 | **3** |  |  |
+| logic flow: setup slack, worse of slow and fast (ns) | >= 0 | 0.273 |  |  |
+| logic flow: hold slack (ns) | >= 0 | 0.048 |  |  |
 | logic flow: DRC violations | 0 | 0 |  |  |
-| lane deck transient iterations a checked bit (3 CPU s a bit idle) | <= 215 | **254.1** | **246.4** | **260.7** |
-| lane deck CPU s a checked bit, under CI's load (printed; 3.52 at tt alone, make lane) | | 3.40 | 3.19 | 3.43 |
+| lane deck transient iterations a checked bit (3 CPU s a bit idle) | <= 215 | **253.8** | **245.2** | **260.6** |
+| lane deck CPU s a checked bit, under CI's load (printed; 3.52 at tt alone, make lane) | | 3.73 | 3.56 | 3.97 |
 
 Bold figures miss; each is a row in `signoff/pending` with its cause and next step, and
 `doc/failures.md` records the attempts at it. At the crossed corners (plain runs outside CI,
@@ -96,9 +98,9 @@ linear.
 ![eye at tt](doc/plots/eye_tt.png) ![channel loss](doc/plots/channel_loss.png)
 
 The eye: the CI run's lane at tt on trained codes (ffe 2; spec/lane/tt/lane of that run's
-folder), drawn by `benches/plot_eye.py`; 0 errors in 137 bits, 361.5 mV and 0.912 UI. The
-slicers sample -81.9 (r) and -63.5 ps (f) from the eye centre at tt, -76.4 / -102.3 ps at ss_hot
-and -62.7 / -7.1 ps at ff_cold, beyond the architecture's +-50 ps at each corner on one slicer
+folder), drawn by `benches/plot_eye.py`; 0 errors in 137 bits, 361.1 mV and 0.912 UI. The
+slicers sample -82.3 (r) and -62.2 ps (f) from the eye centre at tt, -75.1 / -95.0 ps at ss_hot
+and -67.0 / -2.4 ps at ff_cold, beyond the architecture's +-50 ps at each corner on one slicer
 or both (sampling_offset in `signoff/pending`).
 
 ### The verdict (CI)

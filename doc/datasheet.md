@@ -2,7 +2,7 @@
 
 Write-data slice of a DDR4-style controller PHY: one DQ bit and its DQS strobe at 2.0 Gb/s,
 SG13G2 thin-oxide CMOS, VDD = VDDQ = 1.2 V +- 5 %, -40 to 125 C. "CI" is `bash .ci/run` on a
-clean clone of commit d0b4a68 on this machine, 2026-12-22 from 16:23 UTC (`signoff run
+clean clone of commit d933c41 on this machine, 2026-12-22 from 20:27 UTC (`signoff run
 signoff/gigdq.toml`, build/signoff/gigdq); `doc/corners.md` holds every figure of that run at
 each corner, written from its folder by `doc/corners.py`.
 
@@ -88,60 +88,62 @@ Training order, each a CMD in training mode:
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| latency, ld rise to the DQ pad crossing (ns; ZQ trained, QEC codes at reset) | <= 3.5 | 2.831 | 3.113 | 2.623 | latency |
-| energy, lane at its trained codes and FFE (pJ/bit) | | 9.780 | 8.568 | 11.228 | lane |
-| power at 2.0 Gb/s (mW) | | 19.56 | 17.14 | 22.46 | lane |
+| latency, ld rise to the DQ pad crossing (ns; ZQ trained, QEC codes at reset) | <= 3.5 | 2.846 | 3.133 | 2.633 | latency |
+| energy, lane at its trained codes and FFE (pJ/bit) | | 9.775 | 8.712 | 11.210 | lane |
+| power at 2.0 Gb/s (mW) | | 19.55 | 17.42 | 22.42 | lane |
 
 The codes the logic trained (in Icarus, against the model at the corner):
 
 | code | tt | ss_hot | ff_cold | bench (folder spec/BENCH/CORNER) |
 |---|---|---|---|---|
 | ZQ pull-up / pull-down | 16 / 17 | 26 / 25 | 9 / 11 | zq |
-| QEC trims t0 t1 t2 t3, no added skew | 0 6 5 5 | 0 5 5 4 | 0 4 3 3 | lane |
-| DCD, no added skew | 14 | 14 | 12 | lane |
-| FFE (the model's pattern eye) | 2 | 2 | 2 | lane |
+| QEC trims t0 t1 t2 t3, no added skew | 0 7 5 4 | 0 9 6 4 | 0 6 4 3 | lane |
+| DCD at the pad (5 bits), no added skew | 29 | 31 (dcd_fail) | 19 | lane |
+| CAL's o0 o1 o2 o3, no added skew | -2 4 0 -2 | -4 4 2 -1 | -1 2 3 -2 | lane |
+| FFE (the model's pattern eye) | 2 | 3 | 2 | lane |
 | launch delay (register reset value) | 18 | 18 | 18 | lane |
-| QEC trims t0 t1 t2 t3 with 30 ps on c1 | 31 0 37 34 | 21 0 26 25 | 41 0 43 41 | lane |
-| DCD, psdl tap with 30 ps on c1 | 14, 7 | 14, 5 | 12, 8 | lane |
-| qec_fail (30 ps on c1) | 0 | 0 | 0 | lane |
+| QEC trims t0 t1 t2 t3 with 30 ps on c1 | 30 0 35 32 | 20 0 26 23 | 40 0 45 42 | lane |
+| DCD, psdl tap (replicas, pad) with 30 ps on c1 | 29, 7, 7 | 31, 5, 5 | 19, 8, 8 | lane |
+| CAL's o0 o1 o2 o3, pad count spread after CAL, with 30 ps on c1 | -2 4 0 -2, 1 | -3 2 4 -2, 3 | 0 1 0 1, 3 | lane |
+| qec_fail (30 ps on c1) | 0 | **1** (dcd at 31) | 0 | lane |
 
 ## Figures over corners (CI)
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | PRBS7 errors / bits checked (lane) | 0 / >= 127 | 0 / 137 | 0 / 137 | 0 / 137 |
-| eye at the RX pad, height (mV) / width (UI) | >= 150 / >= 0.55 | 361.5 / 0.912 | 369.2 / 0.856 | 360.0 / 0.894 |
+| eye at the RX pad, height (mV) / width (UI) | >= 150 / >= 0.55 | 361.1 / 0.912 | 375.0 / 0.870 | 359.6 / 0.880 |
 | pull-up / pull-down chord after ZQ (ohm) | 36..44 | 39.82 / 39.16 | 39.51 / 39.08 | 39.55 / 38.95 |
 | slope at ffe 7, pull-up / pull-down (ohm) | 36..44 | 39.79 / 39.46 | 39.75 / 39.43 | 39.46 / 39.18 |
 | de-emphasis at ffe 7 / ffe 0 (dB) | >= 6 / <= 0.2 | 7.60 / 0 | 7.59 / 0 | 7.60 / 0 |
-| UI spread after QEC and DCD, 30 ps on c1 (ps) | <= 12 | **12.09** | **21.52** | 8.02 |
-| its phase part / DCD part (ps; printed) | | 2.11 / -5.76 | 3.71 / -10.44 | 3.07 / -2.52 |
-| the model's UIs against the pad's at those codes (ps) | <= 1 | 0.547 | **1.643** | 0.638 |
-| model against the lane at the lane's codes, height / width error (%) | <= 20 | 4.57 / 8.99 | 1.46 / 4.44 | 5.21 / 6.04 |
-| model: eye width at 1e-12, 5 ps rms RJ (UI), model estimate | >= 0.4 (stretch) | 0.699 | 0.674 | 0.753 |
-| model: pattern-eye height at its FFE pick (mV) | >= 300 | 382.2 | 369.7 | 377.0 |
-| slicer sampling offset from the eye centre, r / f (ps) | +-50 (architecture) | **-81.9** / **-63.5** | **-76.4** / **-102.3** | **-62.7** / -7.1 |
+| UI spread after QEC, DCD at the pad and CAL, 30 ps on c1 (ps) | <= 12 | 8.92 | **16.77** | 8.97 |
+| its phase part (printed) / DCD part (+-1.1) (ps) | | 0.89 / **-4.17** | 2.06 / **-8.03** | 2.54 / **+3.25** |
+| the model's UIs against the pad's at those codes (ps) | <= 1 | 0.37 | **1.72** | **1.47** |
+| model against the lane at the lane's codes, height / width error (%) | <= 20 | 5.31 / 9.87 | 2.02 / 5.75 | 4.58 / 4.55 |
+| model: eye width at 1e-12, 5 ps rms RJ (UI), model estimate | >= 0.4 (stretch) | 0.699 | 0.693 | 0.751 |
+| model: pattern-eye height at its FFE pick (mV) | >= 300 | 383.2 | 366.1 | 376.7 |
+| slicer sampling offset from the eye centre, r / f (ps) | +-50 (architecture) | **-82.3** / **-62.2** | **-75.1** / **-95.0** | **-67.0** / -2.4 |
 
 Bold: missed, in `signoff/pending`. The leaf blocks' own rows are in `doc/corners.md`.
 
 ## Energy a bit (tt)
 
 The energy bench: the lane deck with PRBS7, ffe 0 (0 dB), trained ZQ codes 16 / 17 and the QEC
-codes at reset, each supply domain's source integrated over the 127 checked bits as they leave
+codes at reset (dcd 16), each supply domain's source integrated over the 127 checked bits as they leave
 the TX; the DQ's domains and one eighth of the strobe's (architecture, measurement definitions).
-CI, energy bench; its lane at ffe 0: 0 errors in 137 bits, eye 340.0 mV / 0.852 UI. The psdl's line and zq_cmp are not in
+CI, energy bench; its lane at ffe 0: 0 errors in 137 bits, eye 339.9 mV / 0.850 UI. The psdl's line and zq_cmp are not in
 the lane deck, and the two idle replicas are there as their load on the phases (qec_rep_in): their
 disabled leakage is not counted (the whole replicas read within 0.1 % of it, doc/failures.md,
 Lane bench).
 
 | domain | pJ/bit | sources |
 |---|---|---|
-| ODT | 4.012 | DQ ODT + DQS ODT / 8 |
-| drivers | 0.686 | DQ and DQS VDDQ of sst_drv (DQS / 8) |
-| predrivers and mux | 2.829 | DQ TX core (ser8to4, phase_dly, mux4 x3, predrv) + DQS TX core / 8 |
+| ODT | 4.007 | DQ ODT + DQS ODT / 8 |
+| drivers | 0.687 | DQ and DQS VDDQ of sst_drv (DQS / 8) |
+| predrivers and mux | 2.830 | DQ TX core (ser8to4, phase_dly, mux4 x3, predrv) + DQS TX core / 8 |
 | clocks | 1.098 | clock buffers of both the data and strobe phases, clkdiv |
 | receiver | 0.728 | slicers + dqs_rx / 8 |
-| total (row energy, <= 16) | 9.353 | |
+| total (row energy, <= 16) | 9.351 | |
 
 ## Mismatch (tt, fixed seeds, CI)
 
@@ -150,7 +152,7 @@ Lane bench).
 | sa_slicer offset | 30, sigma | 4.06 mV | 5 |
 | zq_cmp threshold at swap 0 | 20, 3 sigma | -4.38 / +4.45 mV | +-4.8 |
 | zq_cmp swap mean | 20, 3 sigma | -1.57 / +1.39 mV | +-4.5 |
-| replica A less B UI width at psdl's input | 12, 3 sigma | -1.34 / **20.73** ps | 1 |
+| replica A less B UI width at psdl's input | 12, 3 sigma | -4.75 / **23.18** ps | 1 |
 | phase_dly, largest less smallest delay of four cells | 15, 3 sigma | -9.95 / **45.30** ps | 3 |
 
 ## Logic flow (CI)
@@ -159,11 +161,11 @@ rtl/ through OpenROAD-flow-scripts on ihp-sg13g2 (flow/, doc/flow.md), the flow 
 
 | figure | limit | value |
 |---|---|---|
-| setup slack, worse of slow (1.08 V, 125 C) and fast, 5 % derate (ns) | >= 0 | 0.443 |
-| hold slack (ns) | >= 0 | 0.082 |
+| setup slack, worse of slow (1.08 V, 125 C) and fast, 5 % derate (ns) | >= 0 | 0.273 |
+| hold slack (ns) | >= 0 | 0.048 |
 | DRC violations, the kit's main rules | 0 | 0 |
-| CPU, wall (two threads) | | 1048 s, 878 s |
-| cells, area, core utilisation | | 6340, 102325 um2, 51 % |
+| CPU, wall (two threads) | | 1150 s, 1040 s |
+| cells, area, core utilisation | | 8595, 134229 um2, 51 % |
 
 PLACE_DENSITY 0.55 since 2026-12-22 (doc/flow.md).
 
@@ -282,6 +284,11 @@ Runs: `signoff sim signoff/gigdq.toml padmon --corner C --out build/signoff/padm
 | out at en = 0 (V) | 0 | 0.000 | 0.000 | 0.000 |
 | current at en = 1 (uA) | | 1320 | 1030 | 1676 |
 | pad levels low / high, Vref (V) | | 0.479 / 1.199, 0.840 | 0.490 / 1.138, 0.798 | 0.470 / 1.260, 0.882 |
+
+The CI of d933c41 (the bench's predrv at its 5-bit reset code 16) reads: residual 5.62 / 10.62 /
+10.98 ps, worse-swap rise less fall 16.09 / 30.14 / 27.91 ps, inputs crossing 30.00 / 33.91 /
+27.03 ps, pad capacitance 13.38 / 14.37 / 12.68 fF, current at en = 0 0.515 / 1.198 / 0.377 uA;
+its padmon_mm run reads no offset (samples 7 and 9 unswitched), so the row is not measured there.
 
 Offset at tt (padmon_mm, 20 samples): 18 of 20 samples read; sigma 17.9 mV at swap 0, mean -14.0
 mV (3 sigma about the mean **53.8** mV against 15); samples 7 and 9 did not switch within the
