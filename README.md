@@ -203,33 +203,33 @@ names: Icarus and Python in the chains, signoff itself, the netlists and the pip
 
 | item | corners or samples | CPU min | source |
 |---|---|---|---|
-| lane (chain, lane deck and spread deck) | 3 | 100.8 (34.0 / 33.5 / 33.3) | CI |
-| model | 3 | 12.0 | CI |
+| lane (chain, lane deck and spread deck) | 3 | 114.1 (38.2 / 37.4 / 38.5) | CI |
+| model | 3 | 12.5 | CI |
 | energy | tt | 9.4 | CI |
-| latency | 3 | 7.5 | CI |
-| zq, ffe | 3 each | 3.7, 1.2 | CI |
-| flow (OpenROAD, two threads) | 1 | 17.5 (878 s wall) | CI |
-| logic (cocotb) | 1 | 0.7 | CI |
-| padmon (ngspice analysis), padmon_mm (20 samples) | 3, tt | 1.8, 0.7 | CI's run logs; padmon_mm from the helper's run (datasheet) |
-| block benches (rx, slice, clk, split, predrv, drv_tran, dly) | 3 each | 19.9 | doc/ci_cost.md |
+| latency | 3 | 7.8 | CI |
+| zq, ffe | 3 each | 3.5, 1.1 | CI |
+| flow (OpenROAD, two threads) | 1 | 19.2 (1,040 s wall) | CI |
+| logic (cocotb) | 1 | 1.3 | CI |
+| padmon (3 corners), padmon_mm (20 samples) | 3, tt | about 0.7, 0.5 | the attempt-4 runs (wt_padmon3), not timed in CI |
+| block benches (rx, slice, clk, split, predrv, drv_tran, dly) | 3 each | about 21.7 | doc/ci_cost.md, predrv's 1.8 doubled with its 65 ns deck (not timed) |
 | mismatch (rx_offset 30, zq_cmp_mc 20, rep_mm 12, dly_mm 15 samples) | tt | 8.2 | doc/ci_cost.md |
-| faults (zq_cmp_pair_swapped, logic_qec_step_sign, model_post_select) | | 4.9 | doc/ci_cost.md |
+| faults (zq_cmp_pair_swapped, logic_qec_step_sign, model_post_select, padmon_swap_through) | | 4.9 | doc/ci_cost.md (padmon_swap_through not timed) |
 | mux4's configuration | 3 | 9.4 | doc/ci_cost.md |
 | channel, pytest, stimulus, layout | | 0.6 | doc/ci_cost.md |
-| rest | | 9.4 | CI total less the above |
-| **total** | | **207.7** | CI |
+| rest | | 11.2 | CI total less the above |
+| **total** | | **226.1** | CI |
 
-On 8 cores CI took 30.6 minutes. On 2 cores the work packed would take about 104 minutes (207.7
-/ 2), under CI's 120; the longest single bench is the lane at one corner, 34 CPU minutes whose
-decks run three at once. Against the run of b6d983e (188.2 CPU minutes, 28.4 minutes), on the
-same decks but pad_mon's: the lane's ngspice CPU read 7 % more (6,046 against 5,641 s), the
-flow 1,048 against 771 CPU s on a logic one flop larger (6,340 cells), pad_mon's benches about 3
-minutes; the rest, 9.4 against 6.4, is what no item names and what the items timed alone read
-differently in this run.
-The plan's 200 is missed by 7.7 minutes (pending ci_cpu); against ea407d2 (158.5 CPU minutes):
-the lane's chain grew by psdl.sp's run 1 on its third pulse and redges.sp's trim part
-(doc/failures.md, Timing on a running clock; Trims per phase and edge in the chain), the split
-bench by both replicas and its out edges, the trim bench by all 64 codes on a running clock.
+On 8 cores CI took 32.7 minutes. On 2 cores the work packed would take about 113 minutes (226.1
+/ 2), under CI's 120 by little; the longest single bench is the lane at one corner, 38 CPU
+minutes whose decks run three at once. Against the run of d0b4a68 (207.7 CPU minutes, 30.6
+minutes): the lane's ngspice 6,846 against 6,046 s, most of it redges.sp (550 to 620 CPU s a
+corner against about 290: pad_mon's out read at every measured dcd code and two swap-1
+transients), the flow 1,150 against 1,048 CPU s on a logic of 8,595 cells (6,340 before: DCD at
+the pad, CAL and o_k), the 5-bit predrv bench twice as long.
+The plan's 200 is missed by 26.1 minutes (pending ci_cpu, with the cuts it names); against
+ea407d2 (158.5 CPU minutes): the lane's chain grew by psdl.sp's run 1 on its third pulse and
+redges.sp's trim and pad_mon parts (doc/failures.md), the split bench by both replicas and its
+out edges, the trim bench by all 64 codes on a running clock.
 
 ## Layout of the project
 
