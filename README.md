@@ -105,21 +105,22 @@ or both (sampling_offset in `signoff/pending`).
 
 ### The verdict (CI)
 
-`bash .ci/run` closed with `gigdq: 6 passed, 0 failed` (exit 0) after 30.6 minutes on 8 cores
-and 207.7 minutes of CPU (user 12,388 s, system 75 s, of the run and all its children), over the
-200 of the plan (below, and `signoff/pending`, ci_cpu). `signoff run signoff/gigdq.toml` gave
-SIGNOFF OPEN: spec OPEN, 52 of 70 items passed in 1,676 s, every failing item on
-`signoff/pending` (qec_ui_spread, lane_cost, dqsrx_delay, dqsrx_duty, slicer_resolve, rep_ab,
-dly_mm, slice_dcd, psdl_monotonic, psdl_missing, rep_dcd_track, model_ui_error and pad_mon's
-padmon_residual, padmon_rf, padmon_cpad, padmon_swap_rc, padmon_off_current, padmon_offset);
-faults OPEN, 3 of 4 (padmon_swap_through listed: its row fails without the fault at tt and
-ss_hot). `signoff run signoff/mux4.toml` gave SIGNOFF PASS (spec 6 of 6, DRC, LVS, pex, faults).
-The lock was not compared there (the clone had no ../shared); `signoff lock` on the working
-tree of b6d983e: LOCK PASS. The clean-clone run of b6d983e, before pad_mon and the logic's
-warm-up read, closed the same way after 28.4 minutes and 188.2 CPU minutes with the same
-figures elsewhere; the run of f11abc6 before it failed on the fault logic_qec_step_sign, whose
-row logic_qec then failed without the fault too (the logic's records came from the earlier
-mux4; doc/failures.md, Trims per phase and edge in the chain).
+`bash .ci/run` on the clone of d933c41 closed with `gigdq: 5 passed, 1 failed` (exit 2) after
+32.7 minutes on 8 cores and 226.1 minutes of CPU (user 13,483 s, system 82 s, of the run and
+all its children; over the plan's 200, pending ci_cpu): `signoff run signoff/gigdq.toml` gave
+SIGNOFF FAIL on one item, the pending row of slice_dcd, which the 5-bit predrv had met (0.95 /
+1.70 / 1.96 ps against 2), and nothing else. Its row left `signoff/pending` (14980dd), and the
+clean-clone run of 14980dd (from 21:02 UTC, beside two qec-sweep runs, so its time reads high:
+39.6 minutes, 228.2 CPU minutes) closed with `gigdq: 6 passed, 0 failed` (exit 0) and every
+figure as in the run of d933c41 (values.csv compared): SIGNOFF OPEN, spec 53 of 72 items passed,
+every failing item on `signoff/pending` (qec_ui_spread at ss_hot, qec_trained at ss_hot,
+logic_failures, ui_dcd_part, model_ui_error, lane_cost, dqsrx_delay, dqsrx_duty, slicer_resolve,
+rep_ab, dly_mm, psdl_monotonic, psdl_missing, rep_dcd_track and pad_mon's padmon_residual,
+padmon_rf, padmon_swap_rc, padmon_off_current, padmon_offset); faults OPEN, 3 of 4
+(padmon_swap_through listed: its row fails without the fault at every corner). `signoff run
+signoff/mux4.toml` gave SIGNOFF PASS (spec 6 of 6, DRC, LVS, pex, faults). The lock was not
+compared there (the clone had no ../shared); `signoff lock` on the working tree of d933c41: LOCK
+PASS.
 
 `signoff run signoff/mux4.toml --release` (the drawn mux4 alone, 2026-12-21) gave SIGNOFF PASS
 with nothing refused. `signoff run signoff/gigdq.toml --release` on a clone of 72411c4
