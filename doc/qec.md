@@ -183,3 +183,40 @@ from about +11 ps before the dcd step to -8 to -9 ps after it at tt and -16 to -
 the step, trained on the replica path (dcd 8 to 14 at every case), overcorrects the pad by the
 replica path's own rise/fall difference (F15; rep_dcd_track 11.69 / 17.14 ps). That is what
 issue 16's DCD read at the pad through pad_mon is for.
+
+## The other phases and signs with DCD at the pad and CAL (qec-sweep, tt and ss_hot, issue 16)
+
+`python3 benches/gigdq.py qec_sweep --corner C` by hand at tt and ss_hot on commit 14980dd's
+netlists from build/netlist, so mux4 here is its **schematic**, not the extracted layout the
+lane bench and CI use (the edges at the pad read about 34 ps earlier than the lane's record);
+build/gigdq/qec_sweep/C (sweep.json, logs build/sweep16_C.out), 2026-12-22; the table by
+benches/gigdq.py's sweep_table with its corners set to tt and ss_hot (ff_cold not run). Training
+("qec", "dcd", "cal") on the model, then benches/qec_spread.sp at the codes found; the seventh
+case, +30 ps on c1, is the lane bench's (CI of d933c41, extracted mux4: 8.92 / 16.77 ps, dcd 29
+/ 31).
+
+| corner | phase | skew (ps) | t0 t1 t2 t3 / dcd | qec_fail | untrained (ps) | 1010 (ps) | 0101 (ps) | DCD part before / after (ps) | model 1010 (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | c0 | +30 | 0 29 28 29 / 31 | 1 | 75.18 | 14.48 | 7.91 | +12.03 / -9.69 | 3.92 |
+| tt | c0 | -30 | 30 0 2 1 / 31 | 1 | 75.10 | 8.06 | 14.30 | +24.71 / +3.54 | 2.69 |
+| tt | c1 | -30 | 0 30 1 2 / 31 | 1 | 75.37 | 14.40 | 8.45 | +11.84 / -9.65 | 3.73 |
+| tt | c2 | +30 | 29 30 0 30 / 31 | 1 | 75.09 | 13.56 | 7.05 | +11.76 / -9.69 | 3.21 |
+| tt | c2 | -30 | 2 0 29 0 / 31 | 1 | 75.45 | 8.32 | 14.43 | +24.42 / +3.24 | 2.51 |
+| tt | c3 | +30 | 29 28 29 0 / 31 | 1 | 75.18 | 7.93 | 14.46 | +24.94 / +3.11 | 1.91 |
+| tt | c3 | -30 | 1 3 0 30 / 31 | 1 | 75.31 | 14.25 | 8.55 | +12.76 / -8.77 | 2.98 |
+| tt | | | CPU 48 min (ngspice, blocks once and 7 cases) | | | | | | |
+| ss_hot | c0 | +30 | 0 24 22 23 / 31 | 1 | 83.67 | 9.57 | 3.53 | +21.53 / -6.58 | 4.27 |
+| ss_hot | c0 | -30 | 24 0 2 0 / 31 | 1 | 84.04 | 3.52 | 9.27 | +27.27 / -1.10 | 5.46 |
+| ss_hot | c1 | -30 | 2 24 0 4 / 31 | 1 | 84.36 | 10.88 | 7.40 | +23.15 / -5.37 | 4.59 |
+| ss_hot | c2 | +30 | 23 24 0 25 / 31 | 1 | 83.53 | 8.01 | 2.77 | +22.09 / -6.28 | 3.35 |
+| ss_hot | c2 | -30 | 2 1 24 0 / 31 | 1 | 84.42 | 3.74 | 10.51 | +28.53 / +0.41 | 3.89 |
+| ss_hot | c3 | +30 | 24 22 23 0 / 31 | 1 | 83.70 | 3.62 | 9.61 | +28.00 / -0.31 | 4.06 |
+| ss_hot | c3 | -30 | 0 2 0 24 / 31 | 1 | 84.24 | 9.24 | 3.31 | +21.95 / -6.52 | 4.97 |
+| ss_hot | | | CPU 47 min (ngspice, blocks once and 7 cases) | | | | | | |
+
+Every case ends with dcd at 31 and qec_fail (DCD at the pad walks to the trim's end; D 23 to 24
+at tt), where the lane bench's case on the extracted mux4 trains to dcd 29 at tt: with the
+schematic mux4 the pad's own 1-less-0 width plus pad_mon's residual is beyond the 5-bit trim's
+reach. The spread is 7.9 to 14.5 ps at tt and 7.4 to 10.9 ps at ss_hot; the model's 1010 spread
+at the same codes reads 1.9 to 5.5 ps, so on this netlist the model and the transistor pad part
+by up to 10 ps (not yet split by term; the model's records came from the same run's chain).
