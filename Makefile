@@ -59,6 +59,16 @@ qec-sweep: netlist
 	for c in tt ss_hot ff_cold; do $(PYTHON) benches/gigdq.py qec_sweep --corner $$c || exit 1; done
 	$(PYTHON) benches/gigdq.py qec_table
 
+# ---- outside CI: the lane on four fixed-seed mismatch samples at each of the twelve crossings of
+# supply, temperature and MOS corner (signoff/lane_crossed.toml, doc/crossed_corners.md); its
+# verdict and each sample's errors, bits and sampling offsets go to build/lane_crossed/summary.md
+.PHONY: lane-crossed
+lane-crossed: deps netlist layout
+	mkdir -p build/lane_crossed
+	signoff run signoff/lane_crossed.toml > build/lane_crossed/signoff.out 2>&1; \
+	  rc=$$?; tail -n 1 build/lane_crossed/signoff.out; \
+	  $(PYTHON) benches/lane_crossed.py build/signoff/lane_crossed build/lane_crossed/summary.md; exit $$rc
+
 # ---- the logic: its cocotb suite against the model, and its reset and Yosys tests
 logic:
 	$(PYTHON) benches/logic.py

@@ -1,12 +1,12 @@
 * phase_dly, behavioural view: four matched delays c_k -> c_ko, common binary code dly4..dly0.
-* delay = t0 + ts x code, t0 = 104 ps and ts = 7 ps (the transistor view at tt, benches/dly.sp:
-* 104 ps at code 0, 225 ps more at code 31). Each phase: a base buffer (78 ps, plus 11 ps of gates
+* delay = t0 + ts x code, t0 = 125 ps and ts = 7 ps (the transistor view at tt, benches/dly.sp:
+* 125 ps at code 0, 227 ps more at code 31). Each phase: a base buffer (99 ps, plus 11 ps of gates
 * and 15 ps to the output ramp's mid-point), then five sections that
 * either pass the phase or a copy delayed by 7, 14, 28, 56, 112 ps (bit 0..4).
 .subckt phase_dly c0 c1 c2 c3 dly4 dly3 dly2 dly1 dly0 c0o c1o c2o c3o vdd vss
 .model pd_adc adc_bridge (in_low=0.5 in_high=0.7 rise_delay=1p fall_delay=1p)
 .model pd_dac dac_bridge (out_low=0 out_high=1 t_rise=30p t_fall=30p)
-.model pd_base d_buffer (rise_delay=78p fall_delay=78p)
+.model pd_base d_buffer (rise_delay=99p fall_delay=99p)
 .model pd_d0 d_buffer (rise_delay=7p fall_delay=7p)
 .model pd_d1 d_buffer (rise_delay=14p fall_delay=14p)
 .model pd_d2 d_buffer (rise_delay=28p fall_delay=28p)

@@ -4,7 +4,7 @@ Gigdq clk bench: clkdiv, ser8to4 and clkbuf at one corner (phase_dly: benches/dl
 * ser_errors, ser_setup_slack_ps (and per path), clkbuf_rise_ps, clkbuf_fall_ps (20-80 % into
 * 200 fF, third period), clkbuf_delay_ps.
 * Supplies follow the corner ({vdd}); models come from signoff.
-* As in tx_dq, the phase nets feed ser8to4 and phase_dly (code 18), whose outputs clock mux4;
+* As in tx_dq, the phase nets feed ser8to4 and phase_dly (code 7), whose outputs clock mux4;
 * ser8to4's q and p feed mux4 (trims 0), whose outputs see one predrv input each (13 fF). The
 * data words come through ddrv (spice/ddrv.spice, a flop's output stage) from the bench words.
 *
@@ -36,16 +36,16 @@ Xb0 ph0 c0 vdd vss clkbuf
 Xb1 ph2 c1 vdd vss clkbuf
 Xb2 ph4 c2 vdd vss clkbuf
 Xb3 ph6 c3 vdd vss clkbuf
-* 30 fF of wire on each phase net; phase_dly at the lane's launch code 18, into mux4
+* 30 fF of wire on each phase net; phase_dly at the lane's launch code 7, into mux4
 Cw0 c0 0 30f
 Cw1 c1 0 30f
 Cw2 c2 0 30f
 Cw3 c3 0 30f
-Vk4 dly4 0 {vdd}
+Vk4 dly4 0 0
 Vk3 dly3 0 0
-Vk2 dly2 0 0
+Vk2 dly2 0 {vdd}
 Vk1 dly1 0 {vdd}
-Vk0 dly0 0 0
+Vk0 dly0 0 {vdd}
 Xdly c0 c1 c2 c3 dly4 dly3 dly2 dly1 dly0 cd0 cd1 cd2 cd3 vdd vss phase_dly
 * a separate clkbuf at its full 200 fF load for the edge figures
 Xbm ph0 cbo vdd vss clkbuf

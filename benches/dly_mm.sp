@@ -1,14 +1,14 @@
-Gigdq dly_mm: the four phase_dly cells against each other at codes 18 and 31, one mismatch sample
+Gigdq dly_mm: the four phase_dly cells against each other at codes 7 and 31, one mismatch sample
 * dly.sp's fixture: the four bench phases through identical clkbufs and loads (phase_dly and
 * 30 fF of wire), each output into mux4 (trims 0, enabled, static data) plus 110 fF (the two
 * replicas' phase inputs and wire). Delays run from c_K's 50 % rise to c'_K's, the edge that opens
 * W_K. Each code is one transient from the operating point; period 1 (2 to 4 ns) is read, after
-* period 0's start-up. The codes: 18, the register's reset value, and 31, the most capacitance
+* period 0's start-up. The codes: 7, the register's reset value, and 31, the most capacitance
 * switched in.
-* Figures (ps): dly_mm_18_ps, dly_mm_31_ps: the largest less the smallest of the four delays at
+* Figures (ps): dly_mm_7_ps, dly_mm_31_ps: the largest less the smallest of the four delays at
 * that code; dly_mm_ps: the larger of the two.
 
-.param code = 18
+.param code = 7
 .param tr = 50p
 .func bit(n,k) {floor(n/pow(2,k)) - 2*floor(n/pow(2,k+1))}
 Vdd vdd 0 {vdd}
@@ -51,7 +51,7 @@ Cmp outp 0 13f
 * codes by alter, not alterparam and reset; KLU: the same 15 samples at tt, 2.20 against 2.43 CPU min
 let vs = @vdd[dc]
 set mx = 0
-foreach cj 18 31
+foreach cj 7 31
   let b4 = vs*(floor($cj/16) - 2*floor($cj/32))
   let b3 = vs*(floor($cj/8) - 2*floor($cj/16))
   let b2 = vs*(floor($cj/4) - 2*floor($cj/8))

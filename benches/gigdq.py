@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-# The lane's command benches: zq, ffe, latency, lane, model, energy (and qec_sweep, outside CI:
-# make qec-sweep).
+# The lane's command benches: zq, ffe, latency, lane, model, energy (and, outside CI, qec_sweep:
+# make qec-sweep; lane_mm: make lane-crossed).
 #   signoff: command = "python3 benches/gigdq.py BENCH" (SIGNOFF_* from signoff)
 #   by hand: python3 benches/gigdq.py BENCH --corner tt   (build/gigdq/BENCH/CORNER, xschem netlists)
 # Order inside a run (architecture, lane bench as a command bench; F12):
@@ -36,7 +36,7 @@ CORNERS = {  # by hand only; under signoff the header comes from $SIGNOFF_HEADER
     "ss_hot": ("mos_ss", "res_wcs", "cap_wcs", 1.14, 125),
     "ff_cold": ("mos_ff", "res_bcs", "cap_bcs", 1.26, -40),
 }
-RESET = {"zq_pu": 16, "zq_pd": 16, "dly": 18, "dcd": 16, "ffe": 0,
+RESET = {"zq_pu": 16, "zq_pd": 16, "dly": 7, "dcd": 16, "ffe": 0,
          "t0": 0, "t1": 0, "t2": 0, "t3": 0}
 
 
@@ -822,6 +822,25 @@ def bench_energy(c):
     print(f"energy_pj_per_bit = {sum(parts.values()):.4f}")
 
 
+LANE_MM_FFE = 2   # the model's pick at tt and ff_cold (CI of d933c41), fixed for every sample and crossing
+
+
+def bench_lane_mm(c):
+    """The lane deck on one chip's mismatch (a signoff sample) at its corner: ZQ trained on that
+    chip, ffe 2, the launch delay and QEC codes at reset (dly 7, trims 0, dcd 16); PRBS7
+    errors, bits checked, the eye and each slicer's sampling offset (signoff/lane_crossed.toml)."""
+    zq, _ = zq_codes(c)
+    codes = dict(RESET, **zq)
+    codes["ffe"] = LANE_MM_FFE
+    for k, v in codes.items():
+        print(f"{k} = {v}")
+    figs, _ = run_lane(c, codes)
+    bits = int(figs.get("bits_checked", 0))
+    if bits <= 0:
+        raise BenchError("the lane checked no bits")
+    print(f"lane_cpu_s_per_bit = {c.cpu.get('lane', 0.0) / bits:.2f}")
+
+
 def model_eyes(c, codes):
     from model import gigdq_model as gm
     mc = gm.Corner.load(c.save(), need=("eye",))
@@ -850,7 +869,7 @@ def bench_record(c):
 
 
 BENCHES = {"record": bench_record, "zq": bench_zq, "ffe": bench_ffe, "latency": bench_latency,
-           "lane": bench_lane, "qec_sweep": bench_qec_sweep, "model": bench_model,
+           "lane": bench_lane, "lane_mm": bench_lane_mm, "qec_sweep": bench_qec_sweep, "model": bench_model,
            "energy": bench_energy}
 
 

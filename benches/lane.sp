@@ -7,9 +7,9 @@ Gigdq lane: PRBS7 at 2.0 Gb/s from the 8:4 stage through the channel into the sl
 *
 * Codes, as integers; benches/gigdq.py appends the trained ones as .param lines before .end:
 *   zq_pu, zq_pd  ZQ codes (reset 16 / 16)        ffe   FFE code, the model's pick
-*   dly           launch delay (reset 18)          dcd   predriver DCD trim (reset 16)
+*   dly           launch delay (reset 7)           dcd   predriver DCD trim (reset 16)
 *   t0 .. t3      QEC trims of c0 .. c3, 6 bits (reset 0)
-.param zq_pu=16 zq_pd=16 ffe=4 dly=18 dcd=16 t0=0 t1=0 t2=0 t3=0
+.param zq_pu=16 zq_pd=16 ffe=4 dly=7 dcd=16 t0=0 t1=0 t2=0 t3=0
 .func bit(n,k) {floor(n/pow(2,k)) - 2*floor(n/pow(2,k+1))}
 
 .include $ROOT/spice/ddrv.spice

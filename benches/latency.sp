@@ -4,7 +4,7 @@ latency: 8:4 load edge to the DQ pad crossing of a word's first bit, channel att
 * ahead of the edge sits nearer mid-level and the crossing comes earlier, so ffe 0 bounds the
 * latency from above. benches/gigdq.py reads latency.dat: the ld rise that captures each word
 * (50 % VDD) to the first crossing of the pad's mid-level after it.
-.param zq_pu=16 zq_pd=16 dly=18 dcd=16 t0=0 t1=0 t2=0 t3=0
+.param zq_pu=16 zq_pd=16 dly=7 dcd=16 t0=0 t1=0 t2=0 t3=0
 .func bit(n,k) {floor(n/pow(2,k)) - 2*floor(n/pow(2,k+1))}
 .include $ROOT/spice/tx_dq.spice
 .include $ROOT/spice/qec.spice

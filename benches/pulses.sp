@@ -2,7 +2,7 @@ pulses: one-UI pulses of each mux phase at the DQ RX pad, both polarities, ffe 0
 * Bits from benches/pulses_stim.inc: lone 1s in a 0 background, then lone 0s in a 1 background,
 * one in each phase. benches/gigdq.py cuts them out of pulses.dat (record: pulse.hot, .cold).
 * Aggressors idle low (40 ohm to VSS, 60 ohm at their far ends): crosstalk comes from xtalk.sp.
-.param zq_pu=16 zq_pd=16 dly=18 dcd=16 t0=0 t1=0 t2=0 t3=0
+.param zq_pu=16 zq_pd=16 dly=7 dcd=16 t0=0 t1=0 t2=0 t3=0
 .func bit(n,k) {floor(n/pow(2,k)) - 2*floor(n/pow(2,k+1))}
 .include $ROOT/spice/tx_dq.spice
 .include $ROOT/spice/qec.spice

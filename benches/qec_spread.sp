@@ -14,7 +14,7 @@ qec_spread: UI widths at the DQ pad, phase_dly + mux4 + predrv + sst_drv + pad_m
 * Each segment is read over 8 periods from its first pad edge two periods after its codes and
 * pattern switch (the first edges after a switch read up to 4 ps off; benches/gigdq.py, from
 * qec_spread.dat).
-.param zq_pu=16 zq_pd=16 dly=18
+.param zq_pu=16 zq_pd=16 dly=7
 .param t0=0 t1=0 t2=0 t3=0 dcd=16
 .param tu0=0 tu1=0 tu2=0 tu3=0 dcdu=16
 .param sk0=0 sk1=0 sk2=0 sk3=0

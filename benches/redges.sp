@@ -40,7 +40,7 @@ Gigdq redges: bench phase K to the pad, dmain and the replicas' psdl input, rise
 * Replica B is the same netlist as A, so a run of B shows nothing a run of A does not; it sits
 * idle on the phases as in the spread deck, psdl's pb held low.
 
-.param dly = 18
+.param dly = 7
 .param zq_pu = 16
 .param zq_pd = 16
 .param tr = 50p

@@ -2,7 +2,7 @@ Gigdq rep_mm: QEC replica A against replica B, same phases, codes and data, one 
 * Both qec_rep instances (mux4, predrv_rep, slice input, pform) take the phase_dly outputs beside
 * the main mux4 and the same static data 0101 (q0 = 1), so every window opens with an edge at
 * pa and pb: rises in W0 and W2, falls in W1 and W3. The codes are the register block's reset
-* values (trims 0, dcd 16, dly 18): no code from another bench's run.
+* values (trims 0, dcd 16, dly 7): no code from another bench's run.
 * Period 1 (2 to 4 ns) is read: phase_dly's and mux4's edges move by up to 15 ps over period 0
 * and by less than 0.05 ps from period 1 to period 2 (tt, no mismatch), so W0's edge of period 1
 * closes W3's UI as period 2's would. The edge W_K opens leaves pa about 0.5 ns after c'_K, as
@@ -15,7 +15,7 @@ Gigdq rep_mm: QEC replica A against replica B, same phases, codes and data, one 
 * NAND and its output NAND3 (cells/psdl_sel3.sch, the deselected legs' outputs high) into psdl's
 * 2 / 1 um inverter; psdl_sel3 itself is a sub-cell of psdl, which a deck cannot take alone.
 
-.param dly = 18
+.param dly = 7
 .param t0 = 0
 .param t1 = 0
 .param t2 = 0

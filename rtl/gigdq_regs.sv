@@ -65,7 +65,7 @@ module gigdq_regs (
       mode <= 2'd0; prbs_en <= 1'b1; refused <= 1'b0;
       cmd_zq <= 1'b0; cmd_qec <= 1'b0; cmd_dcd <= 1'b0; cmd_cal <= 1'b0;
       cmd_chk_clear <= 1'b0; cmd_gen_restart <= 1'b0;
-      vref <= 6'd45; ffe <= 3'd0; dly <= 5'd18; zq_pu <= 5'd16; zq_pd <= 5'd16;
+      vref <= 6'd45; ffe <= 3'd0; dly <= 5'd7; zq_pu <= 5'd16; zq_pd <= 5'd16;
       t <= '0; dcd <= 5'd16; tap <= 5'd16; ptap <= 5'd16; o <= '0; dcd_stale <= 1'b0;
     end else begin
       cmd_zq <= 1'b0; cmd_qec <= 1'b0; cmd_dcd <= 1'b0; cmd_cal <= 1'b0;

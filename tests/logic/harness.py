@@ -37,7 +37,7 @@ A_CODES = {"vref": 0x03, "ffe": 0x04, "dly": 0x05, "zq_pu": 0x06, "zq_pd": 0x07,
            "o0": 0x12, "o1": 0x13, "o2": 0x14, "o3": 0x15, "ptap": 0x16}
 A_PRBS_ERR, A_PRBS_CHK, A_QEC_INFO, A_DCD_INFO, A_PAD_INFO = 0x0E, 0x0F, 0x10, 0x11, 0x17
 SIGNED = ("o0", "o1", "o2", "o3")
-RESET_CODES = {"vref": 45, "ffe": 0, "dly": 18, "zq_pu": 16, "zq_pd": 16, "t0": 0, "t1": 0,
+RESET_CODES = {"vref": 45, "ffe": 0, "dly": 7, "zq_pu": 16, "zq_pd": 16, "t0": 0, "t1": 0,
                "t2": 0, "t3": 0, "dcd": 16, "tap": 16, "o0": 0, "o1": 0, "o2": 0, "o3": 0,
                "ptap": 16}
 MISSION, TRAINING, POWER_DOWN = 0, 1, 2

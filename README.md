@@ -45,7 +45,9 @@ Other targets: `make netlist` (xschem leaf cells to build/netlist), `make channe
 channel view against its scikit-rf reference), `make channel-fit` (regenerate it), `make logic`
 (the logic's cocotb suite against the model), `make logic-unit` (its reset and Yosys tests),
 `make lane-mix BEHAV="mux4 predrv"` (a lane with some blocks behavioural, plain ngspice, never
-signed off). `python3 benches/gigdq.py BENCH --corner C` runs one command bench by hand
+signed off), `make lane-crossed` (outside CI: the lane on four fixed-seed mismatch samples at each
+of the twelve crossings of supply, temperature and MOS corner, `signoff run
+signoff/lane_crossed.toml`; doc/crossed_corners.md). `python3 benches/gigdq.py BENCH --corner C` runs one command bench by hand
 (build/gigdq/BENCH/C); `python3 tests/logic/make_records.py` regenerates the measured records
 of the logic's tests.
 
@@ -245,7 +247,7 @@ out edges, the trim bench by all 64 codes on a running clock.
 | `rtl/` | the logic in SystemVerilog (`rtl/README.md`: ports, registers, modes, training) |
 | `model/` | the lane's model in NumPy and scipy; `fixtures/synthetic.json` (made-up values, named so) |
 | `tests/` | pytest: PRBS7 checker, model; `tests/logic`: cocotb bench, training entry, reset and Yosys tests, measured records; `tests/faults`: the planted faults; `run.sh`, what `make test` runs |
-| `signoff/` | `gigdq.toml` (cells, benches, the project's own rows, faults), `mux4.toml` (the drawn mux4 alone, with its trim rows and layout fault), `gigdq.limits.toml` and `mux4.limits.toml` (copies of the locked limits), `pending` |
+| `signoff/` | `gigdq.toml` (cells, benches, the project's own rows, faults), `mux4.toml` (the drawn mux4 alone, with its trim rows and layout fault), `lane_crossed.toml` (the lane on mismatch samples at the twelve crossings, make lane-crossed, outside CI), `gigdq.limits.toml` and `mux4.limits.toml` (copies of the locked limits), `pending` |
 | `doc/` | `datasheet.md`, `design_review.rst` (the review table), `failures.md` (design failures: what, cause, fix), `qec.md` (QEC blocks and runs), `crossed_corners.md`, `plots/` |
 
 Buses are written out MSB first as scalar ports (`d7 .. d0`, `t0_5 .. t0_0`). A slice's weight
@@ -262,7 +264,8 @@ project's own symbols show as missing), then an SVG renderer that keeps xschem's
 ## Interfaces changed from the plan
 
 - **phase_dly has a 5-bit code, dly[4:0]** (architecture: 4 bits): with a 4-bit code a step of
-  at most 12 ps at ss_hot caps the range there at 180 ps (doc/failures.md). Reset value 18.
+  at most 12 ps at ss_hot caps the range there at 180 ps (doc/failures.md). Reset value 7, the
+  code that centres the slicers' sampling at tt (the architecture's rule).
 - **The post data reach the slices inverted.** mux4 serialises NOT p_k on outp, so a slice with
   sel = 1 drives pin as it is; main and post paths are the same gates in the same parity (F6).
 - **rx_dram has a supply port a domain**, for the energy row.

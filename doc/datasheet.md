@@ -21,7 +21,7 @@ schematic; the logic's figures come from its RTL in Icarus (training) and from i
 | d7..d0 | write data from the logic's 16:8 stage, captured on the ld rise, bit 0 sent first |
 | ld | 250 MHz load clock (c0/2), the logic's ld domain; clk125 = c0/4 |
 | rst_n | reset, active low, released while c0 is low |
-| dly4..dly0 | launch delay code (phase_dly), reset value 18 |
+| dly4..dly0 | launch delay code (phase_dly), reset value 7 |
 | t0_5..t3_0 | QEC phase trims, 6 bits a phase, code 0 = least delay |
 | dcd4..dcd0 | predriver rise/fall trim, reset value 16 |
 | ffe2..ffe0 | post-cursor FFE code P: de-emphasis 20 log10(24/(24 - 2P)) dB |
@@ -53,7 +53,7 @@ both from clkdiv; rtl/README.md holds the training rules.
 | 0x02 | STATUS | [0] busy, [1] zq_done, [2] zq_fail, [3] failed side, [4] qec_done, [5] qec_fail, [6] dcd_done, [7] dcd_fail, [10:8] cause, [11] command refused, [12] checker locked, [13] cal_done, [14] cal_fail, [15] dcd_stale | 0 |
 | 0x03 | VREF | [5:0] | 45 |
 | 0x04 | FFE | [2:0] | 0 |
-| 0x05 | DLY | [4:0] launch delay | 18 |
+| 0x05 | DLY | [4:0] launch delay | 7 |
 | 0x06, 0x07 | ZQ_PU, ZQ_PD | [4:0] | 16, 16 |
 | 0x08..0x0B | T0..T3 | [5:0] phase trims | 0 |
 | 0x0C | DCD | [4:0] | 16 |
@@ -101,7 +101,7 @@ The codes the logic trained (in Icarus, against the model at the corner):
 | DCD at the pad (5 bits), no added skew | 29 | 31 (dcd_fail) | 19 | lane |
 | CAL's o0 o1 o2 o3, no added skew | -2 4 0 -2 | -4 4 2 -1 | -1 2 3 -2 | lane |
 | FFE (the model's pattern eye) | 2 | 3 | 2 | lane |
-| launch delay (register reset value) | 18 | 18 | 18 | lane |
+| launch delay (register reset value) | 7 | 7 | 7 | lane |
 | QEC trims t0 t1 t2 t3 with 30 ps on c1 | 30 0 35 32 | 20 0 26 23 | 40 0 45 42 | lane |
 | DCD, psdl tap (replicas, pad) with 30 ps on c1 | 29, 7, 7 | 31, 5, 5 | 19, 8, 8 | lane |
 | CAL's o0 o1 o2 o3, pad count spread after CAL, with 30 ps on c1 | -2 4 0 -2, 1 | -3 2 4 -2, 3 | 0 1 0 1, 3 | lane |

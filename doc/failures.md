@@ -1906,3 +1906,38 @@ psdl's pm input, pad_mon's edges in redges.sp and the logic's DCD at the pad and
 - **slice_dcd met after the 5-bit predrv** (CI of d933c41): 0.95 / 1.70 / 1.96 ps against 2
   (1.00 / 1.38 / 2.04 before, pending until then); the row left signoff/pending, which the
   sign-off refuses to keep for a row that passes.
+
+## The launch delay over the crossings (phase_dly, the DLY reset code; issue 23)
+- **PRBS7 fails at ss, 1.14 V, -40 C with mismatch.** The lane (lane_mm: ZQ trained on the
+  sample, ffe 2, dly 18, trims 0, dcd 16) at ss_cold_low on four fixed-seed samples: 9 / 1 / 28
+  / 1 errors in 137 bits, slicer r 182 to 211 ps and f 173 to 209 ps before the eye centre
+  (`signoff sim signoff/lane_crossed.toml lane_mm --corner ss_cold_low`,
+  build/signoff/lc_base_ss_cold_low, 2026-12-23). Cause: rhigh's wcs and its -2300 ppm/K add at
+  -40 C (R C 1.6 of typical), so phase_dly at code 18 read 390 ps there against 297 at ss_hot
+  (plain runs of the dly fixture), while the strobe path, all MOS, hardly moves; and code 18
+  left the slicers 60 to 95 ps early at the three locked corners already.
+- **Attempt 1: rppd for rhigh, the rest as drawn** (rppd 2 x 3 um, 3.05 um MIM units): code 18
+  reads 334 ps at ss_cold against 315 at ss_hot, but range 175.7 ps at ff_cold and the largest
+  step 12.60 ps at ss_hot miss together (plain runs of the dly fixture, /tmp/w/dx/g0full,
+  2026-12-23), as in the earlier v7. Cause: the step shrinks over the code (9.2 to 5.9 ps at
+  tt): the 13 / 5 um restore drives the 36 / 14 um output, and its delay grows with x's ramp
+  only as a square root, so the first codes carry the largest steps, which are MOS-slow at
+  ss_hot.
+- **Attempt 2: a 50 / 20 um restore and one 0.8 um switch finger a unit** (3.6 um units): range
+  184.7 / step 11.37 ps, but launch_mismatch 4.02 ps at ss_hot (`signoff sim` of the dly bench
+  on the variant, build/signoff/g_n9_dly), and the lane at ss_cold_low, dly 18, still 1 / 0 / 1
+  / 0 errors, r 141 to 153 and f 117 to 147 ps early (build/signoff/lc_n9_ss_cold_low). The
+  mismatch: the dly bench reads a code 2 ns after it is written, and an off unit's floating
+  bottom plate keeps the charge of the moment it turned off, which differs by phase; with 8 ns
+  a code the four phases agree within 1.3 ps (a copy of the deck, /tmp/w/dbg/run8.sp). The
+  errors: the first checked bit, a 1 after the idle 0s, sampled 178 ps early at 11 mV above
+  Vref.
+- **Attempt 3: plate switches and the reset code.** An off unit's plates joined by a PMOS on
+  dly (its operating point failed at ss_cold in plain runs) and then by a PMOS and NMOS pair
+  (dlyb from five small inverters): launch_mismatch 1.9 ps at ss_hot, all of it code 31 read
+  60 ps before the bench steps back to code 0; with 3.7 um units 185.91 / 11.59 / 0.5 ps, met
+  (build/signoff/new_dly). The lane at code 8 with attempt 2's cell (nominal, one corner each,
+  build/signoff/lc_n9_c8): 0 errors at tt, ss_hot, ff_cold and ss_cold_low, slicers r / f
+  -19.8 / +15.1, -15.2 / -12.8, -18.9 / +46.9 and -42.9 / -37.1 ps from the eye centre; the drawn
+  cell's code 7 lies within 3 ps of that cell's code 8 at those corners (plain runs), so DLY's
+  reset value is 7, the code that centres tt, as the architecture asks.

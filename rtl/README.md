@@ -46,7 +46,7 @@ reset); rst_n asynchronous, through a synchroniser for each clock.
 | 0x02 | STATUS | [0] busy, [1] zq_done, [2] zq_fail, [3] failed side (0 PU, 1 PD), [4] qec_done, [5] qec_fail, [6] dcd_done, [7] dcd_fail, [10:8] cause of the last QEC, DCD or CAL fail, [11] last command refused, [12] checker locked, [13] cal_done, [14] cal_fail, [15] dcd_stale (FFE written since DCD last ran) | 0 |
 | 0x03 | VREF | [5:0] | 45 |
 | 0x04 | FFE | [2:0] | 0 |
-| 0x05 | DLY | [4:0] launch delay | 18 |
+| 0x05 | DLY | [4:0] launch delay | 7 |
 | 0x06, 0x07 | ZQ_PU, ZQ_PD | [4:0] | 16, 16 |
 | 0x08..0x0B | T0..T3 | [5:0] phase trims | 0 |
 | 0x0C | DCD | [4:0] | 16 |
