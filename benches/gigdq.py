@@ -44,6 +44,13 @@ class BenchError(RuntimeError):
     pass
 
 
+# A deck whose operating point fails (ss MOS at -40 C with mismatch: Newton's first try and
+# gmin stepping end at their iteration limit) is run once more straight from gmin stepping with
+# a larger limit; a latch may then start in its other state, which the warm-up bits clear.
+OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed")
+OP_AID = ".option noopiter itl1=1000\n"
+
+
 class Corner:
     def __init__(self, bench, corner=None):
         self.bench = bench
@@ -98,18 +105,24 @@ class Corner:
         if "\n.end" not in body:
             raise BenchError(f"{deck} has no .end")
         cut = body.rindex("\n.end")
-        body = body[:cut] + "\n" + over + body[cut:]
-        with open(os.path.join(run, "run.sp"), "w") as f:
-            f.write(f"{title} ({self.bench} at {self.name})\n{self.header}\n{self.cells}\n{body}")
-        w0 = time.time()
-        with open(os.path.join(run, "run.log"), "w") as log:
-            r = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=log,
-                                 stderr=subprocess.STDOUT)
-            _, status, use = os.wait4(r.pid, 0)      # this run's own CPU, whatever runs beside it
-            r.returncode = os.waitstatus_to_exitcode(status)
-        cpu = use.ru_utime
+        w0, cpu = time.time(), 0.0
+        for extra in ("", OP_AID):
+            with open(os.path.join(run, "run.sp"), "w") as f:
+                f.write(f"{title} ({self.bench} at {self.name})\n{self.header}\n{self.cells}\n"
+                        + body[:cut] + "\n" + over + extra + body[cut:])
+            # ngspice's notes go to stderr, in run.err: in run.log they can split a figure's line
+            with open(os.path.join(run, "run.log"), "w") as log, \
+                    open(os.path.join(run, "run.err"), "w") as err:
+                r = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=err)
+                _, status, use = os.wait4(r.pid, 0)  # this run's own CPU, whatever runs beside it
+                r.returncode = os.waitstatus_to_exitcode(status)
+            cpu += use.ru_utime
+            log = open(os.path.join(run, "run.log")).read()
+            errs = open(os.path.join(run, "run.err")).read()
+            if extra or not OP_FAILED.search(log + errs):
+                break
+            self.say(f"benches/{deck}: no operating point; run again with {OP_AID.strip()}")
         self.cpu[tag] = cpu
-        log = open(os.path.join(run, "run.log")).read()
         figs = {}
         for line in log.splitlines():
             m = FIG.match(line.strip())
@@ -118,9 +131,9 @@ class Corner:
         self.say(f"ran benches/{deck} in {os.path.relpath(run, ROOT)} "
                  f"({cpu:.0f} CPU s, {time.time() - w0:.0f} s) with "
                  + (" ".join(f"{k}={v}" for k, v in (params or {}).items()) or "its defaults"))
-        if r.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted", log, re.M):
+        if r.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted", log + errs, re.M):
             raise BenchError(f"ngspice failed on {deck} at {self.name} (rc {r.returncode}); "
-                             f"see {run}/run.log")
+                             f"see {run}/run.log and run.err")
         missing = [n for n in need if n not in figs]
         if missing:
             raise BenchError(f"{deck} at {self.name} printed no {', '.join(missing)}")
