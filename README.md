@@ -66,27 +66,27 @@ codes the logic trained, the energy and power and the benches' CPU, written by
 |---|---|---|---|---|
 | PRBS7 errors (lane, trained codes) | 0 | 0 | 0 | 0 |
 | bits checked | >= 127 | 137 | 137 | 137 |
-| eye height at the RX pad (mV) | >= 150 | 361.1 | 375.0 | 359.6 |
-| eye width (UI) | >= 0.55 | 0.912 | 0.870 | 0.880 |
+| eye height at the RX pad (mV) | >= 150 | 361.1 | 368.7 | 359.8 |
+| eye width (UI) | >= 0.55 | 0.910 | 0.858 | 0.878 |
 | ZQ pull-up chord (ohm) | 36..44 | 39.82 | 39.51 | 39.55 |
 | ZQ pull-down chord (ohm) | 36..44 | 39.16 | 39.08 | 38.95 |
 | de-emphasis at ffe 7 (dB) | >= 6 | 7.60 | 7.59 | 7.60 |
-| latency, ld rise to the pad (ns) | <= 3.5 | 2.846 | 3.133 | 2.633 |
-| energy (pJ/bit, ffe 0) | <= 16 | 9.351 |  |  |
-| model against the lane at its codes, height error (%) | <= 20 | 5.31 | 2.02 | 4.58 |
-| model against the lane at its codes, width error (%) | <= 20 | 9.87 | 5.75 | 4.55 |
-| model eye width at 1e-12, an estimate (UI, stretch) | >= 0.4 | 0.699 | 0.693 | 0.751 |
-| UI spread after QEC, DCD at the pad and CAL, 30 ps on c1 (ps) | <= 12 | 8.92 | **16.77** | 8.97 |
-| its phase part (ps; printed) | | 0.89 | 2.06 | 2.54 |
-| its DCD part (ps) | +-1.1 | **-4.17** | **-8.03** | **+3.25** |
-| the model's UIs against the pad's at those codes (ps) | <= 1 | 0.37 | **1.72** | **1.47** |
+| latency, ld rise to the pad (ns) | <= 3.5 | 2.784 | 3.064 | 2.591 |
+| energy (pJ/bit, ffe 0) | <= 16 | 9.435 |  |  |
+| model against the lane at its codes, height error (%) | <= 20 | 3.94 | 0.86 | 4.30 |
+| model against the lane at its codes, width error (%) | <= 20 | 8.79 | 4.43 | 5.24 |
+| model eye width at 1e-12, an estimate (UI, stretch) | >= 0.4 | 0.701 | 0.669 | 0.751 |
+| UI spread after QEC, DCD at the pad and CAL, 30 ps on c1 (ps) | <= 12 | 8.69 | **17.07** | 9.10 |
+| its phase part (ps; printed) | | 1.49 | 1.70 | 2.06 |
+| its DCD part (ps) | +-1.1 | **-4.23** | **-8.07** | **+3.65** |
+| the model's UIs against the pad's at those codes (ps) | <= 1 | 0.57 | **1.81** | 0.63 |
 | QEC, DCD and CAL end without qec_fail | 0 | 0 | **1** | 0 |
 | pad_mon's residual after the swap (ps) | <= 0.5 | **5.62** | **10.62** | **10.98** |
 | logic cases failing (of logic_tests, 47) | 0 | **3** |  |  |
-| logic flow: setup slack, worse of slow and fast (ns) | >= 0 | 0.273 |  |  |
-| logic flow: hold slack (ns) | >= 0 | 0.048 |  |  |
+| logic flow: setup slack, worse of slow and fast (ns) | >= 0 | 0.305 |  |  |
+| logic flow: hold slack (ns) | >= 0 | 0.058 |  |  |
 | logic flow: DRC violations | 0 | 0 |  |  |
-| lane deck transient iterations a checked bit (3 CPU s a bit idle) | <= 215 | **253.8** | **245.2** | **260.6** |
+| lane deck transient iterations a checked bit (3 CPU s a bit idle) | <= 215 | **254.6** | **243.1** | **261.8** |
 | lane deck CPU s a checked bit, under CI's load (printed; 3.52 at tt alone, make lane) | | 3.73 | 3.56 | 3.97 |
 
 Bold figures miss; each is a row in `signoff/pending` with its cause and next step, and

@@ -24,7 +24,10 @@ in between but a comment in slice.sp).
 The clk rows were run again on 2026-12-21 from 17:46 to 18:05 UTC (`python3 benches/crossed.py
 clk`, all seven corners) with clkdiv's slave gate at 3.2u / 4u (commit b538446), and the predrv
 rows from 18:22 to 18:58 UTC with its switch units at 1.1 / 0.36 um (commit f7b9033), the
-machine shared with a sign-off run.
+machine shared with a sign-off run. The dly and clk rows were run again on 2026-12-23 from 16:29
+to 18:05 UTC (`python3 benches/crossed.py dly` then `clk`, all seven corners each, niced) with
+phase_dly on rppd with plate switches (commit afbfb87), the machine shared with CI and `make
+lane-crossed`.
 Each run folder is build/plain/BENCH/CORNER-crossed, with its crossed.txt (command, deck and
 commit, start, time taken). `python3 benches/crossed.py --table` rebuilds the table from them.
 
@@ -32,7 +35,7 @@ The plain runs match sign-off's simulator to the last printed digit where the tw
 alike: rx at tt (`signoff sim signoff/gigdq.toml rx --corner tt`, build/h9/so_rx_tt), rx at
 ss_cold (`--corner ss_hot --at temp=-40`, build/h9/so_rx_sscold) and rx at ff_hot_low
 (`--corner ff_cold --at vdd=1.14 --at vddq=1.14 --at temp=125`, build/h9/so_rx_ffhotlow), and
-dly at ss_cold (`signoff sim signoff/gigdq.toml dly --corner ss_hot --at temp=-40`,
+dly at ss_cold on the earlier rhigh cell (`signoff sim signoff/gigdq.toml dly --corner ss_hot --at temp=-40`,
 build/h9/so_dly_sscold: 367.146 / 18.76 / 57.1 ps).
 `signoff sim --at` reaches ss_cold and ff_hot_low for any sign-off bench; the two passives
 crossings need the plain runs.
@@ -44,13 +47,13 @@ Bold: misses its limit. All figures are from the "crossed" runs, the locked corn
 
 | block | bench | figure | limit | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | ss_resbcs | ff_reswcs |
 |---|---|---|---|---|---|---|---|---|---|---|
-| clkdiv, ser8to4 | clk | clkdiv_ld_delay_ps | max 150 ps | 102.99 | 145.26 | 77.17 | 135.3 | 101.04 | 147.16 | 76.15 |
+| clkdiv, ser8to4 | clk | clkdiv_ld_delay_ps | max 150 ps | 103.5 | 144.7 | 77.57 | 137.5 | 100.5 | 145.7 | 77.05 |
 | clkdiv, ser8to4 | clk | ser_errors | max 0 errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| clkdiv, ser8to4 | clk | ser_setup_slack_ps | min 0 ps | 471.8 | 238.82 | 624.06 | 250.6 | 527.51 | 236.7 | 625.71 |
-| phase_dly | dly | dly_range_ps | min 180 ps | 230.4 | 261 | 182.5 | 367.1 | **138.2** | **166.6** | 286.1 |
-| phase_dly | dly | dly_step_max_ps | max 12 ps | 9.998 | 11.73 | 7.592 | **18.76** | 5.485 | 7.01 | **12.58** |
-| phase_dly | dly | dly_mismatch_ps | max 3 ps | 0.6 | 0.92 | 0.3 | **57.1** (bench, below) | 0.11 | 0.1 | 2.23 |
-| phase_dly | dly | dly_base_ps |  | 101.4 | 129.5 | 80.47 | 140.3 | 86.85 | 120.6 | 93.49 |
+| clkdiv, ser8to4 | clk | ser_setup_slack_ps | min 0 ps | 471.6 | 240.5 | 623.7 | 247.7 | 528.9 | 239.2 | 624.5 |
+| phase_dly | dly | dly_range_ps | min 180 ps | 226.8 | 268.2 | 185.9 | 298.4 (bench, below) | 190.5 | 211.2 | 241.1 |
+| phase_dly | dly | dly_step_max_ps | max 12 ps | 9.061 | 11.59 | 7.057 | **13.45** | 7.23 | 8.25 | 10.01 |
+| phase_dly | dly | dly_mismatch_ps | max 3 ps | 0 | 0.4 | 0 | 14.2 (bench, below) | 0.01 | 0.1 | 0.1 |
+| phase_dly | dly | dly_base_ps |  | 125.2 | 151.5 | 105.3 | 156.9 | 114.4 | 138.7 | 117.7 |
 | mux4 | split | tc_skew_ps (split_skew) | max 2 ps | **8.764** | **9.012** | **6.343** | **11.5** | **7.2** | **9.012** | **6.343** |
 | mux4 | split | mux_delay_ps |  | 244.5 | 339.1 | 168.9 | 304.2 | 222.1 | 339.1 | 168.9 |
 | mux4 | split | mux_dcd_ps |  | 1.723 | 11.36 | 15.53 | 19.15 | 23.52 | 11.36 | 15.53 |
@@ -91,9 +94,9 @@ Bold: misses its limit. All figures are from the "crossed" runs, the locked corn
 
 | block, bench | figure: crossing (locked corners) | cause, as far as found |
 |---|---|---|
-| phase_dly, dly | launch_range 138.2 ps at ff_hot_low, 166.6 at ss_resbcs (182.5 at ff_cold); launch_step 18.76 ps at ss_cold, 12.58 at ff_reswcs (11.73 at ss_hot) | The step is rhigh times a MIM unit. rhigh's sheet is 1020 / 1360 / 1700 ohm at bcs / typ / wcs, TC1 -2300 ppm/K (about +16 % at -40 C, -20 % at 125 C); MIM is +-10 %. The locked corners pair wcs with 125 C and bcs with -40 C, so corner and temperature cancel in part (R C 1.09 and 0.79 of typ); the crossings add them (1.60 at wcs and -40 C, 0.54 at bcs and 125 C). ss at 1.14 V adds 1.5 times on top (ss_cold against ff_reswcs). Range over 32 codes runs 138 to 367 ps. No unit size meets both limits with this resistor and a 5-bit code: 180 ps at ff_hot_low needs the unit 1.30 times larger, and 12 ps at ss_cold needs it 0.64 times smaller. |
-| phase_dly, dly | launch_mismatch 57.1 ps, dly_step_min -6.0 ps, dly_duty_err 3.9 % at ss_cold | The bench, not the cells. The deck sets code n+1 at 4n + 5.97 ns. At ss_cold the delay reaches 520 ps, so c3o's rise at codes 16 and up, and c1o's fall at code 31, land after the next code is set. Phases 0 to 2 agree within 2 ps at every code. From the deck's own vectors (scratch copy, build/h9/scr_dly): d3 reads 465 ps at code 31 against 522 ps for the other phases. At ff_reswcs the 2.23 ps appears only at codes 16, 24 and 28, where phases 2 and 3 (read 1 ns later in the period) read up to 2.2 ps less than phases 0 and 1 (build/h9/scr_dly_ff_reswcs). This is probably settling after a code change rather than cell mismatch; the cause is not confirmed. The ss_cold range (367.1 ps) carries phase 3's misread too: the other phases give about 382 ps. |
-| clkdiv, clk | clkdiv_ld_delay 152.7 ps at ss_resbcs (150.7 at ss_hot), met since clkdiv's slave gate went to 3.2u / 4u: 147.16 ps | phase_dly's rhigh is lowest at bcs and 125 C, so c0 charges more of the code's MIM units through it and c0's edge slows; clkbuf's own delay is the same as at ss_hot (121.2 ps). |
+| phase_dly, dly | launch_step 13.45 ps at ss_cold (11.59 at ss_hot); met at every other crossing, and launch_range at every crossing (185.9 to 298.4 ps) | The steps are rppd times a MIM unit plus the restore's share, and the first codes carry the largest (12.9 to 13.45 ps over codes 1 to 4 at ss_cold, all four phases alike). rppd moves +-10 % with its corner and +170 ppm/K, so at ss_cold R C is near ss_hot's; what adds is ss MOS at 1.14 V and -40 C in the restore, which the switches' on-resistance joins at the low codes. |
+| phase_dly, dly | launch_mismatch 14.2 ps at ss_cold, and the range there | The bench, not the cells: c3o's rise at the high codes lands within 50 ps of the next code's edge (phase 3 reads 444.7 ps at code 31 against 458.8 for the others). A scratch copy of the deck with 8 ns a code (/tmp/dlysc/b, 2026-12-23) reads mismatch 0, range 301.9 ps, step 13.45 ps, duty error 0.7 %. |
+| clkdiv, clk | clkdiv_ld_delay 152.7 ps at ss_resbcs with the rhigh phase_dly (150.7 at ss_hot); met since clkdiv's slave gate went to 3.2u / 4u, 145.7 ps with the rppd cell | With rhigh, the resistor was lowest at bcs and 125 C, so c0 charged more of the code's MIM units through it; clkbuf's own delay is the same as at ss_hot (121.2 ps). |
 | dqs_rx, rx | dqsrx_skew 6.07 ps at ss_cold, 7.44 at ff_hot_low (met at the locked corners); dqsrx_duty 4.93 % at ss_cold, 2.74 at ff_reswcs (2.83 at ff_cold, pending) | Internal crossings come from a scratch copy of the deck (build/h9/scr_rx/CORNER). At ss_cold the pad's falling edge runs 41 ps behind its rising edge. oa falls 114 ps after the pad (71 ps for its rise): the side whose current falls lets its PMOS diode node rise slowly, the pending cause, which is worse at -40 C with ss thresholds at 1.14 V. dqs_t then falls 127 ps after ob against 93 ps for its rise, held by the cross-coupled pair until dqs_c moves. At ff_hot_low the output stage sets the skew: on the pad's fall, dqs_t falls 90 ps after ob (4u NMOS), while dqs_c rises 82 ps after oa (8u PMOS). ff_reswcs duty equals ff_cold's cause: MOS and temperature; the resistor corner adds nothing. |
 | dqs_rx, rx | dqsrx_delay 166 to 227 ps at every crossing (pending at every corner) | Pending cause; worst at ss_resbcs (227.2 ps), where the pad swings less against the lower ODT (low level 0.45 VDDQ). |
 | sa_slicer, rx | slicer_resolve 204.1 ps at ss_cold, 212.8 at ss_resbcs (214.7 at ss_hot, pending) | Pending cause (latch regeneration with ss MOS at 1.14 V); no new cause. |
@@ -115,14 +118,11 @@ split the pd_chord_12 line, so the table's parser missed one chord. The log hold
 
 ## Proposed mends (for the lead)
 
-- phase_dly: rppd in place of rhigh. rppd's TC1 is +170 ppm/K and its sheet +-10 %, so R C
-  spreads about 1.5 times over the corners against 3.0 times now, and mismatch also falls
-  (zq_cmp's note: rhigh's sheet mismatch is three times rppd's). Then re-centre the unit. If
-  ss_cold's MOS share still leaves range and step apart, add a sixth code bit. The same change
-  takes most of the ss_resbcs share off clkdiv's c0 edge. Keep ss_cold and ff_hot_low (and
-  ff_reswcs for the step) as dly rows.
-- dly bench: set each code later, or give a code 6 ns, so that a 520 ps delay is read before
-  the next code; read the mismatch at a code held for several periods.
+- phase_dly: the low codes' step at ss_cold (13.45 ps) is the restore's MOS share; a sixth code
+  bit, or the restore's share taken off the first units, would bring it under 12 ps. Keep
+  ss_cold as a dly row.
+- dly bench: give a code 8 ns, so that a 460 ps delay is read before the next code, as the
+  scratch copy does.
 - dqs_rx: the open redesign already has to fix the falling-current diode node; ss_cold
   (duty 4.9 %) and ff_hot_low (output-stage skew 7.4 ps) should be rows for it.
 - Misses whose cause is already pending (split skew, slicer, dqs_rx delay, DCD span at

@@ -2,7 +2,7 @@
 
 Write-data slice of a DDR4-style controller PHY: one DQ bit and its DQS strobe at 2.0 Gb/s,
 SG13G2 thin-oxide CMOS, VDD = VDDQ = 1.2 V +- 5 %, -40 to 125 C. "CI" is `bash .ci/run` on a
-clean clone of commit d933c41 on this machine, 2026-12-22 from 20:27 UTC (`signoff run
+clean clone of commit afbfb87 on this machine, 2026-12-23 from 16:40 UTC (`signoff run
 signoff/gigdq.toml`, build/signoff/gigdq); `doc/corners.md` holds every figure of that run at
 each corner, written from its folder by `doc/corners.py`.
 
@@ -88,23 +88,23 @@ Training order, each a CMD in training mode:
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| latency, ld rise to the DQ pad crossing (ns; ZQ trained, QEC codes at reset) | <= 3.5 | 2.846 | 3.133 | 2.633 | latency |
-| energy, lane at its trained codes and FFE (pJ/bit) | | 9.775 | 8.712 | 11.210 | lane |
-| power at 2.0 Gb/s (mW) | | 19.55 | 17.42 | 22.42 | lane |
+| latency, ld rise to the DQ pad crossing (ns; ZQ trained, QEC codes at reset) | <= 3.5 | 2.784 | 3.064 | 2.591 | latency |
+| energy, lane at its trained codes and FFE (pJ/bit) | | 9.860 | 8.611 | 11.361 | lane |
+| power at 2.0 Gb/s (mW) | | 19.72 | 17.22 | 22.72 | lane |
 
 The codes the logic trained (in Icarus, against the model at the corner):
 
 | code | tt | ss_hot | ff_cold | bench (folder spec/BENCH/CORNER) |
 |---|---|---|---|---|
 | ZQ pull-up / pull-down | 16 / 17 | 26 / 25 | 9 / 11 | zq |
-| QEC trims t0 t1 t2 t3, no added skew | 0 7 5 4 | 0 9 6 4 | 0 6 4 3 | lane |
+| QEC trims t0 t1 t2 t3, no added skew | 0 8 6 5 | 0 9 6 4 | 0 6 4 3 | lane |
 | DCD at the pad (5 bits), no added skew | 29 | 31 (dcd_fail) | 19 | lane |
-| CAL's o0 o1 o2 o3, no added skew | -2 4 0 -2 | -4 4 2 -1 | -1 2 3 -2 | lane |
-| FFE (the model's pattern eye) | 2 | 3 | 2 | lane |
+| CAL's o0 o1 o2 o3, no added skew | -3 5 1 -1 | -4 4 2 -1 | -1 2 3 -2 | lane |
+| FFE (the model's pattern eye) | 2 | 2 | 2 | lane |
 | launch delay (register reset value) | 7 | 7 | 7 | lane |
-| QEC trims t0 t1 t2 t3 with 30 ps on c1 | 30 0 35 32 | 20 0 26 23 | 40 0 45 42 | lane |
+| QEC trims t0 t1 t2 t3 with 30 ps on c1 | 32 0 38 36 | 21 0 27 25 | 42 0 47 45 | lane |
 | DCD, psdl tap (replicas, pad) with 30 ps on c1 | 29, 7, 7 | 31, 5, 5 | 19, 8, 8 | lane |
-| CAL's o0 o1 o2 o3, pad count spread after CAL, with 30 ps on c1 | -2 4 0 -2, 1 | -3 2 4 -2, 3 | 0 1 0 1, 3 | lane |
+| CAL's o0 o1 o2 o3, pad count spread after CAL, with 30 ps on c1 | -6 5 3 -3, 4 | -3 2 4 -2, 3 | -3 2 5 -2, 3 | lane |
 | qec_fail (30 ps on c1) | 0 | **1** (dcd at 31) | 0 | lane |
 
 ## Figures over corners (CI)
@@ -112,17 +112,17 @@ The codes the logic trained (in Icarus, against the model at the corner):
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | PRBS7 errors / bits checked (lane) | 0 / >= 127 | 0 / 137 | 0 / 137 | 0 / 137 |
-| eye at the RX pad, height (mV) / width (UI) | >= 150 / >= 0.55 | 361.1 / 0.912 | 375.0 / 0.870 | 359.6 / 0.880 |
+| eye at the RX pad, height (mV) / width (UI) | >= 150 / >= 0.55 | 361.1 / 0.910 | 368.7 / 0.858 | 359.8 / 0.878 |
 | pull-up / pull-down chord after ZQ (ohm) | 36..44 | 39.82 / 39.16 | 39.51 / 39.08 | 39.55 / 38.95 |
 | slope at ffe 7, pull-up / pull-down (ohm) | 36..44 | 39.79 / 39.46 | 39.75 / 39.43 | 39.46 / 39.18 |
 | de-emphasis at ffe 7 / ffe 0 (dB) | >= 6 / <= 0.2 | 7.60 / 0 | 7.59 / 0 | 7.60 / 0 |
-| UI spread after QEC, DCD at the pad and CAL, 30 ps on c1 (ps) | <= 12 | 8.92 | **16.77** | 8.97 |
-| its phase part (printed) / DCD part (+-1.1) (ps) | | 0.89 / **-4.17** | 2.06 / **-8.03** | 2.54 / **+3.25** |
-| the model's UIs against the pad's at those codes (ps) | <= 1 | 0.37 | **1.72** | **1.47** |
-| model against the lane at the lane's codes, height / width error (%) | <= 20 | 5.31 / 9.87 | 2.02 / 5.75 | 4.58 / 4.55 |
-| model: eye width at 1e-12, 5 ps rms RJ (UI), model estimate | >= 0.4 (stretch) | 0.699 | 0.693 | 0.751 |
-| model: pattern-eye height at its FFE pick (mV) | >= 300 | 383.2 | 366.1 | 376.7 |
-| slicer sampling offset from the eye centre, r / f (ps) | +-50 (architecture) | **-82.3** / **-62.2** | **-75.1** / **-95.0** | **-67.0** / -2.4 |
+| UI spread after QEC, DCD at the pad and CAL, 30 ps on c1 (ps) | <= 12 | 8.69 | **17.07** | 9.10 |
+| its phase part (printed) / DCD part (+-1.1) (ps) | | 1.49 / **-4.23** | 1.70 / **-8.07** | 2.06 / **+3.65** |
+| the model's UIs against the pad's at those codes (ps) | <= 1 | 0.57 | **1.81** | 0.63 |
+| model against the lane at the lane's codes, height / width error (%) | <= 20 | 3.94 / 8.79 | 0.86 / 4.43 | 4.30 / 5.24 |
+| model: eye width at 1e-12, 5 ps rms RJ (UI), model estimate | >= 0.4 (stretch) | 0.701 | 0.669 | 0.751 |
+| model: pattern-eye height at its FFE pick (mV) | >= 300 | 378.3 | 369.5 | 375.3 |
+| slicer sampling offset from the eye centre, r / f (ps) | +-50 (architecture) | -19.8 / +0.3 | -13.4 / -35.0 | -23.5 / +40.7 |
 
 Bold: missed, in `signoff/pending`. The leaf blocks' own rows are in `doc/corners.md`.
 
@@ -131,19 +131,19 @@ Bold: missed, in `signoff/pending`. The leaf blocks' own rows are in `doc/corner
 The energy bench: the lane deck with PRBS7, ffe 0 (0 dB), trained ZQ codes 16 / 17 and the QEC
 codes at reset (dcd 16), each supply domain's source integrated over the 127 checked bits as they leave
 the TX; the DQ's domains and one eighth of the strobe's (architecture, measurement definitions).
-CI, energy bench; its lane at ffe 0: 0 errors in 137 bits, eye 339.9 mV / 0.850 UI. The psdl's line and zq_cmp are not in
+CI, energy bench; its lane at ffe 0: 0 errors in 137 bits, eye 339.9 mV / 0.848 UI. The psdl's line and zq_cmp are not in
 the lane deck, and the two idle replicas are there as their load on the phases (qec_rep_in): their
 disabled leakage is not counted (the whole replicas read within 0.1 % of it, doc/failures.md,
 Lane bench).
 
 | domain | pJ/bit | sources |
 |---|---|---|
-| ODT | 4.007 | DQ ODT + DQS ODT / 8 |
-| drivers | 0.687 | DQ and DQS VDDQ of sst_drv (DQS / 8) |
-| predrivers and mux | 2.830 | DQ TX core (ser8to4, phase_dly, mux4 x3, predrv) + DQS TX core / 8 |
-| clocks | 1.098 | clock buffers of both the data and strobe phases, clkdiv |
+| ODT | 4.008 | DQ ODT + DQS ODT / 8 |
+| drivers | 0.688 | DQ and DQS VDDQ of sst_drv (DQS / 8) |
+| predrivers and mux | 2.912 | DQ TX core (ser8to4, phase_dly, mux4 x3, predrv) + DQS TX core / 8 |
+| clocks | 1.099 | clock buffers of both the data and strobe phases, clkdiv |
 | receiver | 0.728 | slicers + dqs_rx / 8 |
-| total (row energy, <= 16) | 9.351 | |
+| total (row energy, <= 16) | 9.435 | |
 
 ## Mismatch (tt, fixed seeds, CI)
 
@@ -152,8 +152,30 @@ Lane bench).
 | sa_slicer offset | 30, sigma | 4.06 mV | 5 |
 | zq_cmp threshold at swap 0 | 20, 3 sigma | -4.38 / +4.45 mV | +-4.8 |
 | zq_cmp swap mean | 20, 3 sigma | -1.57 / +1.39 mV | +-4.5 |
-| replica A less B UI width at psdl's input | 12, 3 sigma | -4.75 / **23.18** ps | 1 |
-| phase_dly, largest less smallest delay of four cells | 15, 3 sigma | -9.95 / **45.30** ps | 3 |
+| replica A less B UI width at psdl's input | 12, 3 sigma | -4.29 / **22.78** ps | 1 |
+| phase_dly, largest less smallest delay of four cells | 15, 3 sigma | -2.02 / **10.82** ps | 3 |
+
+## Launch delay (cells/phase_dly.sch)
+
+Ports: c0..c3 (the phases from clkbuf), dly4..dly0, c0o..c3o (to mux4 and the two replicas),
+vdd, vss. Each phase: an rppd resistor (2 x 3 um, about 0.42 kohm) into an RC node carrying 31
+MIM units of 3.7 x 3.7 um (about 21 fF) in binary groups, each unit switched to ground by one
+0.8 um NMOS finger; an off unit's plates are joined by an NMOS and PMOS pair, so no charge from
+before a code write stays on it; a 50 / 20 um restore, a 36 / 14 um output, and a small
+cross-coupled pair between complementary phases for duty. rppd moves +-10 % with its corner and
++170 ppm/K, so the delay follows the MOS strobe path over corner and temperature.
+
+| figure | limit | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|---|
+| delay at code 0 (ps) | | 124.94 | 151.24 | 105.09 | CI, dly |
+| range, code 31 less code 0 (ps) | >= 180 | 226.78 | 268.13 | 185.91 | CI, dly |
+| largest step (ps) | <= 12 | 9.06 | 11.59 | 7.05 | CI, dly |
+| largest spread of the four phases at one code (ps) | <= 3 | 0.1 | 0.5 | 0.01 | CI, dly |
+| duty error (%) | | 0.81 | 1.07 | 1.00 | CI, dly |
+
+At the crossings (plain runs, doc/crossed_corners.md) the range is 190.5 to 301.9 ps and the
+largest step 13.45 ps at ss, 1.14 V, -40 C (against 12; the first codes, pending
+crossed_phase_dly). DLY's reset value 7 centres the slicers' sampling at tt.
 
 ## Logic flow (CI)
 
@@ -161,11 +183,11 @@ rtl/ through OpenROAD-flow-scripts on ihp-sg13g2 (flow/, doc/flow.md), the flow 
 
 | figure | limit | value |
 |---|---|---|
-| setup slack, worse of slow (1.08 V, 125 C) and fast, 5 % derate (ns) | >= 0 | 0.273 |
-| hold slack (ns) | >= 0 | 0.048 |
+| setup slack, worse of slow (1.08 V, 125 C) and fast, 5 % derate (ns) | >= 0 | 0.305 |
+| hold slack (ns) | >= 0 | 0.058 |
 | DRC violations, the kit's main rules | 0 | 0 |
 | CPU, wall (two threads) | | 1150 s, 1040 s |
-| cells, area, core utilisation | | 8595, 134229 um2, 51 % |
+| cells, area, core utilisation | | 8690, 135109 um2, 51 % |
 
 PLACE_DENSITY 0.55 since 2026-12-22 (doc/flow.md).
 

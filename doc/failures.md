@@ -1941,3 +1941,16 @@ psdl's pm input, pad_mon's edges in redges.sp and the logic's DCD at the pad and
   -19.8 / +15.1, -15.2 / -12.8, -18.9 / +46.9 and -42.9 / -37.1 ps from the eye centre; the drawn
   cell's code 7 lies within 3 ps of that cell's code 8 at those corners (plain runs), so DLY's
   reset value is 7, the code that centres tt, as the architecture asks.
+- **The dly rows at the crossings with the drawn cell** (`python3 benches/crossed.py dly`,
+  afbfb87, 2026-12-23): range 185.9 to 298.4 ps, met at every crossing (138.2 before), step
+  13.45 ps at ss_cold (18.76 before; the first codes, all four phases alike), met elsewhere.
+  The 14.2 ps mismatch at ss_cold is the bench's: phase 3 is read 50 ps before the next code's
+  edge; a copy of the deck with 8 ns a code reads 0 (/tmp/dlysc/b).
+- **The lane over the twelve crossings, first run** (`make lane-crossed` on afbfb87,
+  build/lane_crossed_run1, 2026-12-23): 43 of 48 runs 0 errors in 137 bits, SIGNOFF FAIL on the
+  five without a figure. At ss_cold_low sample 3 and ss_cold_high samples 1, 3 and 4 the lane
+  deck's operating point failed (Newton, gmin and source stepping at their limits); at
+  ss_cold_high sample 2 ngspice's gmin note split zq_slice's pd_chord_2 line in the shared log.
+  Fix: benches/gigdq.py keeps ngspice's stderr in run.err, and runs a deck whose operating point
+  fails once more with `.option noopiter itl1=1000` (op-only copies of the four decks converge;
+  itl1 alone leaves two failing; /tmp/opfix).
