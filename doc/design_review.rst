@@ -2,7 +2,7 @@ Design review table
 ===================
 
 One line a finding of the design review: the first round (F1 to F7), the second round's cases
-(R1 to R4), the third round (F8 to F13) and the fourth (F14 to F23). Severity: high, a lane row
+(R1 to R4), the third round (F8 to F13), the fourth (F14 to F23) and issue 23 (I23). Severity: high, a lane row
 fails or the loop cannot converge; medium, a row's margin or a check's power is spent; low, a
 figure is mis-stated. "CI" is `bash .ci/run` on a clean clone (`make test`, `signoff run
 signoff/gigdq.toml`), named by its commit; "blocks" is `signoff sim signoff/gigdq.toml BENCH
@@ -27,7 +27,7 @@ signoff/pending); their lines say what stands today.
      - DQS on its own copy of the channel (quiet aggressors); launch delay phase_dly ahead of the
        trims; the lane prints each slicer's sampling offset from the eye centre
      - lane bench (`sample_offset_r_ps`, `sample_offset_f_ps`); row prbs_errors at every corner
-     - CI of ea407d2, lane: slicer r -59.6 / -51.2 / -50.9 ps, f -41.7 / -73.8 / +4.7 ps from the eye centre at tt / ss_hot / ff_cold (aperture measured in the run): beyond +-50 ps on one slicer at each corner (pending sampling_offset; the lane deck before this issue's cuts read -58.4 / -42.1 ps at tt, build/h/lane_base in the worktree wt_lanecost); prbs_errors 0 at every corner
+     - CI of afbfb87, lane: slicer r -19.8 / -13.4 / -23.5 ps, f +0.3 / -35.0 / +40.7 ps from the eye centre at tt / ss_hot / ff_cold (DLY reset 7); prbs_errors 0 at every corner; with mismatch at the twelve crossings (make lane-crossed) f up to +93.6 ps at ff (pending sampling_offset)
    * - F2 psdl range and span
      - high
      - 32 coarse taps, 64 fine stages, ranging on the mean of the four counts, a clipped count
@@ -254,3 +254,8 @@ signoff/pending); their lines say what stands today.
        fails (tap 16, trims 45 0 44 42); records: the first warm-up pulse reads 12 / 0 / 32
        (pol 0) where the sweep's first point reads 30 / 0 / 40 at tt / ss_hot / ff_cold (lane
        runs), 18 / 0 / 8 counts low
+   * - I23 PRBS7 at ss, 1.14 V, -40 C with mismatch
+     - high
+     - phase_dly on rppd with plate switches; DLY reset 7
+     - make lane-crossed: four samples at twelve crossings
+     - 0 errors in 47 of 48 runs; one operating point not found (pending)

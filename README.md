@@ -54,7 +54,7 @@ of the logic's tests.
 ## Results
 
 Every figure names the run that made it. "CI" is `bash .ci/run` on a clean clone of commit
-d933c41 on this machine with an empty HOME, 2026-12-22 from 20:27 UTC, nothing else running
+8d1212b on this machine with an empty HOME, 2026-12-23 from 19:03 UTC, beside other runs
 (`make test`; `signoff run signoff/gigdq.toml` and `signoff run signoff/mux4.toml` at once),
 mux4 extracted from its drawn layout (in the lane and spread decks the main mux4 whole and the
 two idle replicas as their extracted load on the phases), the other blocks on their xschem
@@ -87,7 +87,7 @@ codes the logic trained, the energy and power and the benches' CPU, written by
 | logic flow: hold slack (ns) | >= 0 | 0.058 |  |  |
 | logic flow: DRC violations | 0 | 0 |  |  |
 | lane deck transient iterations a checked bit (3 CPU s a bit idle) | <= 215 | **254.6** | **243.1** | **261.8** |
-| lane deck CPU s a checked bit, under CI's load (printed; 3.52 at tt alone, make lane) | | 3.73 | 3.56 | 3.97 |
+| lane deck CPU s a checked bit, under CI's load and make lane-crossed's (printed; 3.52 at tt alone, make lane, d933c41) | | 5.26 | 5.06 | 5.32 |
 
 Bold figures miss; each is a row in `signoff/pending` with its cause and next step, and
 `doc/failures.md` records the attempts at it. At the crossed corners (plain runs outside CI,
@@ -100,29 +100,31 @@ linear.
 ![eye at tt](doc/plots/eye_tt.png) ![channel loss](doc/plots/channel_loss.png)
 
 The eye: the CI run's lane at tt on trained codes (ffe 2; spec/lane/tt/lane of that run's
-folder), drawn by `benches/plot_eye.py`; 0 errors in 137 bits, 361.1 mV and 0.912 UI. The
-slicers sample -82.3 (r) and -62.2 ps (f) from the eye centre at tt, -75.1 / -95.0 ps at ss_hot
-and -67.0 / -2.4 ps at ff_cold, beyond the architecture's +-50 ps at each corner on one slicer
-or both (sampling_offset in `signoff/pending`).
+folder), drawn by `benches/plot_eye.py`; 0 errors in 137 bits, 361.1 mV and 0.910 UI. The
+slicers sample -19.8 (r) and +0.3 ps (f) from the eye centre at tt, -13.4 / -35.0 ps at ss_hot
+and -23.5 / +40.7 ps at ff_cold, within the architecture's +-50 ps (DLY's reset value 7). On
+four mismatch samples at each of the twelve crossings of supply, temperature and MOS corner
+(`make lane-crossed`, outside CI; doc/crossed_corners.md) PRBS7 is error-free in 47 of 48 runs;
+in the 48th (ss_cold_high, sample 2) the lane's operating point is not found, so PRBS7 is
+unproven there (pending lane_crossed_op). Slicer f samples up to 93.6 ps late at the ff
+crossings (sampling_offset in `signoff/pending`).
 
 ### The verdict (CI)
 
-`bash .ci/run` on the clone of d933c41 closed with `gigdq: 5 passed, 1 failed` (exit 2) after
-32.7 minutes on 8 cores and 226.1 minutes of CPU (user 13,483 s, system 82 s, of the run and
-all its children; over the plan's 200, pending ci_cpu): `signoff run signoff/gigdq.toml` gave
-SIGNOFF FAIL on one item, the pending row of slice_dcd, which the 5-bit predrv had met (0.95 /
-1.70 / 1.96 ps against 2), and nothing else. Its row left `signoff/pending` (14980dd), and the
-clean-clone run of 14980dd (from 21:02 UTC, beside two qec-sweep runs, so its time reads high:
-39.6 minutes, 228.2 CPU minutes) closed with `gigdq: 6 passed, 0 failed` (exit 0) and every
-figure as in the run of d933c41 (values.csv compared): SIGNOFF OPEN, spec 53 of 72 items passed,
-every failing item on `signoff/pending` (qec_ui_spread at ss_hot, qec_trained at ss_hot,
-logic_failures, ui_dcd_part, model_ui_error, lane_cost, dqsrx_delay, dqsrx_duty, slicer_resolve,
+`bash .ci/run` on a clean clone of 8d1212b (2026-12-23 from 19:03 UTC, beside `make
+lane-crossed` and its ss_cold rerun) closed with `gigdq: 6 passed, 0 failed` (exit 0) after 60.5
+minutes on 8 cores and 297.7 minutes of CPU (user 17,798 s, system 66 s; high for the load, see
+Cost of CI; pending ci_cpu). Every figure equals that of the clean-clone run of afbfb87 (16:40
+UTC, doc/corners.md written from each and compared; only the CPU lines differ).
+`signoff run signoff/gigdq.toml` gave SIGNOFF OPEN: spec 53 of 72 items passed, every failing
+item on `signoff/pending` (qec_ui_spread at ss_hot, qec_trained at ss_hot, logic_failures,
+ui_dcd_part, model_ui_error at ss_hot, lane_cost, dqsrx_delay, dqsrx_duty, slicer_resolve,
 rep_ab, dly_mm, psdl_monotonic, psdl_missing, rep_dcd_track and pad_mon's padmon_residual,
 padmon_rf, padmon_swap_rc, padmon_off_current, padmon_offset); faults OPEN, 3 of 4
 (padmon_swap_through listed: its row fails without the fault at every corner). `signoff run
 signoff/mux4.toml` gave SIGNOFF PASS (spec 6 of 6, DRC, LVS, pex, faults). The lock was not
-compared there (the clone had no ../shared); `signoff lock` on the working tree of d933c41: LOCK
-PASS.
+compared there (the clone had no ../shared); `signoff lock` on the working tree of 8d1212b:
+LOCK PASS.
 
 `signoff run signoff/mux4.toml --release` (the drawn mux4 alone, 2026-12-21) gave SIGNOFF PASS
 with nothing refused. `signoff run signoff/gigdq.toml --release` on a clone of 72411c4
@@ -197,42 +199,39 @@ offset from the eye centre, the slicers' aperture measured in the same run by tw
 
 ### Cost of CI (F11, F16, F21)
 
-CPU minutes of one core. "CI" is the clean-clone run above: its total is the run's own
-(`os.wait4` over `bash .ci/run`), the command benches' figures are the ngspice CPU each prints
-(`CPU s by deck`, doc/corners.md), the flow's its `# flow:` line; the other items were not timed
-inside CI and carry their figures from runs of each alone on the same commits' decks
-(doc/ci_cost.md, 2026-12-22, a shared machine), so they read high. The rest is what no item
-names: Icarus and Python in the chains, signoff itself, the netlists and the pip check.
+CPU minutes of one core. "CI" is the clean-clone run above (8d1212b, run beside `make
+lane-crossed` and its ss_cold rerun, so every CI figure reads high: the lane deck's iterations
+are those of the quiet run of d933c41 within 1 %, its CPU 728 against 456 s at tt in ea407d2's): its total is the run's own
+(`/usr/bin/time` over `bash .ci/run`), the command benches' figures are the ngspice CPU each
+prints (`CPU s by deck`, doc/corners.md), the flow's its `# flow:` line; the other items were not
+timed inside CI and carry their figures from runs of each alone (doc/ci_cost.md, 2026-12-22, a
+shared machine). The rest is what no item names: Icarus and Python in the chains, signoff
+itself, the netlists and the pip check.
 
 | item | corners or samples | CPU min | source |
 |---|---|---|---|
-| lane (chain, lane deck and spread deck) | 3 | 114.1 (38.2 / 37.4 / 38.5) | CI |
-| model | 3 | 12.5 | CI |
-| energy | tt | 9.4 | CI |
-| latency | 3 | 7.8 | CI |
-| zq, ffe | 3 each | 3.5, 1.1 | CI |
-| flow (OpenROAD, two threads) | 1 | 19.2 (1,040 s wall) | CI |
-| logic (cocotb) | 1 | 1.3 | CI |
+| lane (chain, lane deck and spread deck) | 3 | 149.0 (50.0 / 48.8 / 50.2) | CI |
+| model | 3 | 15.6 | CI |
+| energy | tt | 12.0 | CI |
+| latency | 3 | 8.7 | CI |
+| zq, ffe | 3 each | 3.7, 1.2 | CI |
+| flow (OpenROAD, two threads) | 1 | 26.1 (2,221 s wall) | CI |
+| logic (cocotb) | 1 | 1.3 | the CI of d933c41 |
 | padmon (3 corners), padmon_mm (20 samples) | 3, tt | about 0.7, 0.5 | the attempt-4 runs (wt_padmon3), not timed in CI |
 | block benches (rx, slice, clk, split, predrv, drv_tran, dly) | 3 each | about 21.7 | doc/ci_cost.md, predrv's 1.8 doubled with its 65 ns deck (not timed) |
 | mismatch (rx_offset 30, zq_cmp_mc 20, rep_mm 12, dly_mm 15 samples) | tt | 8.2 | doc/ci_cost.md |
 | faults (zq_cmp_pair_swapped, logic_qec_step_sign, model_post_select, padmon_swap_through) | | 4.9 | doc/ci_cost.md (padmon_swap_through not timed) |
 | mux4's configuration | 3 | 9.4 | doc/ci_cost.md |
 | channel, pytest, stimulus, layout | | 0.6 | doc/ci_cost.md |
-| rest | | 11.2 | CI total less the above |
-| **total** | | **226.1** | CI |
+| rest | | 34.1 | CI total less the above |
+| **total** | | **297.7** | CI |
 
-On 8 cores CI took 32.7 minutes. On 2 cores the work packed would take about 113 minutes (226.1
-/ 2), under CI's 120 by little; the longest single bench is the lane at one corner, 38 CPU
-minutes whose decks run three at once. Against the run of d0b4a68 (207.7 CPU minutes, 30.6
-minutes): the lane's ngspice 6,846 against 6,046 s, most of it redges.sp (550 to 620 CPU s a
-corner against about 290: pad_mon's out read at every measured dcd code and two swap-1
-transients), the flow 1,150 against 1,048 CPU s on a logic of 8,595 cells (6,340 before: DCD at
-the pad, CAL and o_k), the 5-bit predrv bench twice as long.
-The plan's 200 is missed by 26.1 minutes (pending ci_cpu, with the cuts it names); against
-ea407d2 (158.5 CPU minutes): the lane's chain grew by psdl.sp's run 1 on its third pulse and
-redges.sp's trim and pad_mon parts (doc/failures.md), the split bench by both replicas and its
-out edges, the trim bench by all 64 codes on a running clock.
+On 8 cores beside the other runs CI took 60.5 minutes. The last quiet measure is the run of
+d933c41 (226.1 CPU minutes, 32.7 minutes on 8 cores; on 2 cores about 113 minutes, under CI's
+120 by little); issue 23 added no deck to CI, and the lane deck's iterations a bit moved by
+under 1 % (lane_cost), so the quiet figure should change little; it was not measured again here.
+The plan's 200 is missed (pending ci_cpu, with the cuts it names). `make lane-crossed`, outside
+CI, took 597 CPU minutes (86 minutes on 8 cores) for its 48 lane runs.
 
 ## Layout of the project
 

@@ -90,10 +90,84 @@ Bold: misses its limit. All figures are from the "crossed" runs, the locked corn
 | sst_slice (chords) | zq_slice | pd_chord_31 |  | 759.6 | 861.2 | 678.5 | 827.3 | 712.5 | 720.4 | 815.6 |
 | sst_slice (chords) | zq_slice | pd_code_960 |  | 16 | 24 | 10 | 21 (from the log, below) | 13 | 13 | 21 |
 
+## The lane with mismatch at the twelve crossings
+
+`make lane-crossed` (`signoff run signoff/lane_crossed.toml`, outside CI): bench lane_mm runs
+the lane deck (spice/lane.spice, mux4 extracted) on four fixed-seed mismatch samples at each
+crossing of MOS tt / ss / ff (resistors and capacitors typ / wcs / bcs with them), -40 / 125 C
+and VDD = VDDQ = 1.14 / 1.26 V, named MOS_TEMP_SUPPLY (ss_cold_low is ss, wcs, -40 C, 1.14 V).
+Each sample trains ZQ through the logic on its own chords, then runs PRBS7 (137 bits checked)
+at ffe 2, dly 7 (DLY's reset value), trims 0 and dcd 16. Rows: prbs_errors_mm (0) and
+prbs_bits_mm (>= 127) at every crossing and sample. Offsets are each slicer's sampling point
+from the eye centre (negative: early).
+
+| corner | sample | ZQ pu | ZQ pd | errors | bits | eye (mV) | eye (UI) | offset r (ps) | offset f (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_cold_low | 1 | 15 | 16 | 0 | 137 | 346.9 | 0.8920 | -40.2 | 22.0 |
+| tt_cold_low | 2 | 15 | 16 | 0 | 137 | 346.9 | 0.8920 | -23.6 | 31.7 |
+| tt_cold_low | 3 | 15 | 16 | 0 | 137 | 347.6 | 0.9140 | -50.7 | 14.5 |
+| tt_cold_low | 4 | 15 | 16 | 0 | 137 | 344.2 | 0.8960 | -39.5 | 31.0 |
+| tt_cold_high | 1 | 15 | 16 | 0 | 137 | 380.5 | 0.9060 | -36.0 | 23.5 |
+| tt_cold_high | 2 | 14 | 15 | 0 | 137 | 377.3 | 0.9040 | -15.8 | 27.8 |
+| tt_cold_high | 3 | 15 | 17 | 0 | 137 | 384.4 | 0.8960 | -40.8 | 5.0 |
+| tt_cold_high | 4 | 15 | 16 | 0 | 137 | 378.3 | 0.8940 | -37.9 | 29.0 |
+| tt_hot_low | 1 | 20 | 19 | 0 | 137 | 345.8 | 0.8840 | -23.5 | 33.7 |
+| tt_hot_low | 2 | 18 | 17 | 0 | 137 | 337.0 | 0.8720 | -12.2 | 51.0 |
+| tt_hot_low | 3 | 19 | 19 | 0 | 137 | 343.3 | 0.9080 | -31.7 | 17.2 |
+| tt_hot_low | 4 | 19 | 18 | 0 | 137 | 339.6 | 0.8780 | -30.3 | 56.8 |
+| tt_hot_high | 1 | 19 | 19 | 0 | 137 | 383.3 | 0.8940 | -25.6 | 25.2 |
+| tt_hot_high | 2 | 17 | 17 | 0 | 137 | 372.7 | 0.8840 | -11.4 | 41.8 |
+| tt_hot_high | 3 | 18 | 18 | 0 | 137 | 373.8 | 0.9000 | -35.5 | 15.4 |
+| tt_hot_high | 4 | 18 | 17 | 0 | 137 | 371.5 | 0.8800 | -35.0 | 48.0 |
+| ss_cold_low | 1 | 22 | 22 | 0 | 137 | 367.4 | 0.8920 | -52.7 | -27.6 |
+| ss_cold_low | 2 | 21 | 21 | 0 | 137 | 364.6 | 0.8900 | -39.3 | -14.9 |
+| ss_cold_low | 3 | 21 | 22 | 0 | 137 | 369.7 | 0.8880 | -61.1 | -43.4 |
+| ss_cold_low | 4 | 22 | 22 | 0 | 137 | 367.0 | 0.8860 | -58.3 | -23.8 |
+| ss_cold_high | 1 | 21 | 21 | 0 | 137 | 398.0 | 0.8960 | -49.8 | -26.8 |
+| ss_cold_high | 2 | no figure: errors, bits_checked, eye_height_mv, eye_width_ui, sample_offset_r_ps, sample_offset_f_ps | | | | | | | |
+| ss_cold_high | 3 | 20 | 21 | 0 | 137 | 394.5 | 0.8840 | -52.8 | -45.3 |
+| ss_cold_high | 4 | 21 | 21 | 0 | 137 | 395.1 | 0.8940 | -48.7 | -21.7 |
+| ss_hot_low | 1 | 26 | 24 | 0 | 137 | 363.9 | 0.8940 | -26.1 | 2.5 |
+| ss_hot_low | 2 | 25 | 24 | 0 | 137 | 364.6 | 0.8880 | -14.0 | 8.4 |
+| ss_hot_low | 3 | 26 | 25 | 0 | 137 | 368.5 | 0.8780 | -36.4 | -30.4 |
+| ss_hot_low | 4 | 26 | 24 | 0 | 137 | 363.5 | 0.8840 | -32.8 | 16.7 |
+| ss_hot_high | 1 | 25 | 24 | 0 | 137 | 403.9 | 0.8960 | -36.9 | -5.7 |
+| ss_hot_high | 2 | 23 | 22 | 0 | 137 | 398.0 | 0.8940 | -17.1 | 4.1 |
+| ss_hot_high | 3 | 24 | 24 | 0 | 137 | 399.6 | 0.8780 | -38.2 | -32.8 |
+| ss_hot_high | 4 | 25 | 24 | 0 | 137 | 400.6 | 0.8940 | -39.2 | 4.6 |
+| ff_cold_low | 1 | 10 | 11 | 0 | 137 | 326.7 | 0.8780 | -28.3 | 62.0 |
+| ff_cold_low | 2 | 9 | 10 | 0 | 137 | 322.0 | 0.8640 | -16.0 | 76.1 |
+| ff_cold_low | 3 | 9 | 10 | 0 | 137 | 322.7 | 0.8600 | -47.3 | 61.2 |
+| ff_cold_low | 4 | 10 | 11 | 0 | 137 | 324.8 | 0.8640 | -34.9 | 64.6 |
+| ff_cold_high | 1 | 9 | 10 | 0 | 137 | 354.1 | 0.8640 | -30.5 | 64.1 |
+| ff_cold_high | 2 | 8 | 9 | 0 | 137 | 347.8 | 0.8560 | -17.3 | 73.3 |
+| ff_cold_high | 3 | 9 | 11 | 0 | 137 | 356.7 | 0.8740 | -40.3 | 47.2 |
+| ff_cold_high | 4 | 9 | 10 | 0 | 137 | 352.3 | 0.8520 | -39.7 | 67.8 |
+| ff_hot_low | 1 | 13 | 14 | 0 | 137 | 326.3 | 0.8660 | -25.3 | 71.3 |
+| ff_hot_low | 2 | 12 | 12 | 0 | 137 | 317.6 | 0.8520 | -14.8 | 84.6 |
+| ff_hot_low | 3 | 12 | 13 | 0 | 137 | 320.6 | 0.8600 | -46.2 | 57.0 |
+| ff_hot_low | 4 | 12 | 12 | 0 | 137 | 315.4 | 0.8420 | -39.8 | 93.6 |
+| ff_hot_high | 1 | 12 | 13 | 0 | 137 | 353.9 | 0.8680 | -33.5 | 59.8 |
+| ff_hot_high | 2 | 11 | 12 | 0 | 137 | 351.0 | 0.8580 | -17.5 | 74.7 |
+| ff_hot_high | 3 | 12 | 13 | 0 | 137 | 352.9 | 0.8540 | -48.0 | 40.9 |
+| ff_hot_high | 4 | 12 | 13 | 0 | 137 | 350.5 | 0.8540 | -46.5 | 71.4 |
+
+Runs: `make lane-crossed` on afbfb87, 2026-12-23 from 17:10 UTC (build/lane_crossed_run1:
+verdict.txt and summary.md by benches/lane_crossed.py), SIGNOFF FAIL with 43 of 48 runs
+error-free and five without a figure (doc/failures.md); after 3231f91 (an operating point that
+fails is sought again from gmin stepping; ngspice's notes kept out of the figures' log), the two
+ss_cold crossings again: `signoff sim signoff/lane_crossed.toml lane_mm --corner
+ss_cold_low,ss_cold_high` (build/signoff/lc_sscold_fix, 2026-12-23; not a sign-off): 7 of 8 runs error-free, and
+ss_cold_high sample 2 without a figure, its operating point not found even from gmin stepping;
+their rows above are from it. A second whole `make lane-crossed` was stopped after nine runs, each equal
+to the first run's to the last digit (build/signoff/lane_crossed_run2_stopped), for time.
+
 ## What fails and why
 
 | block, bench | figure: crossing (locked corners) | cause, as far as found |
 |---|---|---|
+| lane, lane_mm | prbs_errors_mm: no figure at ss_cold_high sample 2 (47 of 48 runs 0 errors) | The lane deck's operating point is not found from Newton, gmin or source stepping, nor from gmin stepping with noopiter itl1=1000; an op-only copy converges with rshunt=1e10. Pending lane_crossed_op. |
+| lane, lane_mm (no row) | slicer f up to +93.6 ps late at the ff crossings, r to -61.1 ps at ss_cold, against the architecture's +-50 ps | Not yet split; dqs_rx's duty at ff (pending dqsrx_duty) moves the falling-strobe slicer, and mismatch adds. Pending sampling_offset. |
 | phase_dly, dly | launch_step 13.45 ps at ss_cold (11.59 at ss_hot); met at every other crossing, and launch_range at every crossing (185.9 to 298.4 ps) | The steps are rppd times a MIM unit plus the restore's share, and the first codes carry the largest (12.9 to 13.45 ps over codes 1 to 4 at ss_cold, all four phases alike). rppd moves +-10 % with its corner and +170 ppm/K, so at ss_cold R C is near ss_hot's; what adds is ss MOS at 1.14 V and -40 C in the restore, which the switches' on-resistance joins at the low codes. |
 | phase_dly, dly | launch_mismatch 14.2 ps at ss_cold, and the range there | The bench, not the cells: c3o's rise at the high codes lands within 50 ps of the next code's edge (phase 3 reads 444.7 ps at code 31 against 458.8 for the others). A scratch copy of the deck with 8 ns a code (/tmp/dlysc/b, 2026-12-23) reads mismatch 0, range 301.9 ps, step 13.45 ps, duty error 0.7 %. |
 | clkdiv, clk | clkdiv_ld_delay 152.7 ps at ss_resbcs with the rhigh phase_dly (150.7 at ss_hot); met since clkdiv's slave gate went to 3.2u / 4u, 145.7 ps with the rppd cell | With rhigh, the resistor was lowest at bcs and 125 C, so c0 charged more of the code's MIM units through it; clkbuf's own delay is the same as at ss_hot (121.2 ps). |
@@ -134,11 +208,11 @@ split the pd_chord_12 line, so the table's parser missed one chord. The log hold
   at ss_cold and ff_hot_low. mux4, trimph, clkbuf, predrv and the trim fixture hold no kit
   resistor or capacitor, so ss_resbcs and ff_reswcs are ss_hot and ff_cold for it; split and
   predrv, which carry the same blocks, read identically at those pairs.
-- The other benches: lane, ffe, drv_tran, zq (the loop), latency, rx_offset, rx_aperture,
-  edges, pulses and xtalk. dqs_mux has no bench of its own. drv_tran and the driver were left
+- The other benches: ffe, drv_tran, zq (the loop), latency, rx_offset, rx_aperture, edges,
+  pulses and xtalk (the lane with ZQ trained on its sample runs at every crossing, above). dqs_mux has no bench of its own. drv_tran and the driver were left
   to their rework.
-- Other crossings: ss at 1.26 V, ff at 1.26 V and 125 C, tt at the range's ends. The kit's sf
+- Other crossings for the block benches: ss at 1.26 V, ff at 1.26 V and 125 C, tt at the
+  range's ends (the lane runs all twelve). The kit's sf
   and fs MOS corners are outside the specification's process list. hbt and dio corners were not
   run because no cell holds an HBT or a diode.
-- The dly bench's mismatch at ss_cold was not rerun with a longer code period (the deck is
-  another bench's, left as committed).
+- The dly bench as committed keeps 4 ns a code; only a scratch copy read 8 ns a code at ss_cold.

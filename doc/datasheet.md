@@ -2,8 +2,8 @@
 
 Write-data slice of a DDR4-style controller PHY: one DQ bit and its DQS strobe at 2.0 Gb/s,
 SG13G2 thin-oxide CMOS, VDD = VDDQ = 1.2 V +- 5 %, -40 to 125 C. "CI" is `bash .ci/run` on a
-clean clone of commit afbfb87 on this machine, 2026-12-23 from 16:40 UTC (`signoff run
-signoff/gigdq.toml`, build/signoff/gigdq); `doc/corners.md` holds every figure of that run at
+clean clone of commit 8d1212b on this machine, 2026-12-23 from 19:03 UTC (`signoff run
+signoff/gigdq.toml`, build/signoff/gigdq; every figure as in the run of afbfb87); `doc/corners.md` holds every figure of that run at
 each corner, written from its folder by `doc/corners.py`.
 
 Where each figure comes from: "model" marks the Python model built from the run's own transistor
@@ -177,6 +177,12 @@ At the crossings (plain runs, doc/crossed_corners.md) the range is 190.5 to 301.
 largest step 13.45 ps at ss, 1.14 V, -40 C (against 12; the first codes, pending
 crossed_phase_dly). DLY's reset value 7 centres the slicers' sampling at tt.
 
+PRBS7 with mismatch at the crossings (`make lane-crossed`, four fixed-seed samples at each of
+the twelve crossings of tt / ss / ff MOS, -40 / 125 C and 1.14 / 1.26 V; doc/crossed_corners.md):
+0 errors in 137 bits in 47 of 48 runs. At ss, 1.26 V, -40 C sample 2 the lane's operating point
+is not found, so PRBS7 is unproven there (pending lane_crossed_op). Slicer f samples up to 93.6
+ps late at the ff crossings, beyond the architecture's +-50 ps (pending sampling_offset).
+
 ## Logic flow (CI)
 
 rtl/ through OpenROAD-flow-scripts on ihp-sg13g2 (flow/, doc/flow.md), the flow bench in CI:
@@ -186,7 +192,7 @@ rtl/ through OpenROAD-flow-scripts on ihp-sg13g2 (flow/, doc/flow.md), the flow 
 | setup slack, worse of slow (1.08 V, 125 C) and fast, 5 % derate (ns) | >= 0 | 0.305 |
 | hold slack (ns) | >= 0 | 0.058 |
 | DRC violations, the kit's main rules | 0 | 0 |
-| CPU, wall (two threads) | | 1150 s, 1040 s |
+| CPU, wall (two threads, beside other runs) | | 1568 s, 2221 s |
 | cells, area, core utilisation | | 8690, 135109 um2, 51 % |
 
 PLACE_DENSITY 0.55 since 2026-12-22 (doc/flow.md).

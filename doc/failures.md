@@ -1954,3 +1954,11 @@ psdl's pm input, pad_mon's edges in redges.sp and the logic's DCD at the pad and
   Fix: benches/gigdq.py keeps ngspice's stderr in run.err, and runs a deck whose operating point
   fails once more with `.option noopiter itl1=1000` (op-only copies of the four decks converge;
   itl1 alone leaves two failing; /tmp/opfix).
+- **The two ss_cold crossings after the fix** (`signoff sim signoff/lane_crossed.toml lane_mm
+  --corner ss_cold_low,ss_cold_high`, 3231f91, build/signoff/lc_sscold_fix, 2026-12-23): 7 of 8
+  runs 0 errors in 137 bits, slicers r -61.1 to -39.3 ps and f -45.3 to -14.9 ps from the eye
+  centre; at ss_cold_high sample 2 the operating point still fails after the second try. An
+  op-only copy of that deck converges with `.option rshunt=1e10` (/tmp/opfix/W3), not yet in
+  the bench. Over the twelve crossings: 47 of 48 runs error-free, one unproven (pending
+  lane_crossed_op); the first whole run's 43 figures came again to the last digit in the nine
+  runs of a second, stopped for time.
