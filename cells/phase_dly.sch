@@ -226,11 +226,11 @@ C {devices/lab_pin.sym} -30 180 2 0 {name=l136 lab=dlyb4,dlyb3,dlyb2,dlyb1,dlyb0
 T {code
 complements} -250 240 0 0 0.2 0.2 {}
 T {C0_..C4_: binary MIM units of 3.7 x 3.7 um (about 21 fF): 31 units
-give >= 180 ps at ff_cold, a step <= 12 ps at ss_hot (m = 1, 2, 4, 8, 16)} 300 -230 0 0 0.2 0.2 {}
+give >= 180 ps at ff_cold, a step <= 12 ps at ss_hot (m = 1, 2, 4, 8, 16)} 450 -230 0 0 0.2 0.2 {}
 T {MS0_..MS4_: one 0.8 um finger a unit (ng = m), so every bit
-has the same Ron Cu: no extra step where a carry turns bits off} 300 -170 0 0 0.2 0.2 {}
+has the same Ron Cu: no extra step where a carry turns bits off} 450 -170 0 0 0.2 0.2 {}
 T {MT, MR: an off unit's plates joined (NMOS on dlyb, PMOS on dly),
-so it keeps no charge from before a code write; one finger a unit} 300 -110 0 0 0.2 0.2 {}
+so it keeps no charge from before a code write; one finger a unit} 450 -110 0 0 0.2 0.2 {}
 T {restore: 50 / 20 um, as wide
 as the output it drives, so
 its delay follows x's ramp

@@ -173,12 +173,14 @@ cross-coupled pair between complementary phases for duty. rppd moves +-10 % with
 | largest spread of the four phases at one code (ps) | <= 3 | 0.1 | 0.5 | 0.01 | CI, dly |
 | duty error (%) | | 0.81 | 1.07 | 1.00 | CI, dly |
 
-At the crossings (plain runs, doc/crossed_corners.md) the range is 190.5 to 301.9 ps and the
-largest step 13.45 ps at ss, 1.14 V, -40 C (against 12; the first codes, pending
-crossed_phase_dly). DLY's reset value 7 centres the slicers' sampling at tt.
+At the crossings (`python3 benches/crossed.py dly` on afbfb87, 2026-12-23; doc/crossed_corners.md)
+the range is 190.5 to 298.4 ps and the largest step 13.45 ps at ss, 1.14 V, -40 C (against 12;
+the first codes, pending crossed_phase_dly). DLY's reset value 7 centres the slicers' sampling at tt.
 
-PRBS7 with mismatch at the crossings (`make lane-crossed`, four fixed-seed samples at each of
-the twelve crossings of tt / ss / ff MOS, -40 / 125 C and 1.14 / 1.26 V; doc/crossed_corners.md):
+PRBS7 with mismatch at the crossings (`make lane-crossed` on afbfb87, build/lane_crossed_run1,
+and its two ss_cold crossings again after 3231f91, build/signoff/lc_sscold_fix; four fixed-seed
+samples at each of the twelve crossings of tt / ss / ff MOS, -40 / 125 C and 1.14 / 1.26 V;
+doc/crossed_corners.md):
 0 errors in 137 bits in 47 of 48 runs. At ss, 1.26 V, -40 C sample 2 the lane's operating point
 is not found, so PRBS7 is unproven there (pending lane_crossed_op). Slicer f samples up to 93.6
 ps late at the ff crossings, beyond the architecture's +-50 ps (pending sampling_offset).
